@@ -1,0 +1,42 @@
+# Ambrate build: xschem netlists of the leaf cells, tests, and the long runs kept out of CI.
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist test loop-typical transistor-settling clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem, and when many start
+# in one second unless the undo buffer is kept in memory.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) build/xschem-home/.xschem
+	HOME=$(abspath build/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+# Closed loop at typical, with the lock transient as a plot
+loop-typical: netlist
+	signoff sim signoff/ambrate.toml loop --corner typical
+	@mkdir -p build/plots
+	cp build/signoff/ambrate.sim.loop/spec/loop/typical/lock_transient.png build/plots/
+
+# Whole transistor deck through the settling run at typical. The whole deck costs
+# about 12 s of one core a ns, so STOP_US=0.6 gives a shorter record.
+STOP_US ?= 2.5
+transistor-settling: netlist
+	SETTLING_STOP_US=$(STOP_US) signoff sim signoff/ambrate.toml settling_full --corner typical
+
+clean:
+	rm -rf build

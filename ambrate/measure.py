@@ -1,0 +1,182 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# WAVEFORMS
+
+def read_wrdata(path, names=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path} has no vector names in its first line")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(words)} values for {len(header)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    for wanted in names or []:
+        if wanted.lower() not in columns:
+            raise MeasureError(f"{path} has no vector {wanted}")
+    return columns
+
+
+def _checked(time, value):
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value differ in shape")
+    if len(time) < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, value
+
+
+# EDGES
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which the waveform crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, value = _checked(time, value)
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges, so no period")
+    return np.diff(edges)
+
+
+def frequency(edges):
+    """Mean frequency over whole periods between the first and last edge."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges, so no frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def count_between(edges, start, stop):
+    edges = np.asarray(edges, dtype=float)
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def duty_cycles(time, value, level):
+    """High time over period for every whole cycle that starts on a rising edge."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if len(rises) < 2 or len(falls) < 1:
+        raise MeasureError("too few edges for a duty cycle")
+    duties = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the cycle from {start:.4g} s")
+        duties.append((inside[0] - start) / (stop - start))
+    return np.array(duties)
+
+
+def pulse_widths(time, value, level):
+    """(high times, low times) of every whole pulse."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    highs, lows = [], []
+    for (t0, kind0), (t1, kind1) in zip(edges[:-1], edges[1:]):
+        if kind0 == kind1:
+            raise MeasureError(f"two {'rising' if kind0 else 'falling'} edges in a row at {t0:.4g} s")
+        (highs if kind0 else lows).append(t1 - t0)
+    return np.array(highs), np.array(lows)
+
+
+# PHASE ERROR
+
+def phase_errors(reference, feedback):
+    """Feedback edge minus reference edge for each reference edge, positive when feedback lags.
+
+    Each reference edge is paired with the feedback edge nearest to it; a reference
+    edge whose nearest feedback edge lies more than half a reference period away is
+    a cycle slip and stops the measurement.
+    """
+    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+    if len(reference) < 2 or len(feedback) < 1:
+        raise MeasureError("too few edges for a phase error")
+    half = 0.5 * np.median(np.diff(reference))
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > half:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def lock_figures(errors, last=50, spread_limit=2e-12, offset_limit=20e-12):
+    """The lock rule over the last cycles: (locked, static offset, worst deviation from it)."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last:
+        raise MeasureError(f"{len(errors)} cycles of phase error, {last} needed")
+    tail = errors[-last:]
+    offset = float(np.mean(tail))
+    spread = float(np.max(np.abs(tail - offset)))
+    locked = spread <= spread_limit and abs(offset) < offset_limit
+    return locked, offset, spread
+
+
+def settling_time(times, errors, band):
+    """First time after which every phase error stays within band of the final mean."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if len(times) != len(errors) or len(errors) < 2:
+        raise MeasureError("settling needs matching times and errors")
+    final = np.mean(errors[-max(2, len(errors) // 10):])
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if len(outside) == 0:
+        return float(times[0])
+    if outside[-1] == len(errors) - 1:
+        return math.inf
+    return float(times[outside[-1] + 1])
+
+
+# WORST CASES
+
+def worst(values, pick):
+    """The lowest (pick='min') or highest (pick='max') of a non-empty set of figures."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no figures to pick from")
+    if any(not math.isfinite(value) for value in values):
+        raise MeasureError("a figure is not finite")
+    if pick == "min":
+        return min(values)
+    if pick == "max":
+        return max(values)
+    raise MeasureError(f"pick must be min or max, not {pick!r}")

@@ -1,0 +1,20 @@
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def lock_transient(path, times, errors, wave, title):
+    """Phase error per reference cycle and vctrl of a settling run, as a small PNG."""
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
+    top.plot(times * 1e6, errors * 1e12, ".-", markersize=2, linewidth=0.6)
+    top.set_ylabel("fb - ref (ps)")
+    top.grid(alpha=0.3)
+    top.set_title(title, fontsize=9)
+    bottom.plot(wave["time"] * 1e6, wave["v(vctrl)"], linewidth=0.6)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -1,0 +1,75 @@
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .measure import MeasureError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        """The corner that signoff hands a command bench."""
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def deck_text(corner, title, body, includes=()):
+    """A whole deck: title, the corner's models and cells, the project's SPICE levels, then the body."""
+    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / name}"' for name in includes]
+    return "\n".join(lines + [body, ".end", ""])
+
+
+def run(corner, name, text, timeout=1800):
+    """Run one deck in the corner's folder. Any error line, a failed measure or a crash raises."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    bad = [line for line in output.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!$", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    return output
+
+
+def waves(corner, file, names):
+    try:
+        return read_wrdata(corner.folder / file, names)
+    except MeasureError as error:
+        raise SimulationError(str(error)) from None
+
+
+def cpu_seconds():
+    """CPU time of this process and every ngspice it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

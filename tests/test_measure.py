@@ -1,0 +1,182 @@
+import math
+
+import numpy as np
+import pytest
+
+from ambrate import measure
+from ambrate.measure import MeasureError
+
+
+def square(frequency, duty, cycles, delay=0.0, edge=20e-12, points=400, jitter=None):
+    """A trapezoidal clock from 0 to 1.2 V with exact edge times at 0.6 V."""
+    period = 1 / frequency
+    times, values = [0.0], [0.0]
+    rises = delay + period * np.arange(cycles)
+    if jitter is not None:
+        rises = rises + jitter
+    for rise in rises:
+        fall = rise + duty * period
+        for centre, low, high in ((rise, 0.0, 1.2), (fall, 1.2, 0.0)):
+            times += [centre - edge / 2, centre + edge / 2]
+            values += [low, high]
+    grid = np.union1d(np.linspace(0, rises[-1] + period, points * cycles), times)
+    return grid, np.interp(grid, times, values), rises
+
+
+# EDGES
+
+def test_crossings_find_rising_and_falling_edges():
+    time, value, rises = square(155.52e6, 0.5, 10, delay=1e-9)
+    found = measure.crossings(time, value, 0.6, "rise")
+    assert np.allclose(found, rises, atol=1e-13)
+    falls = measure.crossings(time, value, 0.6, "fall")
+    assert np.allclose(falls, rises + 0.5 / 155.52e6, atol=1e-13)
+
+
+def test_swapped_edge_is_seen():
+    time, value, rises = square(155.52e6, 0.3, 6, delay=1e-9)
+    falls = measure.crossings(time, value, 0.6, "fall")
+    assert not np.allclose(falls[:len(rises)], rises, atol=1e-12)
+
+
+def test_frequency_and_periods():
+    time, value, _ = square(4976.64e6 / 32, 0.5, 20)
+    edges = measure.crossings(time, value, 0.6)
+    assert measure.frequency(edges) == pytest.approx(155.52e6, rel=1e-6)
+    assert np.allclose(measure.periods(edges), 1 / 155.52e6, rtol=1e-6)
+    assert measure.frequency(edges) != pytest.approx(2 * 155.52e6, rel=0.1)
+
+
+def test_count_between():
+    edges = np.arange(10) * 1e-9
+    assert measure.count_between(edges, 2e-9, 5e-9) == 3
+
+
+@pytest.mark.parametrize("duty", [0.42, 0.5, 0.57])
+def test_duty_cycle_is_known(duty):
+    time, value, _ = square(1244.16e6, duty, 12)
+    duties = measure.duty_cycles(time, value, 0.6)
+    assert np.allclose(duties, duty, atol=1e-3)
+
+
+def test_duty_cycle_of_complement():
+    time, value, _ = square(622.08e6, 0.45, 10)
+    duties = measure.duty_cycles(time, 1.2 - value, 0.6)
+    assert np.allclose(duties, 0.55, atol=1e-3)
+
+
+def test_pulse_widths_show_a_runt():
+    time, value, _ = square(1244.16e6, 0.5, 8)
+    value = value.copy()
+    period = 1 / 1244.16e6
+    cut = (time > 3.1 * period) & (time < 3.2 * period)
+    value[cut] = 0.0
+    highs, lows = measure.pulse_widths(time, value, 0.6)
+    assert highs.min() < 0.2 * period
+    assert lows.min() < 0.25 * period
+
+
+# PHASE ERROR
+
+def test_phase_error_sign_when_feedback_lags():
+    reference = np.arange(20) / 155.52e6
+    feedback = reference + 30e-12
+    errors = measure.phase_errors(reference, feedback)
+    assert np.allclose(errors, 30e-12)
+    assert np.allclose(measure.phase_errors(reference, reference - 30e-12), -30e-12)
+
+
+def test_phase_error_refuses_a_slip():
+    reference = np.arange(20) / 155.52e6
+    feedback = reference + 0.6 / 155.52e6
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference, feedback)
+
+
+def test_lock_rule_on_a_decaying_step():
+    cycles = np.arange(389)
+    errors = 100e-12 * np.exp(-cycles / 25.0) * np.cos(cycles / 8.0) + 5e-12
+    locked, offset, spread = measure.lock_figures(errors)
+    assert locked
+    assert offset == pytest.approx(5e-12, abs=1e-13)
+    assert spread < 1e-13
+
+
+def test_lock_rule_rejects_offset_and_ripple():
+    errors = np.full(100, 25e-12)
+    assert not measure.lock_figures(errors)[0]
+    errors = 10e-12 + 3e-12 * np.sin(np.arange(100))
+    assert not measure.lock_figures(errors)[0]
+    errors = np.full(100, -19e-12)
+    assert measure.lock_figures(errors)[0]
+
+
+def test_lock_rule_needs_enough_cycles():
+    with pytest.raises(MeasureError):
+        measure.lock_figures(np.zeros(10))
+
+
+def test_settling_time_of_a_known_decay():
+    times = np.arange(400) / 155.52e6
+    errors = 100e-12 * np.exp(-times / 0.3e-6)
+    settled = measure.settling_time(times, errors, 1e-12)
+    expected = -0.3e-6 * math.log(1e-12 / 100e-12)
+    assert settled == pytest.approx(expected, abs=2 / 155.52e6)
+    assert measure.settling_time(times, 100e-12 * np.sin(times * 1e8), 1e-12) == math.inf
+
+
+# WORST CASES
+
+@pytest.mark.parametrize("values", [[48.1, 51.9], [51.9, 48.1]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, "min") == 48.1
+    assert measure.worst(values, "max") == 51.9
+
+
+def test_worst_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0], "mean")
+
+
+# GARBLED INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "none.txt")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(fb)\n0 0\n1e-12 abc\n2e-12 1.2\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+    path.write_text("time v(fb)\n0 0\n1e-12\n2e-12 1.2\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(fb)\n0 0\n1e-12 0.6\n2e-12 1.2\n")
+    assert measure.read_wrdata(path, ["v(fb)"])["v(fb)"][-1] == 1.2
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(ref)"])
+
+
+def test_bad_waveforms_fail():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1, 2], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, float("nan"), 1], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9])
+    with pytest.raises(MeasureError):
+        measure.duty_cycles([0, 1e-9, 2e-9], [0, 0, 0], 0.6)
