@@ -35,11 +35,11 @@ def controls(band, rate, pump=True):
     taps, segments, obias = plan.RATE_SETTINGS[rate]
     lines = [level("bias_en", 1), level("vco_en", 1), level("hold", 0), level("bypass", 0), level("ext_clk", 0),
              step("rst_n", 1e-9)]
-    # The operating point does not converge with the pump on, so it comes on just after.
-    lines.append(step("cp_en", 0.2e-9) if pump else level("cp_en", 0))
+    lines.append(level("cp_en", int(pump)))
     lines += [level(f"band{index}", bit) for index, bit in enumerate(plan.bits(band, 4))]
     lines += [level(f"trim{index}", bit) for index, bit in enumerate(plan.bits(plan.PUMP_TRIM, 3))]
     # The logic turns a tap buffer on after reset, and its corrector starts from that edge.
+    # With the tap buffer on at the operating point, ngspice finds none.
     lines += [step(f"tap_en{index}", 0.5e-9) if bit else level(f"tap_en{index}", 0) for index, bit in enumerate(taps)]
     lines += [level(f"sel{index}", bit) for index, bit in enumerate(taps)]
     lines += [level(f"seg{index}", bit) for index, bit in enumerate(segments)]

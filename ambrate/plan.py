@@ -5,7 +5,7 @@ PUMP_TRIM = 3
 
 # Preset band for each corner: the code nearest 4976.64 MHz at vctrl = vdd/2,
 # read from the vco bench (schematic).
-PRESET_BAND = {"typical": 8, "slow": 9, "fast": 7}
+PRESET_BAND = {"typical": 8, "slow": 9, "fast": 6}
 
 # Output path settings per rate: (tap enables, segment enables, obias1 obias0)
 RATE_SETTINGS = {

@@ -55,4 +55,8 @@ On a fresh machine, from the project's root:
 | filter | 13.9 kOhm rppd, 40 pF and 1.7 pF cap_cmim |
 | oscillator | 16 bands, code 0 highest, 1.2 nH coil of Q 10 |
 
-CI closes the loop in the two-run form at each corner. The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and the divider chain by a behavioural model fitted to their transistor runs at that corner. It starts 100 ps from lock and runs 2.5 us. The second run is ten reference cycles of the whole transistor deck, started in lock with fb 30 ps late. `loop.locked` is 1 when, over the last 50 reference cycles of the settling run, the phase error stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction of the right sign.
+CI closes the loop in the two-run form at each corner. The settling run keeps the detector, pump, filter and bias as transistors and replaces the oscillator and the divider chain by a behavioural model fitted to their transistor runs at that corner (a quadratic tuning curve from five points of the preset band, and the sum of the stage delays). It starts 100 ps from lock and runs 2.5 us. The second run is ten reference cycles of the whole transistor deck, started in lock: a prerun with no reference edge finds the first fb edge, and the reference's first edge is then placed 30 ps ahead of it, with vctrl preset at the fitted lock voltage.
+
+`loop.locked` is 1 when, over the last 50 reference cycles of the settling run, the phase error at the detector's inputs stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction of the right sign (charge into the filter while fb lags). Figures named `loop.settle_*` come from the settling run, `loop.cycles_*` from the transistor cycles and `loop.fit_*` from the oscillator and divider runs that the fit uses.
+
+The whole transistor deck costs about 12 s of one core for each ns, so a whole transistor settling run of 2.5 us would take about eight hours. `make transistor-settling STOP_US=0.6` runs a shorter one, and `doc/transistor_settling.rst` records what it showed.
