@@ -35,7 +35,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Interlocked channels whose flip-flops are clocked by each tap's always-on
        inverter and cleared by reset. Built into ratemux and tapbuf.
-     - Block bench ``benches/ratemux_tb.sp`` at typical, run by hand. The rate bench at
+     - Block bench ``benches/ratemux_tb.sp``, run by hand at typical, slow and fast. The rate bench at
        three corners with every switch and the cocotb rate cases are not built yet.
    * - R4
      - The TSPC taps leave the chain near 40 % duty, against 47 % for duty_low.
@@ -47,9 +47,10 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - At the slow corner the lock point lands on the pump's 0.30 V compliance edge.
      - major
      - Kvco at least 215 MHz/V at any lock point and 300 MHz/V at vmid.
-     - The vco bench prints Kvco at vmid and vmid +- 0.22 V at every corner. The model's
-       cold start at slow is not built yet. The pump at 0.26 V at slow was run by hand
-       with ``benches/cp_tb.sp``.
+     - The vco bench prints Kvco at vmid and vmid +- 0.22 V at every corner, held to
+       215 MHz/V by the project's row kvco_lock, which fast misses at 213.8 MHz/V (listed).
+       The model's cold start at slow is not built yet. The pump at 0.26 V at slow was run
+       by hand with ``benches/cp_tb.sp``.
    * - R6
      - The whole transistor loop neither settles in 1 us nor fits in 30 minutes.
      - major

@@ -19,7 +19,41 @@ ref_clk 155.52 MHz ─┬──────────────► pfd ─�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `.ci/run` on commit 2272751 in a clean clone (2026-12-20), at the corners named, on the schematic netlists of the leaf cells with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet.
+
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| band_cover_low | at most 4.90 GHz | 4.534 (fast), 4.580 (slow), 4.574 (typical) | schematic | met |
+| band_cover_high | at least 5.05 GHz | 5.403 (fast), 5.759 (slow), 5.591 (typical) | schematic | met |
+| band_overlap | at least 1 MHz | 110 (fast), 105 (slow), 110 (typical) | schematic | met |
+| loop_bandwidth | 1.5 to 4 MHz | none | model | pending: model not built |
+| loop_peaking | at most 2 dB | none | model | pending: model not built |
+| cold_start | at most 40 us | none | model | pending: model and logic not built |
+| jitter | at most 1.5 ps rms, estimate | none | estimate | pending: noise bench not built |
+| jitter_stretch | at most 1.2 ps rms, estimate | none | estimate | pending (stretch): noise bench not built |
+| ref_spur | at most -40 dBc | none | schematic | pending: spur bench not built |
+| power_1244 | at most 36 mW | 10.52 mW (typical) | schematic | met |
+| power_saving_155 | at least 1.5 mW | 2.74 mW (typical; 155.52 MHz mode 7.78 mW) | schematic | met |
+| duty_low | at least 47 % | none | schematic | pending: buffer bench not built |
+| duty_high | at most 53 % | none | schematic | pending: buffer bench not built |
+| lock_typical | loop.locked = 1 | 1: static offset -7.1 ps, spread 0.07 ps, 32 cycles in every fb period, right sign | schematic, two-run form | met |
+| lock_corners | loop.locked = 1 at every corner | 1 at typical, no figure at slow and fast | schematic, two-run form | pending: no operating point at slow and fast |
+| model_agreement | at most 20 % | none | model against schematic | pending: model not built |
+| logic_bench | 0 failures | none | logic | pending: logic not built |
+| logic_reset | 0 unknown outputs | none | logic | pending: logic not built |
+| route_clean | 0 violations | none | flow | pending: flow not built |
+| slack_slow | at least 0 ns | none | flow | pending: flow not built |
+| slack_fast | at least 0 ns | none | flow | pending: flow not built |
+| bringup_cases | 0 failures | none | model | pending: bring-up code not built |
+| kvco_lock (project) | at least 215 MHz/V | 213.8 (fast), 259.7 (slow), 242.1 (typical) | schematic | pending: fast misses by 1.2 MHz/V |
+| divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 at every corner | schematic | met |
+| tspc_delay_rise (project) | at most 345 ps | 109.8 (fast), 200.1 (slow), 146.9 (typical) | schematic | met |
+| tspc_delay_fall (project) | at most 345 ps | 104.2 (fast), 190.3 (slow), 139.6 (typical) | schematic | met |
+| tspc_duty (project) | 45 to 55 % | 49.2 (fast), 48.9 (slow), 49.1 (typical) | schematic | met |
+
+The lock transient of that run's settling run at typical is in `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`. The settling run's phase error settled within 1 ps of its final value 1.49 us after the step. The ten transistor cycles started 27 ps late and ended 101 ps late, because the whole deck ran about 6 MHz below the fitted lock frequency, and the pump put 1.3 mV onto the filter's inner node against it.
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
