@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -73,3 +74,12 @@ def cpu_seconds():
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def bench_main(main, name):
+    """Run a bench's main, and exit non-zero with one line when a simulation or a measure fails."""
+    try:
+        main()
+    except (SimulationError, MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
