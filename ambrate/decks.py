@@ -30,12 +30,12 @@ def reference(delay, node="ref_clk"):
             f"rref {node}_drive {node} {SOURCE_OHMS}")
 
 
-def controls(band, rate, pump=True):
+def controls(band, rate):
     """Every control of the analog top at its locked setting for a rate."""
     taps, segments, obias = plan.RATE_SETTINGS[rate]
     lines = [level("bias_en", 1), level("vco_en", 1), level("hold", 0), level("bypass", 0), level("ext_clk", 0),
              step("rst_n", 1e-9)]
-    lines.append(level("cp_en", int(pump)))
+    lines.append(level("cp_en", 1))
     lines += [level(f"band{index}", bit) for index, bit in enumerate(plan.bits(band, 4))]
     lines += [level(f"trim{index}", bit) for index, bit in enumerate(plan.bits(plan.PUMP_TRIM, 3))]
     # The logic turns a tap buffer on after reset, and its corrector starts from that edge.
@@ -47,11 +47,11 @@ def controls(band, rate, pump=True):
     return "\n".join(lines)
 
 
-def whole(band, rate, vctrl, ref_delay, stop, saves, step_max=4e-12, pump=True):
+def whole(band, rate, vctrl, ref_delay, stop, saves, step_max=4e-12):
     """The whole transistor deck: supplies, controls, reference, analog top and the pad."""
     return "\n".join([
         "vdd vdd 0 {vdd}",
-        controls(band, rate, pump),
+        controls(band, rate),
         reference(ref_delay),
         f"xana {PINS} ambrate_analog",
         "cpad clk_out 0 1p",
