@@ -30,7 +30,7 @@ Every figure below comes from `.ci/run` on commit 2272751 in a clean clone (2026
 | loop_peaking | at most 2 dB | none | model | pending: model not built |
 | cold_start | at most 40 us | none | model | pending: model and logic not built |
 | jitter | at most 1.5 ps rms, estimate | none | estimate | pending: noise bench not built |
-| jitter_stretch | at most 1.2 ps rms, estimate | none | estimate | pending (stretch): noise bench not built |
+| jitter_stretch | at most 1.2 ps rms, estimate | none | estimate | not measured (stretch row, gates nothing): noise bench not built |
 | ref_spur | at most -40 dBc | none | schematic | pending: spur bench not built |
 | power_1244 | at most 36 mW | 10.52 mW (typical) | schematic | met |
 | power_saving_155 | at least 1.5 mW | 2.74 mW (typical; 155.52 MHz mode 7.78 mW) | schematic | met |
