@@ -3,6 +3,10 @@ FEEDBACK_DIVIDE = 32
 OSCILLATOR_HZ = REFERENCE_HZ * FEEDBACK_DIVIDE
 PUMP_TRIM = 3
 
+# Trapezoidal integration pulls an LC oscillator's frequency down by about (omega h)^2 / 12,
+# so every deck whose oscillator frequencies are compared uses this one maximum step.
+MAX_STEP = 4e-12
+
 # Preset band for each corner: the code nearest 4976.64 MHz at vctrl = vdd/2,
 # read from the vco bench (schematic).
 PRESET_BAND = {"typical": 8, "slow": 9, "fast": 6}

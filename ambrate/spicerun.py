@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -57,6 +58,42 @@ def run(corner, name, text, timeout=1800):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
     return output
+
+
+def _check(name, done, log):
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    bad = [line for line in output.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!$", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    return output
+
+
+def run_deck(corner, deck, name, params=None, includes=(), timeout=1800):
+    """Run the plain deck benches/DECK at the corner, in a folder of its own that starts empty.
+
+    The deck includes corner.spice (models, temperature, vdd and the cells of this run)
+    and then settings.spice, whose .param lines override the deck's own defaults.
+    Returns the folder, where the deck's outputs are.
+    """
+    folder = corner.folder / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    (folder / "corner.spice").write_text("\n".join(lines) + "\n")
+    settings = [f".param {key}={value:.9g}" if isinstance(value, (int, float)) else f".param {key}={value}"
+                for key, value in (params or {}).items()]
+    (folder / "settings.spice").write_text("\n".join(["* set by the bench script"] + settings) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / deck)], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    _check(name, done, folder / "ngspice.log")
+    return folder
 
 
 def waves(corner, file, names):
