@@ -194,4 +194,3 @@ C {devices/lab_pin.sym} 3660 670 0 1 {name=l122 lab=vmid7}
 C {sg13g2_pr/rppd.sym} 3820 640 0 0 {name=R19 w=0.5e-6 l=64.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3820 610 0 1 {name=l123 lab=vmid7}
 C {devices/lab_pin.sym} 3820 670 0 1 {name=l124 lab=vss}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}

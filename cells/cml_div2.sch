@@ -217,4 +217,3 @@ T {ac coupling} 2760 -460 0 0 0.2 0.2 {}
 T {holds x high when en low} 3660 -400 0 0 0.2 0.2 {}
 T {output stage} 3880 -340 0 0 0.2 0.2 {}
 T {converter tail 12:1} 3460 160 0 0 0.2 0.2 {}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}

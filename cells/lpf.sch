@@ -33,4 +33,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2 model=cap_cmim w=33.6e-6 l=33.6e-6
 C {devices/lab_pin.sym} 0 170 0 0 {name=l15 lab=vctrl}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l16 lab=vss}
 T {C2 1.7p} 40 180 0 0 0.2 0.2 {}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}

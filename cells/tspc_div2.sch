@@ -77,4 +77,3 @@ T {precharge x} -60 -300 0 0 0.2 0.2 {}
 T {evaluate y} 190 -300 0 0 0.2 0.2 {}
 T {hold qb, fed back} 440 -300 0 0 0.2 0.2 {}
 T {buffer skewed for late rise} 740 -300 0 0 0.2 0.2 {}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}
