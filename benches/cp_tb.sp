@@ -1,64 +1,51 @@
-cp bench: up and down currents against vctrl at trim 3
+cp testbench: up and down currents against vctrl on the bias cell's reference
+.include "corner.spice"
+.param trim=3
+.include "settings.spice"
+.include "spice/wires/bias.spice"
+.include "spice/wires/cp.spice"
 
 Vdd vdd 0 {vdd}
-Vmid vmid 0 {vdd/2}
-Von on 0 {vdd}
-Voff off 0 0
+Vss vss 0 0
 Vtop top 0 {vdd-0.3}
+Von on 0 {vdd}
 
-* BIAS
-Iref_up vdd iref_up 20u
-Iref_dn vdd iref_dn 20u
+* TRIM CODE
+Vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Vt2 t2 0 {vdd*floor(trim/4)}
 
-* PUMPS
-Xup vdd 0 iref_up vmid on off off on on on off on off vc_up cp
-Xdn vdd 0 iref_dn vmid off on on off on on off on off vc_dn cp
+* BIAS, one cell for each pump
+Xbias_up vdd vss on vmid_up iref_up ivco_up idiv_up iout_up bias
+Xwbias_up vss vmid_up iref_up ivco_up idiv_up iout_up wires_bias
+Xbias_dn vdd vss on vmid_dn iref_dn ivco_dn idiv_dn iout_dn bias
+Xwbias_dn vss vmid_dn iref_dn ivco_dn idiv_dn iout_dn wires_bias
+
+* The other reference outputs end in diode loads near their real drain voltage.
+XMlu1 ivco_up ivco_up vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlu2 idiv_up idiv_up vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlu3 iout_up iout_up vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMld1 ivco_dn ivco_dn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMld2 idiv_dn idiv_dn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMld3 iout_dn iout_dn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+
+* PUMPS, up held on in one and down in the other
+Xup vdd vss iref_up vmid_up on vss vss on t0 t1 t2 on vss vc_up cp
+Xwup vss vc_up wires_cp
+Xdn vdd vss iref_dn vmid_dn vss on on vss t0 t1 t2 on vss vc_dn cp
+Xwdn vss vc_dn wires_cp
 
 * VCTRL
 Vc vc 0 0.6
 Vup vc vc_up 0
 Vdn vc vc_dn 0
 
-.options method=trap
 .control
-dc vc 0.2 1.1 0.01
-let vtop = v(top)[0]
-let vmid = v(vmid)[0]
-let iup = -i(vup)*1e6
-let idn = i(vdn)*1e6
-meas dc iup_0p26_ua find iup at=0.26
-meas dc idn_0p26_ua find idn at=0.26
-meas dc iup_0p3_ua find iup at=0.3
-meas dc idn_0p3_ua find idn at=0.3
-meas dc iup_mid_ua find iup at=$&vmid
-meas dc idn_mid_ua find idn at=$&vmid
-meas dc iup_top_ua find iup at=$&vtop
-meas dc idn_top_ua find idn at=$&vtop
-
-* WORST CASE OVER THE WINDOW
-let lo = 0
-let hi = 0
-let k = 0
-while k < length(v(vc))
-  if v(vc)[k] < 0.2999
-    let lo = k + 1
-  end
-  if v(vc)[k] < vtop + 0.0001
-    let hi = k
-  end
-  let k = k + 1
-end
-let iwin = iup[lo,hi]
-let dwin = idn[lo,hi]
-let iup_min_ua = vecmin(iwin)
-let iup_max_ua = vecmax(iwin)
-let idn_min_ua = vecmin(dwin)
-let idn_max_ua = vecmax(dwin)
-let mismatch_pct = vecmax(abs(200*(iwin-dwin)/(iwin+dwin)))
-echo "cp.iup_min_ua = $&iup_min_ua"
-echo "cp.iup_max_ua = $&iup_max_ua"
-echo "cp.idn_min_ua = $&idn_min_ua"
-echo "cp.idn_max_ua = $&idn_max_ua"
-echo "cp.mismatch_pct = $&mismatch_pct"
+set wr_singlescale
+set wr_vecnames
+dc vc 0.2 1.1 0.005
+let iup = -i(vup)
+let idn = i(vdn)
+wrdata pump_dc.txt iup idn v(top) v(vmid_up)
 .endc
 .end

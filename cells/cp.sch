@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} -470 -400 0 0 {name=l44 lab=iref}
 C {devices/lab_pin.sym} -430 -370 0 1 {name=l45 lab=nref}
 C {devices/lab_pin.sym} -430 -400 0 1 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -450 -280 0 0 {name=Mr l=1u w=25u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -430 -310 0 1 {name=l47 lab=nref}
+C {devices/lab_pin.sym} -430 -310 0 1 {name=l47 lab=nrefm}
 C {devices/lab_pin.sym} -470 -280 0 0 {name=l48 lab=nbias}
 C {devices/lab_pin.sym} -430 -250 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} -430 -280 0 1 {name=l50 lab=vss}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} -580 -250 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -560 0 0 {name=Mp l=1u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -590 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} -320 -560 0 0 {name=l56 lab=pbias}
-C {devices/lab_pin.sym} -280 -530 0 1 {name=l57 lab=pref}
+C {devices/lab_pin.sym} -280 -530 0 1 {name=l57 lab=prefm}
 C {devices/lab_pin.sym} -280 -560 0 1 {name=l58 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -440 0 0 {name=Mpc l=0.5u w=15.00u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -470 0 1 {name=l59 lab=pref}
@@ -119,23 +119,13 @@ C {devices/lab_pin.sym} -160 -560 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=Msfix l=1u w=130u ng=65 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=l78 lab=pbias}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l79 lab=pxfix}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l79 lab=pm}
 C {devices/lab_pin.sym} 20 -560 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=Mscfix l=0.5u w=39.00u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -470 0 1 {name=l81 lab=pxfix}
-C {devices/lab_pin.sym} -20 -440 0 0 {name=l82 lab=pcas}
-C {devices/lab_pin.sym} 20 -410 0 1 {name=l83 lab=sp}
-C {devices/lab_pin.sym} 20 -440 0 1 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=Msb0 l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l86 lab=pgate0}
-C {devices/lab_pin.sym} 220 -530 0 1 {name=l87 lab=pxb0}
+C {devices/lab_pin.sym} 220 -530 0 1 {name=l87 lab=pm}
 C {devices/lab_pin.sym} 220 -560 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=Mscb0 l=0.5u w=7.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -470 0 1 {name=l89 lab=pxb0}
-C {devices/lab_pin.sym} 180 -440 0 0 {name=l90 lab=pcas}
-C {devices/lab_pin.sym} 220 -410 0 1 {name=l91 lab=sp}
-C {devices/lab_pin.sym} 220 -440 0 1 {name=l92 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -680 0 0 {name=Mpp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -710 0 1 {name=l93 lab=pbias}
 C {devices/lab_pin.sym} 280 -680 0 0 {name=l94 lab=trimb0}
@@ -149,13 +139,8 @@ C {devices/lab_pin.sym} 320 -560 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=Msb1 l=1u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=l102 lab=pgate1}
-C {devices/lab_pin.sym} 420 -530 0 1 {name=l103 lab=pxb1}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l103 lab=pm}
 C {devices/lab_pin.sym} 420 -560 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=Mscb1 l=0.5u w=15.60u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -470 0 1 {name=l105 lab=pxb1}
-C {devices/lab_pin.sym} 380 -440 0 0 {name=l106 lab=pcas}
-C {devices/lab_pin.sym} 420 -410 0 1 {name=l107 lab=sp}
-C {devices/lab_pin.sym} 420 -440 0 1 {name=l108 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -680 0 0 {name=Mpp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -710 0 1 {name=l109 lab=pbias}
 C {devices/lab_pin.sym} 480 -680 0 0 {name=l110 lab=trimb1}
@@ -169,13 +154,8 @@ C {devices/lab_pin.sym} 520 -560 0 1 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=Msb2 l=1u w=104u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l118 lab=pgate2}
-C {devices/lab_pin.sym} 620 -530 0 1 {name=l119 lab=pxb2}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l119 lab=pm}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -440 0 0 {name=Mscb2 l=0.5u w=31.20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 -470 0 1 {name=l121 lab=pxb2}
-C {devices/lab_pin.sym} 580 -440 0 0 {name=l122 lab=pcas}
-C {devices/lab_pin.sym} 620 -410 0 1 {name=l123 lab=sp}
-C {devices/lab_pin.sym} 620 -440 0 1 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -680 0 0 {name=Mpp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -710 0 1 {name=l125 lab=pbias}
 C {devices/lab_pin.sym} 680 -680 0 0 {name=l126 lab=trimb2}
@@ -187,23 +167,13 @@ C {devices/lab_pin.sym} 680 -560 0 0 {name=l130 lab=trim2}
 C {devices/lab_pin.sym} 720 -530 0 1 {name=l131 lab=pgate2}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=l132 lab=vdd}
 T {13 fingers a unit, 10.4 uA} 0 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=Mkcfix l=0.5u w=19.50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l133 lab=sn}
-C {devices/lab_pin.sym} -20 160 0 0 {name=l134 lab=iref}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l135 lab=nxfix}
-C {devices/lab_pin.sym} 20 160 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mkfix l=1u w=65u ng=65 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l137 lab=nxfix}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l137 lab=nm}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l138 lab=nbias}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=Mkcb0 l=0.5u w=3.90u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 130 0 1 {name=l141 lab=sn}
-C {devices/lab_pin.sym} 180 160 0 0 {name=l142 lab=iref}
-C {devices/lab_pin.sym} 220 190 0 1 {name=l143 lab=nxb0}
-C {devices/lab_pin.sym} 220 160 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=Mkb0 l=1u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 250 0 1 {name=l145 lab=nxb0}
+C {devices/lab_pin.sym} 220 250 0 1 {name=l145 lab=nm}
 C {devices/lab_pin.sym} 180 280 0 0 {name=l146 lab=ngate0}
 C {devices/lab_pin.sym} 220 310 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 220 280 0 1 {name=l148 lab=vss}
@@ -217,13 +187,8 @@ C {devices/lab_pin.sym} 320 250 0 1 {name=l153 lab=ngate0}
 C {devices/lab_pin.sym} 280 280 0 0 {name=l154 lab=trimb0}
 C {devices/lab_pin.sym} 320 310 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=Mkcb1 l=0.5u w=7.80u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l157 lab=sn}
-C {devices/lab_pin.sym} 380 160 0 0 {name=l158 lab=iref}
-C {devices/lab_pin.sym} 420 190 0 1 {name=l159 lab=nxb1}
-C {devices/lab_pin.sym} 420 160 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=Mkb1 l=1u w=26u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l161 lab=nxb1}
+C {devices/lab_pin.sym} 420 250 0 1 {name=l161 lab=nm}
 C {devices/lab_pin.sym} 380 280 0 0 {name=l162 lab=ngate1}
 C {devices/lab_pin.sym} 420 310 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l164 lab=vss}
@@ -237,13 +202,8 @@ C {devices/lab_pin.sym} 520 250 0 1 {name=l169 lab=ngate1}
 C {devices/lab_pin.sym} 480 280 0 0 {name=l170 lab=trimb1}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=Mkcb2 l=0.5u w=15.60u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l173 lab=sn}
-C {devices/lab_pin.sym} 580 160 0 0 {name=l174 lab=iref}
-C {devices/lab_pin.sym} 620 190 0 1 {name=l175 lab=nxb2}
-C {devices/lab_pin.sym} 620 160 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=Mkb2 l=1u w=52u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l177 lab=nxb2}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l177 lab=nm}
 C {devices/lab_pin.sym} 580 280 0 0 {name=l178 lab=ngate2}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l180 lab=vss}
@@ -258,27 +218,6 @@ C {devices/lab_pin.sym} 680 280 0 0 {name=l186 lab=trimb2}
 C {devices/lab_pin.sym} 720 310 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l188 lab=vss}
 T {fixed 5 units, trim 1 2 4} 0 340 0 0 0.2 0.2 {}
-T {narrow cascodes keep sp and sn light} 0 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mup l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l189 lab=sp}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l190 lab=upb}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l191 lab=vctrl}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l192 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mupd l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l193 lab=sp}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l194 lab=up}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l195 lab=dump}
-C {devices/lab_pin.sym} 420 -200 0 1 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mdn l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l197 lab=vctrl}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l198 lab=dn}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l199 lab=sn}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Mdnd l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l201 lab=dump}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l202 lab=dnb}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l203 lab=sn}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=Mbt l=1u w=50u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l205 lab=ntail}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l206 lab=nbias}
@@ -345,4 +284,59 @@ C {devices/lab_pin.sym} 620 150 0 1 {name=l251 lab=vctrl}
 C {devices/lab_pin.sym} 580 180 0 0 {name=l252 lab=holdb}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l253 lab=vmid}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l254 lab=vdd}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}
+T {REFERENCE SWITCH REPLICAS} -1040 -660 0 0 0.3 0.3 {}
+T {always-on copies of the steering switches at the same current density, so the mirrors see the pump's drain voltage} -1040 -630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=Mpr l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -980 -590 0 1 {name=l300 lab=prefm}
+C {devices/lab_pin.sym} -1020 -560 0 0 {name=l301 lab=vss}
+C {devices/lab_pin.sym} -980 -530 0 1 {name=l302 lab=pref}
+C {devices/lab_pin.sym} -980 -560 0 1 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -280 0 0 {name=Mnr l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -980 -310 0 1 {name=l304 lab=nref}
+C {devices/lab_pin.sym} -1020 -280 0 0 {name=l305 lab=vdd}
+C {devices/lab_pin.sym} -980 -250 0 1 {name=l306 lab=nrefm}
+C {devices/lab_pin.sym} -980 -280 0 1 {name=l307 lab=vss}
+T {STEERING AND CASCODES} 1660 -460 0 0 0.3 0.3 {}
+T {The switches sit on pm and nm, one mirror drop from the rail at any vctrl, so they switch at the same instant across the window.} 1660 -430 0 0 0.15 0.15 {}
+T {4u switches drop about 20 mV at 125 uA} 1960 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=Mup l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -350 0 1 {name=l310 lab=pm}
+C {devices/lab_pin.sym} 1680 -320 0 0 {name=l311 lab=upb}
+C {devices/lab_pin.sym} 1720 -290 0 1 {name=l312 lab=xu}
+C {devices/lab_pin.sym} 1720 -320 0 1 {name=l313 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=Mupd l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -350 0 1 {name=l314 lab=pm}
+C {devices/lab_pin.sym} 1880 -320 0 0 {name=l315 lab=up}
+C {devices/lab_pin.sym} 1920 -290 0 1 {name=l316 lab=xud}
+C {devices/lab_pin.sym} 1920 -320 0 1 {name=l317 lab=vdd}
+T {8 units at the reference cascode's density} 1960 -200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=Mcu l=0.5u w=62.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l318 lab=xu}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l319 lab=pcas}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l320 lab=vctrl}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l321 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=Mcud l=0.5u w=62.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -230 0 1 {name=l322 lab=xud}
+C {devices/lab_pin.sym} 1880 -200 0 0 {name=l323 lab=pcas}
+C {devices/lab_pin.sym} 1920 -170 0 1 {name=l324 lab=dump}
+C {devices/lab_pin.sym} 1920 -200 0 1 {name=l325 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=Mcn l=0.5u w=31.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l326 lab=vctrl}
+C {devices/lab_pin.sym} 1680 -40 0 0 {name=l327 lab=iref}
+C {devices/lab_pin.sym} 1720 -10 0 1 {name=l328 lab=xn}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l329 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -40 0 0 {name=Mcnd l=0.5u w=31.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l330 lab=dump}
+C {devices/lab_pin.sym} 1880 -40 0 0 {name=l331 lab=iref}
+C {devices/lab_pin.sym} 1920 -10 0 1 {name=l332 lab=xnd}
+C {devices/lab_pin.sym} 1920 -40 0 1 {name=l333 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 80 0 0 {name=Mdn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 50 0 1 {name=l334 lab=xn}
+C {devices/lab_pin.sym} 1680 80 0 0 {name=l335 lab=dn}
+C {devices/lab_pin.sym} 1720 110 0 1 {name=l336 lab=nm}
+C {devices/lab_pin.sym} 1720 80 0 1 {name=l337 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 80 0 0 {name=Mdnd l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=l338 lab=xnd}
+C {devices/lab_pin.sym} 1880 80 0 0 {name=l339 lab=dnb}
+C {devices/lab_pin.sym} 1920 110 0 1 {name=l340 lab=nm}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=l341 lab=vss}
