@@ -120,29 +120,59 @@ def pulse_widths(time, value, level):
 
 # PHASE ERROR
 
-def phase_errors(reference, feedback):
+def phase_errors(reference, feedback, period_tolerance=0.05):
     """Feedback edge minus reference edge for each reference edge, positive when feedback lags.
 
-    Each reference edge is paired with the feedback edge nearest to it; a reference
-    edge whose nearest feedback edge lies more than half a reference period away is
-    a cycle slip and stops the measurement.
+    Each reference edge is paired with the feedback edge nearest to it. A reference edge
+    whose nearest feedback edge lies more than half a reference period away is a cycle
+    slip. Consecutive reference edges must pair with consecutive feedback edges, and each
+    feedback period between them must match the reference period within period_tolerance,
+    so a feedback clock at a multiple or a fraction of the reference fails.
     """
     reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
-    if len(reference) < 2 or len(feedback) < 1:
+    if len(reference) < 2 or len(feedback) < 2:
         raise MeasureError("too few edges for a phase error")
-    half = 0.5 * np.median(np.diff(reference))
-    errors = []
-    for edge in reference:
-        nearest = feedback[np.argmin(np.abs(feedback - edge))]
-        if abs(nearest - edge) > half:
-            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
-        errors.append(nearest - edge)
-    return np.array(errors)
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasureError("an edge time is not finite")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(feedback) <= 0):
+        raise MeasureError("edge times must rise")
+    period = float(np.median(np.diff(reference)))
+    paired = np.array([int(np.argmin(np.abs(feedback - edge))) for edge in reference])
+    errors = feedback[paired] - reference
+
+    slipped = np.nonzero(np.abs(errors) > period / 2)[0]
+    if len(slipped):
+        raise MeasureError(f"no feedback edge within half a period of the reference edge at {reference[slipped[0]]:.4g} s")
+    steps = np.diff(paired)
+    if np.any(steps != 1):
+        where = reference[int(np.nonzero(steps != 1)[0][0])]
+        raise MeasureError(f"{int(steps[steps != 1][0]) - 1} extra feedback edges in the reference period from {where:.4g} s")
+    ratio = np.diff(feedback[paired]) / period
+    unlike = np.nonzero(np.abs(ratio - 1) > period_tolerance)[0]
+    if len(unlike):
+        raise MeasureError(f"a feedback period of {ratio[unlike[0]]:.3f} reference periods from {reference[unlike[0]]:.4g} s")
+    return errors
 
 
-def lock_figures(errors, last=50, spread_limit=2e-12, offset_limit=20e-12):
-    """The lock rule over the last cycles: (locked, static offset, worst deviation from it)."""
+def lock_figures(errors, last=50, spread_limit=2e-12, offset_limit=20e-12, reference=None, feedback=None):
+    """The lock rule over the last cycles: (locked, static offset, worst deviation from it).
+
+    Given the reference and feedback edges, the errors are checked against them by
+    phase_errors, which refuses a feedback clock at another rate; errors may then be None.
+    """
+    if reference is not None or feedback is not None:
+        if reference is None or feedback is None:
+            raise MeasureError("both reference and feedback edges are needed")
+        measured = phase_errors(reference, feedback)
+        if errors is None:
+            errors = measured
+        elif len(errors) != len(measured) or not np.allclose(errors, measured, rtol=0, atol=1e-15):
+            raise MeasureError("the phase errors do not belong to these edges")
+    if errors is None:
+        raise MeasureError("no phase errors")
     errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not finite")
     if len(errors) < last:
         raise MeasureError(f"{len(errors)} cycles of phase error, {last} needed")
     tail = errors[-last:]
@@ -150,6 +180,33 @@ def lock_figures(errors, last=50, spread_limit=2e-12, offset_limit=20e-12):
     spread = float(np.max(np.abs(tail - offset)))
     locked = spread <= spread_limit and abs(offset) < offset_limit
     return locked, offset, spread
+
+
+# PUMP CORRECTION
+
+def correction_ratio(change_v, icp_a, errors_s, c1_f):
+    """Measured change on C1 over the one that Icp gives for the summed phase error.
+
+    Positive errors (feedback lagging) must charge C1 upward, so a right sign gives a
+    positive ratio and a pump of the right strength gives about 1.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    values = [float(change_v), float(icp_a), float(c1_f)]
+    if len(errors) == 0:
+        raise MeasureError("no phase errors to judge the pump by")
+    if not (np.all(np.isfinite(errors)) and all(math.isfinite(value) for value in values)):
+        raise MeasureError("a pump figure is not finite")
+    if icp_a <= 0 or c1_f <= 0:
+        raise MeasureError("pump current and C1 must be positive")
+    expected = icp_a * float(np.sum(errors)) / c1_f
+    if expected == 0:
+        raise MeasureError("the summed phase error is zero, so the pump cannot be judged")
+    return float(change_v) / expected
+
+
+def correction_in_range(change_v, icp_a, errors_s, c1_f, low=0.5, high=2.0):
+    """True when the change on C1 has the right sign and lies within low to high of Icp sum(errors) / C1."""
+    return low <= correction_ratio(change_v, icp_a, errors_s, c1_f) <= high
 
 
 def settling_time(times, errors, band):

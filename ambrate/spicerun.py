@@ -42,10 +42,26 @@ def deck_text(corner, title, body, includes=()):
     return "\n".join(lines + [body, ".end", ""])
 
 
+def outputs(text):
+    """Files that a deck's control block writes (wrdata, write)."""
+    names = re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", text, re.I | re.M)
+    return [name for name in names if not re.search(r"[$&{}]", name)]
+
+
 def run(corner, name, text, timeout=1800):
-    """Run one deck in the corner's folder. Any error line, a failed measure or a crash raises."""
+    """Run one deck in the corner's folder. Any error line, a failed measure or a crash raises.
+
+    The files that the deck writes are deleted first, so a run that writes none leaves
+    nothing from an earlier run to be read.
+    """
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
+    for output in outputs(text) + [log.name]:
+        path = corner.folder / output
+        if path.is_file() or path.is_symlink():
+            path.unlink()
+        elif path.exists():
+            raise SimulationError(f"{name}: {path} is in the way of the deck's output")
     deck.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, timeout=timeout)

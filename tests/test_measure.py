@@ -93,6 +93,74 @@ def test_phase_error_refuses_a_slip():
         measure.phase_errors(reference, feedback)
 
 
+def test_phase_error_refuses_feedback_at_twice_the_reference():
+    period = 1 / 155.52e6
+    reference = np.arange(20) * period
+    feedback = np.sort(np.concatenate([reference + 30e-12, reference + period / 2 + 30e-12]))
+    with pytest.raises(MeasureError, match="extra feedback"):
+        measure.phase_errors(reference, feedback)
+
+
+def test_phase_error_refuses_feedback_at_half_the_reference():
+    period = 1 / 155.52e6
+    reference = np.arange(20) * period
+    feedback = np.arange(10) * 2 * period + 30e-12
+    with pytest.raises(MeasureError):
+        measure.phase_errors(reference, feedback)
+
+
+def test_phase_error_refuses_a_feedback_period_unlike_the_reference():
+    period = 1 / 155.52e6
+    reference = np.arange(20) * period
+    wobble = np.where(np.arange(20) % 2, 400e-12, 0.0)
+    with pytest.raises(MeasureError, match="feedback period"):
+        measure.phase_errors(reference, reference + wobble)
+    small = np.where(np.arange(20) % 2, 100e-12, 0.0)
+    assert np.allclose(measure.phase_errors(reference, reference + small), small)
+
+
+def test_phase_error_ignores_feedback_edges_outside_the_reference_edges():
+    period = 1 / 155.52e6
+    feedback = np.arange(30) * period + 12e-12
+    reference = np.arange(5, 25) * period
+    assert np.allclose(measure.phase_errors(reference, feedback), 12e-12)
+
+
+def test_lock_rule_refuses_feedback_at_twice_the_reference():
+    period = 1 / 155.52e6
+    reference = np.arange(60) * period
+    feedback = np.sort(np.concatenate([reference + 5e-12, reference + period / 2 + 5e-12]))
+    constant = np.full(60, 5e-12)
+    assert measure.lock_figures(constant)[0]
+    with pytest.raises(MeasureError):
+        measure.lock_figures(constant, reference=reference, feedback=feedback)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(None, reference=reference, feedback=feedback)
+
+
+def test_lock_rule_from_edges():
+    period = 1 / 155.52e6
+    reference = np.arange(60) * period
+    locked, offset, spread = measure.lock_figures(None, reference=reference, feedback=reference + 5e-12)
+    assert locked
+    assert offset == pytest.approx(5e-12, abs=1e-15)
+    with pytest.raises(MeasureError, match="do not belong"):
+        measure.lock_figures(np.full(60, 9e-12), reference=reference, feedback=reference + 5e-12)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(None, reference=reference)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_spread_is_the_worst_deviation_in_both_orders(order):
+    errors = np.full(50, 5e-12)
+    errors[10] += order * 3e-12
+    errors[40] -= order * 1e-12
+    locked, offset, spread = measure.lock_figures(errors)
+    assert offset == pytest.approx(5e-12 + order * 2e-12 / 50, abs=1e-16)
+    assert spread == pytest.approx(3e-12 - 2e-12 / 50, abs=1e-16)
+    assert not locked
+
+
 def test_lock_rule_on_a_decaying_step():
     cycles = np.arange(389)
     errors = 100e-12 * np.exp(-cycles / 25.0) * np.cos(cycles / 8.0) + 5e-12
@@ -123,6 +191,38 @@ def test_settling_time_of_a_known_decay():
     expected = -0.3e-6 * math.log(1e-12 / 100e-12)
     assert settled == pytest.approx(expected, abs=2 / 155.52e6)
     assert measure.settling_time(times, 100e-12 * np.sin(times * 1e8), 1e-12) == math.inf
+
+
+# PUMP CORRECTION
+
+def test_pump_correction_of_known_size():
+    errors = np.full(10, 30e-12)
+    expected = 83.2e-6 * 300e-12 / 40e-12
+    assert measure.correction_ratio(expected, 83.2e-6, errors, 40e-12) == pytest.approx(1.0)
+    assert measure.correction_in_range(expected, 83.2e-6, errors, 40e-12)
+    assert measure.correction_in_range(1.9 * expected, 83.2e-6, errors, 40e-12)
+    assert measure.correction_in_range(0.55 * expected, 83.2e-6, errors, 40e-12)
+
+
+def test_pump_correction_refuses_wrong_sign_and_size():
+    errors = np.full(10, 30e-12)
+    expected = 83.2e-6 * 300e-12 / 40e-12
+    assert not measure.correction_in_range(-expected, 83.2e-6, errors, 40e-12)
+    assert not measure.correction_in_range(2.1 * expected, 83.2e-6, errors, 40e-12)
+    assert not measure.correction_in_range(0.45 * expected, 83.2e-6, errors, 40e-12)
+    assert measure.correction_in_range(-expected, 83.2e-6, -errors, 40e-12)
+    assert not measure.correction_in_range(expected, 83.2e-6, -errors, 40e-12)
+
+
+def test_pump_correction_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        measure.correction_ratio(1e-3, 83.2e-6, [], 40e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_ratio(1e-3, 83.2e-6, [10e-12, -10e-12], 40e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_ratio(float("nan"), 83.2e-6, [10e-12], 40e-12)
+    with pytest.raises(MeasureError):
+        measure.correction_ratio(1e-3, 0.0, [10e-12], 40e-12)
 
 
 # WORST CASES
