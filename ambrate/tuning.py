@@ -13,7 +13,7 @@ def oscillator_deck(band, points, stop, chain=True):
     lines += [
         "xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias",
         "xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias",
-        "xvco vdd 0 en vctrl band0 band1 band2 band3 iref_vco tankp tankn vco",
+        "xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco",
         "xcoil tankp tankn vdd coil",
         "xwvco 0 tankp tankn wires_vco",
         "xcml vdd 0 en iref_div tankp tankn div2 cml_div2",

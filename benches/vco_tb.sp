@@ -17,7 +17,8 @@ ireference 0 iref 20u
 * OSCILLATOR AND COIL
 * The coil subcircuit is spice/coil.spice, supplied with the cells.
 xcoil tankp tankn ct coil
-xvco vdd 0 en vctrl band0 band1 band2 band3 iref tankp tankn vco
+vmiddle vmid 0 {vdd/2}
+xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref tankp tankn vco
 
 * LOADS
 * 30 fF of wiring and 25 fF for the cml_div2 clock input on each tank node
