@@ -102,6 +102,8 @@ module ambrate_sequencer #(
   assign disturbed  = ref_lost || bypass_last;
   assign window_end = measuring && timer == 10'd0;
   assign over_loss  = acc_size >= 12'(LOSS_LIMIT);
+  // Two adjacent values are the sampling ambiguity of a steady loop, so a third
+  // value since the last restart means that the slip is still growing.
   assign moving     = (high_next - low_next > 12'sd1) || acc_size > 12'(LOCK_LIMIT);
   assign timed_out  = elapsed == TIMEOUT_BITS'(ACQUIRE_TIMEOUT - 1);
   assign keep       = !acc_next[11];
@@ -354,7 +356,8 @@ module ambrate_sequencer #(
   end
 
   // ANALOG CONTROLS
-  // Registered from the state so that no decode glitch reaches the pump or hold switch.
+  // Registered so that no decode glitch reaches the pump or the hold switch. Lock
+  // follows the action, so it falls in the same cycle as the state leaves LOCKED.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_en <= 1'b0;
@@ -367,7 +370,7 @@ module ambrate_sequencer #(
       vco_en  <= state != OFF && state != BIAS;
       hold    <= state != ACQUIRE && state != LOCKED;
       cp_en   <= state == ACQUIRE || state == LOCKED;
-      locked  <= state == LOCKED && !bypass;
+      locked  <= action == GO_LOCKED || (state == LOCKED && action == STAY);
     end
   end
 
