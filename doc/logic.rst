@@ -1,47 +1,395 @@
 Logic and calibration
 =====================
 
-The logic is not built yet. This note holds the rules that it must keep beyond the
-sequencer, band search and register map of the plan, so that the cases below are
-built in from the start. Each has a row in ``signoff/pending`` until its cocotb case
-passes.
+The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with
+``ambrate_logic`` as its top. It runs on clk_log (ref_clk divided by 4, 38.88 MHz),
+which is also the register bus clock, and on clk_fbc (fb divided by 4) for the
+feedback counters alone. Reset is rst_n, asserted asynchronously and released
+through two flip-flops in each clock domain.
 
-Lock and alarm
---------------
+.. list-table::
+   :header-rows: 1
 
-* The accumulated count difference starts at zero on entry to ACQUIRE.
-* In LOCKED, when the accumulated difference reaches 2 counts the logic latches the
-  alarm, drops lock, zeroes the accumulator and re-enters ACQUIRE. Lock is low from
-  that cycle until ACQUIRE declares lock again.
-* Leaving bypass and the return of a stopped reference do the same, because the
-  count ran unchecked while the alarm was masked or clk_log was stopped.
-* ALARM_CLR clears only the latch. The alarm does not return on the next clk_log
-  cycle after a real relock.
+   * - Module
+     - Contents
+   * - ambrate_logic
+     - top, reset release, watchdog heartbeat, pins
+   * - ambrate_feedback_counter
+     - clk_fbc domain: Gray counters and the reference watchdog
+   * - ambrate_feedback_phase
+     - sampling into clk_log and the quarter decode
+   * - ambrate_sequencer
+     - states, band search, lock detector, alarm latch, BAND register
+   * - ambrate_rate
+     - the three-step rate change
+   * - ambrate_registers
+     - register block
+   * - ambrate_sync, ambrate_reset_sync
+     - two-flop synchronisers
 
-Slip resolution in ACQUIRE
---------------------------
+Counting the feedback clock
+---------------------------
 
-A loop pinned 20 MHz short slips only 0.77 count in 192 cycles, so the 2-count rule
-alone can declare lock on it. ACQUIRE therefore also samples the two bits of the
-feedback counting divider, which resolves a slip to one reference cycle, and goes to
-FAIL when the slip keeps growing over the 192 cycles. A reference beyond the reach of
-every band then reports cal_fail and never lock.
+At lock clk_fbc runs at the rate of clk_log, so a window of W clk_log cycles
+expects W clk_fbc cycles, and one count of difference is 4976.64/W MHz at the
+oscillator. We count in quarters of a count, which the feedback counting divider
+gives us. One quarter is one fb period, so in lock it is also one reference cycle
+of slip.
+
+* A 10-bit Gray counter counts rising edges of clk_fbc. A second register copies
+  it on every falling edge of clk_fbc.
+* Both words and the divider bits {clk_fbc, fb2} pass through two flip-flops into
+  clk_log, all sampled on the same edge.
+* The divider is a ripple counter, so the pair steps 11, 10, 01, 00 with each rising
+  fb edge and is not Gray-coded. It gives the quarter, and the quarter picks which
+  word is stable at that moment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - {clk_fbc, fb2}
+     - Quarter
+     - Position
+   * - 11
+     - 0
+     - 4 (falling copy + 1)
+   * - 10
+     - 1
+     - 4 rising count + 1
+   * - 01
+     - 2
+     - 4 rising count + 2
+   * - 00
+     - 3
+     - 4 falling copy + 3
+
+The rising count changes just after the 00 to 11 step and the falling copy just
+after the 10 to 01 step, and each is read only in the two quarters away from its
+own change. A sample inside a ripple transition (01 on the way from 00 to 11, or 11
+on the way from 10 to 01) reads one quarter behind the position before the
+transition, never more. The quarter test in Icarus checks this against a count of
+fb2 toggles, with ripple delays from 30 ps to 2.5 ns and the counters clocked 150 ps
+late to stand in for their clock-to-q delay.
+
+Every clk_log cycle the position less four is added to an accumulator, so a
+sampling error never builds up. The accumulator saturates at +-2047 quarters.
+
+Note that at lock the clk_log edge lies close to an fb2 edge, because both clocks
+come from divide-by-4 ripple dividers of edge-aligned clocks. The reading of a
+steady loop can therefore move between two adjacent quarters, and the lock rule
+below allows for it.
+
+Sequencer
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - bias_en
+     - vco_en
+     - hold
+     - cp_en
+     - Length in clk_log cycles
+   * - OFF
+     - 0
+     - 0
+     - 1
+     - 0
+     - until CTRL.enable
+   * - BIAS
+     - 1
+     - 0
+     - 1
+     - 0
+     - 64
+   * - START
+     - 1
+     - 1
+     - 1
+     - 0
+     - 16
+   * - SEARCH
+     - 1
+     - 1
+     - 1
+     - 0
+     - 936
+   * - CHECK
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+   * - ACQUIRE
+     - 1
+     - 1
+     - 0
+     - 1
+     - 224 nominal, at most 1056
+   * - LOCKED
+     - 1
+     - 1
+     - 0
+     - 1
+     -
+   * - FAIL
+     - 1
+     - 1
+     - 1
+     - 0
+     - until restart
+
+These controls are registered one cycle after the state, so no decode glitch reaches
+the pump or the hold switch. START goes to SEARCH in auto mode and straight to
+ACQUIRE in manual mode. Cold start to lock is 1242 cycles (31.9 us) with the nominal
+ACQUIRE.
+
+Band search
+-----------
+
+SEARCH holds vctrl at vmid and finds band[3:0] by successive approximation from
+code 8, with code 0 the highest band.
+
+* Each step sets its bit, waits 8 cycles and counts one window. A window at or above
+  the target (difference of zero or more) keeps the bit.
+* The windows are 128, 128, 128 and 256 cycles for bits 3 to 0.
+* The last trial and its neighbour on the other side of the target form the final
+  pair, and the neighbour gets a second 256-cycle window. Where the last trial is
+  code 15 and still fast, the neighbour is code 14.
+* The code with the smaller magnitude of difference wins, and on a tie the last
+  trial.
+
+The search takes 936 cycles (24.1 us). Each search window's difference, in quarters,
+goes to the COUNT register.
+
+CHECK fails when the chosen code's 256-cycle difference exceeds 12 quarters. That is
+58 MHz, the guaranteed reach of vctrl from vmid. A failed CHECK goes to FAIL.
+
+Acquisition and lock
+--------------------
+
+ACQUIRE releases hold, turns the pump on and waits 32 cycles. It then accumulates
+the count difference from zero, in quarters.
+
+* Lock is declared after 192 consecutive cycles in which the accumulated difference
+  stays within 4 quarters (one count) and takes at most two adjacent values since
+  the count of 192 last restarted. A third value means that the slip is still
+  growing, and the count restarts.
+* ACQUIRE fails at 8 quarters (two counts), or when 1024 cycles after the wait pass
+  without lock.
+
+A steady slip of more than about 13 MHz at the oscillator (two quarters in 192
+cycles) therefore never reaches lock. A loop pinned 20 MHz short slips a quarter
+every 62 cycles, restarts its count within 125 cycles and fails at 8 quarters after
+about 500 cycles. Slower slips may pass ACQUIRE, and the relock rule below catches
+them.
+
+Loss of lock and alarm
+----------------------
+
+In LOCKED the accumulated difference is never cleared. When it reaches 8 quarters
+(a slip of 8 reference cycles):
+
+* the alarm latch is set and lock falls in the same cycle;
+* the accumulator is zeroed and ACQUIRE starts again with its wait.
+
+Leaving bypass and the return of a stopped reference also zero the accumulator and
+restart ACQUIRE, because the count ran unchecked in both cases. A reference that
+returns sets the alarm latch and STATUS.ref_lost. Leaving bypass sets neither,
+since the count ran away by design. ALARM_CLR clears the latch and STATUS.ref_lost
+and nothing else.
+
+The alarm pin is the latch, or STATUS.cal_fail, or the watchdog's ref_lost, and it
+is held low in bypass. The lock pin is LOCKED gated by ref_lost.
+
+Relock and the second search
+----------------------------
+
+A loop a few MHz beyond its reach slips too slowly for ACQUIRE to see, so we count
+relocks.
+
+* The first loss of lock after a search (or after START in manual mode) goes to
+  ACQUIRE as a relock.
+* A relock fails when its ACQUIRE fails, and also when lock is lost again with no
+  search in between.
+* In auto mode a failed relock runs SEARCH, CHECK and ACQUIRE once more. After that
+  second search a failed relock goes to FAIL. Only a restart or a new enable allows
+  another search.
+* In manual mode a failed relock goes to FAIL.
+
+A reference 3 MHz beyond the reach of a band therefore locks and loses lock twice
+before each search, and ends in FAIL after the second search (about 390 us in our
+Icarus run with a pinned oscillator).
+
+FAIL sets STATUS.cal_fail and the alarm latch, turns the pump off and holds vctrl at
+vmid. The oscillator and the output path stay on.
+
+Reference watchdog
+------------------
+
+clk_log stops with the reference, so the watchdog runs on clk_fbc. A heartbeat
+toggles every second clk_log cycle and is sampled through two flip-flops into
+clk_fbc. Toggling at every cycle would put it at the sampling limit of a clock of
+the same nominal rate.
+
+* ref_lost rises after 16 clk_fbc cycles with no heartbeat edge (0.41 us).
+* It falls on the second heartbeat edge after the reference returns. By then the
+  clk_log side has seen it and left LOCKED, so the lock pin cannot pulse high.
+
+The watchdog needs the oscillator running, so it is inactive in OFF and BIAS.
+
+Bypass
+------
+
+CTRL.bypass drives the bypass pin, which puts ext_clk on the detector's feedback
+input. The sequencer holds its state, timers and accumulator, the alarm pin is held
+low and no alarm is latched, and lock is low. CTRL.enable and CTRL.restart still act.
+Leaving bypass in ACQUIRE or LOCKED restarts ACQUIRE. Leaving it in SEARCH repeats
+the settling and window of the current step.
 
 Rate changes
 ------------
 
-The sequencer latches the target rate when a change starts. When the change ends and
-RATE differs from the latched target, a new change starts. A RATE write during a change
-therefore never selects a tap whose buffer is off, and the output ends at the last rate
-written. STATUS gets a busy bit for software that wants to wait.
+The output path is off in OFF and BIAS (tap_en, sel, seg_en and obias all zero). It
+comes up when the oscillator is turned on, through the same three steps from no
+rate, and it goes down at once with CTRL.enable.
 
-Cases for the cocotb bench
---------------------------
+.. list-table::
+   :header-rows: 1
 
-* One recovered slip of 8 reference cycles, then ALARM_CLR: alarm stays clear, lock
-  returns only after ACQUIRE.
-* Bypass on, count runs away, bypass off: ACQUIRE again, no permanent alarm.
+   * - RATE
+     - Output
+     - tap_en, sel
+     - seg_en
+     - obias
+     - Step 1 wait
+   * - 0
+     - 1244.16 MHz
+     - 001
+     - 1111
+     - 11
+     - 4 cycles
+   * - 1
+     - 622.08 MHz
+     - 010
+     - 0011
+     - 01
+     - 4 cycles
+   * - 2
+     - 155.52 MHz
+     - 100
+     - 0001
+     - 00
+     - 8 cycles
+
+When RATE differs from the rate in use, the target is latched and the change runs:
+
+1. The new tap is turned on. For a higher rate seg_en and obias move to the new
+   setting now. Then the step waits for the new tap's corrector (module parameters
+   SETTLE_FAST and SETTLE_SLOW).
+2. sel changes to the new tap, then 4 cycles of wait.
+3. The old tap is turned off, and for a lower rate seg_en and obias move to the new
+   setting. This step lasts one cycle.
+
+STATUS.busy is high and STATUS[7:6] shows the step during a change. A RATE write
+during a change waits for it to end, then starts a new change if RATE still differs
+from the latched target. The rate change never touches the loop.
+
+Registers
+---------
+
+Writes are sampled on the rising edge of clk_log when cfg_we is high. cfg_rdata is
+the register at cfg_addr, without a clock. Address 7 reads zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 enable, 1 auto, 2 bypass, 3 restart (writes only, reads 0)
+     - enable 0, auto 1, bypass 0
+   * - 1
+     - RATE
+     - rate[1:0]; a write of 3 is ignored
+     - 0
+   * - 2
+     - BAND
+     - band[3:0]
+     - 8
+   * - 3
+     - TRIM
+     - trim[2:0]
+     - 3
+   * - 4
+     - STATUS
+     - 0 locked, 1 alarm latch, 2 cal_done, 3 cal_fail, 4 ref_lost, 5 busy,
+       7:6 rate step
+     - 0
+   * - 5
+     - COUNT
+     - signed difference in quarters, saturated to -128 and 127
+     - 0
+   * - 6
+     - ALARM_CLR
+     - write 1 to bit 0, reads 0
+     -
+
+* CTRL.restart in START to FAIL goes to START with cal_done, cal_fail and the
+  second-search allowance cleared. It has no effect in OFF and BIAS.
+* Clearing CTRL.enable goes to OFF from any state and clears the same flags. The
+  alarm latch is kept.
+* BAND is written by the search in auto mode, and software writes are then ignored.
+  In manual mode software writes it outside SEARCH and CHECK.
+* COUNT shows the last search window's difference, and in ACQUIRE and LOCKED the
+  live accumulated difference.
+* STATUS.cal_done is set when CHECK passes and stays low in manual mode.
+* STATUS.ref_lost is sticky and is cleared with the alarm latch, because software
+  can only read STATUS after the reference has returned.
+
+Reset leaves OFF: bias_en, vco_en, cp_en, bypass, tap_en, sel, seg_en and obias low,
+hold high, lock and alarm low, band 8 and trim 3.
+
+Checks
+------
+
+The reset test (row logic_reset) builds the logic with ``tests/logic/reset_tb.sv``
+in Icarus, runs both clocks, holds and releases rst_n, reads every address and
+prints the number of output bits ever seen as X or Z:
+
+.. code-block:: sh
+
+   mkdir -p build/logic
+   iverilog -g2012 -o build/logic/reset_tb rtl/*.sv tests/logic/reset_tb.sv
+   vvp -n build/logic/reset_tb
+
+The quarter test sweeps the sampling edge over every phase of the counting divider
+and prints the number of samples whose position is wrong by more than the ripple
+allows. It reads zero, and it reads 466 when the 11 state takes the rising count
+instead of the falling copy:
+
+.. code-block:: sh
+
+   iverilog -g2012 -o build/logic/quarter_tb rtl/*.sv tests/logic/quarter_tb.sv
+   vvp -n build/logic/quarter_tb
+
+The RTL is linted with ``verilator --lint-only -Wall`` and synthesised with Yosys
+(read_slang). The OpenROAD flow has not been run on it yet.
+
+The cocotb bench around the model holds the cases of the rules above:
+
+* one recovered slip of 8 reference cycles, then ALARM_CLR, where lock returns only
+  through ACQUIRE;
+* bypass on, the count running away, bypass off, then ACQUIRE and no latched alarm;
 * vctrl pinned with the oscillator 20 MHz short, and a reference 70 MHz above the top
-  band at 1.14 V: FAIL and cal_fail, never lock.
-* RATE written during each step of a rate change: output ends cleanly at the last
-  rate written, with no runt pulse.
+  band at 1.14 V, each ending in cal_fail with lock never high;
+* a reference 3 MHz beyond a clipped band edge, at cold start and drifting in lock,
+  each ending in cal_fail;
+* RATE written during each step of a rate change, ending at the last rate written.
+
+The logic fault (``tests/cases/faults/fault_logic.patch``) removes the slip-growth
+restart from the lock rule, and the 20 MHz case must then fail.
