@@ -219,8 +219,8 @@ relocks.
 * In manual mode a failed relock goes to FAIL.
 
 A reference 3 MHz beyond the reach of a band therefore locks and loses lock twice
-before each search, and ends in FAIL after the second search (about 390 us in our
-Icarus run with a pinned oscillator).
+before each search, and ends in FAIL after the second search. Each loss takes about
+80 us at that slip.
 
 FAIL sets STATUS.cal_fail and the alarm latch, turns the pump off and holds vctrl at
 vmid. The oscillator and the output path stay on.

@@ -52,8 +52,8 @@ module ambrate_sequencer #(
   state_t                  state;
   action_t                 action;
   logic [9:0]              timer;
-  logic                    measuring;      // window open, or ACQUIRE past its wait
-  logic [2:0]              step;           // 0 to 3 for band bits 3 to 0, 4 for the pair
+  logic                    measuring;           // window open, or ACQUIRE past its wait
+  logic [2:0]              step;                // 0 to 3 for band bits 3 to 0, 4 for the pair
   logic [3:0]              pair_code;
   logic signed [11:0]      pair_diff;
   logic signed [11:0]      chosen_diff;
@@ -63,8 +63,8 @@ module ambrate_sequencer #(
   logic signed [11:0]      high;
   logic [7:0]              qualify;
   logic [TIMEOUT_BITS-1:0] elapsed;
-  logic                    relock;         // relocked with no search since
-  logic                    research_used;
+  logic                    relock;              // relocked with no search since
+  logic                    second_search_used;  // a failed relock searched again
   logic                    bypass_last;
 
   // ACCUMULATOR
@@ -97,7 +97,7 @@ module ambrate_sequencer #(
   logic keep;
   logic [3:0] kept_code;
   logic [3:0] bit_mask;
-  logic       research_next;  // a failed relock may still search once more
+  logic       second_search_allowed;
 
   assign disturbed  = ref_lost || bypass_last;
   assign window_end = measuring && timer == 10'd0;
@@ -110,7 +110,7 @@ module ambrate_sequencer #(
   assign bit_mask   = 4'b1000 >> step[1:0];
   assign kept_code  = keep ? band : band & ~bit_mask;
 
-  assign research_next = auto_mode && !research_used;
+  assign second_search_allowed = auto_mode && !second_search_used;
 
   always_comb begin
     action = STAY;
@@ -143,8 +143,8 @@ module ambrate_sequencer #(
           if (disturbed) begin
             action = GO_ACQUIRE;
           end else if (measuring && (over_loss || timed_out)) begin
-            if (relock && research_next) action = GO_SEARCH;
-            else                         action = GO_FAIL;
+            if (relock && second_search_allowed) action = GO_SEARCH;
+            else                                 action = GO_FAIL;
           end else if (measuring && !moving && qualify == 8'(LOCK_CYCLES - 1)) begin
             action = GO_LOCKED;
           end
@@ -154,9 +154,9 @@ module ambrate_sequencer #(
             action = GO_ACQUIRE;
           end else if (over_loss) begin
             loss   = 1'b1;
-            if (!relock)           action = GO_ACQUIRE;
-            else if (research_next) action = GO_SEARCH;
-            else                   action = GO_FAIL;
+            if (!relock)                    action = GO_ACQUIRE;
+            else if (second_search_allowed) action = GO_SEARCH;
+            else                            action = GO_FAIL;
           end
         end
         default: action = STAY;
@@ -182,7 +182,7 @@ module ambrate_sequencer #(
       qualify       <= '0;
       elapsed       <= '0;
       relock        <= 1'b0;
-      research_used <= 1'b0;
+      second_search_used <= 1'b0;
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
       bypass_last   <= 1'b0;
@@ -196,7 +196,7 @@ module ambrate_sequencer #(
           state         <= OFF;
           measuring     <= 1'b0;
           relock        <= 1'b0;
-          research_used <= 1'b0;
+          second_search_used <= 1'b0;
           cal_done      <= 1'b0;
           cal_fail      <= 1'b0;
         end
@@ -211,7 +211,7 @@ module ambrate_sequencer #(
           timer         <= 10'(START_CYCLES - 1);
           measuring     <= 1'b0;
           relock        <= 1'b0;
-          research_used <= 1'b0;
+          second_search_used <= 1'b0;
           cal_done      <= 1'b0;
           cal_fail      <= 1'b0;
         end
@@ -224,7 +224,7 @@ module ambrate_sequencer #(
           timer     <= 10'(SETTLE_CYCLES - 1);
           relock    <= 1'b0;
           cal_done  <= 1'b0;
-          if (state != START) research_used <= 1'b1;
+          if (state != START) second_search_used <= 1'b1;
         end
 
         // The second window of the pair has just closed, so pick the nearer code.
