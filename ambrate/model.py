@@ -293,10 +293,11 @@ class Loop:
                 self.bias_en = value
             elif name == "vco_en":
                 value = bool(value)
-                self.vco_en = value
-                if value:
+                if value and not self.vco_en:
+                    self.vco_en = True
                     self._vco_restart()
-                else:
+                elif not value:
+                    self.vco_en = False
                     self.vco_ready = math.inf
             elif name in ("hold", "cp_en", "bypass", "mux_reset"):
                 setattr(self, name, bool(value))
@@ -689,13 +690,18 @@ def run_logic(cases, workdir, environment=None):
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="ambrate_logic", build_dir=workdir / "sim_build",
                  timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=workdir / "build.log")
-    paths = [str(ROOT), str(ROOT / "benches" / "logic"), os.environ.get("PYTHONPATH", "")]
-    extra = {"PYTHONPATH": os.pathsep.join(path for path in paths if path), "LOGIC_RESULTS": str(results),
-             "LOGIC_CASES": ",".join(cases)}
-    extra.update(environment or {})
-    runner.test(test_module="logic_cases", hdl_toplevel="ambrate_logic", build_dir=workdir / "sim_build",
-                test_dir=workdir, extra_env=extra, results_xml=str(workdir / "results.xml"),
-                log_file=workdir / "test.log", timescale=("1ps", "1fs"), seed=1)
+    extra = {"LOGIC_RESULTS": str(results), **(environment or {})}
+
+    # The runner hands its own sys.path to the simulator as PYTHONPATH.
+    added = [str(ROOT), str(ROOT / "benches" / "logic")]
+    sys.path[:0] = added
+    try:
+        runner.test(test_module="logic_cases", hdl_toplevel="ambrate_logic", hdl_toplevel_lang="verilog", build_dir=workdir / "sim_build",
+                    test_dir=workdir, extra_env=extra, results_xml=str(workdir / "results.xml"),
+                    test_filter=r"\.(" + "|".join(cases) + ")$",
+                    log_file=workdir / "test.log", timescale=("1ps", "1fs"), seed=1)
+    finally:
+        del sys.path[:len(added)]
     records = {}
     for case in cases:
         path = results / f"{case}.json"

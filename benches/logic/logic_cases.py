@@ -1,0 +1,500 @@
+import json
+import math
+import os
+import traceback
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, Timer
+
+from ambrate import model
+from ambrate.model import Fit
+
+CTRL, RATE, BAND, TRIM, STATUS, COUNT, ALARM_CLR = range(7)
+ENABLE, AUTO, BYPASS, RESTART = 1, 2, 4, 8
+TARGET = model.REFERENCE_HZ * model.FEEDBACK_DIVIDE
+RATE_SETTINGS = {0: (0b001, 0b1111, 0b11), 1: (0b010, 0b0011, 0b01), 2: (0b100, 0b0001, 0b00)}
+CONTROLS = ("bias_en", "vco_en", "hold", "cp_en", "bypass", "band", "trim", "tap_en", "sel")
+WATCHED = CONTROLS + ("lock", "alarm", "seg_en", "obias")
+COLD_LIMIT = 40e-6
+
+# clk_log delays that step the write across an eighth of each tap's period
+WRITE_PHASES = [index * (model.RATE_PERIOD[2] + model.RATE_PERIOD[0]) / 8 for index in range(8)]
+
+
+class CaseFailure(Exception):
+    pass
+
+
+def main_fit():
+    return Fit.load(os.environ["LOGIC_FIT"])
+
+
+def low_supply_fit():
+    return Fit.load(os.environ.get("LOGIC_FIT_LOW", os.environ["LOGIC_FIT"]))
+
+
+# HARNESS
+
+class Bench:
+    """The logic under test with the loop model closed around it."""
+
+    def __init__(self, dut, fit, reference_hz=model.REFERENCE_HZ, log_delay_s=0.0):
+        self.dut = dut
+        self.fit = fit
+        self.loop = model.Loop(fit, band=0, powered=False, reference_hz=reference_hz, log_delay_s=log_delay_s)
+        self.base = get_sim_time("fs")
+        self.now = self.base
+        self.writes = deque()
+        self.driving = None
+        self.write_times = []
+        self.seen = {}
+        self.status = 0
+        self.status_seen = 0
+        self.trace = []
+        self.history = {name: [] for name in WATCHED}
+        self.status_history = []
+        self.unknown = set()
+        self.idle_edges = 0
+        self.read_only = False
+
+    # DRIVE AND SAMPLE
+
+    async def start(self):
+        dut = self.dut
+        dut.clk_log.value = 0
+        dut.clk_fbc.value = 0
+        dut.fb2.value = 0
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = STATUS
+        dut.cfg_wdata.value = 0
+        dut.rst_n.value = 0
+        await self.run(0.2e-6)
+        dut.rst_n.value = 1
+        self.note("rst_n", 1)
+        await self.run(0.3e-6)
+
+    def note(self, name, value):
+        self.trace.append((round(self.loop.time * 1e6, 4), name, value))
+
+    def read(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self.unknown.add(name)
+            return self.seen.get(name, 0)
+        return int(value)
+
+    def sample(self):
+        time = self.loop.time
+        for name in WATCHED:
+            value = self.read(name)
+            if self.seen.get(name) != value:
+                self.seen[name] = value
+                self.history[name].append((time, value))
+                self.note(name, value)
+        self.loop.set(**{name: self.seen[name] for name in CONTROLS})
+        if self.idle_edges >= 2:
+            status = self.read("cfg_rdata")
+            if status != self.status:
+                self.status_history.append((time, status))
+                self.note("status", f"{status:08b}")
+            self.status = status
+            self.status_seen |= status
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    def bus(self):
+        dut = self.dut
+        if self.driving is not None:
+            self.write_times.append((self.loop.time, *self.driving))
+            self.driving = None
+        if self.writes:
+            self.driving = self.writes.popleft()
+            address, data = self.driving
+            dut.cfg_addr.value = address
+            dut.cfg_wdata.value = data
+            dut.cfg_we.value = 1
+            self.idle_edges = 0
+            self.note("write", f"{address}:{data}")
+        else:
+            dut.cfg_we.value = 0
+            dut.cfg_addr.value = STATUS
+            self.idle_edges += 1
+
+    async def run(self, duration, stop=None):
+        """Advance the loop and the logic together for duration seconds, or until stop() holds."""
+        end = self.loop.time + duration
+        while True:
+            time, name, level = self.loop.next_event(end)
+            target = self.base + round(time * 1e15)
+            if self.read_only and target <= self.now:
+                target = self.now + 1
+            if target > self.now:
+                await Timer(target - self.now, "fs")
+                self.now = target
+                self.read_only = False
+            if name is None:
+                self.sample()
+                return bool(stop is not None and stop())
+            if name == "clk_log" and level == 0:
+                self.bus()
+            getattr(self.dut, name).value = level
+
+            # The logic's outputs are read in the same time step as its clock edge, so the
+            # model takes them at the edge and the write phase reaches the rate mux.
+            if name != "fb2" and not (self.loop.outputs and self.loop.outputs[0][0] <= time):
+                await ReadOnly()
+                self.read_only = True
+                self.sample()
+                if stop is not None and stop():
+                    return True
+
+    async def settle_writes(self):
+        await self.run(2e-6, lambda: not self.writes and self.driving is None)
+        await self.run(60e-9)
+
+    # QUERIES
+
+    def rises(self, name, after=0.0):
+        return [time for time, value in self.history[name] if value and time >= after]
+
+    def ever(self, name, after=0.0):
+        history = self.history[name]
+        if any(value for time, value in history if time >= after):
+            return True
+        before = [value for time, value in history if time < after]
+        return bool(before and before[-1])
+
+    def falls(self, name, after=0.0):
+        return [time for time, value in self.history[name] if not value and time >= after]
+
+    def status_bit(self, bit, after=0.0):
+        return any(status >> bit & 1 for time, status in self.status_history if time >= after)
+
+    def enable_time(self):
+        for time, address, data in self.write_times:
+            if address == CTRL and data & ENABLE:
+                return time + 2 / model.REFERENCE_HZ
+        raise CaseFailure("enable was never written")
+
+    async def cold_start(self, limit=COLD_LIMIT):
+        await self.start()
+        self.write(CTRL, ENABLE | AUTO)
+        await self.run(limit + 20e-6, lambda: self.seen.get("lock") == 1 and self.driving is None)
+        if self.seen.get("lock") != 1:
+            raise CaseFailure(f"no lock within {(limit + 20e-6) * 1e6:.0f} us of enable")
+        lock = self.loop.time - self.enable_time()
+        if lock > limit:
+            raise CaseFailure(f"lock after {lock * 1e6:.2f} us, more than {limit * 1e6:.0f} us")
+        return lock
+
+
+# RESULTS
+
+def save(case, passed, reason="", bench=None, **figures):
+    folder = Path(os.environ.get("LOGIC_RESULTS", "."))
+    record = {"case": case, "passed": bool(passed), "reason": reason, **figures}
+    if bench is not None:
+        record["trace"] = bench.trace[-80:]
+        record["unknown_outputs"] = sorted(bench.unknown)
+        record["model_us"] = round(bench.loop.time * 1e6, 3)
+    (folder / f"{case}.json").write_text(json.dumps(record, indent=1, default=str) + "\n")
+
+
+def case(function):
+    name = function.__name__
+
+    async def wrapper(dut):
+        holder = {}
+        try:
+            figures = await function(dut, holder) or {}
+            bench = holder.get("bench")
+            if bench is not None and bench.unknown:
+                raise CaseFailure(f"unknown outputs {sorted(bench.unknown)}")
+            save(name, True, bench=bench, **figures)
+        except CaseFailure as failure:
+            save(name, False, str(failure), bench=holder.get("bench"), **holder.get("figures", {}))
+        except Exception:
+            save(name, False, "harness error: " + traceback.format_exc(limit=4).replace("\n", " | "),
+                 bench=holder.get("bench"))
+
+    wrapper.__name__ = name
+    wrapper.__qualname__ = name
+    return cocotb.test()(wrapper)
+
+
+def expect(condition, reason):
+    if not condition:
+        raise CaseFailure(reason)
+
+
+async def expect_cal_fail(bench, limit, lock_from=0.0):
+    bench.loop.set()
+    ended = await bench.run(limit, lambda: bench.status >> 3 & 1)
+    expect(ended, f"no cal_fail within {limit * 1e6:.0f} us (status {bench.status:08b})")
+    failed_at = bench.loop.time
+    await bench.run(5e-6)
+    expect(bench.status >> 3 & 1, "cal_fail did not stay set")
+    expect(bench.seen.get("alarm") == 1, "alarm pin low after cal_fail")
+    expect(not bench.ever("lock", lock_from), "lock went high")
+    return failed_at
+
+
+# CASES
+
+@case
+async def cold_start(dut, holder):
+    bench = holder["bench"] = Bench(dut, main_fit())
+    lock = await bench.cold_start()
+    figures = holder["figures"] = {"lock_s": lock, "band": bench.seen["band"], "vctrl": bench.loop.vctrl,
+                                   "fit": bench.fit.source}
+    locked_at = bench.loop.time
+    await bench.run(20e-6)
+    expect(not bench.falls("lock", locked_at), "lock dropped after it was declared")
+    expect(bench.seen.get("alarm") == 0, "alarm high in lock")
+    expect(bench.status >> 2 & 1, "cal_done not set")
+    return figures
+
+
+@case
+async def reference_outside_every_band(dut, holder):
+    fit = main_fit()
+    lowest = min(fit.frequency(band, fit.vctrl_low) for band in range(16))
+    bench = holder["bench"] = Bench(dut, fit, reference_hz=(lowest - 300e6) / model.FEEDBACK_DIVIDE)
+    await bench.start()
+    bench.write(CTRL, ENABLE | AUTO)
+    await expect_cal_fail(bench, 80e-6)
+
+
+@case
+async def pinned_20mhz_short(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.start()
+    bench.write(CTRL, ENABLE | AUTO)
+    released = await bench.run(60e-6, lambda: bench.seen.get("hold") == 0 and bench.seen.get("cp_en") == 1)
+    expect(released, "hold never released")
+    band = bench.seen["band"]
+    bench.loop.set(vctrl_pin=fit.vmid, offset_hz=TARGET - 20e6 - fit.frequency(band, fit.vmid))
+    bench.note("model", f"vctrl pinned at vmid, band {band} 20 MHz short")
+    await expect_cal_fail(bench, 100e-6)
+
+
+@case
+async def reference_70mhz_above_top_band(dut, holder):
+    fit = low_supply_fit()
+    reference = (fit.frequency(0, fit.vmid) + 70e6) / model.FEEDBACK_DIVIDE
+    bench = holder["bench"] = Bench(dut, fit, reference_hz=reference)
+    holder["figures"] = {"fit": fit.source, "vdd": fit.vdd}
+    await bench.start()
+    bench.write(CTRL, ENABLE | AUTO)
+    await expect_cal_fail(bench, 80e-6)
+    return holder["figures"]
+
+
+@case
+async def clipped_edge_cold_start(dut, holder):
+    fit = main_fit()
+    reference = (fit.frequency(0, fit.vctrl_high) + 3e6) / model.FEEDBACK_DIVIDE
+    bench = holder["bench"] = Bench(dut, fit, reference_hz=reference)
+    await bench.start()
+    bench.write(CTRL, ENABLE | AUTO)
+    await expect_cal_fail(bench, 80e-6)
+
+
+@case
+async def clipped_edge_drift_in_lock(dut, holder):
+    fit = main_fit()
+    target = fit.frequency(0, fit.vmid) + 30e6
+    bench = holder["bench"] = Bench(dut, fit, reference_hz=target / model.FEEDBACK_DIVIDE)
+    await bench.cold_start(COLD_LIMIT + 20e-6)
+    expect(bench.seen["band"] == 0, f"search chose band {bench.seen['band']}, not the top band")
+    await bench.run(5e-6)
+    final = target - 3e6 - fit.frequency(0, fit.vctrl_high)
+    bench.loop.set(drift=(final, 2.5e6 / 1e-6))
+    bench.note("model", f"oscillator drifting to {final / 1e6:.1f} MHz")
+    ended = await bench.run(400e-6, lambda: bench.status >> 3 & 1)
+    expect(ended, f"no cal_fail within 400 us of the drift (status {bench.status:08b})")
+    await bench.run(5e-6)
+    expect(bench.seen.get("lock") == 0, "lock high after cal_fail")
+    return {"cal_fail_after_drift_us": round((bench.loop.time - 5e-6) * 1e6, 2)}
+
+
+@case
+async def recovered_slip_then_alarm_clear(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    await bench.run(5e-6)
+    band = bench.seen["band"]
+    start = bench.loop.time
+    bench.loop.set(vctrl_pin=bench.loop.vctrl, offset_hz=-20e6)
+    bench.note("model", "vctrl frozen, oscillator 20 MHz short")
+    alarmed = await bench.run(20e-6, lambda: bench.seen.get("alarm") == 1)
+    expect(alarmed, "alarm never rose during the slip")
+    expect(bench.seen.get("lock") == 0 or bench.falls("lock", start), "lock stayed high through the slip")
+    bench.loop.set(vctrl_pin=None, offset_hz=0.0)
+    bench.note("model", "oscillator released")
+    released = bench.loop.time
+    relocked = await bench.run(30e-6, lambda: bench.seen.get("lock") == 1)
+    expect(relocked, "no lock after the slip")
+    expect(bench.loop.time - released > 32 / (model.REFERENCE_HZ / 4), "lock back before ACQUIRE could run")
+    expect(bench.seen.get("alarm") == 1, "alarm latch cleared without ALARM_CLR")
+    bench.write(ALARM_CLR, 1)
+    await bench.settle_writes()
+    cleared = bench.loop.time
+    expect(bench.seen.get("alarm") == 0, "alarm still high after ALARM_CLR")
+    await bench.run(10e-6)
+    expect(not bench.ever("alarm", cleared), "alarm came back after ALARM_CLR")
+    expect(not bench.falls("lock", cleared), "lock dropped after ALARM_CLR")
+    expect(bench.seen["band"] == band, "band changed")
+
+
+@case
+async def bypass_count_runaway(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    await bench.run(3e-6)
+    bench.loop.set(ext_hz=model.REFERENCE_HZ * 1.01)
+    bench.write(CTRL, ENABLE | AUTO | BYPASS)
+    await bench.settle_writes()
+    expect(bench.seen.get("bypass") == 1, "bypass output never rose")
+    start = bench.loop.time
+    await bench.run(10e-6)
+    frequency = fit.frequency(bench.seen["band"], bench.loop.vctrl)
+    expect(abs(frequency - TARGET) > 40e6, f"the oscillator stayed near the target in bypass ({frequency / 1e6:.1f} MHz)")
+    alarm_in_bypass = bench.ever("alarm", start)
+    bench.write(CTRL, ENABLE | AUTO)
+    await bench.settle_writes()
+    ended = bench.loop.time
+    relocked = await bench.run(40e-6, lambda: bench.seen.get("lock") == 1 and bench.loop.time > ended + 1e-6)
+    expect(relocked, "no lock after bypass ended")
+    await bench.run(10e-6)
+    expect(not bench.falls("lock", bench.rises("lock", ended)[-1]), "lock dropped again after bypass")
+    expect(bench.seen.get("alarm") == 0, "alarm high after relock from bypass"
+           + (" (it rose during bypass)" if alarm_in_bypass else ""))
+    expect(not alarm_in_bypass, "alarm rose while in bypass")
+
+
+@case
+async def reference_stops_and_returns(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    await bench.run(3e-6)
+    stopped = bench.loop.time
+    bench.loop.set(reference_hz=None)
+    bench.note("model", "reference stopped")
+    await bench.run(2e-6)
+    expect(bench.seen.get("lock") == 0, "lock high with the reference stopped")
+    expect(bench.seen.get("alarm") == 1, "alarm low with the reference stopped")
+    lock_falls = bench.falls("lock", stopped)
+    bench.loop.set(reference_hz=model.REFERENCE_HZ)
+    bench.note("model", "reference back")
+    back = bench.loop.time
+    relocked = await bench.run(40e-6, lambda: bench.seen.get("lock") == 1)
+    expect(relocked, "no lock after the reference came back")
+    await bench.run(1e-6)
+    expect(bench.status_bit(4, stopped), "STATUS.ref_lost never read set")
+    return {"lock_low_after_us": round((lock_falls[0] - stopped) * 1e6, 3) if lock_falls else None,
+            "relock_us": round((bench.rises("lock", back)[0] - back) * 1e6, 2)}
+
+
+def check_switch(bench, start, rates, label):
+    """clk_out since record(): no runt against the fastest rate, ending at the last rate, settings to match."""
+    edges = bench.loop.clk_out()
+    shortest_period = min(model.RATE_PERIOD[rate] for rate in rates)
+    widths, shortest = model.runt_times(edges, shortest_period)
+    expect(len(edges) > 20, f"{label}: clk_out stopped")
+    expect(shortest >= 0.45, f"{label}: runt pulse of {min(widths) * 1e12:.0f} ps ({shortest * 100:.1f} % of the faster period)")
+    final = rates[-1]
+    rises = [time for time, level in edges if level][-9:]
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    expect(abs(period / model.RATE_PERIOD[final] - 1) < 0.01,
+           f"{label}: clk_out ends at {1e-6 / period:.2f} MHz, not rate {final}")
+    tap_en, segments, bias = RATE_SETTINGS[final]
+    actual = (bench.seen["tap_en"], bench.seen["sel"], bench.seen["seg_en"], bench.seen["obias"])
+    expect(actual == (tap_en, tap_en, segments, bias), f"{label}: output path left at tap_en, sel, seg_en, obias {actual}")
+    expect(not bench.falls("lock", start), f"{label}: lock dropped")
+    expect(bench.status >> 5 & 1 == 0, f"{label}: still busy")
+    return shortest
+
+
+async def rate_switches(dut, holder, phase):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit, log_delay_s=phase)
+    await bench.cold_start()
+    await bench.run(2e-6)
+    start = bench.loop.time
+    rate, shortest = 0, []
+    for new in (1, 2, 0, 2, 1, 0):
+        bench.loop.record()
+        bench.write(RATE, new)
+        await bench.run(1.5e-6)
+        shortest.append(round(check_switch(bench, start, (rate, new), f"rate {rate} to {new}"), 4))
+        rate = new
+    return {"write_delay_ps": round(phase * 1e12, 1), "shortest_share": shortest}
+
+
+@case
+async def rate_switches_phase_0(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[0])
+
+
+@case
+async def rate_switches_phase_1(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[1])
+
+
+@case
+async def rate_switches_phase_2(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[2])
+
+
+@case
+async def rate_switches_phase_3(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[3])
+
+
+@case
+async def rate_switches_phase_4(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[4])
+
+
+@case
+async def rate_switches_phase_5(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[5])
+
+
+@case
+async def rate_switches_phase_6(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[6])
+
+
+@case
+async def rate_switches_phase_7(dut, holder):
+    return await rate_switches(dut, holder, WRITE_PHASES[7])
+
+
+@case
+async def rate_written_during_change(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    await bench.run(2e-6)
+    start = bench.loop.time
+    rate = 0
+    for step, first, last in ((1, 2, 1), (2, 0, 2), (3, 1, 0)):
+        bench.loop.record()
+        bench.write(RATE, first)
+        seen = await bench.run(2e-6, lambda: bench.status >> 6 == step and not bench.writes and bench.driving is None)
+        expect(seen, f"step {step} of the change from {rate} to {first} never read in STATUS")
+        bench.write(RATE, last)
+        bench.note("case", f"RATE {last} written in step {step}")
+        await bench.run(2e-6)
+        check_switch(bench, start, (rate, first, last), f"rate {rate} to {first}, {last} written in step {step}")
+        rate = last
