@@ -163,7 +163,7 @@ def test_phase_step_follows_linear_loop(fit):
     times, errors = model.phase_step(fit, BAND, vctrl, 100e-12, 3e-6)
     assert errors[0] == pytest.approx(100e-12, abs=1e-15)
     expected = model.linear_step(fit, BAND, vctrl, 100e-12, times)
-    assert rms_difference(errors, expected) < 0.06
+    assert rms_difference(errors, expected) < 0.05
     assert abs(errors[-1]) < 1e-12
 
 
@@ -276,3 +276,71 @@ def test_mux_catches_a_tap_turned_off_early(fit):
         loop.run_until(70e-9)
         shortest.append(model.runt_times(loop.clk_out(), model.RATE_PERIOD[0])[1])
     assert min(shortest) < 0.45 < max(shortest)
+
+
+# CONTROLS
+
+def clock_times(loop, stop, name="clk_log"):
+    times = []
+    while loop.time < stop:
+        time, event, level = loop.next_event(stop)
+        if event == name and level:
+            times.append(time)
+    return times
+
+
+def test_reference_stops_and_returns(fit):
+    loop = locked(fit)
+    before = clock_times(loop, 100e-9)
+    loop.set(reference_hz=None)
+    silent = clock_times(loop, 400e-9)
+    loop.set(reference_hz=model.REFERENCE_HZ)
+    after = clock_times(loop, 600e-9)
+    assert len(before) >= 3 and len(silent) <= 1 and len(after) >= 6
+    assert np.diff(after) == pytest.approx(4 / model.REFERENCE_HZ, rel=1e-9)
+
+
+def test_reference_frequency_change(fit):
+    loop = locked(fit)
+    loop.set(reference_hz=model.REFERENCE_HZ * 1.01)
+    clock_times(loop, 20e-9)
+    times = clock_times(loop, 300e-9)
+    assert np.mean(np.diff(times)) == pytest.approx(4 / (model.REFERENCE_HZ * 1.01), rel=1e-9)
+
+
+@pytest.mark.parametrize("ratio, direction", [(1.01, -1), (0.99, 1)])
+def test_bypass_pulls_vctrl_after_the_external_clock(fit, ratio, direction):
+    loop = locked(fit)
+    start = loop.vctrl
+    loop.set(ext_hz=model.REFERENCE_HZ * ratio, bypass=True)
+    loop.run_until(2e-6)
+    assert (loop.vctrl - start) * direction > 0.2
+
+
+def test_offset_drift_stops_at_its_end(fit):
+    loop = locked(fit)
+    loop.set(drift=(-10e6, 1e6 / 1e-6))
+    loop.run_until(5e-6)
+    assert loop.offset_hz == pytest.approx(-5e6, rel=1e-3)
+    loop.run_until(20e-6)
+    assert loop.offset_hz == pytest.approx(-10e6, rel=1e-9)
+
+
+def test_start_up_times(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_en=True)
+    first = clock_times(loop, 3e-6, "fb2")[0]
+    ready = fit.bias_start_s + fit.vco_start_s
+    assert ready < first < ready + 2 * model.FEEDBACK_DIVIDE / TARGET + fit.divider_delay_s
+
+
+def test_pinned_vctrl_ignores_the_pump(fit):
+    loop = locked(fit)
+    loop.set(vctrl_pin=0.7, offset_hz=-20e6)
+    loop.run_until(1e-6)
+    assert loop.vctrl == 0.7
+
+
+def test_cold_start_refuses_a_missing_fit(tmp_path):
+    with pytest.raises(FitError):
+        model.cold_start(tmp_path / "absent.json", tmp_path)
