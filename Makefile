@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test loop-typical transistor-settling clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling clean
 
 all: netlist
 
@@ -23,8 +23,16 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-test: netlist
+test: netlist test-logic
 	$(PYTHON) -m pytest -q tests
+
+# Quarter-count decode of the feedback counting divider against ripple delays
+RTL := $(wildcard rtl/*.sv)
+test-logic: $(RTL) tests/logic/quarter_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/quarter_tb $(RTL) tests/logic/quarter_tb.sv
+	vvp -n build/logic/quarter_tb | tee build/logic/quarter.log
+	@grep -qx 'quarter_errors = 0' build/logic/quarter.log || { echo "quarter decode test failed"; exit 1; }
 
 # Closed loop at typical, with the lock transient as a plot
 loop-typical: netlist
