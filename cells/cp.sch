@@ -340,3 +340,7 @@ C {devices/lab_pin.sym} 1920 50 0 1 {name=l338 lab=xnd}
 C {devices/lab_pin.sym} 1880 80 0 0 {name=l339 lab=dnb}
 C {devices/lab_pin.sym} 1920 110 0 1 {name=l340 lab=nm}
 C {devices/lab_pin.sym} 1920 80 0 1 {name=l341 lab=vss}
+T {Balances the charge that xu and xn return to vctrl after each pulse. The wide PMOS cascode leaves more on xu, so xn gets the difference.} 1420 -120 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 40 0 0 {name=Cxn model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 10 0 0 {name=l342 lab=xn}
+C {devices/lab_pin.sym} 1600 70 0 0 {name=l343 lab=vss}

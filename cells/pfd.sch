@@ -417,22 +417,22 @@ C {devices/lab_pin.sym} 1220 -370 0 1 {name=l315 lab=up_a}
 C {devices/lab_pin.sym} 1180 -340 0 0 {name=l316 lab=q_up}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l317 lab=vss}
 C {devices/lab_pin.sym} 1220 -340 0 1 {name=l318 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -460 0 0 {name=Mupop l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -460 0 0 {name=Mupop l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -490 0 1 {name=l319 lab=vdd}
 C {devices/lab_pin.sym} 1330 -460 0 0 {name=l320 lab=up_a}
 C {devices/lab_pin.sym} 1370 -430 0 1 {name=l321 lab=up}
 C {devices/lab_pin.sym} 1370 -460 0 1 {name=l322 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -340 0 0 {name=Mupon l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -340 0 0 {name=Mupon l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -370 0 1 {name=l323 lab=up}
 C {devices/lab_pin.sym} 1330 -340 0 0 {name=l324 lab=up_a}
 C {devices/lab_pin.sym} 1370 -310 0 1 {name=l325 lab=vss}
 C {devices/lab_pin.sym} 1370 -340 0 1 {name=l326 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -260 0 0 {name=Mupcp l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -260 0 0 {name=Mupcp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -290 0 1 {name=l327 lab=vdd}
 C {devices/lab_pin.sym} 1180 -260 0 0 {name=l328 lab=q_up}
 C {devices/lab_pin.sym} 1220 -230 0 1 {name=l329 lab=up_c}
 C {devices/lab_pin.sym} 1220 -260 0 1 {name=l330 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -140 0 0 {name=Mupcn l=0.13u w=6.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -140 0 0 {name=Mupcn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l331 lab=up_c}
 C {devices/lab_pin.sym} 1180 -140 0 0 {name=l332 lab=q_up}
 C {devices/lab_pin.sym} 1220 -110 0 1 {name=l333 lab=vss}
@@ -457,22 +457,22 @@ C {devices/lab_pin.sym} 1220 230 0 1 {name=l347 lab=dn_a}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l348 lab=q_dn}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l349 lab=vss}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l350 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 140 0 0 {name=Mdnop l=0.13u w=10.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 140 0 0 {name=Mdnop l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 110 0 1 {name=l351 lab=vdd}
 C {devices/lab_pin.sym} 1330 140 0 0 {name=l352 lab=dn_a}
 C {devices/lab_pin.sym} 1370 170 0 1 {name=l353 lab=dn}
 C {devices/lab_pin.sym} 1370 140 0 1 {name=l354 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 260 0 0 {name=Mdnon l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 260 0 0 {name=Mdnon l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1370 230 0 1 {name=l355 lab=dn}
 C {devices/lab_pin.sym} 1330 260 0 0 {name=l356 lab=dn_a}
 C {devices/lab_pin.sym} 1370 290 0 1 {name=l357 lab=vss}
 C {devices/lab_pin.sym} 1370 260 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=Mdncp l=0.13u w=10.0u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 340 0 0 {name=Mdncp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 310 0 1 {name=l359 lab=vdd}
 C {devices/lab_pin.sym} 1180 340 0 0 {name=l360 lab=q_dn}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l361 lab=dn_c}
 C {devices/lab_pin.sym} 1220 340 0 1 {name=l362 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=Mdncn l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 460 0 0 {name=Mdncn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l363 lab=dn_c}
 C {devices/lab_pin.sym} 1180 460 0 0 {name=l364 lab=q_dn}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l365 lab=vss}
@@ -488,5 +488,4 @@ C {devices/lab_pin.sym} 1430 460 0 0 {name=l372 lab=vss}
 C {devices/lab_pin.sym} 1470 490 0 1 {name=l373 lab=dn_c}
 C {devices/lab_pin.sym} 1470 460 0 1 {name=l374 lab=vdd}
 T {pass gate matches the second inverter} 1200 -600 0 0 0.2 0.2 {}
-T {up pair crosses low, dn pair crosses high, make before break} 1200 -640 0 0 0.2 0.2 {}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}
+T {balanced drivers, so each pair crosses at mid-rail on the same edge: the pump steers at fixed nodes} 1200 -640 0 0 0.2 0.2 {}
