@@ -537,6 +537,31 @@ class Loop:
         self.changes = []
         self.record_start = (self.time, self.tap_en, self.sel, self.mux_reset)
 
+    def taps(self):
+        """Tap buffer outputs since record(), {divide: [(time, level)]}, low while a buffer is off."""
+        times, phases = np.array(self.samples).T
+        outputs = {}
+        for channel, divide in enumerate(TAPS):
+            delay = self.fit.tap_delay_s[str(divide)]
+            marks = np.arange(math.ceil(phases[0] / (divide / 2)), math.floor(phases[-1] / (divide / 2)) + 1)
+            events = [(when + delay, 1, int(mark) % 2 == 0) for mark, when in
+                      zip(marks, np.interp(marks * (divide / 2), phases, times)) if when + delay <= times[-1]]
+            events += [(when, 0, value) for when, name, value in self.changes if name == "tap_en"]
+            events.sort(key=lambda event: (event[0], event[1]))
+            enabled = (self.record_start[1] >> channel) & 1
+            chain = int((phases[0] - delay * (phases[-1] - phases[0]) / (times[-1] - times[0])) % divide < divide / 2)
+            level, edges = chain and enabled, []
+            for when, kind, value in events:
+                if kind:
+                    chain = int(value)
+                else:
+                    enabled = (value >> channel) & 1
+                if (chain and enabled) != level:
+                    level = chain and enabled
+                    edges.append((when, int(level)))
+            outputs[divide] = edges
+        return outputs
+
     def clk_out(self):
         """clk_out edges, (time, level), from record() to now, through the behavioural rate mux."""
         if self.samples is None:

@@ -149,7 +149,7 @@ def main():
                 take_fit(corner)
         else:
             run_bench()
-    except (BenchError, FitError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, FitError, RuntimeError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 

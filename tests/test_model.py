@@ -344,3 +344,21 @@ def test_pinned_vctrl_ignores_the_pump(fit):
 def test_cold_start_refuses_a_missing_fit(tmp_path):
     with pytest.raises(FitError):
         model.cold_start(tmp_path / "absent.json", tmp_path)
+
+
+def test_tap_outputs_follow_their_enables(fit):
+    loop = locked(fit)
+    loop.set(tap_en=1)
+    loop.record()
+    loop.run_until(30e-9)
+    loop.set(tap_en=6)
+    loop.run_until(60e-9)
+    taps = loop.taps()
+    fast = [time for time, level in taps[4] if level]
+    assert np.mean(np.diff(fast)) == pytest.approx(model.RATE_PERIOD[0], rel=1e-3)
+    assert max(fast) < 30e-9 + model.RATE_PERIOD[0]
+    assert min(time for time, level in taps[8] if level) > 30e-9
+    slow = [time for time, level in taps[32] if level and time > 31e-9]
+    assert np.diff(slow) == pytest.approx(model.RATE_PERIOD[2], rel=1e-3)
+    lead = fit.tap_delay_s["32"] - fit.divider_delay_s
+    assert (slow[0] - lead) * model.REFERENCE_HZ == pytest.approx(round(slow[0] * model.REFERENCE_HZ), abs=1e-3)
