@@ -114,7 +114,8 @@ class Fit:
             raise FitError("pump_vctrl must ascend")
         if self.pump_vctrl[0] > 0.1 + 1e-6 or self.pump_vctrl[-1] < self.vdd - 0.1 - 1e-6:
             raise FitError("pump tables must reach 0.1 V and vdd - 0.1 V")
-        if min(self.pump_up_a + self.pump_down_a) < 0 or max(self.pump_up_a + self.pump_down_a) > 1e-3:
+        # Leakage can read a little below zero at the rails, and the table clamps it to zero.
+        if min(self.pump_up_a + self.pump_down_a) < -5e-6 or max(self.pump_up_a + self.pump_down_a) > 1e-3:
             raise FitError("pump currents must lie between 0 and 1 mA")
         if not isinstance(self.tap_delay_s, dict) or set(self.tap_delay_s) != {"4", "8", "32"}:
             raise FitError('tap_delay_s needs keys "4", "8" and "32"')
