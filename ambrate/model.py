@@ -168,7 +168,7 @@ def _table(points, values, x, rail):
         value = min(value, values[-1] * max(0.0, rail - x) / (rail - points[-1]))
     elif rail == 0 and x < points[0]:
         value = min(value, values[0] * max(0.0, x) / points[0])
-    return value
+    return max(value, 0.0)
 
 
 def nominal_fit(vdd=1.2, source=None):
