@@ -446,7 +446,7 @@ class Loop:
                 candidates.append(ready)
         if self.pump_current() != 0.0:
             candidates.append(self.time + PUMP_STEP)
-        return min(candidates)
+        return max(min(candidates), self.time)
 
     def _step(self, limit):
         target = self._next_time(limit)
