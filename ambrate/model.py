@@ -1,9 +1,7 @@
 import heapq
 import json
 import math
-import os
 import shutil
-import subprocess
 import sys
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import traceback
 from collections import deque
@@ -52,7 +51,6 @@ class Bench:
         self.write_times = []
         self.seen = {}
         self.status = 0
-        self.status_seen = 0
         self.trace = []
         self.history = {name: [] for name in WATCHED}
         self.status_history = []
@@ -101,16 +99,13 @@ class Bench:
                 self.status_history.append((time, status))
                 self.note("status", f"{status:08b}")
             self.status = status
-            self.status_seen |= status
 
     def write(self, address, data):
         self.writes.append((address, data))
 
     def bus(self):
         dut = self.dut
-        if self.driving is not None:
-            self.write_times.append((self.loop.time, *self.driving))
-            self.driving = None
+        self.driving = None
         if self.writes:
             self.driving = self.writes.popleft()
             address, data = self.driving
@@ -142,6 +137,8 @@ class Bench:
             if name == "clk_log" and level == 0:
                 self.bus()
             getattr(self.dut, name).value = level
+            if name == "clk_log" and level == 1 and self.driving is not None:
+                self.write_times.append((time, *self.driving))
 
             # The logic's outputs are read in the same time step as its clock edge, so the
             # model takes them at the edge and the write phase reaches the rate mux.
@@ -177,7 +174,7 @@ class Bench:
     def enable_time(self):
         for time, address, data in self.write_times:
             if address == CTRL and data & ENABLE:
-                return time + 2 / model.REFERENCE_HZ
+                return time
         raise CaseFailure("enable was never written")
 
     async def cold_start(self, limit=COLD_LIMIT):
@@ -232,7 +229,6 @@ def expect(condition, reason):
 
 
 async def expect_cal_fail(bench, limit, lock_from=0.0):
-    bench.loop.set()
     ended = await bench.run(limit, lambda: bench.status >> 3 & 1)
     expect(ended, f"no cal_fail within {limit * 1e6:.0f} us (status {bench.status:08b})")
     failed_at = bench.loop.time
