@@ -90,6 +90,28 @@ def count_between(edges, start, stop):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
+def clock_frequency(time, value, level, expected_hz, tolerance=0.01):
+    """Frequency of a clock that must run at expected_hz, from its rising or its falling edges.
+
+    Whichever edge gives more whole periods is used. Every period must lie within
+    tolerance of the expected one, so a clock at another rate, a missing edge or a
+    runt fails.
+    """
+    if expected_hz <= 0 or not 0 < tolerance < 0.5:
+        raise MeasureError("the expected frequency and the tolerance must be positive")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    edges = rises if len(rises) >= len(falls) else falls
+    if len(edges) < 2:
+        raise MeasureError(f"fewer than two like edges, so no period to check against {expected_hz / 1e6:.2f} MHz")
+    ratio = periods(edges) * expected_hz
+    wrong = np.nonzero(np.abs(ratio - 1) > tolerance)[0]
+    if len(wrong):
+        raise MeasureError(f"a period of {1 / ratio[wrong[0]]:.4f} times the expected one, "
+                           f"from {edges[wrong[0]]:.4g} s, against {expected_hz / 1e6:.2f} MHz")
+    return frequency(edges)
+
+
 def duty_cycles(time, value, level):
     """High time over period for every whole cycle that starts on a rising edge."""
     rises = crossings(time, value, level, "rise")

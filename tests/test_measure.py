@@ -52,6 +52,41 @@ def test_count_between():
     assert measure.count_between(edges, 2e-9, 5e-9) == 3
 
 
+@pytest.mark.parametrize("rate_hz", [1244.16e6, 622.08e6, 155.52e6])
+def test_clock_frequency_at_the_selected_rate(rate_hz):
+    time, value, _ = square(rate_hz, 0.5, 3, delay=0.2 / rate_hz)
+    assert measure.clock_frequency(time, value, 0.6, rate_hz) == pytest.approx(rate_hz, rel=1e-6)
+
+
+def test_clock_frequency_refuses_another_rate():
+    time, value, _ = square(622.08e6, 0.5, 8)
+    with pytest.raises(MeasureError):
+        measure.clock_frequency(time, value, 0.6, 1244.16e6)
+    with pytest.raises(MeasureError):
+        measure.clock_frequency(time, value, 0.6, 311.04e6)
+    with pytest.raises(MeasureError):
+        measure.clock_frequency(time, value, 0.6, 622.08e6 * 1.02)
+    assert measure.clock_frequency(time, value, 0.6, 622.08e6 * 1.005) == pytest.approx(622.08e6, rel=1e-6)
+
+
+def test_clock_frequency_from_one_period_of_falling_edges():
+    period = 1 / 155.52e6
+    time = np.array([0, 1e-9, 1.02e-9, 1e-9 + period / 2, 1.02e-9 + period / 2, 1e-9 + period, 1.02e-9 + period, 9e-9])
+    value = np.array([1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0])
+    assert measure.clock_frequency(time, value, 0.6, 155.52e6) == pytest.approx(155.52e6, rel=1e-6)
+
+
+def test_clock_frequency_refuses_a_runt_or_a_dead_clock():
+    time, value, _ = square(1244.16e6, 0.5, 8)
+    value = value.copy()
+    period = 1 / 1244.16e6
+    value[(time > 3.1 * period) & (time < 3.2 * period)] = 0.0
+    with pytest.raises(MeasureError):
+        measure.clock_frequency(time, value, 0.6, 1244.16e6)
+    with pytest.raises(MeasureError):
+        measure.clock_frequency(time, np.zeros_like(time), 0.6, 1244.16e6)
+
+
 @pytest.mark.parametrize("duty", [0.42, 0.5, 0.57])
 def test_duty_cycle_is_known(duty):
     time, value, _ = square(1244.16e6, duty, 12)
