@@ -1,52 +1,78 @@
+import re
+
 import numpy as np
 
 from . import measure, plan, spicerun
-from .decks import KICK
 
+DECK = "oscillator.sp"
 CHAIN = ["div2", "div4", "div8", "div16", "fb"]
+POINTS_PER_RUN = 6
+
+# The tank settles near 1 V differential peak. The start-up kick rings down below
+# 0.1 V within 3 ns when the pair cannot sustain it, so a settled amplitude under
+# 0.3 V is a dead tank, never an oscillator.
+MIN_AMPLITUDE = 0.3
+SETTLED = 0.02           # cycle amplitudes within 2 % of the final one
+MIN_CYCLES = 5
 
 
-def oscillator_deck(band, points, stop, chain=True):
-    """The oscillator with its coil, bias and real divider load, run once for each vctrl in points."""
-    lines = ["vdd vdd 0 {vdd}", "ven en 0 {vdd}", "vvctrl vctrl 0 0.6"]
-    lines += [f"vband{index} band{index} 0 {'{vdd}' if bit else 0}" for index, bit in enumerate(plan.bits(band, 4))]
-    lines += [
-        "xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias",
-        "xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias",
-        "xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco",
-        "xcoil tankp tankn vdd coil",
-        "xwvco 0 tankp tankn wires_vco",
-        "xcml vdd 0 en iref_div tankp tankn div2 cml_div2",
-        "xwcml 0 div2 wires_cml_div2",
-        "xdiv4 vdd 0 div2 div4 tspc_div2",
-        "xwdiv4 0 div4 wires_tspc_div2",
-    ]
-    # The tank sees only the CML divider, so a frequency run stops the chain at div4.
-    if chain:
-        lines += [
-            "xtap0 vdd 0 0 div4 tap0 aon0 tapbuf",
-            "xdiv8 vdd 0 div4 div8 tspc_div2", "xwdiv8 0 div8 wires_tspc_div2",
-            "xtap1 vdd 0 0 div8 tap1 aon1 tapbuf",
-            "xdiv16 vdd 0 div8 div16 tspc_div2", "xwdiv16 0 div16 wires_tspc_div2",
-            "xdiv32 vdd 0 div16 fb tspc_div2", "xwdiv32 0 fb wires_tspc_div2",
-            "xtap2 vdd 0 0 fb tap2 aon2 tapbuf",
-            "xfb2 vdd 0 fb fb2 tspc_div2", "xwfb2 0 fb2 wires_tspc_div2",
-        ]
-    vectors = ["v(tankp)", "v(tankn)"] + [f"v({node})" for node in (CHAIN if chain else CHAIN[:2])]
-    lines += [f".ic {KICK.format(prefix='')}", ".options method=trap", f".save {' '.join(vectors)}",
-              ".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, vctrl in enumerate(points):
-        lines += [f"alter vvctrl dc={vctrl:.5f}", f"tran 1p {stop:.4e} 0 2p", f"wrdata point{index}.txt {' '.join(vectors)}", "destroy all"]
-    lines += ["quit", ".endc"]
-    return "\n".join(lines), vectors
+# TANK WAVEFORM
+
+def cycle_amplitudes(time, difference):
+    """(rising zero crossings, half the peak-to-peak of each whole cycle between them)."""
+    time, difference = np.asarray(time, dtype=float), np.asarray(difference, dtype=float)
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    if len(edges) < 2:
+        raise measure.MeasureError("the tank crosses zero fewer than twice")
+    amplitudes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = difference[(time >= start) & (time < stop)]
+        if len(inside) == 0:
+            raise measure.MeasureError(f"no sample in the cycle from {start:.4g} s")
+        amplitudes.append((inside.max() - inside.min()) / 2)
+    return edges, np.array(amplitudes)
+
+
+def settled_cycles(wave, settle):
+    """Zero crossings and amplitude of the tank once its amplitude has settled, after settle.
+
+    A dead tank, or one whose amplitude still moves by more than SETTLED at the end of
+    the run, raises.
+    """
+    difference = wave["v(tankp)"] - wave["v(tankn)"]
+    edges, amplitudes = cycle_amplitudes(wave["time"], difference)
+    final = float(np.mean(amplitudes[-3:]))
+    if final < MIN_AMPLITUDE:
+        raise measure.MeasureError(f"dead tank: {final:.3f} V of amplitude against {MIN_AMPLITUDE} V")
+    outside = np.nonzero(np.abs(amplitudes / final - 1) > SETTLED)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    start = max(edges[first], settle)
+    edges = edges[edges >= start]
+    if len(edges) < MIN_CYCLES + 1:
+        raise measure.MeasureError(f"the tank amplitude settles only {len(edges)} cycles before the end of the run")
+    return edges, final
 
 
 def oscillator_frequency(wave, settle):
-    difference = wave["v(tankp)"] - wave["v(tankn)"]
-    edges = measure.crossings(wave["time"], difference, 0.0, "rise")
-    edges = edges[edges > settle]
+    """Mean frequency over the settled cycles after settle, and their rising zero crossings."""
+    edges, _ = settled_cycles(wave, settle)
     return measure.frequency(edges), edges
 
+
+def amplitude(wave, settle):
+    return settled_cycles(wave, settle)[1]
+
+
+def tail_current(wave, settle):
+    """Mean coil centre-tap current over the settled cycles."""
+    edges, _ = settled_cycles(wave, settle)
+    time, current = wave["time"], -wave["i(vcentre)"]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    time, current = time[inside], current[inside]
+    return float(np.trapezoid(current, time) / (time[-1] - time[0]))
+
+
+# DIVIDER
 
 def stage_delays(wave, vdd, settle):
     """Clock-to-output delay of each divider stage, rising output edges, from the latest rising input edge."""
@@ -76,17 +102,121 @@ def count_ratio(wave, node, vdd, settle):
     return [measure.count_between(oscillator, start, stop) for start, stop in zip(divided[:-1], divided[1:])]
 
 
+# RUNS
+
+def vectors(chain):
+    nodes = CHAIN[:3] + (CHAIN[3:] if chain else [])
+    return ["v(tankp)", "v(tankn)"] + [f"v({node})" for node in nodes] + ["i(vcentre)"]
+
+
+def run_bands(corner, name, bands, points, stop, chain=False):
+    """Waves of the oscillator deck for every band in the range and every vctrl in points.
+
+    Returns {(band, index of the point): wave}. The bands run in code order within one
+    ngspice run, six vctrl points at most a run.
+    """
+    bands = list(bands)
+    if not bands or bands != list(range(bands[0], bands[-1] + 1)):
+        raise measure.MeasureError(f"bands must be a range of codes, not {bands}")
+    waves = {}
+    for chunk in range(0, len(points), POINTS_PER_RUN):
+        part = list(points[chunk:chunk + POINTS_PER_RUN])
+        params = {"band_from": bands[0], "band_to": bands[-1], "npoints": len(part), "stop": stop,
+                  "maxstep": plan.MAX_STEP, "chain": int(bool(chain))}
+        params.update({f"point{index}": vctrl for index, vctrl in enumerate(part)})
+        run = name if len(points) <= POINTS_PER_RUN else f"{name}_{chunk // POINTS_PER_RUN}"
+        folder = spicerun.run_deck(corner, DECK, run, params=params)
+        for band in bands:
+            for index in range(len(part)):
+                waves[band, chunk + index] = measure.read_wrdata(folder / f"band{band}_point{index}.txt", vectors(chain))
+    return waves
+
+
 def measure_points(corner, name, band, points, stop, settle, chain=True):
-    """Frequency and the divider's waves at each vctrl."""
-    body, vectors = oscillator_deck(band, points, stop, chain)
-    spicerun.run(corner, name, spicerun.deck_text(corner, f"* oscillator, band {band}", body, ["spice/ambrate_analog.spice"]))
+    """(frequency, wave) at each vctrl in points, in their order, for one band."""
+    waves = run_bands(corner, name, [band], points, stop, chain)
     results = []
     for index in range(len(points)):
-        wave = spicerun.waves(corner, f"point{index}.txt", vectors)
-        frequency, _ = oscillator_frequency(wave, settle)
-        results.append((frequency, wave))
+        frequency, _ = oscillator_frequency(waves[band, index], settle)
+        results.append((frequency, waves[band, index]))
     return results
 
+
+SEARCH_STOP = 2.5e-9
+SEARCH_SETTLE = 1.0e-9
+
+
+def search_band(corner, name, target_hz):
+    """The band code whose frequency at vctrl = vmid is nearest the target.
+
+    A successive approximation from the top bit finds the highest code still at or above
+    the target, as the logic's search does, and the nearer of it and the next code is
+    taken. Bands must fall in frequency as the code rises.
+    """
+    middle = corner.vdd / 2
+    found = {}
+
+    def frequency(code):
+        if code not in found:
+            wave = run_bands(corner, f"{name}_band{code}", [code], [middle], SEARCH_STOP)[code, 0]
+            found[code] = oscillator_frequency(wave, SEARCH_SETTLE)[0]
+        return found[code]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if frequency(code | bit) >= target_hz:
+            code |= bit
+    if code == 15:
+        if frequency(14) <= frequency(15):
+            raise measure.MeasureError("bands 14 and 15 are out of code order")
+        return 15
+    upper, lower = frequency(code), frequency(code + 1)
+    if upper <= lower:
+        raise measure.MeasureError(f"bands {code} and {code + 1} are out of code order")
+    return code if abs(upper - target_hz) <= abs(lower - target_hz) else code + 1
+
+
+# BANDS
+
+def band_overlaps(edges):
+    """Overlap of each band with the next code, from {code: (frequency at vctrl low, at vctrl high)}.
+
+    The search assumes that frequency falls as the code rises, so bands out of code order
+    and bands whose frequency falls with vctrl raise instead of giving an overlap.
+    """
+    codes = sorted(edges)
+    if codes != list(range(codes[0], codes[-1] + 1)) or len(codes) < 2:
+        raise measure.MeasureError(f"band codes {codes} are not a run of neighbours")
+    for code in codes:
+        low, high = edges[code]
+        if not high > low:
+            raise measure.MeasureError(f"band {code} does not rise with vctrl ({low / 1e6:.1f} to {high / 1e6:.1f} MHz)")
+    overlaps = []
+    for code in codes[:-1]:
+        above, below = edges[code], edges[code + 1]
+        if not (above[0] > below[0] and above[1] > below[1]):
+            raise measure.MeasureError(f"bands {code} and {code + 1} are out of code order")
+        overlaps.append(below[1] - above[0])
+    return overlaps
+
+
+def band_cover(edges):
+    """(lowest, highest) frequency that the bands reach together."""
+    every = [frequency for pair in edges.values() for frequency in pair]
+    return measure.worst(every, "min"), measure.worst(every, "max")
+
+
+def slopes(points, frequencies):
+    """Gain between each pair of neighbouring points, in Hz/V."""
+    points, frequencies = np.asarray(points, dtype=float), np.asarray(frequencies, dtype=float)
+    if len(points) != len(frequencies) or len(points) < 2:
+        raise measure.MeasureError("slopes need matching points and frequencies, two at least")
+    if np.any(np.diff(points) <= 0):
+        raise measure.MeasureError("points must rise")
+    return np.diff(frequencies) / np.diff(points)
+
+
+# FIT
 
 def fit(points, frequencies, degree=2):
     """Tuning curve f(vctrl) as polynomial coefficients, lowest power first."""
@@ -103,3 +233,22 @@ def lock_voltage(coefficients, target, low, high):
 
 def gain(coefficients, vctrl):
     return float(np.polynomial.polynomial.polyval(vctrl, np.polynomial.polynomial.polyder(coefficients)))
+
+
+# ECHOED FIGURES
+
+def echoed(log, names):
+    """Figures that a deck echoed as "name = number" into its log; a missing one raises."""
+    text = log.read_text() if log.is_file() else None
+    if text is None:
+        raise measure.MeasureError(f"no log {log}")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+        if not found:
+            raise measure.MeasureError(f"{log} has no figure {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise measure.MeasureError(f"{log}: {name} = {found[-1]} is not a number") from None
+    return values

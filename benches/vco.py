@@ -1,62 +1,77 @@
 #!/usr/bin/env python3
-"""Oscillator bands at one corner, with the coil and the real divider load."""
+"""Oscillator bands, gain, divider count and start-up gain at one corner, on the bias cell's current."""
 
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ambrate import measure, plan, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
-STOP = 7e-9
-SETTLE = 3.5e-9
-KVCO_OFFSET = 0.22
-KVCO_STEP = 0.02
+STOP = 2.5e-9
+SETTLE = 1.0e-9
+COUNT_FROM = 0.5e-9      # the divider starts from its preset state, so its first periods count
+LOCK_OFFSET = 0.22       # lock lands within this of vmid after the band search
+KVCO_STEP = 0.03
 
 
 def main():
     corner = spicerun.Corner.from_environment()
     low, high = 0.3, corner.vdd - 0.3
     middle = corner.vdd / 2
+    amplitudes = []
 
     # BAND EDGES
-    edges, counts = {}, []
+    waves = tuning.run_bands(corner, "bands", range(16), [low, high], STOP)
+    edges = {}
     for band in range(16):
-        results = tuning.measure_points(corner, f"band{band:02d}", band, [low, high], STOP, SETTLE, chain=False)
-        edges[band] = (results[0][0], results[1][0])
+        edges[band] = tuning.oscillator_frequency(waves[band, 0], SETTLE)[0], tuning.oscillator_frequency(waves[band, 1], SETTLE)[0]
+        amplitudes += [tuning.amplitude(waves[band, index], SETTLE) for index in (0, 1)]
         figure(f"band{band:02d}_low_mhz", edges[band][0] / 1e6)
         figure(f"band{band:02d}_high_mhz", edges[band][1] / 1e6)
-        if band in (0, 15):
-            for _, wave in results:
-                counts += tuning.count_ratio(wave, "div4", corner.vdd, SETTLE)
-
-    every = [frequency for pair in edges.values() for frequency in pair]
-    figure("cover_low_ghz", measure.worst(every, "min") / 1e9)
-    figure("cover_high_ghz", measure.worst(every, "max") / 1e9)
-    # Code 0 is the highest band, so band k + 1 lies below band k.
-    overlaps = [edges[band + 1][1] - edges[band][0] for band in range(15)]
-    figure("overlap_min_mhz", measure.worst(overlaps, "min") / 1e6)
-    figure("width_min_mhz", measure.worst([high_f - low_f for low_f, high_f in edges.values()], "min") / 1e6)
+    cover_low, cover_high = tuning.band_cover(edges)
+    figure("cover_low_ghz", cover_low / 1e9)
+    figure("cover_high_ghz", cover_high / 1e9)
+    figure("overlap_min_mhz", measure.worst(tuning.band_overlaps(edges), "min") / 1e6)
+    figure("width_min_mhz", measure.worst([edge_high - edge_low for edge_low, edge_high in edges.values()], "min") / 1e6)
+    steps = [edges[band][index] - edges[band + 1][index] for band in range(15) for index in (0, 1)]
+    figure("step_max_mhz", measure.worst(steps, "max") / 1e6)
+    tails = [tuning.tail_current(waves[band, index], SETTLE) for band in (0, 15) for index in (0, 1)]
+    figure("tail_min_ma", measure.worst(tails, "min") * 1e3)
+    figure("tail_max_ma", measure.worst(tails, "max") * 1e3)
 
     # DIVIDER COUNT AT THE END BANDS
-    figure("count_min", min(counts))
-    figure("count_max", max(counts))
+    counts = []
+    for band in (0, 15):
+        for index in (0, 1):
+            counts += tuning.count_ratio(waves[band, index], "div4", corner.vdd, COUNT_FROM)
+    figure("count_min", measure.worst(counts, "min"))
+    figure("count_max", measure.worst(counts, "max"))
 
     # GAIN AROUND VMID, BAND NEAREST THE TARGET
-    nearest = min(edges, key=lambda band: abs(np.mean(edges[band]) - plan.OSCILLATOR_HZ))
+    nearest = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
     figure("nearest_band", nearest)
-    points = [centre + sign * KVCO_STEP for centre in (middle - KVCO_OFFSET, middle, middle + KVCO_OFFSET) for sign in (-1, 1)]
+    centres = (middle - LOCK_OFFSET, middle, middle + LOCK_OFFSET)
+    points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
     results = tuning.measure_points(corner, "kvco", nearest, points, STOP, SETTLE, chain=False)
     frequencies = [frequency for frequency, _ in results]
+    amplitudes += [tuning.amplitude(wave, SETTLE) for _, wave in results]
     gains = [(frequencies[index + 1] - frequencies[index]) / (2 * KVCO_STEP) / 1e6 for index in (0, 2, 4)]
     figure("kvco_low_mhz_per_v", gains[0])
     figure("kvco_mid_mhz_per_v", gains[1])
     figure("kvco_high_mhz_per_v", gains[2])
     figure("kvco_min_mhz_per_v", measure.worst(gains, "min"))
     figure("mid_mhz", (frequencies[2] + frequencies[3]) / 2 / 1e6)
+
+    # START-UP GAIN, WORST BAND AT THE LOW END OF VCTRL
+    folder = spicerun.run_deck(corner, "vco_tb.sp", "startup", params={"code": 15, "vtune": low})
+    small_signal = tuning.echoed(folder / "ngspice.log", ["startup_gain", "gm_ms", "loss_ms", "resonance_mhz"])
+    figure("startup_gain", small_signal["startup_gain"])
+    figure("startup_gm_ms", small_signal["gm_ms"])
+    figure("startup_loss_ms", small_signal["loss_ms"])
+
+    figure("amplitude_min_v", measure.worst(amplitudes, "min"))
     figure("cpu_s", spicerun.cpu_seconds())
 
 

@@ -1,62 +1,71 @@
-Ambrate vco testbench, one band at one vctrl
+Ambrate oscillator start-up gain: pair gm over the tank's differential loss at its operating point
+.include "corner.spice"
 
-.param code=8
-.param vtune={vdd/2}
+* DEFAULTS
+.param code=15
+.param vtune=0.3
+.param source_ohms=200     $ logic outputs
+.param vctrl_ohms=100k     $ vctrl is driven through the loop filter, as the pump does
+.include "settings.spice"
+
+.include "spice/ambrate_analog.spice"
 
 * SUPPLIES AND CONTROLS
-vsupply vdd 0 {vdd}
-vcentre ct 0 {vdd}
-venable en 0 {vdd}
-vtuning vctrl 0 {vtune}
-vband0 band0 0 {vdd*(code-2*floor(code/2))}
-vband1 band1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vband2 band2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vband3 band3 0 {vdd*floor(code/8)}
-ireference 0 iref 20u
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en {source_ohms}
+vband0 band0_src 0 {vdd*(code-2*floor(code/2))}
+rband0 band0_src band0 {source_ohms}
+vband1 band1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rband1 band1_src band1 {source_ohms}
+vband2 band2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+rband2 band2_src band2 {source_ohms}
+vband3 band3_src 0 {vdd*floor(code/8)}
+rband3 band3_src band3 {source_ohms}
+vtuning vctrl_src 0 {vtune}
+rtuning vctrl_src vctrl {vctrl_ohms}
 
-* OSCILLATOR AND COIL
-* The coil subcircuit is spice/coil.spice, supplied with the cells.
-xcoil tankp tankn ct coil
-vmiddle vmid 0 {vdd/2}
-xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref tankp tankn vco
+* BIAS
+xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias
+xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 
-* LOADS
-* 30 fF of wiring and 25 fF for the cml_div2 clock input on each tank node
-cwirep tankp 0 30f
-cwiren tankn 0 30f
-cdividerp tankp 0 25f
-cdividern tankn 0 25f
+* OSCILLATOR, COIL, FILTER AND DIVIDER INPUT
+xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
+xcoil tankp tankn vdd coil
+xwvco 0 tankp tankn wires_vco
+xlpf vctrl 0 lpf
+xwlpf 0 vctrl wires_lpf
+xcml vdd 0 en iref_div tankp tankn div2 cml_div2
+xwcml 0 div2 wires_cml_div2
 
-* Start from a 1 mV differential offset, which leaves about 10 mV of swing in the tank.
-.ic v(tankp)={vdd+0.0005} v(tankn)={vdd-0.0005}
-
-.options method=trap
-.tran 4p 7n 0 4p
+* DIFFERENTIAL TEST CURRENT
+itest tankn tankp dc 0 ac 1
 
 .control
-run
-let vdiff = v(tankp) - v(tankn)
-
-* FREQUENCY
-meas tran tfirst when vdiff=0 rise=1 td=4n
-meas tran tlast when vdiff=0 rise=11 td=4n
-let freq_mhz = 10 / (tlast - tfirst) / 1e6
-echo "freq_mhz = $&freq_mhz"
-
-* AMPLITUDE AND START-UP
-meas tran amp_v max vdiff from=6n to=7n
-let envelope = vdiff / amp_v
-meas tran startup_s when envelope=0.9 rise=1
-let startup_ns = startup_s * 1e9
-echo "startup_ns = $&startup_ns"
-
-* CURRENTS
-meas tran icentre avg i(vcentre) from=6n to=7n
-meas tran isupply avg i(vsupply) from=6n to=7n
-let itail_ma = -icentre * 1e3
-let ivdd_ua = -isupply * 1e6
+ac lin 401 3e9 7e9
+let gm = @n.xvco.xm1.nsg13_lv_nmos[gm]
+let gds = @n.xvco.xm1.nsg13_lv_nmos[gds]
+let itail = @n.xvco.xm13.nsg13_lv_nmos[ids]
+let admittance = 1 / (v(tankp) - v(tankn))
+let susceptance = imag(admittance)
+let conductance = real(admittance)
+meas ac resonance when susceptance=0 cross=1
+meas ac net find conductance at=resonance
+* The pair's own gm/2 is taken back out of the net conductance, leaving the tank's loss.
+let loss = net + gm / 2
+let startup_gain = gm / 2 / loss
+let gm_ms = gm * 1e3
+let gds_ms = gds * 1e3
+let loss_ms = loss * 1e3
+let resonance_mhz = resonance / 1e6
+let itail_ma = itail * 1e3
+echo "startup_gain = $&startup_gain"
+echo "gm_ms = $&gm_ms"
+echo "gds_ms = $&gds_ms"
+echo "loss_ms = $&loss_ms"
+echo "resonance_mhz = $&resonance_mhz"
 echo "itail_ma = $&itail_ma"
-echo "ivdd_ua = $&ivdd_ua"
+quit
 .endc
 
 .end

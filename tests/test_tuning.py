@@ -1,0 +1,212 @@
+import numpy as np
+import pytest
+
+from ambrate import tuning
+from ambrate.measure import MeasureError
+
+TARGET = 4976.64e6
+
+
+def tank(frequency, amplitude, stop=3e-9, step=2e-12, vdd=1.2, current=6e-3):
+    """A tank wave: differential sine of peak amplitude(t) around vdd, phase integrated from frequency(t)."""
+    time = np.arange(0, stop, step)
+    frequency = np.broadcast_to(frequency(time) if callable(frequency) else frequency, time.shape)
+    amplitude = np.broadcast_to(amplitude(time) if callable(amplitude) else amplitude, time.shape)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    difference = amplitude * np.sin(phase)
+    return {"time": time, "v(tankp)": vdd + difference / 2, "v(tankn)": vdd - difference / 2,
+            "i(vcentre)": np.full(time.shape, -current)}
+
+
+# FREQUENCY AND AMPLITUDE
+
+def test_frequency_and_amplitude_of_a_settled_tank():
+    wave = tank(TARGET, 1.1)
+    frequency, edges = tuning.oscillator_frequency(wave, 1e-9)
+    assert frequency == pytest.approx(TARGET, rel=2e-4)
+    assert edges[0] >= 1e-9
+    assert tuning.amplitude(wave, 1e-9) == pytest.approx(1.1, rel=0.01)
+    assert tuning.amplitude(wave, 1e-9) != pytest.approx(2.2, rel=0.1)
+
+
+def test_frequency_is_read_after_settle():
+    wave = tank(lambda time: np.where(time < 1e-9, 5.3e9, 4.9e9), 1.0)
+    assert tuning.oscillator_frequency(wave, 1.05e-9)[0] == pytest.approx(4.9e9, rel=2e-4)
+
+
+def test_dead_tank_ringing_is_refused():
+    wave = tank(TARGET, lambda time: 0.1 * np.exp(-time / 0.6e-9))
+    with pytest.raises(MeasureError, match="dead tank"):
+        tuning.oscillator_frequency(wave, 1e-9)
+
+
+def test_amplitude_still_growing_is_refused():
+    wave = tank(TARGET, lambda time: 0.5 + 0.3 * time / 3e-9)
+    with pytest.raises(MeasureError, match="settles"):
+        tuning.oscillator_frequency(wave, 1e-9)
+
+
+def test_amplitude_settling_late_moves_the_start():
+    wave = tank(lambda time: np.where(time < 1.5e-9, 5.3e9, 4.9e9),
+                lambda time: np.where(time < 1.5e-9, 0.8, 1.0))
+    frequency, edges = tuning.oscillator_frequency(wave, 0.5e-9)
+    assert edges[0] >= 1.5e-9
+    assert frequency == pytest.approx(4.9e9, rel=2e-4)
+
+
+def test_tail_current_is_the_mean_centre_current():
+    assert tuning.tail_current(tank(TARGET, 1.0, current=5.2e-3), 1e-9) == pytest.approx(5.2e-3, rel=1e-6)
+
+
+# DIVIDER
+
+def test_count_ratio_of_a_divide_by_four():
+    wave = tank(TARGET, 1.0)
+    time = wave["time"]
+    wave["v(div4)"] = np.where(np.sin(2 * np.pi * TARGET / 4 * time + 0.3) > 0, 1.2, 0.0)
+    assert set(tuning.count_ratio(wave, "div4", 1.2, 0.5e-9)) == {4}
+    wave["v(div4)"] = np.where(np.sin(2 * np.pi * TARGET / 2 * time + 0.3) > 0, 1.2, 0.0)
+    assert set(tuning.count_ratio(wave, "div4", 1.2, 0.5e-9)) == {2}
+
+
+def test_count_ratio_of_a_stopped_divider_fails():
+    wave = tank(TARGET, 1.0)
+    wave["v(div4)"] = np.full(wave["time"].shape, 1.2)
+    with pytest.raises(MeasureError):
+        tuning.count_ratio(wave, "div4", 1.2, 0.5e-9)
+
+
+# BANDS
+
+def bands(top, step, width, count=4):
+    """Code 0 is the top band: {code: (low edge, high edge)}."""
+    return {code: (top - code * step - width, top - code * step) for code in range(count)}
+
+
+def test_overlap_of_bands_in_code_order():
+    overlaps = tuning.band_overlaps(bands(5.2e9, 30e6, 170e6))
+    assert overlaps == pytest.approx([140e6] * 3)
+
+
+def test_gaps_read_as_negative_overlap():
+    overlaps = tuning.band_overlaps(bands(5.2e9, 80e6, 50e6))
+    assert overlaps == pytest.approx([-30e6] * 3)
+
+
+def test_bands_out_of_code_order_are_refused():
+    rising = {code: (low + 0, high) for code, (low, high) in bands(5.2e9, -30e6, 170e6).items()}
+    with pytest.raises(MeasureError, match="out of code order"):
+        tuning.band_overlaps(rising)
+    swapped = bands(5.2e9, 30e6, 170e6)
+    swapped[1], swapped[2] = swapped[2], swapped[1]
+    with pytest.raises(MeasureError, match="out of code order"):
+        tuning.band_overlaps(swapped)
+
+
+def test_band_falling_with_vctrl_is_refused():
+    edges = bands(5.2e9, 30e6, 170e6)
+    edges[2] = edges[2][::-1]
+    with pytest.raises(MeasureError, match="does not rise"):
+        tuning.band_overlaps(edges)
+
+
+def test_missing_band_is_refused():
+    edges = bands(5.2e9, 30e6, 170e6)
+    del edges[2]
+    with pytest.raises(MeasureError):
+        tuning.band_overlaps(edges)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cover_picks_the_ends_in_either_order(reverse):
+    edges = bands(5.2e9, 30e6, 170e6)
+    if reverse:
+        edges = dict(reversed(list(edges.items())))
+    assert tuning.band_cover(edges) == pytest.approx((5.2e9 - 90e6 - 170e6, 5.2e9))
+
+
+def test_slopes_and_falling_points():
+    assert tuning.slopes([0.3, 0.6, 0.9], [4.9e9, 5.0e9, 5.06e9]) == pytest.approx([1e8 / 0.3, 0.6e8 / 0.3])
+    with pytest.raises(MeasureError):
+        tuning.slopes([0.6, 0.3], [5.0e9, 4.9e9])
+
+
+# BAND SEARCH
+
+def fake_runs(monkeypatch, table):
+    runs = []
+
+    def run_bands(corner, name, band_list, points, stop, chain=False):
+        band = list(band_list)[0]
+        runs.append(band)
+        return {(band, 0): tank(table[band], 1.0, stop=stop)}
+
+    monkeypatch.setattr(tuning, "run_bands", run_bands)
+    return runs
+
+
+class Corner:
+    vdd = 1.2
+
+
+@pytest.mark.parametrize("target, nearest", [(TARGET, 7), (TARGET - 12e6, 8), (TARGET + 12e6, 7), (5.6e9, 0), (4.5e9, 15)])
+def test_search_finds_the_nearest_band(monkeypatch, target, nearest):
+    table = {code: TARGET + (7 - code) * 30e6 + 5e6 for code in range(16)}
+    runs = fake_runs(monkeypatch, table)
+    assert tuning.search_band(Corner(), "search", target) == nearest
+    assert len(runs) <= 6
+
+
+def test_search_refuses_bands_out_of_code_order(monkeypatch):
+    table = {code: TARGET + (code - 7) * 30e6 + 5e6 for code in range(16)}
+    fake_runs(monkeypatch, table)
+    with pytest.raises(MeasureError, match="out of code order"):
+        tuning.search_band(Corner(), "search", TARGET)
+
+
+# RUN OUTPUTS
+
+def test_missing_wave_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(tuning.spicerun, "run_deck", lambda *args, **kwargs: tmp_path)
+    with pytest.raises(MeasureError, match="no waveform file"):
+        tuning.run_bands(Corner(), "bands", range(2), [0.3, 0.9], 2.5e-9)
+
+
+def test_points_beyond_one_run_are_split(monkeypatch, tmp_path):
+    calls = []
+
+    def run_deck(corner, deck, name, params):
+        folder = tmp_path / name
+        folder.mkdir()
+        calls.append(params)
+        wave = tank(TARGET, 1.0)
+        header = "time " + " ".join(tuning.vectors(False))
+        rows = [" ".join(f"{value:.6e}" for value in [time] + [wave.get(name, wave["v(tankp)"])[index]
+                for name in tuning.vectors(False)]) for index, time in enumerate(wave["time"][:50])]
+        for index in range(params["npoints"]):
+            (folder / f"band3_point{index}.txt").write_text("\n".join([header] + rows) + "\n")
+        return folder
+
+    monkeypatch.setattr(tuning.spicerun, "run_deck", run_deck)
+    waves = tuning.run_bands(Corner(), "kvco", [3], [0.3 + 0.05 * index for index in range(8)], 2.5e-9)
+    assert sorted(waves) == [(3, index) for index in range(8)]
+    assert [call["npoints"] for call in calls] == [6, 2]
+    assert calls[1]["point1"] == pytest.approx(0.65)
+    assert all(call["maxstep"] == pytest.approx(4e-12) for call in calls)
+
+
+def test_band_list_must_be_a_range():
+    with pytest.raises(MeasureError):
+        tuning.run_bands(Corner(), "bands", [0, 2], [0.3], 2.5e-9)
+
+
+def test_echoed_figures(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("noise\nstartup_gain = 3.25\ngm_ms = 31.1\nloss_ms = nan(x)\n")
+    assert tuning.echoed(log, ["startup_gain", "gm_ms"]) == {"startup_gain": 3.25, "gm_ms": 31.1}
+    with pytest.raises(MeasureError, match="no figure"):
+        tuning.echoed(log, ["resonance_mhz"])
+    with pytest.raises(MeasureError, match="not a number"):
+        tuning.echoed(log, ["loss_ms"])
+    with pytest.raises(MeasureError, match="no log"):
+        tuning.echoed(tmp_path / "missing.log", ["startup_gain"])
