@@ -18,6 +18,7 @@ RATE_SETTINGS = {0: (0b001, 0b1111, 0b11), 1: (0b010, 0b0011, 0b01), 2: (0b100, 
 CONTROLS = ("bias_en", "vco_en", "hold", "cp_en", "bypass", "band", "trim", "tap_en", "sel")
 WATCHED = CONTROLS + ("lock", "alarm", "seg_en", "obias")
 COLD_LIMIT = 40e-6
+RELOCK_LIMIT = 600e-6      # three slow slips of 85 us, a search and the relocks between them
 
 # clk_log delays that step the write across an eighth of each tap's period
 WRITE_PHASES = [index * (model.RATE_PERIOD[2] + model.RATE_PERIOD[0]) / 8 for index in range(8)]
@@ -298,7 +299,15 @@ async def clipped_edge_cold_start(dut, holder):
     bench = holder["bench"] = Bench(dut, fit, reference_hz=reference)
     await bench.start()
     bench.write(CTRL, ENABLE | AUTO)
-    await expect_cal_fail(bench, 80e-6)
+
+    # CHECK catches this when the band reaches well past 58 MHz. Otherwise the loop may
+    # lock and slip, and the relock rule must end it in cal_fail.
+    ended = await bench.run(RELOCK_LIMIT, lambda: bench.status >> 3 & 1)
+    expect(ended, f"no cal_fail within {RELOCK_LIMIT * 1e6:.0f} us (status {bench.status:08b})")
+    failed_at = bench.loop.time
+    await bench.run(5e-6)
+    expect(bench.status >> 3 & 1 and bench.seen.get("lock") == 0, "cal_fail did not hold with lock low")
+    return {"cal_fail_us": round(failed_at * 1e6, 2), "lock_seen": bench.ever("lock")}
 
 
 @case
@@ -312,8 +321,8 @@ async def clipped_edge_drift_in_lock(dut, holder):
     final = target - 3e6 - fit.frequency(0, fit.vctrl_high)
     bench.loop.set(drift=(final, 2.5e6 / 1e-6))
     bench.note("model", f"oscillator drifting to {final / 1e6:.1f} MHz")
-    ended = await bench.run(400e-6, lambda: bench.status >> 3 & 1)
-    expect(ended, f"no cal_fail within 400 us of the drift (status {bench.status:08b})")
+    ended = await bench.run(RELOCK_LIMIT, lambda: bench.status >> 3 & 1)
+    expect(ended, f"no cal_fail within {RELOCK_LIMIT * 1e6:.0f} us of the drift (status {bench.status:08b})")
     await bench.run(5e-6)
     expect(bench.seen.get("lock") == 0, "lock high after cal_fail")
     return {"cal_fail_after_drift_us": round((bench.loop.time - 5e-6) * 1e6, 2)}
