@@ -213,34 +213,23 @@ C {devices/lab_pin.sym} 740 580 0 0 {name=l143 lab=mirror}
 C {devices/lab_pin.sym} 780 550 0 1 {name=l144 lab=vdd}
 C {devices/lab_pin.sym} 780 610 0 1 {name=l145 lab=vc}
 C {devices/lab_pin.sym} 780 580 0 1 {name=l146 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 700 0 0 {name=M24 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 700 0 0 {name=M24 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 700 0 0 {name=l147 lab=avg_outb}
 C {devices/lab_pin.sym} 580 670 0 1 {name=l148 lab=mirror}
-C {devices/lab_pin.sym} 580 730 0 1 {name=l149 lab=source_a}
+C {devices/lab_pin.sym} 580 730 0 1 {name=l149 lab=source}
 C {devices/lab_pin.sym} 580 700 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 700 0 0 {name=M25 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 700 0 0 {name=M25 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 700 0 0 {name=l151 lab=avg_out}
 C {devices/lab_pin.sym} 780 670 0 1 {name=l152 lab=vc}
-C {devices/lab_pin.sym} 780 730 0 1 {name=l153 lab=source_b}
+C {devices/lab_pin.sym} 780 730 0 1 {name=l153 lab=source}
 C {devices/lab_pin.sym} 780 700 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/rppd.sym} 660 800 0 0 {name=R6 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 660 770 0 1 {name=l155 lab=source_a}
-C {devices/lab_pin.sym} 660 830 0 1 {name=l156 lab=deg1}
-T {83 k degeneration} 720 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 760 800 0 0 {name=R7 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 760 770 0 1 {name=l157 lab=deg1}
-C {devices/lab_pin.sym} 760 830 0 1 {name=l158 lab=source_b}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 920 0 0 {name=M26 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 920 0 0 {name=l159 lab=bias_n}
-C {devices/lab_pin.sym} 580 890 0 1 {name=l160 lab=source_a}
+C {devices/lab_pin.sym} 580 890 0 1 {name=l160 lab=source}
 C {devices/lab_pin.sym} 580 950 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 580 920 0 1 {name=l162 lab=vss}
-T {tails 1:1} 620 875 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 920 0 0 {name=M27 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 740 920 0 0 {name=l163 lab=bias_n}
-C {devices/lab_pin.sym} 780 890 0 1 {name=l164 lab=source_b}
-C {devices/lab_pin.sym} 780 950 0 1 {name=l165 lab=vss}
-C {devices/lab_pin.sym} 780 920 0 1 {name=l166 lab=vss}
+T {one tail, 1:1 with the bias diode} 620 875 0 0 0.2 0.2 {}
+T {long pair on one tail, so that no tail mismatch turns into offset} 820 655 0 0 0.2 0.2 {}
 T {PRESET} 1000 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1060 560 0 0 {name=R8 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1060 530 0 1 {name=l167 lab=vc}
@@ -275,4 +264,3 @@ C {devices/lab_pin.sym} 1400 880 0 0 {name=l185 lab=enb}
 C {devices/lab_pin.sym} 1440 850 0 1 {name=l186 lab=preset}
 C {devices/lab_pin.sym} 1440 910 0 1 {name=l187 lab=vc_hold}
 C {devices/lab_pin.sym} 1440 880 0 1 {name=l188 lab=vdd}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}
