@@ -4,10 +4,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def lock_transient(path, times, errors, wave, title):
+def lock_transient(path, times, errors, wave, title, model=None):
     """Phase error per reference cycle and vctrl of a settling run, as a small PNG."""
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=80)
-    top.plot(times * 1e6, errors * 1e12, ".-", markersize=2, linewidth=0.6)
+    top.plot(times * 1e6, errors * 1e12, ".-", markersize=2, linewidth=0.6, label="transistors")
+    if model is not None:
+        top.plot(model[0] * 1e6, model[1] * 1e12, linewidth=0.8, label="model")
+        top.legend(fontsize=7)
     top.set_ylabel("fb - ref (ps)")
     top.grid(alpha=0.3)
     top.set_title(title, fontsize=9)

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner, in the two-run form.
+"""Block fit and loop model at one corner (model), then the closed loop in the two-run form (loop)."""
 
-The settling run has transistor detector, pump, filter and bias around a behavioural
-oscillator and divider chain fitted at this corner. The second run is ten reference
-cycles of the whole transistor deck, started in lock.
-"""
-
+import math
 import sys
 from pathlib import Path
 
@@ -13,149 +9,288 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ambrate import decks, measure, plan, plots, spicerun, tuning  # noqa: E402
+from ambrate import fit as fitting  # noqa: E402
+from ambrate import measure, model, plan, plots, spicerun, transfer, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
+PERIOD = 1 / plan.REFERENCE_HZ
+
+# BLOCK FIT
+DETECTOR_ERROR = 10e-12
+FILTER_CURRENT = 10e-6
+TUNING_STOP = 2.5e-9
+TUNING_SETTLE = 1.0e-9
+CHAIN_STOP = 8.2e-9        # the preset chain gives its first fb edge near 7 to 7.6 ns
+SPAN = 0.15                # inner tuning points, either side of vmid
+BIAS_WAIT = 1.65e-6        # the sequencer's BIAS state
+START_RUN = 12e-9
+START_STEP = 100e-12       # no frequency is read from the start-up run
+
+# SETTLING RUN
+START_ERROR = 100e-12      # fb lags the reference at the first edge
 SETTLE_STOP = 2.5e-6
-START_ERROR = 100e-12      # fb lags the reference at the start of the settling run
-CYCLES_LAG = 30e-12        # fb lag at the start of the transistor cycles
+SETTLE_STEP = 20e-12       # the fitted oscillator is a phase integrator, so a long step is exact
+
+# TRANSISTOR CYCLES
 CYCLES = 10
-EDGE_GAIN = 47             # tanh slope of the behavioural fb edge, 30 ps from 20 to 80 %
-DIVIDER_OHMS = 600         # output resistance of the last TSPC buffer
+CYCLES_LAG = 30e-12        # fb lag at the first reference edge
+PRERUN_MARGIN = 1e-9
 
 
-# OSCILLATOR AND DIVIDER FIT
+# BLOCKS
 
-def fit_oscillator(corner, band):
-    low, high = 0.3, corner.vdd - 0.3
-    points = np.linspace(low, high, 5)
-    results = tuning.measure_points(corner, "tuning", band, points, 14e-9, 4e-9)
-    frequencies = np.array([frequency for frequency, _ in results])
-    coefficients = tuning.fit(points, frequencies)
-    middle = results[len(points) // 2][1]
-    delays = tuning.stage_delays(middle, corner.vdd, 4e-9)
-    counts = tuning.count_ratio(middle, "fb", corner.vdd, 4e-9)
-    return coefficients, frequencies, points, sum(delays), counts
+def fit_pump(corner):
+    folder = spicerun.run_deck(corner, "fit_pump.sp", "pump", {"trim": plan.PUMP_TRIM})
+    sweep = fitting.read_sweep(folder / "pump.txt", ["up_a", "down_a"])
+    return fitting.pump_tables(sweep["scale"], sweep["up_a"], sweep["down_a"], corner.vdd)
+
+
+def fit_detector(corner):
+    folder = spicerun.run_deck(corner, "fit_detector.sp", "detector",
+                               {"trim": plan.PUMP_TRIM, "vhold": corner.vdd / 2, "err": DETECTOR_ERROR})
+    values = fitting.read_values(folder / "ngspice.log", ["reset_s", "charge_late_c", "charge_early_c"])
+    gain, offset = fitting.detector_offset(values["charge_late_c"], values["charge_early_c"], DETECTOR_ERROR)
+    if not 0 < values["reset_s"] < PERIOD / 4:
+        raise measure.MeasureError(f"reset pulse of {values['reset_s'] * 1e12:.1f} ps")
+    return values["reset_s"], gain, offset
+
+
+def fit_filter(corner):
+    folder = spicerun.run_deck(corner, "fit_filter.sp", "filter", {"current": FILTER_CURRENT})
+    wave = measure.read_wrdata(folder / "filter.txt", ["v(vctrl)", "v(xlpf.zero)"])
+    return fitting.filter_values(wave["time"], wave["v(vctrl)"], wave["v(xlpf.zero)"], FILTER_CURRENT)
+
+
+def fit_start(corner, band):
+    folder = spicerun.run_deck(corner, "fit_start.sp", "start",
+                               {"band": band, "bias_on": 0.2e-9, "vco_on": BIAS_WAIT, "stop": BIAS_WAIT + START_RUN,
+                                "maxstep": START_STEP})
+    wave = measure.read_wrdata(folder / "start.txt", ["v(tankp)", "v(tankn)", "i(vsense_cp)"])
+    before = wave["time"] < BIAS_WAIT
+    bias = fitting.settling_time(wave["time"][before], wave["i(vsense_cp)"][before], 0.2e-9)
+    try:
+        oscillator = fitting.oscillator_start(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], BIAS_WAIT)
+    except measure.MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        oscillator = math.nan
+    return bias, oscillator
+
+
+def fit_oscillator(corner, band, check=True):
+    """Band curves from a few points, the divider delays, and the first fb edge of the preset chain."""
+    low, middle, high = 0.3, corner.vdd / 2, corner.vdd - 0.3
+    outer = [low, middle - SPAN, middle + SPAN, high]
+    measured = [(band, vctrl, frequency) for vctrl, (frequency, _) in
+                zip(outer, tuning.measure_points(corner, "tuning", band, outer, TUNING_STOP, TUNING_SETTLE, chain=False))]
+    frequency, chain = tuning.measure_points(corner, "chain", band, [middle], CHAIN_STOP, TUNING_SETTLE, chain=True)[0]
+    measured.append((band, middle, frequency))
+
+    # The bank step comes from a band six codes away, and the next band checks the model.
+    far = band + 6 if band < 8 else band - 6
+    far_frequency = tuning.measure_points(corner, "far", far, [middle], TUNING_STOP, TUNING_SETTLE, chain=False)[0][0]
+    measured.append((far, middle, far_frequency))
+    coefficients, _ = fitting.band_model(measured, corner.vdd, low, high)
+    check_error = math.nan
+    if check:
+        neighbour = band + 1 if band < 15 else band - 1
+        frequency = tuning.measure_points(corner, "check", neighbour, [middle], TUNING_STOP, TUNING_SETTLE, chain=False)[0][0]
+        check_error = fitting.band_frequency(coefficients[neighbour], middle) - frequency
+
+    delays = tuning.stage_delays(chain, corner.vdd, TUNING_SETTLE)
+    edges = measure.crossings(chain["time"], chain["v(fb)"], corner.vdd / 2, "rise")
+    if len(edges) == 0:
+        raise measure.MeasureError(f"fb never rose in {CHAIN_STOP * 1e9:.1f} ns of the chain run")
+    return coefficients, measured, check_error, delays, float(edges[0]), frequency
+
+
+def fit_corner(corner, start=True):
+    """Every block at the corner, as a model.Fit, with the lock point of the chosen band.
+
+    Without start, the model check and the start-up run are left out, and the fit says so.
+    """
+    vdd, middle, low, high = corner.vdd, corner.vdd / 2, 0.3, corner.vdd - 0.3
+    pump_vctrl, up, down = fit_pump(corner)
+    reset, gain, offset = fit_detector(corner)
+    r_ohm, c1_f, c2_f = fit_filter(corner)
+    band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
+    coefficients, measured, check_error, delays, first_fb, chain_hz = fit_oscillator(corner, band, check=start)
+    bias_start, vco_start = fit_start(corner, band) if start else (0.0, 0.0)
+    vlock, kvco = fitting.lock_point(coefficients[band], plan.OSCILLATOR_HZ, low, high)
+    icp = (np.interp(vlock, pump_vctrl, up) + np.interp(vlock, pump_vctrl, down)) / 2
+
+    figure("band", band)
+    for index, (_, vctrl, frequency) in enumerate(measured[:5]):
+        figure(f"fit_point{index}_mhz", frequency / 1e6)
+    if start:
+        figure("fit_check_mhz", check_error / 1e6)
+    figure("vlock_v", vlock)
+    figure("kvco_mhz_per_v", kvco / 1e6)
+    figure("icp_ua", icp * 1e6)
+    figure("pump_up_mid_ua", np.interp(middle, pump_vctrl, up) * 1e6)
+    figure("pump_down_mid_ua", np.interp(middle, pump_vctrl, down) * 1e6)
+    figure("detector_gain_ua", gain * 1e6)
+    figure("detector_offset_ps", offset * 1e12)
+    figure("reset_ps", reset * 1e12)
+    figure("r_kohm", r_ohm / 1e3)
+    figure("c1_pf", c1_f * 1e12)
+    figure("c2_pf", c2_f * 1e12)
+    figure("divider_delay_ps", sum(delays) * 1e12)
+    if start:
+        figure("bias_start_ns", bias_start * 1e9)
+    if start and math.isfinite(vco_start):
+        figure("vco_start_ns", vco_start * 1e9)
+
+    cumulative = np.cumsum(delays)
+    source = (f"block benches of benches/loop.py at {corner.name} on the schematic netlists; tap delays "
+              "stop at the divider node that feeds each tap buffer")
+    if not start:
+        source += "; no start-up run, so bias_start_s and vco_start_s are zero and no cold start may use this fit"
+    elif not math.isfinite(vco_start):
+        source += "; the oscillator never started from its enable, so vco_start_s is the start-up run's length"
+        vco_start = START_RUN
+    fit = model.Fit(
+        corner=corner.name, vdd=vdd, temp=corner.temp, max_step_s=plan.MAX_STEP, band_coefficients=coefficients,
+        vctrl_low=low, vctrl_high=high, pump_vctrl=pump_vctrl, pump_up_a=up, pump_down_a=down,
+        reset_s=reset, detector_offset_s=offset, r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
+        divider_delay_s=float(cumulative[-1]),
+        tap_delay_s={"4": float(cumulative[1]), "8": float(cumulative[2]), "32": float(cumulative[4])},
+        mux_delay_s=0.0, bias_start_s=bias_start, vco_start_s=vco_start, source=source)
+    fit.save(corner.folder / "fit.json")
+    lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
+            "oscillator_started": start and "never started" not in source}
+    return fit, lock
+
+
+# MODEL
+
+def run_model(corner, fit, lock):
+    loop = transfer.LoopGain(lock["icp"], lock["kvco"], fit.r_ohm, fit.c1_f, fit.c2_f)
+    figure("bandwidth_mhz", transfer.bandwidth_hz(loop) / 1e6)
+    figure("peaking_db", transfer.peaking_db(loop))
+    figure("unity_gain_mhz", transfer.unity_gain_hz(loop) / 1e6)
+    figure("phase_margin_deg", transfer.phase_margin_deg(loop))
+
+    # The edge model's own step response against the linear loop's
+    # The linear loop has no static offset, so it steps from the edge model's own settled error.
+    times, errors = model.phase_step(fit, lock["band"], lock["vlock"], START_ERROR, SETTLE_STOP)
+    settled = float(np.mean(errors[-50:]))
+    linear = settled + transfer.step_errors(loop, times - times[0], errors[0] - settled)
+    figure("linear_agreement_pct", transfer.agreement_pct(errors, linear))
+
+    if not lock["oscillator_started"]:
+        print("model: no cold start, because the oscillator does not start from its enable", file=sys.stderr)
+        return
+    record = model.cold_start(corner.folder / "fit.json", corner.folder / "cold_start")
+    figure("cold_lock_us", record["lock_s"] * 1e6)
+    figure("cold_band", record["band"])
+    figure("cold_vctrl_v", record["vctrl"])
 
 
 # SETTLING RUN
 
-def settling_deck(coefficients, vctrl, divider_delay, lead):
-    a0, a1, a2 = coefficients
-    target = plan.OSCILLATOR_HZ
-    frequency = f"({a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl))"
-    return "\n".join([
-        "vdd vdd 0 {vdd}",
-        decks.level("bias_en", 1), decks.level("hold", 0), decks.level("bypass", 0), decks.level("ext_clk", 0),
-        decks.level("cp_en", 1),
-        *[decks.level(f"trim{index}", bit) for index, bit in enumerate(plan.bits(plan.PUMP_TRIM, 3))],
-        decks.reference(decks.PERIOD),
-        "xbias vdd 0 bias_en vmid iref_cp iref_vco iref_div iref_out bias",
-        "xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias",
-        "xpfd vdd 0 ref_clk fb ext_clk bypass up upb dn dnb pfd",
-        "xwpfd 0 up upb dn dnb wires_pfd",
-        "xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 cp_en hold vctrl cp",
-        "xwcp 0 vctrl wires_cp",
-        "xlpf vctrl 0 lpf",
-        "xwlpf 0 vctrl wires_lpf",
-        "* behavioural oscillator and divider chain, fitted at this corner",
-        "* lead is how far fb runs ahead of an exact 155.52 MHz clock, in ps",
-        f"blead 0 lead i = ({frequency} / {target:.9e} - 1) * 1e12",
-        "clead lead 0 1",
-        "rlead lead 0 1e15",
-        f"bfb fb_drive 0 v = {{vdd}} * 0.5 * (1 + tanh({EDGE_GAIN} * sin(2 * pi * {plan.REFERENCE_HZ:.9e} * (time + v(lead) * 1e-12 - {divider_delay:.6e}))))",
-        f"rfb fb_drive fb {DIVIDER_OHMS}",
-        "xwfb 0 fb wires_tspc_div2",
-        f".ic v(vctrl)={vctrl:.6f} v(xlpf.zero)={vctrl:.6f} v(lead)={lead:.6f}",
-        ".options method=trap",
-        ".save v(ref_clk) v(fb) v(vctrl) v(lead) v(up) v(dn)",
-        f".tran 1p {SETTLE_STOP:.4e} 0 20p",
-        decks.control_block("settle", ["v(lead)", "v(vctrl)", "v(ref_clk)", "v(fb)"]),
-    ])
-
-
-def detector_errors(wave, vdd):
-    """Phase error at the detector's inputs for every reference edge: fb minus reference."""
-    references = measure.crossings(wave["time"], wave["v(ref_clk)"], vdd / 2, "rise")
-    feedback = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    references = references[references < feedback[-1] + decks.PERIOD / 4]
-    return references, measure.phase_errors(references, feedback)
+def settling_run(corner, fit, lock):
+    coefficients = np.polynomial.polynomial.polyfit(
+        np.linspace(fit.vctrl_low, fit.vctrl_high, 25),
+        [fit.frequency(lock["band"], vctrl) for vctrl in np.linspace(fit.vctrl_low, fit.vctrl_high, 25)], 3)
+    # fb crosses half way when fref (time + lead) is whole, so with the first reference
+    # edge at half a period the first fb edge comes START_ERROR after it.
+    reference = PERIOD / 2
+    params = {f"k{power}": float(value) for power, value in enumerate(coefficients)}
+    params.update({"target": plan.OSCILLATOR_HZ, "fref": plan.REFERENCE_HZ, "vlock": lock["vlock"],
+                   "lead0": (PERIOD - reference - START_ERROR) * 1e12, "ref_delay": reference,
+                   "stop": SETTLE_STOP, "maxstep": SETTLE_STEP, "trim": plan.PUMP_TRIM})
+    folder = spicerun.run_deck(corner, "settle.sp", "settle", params)
+    wave = measure.read_wrdata(folder / "settle.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(lead)"])
+    half = corner.vdd / 2
+    references = measure.crossings(wave["time"], wave["v(ref_clk)"], half, "rise")
+    feedback = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    references = references[references < feedback[-1] - PERIOD / 2]
+    errors = measure.phase_errors(references, feedback)
+    return references - references[0], errors, wave, (references, feedback)
 
 
 # TRANSISTOR CYCLES
 
-def transistor_cycles(corner, band, vctrl):
-    ref_delay, aligned = decks.locked_start(corner, band, vctrl, CYCLES_LAG)
-    stop = aligned + (CYCLES + 0.5) * decks.PERIOD
-    vectors = ["v(ref_clk)", "v(fb)", "v(tankp)", "v(tankn)", "v(vctrl)", "v(xana.xlpf.zero)"]
-    body = decks.whole(band, 0, vctrl, ref_delay, stop, vectors) + "\n" + decks.control_block("cycles", vectors)
-    spicerun.run(corner, "cycles", spicerun.deck_text(corner, "* ten reference cycles on transistors", body, decks.TOP))
-    wave = spicerun.waves(corner, "cycles.txt", vectors)
+def transistor_cycles(corner, fit, lock):
+    """Ten reference cycles of the whole deck started in lock: (counts, errors, C1 change, wave)."""
+    # The chain run starts from the same preset state, so its first fb edge, scaled by the
+    # oscillator's frequency at the lock point, places the reference without a prerun.
+    first = lock["first_fb"] * lock["chain_hz"] / plan.OSCILLATOR_HZ
+    params = {"band": lock["band"], "vlock": lock["vlock"], "rate": 0, "trim": plan.PUMP_TRIM,
+              "ref_delay": first - CYCLES_LAG, "stop": first + (CYCLES + 0.5) * PERIOD, "maxstep": plan.MAX_STEP}
+    folder = spicerun.run_deck(corner, "whole.sp", "cycles", params, timeout=5400)
+    names = ["v(ref_clk)", "v(fb)", "v(tankp)", "v(tankn)", "v(vctrl)", "v(xana.xlpf.zero)"]
+    wave = measure.read_wrdata(folder / "whole.txt", names)
     half = corner.vdd / 2
+    references = measure.crossings(wave["time"], wave["v(ref_clk)"], half, "rise")
     feedback = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
-    feedback = feedback[feedback > aligned - decks.PERIOD / 4][:CYCLES + 1]
+    feedback = feedback[feedback > references[0] - PERIOD / 2][:CYCLES + 1]
     if len(feedback) < CYCLES + 1:
         raise measure.MeasureError(f"{len(feedback)} fb edges in the transistor cycles, {CYCLES + 1} needed")
     oscillator = measure.crossings(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], 0.0, "rise")
     counts = [measure.count_between(oscillator, start, stop) for start, stop in zip(feedback[:-1], feedback[1:])]
-    references = measure.crossings(wave["time"], wave["v(ref_clk)"], half, "rise")
-    references = references[(references > aligned - decks.PERIOD / 2) & (references < feedback[-1] + decks.PERIOD / 4)]
+    references = references[references < feedback[-1] - PERIOD / 2]
     errors = measure.phase_errors(references, feedback)
-    # Charge on the filter, read at the same phase of a cycle at both ends.
-    first, last = feedback[0] - decks.PERIOD / 4, feedback[-1] - decks.PERIOD / 4
-    zero = np.interp([first, last], wave["time"], wave["v(xana.xlpf.zero)"])
-    start = float(np.interp(first, wave["time"], wave["v(vctrl)"]))
-    return counts, errors, zero[1] - zero[0], start
+
+    # C1's voltage, read a quarter period ahead of the first and last fb edges
+    first_read, last_read = feedback[0] - PERIOD / 4, feedback[-1] - PERIOD / 4
+    zero = np.interp([first_read, last_read], wave["time"], wave["v(xana.xlpf.zero)"])
+    return counts, errors, float(zero[1] - zero[0]), wave
 
 
-def main():
+# BENCHES
+
+def model_bench():
     corner = spicerun.Corner.from_environment()
-    band = plan.PRESET_BAND[corner.name]
-    figure("band", band)
+    fit, lock = fit_corner(corner)
+    run_model(corner, fit, lock)
+    figure("cpu_s", spicerun.cpu_seconds())
 
-    coefficients, frequencies, points, divider_delay, fit_counts = fit_oscillator(corner, band)
-    low, high = points[0], points[-1]
-    vctrl = tuning.lock_voltage(coefficients, plan.OSCILLATOR_HZ, low, high)
-    figure("fit_low_mhz", frequencies[0] / 1e6)
-    figure("fit_high_mhz", frequencies[-1] / 1e6)
-    figure("fit_vlock_v", vctrl)
-    figure("fit_kvco_mhz_per_v", tuning.gain(coefficients, vctrl) / 1e6)
-    figure("fit_divider_delay_ps", divider_delay * 1e12)
-    figure("fit_count_min", min(fit_counts))
-    figure("fit_count_max", max(fit_counts))
 
-    # The first reference edge is at one period, and fb starts START_ERROR behind it.
-    lead = (divider_delay - START_ERROR) * 1e12
-    body = settling_deck(coefficients, vctrl, divider_delay, lead)
-    spicerun.run(corner, "settle", spicerun.deck_text(corner, "* settling run, behavioural oscillator and dividers", body, decks.TOP))
-    wave = spicerun.waves(corner, "settle.txt", ["v(lead)", "v(vctrl)", "v(ref_clk)", "v(fb)"])
-    times, errors = detector_errors(wave, corner.vdd)
-    locked, offset, spread = measure.lock_figures(errors)
+def loop_bench():
+    corner = spicerun.Corner.from_environment()
+    fit, lock = fit_corner(corner, start=False)
+
+    # SETTLING RUN
+    times, errors, wave, edges = settling_run(corner, fit, lock)
+    locked, offset, spread = measure.lock_figures(errors, reference=edges[0], feedback=edges[1])
     figure("settle_start_error_ps", errors[0] * 1e12)
-    figure("settle_final_error_ps", errors[-1] * 1e12)
     figure("settle_offset_ps", offset * 1e12)
     figure("settle_spread_ps", spread * 1e12)
     figure("settle_residual_ps", (errors[-1] - offset) * 1e12)
     figure("settle_time_us", measure.settling_time(times, errors, 0.01 * START_ERROR) * 1e6)
     figure("settle_vctrl_end_v", float(wave["v(vctrl)"][-1]))
     np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([times, errors]), header="time_s error_s")
-    plots.lock_transient(corner.folder / "lock_transient.png", times, errors, wave,
-                         f"settling run at {corner.name}: transistor pfd, cp, lpf, bias; fitted oscillator and dividers")
 
-    counts, cycle_errors, zero_change, vctrl_start = transistor_cycles(corner, band, vctrl)
-    figure("cycles_vctrl_start_v", vctrl_start)
-    right_sign = zero_change > 0 if CYCLES_LAG > 0 else zero_change < 0
+    # MODEL AGAINST TRANSISTORS
+    model_times, model_errors = model.phase_step(fit, lock["band"], lock["vlock"], errors[0], times[-1])
+    count = min(len(model_errors), len(errors))
+    figure("agreement_pct", transfer.agreement_pct(model_errors[:count], errors[:count]))
+    figure("offset_difference_ps", (np.mean(model_errors[count - 50:count]) - np.mean(errors[count - 50:count])) * 1e12)
+    plots.lock_transient(corner.folder / "lock_transient.png", times, errors, wave,
+                         f"settling run at {corner.name}: transistor pfd, cp, lpf, bias; fitted oscillator and dividers",
+                         model=(model_times[:count], model_errors[:count]))
+
+    # TRANSISTOR CYCLES
+    counts, cycle_errors, change, _ = transistor_cycles(corner, fit, lock)
     figure("cycles_count_min", min(counts))
     figure("cycles_count_max", max(counts))
     figure("cycles_first_error_ps", cycle_errors[0] * 1e12)
     figure("cycles_last_error_ps", cycle_errors[-1] * 1e12)
-    figure("cycles_filter_change_uv", zero_change * 1e6)
-    figure("cycles_right_sign", int(right_sign))
+    figure("cycles_c1_change_uv", change * 1e6)
+    # The pump's net charge is zero at the detector's static offset, so errors count from there.
+    relative = cycle_errors[:CYCLES] - fit.detector_offset_s
+    figure("cycles_correction_ratio", measure.correction_ratio(change, lock["icp"], relative, fit.c1_f))
+    right = measure.correction_in_range(change, lock["icp"], relative, fit.c1_f)
+    figure("cycles_right_correction", int(right))
 
-    all_counts = set(counts) == {plan.FEEDBACK_DIVIDE}
-    figure("locked", int(bool(locked and all_counts and right_sign)))
+    every_count = all(count == plan.FEEDBACK_DIVIDE for count in counts)
+    figure("locked", int(bool(locked and every_count and right)))
     figure("cpu_s", spicerun.cpu_seconds())
 
 
 if __name__ == "__main__":
-    spicerun.bench_main(main, "loop")
+    benches = {"model": model_bench, "loop": loop_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit("usage: loop.py model|loop")
+    spicerun.bench_main(benches[sys.argv[1]], sys.argv[1])

@@ -1,8 +1,82 @@
-Edge model
-==========
+Loop model and its fit
+======================
 
-The model is not built yet. This note holds the rules of its comparison with the
-transistors.
+The edge model (``ambrate/model.py``) advances the detector, pump, filter and
+oscillator from one edge to the next. Its parameters come from block benches that
+``benches/loop.py`` runs at the same corner, on the same netlists that the rest of
+sign-off simulates. The script is two sign-off benches. ``loop.py model`` measures the
+blocks, writes ``fit.json`` into its run folder and runs the model. ``loop.py loop``
+measures the blocks again (benches share no results), then runs the settling run, the
+ten transistor cycles and the comparison with the model.
+
+Block measurements
+------------------
+
+Every deck is a plain ngspice file under ``benches/``. The script only sets its
+parameters and reads what it wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit field
+     - Deck
+     - How it is measured
+   * - ``pump_vctrl``, ``pump_up_a``, ``pump_down_a``
+     - ``fit_pump.sp``
+     - DC sweep of vctrl from 0.1 V to vdd - 0.1 V in 20 mV steps, one pump held up and
+       one held down at trim 3, each on its own bias cell
+   * - ``reset_s``, ``detector_offset_s``
+     - ``fit_detector.sp``
+     - two detectors, each with its pump and bias cell, into vctrl held at vmid, with fb
+       10 ps late and 10 ps early; net charge of the second cycle and the overlap of the
+       up and down pulses
+   * - ``r_ohm``, ``c1_f``, ``c2_f``
+     - ``fit_filter.sp``
+     - the filter with its own and the pump's wiring, charged from empty by 10 uA for
+       200 ns; R, C1 and C2 are fitted to vctrl and the inner node
+   * - ``band_coefficients``
+     - ``oscillator.sp`` (through ``ambrate.tuning``)
+     - see below
+   * - ``divider_delay_s``, ``tap_delay_s``
+     - ``oscillator.sp`` with the whole chain
+     - sum of the stage delays from a tank rising edge to fb, and to the divider node
+       that feeds each tap buffer
+   * - ``bias_start_s``, ``vco_start_s``
+     - ``fit_start.sp``
+     - bias_en at 0.2 ns with the pump as the bias cell's load; iref_cp within 5 % of its
+       final value. vco_en at 1.65 us (the sequencer's BIAS state) with a 2 fC kick; tank
+       amplitude at 90 % of its final value
+
+The static offset is the phase error (fb minus reference) at which the pump's net
+charge a cycle is zero. The charge is linear in the error near zero, so it is
+interpolated from the two detectors. The detector's gain found on the way must be
+positive, or the bench stops with a wrong-sign error.
+
+The band is chosen by ``ambrate.tuning.search_band``, which runs the logic's
+successive approximation on the oscillator deck with vctrl at vmid. The tuning curves
+then come from six oscillator points: the chosen band at 0.3 V, vmid - 0.15 V, vmid,
+vmid + 0.15 V and vdd - 0.3 V, and a band six codes away at vmid. One over f squared is
+fitted as linear in the code (a binary bank of equal unit capacitors) plus a quadratic
+in vctrl (the varactor), and every band is written as a cubic in vctrl. The next band
+is measured at vmid and printed as ``model.fit_check_mhz``, the model's error there.
+Every frequency is read with the 4 ps maximum step of ``ambrate.plan.MAX_STEP``, once
+the tank amplitude has settled.
+
+Bandwidth and peaking
+---------------------
+
+``ambrate/transfer.py`` computes the linear loop: Icp Kvco Z(s) / (N s) with the
+detector's half-period delay, where Kvco and Icp are taken at the lock point of the
+chosen band (the vctrl where its curve meets 4976.64 MHz, and the mean of the up and
+down currents there). Bandwidth is the last -3 dB crossing of the closed loop and
+peaking its highest gain. The edge model's own response to a 100 ps phase step is
+compared with the linear one by the agreement rule below and printed as
+``model.linear_agreement_pct``. The linear response is stepped from the edge model's
+own settled error, because the linear loop has no static offset.
+
+Cold start runs the logic's cocotb bench around the model on ``fit.json``
+(``ambrate.model.cold_start``) and prints ``model.cold_lock_us``. The bench prints no
+cold start figure when the oscillator did not start from its enable in ``fit_start.sp``.
 
 Agreement on the phase step
 ---------------------------
@@ -16,4 +90,4 @@ the step would otherwise read 20 %.
 
 Agreement is the rms of the model's error minus the transistors', over the rms of the
 transistors', from the step to the end of the run, with both offsets removed. The
-difference of the two static offsets is printed as a figure of its own.
+difference of the two static offsets is printed as ``loop.offset_difference_ps``.

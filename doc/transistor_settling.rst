@@ -1,19 +1,24 @@
 Whole transistor settling run
 =============================
 
-``make transistor-settling`` runs the whole transistor deck (every leaf cell, the coil
-and the wire loads) from 100 ps off lock at typical, through ``benches/transistor_settling.py``.
-It first fits the preset band's tuning curve for the lock voltage, then places the
-reference 100 ps ahead of the first fb edge of a prerun, as the loop bench does.
+``make transistor-settling`` runs the whole transistor deck (``benches/whole.sp``: every
+leaf cell, the coil and the wire loads) from 100 ps off lock at typical, through
+``benches/transistor_settling.py``. The script first measures the blocks as the model
+bench does, which gives the band from the band search, the lock voltage of that band and
+the time of the first fb edge in the oscillator deck with the whole chain. The whole deck
+starts from the same preset chain and tank state, so its first fb edge comes at that
+time, scaled by the ratio of the chain run's oscillator frequency to 4976.64 MHz. The
+reference's first edge is placed 100 ps ahead of it, and vctrl and the filter's inner
+node start at the lock voltage. The first measured phase error is printed
+(``whole_start_error_ps``), because the prediction is good to a few ps only.
 
 Cost
 ----
 
-The whole deck has 867 devices. Its prerun of 14 ns took about 2.5 minutes of one core,
-and the 75 ns of the ten transistor cycles about 15 minutes, so the deck costs about 12 s
-of one core for each ns at a 4 ps maximum step. The 2.5 us of the settling run would take
-about eight hours, against the hour that the plan estimated for a 350-device deck. The
-make target therefore takes ``STOP_US`` for a shorter run.
+The whole deck has 867 devices and costs about 12 s of one core for each ns at a 4 ps
+maximum step. The 2.5 us of the settling run would take about eight hours, against the
+hour that the plan estimated for a 350-device deck. The make target therefore takes
+``STOP_US`` for a shorter run.
 
 Record
 ------
@@ -25,19 +30,24 @@ Record
      - Length
      - Result
      - CPU
-   * - commit 2272751, typical, started 17:45 on 2026-12-20
+   * - typical, on the working tree of commit 50e9d08 before commit 2272751 existed, started
+       no later than 17:52 on 2026-12-20
      - 0.4 us (``STOP_US=0.4``)
      - not locked at 0.4 us: fb 97 ps late at the first edge, 155 ps at the peak (0.11 us), 82 ps at the end
      - 4814 s, fit included
 
-The settling run of the loop bench reaches lock at typical in 1.49 us, so a 0.4 us run
-can show only the first part of the step response. It shows a slower one than the
-behavioural settling run, whose error peaks at 143 ps after 0.03 us and crosses zero
-near 0.2 us. The whole deck starts with vctrl at the fitted lock voltage, where its
-oscillator runs about 6 MHz below 4976.64 MHz (the ten transistor cycles of the loop bench
-show the same), so the loop has a frequency step to pull in besides the 100 ps phase
-step. The fit takes its points with vctrl held by a source, and the gap between the two is
-a case for the model's agreement row.
+That run was recorded at 19:12 after 4814 s of one core, so it cannot have started after
+17:52, and commit 2272751 was made at 18:03. The exact state of its working tree was not
+kept. The deck of that time found its first fb edge with a prerun of 14 ns that had no
+reference edge, and placed the reference's first edge 100 ps ahead of it. The loop bench
+of that time placed it 30 ps ahead for its ten transistor cycles.
 
-The figures are from ``signoff sim signoff/ambrate.toml settling_full --corner typical``
-with ``SETTLING_STOP_US=0.4``, on the schematic netlists.
+The settling run of the loop bench of that time reached lock at typical in 1.49 us, so a
+0.4 us run can show only the first part of the step response. It showed a slower one
+than the behavioural settling run, whose error peaked at 143 ps after 0.03 us and crossed
+zero near 0.2 us. The whole deck started with vctrl at the fitted lock voltage, where its
+oscillator ran about 6 MHz below 4976.64 MHz, so the loop had a frequency step to pull in
+besides the 100 ps phase step. The fit of that time read its frequencies with a different
+maximum step and before the tank amplitude had settled, which the fit no longer does.
+
+No whole transistor settling run has been made on the present benches.
