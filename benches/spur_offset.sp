@@ -1,0 +1,78 @@
+spur bench: detector and pump into a held vctrl, fb sliding past the reference
+.include "corner.spice"
+.param shift=0
+.param trim=3
+.param start=-45p
+.param step=10p
+.param cycles=7
+.param maxstep=20p
+.param period=6.430041n
+.param edge=40p
+.param rsource=200
+.include "settings.spice"
+.include "spice/wires/bias.spice"
+.include "spice/wires/pfd.spice"
+.include "spice/wires/cp.spice"
+.include "spice/wires/lpf.spice"
+.include "spice/wires/tspc_div2.spice"
+
+* SUPPLY AND CONTROLS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Von on 0 {vdd}
+Vt0 t0 0 {vdd*(trim-2*floor(trim/2))}
+Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Vt2 t2 0 {vdd*floor(trim/4)}
+
+* CLOCKS
+* fb runs step slower than the reference, so cycle k sees start + k*step of delay.
+Vref ref_drive 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {period/2-edge} {period})
+Rref ref_drive ref_clk {rsource}
+Vfb fb_drive 0 pulse(0 {vdd} {2n+start-edge/2} {edge} {edge} {period/2-edge} {period+step})
+Rfb fb_drive fb {rsource}
+
+* NEXT STAGES ON THE CLOCKS
+Xref2 vdd vss ref_clk ref2 tspc_div2
+Xwref2 vss ref2 wires_tspc_div2
+Xfb2 vdd vss fb fb2 tspc_div2
+Xwfb2 vss fb2 wires_tspc_div2
+Xwfb vss fb wires_tspc_div2
+
+* BIAS
+Xbias vdd vss on vmid iref_cp iref_vco iref_div iref_out bias
+Xwbias vss vmid iref_cp iref_vco iref_div iref_out wires_bias
+* The other reference outputs end in diode loads near their real drain voltage.
+XMl1 iref_vco iref_vco vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMl2 iref_div iref_div vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMl3 iref_out iref_out vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+
+* DETECTOR, PUMP, FILTER
+Xpfd vdd vss ref_clk fb vss vss up upb dn dnb pfd
+Xwpfd vss up upb dn dnb wires_pfd
+Xcp vdd vss iref_cp vmid up upb dn dnb t0 t1 t2 on vss vctrl cp
+Xwcp vss vctrl wires_cp
+Xlpf vctrl vss lpf
+Xwlpf vss vctrl wires_lpf
+
+* HELD VCTRL
+Vhold vctrl 0 {vdd/2+shift}
+
+* Start both counting stages with the clock low and q high, since their
+* dynamic nodes have no DC solution of their own.
+.ic v(xref2.qb)={vdd} v(xref2.x)=0 v(xref2.y)={vdd} v(xref2.qi)=0 v(ref2)={vdd}
+.ic v(xfb2.qb)={vdd} v(xfb2.x)=0 v(xfb2.y)={vdd} v(xfb2.qi)=0 v(fb2)={vdd}
+* Start the detector cleared, so no long first pulse upsets the dump node.
+.ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
+
+.options method=trap
+.save v(ref_clk) v(fb) i(vhold)
+.tran 2p {2n+cycles*period} 0 {maxstep}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let charge = integ(i(vhold))
+wrdata offset.txt v(ref_clk) v(fb) charge
+.endc
+.end

@@ -1,0 +1,163 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ambrate.measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location("spur", Path(__file__).resolve().parent.parent / "benches" / "spur.py")
+spur = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(spur)
+
+PERIOD = 1 / 155.52e6
+
+
+def trapezoid(rises, edge=40e-12):
+    """Breakpoints of a 0 to 1.2 V clock rising at each time in rises, half a period high."""
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        for centre, low, high in ((rise, 0.0, 1.2), (rise + PERIOD / 2, 1.2, 0.0)):
+            times += [centre - edge / 2, centre + edge / 2]
+            values += [low, high]
+    return np.array(times), np.array(values)
+
+
+def clocks(delays, charge_per_cycle, start=2e-9):
+    """Reference and fb with the given fb delay on each cycle, and charge arriving 100 ps into each."""
+    rises = start + PERIOD * np.arange(len(delays))
+    grid = np.linspace(0, rises[-1] + 0.75 * PERIOD, 60000)
+    reference = np.interp(grid, *trapezoid(rises))
+    feedback = np.interp(grid, *trapezoid(rises + np.asarray(delays)))
+    totals = np.cumsum(charge_per_cycle)
+    steps = np.repeat(rises + 100e-12, 2) + np.tile([0, 1e-12], len(rises))
+    charge = np.interp(grid, np.concatenate([[0], steps]), np.concatenate([[0], np.repeat(totals, 2) - np.tile([1, 0], len(rises)) * np.repeat(charge_per_cycle, 2)]))
+    return grid, reference, feedback, charge
+
+
+# PUMP SWEEP
+
+def write_sweep(path, rows, header="v-sweep iup idn"):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+def test_sweep_reads_columns(tmp_path):
+    write_sweep(tmp_path / "s.txt", [(0.2, 80e-6, 81e-6), (0.3, 82e-6, 83e-6), (0.4, 84e-6, 85e-6)])
+    columns = spur.read_sweep(tmp_path / "s.txt", ["iup", "idn"])
+    assert np.allclose(columns["idn"], [81e-6, 83e-6, 85e-6])
+
+
+@pytest.mark.parametrize("text", ["", "time iup\n1 2\n3 4\n5 6\n", "v-sweep iup\n1 2\n3 x\n5 6\n", "v-sweep iup\n1 2\n3\n5 6\n"])
+def test_garbled_sweep_fails(tmp_path, text):
+    (tmp_path / "s.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        spur.read_sweep(tmp_path / "s.txt", ["iup"])
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        spur.read_sweep(tmp_path / "none.txt", ["iup"])
+
+
+def test_window_mismatch_in_both_orders():
+    vctrl = np.linspace(0.2, 1.0, 9)
+    up = np.full(9, 100e-6)
+    down = np.full(9, 100e-6)
+    down[2] = 90e-6          # 0.4 V, inside
+    down[0] = 50e-6          # 0.2 V, outside the window
+    window = spur.pump_window(vctrl, up, down, 0.3, 0.9)
+    assert window["mismatch_pct"] == pytest.approx(200 * 10 / 190)
+    swapped = spur.pump_window(vctrl, down, up, 0.3, 0.9)
+    assert swapped["mismatch_pct"] == pytest.approx(window["mismatch_pct"])
+    assert window["down_min"] == pytest.approx(90e-6)
+
+
+def test_window_without_points_fails():
+    with pytest.raises(MeasureError):
+        spur.pump_window(np.array([0.1, 0.2]), np.ones(2), np.ones(2), 0.3, 0.9)
+
+
+# STATIC OFFSET
+
+def test_offset_of_a_known_line():
+    delays = np.array([-20, -10, 0, 10, 20]) * 1e-12
+    charges = 80e-6 * (delays - 7e-12)
+    offset, slope = spur.zero_charge_delay(delays, charges)
+    assert offset == pytest.approx(7e-12, abs=1e-15)
+    assert slope == pytest.approx(80e-6)
+
+
+def test_offset_with_swapped_sign_fails():
+    delays = np.array([-10, 0, 10]) * 1e-12
+    with pytest.raises(MeasureError):
+        spur.zero_charge_delay(delays, -80e-6 * delays)
+
+
+@pytest.mark.parametrize("delays, charges", [([1e-12], [1e-15]), ([1e-12, 1e-12], [1e-15, 2e-15]), ([0, math.nan], [0, 1e-15])])
+def test_offset_from_too_little_fails(delays, charges):
+    with pytest.raises(MeasureError):
+        spur.zero_charge_delay(delays, charges)
+
+
+def test_cycle_charges_pair_each_delay_with_its_charge():
+    delays = np.array([-30, -20, -10, 0, 10, 20]) * 1e-12
+    charges = 80e-6 * (delays + 12e-12)
+    time, reference, feedback, charge = clocks(delays, charges)
+    found_delays, found_charges = spur.cycle_charges(time, reference, feedback, charge, 1.2, skip=1)
+    assert np.allclose(found_delays, delays[1:], atol=1e-14)
+    assert np.allclose(found_charges, charges[1:], rtol=1e-6)
+    offset, _ = spur.zero_charge_delay(found_delays, found_charges)
+    assert offset == pytest.approx(-12e-12, abs=1e-14)
+
+
+def test_cycle_charges_without_fb_fail():
+    delays = np.zeros(6)
+    time, reference, _, charge = clocks(delays, np.ones(6) * 1e-15)
+    with pytest.raises(MeasureError):
+        spur.cycle_charges(time, reference, np.zeros_like(time), charge, 1.2, skip=1)
+
+
+def test_worst_magnitude_in_both_orders():
+    assert spur.worst_magnitude([-17e-12, 5e-12, 12e-12]) == pytest.approx(17e-12)
+    assert spur.worst_magnitude([12e-12, 5e-12, -17e-12]) == pytest.approx(17e-12)
+    assert spur.worst_magnitude([3e-12, -1e-12, 18e-12]) == pytest.approx(18e-12)
+    with pytest.raises(MeasureError):
+        spur.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        spur.worst_magnitude([1.0, math.nan])
+
+
+# RIPPLE AND SPUR
+
+def ripple(amplitude, cycles=8, harmonic=0.0, slope=0.0):
+    time = np.sort(np.concatenate([np.linspace(0, cycles * PERIOD, 3000), np.random.default_rng(1).uniform(0, cycles * PERIOD, 500)]))
+    value = 0.6 + slope * time + amplitude * np.sin(2 * np.pi * time / PERIOD + 0.3) + harmonic * np.sin(4 * np.pi * time / PERIOD)
+    return time, value
+
+
+def test_fundamental_of_a_known_ripple():
+    time, value = ripple(500e-6, harmonic=800e-6, slope=2e3)
+    found = spur.fundamental_amplitude(time, value, 155.52e6, PERIOD, 6)
+    assert found == pytest.approx(500e-6, rel=0.01)
+
+
+def test_second_harmonic_is_not_the_fundamental():
+    time, value = ripple(0.0, harmonic=800e-6)
+    assert spur.fundamental_amplitude(time, value, 155.52e6, PERIOD, 6) < 5e-6
+
+
+def test_window_past_the_waveform_fails():
+    time, value = ripple(500e-6, cycles=4)
+    with pytest.raises(MeasureError):
+        spur.fundamental_amplitude(time, value, 155.52e6, PERIOD, 6)
+    with pytest.raises(MeasureError):
+        spur.fundamental_amplitude(time, value * math.nan, 155.52e6, 0, 2)
+
+
+def test_spur_of_a_known_ripple():
+    # 1 mV at 311.04 MHz/V is a modulation index of 2e-3, so each sideband is at -60 dBc
+    assert spur.spur_dbc(311.04e6, 1e-3, 155.52e6) == pytest.approx(20 * math.log10(1e-3), abs=1e-9)
+    assert spur.spur_dbc(311.04e6, 2e-3, 155.52e6) - spur.spur_dbc(311.04e6, 1e-3, 155.52e6) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        spur.spur_dbc(-300e6, 1e-3, 155.52e6)
