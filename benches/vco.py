@@ -9,9 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ambrate import measure, plan, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
-STOP = 2.5e-9
+STOP = 2.4e-9
 SETTLE = 1.0e-9
-COUNT_FROM = 0.5e-9      # the divider starts from its preset state, so its first periods count
+# The end bands run longer, so that the divider count is read on whole periods once the
+# divider's delay has settled; a period still moving by a fraction of a cycle miscounts.
+END_STOP = 3.3e-9
+COUNT_FROM = 1.2e-9
 LOCK_OFFSET = 0.22       # lock lands within this of vmid after the band search
 KVCO_STEP = 0.03
 
@@ -23,7 +26,9 @@ def main():
     amplitudes = []
 
     # BAND EDGES
-    waves = tuning.run_bands(corner, "bands", range(16), [low, high], STOP)
+    waves = tuning.run_bands(corner, "bands", range(1, 15), [low, high], STOP)
+    for band in (0, 15):
+        waves.update(tuning.run_bands(corner, f"band{band:02d}", [band], [low, high], END_STOP))
     edges = {}
     for band in range(16):
         edges[band] = tuning.oscillator_frequency(waves[band, 0], SETTLE)[0], tuning.oscillator_frequency(waves[band, 1], SETTLE)[0]

@@ -16,18 +16,20 @@ C {devices/ipin.sym} -1200 -640 0 0 {name=p9 lab=band3}
 C {devices/ipin.sym} -1200 -620 0 0 {name=p10 lab=iref}
 C {devices/iopin.sym} -1200 -600 0 0 {name=p11 lab=tankp}
 C {devices/iopin.sym} -1200 -580 0 0 {name=p12 lab=tankn}
-T {cross-coupled pair, 320u/0.13u each} -200 -860 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=320u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled pair, 336u/0.13u each} -200 -860 0 0 0.3 0.3 {}
+T {wider adds more tank capacitance than gm; width sets the band centre} -200 -830 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=336u ng=168 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -700 0 0 {name=l1 lab=tankn}
 C {devices/lab_pin.sym} -180 -730 0 1 {name=l2 lab=tankp}
 C {devices/lab_pin.sym} -180 -670 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} -180 -700 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M2 l=0.13u w=320u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M2 l=0.13u w=336u ng=168 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l5 lab=tankp}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l6 lab=tankn}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l8 lab=vss}
-T {tail 4 mA, 200:1 cascoded mirror} -1000 -500 0 0 0.3 0.3 {}
+T {tail 6 mA, 300:1 cascoded mirror} -1000 -500 0 0 0.3 0.3 {}
+T {5.1 mA at slow on the bias cell's 17 uA, for a start-up gain above 3} -1000 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -380 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1020 -380 0 0 {name=l9 lab=vcasc}
 C {devices/lab_pin.sym} -980 -410 0 1 {name=l10 lab=iref}
@@ -80,22 +82,23 @@ C {devices/lab_pin.sym} -220 -380 0 0 {name=l45 lab=en}
 C {devices/lab_pin.sym} -180 -410 0 1 {name=l46 lab=enb}
 C {devices/lab_pin.sym} -180 -350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} -180 -380 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M13 l=0.5u w=400u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M13 l=0.5u w=600u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -380 0 0 {name=l49 lab=vcasc}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l50 lab=tail}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l51 lab=ytail}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=M14 l=0.5u w=400u ng=200 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=M14 l=0.5u w=600u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -260 0 0 {name=l53 lab=iref}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l54 lab=ytail}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l56 lab=vss}
-T {varactors, AC-coupled, 24 x 10u/0.13u a side} 300 -860 0 0 0.3 0.3 {}
-T {one device of m=24 each, laid out as 24 instances with their own substrate ties} 300 -830 0 0 0.3 0.3 {}
+T {varactors, AC-coupled, 27 x 10u/0.13u a side} 300 -860 0 0 0.3 0.3 {}
+T {m=27 is drawn as 27 instances, each with its own substrate ties} 300 -830 0 0 0.3 0.3 {}
+T {2.5 pF coupling keeps 85 % of the varactor swing; 50 k bias resistors} 300 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 250 -760 0 0 {name=CC1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -790 0 1 {name=l301 lab=tankp}
 C {devices/lab_pin.sym} 250 -730 0 1 {name=l302 lab=vgp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MV1 l=0.13u w=10u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MV1 l=0.13u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l303 lab=vgp}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l304 lab=vctrl}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l305 lab=vctrl}
@@ -106,7 +109,7 @@ C {devices/lab_pin.sym} 550 -730 0 1 {name=l308 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 250 -460 0 0 {name=CC2 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -490 0 1 {name=l309 lab=tankn}
 C {devices/lab_pin.sym} 250 -430 0 1 {name=l310 lab=vgn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MV2 l=0.13u w=10u ng=2 m=24 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MV2 l=0.13u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l311 lab=vgn}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l312 lab=vctrl}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l313 lab=vctrl}
@@ -129,7 +132,8 @@ C {devices/lab_pin.sym} 820 -700 0 1 {name=l324 lab=vb}
 C {sg13g2_pr/cap_cmim.sym} 950 -600 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 -630 0 1 {name=l325 lab=vb}
 C {devices/lab_pin.sym} 950 -570 0 1 {name=l326 lab=vss}
-T {binary bank, LSB cap 4.5u square, switch 14u} -1000 0 0 0 0.3 0.3 {}
+T {binary bank, LSB cap 3.95u square, switch 12u} -1000 0 0 0 0.3 0.3 {}
+T {LSB keeps the step under 33 MHz at slow, the largest} -1000 60 0 0 0.3 0.3 {}
 T {switch terminals at vdd when off} -1000 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 150 0 0 {name=MB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1020 150 0 0 {name=l201 lab=band0}
@@ -141,13 +145,13 @@ C {devices/lab_pin.sym} -1020 270 0 0 {name=l205 lab=band0}
 C {devices/lab_pin.sym} -980 240 0 1 {name=l206 lab=band0_n}
 C {devices/lab_pin.sym} -980 300 0 1 {name=l207 lab=vss}
 C {devices/lab_pin.sym} -980 270 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -850 150 0 0 {name=C0 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -850 150 0 0 {name=C0 model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -850 120 0 1 {name=l209 lab=tankp}
 C {devices/lab_pin.sym} -850 180 0 1 {name=l210 lab=bank0p}
-C {sg13g2_pr/cap_cmim.sym} -700 150 0 0 {name=C1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 150 0 0 {name=C1 model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 120 0 1 {name=l211 lab=tankn}
 C {devices/lab_pin.sym} -700 180 0 1 {name=l212 lab=bank0n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -850 300 0 0 {name=MB2 l=0.13u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -850 300 0 0 {name=MB2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -870 300 0 0 {name=l213 lab=band0}
 C {devices/lab_pin.sym} -830 270 0 1 {name=l214 lab=bank0p}
 C {devices/lab_pin.sym} -830 330 0 1 {name=l215 lab=bank0n}
@@ -168,13 +172,13 @@ C {devices/lab_pin.sym} -570 270 0 0 {name=l225 lab=band1}
 C {devices/lab_pin.sym} -530 240 0 1 {name=l226 lab=band1_n}
 C {devices/lab_pin.sym} -530 300 0 1 {name=l227 lab=vss}
 C {devices/lab_pin.sym} -530 270 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 150 0 0 {name=C2 model=cap_cmim w=4.5e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 150 0 0 {name=C2 model=cap_cmim w=3.95e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 120 0 1 {name=l229 lab=tankp}
 C {devices/lab_pin.sym} -400 180 0 1 {name=l230 lab=bank1p}
-C {sg13g2_pr/cap_cmim.sym} -250 150 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -250 150 0 0 {name=C3 model=cap_cmim w=3.95e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -250 120 0 1 {name=l231 lab=tankn}
 C {devices/lab_pin.sym} -250 180 0 1 {name=l232 lab=bank1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MB6 l=0.13u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MB6 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -420 300 0 0 {name=l233 lab=band1}
 C {devices/lab_pin.sym} -380 270 0 1 {name=l234 lab=bank1p}
 C {devices/lab_pin.sym} -380 330 0 1 {name=l235 lab=bank1n}
@@ -195,13 +199,13 @@ C {devices/lab_pin.sym} -120 270 0 0 {name=l245 lab=band2}
 C {devices/lab_pin.sym} -80 240 0 1 {name=l246 lab=band2_n}
 C {devices/lab_pin.sym} -80 300 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 50 150 0 0 {name=C4 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 50 150 0 0 {name=C4 model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 120 0 1 {name=l249 lab=tankp}
 C {devices/lab_pin.sym} 50 180 0 1 {name=l250 lab=bank2p}
-C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C5 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C5 model=cap_cmim w=7.9e-6 l=7.9e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 120 0 1 {name=l251 lab=tankn}
 C {devices/lab_pin.sym} 200 180 0 1 {name=l252 lab=bank2n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 50 300 0 0 {name=MB10 l=0.13u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 50 300 0 0 {name=MB10 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 30 300 0 0 {name=l253 lab=band2}
 C {devices/lab_pin.sym} 70 270 0 1 {name=l254 lab=bank2p}
 C {devices/lab_pin.sym} 70 330 0 1 {name=l255 lab=bank2n}
@@ -222,13 +226,13 @@ C {devices/lab_pin.sym} 330 270 0 0 {name=l265 lab=band3}
 C {devices/lab_pin.sym} 370 240 0 1 {name=l266 lab=band3_n}
 C {devices/lab_pin.sym} 370 300 0 1 {name=l267 lab=vss}
 C {devices/lab_pin.sym} 370 270 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C6 model=cap_cmim w=9e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C6 model=cap_cmim w=7.9e-6 l=15.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l269 lab=tankp}
 C {devices/lab_pin.sym} 500 180 0 1 {name=l270 lab=bank3p}
-C {sg13g2_pr/cap_cmim.sym} 650 150 0 0 {name=C7 model=cap_cmim w=9e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 150 0 0 {name=C7 model=cap_cmim w=7.9e-6 l=15.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 120 0 1 {name=l271 lab=tankn}
 C {devices/lab_pin.sym} 650 180 0 1 {name=l272 lab=bank3n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MB14 l=0.13u w=112u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MB14 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l273 lab=band3}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l274 lab=bank3p}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l275 lab=bank3n}
