@@ -1,61 +1,114 @@
 #!/usr/bin/env python3
-"""Supply power of the whole transistor deck, preset in lock, at each rate."""
+"""Supply power of the whole transistor deck in lock at each rate, with the output path preset."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ambrate import decks, measure, plan, spicerun, tuning  # noqa: E402
+from ambrate import measure, plan, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
-RUN = 60e-9
-# Power is averaged over the last seven reference periods, a whole number of periods at
-# every rate, once the tap buffer's duty-cycle corrector has settled.
-WINDOW = 7 / plan.REFERENCE_HZ
+DECK = "power.sp"
+PERIOD = 1 / plan.REFERENCE_HZ
+
+# TUNING RUNS
+TUNING_SPAN = 0.3          # lock voltage from vdd/2 and vdd/2 +- this
+TUNING_STOP = 3e-9
+TUNING_SETTLE = 1e-9
+
+# Power is read over the last reference period of each run, which must open after the
+# first clk_out edge. That edge comes about 1 ns after the tap's first edge, and the
+# 155.52 MHz tap first falls half a reference period after the start, so that run needs
+# a second falling edge at the pad to show its rate.
+STOP = {0: 8.4e-9, 1: 9.0e-9, 2: 11.9e-9}
+RATE_TOLERANCE = 0.01
+LOCK_LIMIT = 100e-12       # fb against the reference edge placed on it
 
 
-def vctrl_preset(corner, band):
-    """The lock voltage of the preset band, from three points of its own tuning curve."""
-    points = [0.3, corner.vdd / 2, corner.vdd - 0.3]
-    results = tuning.measure_points(corner, "tuning", band, points, 7e-9, 3.5e-9, chain=False)
+def lock_point(corner, band):
+    """(lock voltage, first rising fb edge) of the preset band, from three points of its tuning curve.
+
+    Every chain stage starts high, so div8 first rises on the second rising div4 edge and
+    fb on the fourth rising div8 edge, two stage delays on. The reference edge is placed
+    on that fb edge, with div8's first edge and the stage delay read at each point and
+    taken at the lock voltage.
+    """
+    middle = corner.vdd / 2
+    points = [middle - TUNING_SPAN, middle, middle + TUNING_SPAN]
+    results = tuning.measure_points(corner, "tuning", band, points, TUNING_STOP, TUNING_SETTLE, chain=False)
     coefficients = tuning.fit(points, [frequency for frequency, _ in results])
-    return tuning.lock_voltage(coefficients, plan.OSCILLATOR_HZ, points[0], points[-1])
+    vlock = tuning.lock_voltage(coefficients, plan.OSCILLATOR_HZ, points[0], points[-1])
+
+    firsts, delays = [], []
+    for vctrl, (_, wave) in zip(points, results):
+        div4 = measure.crossings(wave["time"], wave["v(div4)"], corner.vdd / 2, "rise")
+        div8 = measure.crossings(wave["time"], wave["v(div8)"], corner.vdd / 2, "rise")
+        if len(div4) < 2 or len(div8) < 1 or div8[0] < div4[1]:
+            raise measure.MeasureError(f"div4 and div8 did not start from their preset state at {vctrl:.3f} V")
+        firsts.append(div8[0])
+        delays.append(div8[0] - div4[1])
+    first_fb = np.interp(vlock, points, firsts) + 3 * 8 / plan.OSCILLATOR_HZ + 2 * np.interp(vlock, points, delays)
+    return vlock, float(first_fb)
 
 
-def run_rate(corner, band, rate, vctrl, ref_delay, aligned):
-    stop = aligned + RUN
-    vectors = ["i(vdd)", "v(clk_out)"]
-    body = decks.whole(band, rate, vctrl, ref_delay, stop, vectors) + "\n" + decks.control_block(f"rate{rate}", vectors)
-    spicerun.run(corner, f"rate{rate}", spicerun.deck_text(corner, f"* whole deck in lock, rate {rate}", body, decks.TOP))
-    wave = spicerun.waves(corner, f"rate{rate}.txt", vectors)
-    time = wave["time"]
-    inside = time >= stop - WINDOW
+def run_rate(corner, band, rate, vlock, ref_delay):
+    """(power, clk_out frequency, fb lag behind the reference, change of the tap's corrector) at one rate."""
+    stop = STOP[rate]
+    params = {"band": band, "rate": rate, "vlock": vlock, "ref_delay": ref_delay, "stop": stop,
+              "maxstep": plan.MAX_STEP}
+    folder = spicerun.run_deck(corner, DECK, f"rate{rate}", params=params)
+    corrector = f"v(xana.xtap{rate}.vc)"
+    wave = measure.read_wrdata(folder / "power.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "i(vdd)", corrector])
+    time, half = wave["time"], corner.vdd / 2
+    if time[-1] < stop * (1 - 1e-6):
+        raise measure.MeasureError(f"rate {rate}: the run ended at {time[-1] * 1e9:.3f} ns")
+
+    start = stop - PERIOD
+    output = wave["v(clk_out)"]
+    edges = np.sort(np.concatenate([measure.crossings(time, output, half, "rise"),
+                                    measure.crossings(time, output, half, "fall")]))
+    if len(edges) == 0 or edges[0] > start:
+        raise measure.MeasureError(f"rate {rate}: clk_out was not running when the power window opened")
+    rate_hz = measure.clock_frequency(time, output, half, plan.RATE_MHZ[rate] * 1e6, RATE_TOLERANCE)
+
     # ngspice gives a source's current flowing into its positive node.
-    power = -corner.vdd * np.trapezoid(wave["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-    edges = measure.crossings(time, wave["v(clk_out)"], corner.vdd / 2, "rise")
-    edges = edges[edges >= stop - WINDOW]
-    return power, measure.frequency(edges)
+    inside = time >= start
+    current = -np.trapezoid(wave["i(vdd)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    references = measure.crossings(time, wave["v(ref_clk)"], half, "rise")
+    feedback = measure.crossings(time, wave["v(fb)"], half, "rise")
+    if len(references) == 0 or len(feedback) == 0:
+        raise measure.MeasureError(f"rate {rate}: no reference or fb edge in the run")
+    lag = float(feedback[np.argmin(np.abs(feedback - references[0]))] - references[0])
+    if abs(lag) > LOCK_LIMIT:
+        raise measure.MeasureError(f"rate {rate}: fb {lag * 1e12:.0f} ps from the reference, so the deck is not in lock")
+
+    drift = np.interp([start, stop], time, wave[corrector])
+    return corner.vdd * current, rate_hz, lag, float(drift[1] - drift[0])
 
 
 def main():
     corner = spicerun.Corner.from_environment()
-    band = plan.PRESET_BAND[corner.name]
-    vctrl = vctrl_preset(corner, band)
-    figure("vlock_v", vctrl)
-    ref_delay, aligned = decks.locked_start(corner, band, vctrl, 0.0)
 
-    # The three rates are independent runs, one ngspice each, so they run side by side.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = {rate: pool.submit(run_rate, corner, band, rate, vctrl, ref_delay, aligned) for rate in (0, 1, 2)}
+    # PRESET BAND AND LOCK
+    band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
+    vlock, ref_delay = lock_point(corner, band)
+    figure("band", band)
+    figure("vlock_v", vlock)
+    figure("first_fb_ns", ref_delay * 1e9)
+
+    # RATES
     powers = {}
-    for rate, done in runs.items():
-        powers[rate], output = done.result()
-        figure(f"p{int(plan.RATE_MHZ[rate])}_mw", powers[rate] * 1e3)
-        figure(f"clk_out{rate}_mhz", output / 1e6)
+    for rate in (0, 1, 2):
+        powers[rate], rate_hz, lag, drift = run_rate(corner, band, rate, vlock, ref_delay)
+        name = int(plan.RATE_MHZ[rate])
+        figure(f"p{name}_mw", powers[rate] * 1e3)
+        figure(f"clk_out{rate}_mhz", rate_hz / 1e6)
+        figure(f"lag{rate}_ps", lag * 1e12)
+        figure(f"corrector{rate}_drift_mv", drift * 1e3)
     figure("saving_155_mw", (powers[0] - powers[2]) * 1e3)
     figure("cpu_s", spicerun.cpu_seconds())
 
