@@ -7,10 +7,6 @@ PUMP_TRIM = 3
 # so every deck whose oscillator frequencies are compared uses this one maximum step.
 MAX_STEP = 4e-12
 
-# Preset band for each corner: the code nearest 4976.64 MHz at vctrl = vdd/2,
-# read from the vco bench (schematic).
-PRESET_BAND = {"typical": 8, "slow": 9, "fast": 6}
-
 # Output path settings per rate: (tap enables, segment enables, obias1 obias0)
 RATE_SETTINGS = {
     0: ((1, 0, 0), (1, 1, 1, 1), (1, 1)),
