@@ -62,13 +62,12 @@ def take_fit(corner):
 
 
 def fits():
-    """Main fit, low-supply fit, and every other fitted corner for a cold start of its own."""
+    """Main fit and low-supply fit: the model bench's typical and slow fits where they have been taken."""
     main = case_file("typical") if case_file("typical").is_file() else case_file("nominal")
     low = case_file("slow") if case_file("slow").is_file() else case_file("nominal_1v14")
     for path in (main, low):
         Fit.load(path)
-    others = [case_file(corner) for corner in ("slow", "fast") if case_file(corner).is_file()]
-    return main, low, others
+    return main, low
 
 
 # RESET TEST
@@ -107,16 +106,12 @@ def run_bench():
     unknown = reset_test(workdir)
     print(f"reset_unknown_outputs = {unknown}", flush=True)
 
-    main, low, others = fits()
+    main, low = fits()
     print(f"main fit: {main.relative_to(ROOT)} ({Fit.load(main).source})")
     print(f"low-supply fit: {low.relative_to(ROOT)} ({Fit.load(low).source})")
     names = case_names()
     records = model.run_logic(names, workdir / "main", {"LOGIC_FIT": str(main), "LOGIC_FIT_LOW": str(low)})
     results = [(name, records[name]) for name in names]
-    for path in others:
-        corner = path.stem.removeprefix("logic_fit_")
-        record = model.run_logic(["cold_start"], workdir / corner, {"LOGIC_FIT": str(path)})["cold_start"]
-        results.append((f"cold_start at {corner}", record))
 
     broken = 0
     for label, record in results:

@@ -280,23 +280,27 @@ async def pinned_20mhz_short(dut, holder):
     await expect_cal_fail(bench, 100e-6)
 
 
+# The reference stays at 155.52 MHz in the next cases and the oscillator moves instead,
+# because the logic's windows and limits are counted in reference cycles.
+
 @case
 async def reference_70mhz_above_top_band(dut, holder):
     fit = low_supply_fit()
-    reference = (fit.frequency(0, fit.vmid) + 70e6) / model.FEEDBACK_DIVIDE
-    bench = holder["bench"] = Bench(dut, fit, reference_hz=reference)
-    holder["figures"] = {"fit": fit.source, "vdd": fit.vdd}
+    bench = holder["bench"] = Bench(dut, fit)
+    bench.loop.set(offset_hz=TARGET - 70e6 - fit.frequency(0, fit.vmid))
+    reach = fit.frequency(0, fit.vctrl_high) - fit.frequency(0, fit.vmid)
+    figures = holder["figures"] = {"fit": fit.source, "vdd": fit.vdd, "band0_reach_mhz": round(reach / 1e6, 1)}
     await bench.start()
     bench.write(CTRL, ENABLE | AUTO)
     await expect_cal_fail(bench, 80e-6)
-    return holder["figures"]
+    return figures
 
 
 @case
 async def clipped_edge_cold_start(dut, holder):
     fit = main_fit()
-    reference = (fit.frequency(0, fit.vctrl_high) + 3e6) / model.FEEDBACK_DIVIDE
-    bench = holder["bench"] = Bench(dut, fit, reference_hz=reference)
+    bench = holder["bench"] = Bench(dut, fit)
+    bench.loop.set(offset_hz=TARGET - 3e6 - fit.frequency(0, fit.vctrl_high))
     await bench.start()
     bench.write(CTRL, ENABLE | AUTO)
 
@@ -313,12 +317,12 @@ async def clipped_edge_cold_start(dut, holder):
 @case
 async def clipped_edge_drift_in_lock(dut, holder):
     fit = main_fit()
-    target = fit.frequency(0, fit.vmid) + 30e6
-    bench = holder["bench"] = Bench(dut, fit, reference_hz=target / model.FEEDBACK_DIVIDE)
+    bench = holder["bench"] = Bench(dut, fit)
+    bench.loop.set(offset_hz=TARGET - 30e6 - fit.frequency(0, fit.vmid))
     await bench.cold_start(COLD_LIMIT + 20e-6)
     expect(bench.seen["band"] == 0, f"search chose band {bench.seen['band']}, not the top band")
     await bench.run(5e-6)
-    final = target - 3e6 - fit.frequency(0, fit.vctrl_high)
+    final = TARGET - 3e6 - fit.frequency(0, fit.vctrl_high)
     bench.loop.set(drift=(final, 2.5e6 / 1e-6))
     bench.note("model", f"oscillator drifting to {final / 1e6:.1f} MHz")
     ended = await bench.run(RELOCK_LIMIT, lambda: bench.status >> 3 & 1)
