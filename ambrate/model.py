@@ -713,7 +713,7 @@ def run_logic(cases, workdir, environment=None):
         raise RuntimeError("no RTL in rtl/")
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="ambrate_logic", build_dir=workdir / "sim_build",
-                 timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=workdir / "build.log")
+                 timescale=("1ps", "1fs"), build_args=["-g2012"], log_file=workdir / "build.log", always=True)
     extra = {"LOGIC_RESULTS": str(results), **(environment or {})}
 
     # The runner hands its own sys.path to the simulator as PYTHONPATH.
