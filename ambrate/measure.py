@@ -10,8 +10,11 @@ class MeasureError(ValueError):
 
 # WAVEFORMS
 
-def read_wrdata(path, names=None):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names=None, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale is the name of the first column: time for a transient, v-sweep or i-sweep for a dc sweep.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
@@ -19,8 +22,8 @@ def read_wrdata(path, names=None):
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no waveform")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path} has no vector names in its first line")
+    if not header or header[0].lower() != scale:
+        raise MeasureError(f"{path} has no vector names in its first line, or its scale is not {scale}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -90,26 +93,29 @@ def count_between(edges, start, stop):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
-def clock_frequency(time, value, level, expected_hz, tolerance=0.01):
-    """Frequency of a clock that must run at expected_hz, from its rising or its falling edges.
+def clock_frequency(time, value, level, expected_hz, tolerance=0.01, period_tolerance=0.1):
+    """Mean frequency of a clock that must run at expected_hz, from its rising or its falling edges.
 
-    Whichever edge gives more whole periods is used. Every period must lie within
-    tolerance of the expected one, so a clock at another rate, a missing edge or a
-    runt fails.
+    Whichever edge gives more whole periods is used. The mean must lie within tolerance
+    of expected_hz and every period within period_tolerance of its period, so a clock at
+    another rate, a missing edge or a runt fails.
     """
-    if expected_hz <= 0 or not 0 < tolerance < 0.5:
-        raise MeasureError("the expected frequency and the tolerance must be positive")
+    if expected_hz <= 0 or not 0 < tolerance <= period_tolerance < 0.5:
+        raise MeasureError("the expected frequency and the tolerances must be positive")
     rises = crossings(time, value, level, "rise")
     falls = crossings(time, value, level, "fall")
     edges = rises if len(rises) >= len(falls) else falls
     if len(edges) < 2:
         raise MeasureError(f"fewer than two like edges, so no period to check against {expected_hz / 1e6:.2f} MHz")
     ratio = periods(edges) * expected_hz
-    wrong = np.nonzero(np.abs(ratio - 1) > tolerance)[0]
+    wrong = np.nonzero(np.abs(ratio - 1) > period_tolerance)[0]
     if len(wrong):
-        raise MeasureError(f"a period of {1 / ratio[wrong[0]]:.4f} times the expected one, "
-                           f"from {edges[wrong[0]]:.4g} s, against {expected_hz / 1e6:.2f} MHz")
-    return frequency(edges)
+        raise MeasureError(f"a period of {ratio[wrong[0]]:.3f} times the expected one from {edges[wrong[0]]:.4g} s, "
+                           f"against {expected_hz / 1e6:.2f} MHz")
+    mean = frequency(edges)
+    if abs(mean / expected_hz - 1) > tolerance:
+        raise MeasureError(f"{mean / 1e6:.2f} MHz against {expected_hz / 1e6:.2f} MHz")
+    return mean
 
 
 def duty_cycles(time, value, level):

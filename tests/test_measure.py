@@ -69,6 +69,15 @@ def test_clock_frequency_refuses_another_rate():
     assert measure.clock_frequency(time, value, 0.6, 622.08e6 * 1.005) == pytest.approx(622.08e6, rel=1e-6)
 
 
+def test_clock_frequency_takes_the_mean_of_alternating_periods():
+    period = 1 / 1244.16e6
+    jitter = np.where(np.arange(10) % 2, 8e-12, 0.0)
+    time, value, _ = square(1244.16e6, 0.5, 10, delay=0.3 * period, jitter=jitter)
+    assert measure.clock_frequency(time, value, 0.6, 1244.16e6) == pytest.approx(1244.16e6, rel=2e-3)
+    with pytest.raises(MeasureError):
+        measure.clock_frequency(time, value, 0.6, 1244.16e6, tolerance=0.002, period_tolerance=0.005)
+
+
 def test_clock_frequency_from_one_period_of_falling_edges():
     period = 1 / 155.52e6
     time = np.array([0, 1e-9, 1.02e-9, 1e-9 + period / 2, 1.02e-9 + period / 2, 1e-9 + period, 1.02e-9 + period, 9e-9])
@@ -300,6 +309,14 @@ def test_missing_vector_fails(tmp_path):
     assert measure.read_wrdata(path, ["v(fb)"])["v(fb)"][-1] == 1.2
     with pytest.raises(MeasureError):
         measure.read_wrdata(path, ["v(ref)"])
+
+
+def test_sweep_file_needs_its_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep iup idn\n 0.2 8.6e-05 8.3e-05\n 0.3 8.5e-05 8.4e-05\n")
+    assert measure.read_wrdata(path, ["idn"], scale="v-sweep")["idn"][1] == 8.4e-05
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path)
 
 
 def test_bad_waveforms_fail():
