@@ -299,6 +299,8 @@ class Loop:
                     self.vco_en = False
                     self.vco_ready = math.inf
             elif name in ("hold", "cp_en", "bypass", "mux_reset"):
+                if name == "mux_reset" and bool(value) != self.mux_reset and self.changes is not None:
+                    self.changes.append((self.time, name, bool(value)))
                 setattr(self, name, bool(value))
                 if name == "bypass" and value and self.ext_hz and self.ext_next == math.inf:
                     self.ext_next = self.time + 1.0 / self.ext_hz
@@ -593,7 +595,6 @@ class Loop:
         for channel, divide in enumerate(TAPS):
             phase = phases[0] - self.fit.tap_delay_s[str(divide)] * average
             raw.append(int((phase % divide) < divide / 2))
-        output = 0
         edges = []
 
         def level():
@@ -605,6 +606,10 @@ class Loop:
                 tap_en = value
             elif kind == "sel":
                 sel = value
+            elif kind == "mux_reset":
+                reset = value
+                if reset:
+                    first_flop, second_flop = [0, 0, 0], [0, 0, 0]
             elif kind == "clock":
                 if reset:
                     first_flop[channel] = second_flop[channel] = 0

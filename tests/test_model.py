@@ -362,3 +362,15 @@ def test_tap_outputs_follow_their_enables(fit):
     assert np.diff(slow) == pytest.approx(model.RATE_PERIOD[2], rel=1e-3)
     lead = fit.tap_delay_s["32"] - fit.divider_delay_s
     assert (slow[0] - lead) * model.REFERENCE_HZ == pytest.approx(round(slow[0] * model.REFERENCE_HZ), abs=1e-3)
+
+
+def test_mux_reset_clears_the_output(fit):
+    loop = locked(fit)
+    loop.set(tap_en=1, sel=1)
+    loop.run_until(20e-9)
+    loop.record()
+    loop.run_until(30e-9)
+    loop.set(mux_reset=True)
+    loop.run_until(40e-9)
+    edges = loop.clk_out()
+    assert edges[-1][1] == 0 and edges[-1][0] < 30e-9 + model.RATE_PERIOD[0]
