@@ -68,10 +68,10 @@ C {devices/lab_pin.sym} 20 -770 0 1 {name=l37 lab=trimb2}
 C {devices/lab_pin.sym} -20 -740 0 0 {name=l38 lab=trim2}
 C {devices/lab_pin.sym} 20 -710 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 -740 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=Rn w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=Rn w=1e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -600 -430 0 0 {name=l41 lab=iref}
 C {devices/lab_pin.sym} -600 -370 0 0 {name=l42 lab=nbias}
-T {cascode gate 0.2 V above nbias} -580 -460 0 0 0.2 0.2 {}
+T {cascode gate 0.26 V above nbias, so the mirrors clear their switch drop} -580 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -450 -400 0 0 {name=Mcr l=0.5u w=7.50u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -430 -430 0 1 {name=l43 lab=nbias}
 C {devices/lab_pin.sym} -470 -400 0 0 {name=l44 lab=iref}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} -280 -470 0 1 {name=l59 lab=pref}
 C {devices/lab_pin.sym} -320 -440 0 0 {name=l60 lab=pcas}
 C {devices/lab_pin.sym} -280 -410 0 1 {name=l61 lab=pbias}
 C {devices/lab_pin.sym} -280 -440 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/rppd.sym} -180 -340 0 0 {name=Rp w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -180 -340 0 0 {name=Rp w=1e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -180 -370 0 0 {name=l63 lab=pbias}
 C {devices/lab_pin.sym} -180 -310 0 0 {name=l64 lab=pcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -280 0 0 {name=Mnpc l=0.5u w=7.50u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -119,12 +119,12 @@ C {devices/lab_pin.sym} -160 -560 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=Msfix l=1u w=130u ng=65 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=l78 lab=pbias}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l79 lab=pm}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l79 lab=pmf}
 C {devices/lab_pin.sym} 20 -560 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=Msb0 l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l86 lab=pgate0}
-C {devices/lab_pin.sym} 220 -530 0 1 {name=l87 lab=pm}
+C {devices/lab_pin.sym} 220 -530 0 1 {name=l87 lab=pm0}
 C {devices/lab_pin.sym} 220 -560 0 1 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -680 0 0 {name=Mpp0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -710 0 1 {name=l93 lab=pbias}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 320 -560 0 1 {name=l100 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -560 0 0 {name=Msb1 l=1u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=l102 lab=pgate1}
-C {devices/lab_pin.sym} 420 -530 0 1 {name=l103 lab=pm}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=l103 lab=pm1}
 C {devices/lab_pin.sym} 420 -560 0 1 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -680 0 0 {name=Mpp1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -710 0 1 {name=l109 lab=pbias}
@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 520 -560 0 1 {name=l116 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -560 0 0 {name=Msb2 l=1u w=104u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l118 lab=pgate2}
-C {devices/lab_pin.sym} 620 -530 0 1 {name=l119 lab=pm}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l119 lab=pm2}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -680 0 0 {name=Mpp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 -710 0 1 {name=l125 lab=pbias}
@@ -168,12 +168,12 @@ C {devices/lab_pin.sym} 720 -530 0 1 {name=l131 lab=pgate2}
 C {devices/lab_pin.sym} 720 -560 0 1 {name=l132 lab=vdd}
 T {13 fingers a unit, 10.4 uA} 0 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=Mkfix l=1u w=65u ng=65 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l137 lab=nm}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l137 lab=nmf}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l138 lab=nbias}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=Mkb0 l=1u w=13u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 250 0 1 {name=l145 lab=nm}
+C {devices/lab_pin.sym} 220 250 0 1 {name=l145 lab=nm0}
 C {devices/lab_pin.sym} 180 280 0 0 {name=l146 lab=ngate0}
 C {devices/lab_pin.sym} 220 310 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 220 280 0 1 {name=l148 lab=vss}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 280 280 0 0 {name=l154 lab=trimb0}
 C {devices/lab_pin.sym} 320 310 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 320 280 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=Mkb1 l=1u w=26u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 250 0 1 {name=l161 lab=nm}
+C {devices/lab_pin.sym} 420 250 0 1 {name=l161 lab=nm1}
 C {devices/lab_pin.sym} 380 280 0 0 {name=l162 lab=ngate1}
 C {devices/lab_pin.sym} 420 310 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l164 lab=vss}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 480 280 0 0 {name=l170 lab=trimb1}
 C {devices/lab_pin.sym} 520 310 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 520 280 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=Mkb2 l=1u w=52u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l177 lab=nm}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l177 lab=nm2}
 C {devices/lab_pin.sym} 580 280 0 0 {name=l178 lab=ngate2}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 620 280 0 1 {name=l180 lab=vss}
@@ -286,61 +286,193 @@ C {devices/lab_pin.sym} 620 210 0 1 {name=l253 lab=vmid}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l254 lab=vdd}
 T {REFERENCE SWITCH REPLICAS} -1040 -660 0 0 0.3 0.3 {}
 T {always-on copies of the steering switches at the same current density, so the mirrors see the pump's drain voltage} -1040 -630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=Mpr l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -560 0 0 {name=Mpr l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -980 -590 0 1 {name=l300 lab=prefm}
 C {devices/lab_pin.sym} -1020 -560 0 0 {name=l301 lab=vss}
 C {devices/lab_pin.sym} -980 -530 0 1 {name=l302 lab=pref}
 C {devices/lab_pin.sym} -980 -560 0 1 {name=l303 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -280 0 0 {name=Mnr l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -280 0 0 {name=Mnr l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -980 -310 0 1 {name=l304 lab=nref}
 C {devices/lab_pin.sym} -1020 -280 0 0 {name=l305 lab=vdd}
 C {devices/lab_pin.sym} -980 -250 0 1 {name=l306 lab=nrefm}
 C {devices/lab_pin.sym} -980 -280 0 1 {name=l307 lab=vss}
-T {STEERING AND CASCODES} 1660 -460 0 0 0.3 0.3 {}
-T {The switches sit on pm and nm, one mirror drop from the rail at any vctrl, so they switch at the same instant across the window.} 1660 -430 0 0 0.15 0.15 {}
-T {4u switches drop about 20 mV at 125 uA} 1960 -320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=Mup l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -350 0 1 {name=l310 lab=pm}
-C {devices/lab_pin.sym} 1680 -320 0 0 {name=l311 lab=upb}
-C {devices/lab_pin.sym} 1720 -290 0 1 {name=l312 lab=xu}
-C {devices/lab_pin.sym} 1720 -320 0 1 {name=l313 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=Mupd l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -350 0 1 {name=l314 lab=pm}
-C {devices/lab_pin.sym} 1880 -320 0 0 {name=l315 lab=up}
-C {devices/lab_pin.sym} 1920 -290 0 1 {name=l316 lab=xud}
-C {devices/lab_pin.sym} 1920 -320 0 1 {name=l317 lab=vdd}
-T {8 units at the reference cascode's density} 1960 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=Mcu l=0.5u w=62.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -230 0 1 {name=l318 lab=xu}
-C {devices/lab_pin.sym} 1680 -200 0 0 {name=l319 lab=pcas}
-C {devices/lab_pin.sym} 1720 -170 0 1 {name=l320 lab=vctrl}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l321 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=Mcud l=0.5u w=62.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -230 0 1 {name=l322 lab=xud}
-C {devices/lab_pin.sym} 1880 -200 0 0 {name=l323 lab=pcas}
-C {devices/lab_pin.sym} 1920 -170 0 1 {name=l324 lab=dump}
-C {devices/lab_pin.sym} 1920 -200 0 1 {name=l325 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=Mcn l=0.5u w=31.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l326 lab=vctrl}
-C {devices/lab_pin.sym} 1680 -40 0 0 {name=l327 lab=iref}
-C {devices/lab_pin.sym} 1720 -10 0 1 {name=l328 lab=xn}
-C {devices/lab_pin.sym} 1720 -40 0 1 {name=l329 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -40 0 0 {name=Mcnd l=0.5u w=31.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -70 0 1 {name=l330 lab=dump}
-C {devices/lab_pin.sym} 1880 -40 0 0 {name=l331 lab=iref}
-C {devices/lab_pin.sym} 1920 -10 0 1 {name=l332 lab=xnd}
-C {devices/lab_pin.sym} 1920 -40 0 1 {name=l333 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 80 0 0 {name=Mdn l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 50 0 1 {name=l334 lab=xn}
-C {devices/lab_pin.sym} 1680 80 0 0 {name=l335 lab=dn}
-C {devices/lab_pin.sym} 1720 110 0 1 {name=l336 lab=nm}
-C {devices/lab_pin.sym} 1720 80 0 1 {name=l337 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 80 0 0 {name=Mdnd l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 50 0 1 {name=l338 lab=xnd}
-C {devices/lab_pin.sym} 1880 80 0 0 {name=l339 lab=dnb}
-C {devices/lab_pin.sym} 1920 110 0 1 {name=l340 lab=nm}
-C {devices/lab_pin.sym} 1920 80 0 1 {name=l341 lab=vss}
-T {Balances the charge that xu and xn return to vctrl after each pulse. The wide PMOS cascode leaves more on xu, so xn gets the difference.} 1420 -120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 40 0 0 {name=Cxn model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 10 0 0 {name=l342 lab=xn}
-C {devices/lab_pin.sym} 1600 70 0 0 {name=l343 lab=vss}
+T {STEERING, ONE SLICE A MIRROR UNIT} 1660 -500 0 0 0.3 0.3 {}
+T {The switches sit on each unit's mirror drain, one mirror drop from the rail at any vctrl, so they switch at the same instant across the window. Each unit has its own switches, cascodes and Cxn, so trim scales them all together.} 1660 -470 0 0 0.15 0.15 {}
+T {Cxn balances the charge that the cascode sources return to vctrl after each pulse, which is larger on the PMOS side.} 1660 -440 0 0 0.15 0.15 {}
+T {switches 1u a unit, cascodes at the reference density} 1660 -410 0 0 0.15 0.15 {}
+T {FIXED, 5 UNITS} 1700 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=Mupf l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -350 0 1 {name=l400 lab=pmf}
+C {devices/lab_pin.sym} 1680 -320 0 0 {name=l401 lab=upb}
+C {devices/lab_pin.sym} 1720 -290 0 1 {name=l402 lab=xuf}
+C {devices/lab_pin.sym} 1720 -320 0 1 {name=l403 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -320 0 0 {name=Mupdf l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -350 0 1 {name=l404 lab=pmf}
+C {devices/lab_pin.sym} 1880 -320 0 0 {name=l405 lab=up}
+C {devices/lab_pin.sym} 1920 -290 0 1 {name=l406 lab=xudf}
+C {devices/lab_pin.sym} 1920 -320 0 1 {name=l407 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=Mcuf l=0.5u w=39u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l408 lab=xuf}
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l409 lab=pcas}
+C {devices/lab_pin.sym} 1720 -170 0 1 {name=l410 lab=vctrl}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l411 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=Mcudf l=0.5u w=39u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -230 0 1 {name=l412 lab=xudf}
+C {devices/lab_pin.sym} 1880 -200 0 0 {name=l413 lab=pcas}
+C {devices/lab_pin.sym} 1920 -170 0 1 {name=l414 lab=dump}
+C {devices/lab_pin.sym} 1920 -200 0 1 {name=l415 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -40 0 0 {name=Mcnf l=0.5u w=19.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l416 lab=vctrl}
+C {devices/lab_pin.sym} 1680 -40 0 0 {name=l417 lab=iref}
+C {devices/lab_pin.sym} 1720 -10 0 1 {name=l418 lab=xnf}
+C {devices/lab_pin.sym} 1720 -40 0 1 {name=l419 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -40 0 0 {name=Mcndf l=0.5u w=19.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l420 lab=dump}
+C {devices/lab_pin.sym} 1880 -40 0 0 {name=l421 lab=iref}
+C {devices/lab_pin.sym} 1920 -10 0 1 {name=l422 lab=xndf}
+C {devices/lab_pin.sym} 1920 -40 0 1 {name=l423 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 80 0 0 {name=Mdnf l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 50 0 1 {name=l424 lab=xnf}
+C {devices/lab_pin.sym} 1680 80 0 0 {name=l425 lab=dn}
+C {devices/lab_pin.sym} 1720 110 0 1 {name=l426 lab=nmf}
+C {devices/lab_pin.sym} 1720 80 0 1 {name=l427 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 80 0 0 {name=Mdndf l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=l428 lab=xndf}
+C {devices/lab_pin.sym} 1880 80 0 0 {name=l429 lab=dnb}
+C {devices/lab_pin.sym} 1920 110 0 1 {name=l430 lab=nmf}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=l431 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=Cxnf model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 170 0 0 {name=l432 lab=xnf}
+C {devices/lab_pin.sym} 1600 230 0 0 {name=l433 lab=vss}
+T {TRIM BIT 0, 1 UNIT} 2100 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -320 0 0 {name=Mup0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -350 0 1 {name=l440 lab=pm0}
+C {devices/lab_pin.sym} 2080 -320 0 0 {name=l441 lab=upb}
+C {devices/lab_pin.sym} 2120 -290 0 1 {name=l442 lab=xu0}
+C {devices/lab_pin.sym} 2120 -320 0 1 {name=l443 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -320 0 0 {name=Mupd0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -350 0 1 {name=l444 lab=pm0}
+C {devices/lab_pin.sym} 2280 -320 0 0 {name=l445 lab=up}
+C {devices/lab_pin.sym} 2320 -290 0 1 {name=l446 lab=xud0}
+C {devices/lab_pin.sym} 2320 -320 0 1 {name=l447 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=Mcu0 l=0.5u w=7.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l448 lab=xu0}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l449 lab=pcas}
+C {devices/lab_pin.sym} 2120 -170 0 1 {name=l450 lab=vctrl}
+C {devices/lab_pin.sym} 2120 -200 0 1 {name=l451 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=Mcud0 l=0.5u w=7.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -230 0 1 {name=l452 lab=xud0}
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l453 lab=pcas}
+C {devices/lab_pin.sym} 2320 -170 0 1 {name=l454 lab=dump}
+C {devices/lab_pin.sym} 2320 -200 0 1 {name=l455 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -40 0 0 {name=Mcn0 l=0.5u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l456 lab=vctrl}
+C {devices/lab_pin.sym} 2080 -40 0 0 {name=l457 lab=iref}
+C {devices/lab_pin.sym} 2120 -10 0 1 {name=l458 lab=xn0}
+C {devices/lab_pin.sym} 2120 -40 0 1 {name=l459 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -40 0 0 {name=Mcnd0 l=0.5u w=3.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -70 0 1 {name=l460 lab=dump}
+C {devices/lab_pin.sym} 2280 -40 0 0 {name=l461 lab=iref}
+C {devices/lab_pin.sym} 2320 -10 0 1 {name=l462 lab=xnd0}
+C {devices/lab_pin.sym} 2320 -40 0 1 {name=l463 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 80 0 0 {name=Mdn0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 50 0 1 {name=l464 lab=xn0}
+C {devices/lab_pin.sym} 2080 80 0 0 {name=l465 lab=dn}
+C {devices/lab_pin.sym} 2120 110 0 1 {name=l466 lab=nm0}
+C {devices/lab_pin.sym} 2120 80 0 1 {name=l467 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 80 0 0 {name=Mdnd0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2320 50 0 1 {name=l468 lab=xnd0}
+C {devices/lab_pin.sym} 2280 80 0 0 {name=l469 lab=dnb}
+C {devices/lab_pin.sym} 2320 110 0 1 {name=l470 lab=nm0}
+C {devices/lab_pin.sym} 2320 80 0 1 {name=l471 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=Cxn0 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 170 0 0 {name=l472 lab=xn0}
+C {devices/lab_pin.sym} 2000 230 0 0 {name=l473 lab=vss}
+T {TRIM BIT 1, 2 UNITS} 2500 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -320 0 0 {name=Mup1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -350 0 1 {name=l480 lab=pm1}
+C {devices/lab_pin.sym} 2480 -320 0 0 {name=l481 lab=upb}
+C {devices/lab_pin.sym} 2520 -290 0 1 {name=l482 lab=xu1}
+C {devices/lab_pin.sym} 2520 -320 0 1 {name=l483 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -320 0 0 {name=Mupd1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -350 0 1 {name=l484 lab=pm1}
+C {devices/lab_pin.sym} 2680 -320 0 0 {name=l485 lab=up}
+C {devices/lab_pin.sym} 2720 -290 0 1 {name=l486 lab=xud1}
+C {devices/lab_pin.sym} 2720 -320 0 1 {name=l487 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -200 0 0 {name=Mcu1 l=0.5u w=15.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -230 0 1 {name=l488 lab=xu1}
+C {devices/lab_pin.sym} 2480 -200 0 0 {name=l489 lab=pcas}
+C {devices/lab_pin.sym} 2520 -170 0 1 {name=l490 lab=vctrl}
+C {devices/lab_pin.sym} 2520 -200 0 1 {name=l491 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=Mcud1 l=0.5u w=15.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -230 0 1 {name=l492 lab=xud1}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l493 lab=pcas}
+C {devices/lab_pin.sym} 2720 -170 0 1 {name=l494 lab=dump}
+C {devices/lab_pin.sym} 2720 -200 0 1 {name=l495 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -40 0 0 {name=Mcn1 l=0.5u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -70 0 1 {name=l496 lab=vctrl}
+C {devices/lab_pin.sym} 2480 -40 0 0 {name=l497 lab=iref}
+C {devices/lab_pin.sym} 2520 -10 0 1 {name=l498 lab=xn1}
+C {devices/lab_pin.sym} 2520 -40 0 1 {name=l499 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -40 0 0 {name=Mcnd1 l=0.5u w=7.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l500 lab=dump}
+C {devices/lab_pin.sym} 2680 -40 0 0 {name=l501 lab=iref}
+C {devices/lab_pin.sym} 2720 -10 0 1 {name=l502 lab=xnd1}
+C {devices/lab_pin.sym} 2720 -40 0 1 {name=l503 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 80 0 0 {name=Mdn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 50 0 1 {name=l504 lab=xn1}
+C {devices/lab_pin.sym} 2480 80 0 0 {name=l505 lab=dn}
+C {devices/lab_pin.sym} 2520 110 0 1 {name=l506 lab=nm1}
+C {devices/lab_pin.sym} 2520 80 0 1 {name=l507 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 80 0 0 {name=Mdnd1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 50 0 1 {name=l508 lab=xnd1}
+C {devices/lab_pin.sym} 2680 80 0 0 {name=l509 lab=dnb}
+C {devices/lab_pin.sym} 2720 110 0 1 {name=l510 lab=nm1}
+C {devices/lab_pin.sym} 2720 80 0 1 {name=l511 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=Cxn1 model=cap_cmim w=2.95e-6 l=2.95e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 170 0 0 {name=l512 lab=xn1}
+C {devices/lab_pin.sym} 2400 230 0 0 {name=l513 lab=vss}
+T {TRIM BIT 2, 4 UNITS} 2900 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -320 0 0 {name=Mup2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -350 0 1 {name=l520 lab=pm2}
+C {devices/lab_pin.sym} 2880 -320 0 0 {name=l521 lab=upb}
+C {devices/lab_pin.sym} 2920 -290 0 1 {name=l522 lab=xu2}
+C {devices/lab_pin.sym} 2920 -320 0 1 {name=l523 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -320 0 0 {name=Mupd2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -350 0 1 {name=l524 lab=pm2}
+C {devices/lab_pin.sym} 3080 -320 0 0 {name=l525 lab=up}
+C {devices/lab_pin.sym} 3120 -290 0 1 {name=l526 lab=xud2}
+C {devices/lab_pin.sym} 3120 -320 0 1 {name=l527 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -200 0 0 {name=Mcu2 l=0.5u w=31.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -230 0 1 {name=l528 lab=xu2}
+C {devices/lab_pin.sym} 2880 -200 0 0 {name=l529 lab=pcas}
+C {devices/lab_pin.sym} 2920 -170 0 1 {name=l530 lab=vctrl}
+C {devices/lab_pin.sym} 2920 -200 0 1 {name=l531 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -200 0 0 {name=Mcud2 l=0.5u w=31.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -230 0 1 {name=l532 lab=xud2}
+C {devices/lab_pin.sym} 3080 -200 0 0 {name=l533 lab=pcas}
+C {devices/lab_pin.sym} 3120 -170 0 1 {name=l534 lab=dump}
+C {devices/lab_pin.sym} 3120 -200 0 1 {name=l535 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -40 0 0 {name=Mcn2 l=0.5u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 -70 0 1 {name=l536 lab=vctrl}
+C {devices/lab_pin.sym} 2880 -40 0 0 {name=l537 lab=iref}
+C {devices/lab_pin.sym} 2920 -10 0 1 {name=l538 lab=xn2}
+C {devices/lab_pin.sym} 2920 -40 0 1 {name=l539 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -40 0 0 {name=Mcnd2 l=0.5u w=15.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 -70 0 1 {name=l540 lab=dump}
+C {devices/lab_pin.sym} 3080 -40 0 0 {name=l541 lab=iref}
+C {devices/lab_pin.sym} 3120 -10 0 1 {name=l542 lab=xnd2}
+C {devices/lab_pin.sym} 3120 -40 0 1 {name=l543 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 80 0 0 {name=Mdn2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2920 50 0 1 {name=l544 lab=xn2}
+C {devices/lab_pin.sym} 2880 80 0 0 {name=l545 lab=dn}
+C {devices/lab_pin.sym} 2920 110 0 1 {name=l546 lab=nm2}
+C {devices/lab_pin.sym} 2920 80 0 1 {name=l547 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 80 0 0 {name=Mdnd2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3120 50 0 1 {name=l548 lab=xnd2}
+C {devices/lab_pin.sym} 3080 80 0 0 {name=l549 lab=dnb}
+C {devices/lab_pin.sym} 3120 110 0 1 {name=l550 lab=nm2}
+C {devices/lab_pin.sym} 3120 80 0 1 {name=l551 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=Cxn2 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 170 0 0 {name=l552 lab=xn2}
+C {devices/lab_pin.sym} 2800 230 0 0 {name=l553 lab=vss}
