@@ -1,10 +1,23 @@
 # Start-up loop gain below 3 at the slow corner
 
 ## Seen
-The start-up loop gain of the oscillator is 2.54 in code 15 at the slow corner with vctrl 0.3 V, against a target of 3. In the same band it is 2.87 at typical and 3.12 at fast. We take it as gm/2 of one pair device over the differential conductance of the tank at its small-signal resonance, both at the operating point. The conductance comes from an AC run with a differential current into the tank, with the same coil and loads as vco_tb.sp, so it includes the output conductance of the pair. The oscillator still starts in every band at every corner, within 1.92 ns in vco_tb.sp.
+The first cut gave a start-up loop gain of 2.54 in code 15 at the slow corner with vctrl 0.3 V on an ideal 20 uA reference, and 2.3 on the bias cell's own current, against a target of 3. We take the gain as gm/2 of one pair device over the differential loss of the tank at its small-signal resonance, both at the operating point (vco_tb.sp, with the bias cell, coil, wire loads, loop filter and the divider's input stage). The loss includes the output conductance of the pair.
+
+With the AC-coupled varactors, the vco_tb.sp runs at slow, code 15, vctrl 0.3 V gave:
+
+| Pair | Tail mirror | Tail at slow | gm | Loss | Gain |
+|---|---|---|---|---|---|
+| 320u/0.13u | 200:1 | 3.41 mA | 23.1 mS | 4.41 mS | 2.62 |
+| 320u/0.13u | 240:1 | 4.09 mA | 26.1 mS | 4.54 mS | 2.87 |
+| 360u/0.13u | 240:1 | 4.09 mA | 27.1 mS | 4.71 mS | 2.88 |
+| 400u/0.13u | 240:1 | 4.09 mA | 28.1 mS | 4.88 mS | 2.88 |
+| 300u/0.15u | 240:1 | 4.09 mA | 24.6 mS | 4.46 mS | 2.76 |
+| 260u/0.18u | 240:1 | 4.09 mA | 22.5 mS | 4.27 mS | 2.64 |
+| 340u/0.13u | 272:1 | 4.64 mA | 28.9 mS | 4.85 mS | 2.98 |
+| 336u/0.13u | 300:1 | 5.11 mA | 30.7 mS | 4.64 mS | 3.31 |
 
 ## Cause
-At 4.5 GHz the coil loads the tank with about 3.4 mS, and the pair adds about 1.1 mS through its own output conductance (gds is 2.3 mS a device at slow). Each device carries 2 mA, which gives gm = 25.8 mS at slow. A wider pair gains little at this current density, while its gate capacitance pushes the bands down. With the earlier plain tail mirror at vctrl 0.57 V, 400u instead of 320u raised the slow figure from 2.42 to only 2.45 and lowered the resonance by 190 MHz. Channels of 0.15u and 0.18u at about the same gate area lowered gm more than gds (2.31 and 2.19).
+The coil alone loads the tank with about 3.1 mS at 4.7 GHz, and the pair adds gds/2 of about 1.2 to 1.4 mS, because its drain sits at the same DC voltage as its gate. A wider pair buys little gm at this current density and lowers the resonance, which raises the coil's loss by 1/f2. A longer channel loses more gm than gds. The gain therefore follows the tail current, and the bias cell's rppd reference gives the oscillator 17 uA at slow against 20 uA at typical.
 
 ## Fix
-None within the 4 mA budget and the band plan. The cascoded tail (vco-tail-current.md) keeps 2 mA in each device at rest at the slow corner, which raised the figure at vctrl 0.57 V from 2.42 to 2.60. A coil of higher Q or more tail current would be needed to reach 3, and neither was tried.
+The tail mirror is 300:1, which gives 5.1 mA at slow on the bias cell's current. The vco bench reads a start-up gain of 3.31 at slow, 4.01 at typical and 4.78 at fast, which leaves about 10 % for the loss and resistance of the drawn layout. The row vco_startup_gain holds it at every corner. The price is a tail above the planned 4 to 5 mA at typical and fast (vco-tail-corner-spread.md).
