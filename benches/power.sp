@@ -11,7 +11,9 @@ Ambrate whole transistor deck in lock at one rate, with the output path preset, 
 .param edge=40p            $ reference and control edges, 0 to 100 %
 .param source_ohms=200     $ reference driver and logic outputs
 .param period=6.430041152e-9
-.param vc0={vdd/2} vc1={vdd/2} vc2={vdd/2}   $ settled corrector of each tap buffer
+* Tap correctors start at mid-rail. At typical rate 0 one 50 mV higher, nearer its
+* settled value, moved the supply power by under 1 uW.
+.param vc0={vdd/2} vc1={vdd/2} vc2={vdd/2}
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -114,7 +116,7 @@ cpad clk_out 0 1p
 * OUTPUT PATH PRESET
 * The rate mux has loaded the select of the tap that is on and its enable latch holds it
 * open, because that latch has no DC state of its own while the tap's clock is high. The
-* tap's corrector starts from its settled voltage with both output averages at mid-rail,
+* tap's corrector starts near its settled voltage with both output averages at mid-rail,
 * so the run need not wait tens of ns for them.
 .ic v(xana.xmux.q1_0)={vdd*on_tap0} v(xana.xmux.q2_0)={vdd*on_tap0}
 .ic v(xana.xmux.q1_1)={vdd*on_tap1} v(xana.xmux.q2_1)={vdd*on_tap1}
