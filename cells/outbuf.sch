@@ -181,13 +181,13 @@ C {devices/lab_pin.sym} 520 20 0 0 {name=l121 lab=seg0_b}
 C {devices/lab_pin.sym} 560 -10 0 1 {name=l122 lab=gate_n0}
 C {devices/lab_pin.sym} 560 50 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 560 20 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 0 {name=M32 l=0.13u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -200 0 0 {name=M32 l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l125 lab=gate_p0}
 C {devices/lab_pin.sym} 780 -230 0 1 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 780 -170 0 1 {name=l127 lab=pad}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l128 lab=vdd}
-T {7.8u / 17u per segment} 820 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 -60 0 0 {name=M33 l=0.13u w=7.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8.3u / 18u per segment} 820 -245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -60 0 0 {name=M33 l=0.13u w=8.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -60 0 0 {name=l129 lab=gate_n0}
 C {devices/lab_pin.sym} 780 -90 0 1 {name=l130 lab=pad}
 C {devices/lab_pin.sym} 780 -30 0 1 {name=l131 lab=vss}
@@ -243,12 +243,12 @@ C {devices/lab_pin.sym} 1620 20 0 0 {name=l169 lab=seg1_b}
 C {devices/lab_pin.sym} 1660 -10 0 1 {name=l170 lab=gate_n1}
 C {devices/lab_pin.sym} 1660 50 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 1660 20 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -200 0 0 {name=M44 l=0.13u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -200 0 0 {name=M44 l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -200 0 0 {name=l173 lab=gate_p1}
 C {devices/lab_pin.sym} 1880 -230 0 1 {name=l174 lab=vdd}
 C {devices/lab_pin.sym} 1880 -170 0 1 {name=l175 lab=pad}
 C {devices/lab_pin.sym} 1880 -200 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -60 0 0 {name=M45 l=0.13u w=7.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -60 0 0 {name=M45 l=0.13u w=8.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -60 0 0 {name=l177 lab=gate_n1}
 C {devices/lab_pin.sym} 1880 -90 0 1 {name=l178 lab=pad}
 C {devices/lab_pin.sym} 1880 -30 0 1 {name=l179 lab=vss}
@@ -304,12 +304,12 @@ C {devices/lab_pin.sym} 2720 20 0 0 {name=l217 lab=seg2_b}
 C {devices/lab_pin.sym} 2760 -10 0 1 {name=l218 lab=gate_n2}
 C {devices/lab_pin.sym} 2760 50 0 1 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 2760 20 0 1 {name=l220 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -200 0 0 {name=M56 l=0.13u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -200 0 0 {name=M56 l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -200 0 0 {name=l221 lab=gate_p2}
 C {devices/lab_pin.sym} 2980 -230 0 1 {name=l222 lab=vdd}
 C {devices/lab_pin.sym} 2980 -170 0 1 {name=l223 lab=pad}
 C {devices/lab_pin.sym} 2980 -200 0 1 {name=l224 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -60 0 0 {name=M57 l=0.13u w=7.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -60 0 0 {name=M57 l=0.13u w=8.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -60 0 0 {name=l225 lab=gate_n2}
 C {devices/lab_pin.sym} 2980 -90 0 1 {name=l226 lab=pad}
 C {devices/lab_pin.sym} 2980 -30 0 1 {name=l227 lab=vss}
@@ -365,14 +365,227 @@ C {devices/lab_pin.sym} 3820 20 0 0 {name=l265 lab=seg3_b}
 C {devices/lab_pin.sym} 3860 -10 0 1 {name=l266 lab=gate_n3}
 C {devices/lab_pin.sym} 3860 50 0 1 {name=l267 lab=vss}
 C {devices/lab_pin.sym} 3860 20 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4060 -200 0 0 {name=M68 l=0.13u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4060 -200 0 0 {name=M68 l=0.13u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4040 -200 0 0 {name=l269 lab=gate_p3}
 C {devices/lab_pin.sym} 4080 -230 0 1 {name=l270 lab=vdd}
 C {devices/lab_pin.sym} 4080 -170 0 1 {name=l271 lab=pad}
 C {devices/lab_pin.sym} 4080 -200 0 1 {name=l272 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4060 -60 0 0 {name=M69 l=0.13u w=7.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4060 -60 0 0 {name=M69 l=0.13u w=8.3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4040 -60 0 0 {name=l273 lab=gate_n3}
 C {devices/lab_pin.sym} 4080 -90 0 1 {name=l274 lab=pad}
 C {devices/lab_pin.sym} 4080 -30 0 1 {name=l275 lab=vss}
 C {devices/lab_pin.sym} 4080 -60 0 1 {name=l276 lab=vss}
-T {first written by tools/schematic-scripts} 0 -1200 0 0 0.3 0.3 {}
+T {FINE TRIM} -60 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 620 0 0 {name=l701 lab=vt}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l702 lab=vdd}
+C {devices/lab_pin.sym} 20 650 0 1 {name=l703 lab=trim_p}
+C {devices/lab_pin.sym} 20 620 0 1 {name=l704 lab=vdd}
+T {vt up: in_b rises later, falls sooner} 60 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l705 lab=in}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l706 lab=trim_p}
+C {devices/lab_pin.sym} 20 750 0 1 {name=l707 lab=in_b}
+C {devices/lab_pin.sym} 20 720 0 1 {name=l708 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 840 0 0 {name=l709 lab=in}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l710 lab=in_b}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l711 lab=trim_n}
+C {devices/lab_pin.sym} 20 840 0 1 {name=l712 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 940 0 0 {name=M73 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 940 0 0 {name=l713 lab=vt}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l714 lab=trim_n}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l715 lab=vss}
+C {devices/lab_pin.sym} 20 940 0 1 {name=l716 lab=vss}
+T {half the input inverter, about +-2 % at 1244.16 MHz} 60 985 0 0 0.2 0.2 {}
+T {PAD SENSE} 440 520 0 0 0.2 0.2 {}
+T {the pad itself, since a replica on segment 0's gates missed the driver's own skew} 500 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 640 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 610 0 1 {name=l717 lab=pad}
+C {devices/lab_pin.sym} 700 670 0 1 {name=l718 lab=average}
+C {sg13g2_pr/cap_cmim.sym} 700 780 0 0 {name=C1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 750 0 1 {name=l719 lab=average}
+C {devices/lab_pin.sym} 700 810 0 1 {name=l720 lab=vss}
+T {25 k, 0.2 pF} 760 695 0 0 0.2 0.2 {}
+T {MID-RANGE REFERENCE} 940 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 620 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 590 0 1 {name=l721 lab=vdd}
+C {devices/lab_pin.sym} 1000 650 0 1 {name=l722 lab=mid}
+C {sg13g2_pr/rppd.sym} 1000 740 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 710 0 1 {name=l723 lab=mid}
+C {devices/lab_pin.sym} 1000 770 0 1 {name=l724 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1140 740 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 710 0 1 {name=l725 lab=mid}
+C {devices/lab_pin.sym} 1140 770 0 1 {name=l726 lab=vss}
+T {vdd/2, also the restart level} 1060 575 0 0 0.2 0.2 {}
+T {TRIM INTEGRATOR} 1340 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 620 0 0 {name=M79 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 620 0 0 {name=l727 lab=omirror}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l728 lab=vdd}
+C {devices/lab_pin.sym} 1420 650 0 1 {name=l729 lab=omirror}
+C {devices/lab_pin.sym} 1420 620 0 1 {name=l730 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=M80 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 620 0 0 {name=l731 lab=omirror}
+C {devices/lab_pin.sym} 1620 590 0 1 {name=l732 lab=vdd}
+C {devices/lab_pin.sym} 1620 650 0 1 {name=l733 lab=vt}
+C {devices/lab_pin.sym} 1620 620 0 1 {name=l734 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 740 0 0 {name=M77 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 740 0 0 {name=l735 lab=mid}
+C {devices/lab_pin.sym} 1420 710 0 1 {name=l736 lab=omirror}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l737 lab=otail}
+C {devices/lab_pin.sym} 1420 740 0 1 {name=l738 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 740 0 0 {name=M78 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 740 0 0 {name=l739 lab=average}
+C {devices/lab_pin.sym} 1620 710 0 1 {name=l740 lab=vt}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l741 lab=otail}
+C {devices/lab_pin.sym} 1620 740 0 1 {name=l742 lab=vss}
+T {long pair on one tail} 1660 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 860 0 0 {name=M76 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 860 0 0 {name=l743 lab=iref}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l744 lab=otail}
+C {devices/lab_pin.sym} 1420 890 0 1 {name=l745 lab=vss}
+C {devices/lab_pin.sym} 1420 860 0 1 {name=l746 lab=vss}
+T {about 3 uA, so the trim is slow} 1460 815 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C3 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 870 0 1 {name=l747 lab=vt}
+C {devices/lab_pin.sym} 1600 930 0 1 {name=l748 lab=vss}
+T {0.5 pF} 1660 855 0 0 0.2 0.2 {}
+T {RESTART ON A RATE CHANGE} -60 1120 0 0 0.2 0.2 {}
+T {every rate change moves obias0 or obias1, and vt is tied to mid} 0 1150 0 0 0.2 0.2 {}
+T {while a line and its delayed copy differ} 0 1175 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1260 0 0 {name=R4 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1230 0 1 {name=l749 lab=obias0}
+C {devices/lab_pin.sym} 0 1290 0 1 {name=l750 lab=late0}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C4 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 1 {name=l751 lab=late0}
+C {devices/lab_pin.sym} 0 1430 0 1 {name=l752 lab=vss}
+T {45 k, 0.5 pF} 60 1215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1260 0 0 {name=M81 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 1260 0 0 {name=l753 lab=obias0}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l754 lab=vdd}
+C {devices/lab_pin.sym} 220 1290 0 1 {name=l755 lab=obias0_b}
+C {devices/lab_pin.sym} 220 1260 0 1 {name=l756 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1360 0 0 {name=M82 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 1360 0 0 {name=l757 lab=obias0}
+C {devices/lab_pin.sym} 220 1330 0 1 {name=l758 lab=obias0_b}
+C {devices/lab_pin.sym} 220 1390 0 1 {name=l759 lab=vss}
+C {devices/lab_pin.sym} 220 1360 0 1 {name=l760 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1260 0 0 {name=M83 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 1260 0 0 {name=l761 lab=late0}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l762 lab=vdd}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=l763 lab=late0_b}
+C {devices/lab_pin.sym} 420 1260 0 1 {name=l764 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1360 0 0 {name=M84 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 1360 0 0 {name=l765 lab=late0}
+C {devices/lab_pin.sym} 420 1330 0 1 {name=l766 lab=late0_b}
+C {devices/lab_pin.sym} 420 1390 0 1 {name=l767 lab=vss}
+C {devices/lab_pin.sym} 420 1360 0 1 {name=l768 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1260 0 0 {name=M85 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1260 0 0 {name=l769 lab=late0_b}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l770 lab=vdd}
+C {devices/lab_pin.sym} 620 1290 0 1 {name=l771 lab=late0_s}
+C {devices/lab_pin.sym} 620 1260 0 1 {name=l772 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1360 0 0 {name=M86 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1360 0 0 {name=l773 lab=late0_b}
+C {devices/lab_pin.sym} 620 1330 0 1 {name=l774 lab=late0_s}
+C {devices/lab_pin.sym} 620 1390 0 1 {name=l775 lab=vss}
+C {devices/lab_pin.sym} 620 1360 0 1 {name=l776 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1260 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1260 0 0 {name=l777 lab=obias0}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l778 lab=vt}
+C {devices/lab_pin.sym} 820 1290 0 1 {name=l779 lab=rise0}
+C {devices/lab_pin.sym} 820 1260 0 1 {name=l780 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1360 0 0 {name=l781 lab=late0_b}
+C {devices/lab_pin.sym} 820 1330 0 1 {name=l782 lab=rise0}
+C {devices/lab_pin.sym} 820 1390 0 1 {name=l783 lab=mid}
+C {devices/lab_pin.sym} 820 1360 0 1 {name=l784 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=M89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1260 0 0 {name=l785 lab=obias0_b}
+C {devices/lab_pin.sym} 1020 1230 0 1 {name=l786 lab=vt}
+C {devices/lab_pin.sym} 1020 1290 0 1 {name=l787 lab=fall0}
+C {devices/lab_pin.sym} 1020 1260 0 1 {name=l788 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1360 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1360 0 0 {name=l789 lab=late0_s}
+C {devices/lab_pin.sym} 1020 1330 0 1 {name=l790 lab=fall0}
+C {devices/lab_pin.sym} 1020 1390 0 1 {name=l791 lab=mid}
+C {devices/lab_pin.sym} 1020 1360 0 1 {name=l792 lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 1260 0 0 {name=R5 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 1230 0 1 {name=l793 lab=obias1}
+C {devices/lab_pin.sym} 1300 1290 0 1 {name=l794 lab=late1}
+C {sg13g2_pr/cap_cmim.sym} 1300 1400 0 0 {name=C5 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1370 0 1 {name=l795 lab=late1}
+C {devices/lab_pin.sym} 1300 1430 0 1 {name=l796 lab=vss}
+T {45 k, 0.5 pF} 1360 1215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1260 0 0 {name=M91 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1260 0 0 {name=l797 lab=obias1}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=l798 lab=vdd}
+C {devices/lab_pin.sym} 1520 1290 0 1 {name=l799 lab=obias1_b}
+C {devices/lab_pin.sym} 1520 1260 0 1 {name=l800 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1360 0 0 {name=M92 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1360 0 0 {name=l801 lab=obias1}
+C {devices/lab_pin.sym} 1520 1330 0 1 {name=l802 lab=obias1_b}
+C {devices/lab_pin.sym} 1520 1390 0 1 {name=l803 lab=vss}
+C {devices/lab_pin.sym} 1520 1360 0 1 {name=l804 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1260 0 0 {name=M93 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1260 0 0 {name=l805 lab=late1}
+C {devices/lab_pin.sym} 1720 1230 0 1 {name=l806 lab=vdd}
+C {devices/lab_pin.sym} 1720 1290 0 1 {name=l807 lab=late1_b}
+C {devices/lab_pin.sym} 1720 1260 0 1 {name=l808 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1360 0 0 {name=M94 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1360 0 0 {name=l809 lab=late1}
+C {devices/lab_pin.sym} 1720 1330 0 1 {name=l810 lab=late1_b}
+C {devices/lab_pin.sym} 1720 1390 0 1 {name=l811 lab=vss}
+C {devices/lab_pin.sym} 1720 1360 0 1 {name=l812 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1260 0 0 {name=M95 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1260 0 0 {name=l813 lab=late1_b}
+C {devices/lab_pin.sym} 1920 1230 0 1 {name=l814 lab=vdd}
+C {devices/lab_pin.sym} 1920 1290 0 1 {name=l815 lab=late1_s}
+C {devices/lab_pin.sym} 1920 1260 0 1 {name=l816 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1360 0 0 {name=M96 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1360 0 0 {name=l817 lab=late1_b}
+C {devices/lab_pin.sym} 1920 1330 0 1 {name=l818 lab=late1_s}
+C {devices/lab_pin.sym} 1920 1390 0 1 {name=l819 lab=vss}
+C {devices/lab_pin.sym} 1920 1360 0 1 {name=l820 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1260 0 0 {name=M97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1260 0 0 {name=l821 lab=obias1}
+C {devices/lab_pin.sym} 2120 1230 0 1 {name=l822 lab=vt}
+C {devices/lab_pin.sym} 2120 1290 0 1 {name=l823 lab=rise1}
+C {devices/lab_pin.sym} 2120 1260 0 1 {name=l824 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=M98 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1360 0 0 {name=l825 lab=late1_b}
+C {devices/lab_pin.sym} 2120 1330 0 1 {name=l826 lab=rise1}
+C {devices/lab_pin.sym} 2120 1390 0 1 {name=l827 lab=mid}
+C {devices/lab_pin.sym} 2120 1360 0 1 {name=l828 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1260 0 0 {name=M99 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1260 0 0 {name=l829 lab=obias1_b}
+C {devices/lab_pin.sym} 2320 1230 0 1 {name=l830 lab=vt}
+C {devices/lab_pin.sym} 2320 1290 0 1 {name=l831 lab=fall1}
+C {devices/lab_pin.sym} 2320 1260 0 1 {name=l832 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1360 0 0 {name=M100 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1360 0 0 {name=l833 lab=late1_s}
+C {devices/lab_pin.sym} 2320 1330 0 1 {name=l834 lab=fall1}
+C {devices/lab_pin.sym} 2320 1390 0 1 {name=l835 lab=mid}
+C {devices/lab_pin.sym} 2320 1360 0 1 {name=l836 lab=vss}
+T {PAD HOLD} 2700 520 0 0 0.2 0.2 {}
+T {weak, on only with every segment off} 2760 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 620 0 0 {name=M101 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 620 0 0 {name=l837 lab=seg0_b}
+C {devices/lab_pin.sym} 2780 590 0 1 {name=l838 lab=pad}
+C {devices/lab_pin.sym} 2780 650 0 1 {name=l839 lab=hold1}
+C {devices/lab_pin.sym} 2780 620 0 1 {name=l840 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 720 0 0 {name=M102 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 720 0 0 {name=l841 lab=seg1_b}
+C {devices/lab_pin.sym} 2780 690 0 1 {name=l842 lab=hold1}
+C {devices/lab_pin.sym} 2780 750 0 1 {name=l843 lab=hold2}
+C {devices/lab_pin.sym} 2780 720 0 1 {name=l844 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 820 0 0 {name=M103 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 820 0 0 {name=l845 lab=seg2_b}
+C {devices/lab_pin.sym} 2780 790 0 1 {name=l846 lab=hold2}
+C {devices/lab_pin.sym} 2780 850 0 1 {name=l847 lab=hold3}
+C {devices/lab_pin.sym} 2780 820 0 1 {name=l848 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 920 0 0 {name=M104 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2740 920 0 0 {name=l849 lab=seg3_b}
+C {devices/lab_pin.sym} 2780 890 0 1 {name=l850 lab=hold3}
+C {devices/lab_pin.sym} 2780 950 0 1 {name=l851 lab=vss}
+C {devices/lab_pin.sym} 2780 920 0 1 {name=l852 lab=vss}

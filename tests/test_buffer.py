@@ -1,0 +1,82 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ambrate.measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location("buffer_bench", Path(__file__).resolve().parent.parent / "benches" / "buffer.py")
+buffer_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(buffer_bench)
+
+VDD = 1.2
+PERIOD = 800e-12
+
+
+def clock(duty, rise, fall, cycles=5, period=PERIOD, step=1e-12):
+    """A trapezoid clock from 0 to VDD whose duty is measured at mid-swing, edges 0 to 100 %."""
+    time = np.arange(0, cycles * period, step)
+    phase = np.mod(time, period)
+    high = duty * period
+    value = np.where(phase < rise / 2, VDD * (0.5 + phase / rise), 0.0)
+    value = np.where((phase >= rise / 2) & (phase < high - fall / 2), VDD, value)
+    falling = (phase >= high - fall / 2) & (phase < high + fall / 2)
+    value = np.where(falling, VDD * (0.5 - (phase - high) / fall), value)
+    late = phase >= period - rise / 2
+    value = np.where(late, VDD * (0.5 + (phase - period) / rise), value)
+    return time, np.clip(value, 0, VDD)
+
+
+def test_known_duty_and_edge():
+    time, value = clock(0.47, rise=50e-12, fall=100e-12)
+    duty, edge = buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
+    assert duty == pytest.approx(0.47, abs=2e-4)
+    # 20 to 80 % of a 0 to 100 % ramp is 60 % of it, and the slower edge is the falling one.
+    assert edge == pytest.approx(0.6 * 100e-12 / PERIOD, rel=0.02)
+
+
+def test_duty_is_high_time_not_low_time():
+    time, value = clock(0.60, rise=50e-12, fall=50e-12)
+    duty, _ = buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
+    assert duty == pytest.approx(0.60, abs=2e-4)
+
+
+def test_slower_rising_edge_is_the_worst():
+    time, value = clock(0.5, rise=120e-12, fall=40e-12)
+    _, edge = buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
+    assert edge == pytest.approx(0.6 * 120e-12 / PERIOD, rel=0.02)
+
+
+def test_only_the_last_cycles_count():
+    early_time, early = clock(0.40, rise=50e-12, fall=50e-12, cycles=3)
+    late_time, late = clock(0.52, rise=50e-12, fall=50e-12, cycles=3)
+    time = np.concatenate([early_time, late_time + 3 * PERIOD])
+    value = np.concatenate([early, late])
+    duty, _ = buffer_bench.pad_figures(time, value, VDD, PERIOD, 2)
+    assert duty == pytest.approx(0.52, abs=2e-4)
+
+
+def test_clock_at_another_rate_fails():
+    time, value = clock(0.5, rise=50e-12, fall=50e-12, period=2 * PERIOD)
+    with pytest.raises(MeasureError):
+        buffer_bench.pad_figures(time, value, VDD, PERIOD, 2)
+
+
+def test_too_few_cycles_fail():
+    time, value = clock(0.5, rise=50e-12, fall=50e-12, cycles=2)
+    with pytest.raises(MeasureError):
+        buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
+
+
+def test_stuck_pad_fails():
+    time = np.linspace(0, 5 * PERIOD, 1000)
+    with pytest.raises(MeasureError):
+        buffer_bench.pad_figures(time, np.zeros_like(time), VDD, PERIOD, 2)
+
+
+def test_edge_that_never_completes_fails():
+    time, value = clock(0.5, rise=50e-12, fall=50e-12)
+    value = np.minimum(value, 0.75 * VDD)
+    with pytest.raises(MeasureError):
+        buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
