@@ -1,12 +1,8 @@
-import shutil
-
 import numpy as np
 import pytest
 
 from ambrate import spicerun
 from ambrate.measure import MeasureError, read_wrdata
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 RC_DECK = """RC step for the runner's tests
 .include "corner.spice"
