@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} -980 -250 0 1 {name=l306 lab=nrefm}
 C {devices/lab_pin.sym} -980 -280 0 1 {name=l307 lab=vss}
 T {STEERING, ONE SLICE A MIRROR UNIT} 1660 -500 0 0 0.3 0.3 {}
 T {The switches sit on each unit's mirror drain, one mirror drop from the rail at any vctrl, so they switch at the same instant across the window. Each unit has its own switches, cascodes and Cxn, so trim scales them all together.} 1660 -470 0 0 0.15 0.15 {}
-T {Cxn balances the charge that the cascode sources return to vctrl after each pulse, which is larger on the PMOS side.} 1660 -440 0 0 0.15 0.15 {}
+T {Cxn, 8 fF a unit, balances the charge that the cascode sources return to vctrl after each pulse, which is larger on the PMOS side.} 1660 -440 0 0 0.15 0.15 {}
 T {switches 1u a unit, cascodes at the reference density} 1660 -410 0 0 0.15 0.15 {}
 T {FIXED, 5 UNITS} 1700 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -320 0 0 {name=Mupf l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 1920 50 0 1 {name=l428 lab=xndf}
 C {devices/lab_pin.sym} 1880 80 0 0 {name=l429 lab=dnb}
 C {devices/lab_pin.sym} 1920 110 0 1 {name=l430 lab=nmf}
 C {devices/lab_pin.sym} 1920 80 0 1 {name=l431 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=Cxnf model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=Cxnf model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 170 0 0 {name=l432 lab=xnf}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l433 lab=vss}
 T {TRIM BIT 0, 1 UNIT} 2100 -380 0 0 0.2 0.2 {}
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 2320 50 0 1 {name=l468 lab=xnd0}
 C {devices/lab_pin.sym} 2280 80 0 0 {name=l469 lab=dnb}
 C {devices/lab_pin.sym} 2320 110 0 1 {name=l470 lab=nm0}
 C {devices/lab_pin.sym} 2320 80 0 1 {name=l471 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=Cxn0 model=cap_cmim w=2.1e-6 l=2.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=Cxn0 model=cap_cmim w=2.25e-6 l=2.25e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 170 0 0 {name=l472 lab=xn0}
 C {devices/lab_pin.sym} 2000 230 0 0 {name=l473 lab=vss}
 T {TRIM BIT 1, 2 UNITS} 2500 -380 0 0 0.2 0.2 {}
@@ -429,7 +429,7 @@ C {devices/lab_pin.sym} 2720 50 0 1 {name=l508 lab=xnd1}
 C {devices/lab_pin.sym} 2680 80 0 0 {name=l509 lab=dnb}
 C {devices/lab_pin.sym} 2720 110 0 1 {name=l510 lab=nm1}
 C {devices/lab_pin.sym} 2720 80 0 1 {name=l511 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=Cxn1 model=cap_cmim w=2.95e-6 l=2.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=Cxn1 model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 170 0 0 {name=l512 lab=xn1}
 C {devices/lab_pin.sym} 2400 230 0 0 {name=l513 lab=vss}
 T {TRIM BIT 2, 4 UNITS} 2900 -380 0 0 0.2 0.2 {}
@@ -473,6 +473,6 @@ C {devices/lab_pin.sym} 3120 50 0 1 {name=l548 lab=xnd2}
 C {devices/lab_pin.sym} 3080 80 0 0 {name=l549 lab=dnb}
 C {devices/lab_pin.sym} 3120 110 0 1 {name=l550 lab=nm2}
 C {devices/lab_pin.sym} 3120 80 0 1 {name=l551 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=Cxn2 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=Cxn2 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 170 0 0 {name=l552 lab=xn2}
 C {devices/lab_pin.sym} 2800 230 0 0 {name=l553 lab=vss}
