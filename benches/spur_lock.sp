@@ -3,7 +3,7 @@ spur bench: detector, pump and filter in lock, vctrl free, fb at the static offs
 .param shift=0
 .param trim=3
 .param delay=0
-.param cycles=7
+.param cycles=6
 .param maxstep=20p
 .param period=6.430041n
 .param edge=40p

@@ -2,9 +2,9 @@ spur bench: detector and pump into a held vctrl, fb sliding past the reference
 .include "corner.spice"
 .param shift=0
 .param trim=3
-.param start=-45p
+.param start=-40p
 .param step=10p
-.param cycles=7
+.param cycles=6
 .param maxstep=20p
 .param period=6.430041n
 .param edge=40p
