@@ -16,14 +16,14 @@ C {devices/ipin.sym} -1200 -640 0 0 {name=p9 lab=band3}
 C {devices/ipin.sym} -1200 -620 0 0 {name=p10 lab=iref}
 C {devices/iopin.sym} -1200 -600 0 0 {name=p11 lab=tankp}
 C {devices/iopin.sym} -1200 -580 0 0 {name=p12 lab=tankn}
-T {cross-coupled pair, 336u/0.13u each} -200 -860 0 0 0.3 0.3 {}
+T {cross-coupled pair, 328u/0.13u each} -200 -860 0 0 0.3 0.3 {}
 T {wider adds more tank capacitance than gm; width sets the band centre} -200 -830 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=336u ng=168 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=328u ng=164 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -700 0 0 {name=l1 lab=tankn}
 C {devices/lab_pin.sym} -180 -730 0 1 {name=l2 lab=tankp}
 C {devices/lab_pin.sym} -180 -670 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} -180 -700 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M2 l=0.13u w=336u ng=168 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M2 l=0.13u w=328u ng=164 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l5 lab=tankp}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l6 lab=tankn}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l7 lab=tail}
@@ -94,8 +94,8 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l56 lab=vss}
 T {varactors, AC-coupled, 27 x 10u/0.13u a side} 300 -860 0 0 0.3 0.3 {}
 T {m=27 is drawn as 27 instances, each with its own substrate ties} 300 -830 0 0 0.3 0.3 {}
-T {2.5 pF coupling keeps 85 % of the varactor swing; 50 k bias resistors} 300 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 250 -760 0 0 {name=CC1 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+T {3.5 pF coupling keeps 86 to 92 % of the varactor swing; 50 k bias resistors} 300 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 250 -760 0 0 {name=CC1 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -790 0 1 {name=l301 lab=tankp}
 C {devices/lab_pin.sym} 250 -730 0 1 {name=l302 lab=vgp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MV1 l=0.13u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 420 -700 0 1 {name=l306 lab=vss}
 C {sg13g2_pr/rppd.sym} 550 -760 0 0 {name=RB1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 550 -790 0 1 {name=l307 lab=vb}
 C {devices/lab_pin.sym} 550 -730 0 1 {name=l308 lab=vgp}
-C {sg13g2_pr/cap_cmim.sym} 250 -460 0 0 {name=CC2 model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -460 0 0 {name=CC2 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -490 0 1 {name=l309 lab=tankn}
 C {devices/lab_pin.sym} 250 -430 0 1 {name=l310 lab=vgn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MV2 l=0.13u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
