@@ -29,12 +29,15 @@ START_STEP = 100e-12       # no frequency is read from the start-up run
 # SETTLING RUN
 START_ERROR = 100e-12      # fb lags the reference at the first edge
 SETTLE_STOP = 2.5e-6
-SETTLE_STEP = 20e-12       # the fitted oscillator is a phase integrator, so a long step is exact
+# The fitted oscillator is a phase integrator and needs no short step. Against 10 ps, a
+# 50 ps maximum step moved the phase error by under 2 ps over 0.3 us at typical, and
+# 100 ps moved it by 13 ps.
+SETTLE_STEP = 50e-12
 
 # TRANSISTOR CYCLES
 CYCLES = 10
 CYCLES_LAG = 30e-12        # fb lag at the first reference edge
-PRERUN_MARGIN = 1e-9
+STOP_MARGIN = 0.3e-9       # past the eleventh fb edge, for an fb that drifts late
 
 
 # BLOCKS
@@ -192,9 +195,12 @@ def settling_run(corner, fit, lock):
     coefficients = np.polynomial.polynomial.polyfit(
         np.linspace(fit.vctrl_low, fit.vctrl_high, 25),
         [fit.frequency(lock["band"], vctrl) for vctrl in np.linspace(fit.vctrl_low, fit.vctrl_high, 25)], 3)
-    # fb crosses half way when fref (time + lead) is whole, so with the first reference
-    # edge at half a period the first fb edge comes START_ERROR after it.
-    reference = PERIOD / 2
+    # fb crosses half way when fref (time + lead) is whole, so the first fb edge comes
+    # START_ERROR after the first reference edge. With that edge at a quarter period, fb
+    # and the reference both start low. A detector whose fb input starts high came out
+    # of its operating point with dn on at slow, and the pump pulled vctrl down 120 mV
+    # before the first reference edge.
+    reference = PERIOD / 4
     params = {f"k{power}": float(value) for power, value in enumerate(coefficients)}
     params.update({"target": plan.OSCILLATOR_HZ, "fref": plan.REFERENCE_HZ, "vlock": lock["vlock"],
                    "lead0": (PERIOD - reference - START_ERROR) * 1e12, "ref_delay": reference,
@@ -217,7 +223,7 @@ def transistor_cycles(corner, fit, lock):
     # oscillator's frequency at the lock point, places the reference without a prerun.
     first = lock["first_fb"] * lock["chain_hz"] / plan.OSCILLATOR_HZ
     params = {"band": lock["band"], "vlock": lock["vlock"], "rate": 0, "trim": plan.PUMP_TRIM,
-              "ref_delay": first - CYCLES_LAG, "stop": first + (CYCLES + 0.5) * PERIOD, "maxstep": plan.MAX_STEP}
+              "ref_delay": first - CYCLES_LAG, "stop": first + CYCLES * PERIOD + STOP_MARGIN, "maxstep": plan.MAX_STEP}
     folder = spicerun.run_deck(corner, "whole.sp", "cycles", params, timeout=5400)
     names = ["v(ref_clk)", "v(fb)", "v(tankp)", "v(tankn)", "v(vctrl)", "v(xana.xlpf.zero)"]
     wave = measure.read_wrdata(folder / "whole.txt", names)

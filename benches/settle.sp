@@ -8,7 +8,7 @@ Ambrate settling run: transistor detector, pump, filter and bias around a fitted
 .param fref=155.52e6
 .param vlock=0.6           $ vctrl and the filter's inner node at the start
 .param lead0=0             $ fb lead at the start, ps against an exact fref from time zero
-.param ref_delay=3.215n    $ first reference edge, half way up
+.param ref_delay=1.6075n   $ first reference edge, half way up
 .param stop=2.5u
 .param maxstep=20p
 .param trim=3

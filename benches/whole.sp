@@ -99,8 +99,12 @@ cpad clk_out 0 1p
 .ic v(vctrl)={vlock} v(xana.xlpf.zero)={vlock}
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(xana.xcml.mp)={vdd-0.1} v(xana.xcml.mn)={vdd-0.4}
 
-* The detector starts cleared.
+* The detector starts cleared. fb starts high, and with its clock high the fb side's
+* disable latch has two DC states, so it is placed in the one that holds dn off.
+* Otherwise the operating point at slow can come out with dn on until the first
+* reference edge.
 .ic v(xana.xpfd.q_up)=0 v(xana.xpfd.q_dn)=0
+.ic v(xana.xpfd.qn_dn)={vdd} v(xana.xpfd.dis_dn)={vdd} v(xana.xpfd.disn_dn)=0
 
 * The TSPC stages' dynamic nodes have no DC solution at slow and fast, and ngspice then
 * finds no operating point. Each chain stage starts in the state just after a rising clock
