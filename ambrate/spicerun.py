@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .measure import MeasureError, read_wrdata
+from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,47 +33,6 @@ class Corner:
                        Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
-
-
-def deck_text(corner, title, body, includes=()):
-    """A whole deck: title, the corner's models and cells, the project's SPICE levels, then the body."""
-    lines = [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    lines += [f'.include "{ROOT / name}"' for name in includes]
-    return "\n".join(lines + [body, ".end", ""])
-
-
-def outputs(text):
-    """Files that a deck's control block writes (wrdata, write)."""
-    names = re.findall(r"^\s*(?:wrdata|write)\s+(\S+)", text, re.I | re.M)
-    return [name for name in names if not re.search(r"[$&{}]", name)]
-
-
-def run(corner, name, text, timeout=1800):
-    """Run one deck in the corner's folder. Any error line, a failed measure or a crash raises.
-
-    The files that the deck writes are deleted first, so a run that writes none leaves
-    nothing from an earlier run to be read.
-    """
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    for output in outputs(text) + [log.name]:
-        path = corner.folder / output
-        if path.is_file() or path.is_symlink():
-            path.unlink()
-        elif path.exists():
-            raise SimulationError(f"{name}: {path} is in the way of the deck's output")
-    deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    bad = [line for line in output.splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!$", line, re.I)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {'; '.join(bad[:3])}; see {log}")
-    return output
 
 
 def _check(name, done, log):
@@ -110,13 +69,6 @@ def run_deck(corner, deck, name, params=None, includes=(), timeout=1800):
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
     _check(name, done, folder / "ngspice.log")
     return folder
-
-
-def waves(corner, file, names):
-    try:
-        return read_wrdata(corner.folder / file, names)
-    except MeasureError as error:
-        raise SimulationError(str(error)) from None
 
 
 def cpu_seconds():

@@ -64,22 +64,3 @@ def test_run_deck_fails_on_an_error(tmp_path):
     deck.write_text(RC_DECK.replace("c1 out 0 1n", "xmissing out 0 no_such_cell"))
     with pytest.raises(spicerun.SimulationError):
         spicerun.run_deck(corner, str(deck), "bad")
-
-
-# DECKS FROM TEXT
-
-def test_outputs_of_a_deck():
-    text = ".control\nrun\nwrdata rate0.txt v(a)\n  write raw.bin\nwrdata $&name v(b)\n.endc\n"
-    assert spicerun.outputs(text) == ["rate0.txt", "raw.bin"]
-
-
-def test_run_deletes_a_stale_wave_file(tmp_path):
-    corner = corner_at(tmp_path / "bench")
-    text = RC_DECK.replace('.include "corner.spice"\n', "").replace('.include "settings.spice"\n', "")
-    spicerun.run(corner, "rc", text)
-    assert spicerun.waves(corner, "wave.txt", ["v(out)"])["v(out)"][-1] == pytest.approx(1 - np.exp(-3), abs=0.01)
-
-    # the same run stopping before its wrdata must not read the first run's file
-    spicerun.run(corner, "rc", text.replace("tran 10n 3u\n", "tran 10n 3u\nquit\n"))
-    with pytest.raises(spicerun.SimulationError):
-        spicerun.waves(corner, "wave.txt", ["v(out)"])
