@@ -7,7 +7,7 @@ Ambrate oscillator with its coil, the bias cell and the divider as the tank's lo
 .param point0={vdd/2} point1={vdd/2} point2={vdd/2} point3={vdd/2} point4={vdd/2} point5={vdd/2}
 .param stop=3n
 .param maxstep=4p
-.param kick=0.05           $ half the tank's starting difference, sets the first amplitude
+.param kick=0.04           $ half the tank's starting difference, sets the first amplitude
 .param chain=0             $ 1 adds the chain past div8, the taps and the feedback counter
 .param source_ohms=200     $ logic outputs
 .param vctrl_ohms=100k     $ vctrl is driven through the loop filter, as the pump does

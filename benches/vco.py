@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ambrate import measure, plan, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
-STOP = 2.4e-9
+STOP = 2.5e-9
 SETTLE = 1.0e-9
 # The end bands run longer, so that the divider count is read on whole periods once the
 # divider's delay has settled; a period still moving by a fraction of a cycle miscounts.
