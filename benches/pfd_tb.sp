@@ -1,10 +1,15 @@
-pfd bench: reset pulse at zero phase error and the net pump charge of a 5 ps error
+pfd testbench: reset pulse at zero phase error and the net pump charge of a 5 ps error
+.include "corner.spice"
+.include "settings.spice"
+.include "spice/wires/bias.spice"
+.include "spice/wires/pfd.spice"
+.include "spice/wires/cp.spice"
+
 * Three detectors drive their own pumps into vctrl held at vdd/2: a at zero error,
 * b with ref 5 ps early, c with fb 5 ps early.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vmid vmid 0 {vdd/2}
 Von on 0 {vdd}
 .param period=6.430041n
 .param half={period/2-30p}
@@ -26,26 +31,30 @@ Xb vdd vss ref_b fb_b vss vss up_b upb_b dn_b dnb_b pfd
 Xc vdd vss ref_c fb_c vss vss up_c upb_c dn_c dnb_c pfd
 
 * WIRING
-Cw_a1 up_a 0 5f
-Cw_a2 upb_a 0 5f
-Cw_a3 dn_a 0 5f
-Cw_a4 dnb_a 0 5f
-Cw_b1 up_b 0 5f
-Cw_b2 upb_b 0 5f
-Cw_b3 dn_b 0 5f
-Cw_b4 dnb_b 0 5f
-Cw_c1 up_c 0 5f
-Cw_c2 upb_c 0 5f
-Cw_c3 dn_c 0 5f
-Cw_c4 dnb_c 0 5f
+Xwa vss up_a upb_a dn_a dnb_a wires_pfd
+Xwb vss up_b upb_b dn_b dnb_b wires_pfd
+Xwc vss up_c upb_c dn_c dnb_c wires_pfd
 
 * PUMPS AT TRIM 3
-Iref_a vdd iref_a 20u
-Iref_b vdd iref_b 20u
-Iref_c vdd iref_c 20u
-Xcp_a vdd vss iref_a vmid up_a upb_a dn_a dnb_a on on vss on vss vc_a cp
-Xcp_b vdd vss iref_b vmid up_b upb_b dn_b dnb_b on on vss on vss vc_b cp
-Xcp_c vdd vss iref_c vmid up_c upb_c dn_c dnb_c on on vss on vss vc_c cp
+Xbias_a vdd vss on vmid_a iref_a ivco_a idiv_a iout_a bias
+Xbias_b vdd vss on vmid_b iref_b ivco_b idiv_b iout_b bias
+Xbias_c vdd vss on vmid_c iref_c ivco_c idiv_c iout_c bias
+Xwbias_a vss vmid_a iref_a ivco_a idiv_a iout_a wires_bias
+Xwbias_b vss vmid_b iref_b ivco_b idiv_b iout_b wires_bias
+Xwbias_c vss vmid_c iref_c ivco_c idiv_c iout_c wires_bias
+* The other reference outputs end in diode loads near their real drain voltage.
+XMla1 ivco_a ivco_a vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMla2 idiv_a idiv_a vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMla3 iout_a iout_a vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlb1 ivco_b ivco_b vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlb2 idiv_b idiv_b vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlb3 iout_b iout_b vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlc1 ivco_c ivco_c vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlc2 idiv_c idiv_c vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMlc3 iout_c iout_c vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+Xcp_a vdd vss iref_a vmid_a up_a upb_a dn_a dnb_a on on vss on vss vc_a cp
+Xcp_b vdd vss iref_b vmid_b up_b upb_b dn_b dnb_b on on vss on vss vc_b cp
+Xcp_c vdd vss iref_c vmid_c up_c upb_c dn_c dnb_c on on vss on vss vc_c cp
 Vc vc 0 {vdd/2}
 Va vc_a vc 0
 Vb vc_b vc 0
@@ -55,7 +64,7 @@ Vcc vc_c vc 0
 .ic v(xa.q_up)=0 v(xa.q_dn)=0 v(xb.q_up)=0 v(xb.q_dn)=0 v(xc.q_up)=0 v(xc.q_dn)=0
 
 .options method=trap
-.tran 2p 20.1n 0 2p
+.tran 2p 20.1n 0 10p
 .control
 run
 * charge into vctrl is positive
@@ -87,10 +96,13 @@ echo "pfd.offset_fc = $&offset_fc"
 echo "pfd.net_ref_early_fc = $&net_ref_early_fc"
 echo "pfd.net_fb_early_fc = $&net_fb_early_fc"
 
-* EQUIVALENT NET WIDTH AT 83.2 UA
-let offset_ps = offset_fc/83.2e-3
-let net_ref_early_ps = net_ref_early_fc/83.2e-3
-let net_fb_early_ps = net_fb_early_fc/83.2e-3
+* EQUIVALENT NET WIDTH AT THE PUMP CURRENT
+let icp = (net_ref_early_fc - net_fb_early_fc)/10
+let offset_ps = offset_fc/icp
+let net_ref_early_ps = net_ref_early_fc/icp
+let net_fb_early_ps = net_fb_early_fc/icp
+let gain_ua = icp*1e3
+echo "pfd.gain_ua = $&gain_ua"
 echo "pfd.offset_ps = $&offset_ps"
 echo "pfd.net_ref_early_ps = $&net_ref_early_ps"
 echo "pfd.net_fb_early_ps = $&net_fb_early_ps"

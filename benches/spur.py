@@ -15,9 +15,9 @@ from ambrate.spicerun import figure  # noqa: E402
 POINTS = {"low": -0.22, "mid": 0.0, "high": 0.22}
 WINDOW_EDGE = 0.3
 
-# fb slides 10 ps a cycle from 40 ps ahead of the reference; the first two
+# fb slides 10 ps a cycle from 35 ps ahead of the reference; the first two
 # cycles carry the start-up charge of the cascode sources and are dropped.
-OFFSET_START = -40e-12
+OFFSET_START = -35e-12
 OFFSET_STEP = 10e-12
 OFFSET_CYCLES = 6
 OFFSET_SKIP = 2

@@ -2,7 +2,7 @@ spur bench: detector and pump into a held vctrl, fb sliding past the reference
 .include "corner.spice"
 .param shift=0
 .param trim=3
-.param start=-40p
+.param start=-35p
 .param step=10p
 .param cycles=6
 .param maxstep=20p

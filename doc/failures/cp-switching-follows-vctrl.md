@@ -7,4 +7,4 @@ With the steering switches on the output side of the cascodes, the detector and 
 The switch sources sp and sn sat at vctrl plus one switch drop whichever way the current went, because the dump node is held at vctrl. The PMOS pair turned off near vctrl - |Vtp| and the NMOS pair near vctrl + Vtn, on slow make-before-break edges, so the switching instants and the charge they left moved with vctrl.
 
 ## Fix
-The mirrors of all units now share one drain node on each side (pm, nm), and the steering pairs sit there, below a cascode pair (Mcu and Mcud, Mcn and Mcnd). The cascode sources are at the cascode gate plus one gate-source drop and pm and nm one switch drop further, so the switch sources no longer move with vctrl. An always-on switch copy in each reference branch (Mpr, Mnr) gives the reference mirror the same drain voltage as the pump mirror. benches/cp_tb.sp on the bias cell holds up and down within 2.7 % of each other over 0.3 V to vdd - 0.3 V at typical, 4.1 % at slow and 2.0 % at fast (schematic, hand runs). The charge that the cascode sources still return is in cp-cascode-source-charge.md.
+The steering pairs now sit on the mirror drains, below a cascode pair, with one slice for each mirror unit (cp-trim-shared-cascode.md). The cascode sources are at the cascode gate plus one gate-source drop and the mirror drains one switch drop further, so the switch sources no longer move with vctrl. An always-on switch copy in each reference branch (Mpr, Mnr) gives the reference mirror the same drain voltage as the pump mirrors. Hand runs of benches/cp_tb.sp on the bias cell (schematic, trim 3) hold up and down within 1.9 % of each other over 0.3 V to vdd - 0.3 V at typical, 2.6 % at slow and 2.0 % at fast. The charge that the cascode sources still return is in cp-cascode-source-charge.md.
