@@ -18,21 +18,35 @@ DECK = "buffer.sp"
 # Start state for each corner and rate: vc_hold of the tap that is on, its two averaging
 # filters, and the fine trim's vt and pad filter. From 'make buffer-presets', which runs
 # benches/buffer.sp from the previous table until the correctors settle (schematic, no
-# mismatch). A run starts with the tap and the pad high for half a period plus their delay
-# from the clock, so each filter is preset to the value from which that longer first high
-# phase ends where the settled ripple does. The filters ripple by tens of mV at 1244.16 MHz,
-# and a preset off by that much kicks both integrators. A sample starts from this state,
-# and its own correctors remove what they can of its mismatch within the run, so a figure
-# also holds what they have not removed yet.
+# mismatch). The filters ripple by tens of mV at 1244.16 MHz, and through the corrector's
+# zero resistor a filter off its ripple moves the duty by several percent at once. A run
+# starts with the tap and the pad high until their first falling edge, so each filter
+# starts where the settled ripple stands that long before a falling edge. Where the first
+# high phase is longer than a settled one (the chain's delay at 1244.16 MHz), the filter
+# starts further back on the same exponential. A sample starts from this state, and its own
+# correctors remove what they can of its mismatch within the run, so a figure also holds
+# what they have not removed yet.
 PRESETS = {
-    "typical": {0: (0.6398, 0.601, 0.601, 0.6903, 0.6017), 1: (0.639, 0.5962, 0.5962, 0.723, 0.6034), 2: (0.6245, 0.5856, 0.5856, 0.7988, 0.5849)},
-    "slow": {0: (0.6075, 0.5728, 0.5728, 0.6391, 0.5869), 1: (0.6042, 0.5723, 0.5723, 0.6461, 0.5749), 2: (0.5985, 0.5553, 0.5553, 0.7007, 0.5585)},
-    "fast": {0: (0.6826, 0.6351, 0.6351, 0.7474, 0.6407), 1: (0.6826, 0.6351, 0.6351, 0.7474, 0.6407), 2: (0.6489, 0.617, 0.617, 0.7922, 0.6144)},
+    "typical": {
+        0: (0.641, 0.5307, 0.6685, 0.7229, 0.4464),
+        1: (0.6413, 0.5257, 0.6641, 0.773, 0.4442),
+        2: (0.646, 0.5425, 0.6525, 0.8584, 0.444),
+    },
+    "slow": {
+        0: (0.6077, 0.5013, 0.6473, 0.6535, 0.4046),
+        1: (0.6057, 0.4918, 0.6423, 0.6721, 0.4098),
+        2: (0.6147, 0.4948, 0.639, 0.7454, 0.4034),
+    },
+    "fast": {
+        0: (0.6857, 0.5704, 0.6929, 0.7746, 0.4977),
+        1: (0.685, 0.5675, 0.689, 0.795, 0.4939),
+        2: (0.6876, 0.5936, 0.6659, 0.836, 0.5094),
+    },
 }
 
 # Periods simulated and periods measured at the end of each run. The next chain stage
 # loads the tap differently in alternate cycles, so an even number is measured.
-PERIODS = {0: 6, 1: 4, 2: 3}
+PERIODS = {0: 10, 1: 6, 2: 3.3}
 SETTLING_PERIODS = {0: 30, 1: 30, 2: 20}
 MEASURED = 2
 
@@ -81,8 +95,8 @@ def pad_figures(time, value, vdd, period, cycles):
 
 
 def first_high_preset(time, clock, filtered, vdd, period, rising_to):
-    """Start value of an RC filter whose input is high for half a period plus its delay at the start
-    of a run, chosen so that it reaches the settled value at the input's falling edge.
+    """Start value of an RC filter whose input is high from the start of a run until its first
+    falling edge, chosen so that the filter is on its settled ripple when that edge comes.
 
     rising_to is vdd for a filter of the clock itself and 0 for one of its complement.
     """
@@ -90,17 +104,20 @@ def first_high_preset(time, clock, filtered, vdd, period, rising_to):
     falls = measure.crossings(time, clock, vdd / 2, "fall")
     if clock[0] < vdd / 2 or len(rises) < 2 or len(falls) < 2:
         raise MeasureError("a settling run must start high and have whole cycles")
-    # The first falling edge comes from the first clock edge at half a period.
-    lead = falls[0] - period / 2
+    first = falls[0]
     fall = falls[-1]
     rise = rises[rises < fall][-1]
+    if first <= fall - rise:
+        return float(np.interp(fall - first, time, filtered))
+
+    # The first high phase is longer than a settled one: start earlier on the same exponential.
     early, late = rise + 0.2 * (fall - rise), fall - 0.1 * (fall - rise)
     start, end = (np.interp(moment, time, filtered) - rising_to for moment in (early, late))
     if start * end <= 0 or abs(end) >= abs(start):
         raise MeasureError("the filter does not approach its input while the clock is high")
     tau = (late - early) / np.log(start / end)
-    at_fall = np.interp(fall, time, filtered)
-    return float(rising_to + (at_fall - rising_to) * np.exp((period / 2 + lead) / tau))
+    at_rise = np.interp(rise, time, filtered)
+    return float(rising_to + (at_rise - rising_to) * np.exp((first - (fall - rise)) / tau))
 
 
 def start_state(wave, rate, vdd, period):
