@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ambrate import measure
 from ambrate.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location("buffer_bench", Path(__file__).resolve().parent.parent / "benches" / "buffer.py")
@@ -80,3 +81,44 @@ def test_edge_that_never_completes_fails():
     value = np.minimum(value, 0.75 * VDD)
     with pytest.raises(MeasureError):
         buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
+
+
+def filtered_run(first, tau=1.6e-9, periods=40, step=0.5e-12):
+    """A clock high from the start until first, then a 50 % clock, and its RC filter from 0 V."""
+    time = np.arange(0, first + periods * PERIOD, step)
+    phase = np.mod(time - first, PERIOD)
+    clock = np.where((time < first) | (phase >= PERIOD / 2), VDD, 0.0)
+    filtered = np.empty_like(time)
+    decay = np.exp(-step / tau)
+    level = 0.0
+    for index, value in enumerate(clock):
+        level = value + (level - value) * decay
+        filtered[index] = level
+    return time, clock, filtered
+
+
+@pytest.mark.parametrize("first", [0.3 * PERIOD, 1.4 * PERIOD])
+def test_preset_ends_the_first_phase_on_the_settled_ripple(first):
+    tau = 1.6e-9
+    time, clock, filtered = filtered_run(first, tau)
+    preset = buffer_bench.first_high_preset(time, clock, filtered, VDD, PERIOD, VDD)
+    settled_at_fall = np.interp(measure.crossings(time, clock, VDD / 2, "fall")[-1], time, filtered)
+    after_first_phase = VDD + (preset - VDD) * np.exp(-first / tau)
+    assert after_first_phase == pytest.approx(settled_at_fall, abs=2e-3)
+
+
+def test_preset_of_the_complement_filter_decays_the_other_way():
+    tau = 1.6e-9
+    first = 1.4 * PERIOD
+    time, clock, filtered = filtered_run(first, tau)
+    complement = VDD - filtered
+    preset = buffer_bench.first_high_preset(time, clock, complement, VDD, PERIOD, 0.0)
+    settled_at_fall = np.interp(measure.crossings(time, clock, VDD / 2, "fall")[-1], time, complement)
+    assert preset * np.exp(-first / tau) == pytest.approx(settled_at_fall, abs=2e-3)
+    assert preset > settled_at_fall
+
+
+def test_run_that_starts_low_fails():
+    time, clock, filtered = filtered_run(0.3 * PERIOD)
+    with pytest.raises(MeasureError):
+        buffer_bench.first_high_preset(time, VDD - clock, filtered, VDD, PERIOD, VDD)
