@@ -43,7 +43,7 @@ Vdn vc vc_dn 0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vc 0.2 1.1 0.005
+dc vc 1.1 0.2 -0.005
 let iup = -i(vup)
 let idn = i(vdn)
 wrdata pump_dc.txt iup idn v(top) v(vmid_up)
