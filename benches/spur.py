@@ -178,10 +178,7 @@ def lock_run(corner, name, shift, delay):
 
 
 def oscillator_gains(corner, centres):
-    search = getattr(tuning, "search_band", None)
-    if search is None:
-        raise MeasureError("ambrate.tuning has no search_band")
-    band = search(corner, "spur_search", plan.OSCILLATOR_HZ)
+    band = tuning.search_band(corner, "spur_search", plan.OSCILLATOR_HZ)
     points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
     results = tuning.measure_points(corner, "spur_kvco", band, points, KVCO_STOP, KVCO_SETTLE, chain=False)
     frequencies = [frequency for frequency, _ in results]
