@@ -15,9 +15,10 @@ With the AC-coupled varactors, the vco_tb.sp runs at slow, code 15, vctrl 0.3 V 
 | 260u/0.18u | 240:1 | 4.09 mA | 22.5 mS | 4.27 mS | 2.64 |
 | 340u/0.13u | 272:1 | 4.64 mA | 28.9 mS | 4.85 mS | 2.98 |
 | 336u/0.13u | 300:1 | 5.11 mA | 30.7 mS | 4.64 mS | 3.31 |
+| 334u/0.13u, 3.5 pF varactor coupling | 300:1 | 5.11 mA | 30.7 mS | 4.66 mS | 3.29 |
 
 ## Cause
 The coil alone loads the tank with about 3.1 mS at 4.7 GHz, and the pair adds gds/2 of about 1.2 to 1.4 mS, because its drain sits at the same DC voltage as its gate. A wider pair buys little gm at this current density and lowers the resonance, which raises the coil's loss by 1/f2. A longer channel loses more gm than gds. The gain therefore follows the tail current, and the bias cell's rppd reference gives the oscillator 17 uA at slow against 20 uA at typical.
 
 ## Fix
-The tail mirror is 300:1, which gives 5.1 mA at slow on the bias cell's current. The vco bench reads a start-up gain of 3.31 at slow, 4.01 at typical and 4.78 at fast, which leaves about 10 % for the loss and resistance of the drawn layout. The row vco_startup_gain holds it at every corner. The price is a tail above the planned 4 to 5 mA at typical and fast (vco-tail-corner-spread.md).
+The tail mirror is 300:1, which gives 5.1 mA at slow on the bias cell's current. The vco bench (schematic, through signoff) reads a start-up gain of 3.29 at slow and 4.73 at fast, which leaves about 10 % at slow for the loss and resistance of the drawn layout. The row vco_startup_gain holds it at every corner. The price is a tail above the planned 4 to 5 mA at typical and fast (vco-tail-corner-spread.md).
