@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases clean
 
 all: netlist
 
@@ -45,6 +45,11 @@ loop-typical: netlist
 STOP_US ?= 2.5
 transistor-settling: netlist
 	SETTLING_STOP_US=$(STOP_US) signoff sim signoff/ambrate.toml settling_full --corner typical
+
+# Fit files of the logic bench, taken from model bench runs at typical and slow
+logic-cases: netlist
+	for corner in typical slow; do signoff sim signoff/ambrate.toml model --corner $$corner || exit 1; done
+	$(PYTHON) benches/logic_bench.py --take typical slow
 
 clean:
 	rm -rf build
