@@ -83,20 +83,20 @@ def pump_tables(vctrl, up, down, vdd):
 
 # DETECTOR
 
-def detector_offset(charge_late, charge_early, error_s):
-    """(gain in A, static offset in s) from the net charge a cycle with fb late and early by error_s.
+def detector_offset(charge_late, charge_early, error_late_s, error_early_s):
+    """(gain in A, static offset in s) from the net charge a cycle at two phase errors.
 
-    The charge is linear in the error near zero, so the loop settles where it crosses zero.
-    That error, fb minus reference, is the static offset. A gain that is not positive is a
-    pump that corrects the wrong way.
+    Each error is fb minus reference at the detector's pins, one with fb late and one
+    with fb early. The charge is linear in the error near zero, so the loop settles where
+    it crosses zero, and that error is the static offset. A gain that is not positive is
+    a pump that corrects the wrong way.
     """
-    if not error_s > 0:
-        raise MeasureError("the detector's test error must be positive")
-    gain = (charge_late - charge_early) / (2 * error_s)
+    if not error_late_s > error_early_s:
+        raise MeasureError("the late error must lie above the early one")
+    gain = (charge_late - charge_early) / (error_late_s - error_early_s)
     if not gain > 0:
         raise MeasureError(f"the pump's charge falls as fb lags ({gain * 1e6:.1f} uA): wrong sign")
-    middle = (charge_late + charge_early) / 2
-    return gain, -middle / gain
+    return gain, error_late_s - charge_late / gain
 
 
 # FILTER

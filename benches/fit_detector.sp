@@ -1,17 +1,23 @@
 Ambrate detector and pump: reset pulse and net charge a cycle near zero phase error
 * Two detectors drive their own pumps into vctrl held at vhold, one with fb late by err
-* and one with fb early by err. Each pump takes its current from its own bias cell.
+* and one with fb early by err. Each pump takes its current from its own bias cell. The
+* reference and fb are driven as in the settling run, so that the offset read at the
+* detector's pins is the one that the loop settles to.
 .include "corner.spice"
 
 * DEFAULTS
 .param trim=3
 .param vhold={vdd/2}
 .param err=10p
-.param edge=30p            $ clock edges, 0 to 100 %
-.param source_ohms=300     $ clock drivers
-.param period=6.430041152e-9
+.param edge=40p            $ reference edges, 0 to 100 %
+.param source_ohms=200     $ reference driver
+.param fb_ohms=600         $ output resistance of the last TSPC stage
+.param fb_gain=47          $ tanh slope of the fb edge, 30 ps from 20 to 80 %
+.param fref=155.52e6
+.param period={1/fref}
 .param start=0.3n          $ first reference edge, half way up
 .param maxstep=4p
+.param cycles=2            $ the net charge is read over the last of these reference cycles
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -26,12 +32,14 @@ vtrim2 trim2 0 {vdd*floor(trim/4)}
 
 * CLOCKS
 vref ref_src 0 pulse(0 {vdd} {start-edge/2} {edge} {edge} {period/2-edge} {period})
-vlate late_src 0 pulse(0 {vdd} {start+err-edge/2} {edge} {edge} {period/2-edge} {period})
-vearly early_src 0 pulse(0 {vdd} {start-err-edge/2} {edge} {edge} {period/2-edge} {period})
 rref_l ref_src ref_l {source_ohms}
-rfb_l late_src fb_l {source_ohms}
 rref_e ref_src ref_e {source_ohms}
-rfb_e early_src fb_e {source_ohms}
+bfb_l late_src 0 v = {vdd} * 0.5 * (1 + tanh({fb_gain} * sin(2 * pi * {fref} * (time - {start} - {err}))))
+bfb_e early_src 0 v = {vdd} * 0.5 * (1 + tanh({fb_gain} * sin(2 * pi * {fref} * (time - {start} + {err}))))
+rfb_l late_src fb_l {fb_ohms}
+rfb_e early_src fb_e {fb_ohms}
+xwfb_l 0 fb_l wires_tspc_div2
+xwfb_e 0 fb_e wires_tspc_div2
 
 * BIAS
 xbias_l vdd 0 on vmid_l iref_l ivco_l idiv_l iout_l bias
@@ -58,10 +66,10 @@ vsense_e vc vc_e 0
 .ic v(xpfd_l.q_up)=0 v(xpfd_l.q_dn)=0 v(xpfd_e.q_up)=0 v(xpfd_e.q_dn)=0
 
 .options method=trap
-.tran 1p {start+1.9*period} 0 {maxstep}
-.csparam t_from={start+0.75*period}
-.csparam t_to={start+1.75*period}
-.csparam t_find={start+0.9*period}
+.tran 1p {start+(cycles-0.1)*period} 0 {maxstep}
+.csparam t_from={start+(cycles-1.25)*period}
+.csparam t_to={start+(cycles-0.25)*period}
+.csparam t_find={start+(cycles-1.1)*period}
 
 .control
 run
@@ -79,6 +87,16 @@ meas tran down_on when v(dn_l)=$&half rise=1 td=$&t_find
 meas tran down_off when v(dn_l)=$&half fall=1 td=$&t_find
 let reset_s = min(up_off, down_off) - max(up_on, down_on)
 echo "reset_s = $&reset_s"
+
+* ERROR AT THE DETECTOR'S PINS
+meas tran ref_late when v(ref_l)=$&half rise=1 td=$&t_find
+meas tran fb_late when v(fb_l)=$&half rise=1 td=$&t_find
+meas tran ref_early when v(ref_e)=$&half rise=1 td=$&t_find
+meas tran fb_early when v(fb_e)=$&half rise=1 td=$&t_find
+let error_late_s = fb_late - ref_late
+let error_early_s = fb_early - ref_early
+echo "error_late_s = $&error_late_s"
+echo "error_early_s = $&error_early_s"
 
 * NET CHARGE OF ONE CYCLE
 meas tran ql0 find q_l at=$&t_from

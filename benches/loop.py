@@ -21,7 +21,10 @@ FILTER_CURRENT = 10e-6
 TUNING_STOP = 2.5e-9
 TUNING_SETTLE = 1.0e-9
 CHAIN_STOP = 8.2e-9        # the preset chain gives its first fb edge near 7 to 7.6 ns
-SPAN = 0.15                # inner tuning points, either side of vmid
+# Tuning points either side of vmid. Lock lands within 0.22 V of vmid, and at vctrl
+# 0.3 V the fast corner's varactors can stop the oscillator deck's time step.
+INNER = 0.1
+OUTER = 0.25
 BIAS_WAIT = 1.65e-6        # the sequencer's BIAS state
 START_RUN = 12e-9
 START_STEP = 100e-12       # no frequency is read from the start-up run
@@ -50,9 +53,12 @@ def fit_pump(corner):
 
 def fit_detector(corner):
     folder = spicerun.run_deck(corner, "fit_detector.sp", "detector",
-                               {"trim": plan.PUMP_TRIM, "vhold": corner.vdd / 2, "err": DETECTOR_ERROR})
-    values = fitting.read_values(folder / "ngspice.log", ["reset_s", "charge_late_c", "charge_early_c"])
-    gain, offset = fitting.detector_offset(values["charge_late_c"], values["charge_early_c"], DETECTOR_ERROR)
+                               {"trim": plan.PUMP_TRIM, "vhold": corner.vdd / 2, "err": DETECTOR_ERROR,
+                                "fref": plan.REFERENCE_HZ})
+    values = fitting.read_values(folder / "ngspice.log",
+                                 ["reset_s", "charge_late_c", "charge_early_c", "error_late_s", "error_early_s"])
+    gain, offset = fitting.detector_offset(values["charge_late_c"], values["charge_early_c"],
+                                           values["error_late_s"], values["error_early_s"])
     if not 0 < values["reset_s"] < PERIOD / 4:
         raise measure.MeasureError(f"reset pulse of {values['reset_s'] * 1e12:.1f} ps")
     return values["reset_s"], gain, offset
@@ -82,7 +88,7 @@ def fit_start(corner, band):
 def fit_oscillator(corner, band, check=True):
     """Band curves from a few points, the divider delays, and the first fb edge of the preset chain."""
     low, middle, high = 0.3, corner.vdd / 2, corner.vdd - 0.3
-    outer = [low, middle - SPAN, middle + SPAN, high]
+    outer = [middle - OUTER, middle - INNER, middle + INNER, middle + OUTER]
     measured = [(band, vctrl, frequency) for vctrl, (frequency, _) in
                 zip(outer, tuning.measure_points(corner, "tuning", band, outer, TUNING_STOP, TUNING_SETTLE, chain=False))]
     frequency, chain = tuning.measure_points(corner, "chain", band, [middle], CHAIN_STOP, TUNING_SETTLE, chain=True)[0]
@@ -238,10 +244,18 @@ def transistor_cycles(corner, fit, lock):
     references = references[references < feedback[-1] - PERIOD / 2]
     errors = measure.phase_errors(references, feedback)
 
-    # C1's voltage, read a quarter period ahead of the first and last fb edges
-    first_read, last_read = feedback[0] - PERIOD / 4, feedback[-1] - PERIOD / 4
-    zero = np.interp([first_read, last_read], wave["time"], wave["v(xana.xlpf.zero)"])
-    return counts, errors, float(zero[1] - zero[0]), wave
+    # The tank's start moves about 50 fC onto C2 in its first nanosecond, which C1 takes
+    # over through R during the cycles. So the filter's whole charge is compared, read a
+    # quarter period ahead of the first and last fb edges, with vctrl averaged over 1 ns
+    # to remove the tank's ripple.
+    charges = []
+    for read in (feedback[0] - PERIOD / 4, feedback[-1] - PERIOD / 4):
+        inside = (wave["time"] >= read - 0.5e-9) & (wave["time"] <= read + 0.5e-9)
+        time = wave["time"][inside]
+        vctrl = np.trapezoid(wave["v(vctrl)"][inside], time) / (time[-1] - time[0])
+        zero = float(np.interp(read, wave["time"], wave["v(xana.xlpf.zero)"]))
+        charges.append(fit.c1_f * zero + fit.c2_f * vctrl)
+    return counts, errors, float(charges[1] - charges[0]), wave
 
 
 # BENCHES
@@ -278,13 +292,15 @@ def loop_bench():
                          model=(model_times[:count], model_errors[:count]))
 
     # TRANSISTOR CYCLES
-    counts, cycle_errors, change, _ = transistor_cycles(corner, fit, lock)
+    counts, cycle_errors, charge, _ = transistor_cycles(corner, fit, lock)
     figure("cycles_count_min", min(counts))
     figure("cycles_count_max", max(counts))
     figure("cycles_first_error_ps", cycle_errors[0] * 1e12)
     figure("cycles_last_error_ps", cycle_errors[-1] * 1e12)
-    figure("cycles_c1_change_uv", change * 1e6)
-    # The pump's net charge is zero at the detector's static offset, so errors count from there.
+    figure("cycles_charge_fc", charge * 1e15)
+    # The filter's charge over C1 against Icp times the summed error over C1. The pump's
+    # net charge is zero at the detector's static offset, so errors count from there.
+    change = charge / fit.c1_f
     relative = cycle_errors[:CYCLES] - fit.detector_offset_s
     figure("cycles_correction_ratio", measure.correction_ratio(change, lock["icp"], relative, fit.c1_f))
     right = measure.correction_in_range(change, lock["icp"], relative, fit.c1_f)

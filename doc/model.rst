@@ -28,8 +28,8 @@ parameters and reads what it wrote.
    * - ``reset_s``, ``detector_offset_s``
      - ``fit_detector.sp``
      - two detectors, each with its pump and bias cell, into vctrl held at vmid, with fb
-       10 ps late and 10 ps early; net charge of the second cycle and the overlap of the
-       up and down pulses
+       10 ps late and 10 ps early, driven as in the settling run; net charge of the second
+       cycle, the error at the detector's pins, and the overlap of the up and down pulses
    * - ``r_ohm``, ``c1_f``, ``c2_f``
      - ``fit_filter.sp``
      - the filter with its own and the pump's wiring, charged from empty by 10 uA for
@@ -54,8 +54,10 @@ positive, or the bench stops with a wrong-sign error.
 
 The band is chosen by ``ambrate.tuning.search_band``, which runs the logic's
 successive approximation on the oscillator deck with vctrl at vmid. The tuning curves
-then come from six oscillator points: the chosen band at 0.3 V, vmid - 0.15 V, vmid,
-vmid + 0.15 V and vdd - 0.3 V, and a band six codes away at vmid. One over f squared is
+then come from six oscillator points: the chosen band at vmid and at 0.1 V and 0.25 V
+either side of it, and a band six codes away at vmid. Lock lands within 0.22 V of vmid,
+and the points stay off 0.3 V, where the fast corner's varactors can stop the oscillator
+deck's time step. One over f squared is
 fitted as linear in the code (a binary bank of equal unit capacitors) plus a quadratic
 in vctrl (the varactor), and every band is written as a cubic in vctrl. The next band
 is measured at vmid and printed as ``model.fit_check_mhz``, the model's error there.

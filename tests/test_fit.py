@@ -74,15 +74,26 @@ def test_bad_pump_tables_fail(case):
 
 def test_detector_offset():
     # 80 uA of gain and 0.8 fC of net charge at zero error: lock 10 ps early
-    gain, offset = fit.detector_offset(0.8e-15 + 80e-6 * 10e-12, 0.8e-15 - 80e-6 * 10e-12, 10e-12)
+    gain, offset = fit.detector_offset(0.8e-15 + 80e-6 * 10e-12, 0.8e-15 - 80e-6 * 10e-12, 10e-12, -10e-12)
     assert gain == pytest.approx(80e-6) and offset == pytest.approx(-10e-12)
-    gain, offset = fit.detector_offset(-0.8e-15 + 80e-6 * 10e-12, -0.8e-15 - 80e-6 * 10e-12, 10e-12)
+    gain, offset = fit.detector_offset(-0.8e-15 + 80e-6 * 10e-12, -0.8e-15 - 80e-6 * 10e-12, 10e-12, -10e-12)
     assert offset == pytest.approx(10e-12)
+
+
+def test_detector_offset_from_unequal_pin_errors():
+    # the pins see 14 ps late and 6 ps early: the charge crosses zero at 4 ps
+    gain, offset = fit.detector_offset(80e-6 * 10e-12, -80e-6 * 10e-12, 14e-12, -6e-12)
+    assert gain == pytest.approx(80e-6) and offset == pytest.approx(4e-12)
 
 
 def test_detector_of_wrong_sign_fails():
     with pytest.raises(MeasureError):
-        fit.detector_offset(-0.8e-15, 0.8e-15, 10e-12)
+        fit.detector_offset(-0.8e-15, 0.8e-15, 10e-12, -10e-12)
+
+
+def test_swapped_errors_fail():
+    with pytest.raises(MeasureError):
+        fit.detector_offset(0.8e-15, -0.8e-15, -10e-12, 10e-12)
 
 
 # FILTER
