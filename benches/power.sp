@@ -14,6 +14,7 @@ Ambrate whole transistor deck in lock at one rate, with the output path preset, 
 * Tap correctors start at mid-rail. At typical rate 0 one 50 mV higher, nearer its
 * settled value, moved the supply power by under 1 uW.
 .param vc0={vdd/2} vc1={vdd/2} vc2={vdd/2}
+.param vtrim={vdd/2}          $ the driver's fine trim
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -97,7 +98,12 @@ cpad clk_out 0 1p
 * divider's master latch is tipped off its metastable symmetric point.
 .ic v(vctrl)={vlock} v(xana.xlpf.zero)={vlock}
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(xana.xcml.mp)={vdd-0.1} v(xana.xcml.mn)={vdd-0.4}
+
+* The detector starts cleared. fb starts high, and with its clock high the fb side's
+* disable latch has two DC states, so it is placed in the one that holds dn off, or the
+* pump can drain vctrl until the first reference edge.
 .ic v(xana.xpfd.q_up)=0 v(xana.xpfd.q_dn)=0
+.ic v(xana.xpfd.qn_dn)={vdd} v(xana.xpfd.dis_dn)={vdd} v(xana.xpfd.disn_dn)=0
 
 * The TSPC stages' dynamic nodes have no DC solution at slow and fast, and ngspice then
 * finds no operating point. Each chain stage starts in its clock-high state (every output
@@ -117,7 +123,7 @@ cpad clk_out 0 1p
 * The rate mux has loaded the select of the tap that is on and its enable latch holds it
 * open, because that latch has no DC state of its own while the tap's clock is high. The
 * tap's corrector starts near its settled voltage with both output averages at mid-rail,
-* so the run need not wait tens of ns for them.
+* and so does the driver's fine trim, so the run need not wait tens of ns for them.
 .ic v(xana.xmux.q1_0)={vdd*on_tap0} v(xana.xmux.q2_0)={vdd*on_tap0}
 .ic v(xana.xmux.q1_1)={vdd*on_tap1} v(xana.xmux.q2_1)={vdd*on_tap1}
 .ic v(xana.xmux.q1_2)={vdd*on_tap2} v(xana.xmux.q2_2)={vdd*on_tap2}
@@ -130,8 +136,17 @@ cpad clk_out 0 1p
 .ic v(xana.xtap0.avg_out)={on_tap0*vdd/2} v(xana.xtap0.avg_outb)={on_tap0*vdd/2}
 .ic v(xana.xtap1.avg_out)={on_tap1*vdd/2} v(xana.xtap1.avg_outb)={on_tap1*vdd/2}
 .ic v(xana.xtap2.avg_out)={on_tap2*vdd/2} v(xana.xtap2.avg_outb)={on_tap2*vdd/2}
+.ic v(xana.xout.vt)={vtrim} v(xana.xout.average)={vdd/2} v(xana.xout.mid)={vdd/2}
 
-.options method=trap
+* OPERATING POINT
+* The first Newton solve fails on this deck. Source stepping from a guess of the bias
+* cell's start-up loop finds the operating point in about 15 s, against 24 s for gmin
+* stepping, which is ngspice's first resort.
+.nodeset v(xana.xbias.fb)={0.445*vdd} v(xana.xbias.rref)={0.2225*vdd} v(xana.xbias.vref)={0.445*vdd}
+.nodeset v(xana.xbias.pbias)={vdd-0.56} v(xana.xbias.load)={vdd-0.55} v(xana.xbias.sense)={vdd-0.05}
+.nodeset v(xana.xbias.tail)=0.26 v(xana.xbias.nbias)=0.37 v(xana.iref_out)=0.54
+
+.options method=trap gminsteps=0
 .save v(ref_clk) v(fb) v(tankp) v(tankn) v(vctrl) v(clk_out) i(vdd) v(xana.xtap0.vc) v(xana.xtap1.vc) v(xana.xtap2.vc)
 .tran 1p {stop} 0 {maxstep}
 
