@@ -210,3 +210,35 @@ def test_echoed_figures(tmp_path):
         tuning.echoed(log, ["loss_ms"])
     with pytest.raises(MeasureError, match="no log"):
         tuning.echoed(tmp_path / "missing.log", ["startup_gain"])
+
+
+# DIVIDER DELAYS AND FIT
+
+def test_stage_delays_of_a_known_chain():
+    wave = tank(TARGET, 1.0, stop=6e-9, step=1e-12)
+    time = wave["time"]
+    period = 1 / TARGET
+    delays = [30e-12, 45e-12]
+    # div2 rises 30 ps after every second rising tank crossing, div4 45 ps after every second div2 rise
+    wave["v(div2)"] = np.where(((time - delays[0]) % (2 * period)) < period, 1.2, 0.0)
+    wave["v(div4)"] = np.where(((time - delays[0] - delays[1]) % (4 * period)) < 2 * period, 1.2, 0.0)
+    found = tuning.stage_delays(wave, 1.2, 2e-9)
+    assert found == pytest.approx(delays, abs=3e-12)
+
+
+def test_stage_delay_of_a_dead_stage_fails():
+    wave = tank(TARGET, 1.0)
+    wave["v(div2)"] = np.zeros(wave["time"].shape)
+    with pytest.raises(MeasureError, match="never rose"):
+        tuning.stage_delays(wave, 1.2, 1e-9)
+
+
+def test_fit_lock_voltage_and_gain():
+    points = [0.3, 0.45, 0.6, 0.75, 0.9]
+    frequencies = [4.9e9 + 300e6 * (point - 0.6) - 100e6 * (point - 0.6) ** 2 for point in points]
+    coefficients = tuning.fit(points, frequencies)
+    assert tuning.lock_voltage(coefficients, 4.9e9 + 30e6, 0.3, 0.9) == pytest.approx(0.7036, abs=1e-3)
+    assert tuning.gain(coefficients, 0.6) == pytest.approx(300e6, rel=1e-6)
+    assert tuning.gain(coefficients, 0.8) == pytest.approx(260e6, rel=1e-6)
+    with pytest.raises(MeasureError, match="does not reach"):
+        tuning.lock_voltage(coefficients, 5.2e9, 0.3, 0.9)
