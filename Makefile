@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases drift clean
 
 all: netlist
 
@@ -52,6 +52,13 @@ logic-cases: netlist
 	  signoff sim signoff/ambrate.toml model --corner $$corner || echo "model bench at $$corner missed a row; its fit file is still checked and taken"; \
 	done
 	$(PYTHON) benches/logic_bench.py --take typical slow
+
+# Band chosen at one end of the supply and temperature range, lock voltage at the other,
+# at each process corner (doc/drift.rst)
+drift: netlist
+	for corner in typical slow fast; do \
+	  signoff sim signoff/ambrate.toml drift --corner $$corner --out build/signoff/drift_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
