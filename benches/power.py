@@ -55,13 +55,13 @@ def lock_point(corner, band):
 
 
 def run_rate(corner, band, rate, vlock, ref_delay):
-    """(power, clk_out frequency, fb lag behind the reference, change of the tap's corrector) at one rate."""
+    """(power, clk_out frequency, fb lag behind the reference, changes of the tap's corrector and of vctrl) at one rate."""
     stop = STOP[rate]
     params = {"band": band, "rate": rate, "vlock": vlock, "ref_delay": ref_delay, "stop": stop,
               "maxstep": plan.MAX_STEP}
     folder = spicerun.run_deck(corner, DECK, f"rate{rate}", params=params)
     corrector = f"v(xana.xtap{rate}.vc)"
-    wave = measure.read_wrdata(folder / "power.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "i(vdd)", corrector])
+    wave = measure.read_wrdata(folder / "power.txt", ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)", corrector])
     time, half = wave["time"], corner.vdd / 2
     if time[-1] < stop * (1 - 1e-6):
         raise measure.MeasureError(f"rate {rate}: the run ended at {time[-1] * 1e9:.3f} ns")
@@ -87,7 +87,7 @@ def run_rate(corner, band, rate, vlock, ref_delay):
         raise measure.MeasureError(f"rate {rate}: fb {lag * 1e12:.0f} ps from the reference, so the deck is not in lock")
 
     drift = np.interp([start, stop], time, wave[corrector])
-    return corner.vdd * current, rate_hz, lag, float(drift[1] - drift[0])
+    return corner.vdd * current, rate_hz, lag, float(drift[1] - drift[0]), float(wave["v(vctrl)"][-1] - vlock)
 
 
 def main():
@@ -103,12 +103,13 @@ def main():
     # RATES
     powers = {}
     for rate in (0, 1, 2):
-        powers[rate], rate_hz, lag, drift = run_rate(corner, band, rate, vlock, ref_delay)
+        powers[rate], rate_hz, lag, drift, vctrl_change = run_rate(corner, band, rate, vlock, ref_delay)
         name = int(plan.RATE_MHZ[rate])
         figure(f"p{name}_mw", powers[rate] * 1e3)
         figure(f"clk_out{rate}_mhz", rate_hz / 1e6)
         figure(f"lag{rate}_ps", lag * 1e12)
         figure(f"corrector{rate}_drift_mv", drift * 1e3)
+        figure(f"vctrl{rate}_change_mv", vctrl_change * 1e3)
     figure("saving_155_mw", (powers[0] - powers[2]) * 1e3)
     figure("cpu_s", spicerun.cpu_seconds())
 
