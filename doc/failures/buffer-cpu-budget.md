@@ -1,7 +1,7 @@
 # Buffer bench: CPU time a sample
 
 ## Seen
-The plan budgets 12 s of one core for each mismatch sample of the buffer bench. At typical a sample took 83 s (the bench's cpu_s figure) for its three rates.
+The plan budgets 12 s of one core for each mismatch sample of the buffer bench. A sample took 73 to 87 s at typical and 61 to 87 s at slow (the bench's cpu_s figure, 30 samples each) for its three rates.
 
 ## Cause
 The deck holds about 420 transistors (one TSPC stage and its load, three tap buffers, the rate mux, the output buffer and the bias cell). On the kit's models one Newton iteration costs about 5 ms of one core, and a time point about 3.7 iterations at 1244.16 MHz, about 3 s for each ns there. Each run also spends about 3 s reading and expanding the netlist, and 2 to 4 s on its operating point, which needs dynamic gmin stepping because of the mux flip-flops and the tap buffers. The start transient of a preset run (buffer-start-transient) needs about ten periods at 1244.16 MHz before the duty can be read.
