@@ -30,9 +30,10 @@ vdd vdd 0 {vdd}
 
 * CHAIN
 * The tap's own TSPC stage, clocked at twice the tap rate with the edges of the stage
-* above it, and loaded by the stage below and the detector input. The clock falls at once,
-* so that the first high phase of the tap is as short as the chain allows. All three tap buffers
-* hang on this one node, so the off taps' always-on inverters load it too.
+* above it and loaded by the stage below. The 4 fF is the detector input, which only the
+* 155.52 MHz tap drives. All three tap buffers hang on this one node, so the off taps'
+* always-on inverters load it too. The clock falls at once, so that the tap's first high
+* phase is as short as the chain allows.
 vclock clock_src 0 pulse({vdd} 0 0 {edge} {edge} {period/4-edge} {period/2})
 rclock clock_src clock 300
 xstage vdd 0 clock chain tspc_div2
