@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases drift clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases drift crossings clean
 
 all: netlist
 
@@ -59,6 +59,14 @@ drift: netlist
 	for corner in typical slow fast; do \
 	  signoff sim signoff/ambrate.toml drift --corner $$corner --out build/signoff/drift_$$corner || exit 1; \
 	done
+
+# Each block's own testbench at the crossings of the specification's ranges that CI does
+# not run (doc/crossings.rst), about 50 minutes of one core
+CROSSING_BENCHES := tspc bias cml_div2 tapbuf ratemux outbuf plain
+crossings: netlist
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/ambrate_crossings.toml $$bench || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
