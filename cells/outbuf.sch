@@ -408,16 +408,16 @@ C {devices/lab_pin.sym} 700 750 0 1 {name=l719 lab=average}
 C {devices/lab_pin.sym} 700 810 0 1 {name=l720 lab=vss}
 T {25 k, 0.2 pF} 760 695 0 0 0.2 0.2 {}
 T {MID-RANGE REFERENCE} 940 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 620 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 620 0 0 {name=R2 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 590 0 1 {name=l721 lab=vdd}
 C {devices/lab_pin.sym} 1000 650 0 1 {name=l722 lab=mid}
-C {sg13g2_pr/rppd.sym} 1000 740 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 740 0 0 {name=R3 w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 710 0 1 {name=l723 lab=mid}
 C {devices/lab_pin.sym} 1000 770 0 1 {name=l724 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1140 740 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 710 0 1 {name=l725 lab=mid}
 C {devices/lab_pin.sym} 1140 770 0 1 {name=l726 lab=vss}
-T {vdd/2, also the restart level} 1060 575 0 0 0.2 0.2 {}
+T {vdd/2, also the restart level, stiff enough to reset vt within the pulse} 1060 575 0 0 0.2 0.2 {}
 T {TRIM INTEGRATOR} 1340 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 620 0 0 {name=M79 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 620 0 0 {name=l727 lab=omirror}
@@ -453,13 +453,13 @@ T {0.5 pF} 1660 855 0 0 0.2 0.2 {}
 T {RESTART ON A RATE CHANGE} -60 1120 0 0 0.2 0.2 {}
 T {every rate change moves obias0 or obias1, and vt is tied to mid} 0 1150 0 0 0.2 0.2 {}
 T {while a line and its delayed copy differ} 0 1175 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1260 0 0 {name=R4 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1260 0 0 {name=R4 w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l749 lab=obias0}
 C {devices/lab_pin.sym} 0 1290 0 1 {name=l750 lab=late0}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C4 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1370 0 1 {name=l751 lab=late0}
 C {devices/lab_pin.sym} 0 1430 0 1 {name=l752 lab=vss}
-T {45 k, 0.5 pF} 60 1215 0 0 0.2 0.2 {}
+T {90 k, 0.5 pF, about 30 ns} 60 1215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1260 0 0 {name=M81 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 180 1260 0 0 {name=l753 lab=obias0}
 C {devices/lab_pin.sym} 220 1230 0 1 {name=l754 lab=vdd}
@@ -490,33 +490,33 @@ C {devices/lab_pin.sym} 580 1360 0 0 {name=l773 lab=late0_b}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l774 lab=late0_s}
 C {devices/lab_pin.sym} 620 1390 0 1 {name=l775 lab=vss}
 C {devices/lab_pin.sym} 620 1360 0 1 {name=l776 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1260 0 0 {name=M87 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1260 0 0 {name=M87 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 1260 0 0 {name=l777 lab=obias0}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l778 lab=vt}
 C {devices/lab_pin.sym} 820 1290 0 1 {name=l779 lab=rise0}
 C {devices/lab_pin.sym} 820 1260 0 1 {name=l780 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M88 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1360 0 0 {name=M88 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 1360 0 0 {name=l781 lab=late0_b}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l782 lab=rise0}
 C {devices/lab_pin.sym} 820 1390 0 1 {name=l783 lab=mid}
 C {devices/lab_pin.sym} 820 1360 0 1 {name=l784 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=M89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=M89 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1260 0 0 {name=l785 lab=obias0_b}
 C {devices/lab_pin.sym} 1020 1230 0 1 {name=l786 lab=vt}
 C {devices/lab_pin.sym} 1020 1290 0 1 {name=l787 lab=fall0}
 C {devices/lab_pin.sym} 1020 1260 0 1 {name=l788 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1360 0 0 {name=M90 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1360 0 0 {name=M90 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1360 0 0 {name=l789 lab=late0_s}
 C {devices/lab_pin.sym} 1020 1330 0 1 {name=l790 lab=fall0}
 C {devices/lab_pin.sym} 1020 1390 0 1 {name=l791 lab=mid}
 C {devices/lab_pin.sym} 1020 1360 0 1 {name=l792 lab=vss}
-C {sg13g2_pr/rppd.sym} 1300 1260 0 0 {name=R5 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 1260 0 0 {name=R5 w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l793 lab=obias1}
 C {devices/lab_pin.sym} 1300 1290 0 1 {name=l794 lab=late1}
 C {sg13g2_pr/cap_cmim.sym} 1300 1400 0 0 {name=C5 model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1370 0 1 {name=l795 lab=late1}
 C {devices/lab_pin.sym} 1300 1430 0 1 {name=l796 lab=vss}
-T {45 k, 0.5 pF} 1360 1215 0 0 0.2 0.2 {}
+T {90 k, 0.5 pF, about 30 ns} 1360 1215 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1260 0 0 {name=M91 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1260 0 0 {name=l797 lab=obias1}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l798 lab=vdd}
@@ -547,22 +547,22 @@ C {devices/lab_pin.sym} 1880 1360 0 0 {name=l817 lab=late1_b}
 C {devices/lab_pin.sym} 1920 1330 0 1 {name=l818 lab=late1_s}
 C {devices/lab_pin.sym} 1920 1390 0 1 {name=l819 lab=vss}
 C {devices/lab_pin.sym} 1920 1360 0 1 {name=l820 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1260 0 0 {name=M97 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1260 0 0 {name=M97 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1260 0 0 {name=l821 lab=obias1}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l822 lab=vt}
 C {devices/lab_pin.sym} 2120 1290 0 1 {name=l823 lab=rise1}
 C {devices/lab_pin.sym} 2120 1260 0 1 {name=l824 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=M98 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1360 0 0 {name=M98 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2080 1360 0 0 {name=l825 lab=late1_b}
 C {devices/lab_pin.sym} 2120 1330 0 1 {name=l826 lab=rise1}
 C {devices/lab_pin.sym} 2120 1390 0 1 {name=l827 lab=mid}
 C {devices/lab_pin.sym} 2120 1360 0 1 {name=l828 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1260 0 0 {name=M99 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1260 0 0 {name=M99 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 1260 0 0 {name=l829 lab=obias1_b}
 C {devices/lab_pin.sym} 2320 1230 0 1 {name=l830 lab=vt}
 C {devices/lab_pin.sym} 2320 1290 0 1 {name=l831 lab=fall1}
 C {devices/lab_pin.sym} 2320 1260 0 1 {name=l832 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1360 0 0 {name=M100 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1360 0 0 {name=M100 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 1360 0 0 {name=l833 lab=late1_s}
 C {devices/lab_pin.sym} 2320 1330 0 1 {name=l834 lab=fall1}
 C {devices/lab_pin.sym} 2320 1390 0 1 {name=l835 lab=mid}
@@ -589,3 +589,44 @@ C {devices/lab_pin.sym} 2740 920 0 0 {name=l849 lab=seg3_b}
 C {devices/lab_pin.sym} 2780 890 0 1 {name=l850 lab=hold3}
 C {devices/lab_pin.sym} 2780 950 0 1 {name=l851 lab=vss}
 C {devices/lab_pin.sym} 2780 920 0 1 {name=l852 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1480 0 0 {name=M105 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1480 0 0 {name=l1001 lab=obias0_b}
+C {devices/lab_pin.sym} 820 1450 0 1 {name=l1002 lab=rise0_p}
+C {devices/lab_pin.sym} 820 1510 0 1 {name=l1003 lab=vt}
+C {devices/lab_pin.sym} 820 1480 0 1 {name=l1004 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1580 0 0 {name=M106 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1580 0 0 {name=l1005 lab=late0_s}
+C {devices/lab_pin.sym} 820 1550 0 1 {name=l1006 lab=mid}
+C {devices/lab_pin.sym} 820 1610 0 1 {name=l1007 lab=rise0_p}
+C {devices/lab_pin.sym} 820 1580 0 1 {name=l1008 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1480 0 0 {name=M107 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1480 0 0 {name=l1009 lab=obias0}
+C {devices/lab_pin.sym} 1020 1450 0 1 {name=l1010 lab=fall0_p}
+C {devices/lab_pin.sym} 1020 1510 0 1 {name=l1011 lab=vt}
+C {devices/lab_pin.sym} 1020 1480 0 1 {name=l1012 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1580 0 0 {name=M108 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1580 0 0 {name=l1013 lab=late0_b}
+C {devices/lab_pin.sym} 1020 1550 0 1 {name=l1014 lab=mid}
+C {devices/lab_pin.sym} 1020 1610 0 1 {name=l1015 lab=fall0_p}
+C {devices/lab_pin.sym} 1020 1580 0 1 {name=l1016 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1480 0 0 {name=M109 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1480 0 0 {name=l1017 lab=obias1_b}
+C {devices/lab_pin.sym} 2120 1450 0 1 {name=l1018 lab=rise1_p}
+C {devices/lab_pin.sym} 2120 1510 0 1 {name=l1019 lab=vt}
+C {devices/lab_pin.sym} 2120 1480 0 1 {name=l1020 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1580 0 0 {name=M110 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 1580 0 0 {name=l1021 lab=late1_s}
+C {devices/lab_pin.sym} 2120 1550 0 1 {name=l1022 lab=mid}
+C {devices/lab_pin.sym} 2120 1610 0 1 {name=l1023 lab=rise1_p}
+C {devices/lab_pin.sym} 2120 1580 0 1 {name=l1024 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1480 0 0 {name=M111 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1480 0 0 {name=l1025 lab=obias1}
+C {devices/lab_pin.sym} 2320 1450 0 1 {name=l1026 lab=fall1_p}
+C {devices/lab_pin.sym} 2320 1510 0 1 {name=l1027 lab=vt}
+C {devices/lab_pin.sym} 2320 1480 0 1 {name=l1028 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1580 0 0 {name=M112 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1580 0 0 {name=l1029 lab=late1_b}
+C {devices/lab_pin.sym} 2320 1550 0 1 {name=l1030 lab=mid}
+C {devices/lab_pin.sym} 2320 1610 0 1 {name=l1031 lab=fall1_p}
+C {devices/lab_pin.sym} 2320 1580 0 1 {name=l1032 lab=vdd}
+T {a PMOS pair beside each NMOS pair, since NMOS alone barely passes vdd/2 at 1.14 V} 0 1200 0 0 0.2 0.2 {}
