@@ -3,6 +3,7 @@ Ambrate whole transistor deck: every analog block, the coil and the wire loads, 
 
 * DEFAULTS
 .param band=8 rate=0 trim=3
+.param cp_on=1            $ 0 leaves the pump off, to read what else moves vctrl
 .param vlock=0.6           $ vctrl and the filter's inner node at the start
 .param ref_delay=7n        $ first reference edge, half way up
 .param stop=80n
@@ -32,7 +33,7 @@ vbias_en bias_en_src 0 {vdd}
 rbias_en bias_en_src bias_en {source_ohms}
 vvco_en vco_en_src 0 {vdd}
 rvco_en vco_en_src vco_en {source_ohms}
-vcp_en cp_en_src 0 {vdd}
+vcp_en cp_en_src 0 {vdd*cp_on}
 rcp_en cp_en_src cp_en {source_ohms}
 vhold hold_src 0 0
 rhold hold_src hold {source_ohms}

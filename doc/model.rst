@@ -93,3 +93,52 @@ the step would otherwise read 20 %.
 Agreement is the rms of the model's error minus the transistors', over the rms of the
 transistors', from the step to the end of the run, with both offsets removed. The
 difference of the two static offsets is printed as ``loop.offset_difference_ps``.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/ambrate.toml model --corner CORNER`` on the schematic
+netlists of 2026-12-21 (the oscillator as changed up to commit d3c8d9f), model rows
+read from the model fitted at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, lock vctrl
+     - Kvco, Icp at lock
+     - R, C1, C2
+     - Bandwidth
+     - Peaking
+     - Edge model against linear
+     - CPU
+   * - typical
+     - 10, 0.621 V
+     - 313 MHz/V, 84.4 uA
+     - 13.89 kOhm, 40.0 pF, 1.72 pF
+     - 2.67 MHz
+     - 1.11 dB
+     - 4.9 %
+     - 260 s
+   * - slow
+     - 14, 0.548 V
+     - 341 MHz/V, 72.3 uA
+     - 15.58 kOhm, 44.0 pF, 1.89 pF
+     - 2.82 MHz
+     - 0.93 dB
+     - 4.9 %
+     - 253 s
+   * - fast
+     - 4, 0.659 V
+     - 294 MHz/V, 99.4 uA
+     - 12.40 kOhm, 36.0 pF, 1.55 pF
+     - 2.62 MHz
+     - 1.30 dB
+     - 5.1 %
+     - 245 s
+
+No cold start figure is given at any corner, because the oscillator does not start from
+its enable in ``fit_start.sp`` (see the failure note on the oscillator's start).
+
+The loop bench's comparison with the settling run is recorded in the failure note on the
+model's agreement: 7.1 % at slow, 25.9 % at typical and 27.4 % at fast, against 20 %.
