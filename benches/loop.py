@@ -151,7 +151,7 @@ def fit_corner(corner, start=True):
 
     cumulative = np.cumsum(delays)
     source = (f"block benches of benches/loop.py at {corner.name} on the schematic netlists; tap delays "
-              "stop at the divider node that feeds each tap buffer")
+              "stop at the divider node that feeds each tap buffer; mux_delay_s is not measured and is zero")
     if not start:
         source += "; no start-up run, so bias_start_s and vco_start_s are zero and no cold start may use this fit"
     elif not math.isfinite(vco_start):
