@@ -47,6 +47,9 @@ parameters and reads what it wrote.
        final value. vco_en at 1.65 us (the sequencer's BIAS state) with a 2 fC kick; tank
        amplitude at 90 % of its final value
 
+The mux delay (``mux_delay_s``) is not measured yet and is written as zero, and the tap
+delays stop at the divider node, so they leave out the tap buffer itself.
+
 The static offset is the phase error (fb minus reference) at which the pump's net
 charge a cycle is zero. The charge is linear in the error near zero, so it is
 interpolated from the two detectors. The detector's gain found on the way must be
