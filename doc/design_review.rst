@@ -1,9 +1,12 @@
 Design review
 =============
 
-Two reviews read the plan before any circuit was drawn: the first (Design review of
-the architecture, section Findings) gave R1 to R8, and a second reading of the plan and
-the specification gave C1 to C5. Neither simulated anything. The table keeps each
+Four reviews have read the design. Two read the plan before any circuit was drawn: the
+first (Design review of the architecture, section Findings) gave R1 to R8, and a second
+reading of the plan and the specification gave C1 to C5. Neither simulated anything. A
+third read the first loop that landed, its netlists, benches and measurement code, with
+short block runs at one corner each, and gave R9 to R16. A fourth read the plan as
+changed after those, by arithmetic only, and gave R17 to R20. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it. Where that test
 does not exist yet it says so, and the item stands in ``signoff/pending``.
 
@@ -17,94 +20,190 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - Fix
      - Covered by
    * - R1
-     - A loop slipping under one count a window is never seen: pinned 20 MHz short it
-       keeps lock, and a reference 10 MHz past band 0 passes CHECK.
+     - A loop slipping under one count a window is never seen: pinned 20 MHz short it keeps
+       lock, and a reference 10 MHz past band 0 passes CHECK.
      - major
-     - Lock and alarm judge the count accumulated since ACQUIRE began. CHECK fails at
-       4 counts of 256. Lock is gated by ref_lost.
-     - Cocotb cases around the model. Not built yet (logic).
+     - Lock and alarm judge the count accumulated since ACQUIRE began. CHECK fails beyond
+       12 quarter counts of 256 (R17). Lock is gated by ref_lost. Built into the logic.
+     - The logic bench's cases for a reference outside every band, the pinned loop 20 MHz
+       short, a recovered slip and a stopped reference, all passing.
    * - R2
      - Peaking reaches 2.03 dB at the fast corner with Kvco 30 % low.
      - major
      - 13.9 kOhm, 40 pF, 1.7 pF, Icp 83 uA, Kvco 300 MHz/V. Built into lpf and cp.
-     - Rows loop_bandwidth and loop_peaking from the model, and a make target at fast
-       with Kvco x 0.72 and Icp x 0.95. Not built yet (model).
+     - Rows loop_bandwidth and loop_peaking from the model bench at every corner (met). The
+       make target at fast with Kvco x 0.72 and Icp x 0.95 is not built.
    * - R3
-     - A slow-to-fast rate switch passes both clocks for 4.8 ns and leaves a runt, and
-       the select flip-flops of an off tap never clock.
+     - A slow-to-fast rate switch passes both clocks for 4.8 ns and leaves a runt, and the
+       select flip-flops of an off tap never clock.
      - major
-     - Interlocked channels whose flip-flops are clocked by each tap's always-on
-       inverter and cleared by reset. Built into ratemux and tapbuf.
-     - Block bench ``benches/ratemux_tb.sp``, run by hand at typical, slow and fast. The rate bench at
-       three corners with every switch and the cocotb rate cases are not built yet.
+     - Interlocked channels whose flip-flops are clocked by each tap's always-on inverter
+       and cleared by reset. Built into ratemux and tapbuf.
+     - The logic bench's six rate switches at eight write phases around the model's rate
+       mux, and ``benches/ratemux_tb.sp`` by hand. The transistor rate bench is not built
+       yet (listed).
    * - R4
      - The TSPC taps leave the chain near 40 % duty, against 47 % for duty_low.
      - blocker
-     - A continuous duty-cycle corrector in each tap buffer. Built into tapbuf.
-     - The tspc bench prints rising and falling clock-to-output delay at every corner
-       in CI. The buffer bench with 30 mismatch samples is not built yet.
+     - A continuous duty-cycle corrector in each tap buffer and a fine trim after the mux.
+       Built into tapbuf and outbuf.
+     - The tspc bench at every corner, and the buffer bench with 30 mismatch samples at
+       every corner, whose duty rows miss at 1244.16 MHz (listed).
    * - R5
      - At the slow corner the lock point lands on the pump's 0.30 V compliance edge.
      - major
      - Kvco at least 215 MHz/V at any lock point and 300 MHz/V at vmid.
-     - The vco bench prints Kvco at vmid and vmid +- 0.22 V at every corner, held to
-       215 MHz/V by the project's row kvco_lock, which fast misses at 213.8 MHz/V (listed).
-       The model's cold start at slow is not built yet. The pump at 0.26 V at slow was run
-       by hand with ``benches/cp_tb.sp``.
+     - Row kvco_lock from the vco bench at every corner (met, least 275 MHz/V), the drift
+       run's lock voltages, and the pump at 0.26 V at slow by hand (``benches/cp_tb.sp``).
+       The model's cold start at slow gives no figure yet (listed).
    * - R6
      - The whole transistor loop neither settles in 1 us nor fits in 30 minutes.
      - major
      - The two-run form: a 2.5 us settling run with a fitted behavioural oscillator and
        dividers, and ten reference cycles of the whole transistor deck started in lock.
-     - The loop bench at every corner, which prints the residual phase error and its own
-       CPU time. The whole transistor settling run is the make target
-       ``transistor-settling``, recorded in ``doc/transistor_settling.rst``.
+     - The loop bench at every corner. The whole transistor settling run is the make target
+       ``transistor-settling``, recorded in ``doc/transistor_settling.rst``, and has not
+       been run on the present cells.
    * - R7
      - Search codes at the band ends lie outside the divider's planned range.
      - minor
      - cml_div2 and the first TSPC stage toggle from 4.3 to 5.8 GHz.
-     - The vco bench counts through the divider at codes 0 and 15 at both ends of the
-       vctrl window at every corner.
+     - Rows divider_count_low and divider_count_high from the vco bench at every corner
+       (met).
    * - R8
      - ACQUIRE was given as 3.3 us, where 32 + 2 x 64 cycles is 4.1 us.
      - minor
      - ACQUIRE is 224 cycles (5.8 us), cold start about 32 us.
-     - Row cold_start from the model. Not built yet (model).
+     - Row cold_start from the model bench, which gives no figure while the oscillator does
+       not start from its enable (listed). The logic bench's cold start locks in 31.9 us.
+   * - R9
+     - The pump's steering switches follow vctrl, so its net charge changes sign across the
+       lock range (+62, -24 and -53 ps at slow).
+     - blocker
+     - A steering slice for each mirror unit on nodes held one mirror drop from the rail,
+       below the cascodes, with balanced detector drive and a balancing capacitor on each
+       NMOS cascode source. Built into cp and pfd.
+     - Row pump_offset from the spur bench at vmid and vmid +- 0.22 V at every corner (met,
+       worst 17.5 ps at slow), and ``benches/cp_tb.sp`` by hand. The offset drifts over the
+       first microsecond in the settling run, which loop.locked sees (listed).
+   * - R10
+     - The oscillator's start-up gain at slow is about 2.3 against 3.
+     - major
+     - A 300:1 cascoded tail mirror, 5.1 mA at slow on the bias cell's current. The tail
+       runs 6.1 mA at typical and 7.2 mA at fast, above the plan's 4 to 5 mA, because the
+       rppd reference follows the corner.
+     - Row vco_startup_gain from the vco bench at every corner (met, least 3.29 at slow).
+   * - R11
+     - Kvco is lopsided, and the oscillator follows the supply through the varactors'
+       gates.
+     - major
+     - Varactors AC-coupled through 3.5 pF cap_cmim, their gates biased through 50 kOhm
+       rppd at vmid plus one PMOS gate-source drop. Built into vco.
+     - Row kvco_lock at every corner, Kvco at both temperature ends by hand and in the
+       drift run (least 240 MHz/V at fast and 125 C), and the drift run.
+   * - R12
+     - The duty corrector sees neither the mux nor the driver, and its split tail has about
+       10 mV of offset.
+     - major
+     - A single-tail corrector on long devices in each tap buffer, and a fine trim of about
+       +- 1.8 % that senses the pad. Built into tapbuf and outbuf.
+     - The buffer bench with 30 mismatch samples at every corner, whose duty rows miss at
+       1244.16 MHz (listed).
+   * - R13
+     - The pad floats while the output is powered down.
+     - minor
+     - A weak pull-down on while no segment is on. Built into outbuf.
+     - A hand run at slow (pad from vdd to 2.8 mV in 150 ns). The rate bench's power-down
+       case is not built yet (listed).
+   * - R14
+     - No operating point at slow and fast with the divider chain past div4 in a deck.
+     - major
+     - Every such deck starts each TSPC stage in its clock-high state by .ic, with the
+       reason beside it.
+     - The loop, power and tspc benches, which now run at every corner.
+   * - R15
+     - The measurement code can pass a wrong circuit (eight cases).
+     - major
+     - A check for each case in the measurement code.
+     - The pytest suite: fb at twice the reference, bands out of code order, a TSPC delay
+       above one period, a dead tank, a missing wave file, a pump correction of the wrong
+       size or sign, clk_out at the wrong rate. The divider delay no longer enters the
+       settling run's lead, and every bench finds its preset band by its own search.
+   * - R16
+     - The fitted and whole-deck oscillators are measured differently.
+     - minor
+     - One maximum step (4 ps) for every oscillator deck, and frequency read only after the
+       amplitude has settled, preset by .ic.
+     - The loop bench's transistor cycles, which show 32 oscillator cycles in every fb
+       period at every corner.
+   * - R17
+     - A few MHz beyond a band's reach passes as lock, so the re-search never runs.
+     - major
+     - Quarter counts from fb2 in SEARCH, CHECK and ACQUIRE, CHECK at 12 quarters, and a
+       loss of lock with no search since the last relock counts as a failed relock. As
+       built, ACQUIRE resolves a slip of about 13 MHz rather than 6.48 MHz, because a
+       steady loop can read two adjacent values, and the relock rule catches what it
+       misses.
+     - The logic bench's cases 3 MHz beyond a clipped band edge at cold start and drifting
+       in lock, both ending in cal_fail.
+   * - R18
+     - The drift budget did not close.
+     - major
+     - A bank of at most 33 MHz a step (largest 31.3 MHz at slow), varactors biased from
+       vmid.
+     - The drift run (``make drift``, ``doc/drift.rst``): every lock voltage stays in the
+       pump's window, least margin 0.070 V at typical, although the band's offset at vmid
+       reaches 70 MHz against the 55 MHz of the budget.
+   * - R19
+     - A duty correction held per tap is stale at a rate change.
+     - major
+     - Each tap buffer keeps its own corrector, which settles while step 1 of a rate change
+       waits (8 cycles at 155.52 MHz, where it settles in 99 to 157 ns at slow), and a slow
+       fine trim after the mux.
+     - The rate bench with the new tap's corrector at reset and at both ends of its range
+       is not built yet (listed).
+   * - R20
+     - The plan's CPU estimates were low by about 40 %.
+     - major
+     - Presets in place of settling, fewer fit points, long sweeps as make targets.
+     - The README's CPU seconds for each bench. CI still spends about 5 hours of CPU
+       against 3.5 (listed).
    * - C1
-     - After one recovered slip the alarm can never be cleared, and lock stays high
-       while the loop slips or the reference is lost.
+     - After one recovered slip the alarm can never be cleared, and lock stays high while
+       the loop slips or the reference is lost.
      - major
      - At 2 counts in LOCKED: latch the alarm, drop lock, zero the count and re-enter
-       ACQUIRE; the same on leaving bypass and on the reference's return. ALARM_CLR
-       clears only the latch.
-     - Rule written into ``doc/logic.rst``. Not built yet (logic).
+       ACQUIRE; the same on the reference's return. ALARM_CLR clears only the latch. Built
+       into the logic.
+     - The logic bench's recovered 8-cycle slip with ALARM_CLR and its bypass that lets the
+       count run away, both passing.
    * - C2
-     - ACQUIRE declares lock on a loop up to 26 MHz off frequency, since 192 cycles at
-       20 MHz is only 0.77 count.
+     - ACQUIRE declares lock on a loop up to 26 MHz off frequency, since 192 cycles at 20
+       MHz is only 0.77 count.
      - major
-     - Resolve slip to one reference cycle from the feedback counting divider's two bits
-       and fail when it keeps growing.
-     - Rule written into ``doc/logic.rst``. Not built yet (logic).
+     - Slip resolved to one reference cycle from fb2 and clk_fbc, and FAIL when it keeps
+       growing. Built into the logic.
+     - The logic bench's pinned loop 20 MHz short and reference 70 MHz above the top band
+       at 1.14 V, both ending in cal_fail with lock never high, and fault_logic, which
+       removes the slip rule.
    * - C3
-     - No tuning margin is left for supply and temperature drift after the band search:
-       searched at 1.26 V and locked 0.22 V below vmid, vctrl leaves the pump's window
-       when the supply falls to 1.14 V.
+     - No tuning margin is left for supply and temperature drift after the band search.
      - major
-     - Budget the drift after the search, with finer bands or a closer search, and a
-       run that searches at one supply and temperature extreme and holds lock at the
-       other.
-     - Still open. The vco bench gives the band edges at each corner, but the run
-       across extremes needs the search and the model.
+     - The drift budget, the fixes of R11 and R18, and a second search after a failed
+       relock in auto mode.
+     - The drift run at each process corner (``doc/drift.rst``), outside CI, and the logic
+       bench's drifting case.
    * - C4
      - A RATE write during a rate change has no defined result.
      - minor
-     - Latch the target rate when a change starts, and start another change at its end
-       when RATE differs.
-     - Rule written into ``doc/logic.rst``. Not built yet (logic).
+     - The target rate is latched when a change starts, and another change starts at its
+       end when RATE differs. STATUS.busy is high during a change. Built into the logic.
+     - The logic bench's case that writes RATE during each step of a change.
    * - C5
      - A static phase offset inflates the denominator of the model agreement, so 27 %
        disagreement reads 20 %.
      - major
-     - Subtract each run's settled mean before the rms values, and print the offset
-       difference on its own.
-     - Rule written into ``doc/model.rst``. Not built yet (model).
+     - Each run's settled mean is subtracted before the rms values, and the offset
+       difference is printed on its own.
+     - Row model_agreement from the loop bench, which misses at typical and fast because
+       the pump's offset drifts (listed).
