@@ -33,35 +33,6 @@ def read_values(log, names):
     return values
 
 
-def read_sweep(path, names):
-    """Columns of a wrdata file of a DC sweep: the scale first, whatever its name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no sweep file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no sweep")
-    header = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(header):
-            raise MeasureError(f"{path} line {number}: {len(words)} values for {len(header)} names")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise MeasureError(f"{path} line {number}: not a number") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    columns = {"scale": table[:, 0]}
-    for name in names:
-        if name.lower() not in header[1:]:
-            raise MeasureError(f"{path} has no column {name}")
-        columns[name] = table[:, header.index(name.lower())]
-    return columns
-
-
 # PUMP
 
 def pump_tables(vctrl, up, down, vdd):

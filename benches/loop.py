@@ -47,8 +47,8 @@ STOP_MARGIN = 0.3e-9       # past the eleventh fb edge, for an fb that drifts la
 
 def fit_pump(corner):
     folder = spicerun.run_deck(corner, "fit_pump.sp", "pump", {"trim": plan.PUMP_TRIM})
-    sweep = fitting.read_sweep(folder / "pump.txt", ["up_a", "down_a"])
-    return fitting.pump_tables(sweep["scale"], sweep["up_a"], sweep["down_a"], corner.vdd)
+    sweep = measure.read_wrdata(folder / "pump.txt", ["up_a", "down_a"], scale="v-sweep")
+    return fitting.pump_tables(sweep["v-sweep"], sweep["up_a"], sweep["down_a"], corner.vdd)
 
 
 def fit_detector(corner):

@@ -32,32 +32,6 @@ KVCO_SETTLE = 3.5e-9
 PARALLEL = 2
 
 
-# SWEEPS
-
-def read_sweep(path, names):
-    """Columns of an ngspice wrdata file from a DC sweep, keyed by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no sweep file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no sweep")
-    header = lines[0].split()
-    if not header or header[0] != "v-sweep":
-        raise MeasureError(f"{path} has no sweep vector in its first line")
-    try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise MeasureError(f"{path} holds a value that is not a number") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} has rows that do not match its {len(header)} names")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
-    for wanted in names:
-        if wanted.lower() not in columns:
-            raise MeasureError(f"{path} has no vector {wanted}")
-    return columns
-
-
 def pump_window(vctrl, up, down, low, high):
     """Lowest and highest of each current, and the worst up-down difference over their mean, in %."""
     inside = (vctrl >= low - 1e-9) & (vctrl <= high + 1e-9)
@@ -192,7 +166,7 @@ def main():
 
     # PUMP CURRENTS OVER THE WINDOW
     folder = spicerun.run_deck(corner, "cp_tb.sp", "pump_dc", params={"trim": plan.PUMP_TRIM})
-    sweep = read_sweep(folder / "pump_dc.txt", ["iup", "idn"])
+    sweep = measure.read_wrdata(folder / "pump_dc.txt", ["iup", "idn"], scale="v-sweep")
     window = pump_window(sweep["v-sweep"], sweep["iup"], sweep["idn"], WINDOW_EDGE, corner.vdd - WINDOW_EDGE)
     figure("pump_up_min_ua", window["up_min"] * 1e6)
     figure("pump_up_max_ua", window["up_max"] * 1e6)

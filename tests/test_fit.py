@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ambrate import fit
+from ambrate import fit, measure
 from ambrate.measure import MeasureError
 
 
@@ -36,8 +36,8 @@ def sweep_text(rows):
 def test_read_sweep(tmp_path):
     path = tmp_path / "pump.txt"
     path.write_text(sweep_text([(0.1, 8e-5, 7e-5), (0.2, 8.1e-5, 7.5e-5), (0.3, 8.2e-5, 8e-5)]))
-    columns = fit.read_sweep(path, ["up_a", "down_a"])
-    assert list(columns["scale"]) == [0.1, 0.2, 0.3]
+    columns = measure.read_wrdata(path, ["up_a", "down_a"], scale="v-sweep")
+    assert list(columns["v-sweep"]) == [0.1, 0.2, 0.3]
     assert columns["down_a"][1] == pytest.approx(7.5e-5)
 
 
@@ -46,7 +46,7 @@ def test_garbled_sweep_fails(tmp_path, rows):
     path = tmp_path / "pump.txt"
     path.write_text(sweep_text(rows))
     with pytest.raises(MeasureError):
-        fit.read_sweep(path, ["up_a", "down_a"])
+        measure.read_wrdata(path, ["up_a", "down_a"], scale="v-sweep")
 
 
 # PUMP

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from ambrate import measure
 from ambrate.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location("spur", Path(__file__).resolve().parent.parent / "benches" / "spur.py")
@@ -44,7 +45,7 @@ def write_sweep(path, rows, header="v-sweep iup idn"):
 
 def test_sweep_reads_columns(tmp_path):
     write_sweep(tmp_path / "s.txt", [(0.2, 80e-6, 81e-6), (0.3, 82e-6, 83e-6), (0.4, 84e-6, 85e-6)])
-    columns = spur.read_sweep(tmp_path / "s.txt", ["iup", "idn"])
+    columns = measure.read_wrdata(tmp_path / "s.txt", ["iup", "idn"], scale="v-sweep")
     assert np.allclose(columns["idn"], [81e-6, 83e-6, 85e-6])
 
 
@@ -52,12 +53,12 @@ def test_sweep_reads_columns(tmp_path):
 def test_garbled_sweep_fails(tmp_path, text):
     (tmp_path / "s.txt").write_text(text)
     with pytest.raises(MeasureError):
-        spur.read_sweep(tmp_path / "s.txt", ["iup"])
+        measure.read_wrdata(tmp_path / "s.txt", ["iup"], scale="v-sweep")
 
 
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(MeasureError):
-        spur.read_sweep(tmp_path / "none.txt", ["iup"])
+        measure.read_wrdata(tmp_path / "none.txt", ["iup"], scale="v-sweep")
 
 
 def test_window_mismatch_in_both_orders():
