@@ -1,0 +1,53 @@
+# Static offset that drifts after the phase step
+
+## Seen
+In the loop bench at typical the settling run's phase error undershoots to about -27 ps at 0.4 us and creeps back, ending near -19 ps and still moving at 2.5 us (Model and settling run disagree on the phase step, section Seen). We looked for the node behind it with two decks at typical, on the pump with 8 fF of Cxn a unit at trim 3:
+
+- a locked deck, as the spur bench's lock deck (reference and fb at zero delay through 200 ohm, vctrl free on the filter), run for 1.2 us with the pump current read into the filter through a zero-volt source
+- the loop bench's settling deck with its typical fit (vlock 0.621 V), rerun to 1.4 us with the internal nodes of the pump, detector and bias cell saved, once at the bench's 50 ps maximum step and once at 20 ps
+
+The locked deck gives the charge into vctrl over each reference cycle:
+
+| cycle | charge | offset |
+|---|---|---|
+| 2 | 0.19 fC | -2.3 ps |
+| 8 | 0.51 fC | -6.2 ps |
+| 16 to 184 | 0.51 to 0.52 fC | -6.2 ps |
+
+Cycle means of the nodes that move in the settling deck (20 ps step):
+
+| node | first cycle | 0.13 us | 1.29 us |
+|---|---|---|---|
+| xnf | 0.459 V | 0.339 V | 0.338 V |
+| xuf | 0.786 V | 0.853 V | 0.852 V |
+| dump | 0.617 V | 0.625 V | 0.617 V |
+| xlpf.zero | 0.621 V | 0.624 V (0.6243 at 0.26 us) | 0.622 V, still falling |
+| pm2 (trim bit 2, off) | 0.641 V | 0.621 V | 0.602 V |
+| nm2 (trim bit 2, off) | 0.499 V | 0.551 V | 0.538 V |
+
+pcas (0.509 V), pbias, nbias, pmf, nmf, iref_cp (0.560 V), the bias cell's pbias and nbias and vmid hold within 0.1 mV from the 12th cycle on. In the locked deck pcas fell by 10 mV and iref_cp rose by 5 mV over the first 12 cycles and then held.
+
+Phase error of the settling deck:
+
+| time | 50 ps step | 20 ps step |
+|---|---|---|
+| 0.39 us | -27.0 ps | -27.1 ps |
+| 0.77 us | -22.3 ps | -19.3 ps |
+| 1.03 us | -20.9 ps | -16.1 ps |
+| 1.29 us | -20.2 ps | -14.2 ps |
+
+## Cause
+No node of the pump, detector or bias cell moves the offset on a microsecond scale. Each node that carries the pump current settles within about 12 cycles (80 ns) of the first switching, as it moves from its operating point with the switches idle to its switching state (xnf down by 120 mV, xuf up by 67 mV, pcas down by 10 mV). That is the move between the 2nd and the 8th cycle of the detector deck. After it the locked deck puts 0.51 to 0.52 fC into vctrl in every one of 176 cycles, so the static offset holds within 0.1 ps for more than a microsecond.
+
+The only pump nodes that move for microseconds are the floating drains of a trim slice that is off (bit 2 at trim 3: pm2, xu2, xud2, xn2, nm2). Their mirror is off while their switches keep toggling, so the nodes wander by 1 to 2 mV every 20 cycles through the cascodes' subthreshold current. The charge they exchange with vctrl is below 0.01 fC a cycle, which the locked deck would have shown.
+
+The slow movement in the settling run is the loop filter's zero node. The pull-in charges C1 (40 pF) by 2.9 mV, and that charge has to leave again through R1 (13.9 kohm), because the zero node ends at the lock voltage where it started. It does so with the error held below the static offset, at the time constant of the closed-loop pole next to the filter zero (R1 C1 = 0.56 us). At the 20 ps step the error approaches its final value in that way, about 1 ps every 130 ns at 1.3 us, with a time constant of about 0.58 us towards roughly -11 ps. The locked deck's -6.2 ps plus the 7 ps that the fb edge shape adds at the detector's pins (Model and settling run disagree on the phase step, section Cause) gives -13 ps, which agrees.
+
+The rest is numerical. At the bench's 50 ps maximum step the error stalls near -20 ps in steps of about 1 ps, and in the bench's last 2.5 us run vctrl stepped down by about 1 mV near 2.4 us with no cause in the circuit. The 20 ps run reads 6 ps less at 1.29 us, with every node that carries the pump or bias current at the same value within 1 mV.
+
+## Fix
+The pump and detector are left as they are, since neither has a slow node that moves the offset. The open items belong to the loop bench:
+
+- The settling run should use a maximum step of 20 ps, as the settling deck's own default does. We could not finish a 10 ps run to check convergence.
+- A 100 ps phase step leaves the filter tail of about 0.58 us, so the spread over the last 50 cycles at 2.5 us is set by the loop and not by the pump. The model has to carry the same tail before the two are compared.
+- The floating drains of an unused trim slice have no DC path. They move no charge into vctrl now, but gating the slice's switches off with its trim bit would define them.
