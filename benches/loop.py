@@ -32,10 +32,10 @@ START_STEP = 100e-12       # no frequency is read from the start-up run
 # SETTLING RUN
 START_ERROR = 100e-12      # fb lags the reference at the first edge
 SETTLE_STOP = 2.5e-6
-# The fitted oscillator is a phase integrator and needs no short step. Against 10 ps, a
-# 50 ps maximum step moved the phase error by under 2 ps over 0.3 us at typical, and
-# 100 ps moved it by 13 ps.
-SETTLE_STEP = 50e-12
+# The fitted oscillator is a phase integrator, but the pump's pulses are not. Against 10 ps,
+# a 50 ps maximum step read the filter's pull-in tail about 6 ps too negative by 1.3 us at
+# typical, and 20 ps stayed within 0.4 ps.
+SETTLE_STEP = 20e-12
 
 # TRANSISTOR CYCLES
 CYCLES = 10
