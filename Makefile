@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases drift crossings clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases drift crossings buffer-mismatch clean
 
 all: netlist
 
@@ -65,6 +65,13 @@ logic-cases: netlist
 drift: netlist
 	for corner in typical slow fast; do \
 	  signoff sim signoff/ambrate.toml drift --corner $$corner --out build/signoff/drift_$$corner || exit 1; \
+	done
+
+# signoff draws the buffer bench's mismatch samples at typical, so the other two corners
+# get their 30 samples here (about 40 minutes of one core a corner)
+buffer-mismatch: netlist
+	for corner in slow fast; do \
+	  signoff sim signoff/ambrate.toml buffer --corner $$corner --samples 30 --out build/signoff/buffer_$$corner || exit 1; \
 	done
 
 # Each block's own testbench at the crossings of the specification's ranges that CI does
