@@ -70,9 +70,9 @@ drift: netlist
 # signoff draws the buffer bench's mismatch samples at typical, so the other two corners
 # get their 30 samples here (about 40 minutes of one core a corner)
 buffer-mismatch: netlist
-	for corner in slow fast; do \
-	  signoff sim signoff/ambrate.toml buffer --corner $$corner --samples 30 --out build/signoff/buffer_$$corner || exit 1; \
-	done
+	status=0; for corner in slow fast; do \
+	  signoff sim signoff/ambrate.toml buffer --corner $$corner --samples 30 --out build/signoff/buffer_$$corner || status=1; \
+	done; exit $$status
 
 # Each block's own testbench at the crossings of the specification's ranges that CI does
 # not run (doc/crossings.rst), about 50 minutes of one core
