@@ -84,8 +84,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        below the cascodes, with balanced detector drive and a balancing capacitor on each
        NMOS cascode source. Built into cp and pfd.
      - Row pump_offset from the spur bench at vmid and vmid +- 0.22 V at every corner (met,
-       worst 17.5 ps at slow), and ``benches/cp_tb.sp`` by hand. The offset drifts over the
-       first microsecond in the settling run, which loop.locked sees (listed).
+       worst 17.5 ps at slow), ``benches/cp_tb.sp`` by hand, and the settling run of the loop
+       bench (offsets -12.0, 5.0 and -18.3 ps at typical, slow and fast).
    * - R10
      - The oscillator's start-up gain at slow is about 2.3 against 3.
      - major
@@ -205,5 +205,5 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Each run's settled mean is subtracted before the rms values, and the offset
        difference is printed on its own.
-     - Row model_agreement from the loop bench, which misses at typical and fast because
-       the pump's offset drifts (listed).
+     - Row model_agreement from the loop bench at every corner (met: 9.7 % at typical,
+       9.5 % at slow, 17.1 % at fast), with the offset difference printed beside it.
