@@ -94,10 +94,7 @@ def zero_charge_delay(delays, charges):
 
 def worst_magnitude(values):
     """The largest magnitude among the figures, as a positive number."""
-    values = [float(value) for value in values]
-    if not values or any(not math.isfinite(value) for value in values):
-        raise MeasureError("no finite figures to pick from")
-    return max(abs(value) for value in values)
+    return measure.worst([abs(float(value)) for value in values], "max")
 
 
 # RIPPLE AND SPUR
