@@ -191,15 +191,17 @@ module ambrate_sequencer #(
 
       if (band_write && !auto_mode && state != SEARCH && state != CHECK) band <= band_wdata;
 
+      // A power-down or a restart forgets the calibration
+      if (action == GO_OFF || action == GO_START) begin
+        measuring          <= 1'b0;
+        relock             <= 1'b0;
+        second_search_used <= 1'b0;
+        cal_done           <= 1'b0;
+        cal_fail           <= 1'b0;
+      end
+
       case (action)
-        GO_OFF: begin
-          state         <= OFF;
-          measuring     <= 1'b0;
-          relock        <= 1'b0;
-          second_search_used <= 1'b0;
-          cal_done      <= 1'b0;
-          cal_fail      <= 1'b0;
-        end
+        GO_OFF: state <= OFF;
 
         GO_BIAS: begin
           state <= BIAS;
@@ -207,13 +209,8 @@ module ambrate_sequencer #(
         end
 
         GO_START: begin
-          state         <= START;
-          timer         <= 10'(START_CYCLES - 1);
-          measuring     <= 1'b0;
-          relock        <= 1'b0;
-          second_search_used <= 1'b0;
-          cal_done      <= 1'b0;
-          cal_fail      <= 1'b0;
+          state <= START;
+          timer <= 10'(START_CYCLES - 1);
         end
 
         GO_SEARCH: begin
