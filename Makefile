@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases drift crossings buffer-mismatch clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift crossings buffer-mismatch clean
 
 all: netlist
 
@@ -59,6 +59,12 @@ logic-cases: netlist
 	  signoff sim signoff/ambrate.toml model --corner $$corner || echo "model bench at $$corner missed a row; its fit file is still checked and taken"; \
 	done
 	$(PYTHON) benches/logic_bench.py --take typical slow
+
+# Loop bandwidth and peaking at fast with Kvco 28 % and the pump 5 % below the fitted
+# values (design review R2), from that corner's model bench fit
+gain-spread: netlist build/python-packages
+	signoff sim signoff/ambrate.toml model --corner fast --out build/signoff/gain_spread || echo "model bench at fast missed a row; its fit file is still checked and taken"
+	$(PYTHON) benches/gain_spread.py build/signoff/gain_spread/spec/model/fast --kvco 0.72 --icp 0.95
 
 # Band chosen at one end of the supply and temperature range, lock voltage at the other,
 # at each process corner (doc/drift.rst)
