@@ -7,6 +7,10 @@ from . import measure, plan, spicerun
 DECK = "oscillator.sp"
 CHAIN = ["div2", "div4", "div8", "div16", "fb"]
 POINTS_PER_RUN = 6
+KICK = 0.04              # half the tank's starting difference, every band starts at fast
+# Slow nodes that the tank's start moves, preset in the decks as preset_NAME
+SLOW_NODES = {"vgp": "v(xvco.vgp)", "vgn": "v(xvco.vgn)", "vb": "v(xvco.vb)", "vcasc": "v(xvco.vcasc)",
+              "iref": "v(iref_vco)"}
 
 # The tank settles near 1 V differential peak. The start-up kick rings down below
 # 0.1 V within 3 ns when the pair cannot sustain it, so a settled amplitude under
@@ -72,6 +76,72 @@ def tail_current(wave, settle):
     return float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
+def tank_state(wave, settle):
+    """Where the tank's start left vctrl and the slow nodes, over the settled cycles.
+
+    The run starts from its operating point, so each node's first sample is its start.
+    Returns the means over the settled cycles (mean), the starts (start), the rise of each
+    from its start (shift), vctrl's mean and rise (vctrl, vctrl_step), and the effective
+    control voltage: vctrl less the gates' mean offset from vb, since the varactors see
+    gate minus channel. A locked loop holds the gates' means on vb, so frequency is fitted
+    against the effective control voltage.
+    """
+    edges, _ = settled_cycles(wave, settle)
+    time = wave["time"]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    span = time[inside][-1] - time[inside][0]
+
+    def mean(vector):
+        return float(np.trapezoid(wave[vector][inside], time[inside]) / span)
+
+    means = {name: mean(vector) for name, vector in SLOW_NODES.items()}
+    starts = {name: float(wave[vector][0]) for name, vector in SLOW_NODES.items()}
+    vctrl = mean("v(vctrl)")
+    return {"mean": means, "start": starts, "shift": {name: means[name] - starts[name] for name in SLOW_NODES},
+            "vctrl": vctrl, "vctrl_step": vctrl - float(wave["v(vctrl)"][0]),
+            "control": vctrl - ((means["vgp"] + means["vgn"]) / 2 - means["vb"])}
+
+
+def settled_targets(state):
+    """Where the slow nodes settle once the tank runs, from the tank_state of a run without presets.
+
+    Each bias node comes back to its operating point, and RB brings both gates to vb.
+    """
+    targets = dict(state["start"])
+    targets["vgp"] = targets["vgn"] = targets["vb"]
+    return targets
+
+
+def presets(targets, shifts):
+    """Starting voltages of the slow nodes that put their means on the targets once the tank runs."""
+    values = {name: targets[name] - shifts[name] for name in SLOW_NODES}
+    if not all(0 < value < 2 * targets["vb"] for value in values.values()):
+        raise measure.MeasureError("a slow node's preset lies off the supply: "
+                                   + ", ".join(f"{name} {value:.3f} V" for name, value in values.items()))
+    return values
+
+
+def deck_presets(values):
+    """Settings of the oscillator and whole decks for a set of presets."""
+    return {f"preset_{name}": value for name, value in values.items()}
+
+
+def lock_start(states, control, targets):
+    """vctrl's rise as the tank starts (vstep) and the slow nodes' presets (presets) at an
+    effective control voltage, interpolated between states of one band run with presets."""
+    if len(states) < 2:
+        raise measure.MeasureError("the start state needs two points of the band at least")
+    states = sorted(states, key=lambda state: state["control"])
+    controls = [state["control"] for state in states]
+    if np.any(np.diff(controls) <= 0):
+        raise measure.MeasureError("two points of the band share one control voltage")
+    if not controls[0] <= control <= controls[-1]:
+        raise measure.MeasureError(f"{control:.3f} V lies outside the points, {controls[0]:.3f} to {controls[-1]:.3f} V")
+    shifts = {name: float(np.interp(control, controls, [state["shift"][name] for state in states])) for name in SLOW_NODES}
+    vstep = float(np.interp(control, controls, [state["vctrl_step"] for state in states]))
+    return {"vstep": vstep, "presets": presets(targets, shifts)}
+
+
 # DIVIDER
 
 def stage_delays(wave, vdd, settle):
@@ -106,14 +176,15 @@ def count_ratio(wave, node, vdd, settle):
 
 def vectors(chain):
     nodes = CHAIN[:3] + (CHAIN[3:] if chain else [])
-    return ["v(tankp)", "v(tankn)"] + [f"v({node})" for node in nodes] + ["i(vcentre)"]
+    return ["v(tankp)", "v(tankn)"] + [f"v({node})" for node in nodes] + ["i(vcentre)", "v(vctrl)"] + list(SLOW_NODES.values())
 
 
-def run_bands(corner, name, bands, points, stop, chain=False):
+def run_bands(corner, name, bands, points, stop, chain=False, preset=None):
     """Waves of the oscillator deck for every band in the range and every vctrl in points.
 
     Returns {(band, index of the point): wave}. The bands run in code order within one
-    ngspice run, six vctrl points at most a run.
+    ngspice run, six vctrl points at most a run. preset, when given, starts the slow nodes
+    of every run there (see presets).
     """
     bands = list(bands)
     if not bands or bands != list(range(bands[0], bands[-1] + 1)):
@@ -122,7 +193,9 @@ def run_bands(corner, name, bands, points, stop, chain=False):
     for chunk in range(0, len(points), POINTS_PER_RUN):
         part = list(points[chunk:chunk + POINTS_PER_RUN])
         params = {"band_from": bands[0], "band_to": bands[-1], "npoints": len(part), "stop": stop,
-                  "maxstep": plan.MAX_STEP, "chain": int(bool(chain))}
+                  "maxstep": plan.MAX_STEP, "chain": int(bool(chain)), "kick": KICK}
+        if preset is not None:
+            params.update(deck_presets(preset))
         params.update({f"point{index}": vctrl for index, vctrl in enumerate(part)})
         run = name if len(points) <= POINTS_PER_RUN else f"{name}_{chunk // POINTS_PER_RUN}"
         folder = spicerun.run_deck(corner, DECK, run, params=params)
@@ -132,9 +205,9 @@ def run_bands(corner, name, bands, points, stop, chain=False):
     return waves
 
 
-def measure_points(corner, name, band, points, stop, settle, chain=True):
+def measure_points(corner, name, band, points, stop, settle, chain=True, preset=None):
     """(frequency, wave) at each vctrl in points, in their order, for one band."""
-    waves = run_bands(corner, name, [band], points, stop, chain)
+    waves = run_bands(corner, name, [band], points, stop, chain, preset)
     results = []
     for index in range(len(points)):
         frequency, _ = oscillator_frequency(waves[band, index], settle)

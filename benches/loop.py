@@ -18,8 +18,10 @@ PERIOD = 1 / plan.REFERENCE_HZ
 # BLOCK FIT
 DETECTOR_ERROR = 10e-12
 FILTER_CURRENT = 10e-6
-TUNING_STOP = 2.5e-9
-TUNING_SETTLE = 1.0e-9
+# The tank's amplitude still grows by 0.7 % from 1 to 2.5 ns, which read 3.7 MHz above the
+# settled frequency at typical, so frequencies are read from 2.5 ns.
+TUNING_STOP = 4.0e-9
+TUNING_SETTLE = 2.5e-9
 CHAIN_STOP = 8.2e-9        # the preset chain gives its first fb edge near 7 to 7.6 ns
 # Tuning points either side of vmid. Lock lands within 0.22 V of vmid, and at vctrl
 # 0.3 V the fast corner's varactors can stop the oscillator deck's time step.
@@ -31,7 +33,9 @@ START_STEP = 100e-12       # no frequency is read from the start-up run
 
 # SETTLING RUN
 START_ERROR = 100e-12      # fb lags the reference at the first edge
-SETTLE_STOP = 2.5e-6
+# The error stayed within 1 ps of its end by 1.32 to 1.60 us at 2.5 us runs, and the lock
+# rule reads the last 50 cycles (0.32 us).
+SETTLE_STOP = 2.0e-6
 # The fitted oscillator is a phase integrator, but the pump's pulses are not. Against 10 ps,
 # a 50 ps maximum step read the filter's pull-in tail about 6 ps too negative by 1.3 us at
 # typical, and 20 ps stayed within 0.4 ps.
@@ -86,30 +90,51 @@ def fit_start(corner, band):
 
 
 def fit_oscillator(corner, band, check=True):
-    """Band curves from a few points, the divider delays, and the first fb edge of the preset chain."""
+    """Band curves from a few points, the divider delays, the first fb edge of the preset chain,
+    and the tank's start state at each point of the lock band."""
     low, middle, high = 0.3, corner.vdd / 2, corner.vdd - 0.3
+
+    # The tank's start moves the varactor gates and the tail's bias for 20 to 200 ns, which
+    # shifts the frequency by several MHz. A run without presets gives each node's target
+    # and shift, and every later run starts those nodes where the running oscillator holds
+    # them. The tail's bias relaxes partly within the read, so its shift shows only part of
+    # its jump, and a second run from the first presets takes the rest.
+    _, wave = tuning.measure_points(corner, "presets", band, [middle], TUNING_STOP, TUNING_SETTLE, chain=False)[0]
+    first = tuning.tank_state(wave, TUNING_SETTLE)
+    targets = tuning.settled_targets(first)
+    preset = tuning.presets(targets, first["shift"])
+    _, wave = tuning.measure_points(corner, "presets_again", band, [middle], TUNING_STOP, TUNING_SETTLE, chain=False,
+                                    preset=preset)[0]
+    preset = tuning.presets(targets, tuning.tank_state(wave, TUNING_SETTLE)["shift"])
+
+    # Each point is placed at its effective control voltage, because the tank's start lifts
+    # vctrl by some 20 mV within the run.
     outer = [middle - OUTER, middle - INNER, middle + INNER, middle + OUTER]
-    measured = [(band, vctrl, frequency) for vctrl, (frequency, _) in
-                zip(outer, tuning.measure_points(corner, "tuning", band, outer, TUNING_STOP, TUNING_SETTLE, chain=False))]
-    frequency, chain = tuning.measure_points(corner, "chain", band, [middle], CHAIN_STOP, TUNING_SETTLE, chain=True)[0]
-    measured.append((band, middle, frequency))
+    results = tuning.measure_points(corner, "tuning", band, outer, TUNING_STOP, TUNING_SETTLE, chain=False, preset=preset)
+    frequency, chain = tuning.measure_points(corner, "chain", band, [middle], CHAIN_STOP, TUNING_SETTLE, chain=True,
+                                             preset=preset)[0]
+    results.append((frequency, chain))
+    states = [tuning.tank_state(wave, TUNING_SETTLE) for _, wave in results]
+    measured = [(band, state["control"], found) for (found, _), state in zip(results, states)]
 
     # The bank step comes from a band six codes away, and the next band checks the model.
     far = band + 6 if band < 8 else band - 6
-    far_frequency = tuning.measure_points(corner, "far", far, [middle], TUNING_STOP, TUNING_SETTLE, chain=False)[0][0]
-    measured.append((far, middle, far_frequency))
+    far_frequency, far_wave = tuning.measure_points(corner, "far", far, [middle], TUNING_STOP, TUNING_SETTLE,
+                                                    chain=False, preset=preset)[0]
+    measured.append((far, tuning.tank_state(far_wave, TUNING_SETTLE)["control"], far_frequency))
     coefficients, _ = fitting.band_model(measured, corner.vdd, low, high)
     check_error = math.nan
     if check:
         neighbour = band + 1 if band < 15 else band - 1
-        frequency = tuning.measure_points(corner, "check", neighbour, [middle], TUNING_STOP, TUNING_SETTLE, chain=False)[0][0]
-        check_error = fitting.band_frequency(coefficients[neighbour], middle) - frequency
+        found, wave = tuning.measure_points(corner, "check", neighbour, [middle], TUNING_STOP, TUNING_SETTLE,
+                                            chain=False, preset=preset)[0]
+        check_error = fitting.band_frequency(coefficients[neighbour], tuning.tank_state(wave, TUNING_SETTLE)["control"]) - found
 
     delays = tuning.stage_delays(chain, corner.vdd, TUNING_SETTLE)
     edges = measure.crossings(chain["time"], chain["v(fb)"], corner.vdd / 2, "rise")
     if len(edges) == 0:
         raise measure.MeasureError(f"fb never rose in {CHAIN_STOP * 1e9:.1f} ns of the chain run")
-    return coefficients, measured, check_error, delays, float(edges[0]), frequency
+    return coefficients, measured, check_error, delays, float(edges[0]), frequency, (states, targets)
 
 
 def fit_corner(corner, start=True):
@@ -122,7 +147,8 @@ def fit_corner(corner, start=True):
     reset, gain, offset = fit_detector(corner)
     r_ohm, c1_f, c2_f = fit_filter(corner)
     band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
-    coefficients, measured, check_error, delays, first_fb, chain_hz = fit_oscillator(corner, band, check=start)
+    coefficients, measured, check_error, delays, first_fb, chain_hz, (states, targets) = fit_oscillator(
+        corner, band, check=start)
     bias_start, vco_start = fit_start(corner, band) if start else (0.0, 0.0)
     vlock, kvco = fitting.lock_point(coefficients[band], plan.OSCILLATOR_HZ, low, high)
     icp = (np.interp(vlock, pump_vctrl, up) + np.interp(vlock, pump_vctrl, down)) / 2
@@ -166,7 +192,9 @@ def fit_corner(corner, start=True):
         mux_delay_s=0.0, bias_start_s=bias_start, vco_start_s=vco_start, source=source)
     fit.save(corner.folder / "fit.json")
     lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
-            "oscillator_started": start and "never started" not in source}
+            "oscillator_started": start and "never started" not in source,
+            "tank": tuning.lock_start(states, vlock, targets)}
+    figure("start_vstep_mv", lock["tank"]["vstep"] * 1e3)
     return fit, lock
 
 
@@ -223,13 +251,29 @@ def settling_run(corner, fit, lock):
 
 # TRANSISTOR CYCLES
 
+def start_in_lock(lock):
+    """whole.sp settings that start the deck in lock, with vctrl and the oscillator's slow nodes preset."""
+    params = {"band": lock["band"], "vlock": lock["vlock"], "rate": 0, "trim": plan.PUMP_TRIM, "kick": tuning.KICK,
+              "vstep": lock["tank"]["vstep"], "maxstep": plan.MAX_STEP}
+    params.update(tuning.deck_presets(lock["tank"]["presets"]))
+    return params
+
+
+def first_feedback(lock):
+    """The whole deck's first fb edge.
+
+    The chain run starts from the same preset state, so its first fb edge, scaled by the
+    oscillator's frequency at the lock point, places the reference without a prerun.
+    """
+    return lock["first_fb"] * lock["chain_hz"] / plan.OSCILLATOR_HZ
+
+
 def transistor_cycles(corner, fit, lock):
-    """Ten reference cycles of the whole deck started in lock: (counts, errors, C1 change, wave)."""
-    # The chain run starts from the same preset state, so its first fb edge, scaled by the
-    # oscillator's frequency at the lock point, places the reference without a prerun.
-    first = lock["first_fb"] * lock["chain_hz"] / plan.OSCILLATOR_HZ
-    params = {"band": lock["band"], "vlock": lock["vlock"], "rate": 0, "trim": plan.PUMP_TRIM,
-              "ref_delay": first - CYCLES_LAG, "stop": first + CYCLES * PERIOD + STOP_MARGIN, "maxstep": plan.MAX_STEP}
+    """Ten reference cycles of the loop's blocks started in lock: (counts, errors, filter charge change, wave)."""
+    # The rate mux and output buffer play no part in the loop and cost half the run.
+    first = first_feedback(lock)
+    params = start_in_lock(lock)
+    params.update({"outputs": 0, "ref_delay": first - CYCLES_LAG, "stop": first + CYCLES * PERIOD + STOP_MARGIN})
     folder = spicerun.run_deck(corner, "whole.sp", "cycles", params, timeout=5400)
     names = ["v(ref_clk)", "v(fb)", "v(tankp)", "v(tankn)", "v(vctrl)", "v(xana.xlpf.zero)"]
     wave = measure.read_wrdata(folder / "whole.txt", names)
@@ -244,10 +288,9 @@ def transistor_cycles(corner, fit, lock):
     references = references[references < feedback[-1] - PERIOD / 2]
     errors = measure.phase_errors(references, feedback)
 
-    # The tank's start moves about 50 fC onto C2 in its first nanosecond, which C1 takes
-    # over through R during the cycles. So the filter's whole charge is compared, read a
-    # quarter period ahead of the first and last fb edges, with vctrl averaged over 1 ns
-    # to remove the tank's ripple.
+    # The pump's charge lands on vctrl and moves into C1 through R during the cycles, so the
+    # filter's whole charge is compared, read a quarter period ahead of the first and last
+    # fb edges, with vctrl averaged over 1 ns to remove the tank's ripple.
     charges = []
     for read in (feedback[0] - PERIOD / 4, feedback[-1] - PERIOD / 4):
         inside = (wave["time"] >= read - 0.5e-9) & (wave["time"] <= read + 0.5e-9)

@@ -11,6 +11,7 @@ Ambrate oscillator with its coil, the bias cell and the divider as the tank's lo
 .param chain=0             $ 1 adds the chain past div8, the taps and the feedback counter
 .param source_ohms=200     $ logic outputs
 .param vctrl_ohms=100k     $ vctrl is driven through the loop filter, as the pump does
+.param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -55,6 +56,15 @@ xwdiv8 0 div8 wires_tspc_div2
 * The tank starts with its coil current near the settled peak, so the amplitude
 * needs no start-up. The divider's master latch is tipped off its metastable point.
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(xcml.mp)={vdd-0.1} v(xcml.mn)={vdd-0.4}
+
+* As the tank starts, the kick and the swing move the varactor gates, vb, the tail's
+* cascode bias and iref_vco off their operating points, and each takes 20 to 200 ns to come
+* back, which moves the frequency by several MHz. The fit presets them by the shift that a
+* first run shows, so that they start where the running oscillator holds them.
+.if (preset_vb > 0)
+.ic v(xvco.vgp)={preset_vgp} v(xvco.vgn)={preset_vgn} v(xvco.vb)={preset_vb}
+.ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref}
+.endif
 
 * The TSPC stages have dynamic nodes with no DC solution at slow and fast, so each
 * starts in its clock-high state.
@@ -121,9 +131,9 @@ while code <= band_to
     tran 1p $&t_stop 0 $&max_step
     set file = "band{$&code}_point{$&index}.txt"
     if with_chain > 0.5
-      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) v(div16) v(fb) i(vcentre)
+      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) v(div16) v(fb) i(vcentre) v(vctrl) v(xvco.vgp) v(xvco.vgn) v(xvco.vb) v(xvco.vcasc) v(iref_vco)
     else
-      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) i(vcentre)
+      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) i(vcentre) v(vctrl) v(xvco.vgp) v(xvco.vgn) v(xvco.vb) v(xvco.vcasc) v(iref_vco)
     end
     destroy all
     let index = index + 1

@@ -10,9 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from ambrate import measure, plan, spicerun  # noqa: E402
+from ambrate import measure, spicerun  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
-from loop import PERIOD, SETTLE_STOP, START_ERROR, fit_corner  # noqa: E402
+from loop import PERIOD, SETTLE_STOP, START_ERROR, first_feedback, fit_corner, start_in_lock  # noqa: E402
 
 
 def main():
@@ -22,9 +22,9 @@ def main():
     # The whole deck costs about 12 s of one core a ns, so a shorter run can be asked for.
     stop = float(os.environ.get("SETTLING_STOP_US", SETTLE_STOP * 1e6)) * 1e-6
     figure("whole_stop_us", stop * 1e6)
-    first = lock["first_fb"] * lock["chain_hz"] / plan.OSCILLATOR_HZ
-    params = {"band": lock["band"], "vlock": lock["vlock"], "rate": 0, "trim": plan.PUMP_TRIM,
-              "ref_delay": first - START_ERROR, "stop": first + stop, "maxstep": plan.MAX_STEP}
+    first = first_feedback(lock)
+    params = start_in_lock(lock)
+    params.update({"ref_delay": first - START_ERROR, "stop": first + stop})
     folder = spicerun.run_deck(corner, "whole.sp", "whole", params, timeout=12 * 3600)
 
     wave = measure.read_wrdata(folder / "whole.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)"])

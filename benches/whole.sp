@@ -4,7 +4,10 @@ Ambrate whole transistor deck: every analog block, the coil and the wire loads, 
 * DEFAULTS
 .param band=8 rate=0 trim=3
 .param cp_on=1            $ 0 leaves the pump off, to read what else moves vctrl
-.param vlock=0.6           $ vctrl and the filter's inner node at the start
+.param outputs=1          $ 0 leaves out the rate mux and the output buffer
+.param vlock=0.6           $ the filter's inner node at the start, and vctrl once the tank runs
+.param vstep=0             $ vctrl's rise as the tank starts
+.param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
 .param ref_delay=7n        $ first reference edge, half way up
 .param stop=80n
 .param maxstep=4p
@@ -17,7 +20,7 @@ Ambrate whole transistor deck: every analog block, the coil and the wire loads, 
 .include "spice/ambrate_analog.spice"
 
 * CONTROLS FROM THE RATE
-.param on_tap0={rate==0} on_tap1={rate==1} on_tap2={rate==2}
+.param on_tap0={outputs*(rate==0)} on_tap1={outputs*(rate==1)} on_tap2={outputs*(rate==2)}
 .param on_seg1={rate<2} on_seg2={rate==0} on_seg3={rate==0}
 .param on_obias1={rate==0} on_obias0={rate<2}
 
@@ -55,6 +58,21 @@ vtrim1 trim1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtrim1 trim1_src trim1 {source_ohms}
 vtrim2 trim2_src 0 {vdd*floor(trim/4)}
 rtrim2 trim2_src trim2 {source_ohms}
+
+* STEPPED CONTROLS
+* The selected tap buffer is enabled after the operating point, as the logic does after
+* reset, because with it on ngspice finds no operating point. Its corrector presets itself
+* to near vdd/2 at that edge. Without the output path every tap buffer stays off, which
+* leaves the divider chain the same load.
+vtap_en0 tap_en0_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd*on_tap0})
+rtap_en0 tap_en0_src tap_en0 {source_ohms}
+vtap_en1 tap_en1_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd*on_tap1})
+rtap_en1 tap_en1_src tap_en1 {source_ohms}
+vtap_en2 tap_en2_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd*on_tap2})
+rtap_en2 tap_en2_src tap_en2 {source_ohms}
+
+.if (outputs == 1)
+* OUTPUT PATH CONTROLS
 vsel0 sel0_src 0 {vdd*on_tap0}
 rsel0 sel0_src sel0 {source_ohms}
 vsel1 sel1_src 0 {vdd*on_tap1}
@@ -73,17 +91,6 @@ vobias0 obias0_src 0 {vdd*on_obias0}
 robias0 obias0_src obias0 {source_ohms}
 vobias1 obias1_src 0 {vdd*on_obias1}
 robias1 obias1_src obias1 {source_ohms}
-
-* STEPPED CONTROLS
-* The selected tap buffer is enabled after the operating point, as the logic does after
-* reset, because with it on ngspice finds no operating point. Its corrector presets itself
-* to near vdd/2 at that edge.
-vtap_en0 tap_en0_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd*on_tap0})
-rtap_en0 tap_en0_src tap_en0 {source_ohms}
-vtap_en1 tap_en1_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd*on_tap1})
-rtap_en1 tap_en1_src tap_en1 {source_ohms}
-vtap_en2 tap_en2_src 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd*on_tap2})
-rtap_en2 tap_en2_src tap_en2 {source_ohms}
 vrst_n rst_n_src 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 rrst_n rst_n_src rst_n {source_ohms}
 
@@ -93,12 +100,30 @@ xana vdd 0 ref_clk ext_clk rst_n bias_en vco_en cp_en hold bypass band0 band1 ba
 + clk_out clk_log clk_fbc vctrl fb tankp tankn ambrate_analog
 cpad clk_out 0 1p
 
+.else
+* LOOP ALONE
+xana vdd 0 ref_clk ext_clk bias_en vco_en cp_en hold bypass band0 band1 band2 band3
++ trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 clk_log clk_fbc vctrl fb tankp tankn ambrate_loop
+.endif
+
 * START IN LOCK
-* vctrl and the filter sit at the lock voltage. The tank starts from a difference of
+* The filter's inner node sits at the lock voltage. The tank starts from a difference of
 * 2 kick, which the coil turns into a current near the settled amplitude's, and the
 * divider's master latch is tipped off its metastable symmetric point.
-.ic v(vctrl)={vlock} v(xana.xlpf.zero)={vlock}
+.ic v(xana.xlpf.zero)={vlock}
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(xana.xcml.mp)={vdd-0.1} v(xana.xcml.mn)={vdd-0.4}
+
+* As the tank starts, the varactors' channel charge lifts vctrl by some 20 mV within a
+* nanosecond, which would then drain into C1 through the ten cycles, and the kick and the
+* swing move the varactor gates, vb, the tail's cascode bias and iref_vco, which take 20 to
+* 200 ns to come back and move the frequency by several MHz meanwhile. vctrl and those
+* nodes are therefore preset by the shifts that the oscillator deck shows at the lock
+* point, so that each starts where the locked loop holds it.
+.ic v(vctrl)={vlock-vstep}
+.if (preset_vb > 0)
+.ic v(xana.xvco.vgp)={preset_vgp} v(xana.xvco.vgn)={preset_vgn} v(xana.xvco.vb)={preset_vb}
+.ic v(xana.xvco.vcasc)={preset_vcasc} v(xana.iref_vco)={preset_iref}
+.endif
 
 * The detector starts cleared. fb starts high, and with its clock high the fb side's
 * disable latch has two DC states, so it is placed in the one that holds dn off.
@@ -122,14 +147,14 @@ cpad clk_out 0 1p
 .ic v(xana.xref4.qb)={vdd} v(xana.xref4.x)=0 v(xana.xref4.y)=0 v(xana.xref4.n1)={vdd} v(xana.xref4.qi)=0 v(clk_log)={vdd}
 
 .options method=trap
-.save v(ref_clk) v(fb) v(tankp) v(tankn) v(vctrl) v(xana.xlpf.zero) v(clk_out) i(vdd)
+.save v(ref_clk) v(fb) v(tankp) v(tankn) v(vctrl) v(xana.xlpf.zero) v(xana.xvco.vgp) v(xana.xvco.vgn) v(xana.xvco.vb) v(xana.xvco.vcasc) v(xana.iref_vco) i(vdd)
 .tran 1p {stop} 0 {maxstep}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata whole.txt v(ref_clk) v(fb) v(tankp) v(tankn) v(vctrl) v(xana.xlpf.zero) v(clk_out) i(vdd)
+wrdata whole.txt v(ref_clk) v(fb) v(tankp) v(tankn) v(vctrl) v(xana.xlpf.zero) v(xana.xvco.vgp) v(xana.xvco.vgn) v(xana.xvco.vb) v(xana.xvco.vcasc) v(xana.iref_vco) i(vdd)
 quit
 .endc
 .end

@@ -8,17 +8,26 @@ bench does, which gives the band from the band search, the lock voltage of that 
 the time of the first fb edge in the oscillator deck with the whole chain. The whole deck
 starts from the same preset chain and tank state, so its first fb edge comes at that
 time, scaled by the ratio of the chain run's oscillator frequency to 4976.64 MHz. The
-reference's first edge is placed 100 ps ahead of it, and vctrl and the filter's inner
-node start at the lock voltage. The first measured phase error is printed
-(``whole_start_error_ps``), because the prediction is good to a few ps only.
+reference's first edge is placed 100 ps ahead of it. The filter's inner node starts at
+the lock voltage, and vctrl below it by the rise that the tank's start gives it, so
+that vctrl lands on the lock voltage. The varactor gates, vb, the tail's cascode bias
+and iref_vco are preset where the running oscillator holds them, as the loop bench's
+ten cycles do (see the failure note on the current into vctrl). The first measured
+phase error is printed (``whole_start_error_ps``), because the prediction is good to a
+few ps only.
 
 Cost
 ----
 
 The whole deck has 867 devices and costs about 12 s of one core for each ns at a 4 ps
-maximum step. The 2.5 us of the settling run would take about eight hours, against the
+maximum step. The 2.5 us run of the make target would take about eight hours, against the
 hour that the plan estimated for a 350-device deck. The make target therefore takes
 ``STOP_US`` for a shorter run.
+
+The loop bench's ten cycles run the same deck with ``outputs=0``, which leaves out the
+rate mux and the output buffer (326 devices). Every tap buffer stays on the divider
+chain, held off, so the chain keeps its load. That costs about 10 s of one core a ns at
+typical.
 
 Record
 ------

@@ -242,3 +242,54 @@ def test_fit_lock_voltage_and_gain():
     assert tuning.gain(coefficients, 0.8) == pytest.approx(260e6, rel=1e-6)
     with pytest.raises(MeasureError, match="does not reach"):
         tuning.lock_voltage(coefficients, 5.2e9, 0.3, 0.9)
+
+
+# TANK START STATE
+
+def started(vctrl=(0.60, 0.62), vgp=(1.15, 1.10), vgn=(1.15, 1.18), vb=(1.15, 1.15), vcasc=(0.72, 0.74),
+            iref=(0.47, 0.472)):
+    """A settled tank whose slow nodes jump from their start to a second value as it starts."""
+    wave = tank(TARGET, 1.0)
+    later = wave["time"] > 0.1e-9
+    for vector, (start, settled) in zip(["v(vctrl)"] + list(tuning.SLOW_NODES.values()), [vctrl, vgp, vgn, vb, vcasc, iref]):
+        wave[vector] = np.where(later, settled, start)
+    return wave
+
+
+def test_tank_state_reads_shifts_and_control():
+    state = tuning.tank_state(started(), 1e-9)
+    assert state["vctrl_step"] == pytest.approx(0.02)
+    assert state["shift"]["vgp"] == pytest.approx(-0.05)
+    assert state["shift"]["vcasc"] == pytest.approx(0.02)
+    # gates' mean 10 mV under vb raises the effective control voltage
+    assert state["control"] == pytest.approx(0.63)
+
+
+def test_presets_put_the_means_on_vb_and_the_operating_point():
+    state = tuning.tank_state(started(), 1e-9)
+    values = tuning.presets(tuning.settled_targets(state), state["shift"])
+    assert values["vgp"] == pytest.approx(1.20)
+    assert values["vgn"] == pytest.approx(1.12)
+    assert values["vb"] == pytest.approx(1.15)
+    assert values["vcasc"] == pytest.approx(0.70)
+    assert tuning.deck_presets(values)["preset_iref"] == pytest.approx(0.468)
+
+
+def test_preset_off_the_supply_is_refused():
+    state = tuning.tank_state(started(vgp=(1.15, 0.0)), 1e-9)
+    with pytest.raises(MeasureError, match="off the supply"):
+        tuning.presets(tuning.settled_targets(state), state["shift"])
+
+
+def test_lock_start_interpolates_between_points():
+    states = [tuning.tank_state(started(vctrl=(point, point + step), vgp=(1.2, 1.2 + shift)), 1e-9)
+              for point, step, shift in [(0.5, 0.02, -0.01), (0.7, 0.04, -0.03)]]
+    targets = {name: 1.15 for name in tuning.SLOW_NODES}
+    middle = (states[0]["control"] + states[1]["control"]) / 2
+    start = tuning.lock_start(states[::-1], middle, targets)
+    assert start["vstep"] == pytest.approx(0.03)
+    assert start["presets"]["vgp"] == pytest.approx(1.17)
+    with pytest.raises(MeasureError, match="outside"):
+        tuning.lock_start(states, states[1]["control"] + 0.01, targets)
+    with pytest.raises(MeasureError, match="share"):
+        tuning.lock_start([states[0], states[0]], states[0]["control"], targets)

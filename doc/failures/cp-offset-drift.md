@@ -51,3 +51,11 @@ The pump and detector are left as they are, since neither has a slow node that m
 - The settling run should use a maximum step of 20 ps, as the settling deck's own default does. A 10 ps run of the same deck stays within 0.4 ps of the 20 ps run up to 1.29 us (-13.9 ps there), so 20 ps has converged.
 - A 100 ps phase step leaves the filter tail of about 0.58 us, so the spread over the last 50 cycles at 2.5 us is set by the loop and not by the pump. The model has to carry the same tail before the two are compared.
 - The floating drains of an unused trim slice have no DC path. They move no charge into vctrl now, but gating the slice's switches off with its trim bit would define them.
+
+The settling run now stops at 2 us. The CI run on commit 9a41e6e (20 ps step, 2.5 us) had the error within 1 ps of its end by 1.60 us at typical, 1.52 us at slow and 1.32 us at fast, so the last 50 cycles (0.32 us) of a 2 us run still lie past that. Read from the same runs' errors up to 2 us, the lock figures move by less than half a picosecond:
+
+| corner | offset at 2.5 us | offset at 2 us | spread at 2 us |
+|---|---|---|---|
+| typical | -11.96 ps | -12.42 ps | 0.29 ps |
+| slow | 5.01 ps | 4.56 ps | 0.23 ps |
+| fast | -18.27 ps | -18.46 ps | 0.13 ps |
