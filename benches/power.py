@@ -16,42 +16,53 @@ PERIOD = 1 / plan.REFERENCE_HZ
 
 # TUNING RUNS
 TUNING_SPAN = 0.3          # lock voltage from vdd/2 and vdd/2 +- this
-TUNING_STOP = 3e-9
-TUNING_SETTLE = 1e-9
 
 # Power is read over the last reference period of each run, which must open after the
-# first clk_out edge. That edge comes about 1 ns after the tap's first edge, and the
-# 155.52 MHz tap first falls half a reference period after the start, so that run needs
-# a second falling edge at the pad to show its rate.
-STOP = {0: 8.4e-9, 1: 9.0e-9, 2: 11.9e-9}
+# first clk_out edge. That edge comes about 1 ns after the tap's first edge. The
+# 155.52 MHz tap first falls with fb, about 2.4 ns after the start, so that run ends
+# after a second falling edge at the pad to show its rate.
+STOP = {0: 8.4e-9, 1: 9.0e-9, 2: 10.3e-9}
 RATE_TOLERANCE = 0.01
 LOCK_LIMIT = 100e-12       # fb against the reference edge placed on it
+
+
+def first_fb_edge(points, waves, vlock, vdd):
+    """First rising fb edge of the power deck at vlock, from div4 and div8 in tuning waves at points.
+
+    div4 and div8 start high, so div8 first rises on the second rising div4 edge. div16
+    starts low and fb high, so fb first rises on the third rising div8 edge, two stage
+    delays on. div8's first edge and the stage delay are read at each point and taken at
+    the lock voltage.
+    """
+    firsts, delays = [], []
+    for vctrl, wave in zip(points, waves):
+        div4 = measure.crossings(wave["time"], wave["v(div4)"], vdd / 2, "rise")
+        div8 = measure.crossings(wave["time"], wave["v(div8)"], vdd / 2, "rise")
+        if len(div4) < 2 or len(div8) < 1 or div8[0] < div4[1]:
+            raise measure.MeasureError(f"div4 and div8 did not start from their preset state at {vctrl:.3f} V")
+        firsts.append(div8[0])
+        delays.append(div8[0] - div4[1])
+    return float(np.interp(vlock, points, firsts) + 2 * 8 / plan.OSCILLATOR_HZ + 2 * np.interp(vlock, points, delays))
 
 
 def lock_point(corner, band):
     """(lock voltage, first rising fb edge) of the preset band, from three points of its tuning curve.
 
-    Every chain stage starts high, so div8 first rises on the second rising div4 edge and
-    fb on the fourth rising div8 edge, two stage delays on. The reference edge is placed
-    on that fb edge, with div8's first edge and the stage delay read at each point and
-    taken at the lock voltage.
+    The reference edge is placed on that fb edge.
     """
     middle = corner.vdd / 2
     points = [middle - TUNING_SPAN, middle, middle + TUNING_SPAN]
-    results = tuning.measure_points(corner, "tuning", band, points, TUNING_STOP, TUNING_SETTLE, chain=False)
-    coefficients = tuning.fit(points, [frequency for frequency, _ in results])
-    vlock = tuning.lock_voltage(coefficients, plan.OSCILLATOR_HZ, points[0], points[-1])
 
-    firsts, delays = [], []
-    for vctrl, (_, wave) in zip(points, results):
-        div4 = measure.crossings(wave["time"], wave["v(div4)"], corner.vdd / 2, "rise")
-        div8 = measure.crossings(wave["time"], wave["v(div8)"], corner.vdd / 2, "rise")
-        if len(div4) < 2 or len(div8) < 1 or div8[0] < div4[1]:
-            raise measure.MeasureError(f"div4 and div8 did not start from their preset state at {vctrl:.3f} V")
-        firsts.append(div8[0])
-        delays.append(div8[0] - div4[1])
-    first_fb = np.interp(vlock, points, firsts) + 3 * 8 / plan.OSCILLATOR_HZ + 2 * np.interp(vlock, points, delays)
-    return vlock, float(first_fb)
+    # The band search has already run this band at vdd/2 for as long, so that run is
+    # the middle point.
+    outer = tuning.run_bands(corner, "tuning", [band], [points[0], points[2]], tuning.SEARCH_STOP)
+    searched = measure.read_wrdata(corner.folder / f"search_band{band}" / f"band{band}_point0.txt",
+                                   tuning.vectors(chain=False))
+    waves = [outer[band, 0], searched, outer[band, 1]]
+    frequencies = [tuning.oscillator_frequency(wave, tuning.SEARCH_SETTLE)[0] for wave in waves]
+    coefficients = tuning.fit(points, frequencies)
+    vlock = tuning.lock_voltage(coefficients, plan.OSCILLATOR_HZ, points[0], points[-1])
+    return vlock, first_fb_edge(points, waves, vlock, corner.vdd)
 
 
 def run_rate(corner, band, rate, vlock, ref_delay):

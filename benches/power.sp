@@ -106,14 +106,17 @@ cpad clk_out 0 1p
 .ic v(xana.xpfd.qn_dn)={vdd} v(xana.xpfd.dis_dn)={vdd} v(xana.xpfd.disn_dn)=0
 
 * The TSPC stages' dynamic nodes have no DC solution at slow and fast, and ngspice then
-* finds no operating point. Each chain stage starts in its clock-high state (every output
-* high), and the reference's first counting stage, whose clock starts low, in the matching
-* state with its clock low.
+* finds no operating point. Each chain stage starts in its clock-high state with its
+* output high, and the reference's first counting stage, whose clock starts low, in the
+* matching state with its clock low.
+* div16 starts low instead, and fb's stage in its clock-low state, so that fb first
+* falls on div8's first rising edge and rises one div8 period sooner than from the
+* all-high state. The 155.52 MHz run then ends 1.6 ns earlier.
 .ic v(xana.div2)={vdd}
 .ic v(xana.xdiv4.qb)={vdd} v(xana.xdiv4.x)=0 v(xana.xdiv4.y)=0 v(xana.xdiv4.n1)={vdd} v(xana.xdiv4.qi)=0 v(xana.div4)={vdd}
 .ic v(xana.xdiv8.qb)={vdd} v(xana.xdiv8.x)=0 v(xana.xdiv8.y)=0 v(xana.xdiv8.n1)={vdd} v(xana.xdiv8.qi)=0 v(xana.div8)={vdd}
-.ic v(xana.xdiv16.qb)={vdd} v(xana.xdiv16.x)=0 v(xana.xdiv16.y)=0 v(xana.xdiv16.n1)={vdd} v(xana.xdiv16.qi)=0 v(xana.div16)={vdd}
-.ic v(xana.xdiv32.qb)={vdd} v(xana.xdiv32.x)=0 v(xana.xdiv32.y)=0 v(xana.xdiv32.n1)={vdd} v(xana.xdiv32.qi)=0 v(fb)={vdd}
+.ic v(xana.xdiv16.qb)=0 v(xana.xdiv16.x)=0 v(xana.xdiv16.y)={vdd} v(xana.xdiv16.n1)={vdd} v(xana.xdiv16.qi)={vdd} v(xana.div16)=0
+.ic v(xana.xdiv32.qb)={vdd} v(xana.xdiv32.x)=0 v(xana.xdiv32.y)={vdd} v(xana.xdiv32.n1)=0 v(xana.xdiv32.qi)=0 v(fb)={vdd}
 .ic v(xana.xfb2.qb)={vdd} v(xana.xfb2.x)=0 v(xana.xfb2.y)=0 v(xana.xfb2.n1)={vdd} v(xana.xfb2.qi)=0 v(xana.fb2)={vdd}
 .ic v(xana.xfb4.qb)={vdd} v(xana.xfb4.x)=0 v(xana.xfb4.y)=0 v(xana.xfb4.n1)={vdd} v(xana.xfb4.qi)=0 v(clk_fbc)={vdd}
 .ic v(xana.xref2.qb)={vdd} v(xana.xref2.x)=0 v(xana.xref2.y)={vdd} v(xana.xref2.n1)=0 v(xana.xref2.qi)=0 v(xana.ref2)={vdd}
@@ -139,14 +142,16 @@ cpad clk_out 0 1p
 .ic v(xana.xout.vt)={vtrim} v(xana.xout.average)={vdd/2} v(xana.xout.mid)={vdd/2}
 
 * OPERATING POINT
-* The first Newton solve fails on this deck. Source stepping from a guess of the bias
-* cell's start-up loop finds the operating point in about 15 s, against 24 s for gmin
-* stepping, which is ngspice's first resort.
+* The plain Newton solve fails on this deck, so noopiter skips it and gminsteps=0 leaves
+* source stepping from a guess of the bias cell's start-up loop. That finds the operating
+* point in about 5 s, against 24 s for gmin stepping, ngspice's first resort, and the
+* failed solve cost another 3 s. Every node lands within 3 uV of the solve without
+* noopiter.
 .nodeset v(xana.xbias.fb)={0.445*vdd} v(xana.xbias.rref)={0.2225*vdd} v(xana.xbias.vref)={0.445*vdd}
 .nodeset v(xana.xbias.pbias)={vdd-0.56} v(xana.xbias.load)={vdd-0.55} v(xana.xbias.sense)={vdd-0.05}
 .nodeset v(xana.xbias.tail)=0.26 v(xana.xbias.nbias)=0.37 v(xana.iref_out)=0.54
 
-.options method=trap gminsteps=0
+.options method=trap gminsteps=0 noopiter
 .save v(ref_clk) v(fb) v(tankp) v(tankn) v(vctrl) v(clk_out) i(vdd) v(xana.xtap0.vc) v(xana.xtap1.vc) v(xana.xtap2.vc)
 .tran 1p {stop} 0 {maxstep}
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,14 +21,16 @@ OFFSET_STEP = 10e-12
 OFFSET_CYCLES = 6
 OFFSET_SKIP = 2
 
-LOCK_CYCLES = 6
+# The ripple is read over two whole cycles, after three cycles of start.
 LOCK_SKIP = 3
+LOCK_WINDOW = 2
 
-KVCO_STEP = 0.04
-KVCO_STOP = 5.5e-9
-KVCO_SETTLE = 3.5e-9
-
-PARALLEL = 2
+# Kvco at each lock point is the slope between two runs placed evenly about it. The
+# middle pair is 0.28 V apart and each outer point shares an inner one, so four runs
+# give the three gains. A centred slope is exact on a quadratic tuning curve.
+KVCO_HALF_SPAN = 0.14
+KVCO_STOP = 4.0e-9
+KVCO_SETTLE = 2.0e-9
 
 
 def pump_window(vctrl, up, down, low, high):
@@ -138,22 +139,35 @@ def offset_run(corner, name, shift):
 
 def lock_run(corner, name, shift, delay):
     folder = spicerun.run_deck(corner, "spur_lock.sp", f"lock_{name}", params={
-        "shift": shift, "trim": plan.PUMP_TRIM, "delay": delay, "cycles": LOCK_CYCLES})
+        "shift": shift, "trim": plan.PUMP_TRIM, "delay": delay, "cycles": LOCK_SKIP + LOCK_WINDOW})
     wave = measure.read_wrdata(folder / "lock.txt", ["v(ref_clk)", "v(vctrl)"])
     references = measure.crossings(wave["time"], wave["v(ref_clk)"], corner.vdd / 2, "rise")
     if len(references) <= LOCK_SKIP:
         raise MeasureError(f"lock_{name}: only {len(references)} reference edges")
     start = references[LOCK_SKIP] - plan.REFERENCE_HZ ** -1 / 2
-    cycles = int((wave["time"][-1] - start) * plan.REFERENCE_HZ)
-    return fundamental_amplitude(wave["time"], wave["v(vctrl)"], plan.REFERENCE_HZ, start, cycles)
+    return fundamental_amplitude(wave["time"], wave["v(vctrl)"], plan.REFERENCE_HZ, start, LOCK_WINDOW)
+
+
+def gain_points(centres, half_span):
+    """vctrl points whose neighbouring pairs are centred on the given points, in rising order.
+
+    The middle pair lies half_span either side of the middle centre, and each outer
+    point mirrors its inner neighbour about its own centre.
+    """
+    centres = np.asarray(centres, dtype=float)
+    if centres.shape != (3,) or not np.all(np.isfinite(centres)) or not np.all(np.diff(centres) > 0):
+        raise MeasureError("gain points need three rising centres")
+    if not 0 < half_span < min(np.diff(centres)):
+        raise MeasureError(f"a half span of {half_span} V does not fit between centres {centres.tolist()}")
+    inner = [centres[1] - half_span, centres[1] + half_span]
+    return [2 * centres[0] - inner[0], inner[0], inner[1], 2 * centres[2] - inner[1]]
 
 
 def oscillator_gains(corner, centres):
     band = tuning.search_band(corner, "spur_search", plan.OSCILLATOR_HZ)
-    points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
+    points = gain_points(centres, KVCO_HALF_SPAN)
     results = tuning.measure_points(corner, "spur_kvco", band, points, KVCO_STOP, KVCO_SETTLE, chain=False)
-    frequencies = [frequency for frequency, _ in results]
-    return band, [(frequencies[2 * index + 1] - frequencies[2 * index]) / (2 * KVCO_STEP) for index in range(len(centres))]
+    return band, list(tuning.slopes(points, [frequency for frequency, _ in results]))
 
 
 def main():
@@ -172,16 +186,14 @@ def main():
     figure("pump_mismatch_pct", window["mismatch_pct"])
 
     # STATIC OFFSET, VCTRL HELD
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        found = dict(zip(names, pool.map(lambda name: offset_run(corner, name, POINTS[name]), names)))
+    found = {name: offset_run(corner, name, POINTS[name]) for name in names}
     for name in names:
         figure(f"offset_{name}_ps", found[name][0] * 1e12)
         figure(f"gain_{name}_ua", found[name][1] * 1e6)
     figure("offset_worst_ps", worst_magnitude([found[name][0] for name in names]) * 1e12)
 
     # RIPPLE IN LOCK, FILTER FREE
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        ripples = dict(zip(names, pool.map(lambda name: lock_run(corner, name, POINTS[name], found[name][0]), names)))
+    ripples = {name: lock_run(corner, name, POINTS[name], found[name][0]) for name in names}
     for name in names:
         figure(f"ripple_{name}_uv", ripples[name] * 1e6)
 

@@ -4,6 +4,7 @@ spur bench: detector, pump and filter in lock, vctrl free, fb at the static offs
 .param trim=3
 .param delay=0
 .param cycles=6
+.param lead=0.5n           $ first reference edge
 .param maxstep=20p
 .param period=6.430041n
 .param edge=40p
@@ -24,9 +25,9 @@ Vt1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 Vt2 t2 0 {vdd*floor(trim/4)}
 
 * CLOCKS
-Vref ref_drive 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {period/2-edge} {period})
+Vref ref_drive 0 pulse(0 {vdd} {lead-edge/2} {edge} {edge} {period/2-edge} {period})
 Rref ref_drive ref_clk {rsource}
-Vfb fb_drive 0 pulse(0 {vdd} {2n+delay-edge/2} {edge} {edge} {period/2-edge} {period})
+Vfb fb_drive 0 pulse(0 {vdd} {lead+delay-edge/2} {edge} {edge} {period/2-edge} {period})
 Rfb fb_drive fb {rsource}
 
 * NEXT STAGES ON THE CLOCKS
@@ -63,7 +64,8 @@ Xwlpf vss vctrl wires_lpf
 
 .options method=trap
 .save v(ref_clk) v(fb) v(vctrl)
-.tran 2p {2n+cycles*period} 0 {maxstep}
+* The run stops half a period after the last reference edge, where its cycle ends.
+.tran 2p {lead+(cycles-0.5)*period+edge} 0 {maxstep}
 
 .control
 set wr_singlescale

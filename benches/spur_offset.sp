@@ -5,6 +5,7 @@ spur bench: detector and pump into a held vctrl, fb sliding past the reference
 .param start=-35p
 .param step=10p
 .param cycles=6
+.param lead=0.5n           $ first reference edge
 .param maxstep=20p
 .param period=6.430041n
 .param edge=40p
@@ -26,9 +27,9 @@ Vt2 t2 0 {vdd*floor(trim/4)}
 
 * CLOCKS
 * fb runs step slower than the reference, so cycle k sees start + k*step of delay.
-Vref ref_drive 0 pulse(0 {vdd} {2n-edge/2} {edge} {edge} {period/2-edge} {period})
+Vref ref_drive 0 pulse(0 {vdd} {lead-edge/2} {edge} {edge} {period/2-edge} {period})
 Rref ref_drive ref_clk {rsource}
-Vfb fb_drive 0 pulse(0 {vdd} {2n+start-edge/2} {edge} {edge} {period/2-edge} {period+step})
+Vfb fb_drive 0 pulse(0 {vdd} {lead+start-edge/2} {edge} {edge} {period/2-edge} {period+step})
 Rfb fb_drive fb {rsource}
 
 * NEXT STAGES ON THE CLOCKS
@@ -66,7 +67,8 @@ Vhold vctrl 0 {vdd/2+shift}
 
 .options method=trap
 .save v(ref_clk) v(fb) i(vhold)
-.tran 2p {2n+cycles*period} 0 {maxstep}
+* The run stops half a period after the last reference edge, where its cycle ends.
+.tran 2p {lead+(cycles-0.5)*period+edge} 0 {maxstep}
 
 .control
 set wr_singlescale

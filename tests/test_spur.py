@@ -129,6 +129,34 @@ def test_worst_magnitude_in_both_orders():
         spur.worst_magnitude([1.0, math.nan])
 
 
+# OSCILLATOR GAIN
+
+def test_gain_points_pair_about_each_centre():
+    points = spur.gain_points([0.38, 0.6, 0.82], 0.14)
+    assert np.allclose(points, [0.3, 0.46, 0.74, 0.9])
+    assert np.allclose((np.array(points[:-1]) + np.array(points[1:])) / 2, [0.38, 0.6, 0.82])
+
+
+def test_gain_points_give_the_slope_of_a_quadratic_at_each_centre():
+    centres = [0.38, 0.6, 0.82]
+    points = spur.gain_points(centres, 0.14)
+    curve = np.polynomial.Polynomial([4.8e9, 3.2e8, -2.5e8])
+    slopes = np.diff(curve(np.array(points))) / np.diff(points)
+    assert np.allclose(slopes, curve.deriv()(np.array(centres)), rtol=1e-12)
+
+
+@pytest.mark.parametrize("centres, half_span", [
+    ([0.38, 0.6, 0.82], 0.25),          # wider than the spacing, so the points fold back
+    ([0.38, 0.6, 0.82], 0.0),
+    ([0.82, 0.6, 0.38], 0.14),
+    ([0.38, 0.6], 0.14),
+    ([0.38, math.nan, 0.82], 0.14),
+])
+def test_gain_points_that_cannot_pair_fail(centres, half_span):
+    with pytest.raises(MeasureError):
+        spur.gain_points(centres, half_span)
+
+
 # RIPPLE AND SPUR
 
 def ripple(amplitude, cycles=8, harmonic=0.0, slope=0.0):
