@@ -2,6 +2,7 @@
 """Duty cycle and edges at the pad for each rate, on one mismatch sample."""
 
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -14,53 +15,30 @@ from ambrate.measure import MeasureError  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 DECK = "buffer.sp"
+STATES = Path(__file__).resolve().parent / "buffer_states"
 
-# Start state for each corner and rate: vc_hold of the tap that is on, its two averaging
-# filters, and the fine trim's vt and pad filter. From 'make buffer-presets', which runs
-# benches/buffer.sp from the previous table until the correctors settle (schematic, no
-# mismatch). The filters ripple by tens of mV at 1244.16 MHz, and through the corrector's
-# zero resistor a filter off its ripple moves the duty by several percent at once. A run
-# starts with the tap and the pad high until their first falling edge, so each filter
-# starts where the settled ripple stands that long before a falling edge. Where the first
-# high phase is longer than a settled one (the chain's delay at 1244.16 MHz), the filter
-# starts further back on the same exponential. A sample starts from this state, and its own
-# correctors remove what they can of its mismatch within the run, so a figure also holds
-# what they have not removed yet.
-PRESETS = {
-    "typical": {
-        0: (0.641, 0.5307, 0.6685, 0.7229, 0.4464),
-        1: (0.6413, 0.5257, 0.6641, 0.773, 0.4442),
-        2: (0.646, 0.5425, 0.6525, 0.8584, 0.444),
-    },
-    "slow": {
-        0: (0.6077, 0.5013, 0.6473, 0.6535, 0.4046),
-        1: (0.6057, 0.4918, 0.6423, 0.6721, 0.4098),
-        2: (0.6147, 0.4948, 0.639, 0.7454, 0.4034),
-    },
-    "fast": {
-        0: (0.6857, 0.5704, 0.6929, 0.7746, 0.4977),
-        1: (0.685, 0.5675, 0.689, 0.795, 0.4939),
-        2: (0.6876, 0.5936, 0.6659, 0.836, 0.5094),
-    },
-}
-
-# Periods simulated and periods measured at the end of each run. The next chain stage
-# loads the tap differently in alternate cycles, so an even number is measured.
-PERIODS = {0: 10, 1: 6, 2: 3.3}
-SETTLING_PERIODS = {0: 30, 1: 30, 2: 20}
+# Every run starts from the whole state that the run before it ended in, an .ic on each node.
+# The first run of a rate takes the nominal settled state of its corner from STATES, which
+# BUFFER_SETTLING=1 writes (schematic, no mismatch). A sample runs on from there until its
+# own correctors have settled, that is until the pad duty of the last pair of whole cycles is
+# within SETTLED_PCT of the pair before. The next chain stage loads the tap differently in
+# alternate cycles, so duties are taken in pairs. The fine trim takes microseconds and
+# stays near its nominal vt in every run.
+PERIODS = {0: 5, 1: 5, 2: 5}
+RUNS = {0: 10, 1: 10, 2: 10}
+SETTLING_RUNS = 30
+SETTLED_PCT = 0.05
+NOMINAL_SETTLED_PCT = 0.01
 MEASURED = 2
 
 
-def rate_settings(rate, corner, settling):
+def rate_settings(rate, corner, periods, whole_state):
     taps, segments, obias = plan.RATE_SETTINGS[rate]
-    hold, average, averageb, vt, pad_average = PRESETS[corner.name][rate]
-    periods = (SETTLING_PERIODS if settling else PERIODS)[rate]
     period = 1e-6 / plan.RATE_MHZ[rate]
     settings = {f"en{index}": bit for index, bit in enumerate(taps)}
     settings.update({f"seg{index}": bit for index, bit in enumerate(segments) if index})
-    settings.update(obias1=obias[0], obias0=obias[1], period=period, t_stop=periods * period)
-    settings.update({f"vc{rate}": hold, f"hold{rate}": hold, f"average{rate}": average, f"averageb{rate}": averageb,
-                     "vtrim": vt, "pad_average": pad_average})
+    settings.update(obias1=obias[0], obias0=obias[1], period=period, t_stop=periods * period,
+                    whole_state=int(whole_state))
     return settings
 
 
@@ -94,63 +72,92 @@ def pad_figures(time, value, vdd, period, cycles):
     return float(np.mean(duties)), max(edges) / period
 
 
-def first_high_preset(time, clock, filtered, vdd, period, rising_to):
-    """Start value of an RC filter whose input is high from the start of a run until its first
-    falling edge, chosen so that the filter is on its settled ripple when that edge comes.
-
-    rising_to is vdd for a filter of the clock itself and 0 for one of its complement.
-    """
-    rises = measure.crossings(time, clock, vdd / 2, "rise")
-    falls = measure.crossings(time, clock, vdd / 2, "fall")
-    if clock[0] < vdd / 2 or len(rises) < 2 or len(falls) < 2:
-        raise MeasureError("a settling run must start high and have whole cycles")
-    first = falls[0]
-    fall = falls[-1]
-    rise = rises[rises < fall][-1]
-    if first <= fall - rise:
-        return float(np.interp(fall - first, time, filtered))
-
-    # The first high phase is longer than a settled one: start earlier on the same exponential.
-    early, late = rise + 0.2 * (fall - rise), fall - 0.1 * (fall - rise)
-    start, end = (np.interp(moment, time, filtered) - rising_to for moment in (early, late))
-    if start * end <= 0 or abs(end) >= abs(start):
-        raise MeasureError("the filter does not approach its input while the clock is high")
-    tau = (late - early) / np.log(start / end)
-    at_rise = np.interp(rise, time, filtered)
-    return float(rising_to + (at_rise - rising_to) * np.exp((first - (fall - rise)) / tau))
+def pair_duties(time, value, vdd):
+    """Mean duty of each pair of whole cycles, the pairs counted back from the last cycle."""
+    duties = measure.duty_cycles(time, value, vdd / 2)
+    whole = len(duties) // 2 * 2
+    if whole == 0:
+        raise MeasureError(f"{len(duties)} whole cycles at the pad, a pair needed")
+    return duties[len(duties) - whole:].reshape(-1, 2).mean(axis=1)
 
 
-def start_state(wave, rate, vdd, period):
-    """(vc_hold, avg_out, avg_outb, vt, pad filter) to start a run of this rate from a settled one."""
-    time, tap, pad = wave["time"], wave[f"v(tap{rate})"], wave["v(clk_out)"]
-    hold = float(np.interp(time[-1] - period, time, wave[f"v(xtap{rate}.vc_hold)"]))
-    average = first_high_preset(time, tap, wave[f"v(xtap{rate}.avg_out)"], vdd, period, vdd)
-    averageb = first_high_preset(time, tap, wave[f"v(xtap{rate}.avg_outb)"], vdd, period, 0.0)
-    vt = float(np.interp(time[-1] - period, time, wave["v(xout.vt)"]))
-    pad_average = first_high_preset(time, pad, wave["v(xout.average)"], vdd, period, vdd)
-    return hold, average, averageb, vt, pad_average
+def settled(pairs, tolerance):
+    """True when the last two pair duties, in time order, differ by at most tolerance."""
+    return len(pairs) >= 2 and abs(pairs[-1] - pairs[-2]) <= tolerance
+
+
+def end_state(path):
+    """Every node voltage at the last point of a binary ngspice raw file, by vector name."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path} holds complex data")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    start = header.index("Variables:") + 1
+    names = [line.split()[1] for line in header[start:start + count]]
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if points < 1 or len(values) < points * count:
+        raise MeasureError(f"{path} holds {len(values)} values, {points * count} expected")
+    last = values[(points - 1) * count:points * count]
+    if names[0] != "time":
+        raise MeasureError(f"{path} is not a transient")
+    # Device-internal nodes (with #) and sources are left to the operating point.
+    return {name: float(value) for name, value in zip(names[1:], last[1:])
+            if name.startswith("v(") and "#" not in name and not name.endswith("_src)")}
+
+
+def write_state(state, path):
+    Path(path).write_text("".join(f".ic {name}={value:.6g}\n" for name, value in sorted(state.items())))
+
+
+def settle_rate(corner, rate, settling):
+    """(duty, edge) at the pad of one rate once its correctors have settled."""
+    nominal = STATES / f"{corner.name}_rate{rate}.spice"
+    state = nominal if nominal.is_file() else None
+    if state is None and not settling:
+        raise MeasureError(f"no start state {nominal.name}: run the bench with BUFFER_SETTLING=1")
+    period = 1e-6 / plan.RATE_MHZ[rate]
+    pairs = []
+    for run in range(SETTLING_RUNS if settling else RUNS[rate]):
+        name = f"rate{rate}_{run}"
+        params = rate_settings(rate, corner, PERIODS[rate], state is not None)
+        folder = spicerun.run_deck(corner, DECK, name, params=params, includes=[state] if state else [])
+        wave = measure.read_wrdata(folder / "pad.txt", ["v(clk_out)", f"v(tap{rate})"])
+        # A nominal run waits for its tap, since its fine trim takes microseconds.
+        watched = wave[f"v(tap{rate})"] if settling else wave["v(clk_out)"]
+        pairs.extend(pair_duties(wave["time"], watched, corner.vdd))
+        state = corner.folder / f"{name}_end.spice"
+        write_state(end_state(folder / "state.raw"), state)
+        (folder / "state.raw").unlink()
+        if settled(pairs, (NOMINAL_SETTLED_PCT if settling else SETTLED_PCT) / 100):
+            break
+    else:
+        raise MeasureError(f"rate {rate} not settled after {run + 1} runs: last pairs at "
+                           + ", ".join(f"{100 * pair:.2f}" for pair in pairs[-3:]) + " %")
+    if settling:
+        shutil.copyfile(state, nominal)
+        print(f"# start state {nominal.name} after {run + 1} runs", flush=True)
+    duty, edge = pad_figures(wave["time"], wave["v(clk_out)"], corner.vdd, period, MEASURED)
+    return duty, edge, run + 1
 
 
 def main():
     corner = spicerun.Corner.from_environment()
-    # BUFFER_SETTLING=1 runs each rate long enough to settle and prints the start state it ends in.
+    # BUFFER_SETTLING=1 settles each rate at the corner, nominal only, and keeps its end state.
     settling = os.environ.get("BUFFER_SETTLING") == "1"
     duties = {}
     edges = []
     for rate in (0, 1, 2):
-        folder = spicerun.run_deck(corner, DECK, f"rate{rate}", params=rate_settings(rate, corner, settling))
-        nodes = [f"v(tap{rate})", f"v(xtap{rate}.vc_hold)", f"v(xtap{rate}.avg_out)", f"v(xtap{rate}.avg_outb)",
-                 "v(xout.vt)", "v(xout.average)"]
-        wave = measure.read_wrdata(folder / "pad.txt", ["v(clk_out)"] + nodes)
-        period = 1e-6 / plan.RATE_MHZ[rate]
-        duty, edge = pad_figures(wave["time"], wave["v(clk_out)"], corner.vdd, period, MEASURED)
-        if settling:
-            state = ", ".join(f"{value:.4f}" for value in start_state(wave, rate, corner.vdd, period))
-            print(f"# preset {corner.name} rate {rate}: ({state})", flush=True)
+        duty, edge, runs = settle_rate(corner, rate, settling)
         duties[rate] = 100 * duty
         edges.append(100 * edge)
         figure(f"duty_{int(plan.RATE_MHZ[rate])}_pct", duties[rate])
         figure(f"edge_{int(plan.RATE_MHZ[rate])}_pct", 100 * edge)
+        figure(f"runs_{int(plan.RATE_MHZ[rate])}", runs)
     figure("duty_min_pct", measure.worst(duties.values(), "min"))
     figure("duty_max_pct", measure.worst(duties.values(), "max"))
     figure("edge_max_pct", measure.worst(edges, "max"))

@@ -9,9 +9,11 @@ Ambrate output path at one rate: last chain stages, tap buffers, rate mux and dr
 .param period=803.755p edge=35p
 .param t_stop={12*period} t_step={period/100}
 
-* CORRECTOR PRESETS
-* Each tap's vc, vc_hold and averaging filters, and the fine trim's vt and pad average.
-* Only the tap that is on takes its values, the others start off.
+* START STATE
+* With whole_state=1 a state file included through corner.spice sets every node, as an
+* earlier run of this deck ended. Otherwise the run starts from DC with the correctors
+* at the values below.
+.param whole_state=0
 .param vc0={vdd/2} hold0={vdd/2} average0={vdd/2} averageb0={vdd/2}
 .param vc1={vdd/2} hold1={vdd/2} average1={vdd/2} averageb1={vdd/2}
 .param vc2={vdd/2} hold2={vdd/2} average2={vdd/2} averageb2={vdd/2}
@@ -71,12 +73,30 @@ xbias vdd 0 bias_en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 
 * OUTPUT PATH
+* On the chip each tap buffer hangs on a chain node of its own, so only the tap that is on
+* is simulated. An off tap holds its output low, and its always-on inverter clocks only
+* mux flip-flops that keep their state, so both are held low here.
+.if (en0 == 1)
 xtap0 vdd 0 tap_en0 chain tap0 aon0 tapbuf
 xwtap0 0 tap0 aon0 wires_tapbuf
+.else
+voff0 tap0 0 0
+vaon0 aon0 0 0
+.endif
+.if (en1 == 1)
 xtap1 vdd 0 tap_en1 chain tap1 aon1 tapbuf
 xwtap1 0 tap1 aon1 wires_tapbuf
+.else
+voff1 tap1 0 0
+vaon1 aon1 0 0
+.endif
+.if (en2 == 1)
 xtap2 vdd 0 tap_en2 chain tap2 aon2 tapbuf
 xwtap2 0 tap2 aon2 wires_tapbuf
+.else
+voff2 tap2 0 0
+vaon2 aon2 0 0
+.endif
 xmux vdd 0 rst_n tap_en0 tap_en1 tap_en2 tap0 tap1 tap2 aon0 aon1 aon2 muxout ratemux
 xwmux 0 muxout wires_ratemux
 xout vdd 0 muxout iref_out obias0 obias1 seg0 seg1 seg2 seg3 clk_out outbuf
@@ -85,7 +105,9 @@ xwout 0 clk_out wires_outbuf
 * PAD
 cpad clk_out 0 1p
 
-* START STATE
+.if (whole_state == 0)
+
+* DC START
 * The TSPC stages' dynamic nodes have no DC operating point at slow and fast, so each
 * starts in its clock-high state.
 .ic v(xstage.qb)={vdd} v(xstage.x)=0 v(xstage.y)=0 v(xstage.n1)={vdd} v(xstage.qi)=0 v(chain)={vdd}
@@ -104,14 +126,22 @@ cpad clk_out 0 1p
 .ic v(xmux.en_1)={vdd*en1} v(xmux.enb_1)={vdd-vdd*en1}
 .ic v(xmux.en_2)={vdd*en2} v(xmux.enb_2)={vdd-vdd*en2}
 
-* Each corrector starts from its settled voltage instead of settling from its reset value.
-.ic v(xtap0.vc)={en0*vc0} v(xtap0.vc_hold)={en0*hold0} v(xtap0.preset)={en0*hold0+(1-en0)*vdd}
-.ic v(xtap1.vc)={en1*vc1} v(xtap1.vc_hold)={en1*hold1} v(xtap1.preset)={en1*hold1+(1-en1)*vdd}
-.ic v(xtap2.vc)={en2*vc2} v(xtap2.vc_hold)={en2*hold2} v(xtap2.preset)={en2*hold2+(1-en2)*vdd}
+* Each corrector starts from the values above instead of its reset value.
 .ic v(xout.vt)={vtrim} v(xout.average)={pad_average} v(xout.mid)={vdd/2}
-.ic v(xtap0.avg_out)={en0*average0} v(xtap0.avg_outb)={en0*averageb0}
-.ic v(xtap1.avg_out)={en1*average1} v(xtap1.avg_outb)={en1*averageb1}
-.ic v(xtap2.avg_out)={en2*average2} v(xtap2.avg_outb)={en2*averageb2}
+.if (en0 == 1)
+.ic v(xtap0.vc)={vc0} v(xtap0.vc_hold)={hold0} v(xtap0.preset)={hold0}
+.ic v(xtap0.avg_out)={average0} v(xtap0.avg_outb)={averageb0}
+.endif
+.if (en1 == 1)
+.ic v(xtap1.vc)={vc1} v(xtap1.vc_hold)={hold1} v(xtap1.preset)={hold1}
+.ic v(xtap1.avg_out)={average1} v(xtap1.avg_outb)={averageb1}
+.endif
+.if (en2 == 1)
+.ic v(xtap2.vc)={vc2} v(xtap2.vc_hold)={hold2} v(xtap2.preset)={hold2}
+.ic v(xtap2.avg_out)={average2} v(xtap2.avg_outb)={averageb2}
+.endif
+
+.endif
 
 .options method=trap
 .tran {t_step} {t_stop} 0 {t_step}
@@ -120,10 +150,10 @@ cpad clk_out 0 1p
 set wr_singlescale
 set wr_vecnames
 run
+* every node at the end, for the next run's start state
+set filetype=binary
+write state.raw
 wrdata pad.txt v(clk_out) v(muxout) v(tap0) v(tap1) v(tap2) v(xout.vt) v(xout.average)
-+ v(xtap0.vc) v(xtap0.vc_hold) v(xtap0.avg_out) v(xtap0.avg_outb)
-+ v(xtap1.vc) v(xtap1.vc_hold) v(xtap1.avg_out) v(xtap1.avg_outb)
-+ v(xtap2.vc) v(xtap2.vc_hold) v(xtap2.avg_out) v(xtap2.avg_outb)
 quit
 .endc
 .end

@@ -83,42 +83,61 @@ def test_edge_that_never_completes_fails():
         buffer_bench.pad_figures(time, value, VDD, PERIOD, 3)
 
 
-def filtered_run(first, tau=1.6e-9, periods=40, step=0.5e-12):
-    """A clock high from the start until first, then a 50 % clock, and its RC filter from 0 V."""
-    time = np.arange(0, first + periods * PERIOD, step)
-    phase = np.mod(time - first, PERIOD)
-    clock = np.where((time < first) | (phase >= PERIOD / 2), VDD, 0.0)
-    filtered = np.empty_like(time)
-    decay = np.exp(-step / tau)
-    level = 0.0
-    for index, value in enumerate(clock):
-        level = value + (level - value) * decay
-        filtered[index] = level
-    return time, clock, filtered
+def test_pairs_count_back_from_the_last_cycle():
+    early_time, early = clock(0.40, rise=50e-12, fall=50e-12, cycles=3)
+    late_time, late = clock(0.52, rise=50e-12, fall=50e-12, cycles=4)
+    time = np.concatenate([early_time, late_time + 3 * PERIOD])
+    value = np.concatenate([early, late])
+    pairs = buffer_bench.pair_duties(time, value, VDD)
+    assert pairs[-1] == pytest.approx(0.52, abs=2e-4)
+    assert len(pairs) == 3
 
 
-@pytest.mark.parametrize("first", [0.3 * PERIOD, 1.4 * PERIOD])
-def test_preset_ends_the_first_phase_on_the_settled_ripple(first):
-    tau = 1.6e-9
-    time, clock, filtered = filtered_run(first, tau)
-    preset = buffer_bench.first_high_preset(time, clock, filtered, VDD, PERIOD, VDD)
-    settled_at_fall = np.interp(measure.crossings(time, clock, VDD / 2, "fall")[-1], time, filtered)
-    after_first_phase = VDD + (preset - VDD) * np.exp(-first / tau)
-    assert after_first_phase == pytest.approx(settled_at_fall, abs=2e-3)
-
-
-def test_preset_of_the_complement_filter_decays_the_other_way():
-    tau = 1.6e-9
-    first = 1.4 * PERIOD
-    time, clock, filtered = filtered_run(first, tau)
-    complement = VDD - filtered
-    preset = buffer_bench.first_high_preset(time, clock, complement, VDD, PERIOD, 0.0)
-    settled_at_fall = np.interp(measure.crossings(time, clock, VDD / 2, "fall")[-1], time, complement)
-    assert preset * np.exp(-first / tau) == pytest.approx(settled_at_fall, abs=2e-3)
-    assert preset > settled_at_fall
-
-
-def test_run_that_starts_low_fails():
-    time, clock, filtered = filtered_run(0.3 * PERIOD)
+def test_single_cycle_makes_no_pair():
+    time, value = clock(0.5, rise=50e-12, fall=50e-12, cycles=2)
     with pytest.raises(MeasureError):
-        buffer_bench.first_high_preset(time, VDD - clock, filtered, VDD, PERIOD, VDD)
+        buffer_bench.pair_duties(time[: int(1.9 * PERIOD / 1e-12)], value[: int(1.9 * PERIOD / 1e-12)], VDD)
+
+
+def test_settling_duty_is_not_settled():
+    assert not buffer_bench.settled([0.47, 0.4790, 0.4860], 0.0005)
+    assert not buffer_bench.settled([0.4860], 0.0005)
+    assert buffer_bench.settled([0.47, 0.4997, 0.5001], 0.0005)
+
+
+def raw_file(path, names, rows, flags="real", marker=b"Binary:\n", points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = "\n".join(header).encode() + b"\n" + marker + np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(data)
+    return path
+
+
+def test_end_state_takes_the_last_point_of_circuit_nodes(tmp_path):
+    names = ["time", "v(a)", "v(n.x1.xm1.nsg13_lv_nmos#gp)", "v(clock_src)", "i(vdd)", "v(x1.b)"]
+    path = raw_file(tmp_path / "state.raw", names, [[0, 0.1, 0.2, 0.3, 0.4, 0.5], [1e-9, 1.1, 1.2, 1.3, 1.4, 1.5]])
+    assert buffer_bench.end_state(path) == {"v(a)": 1.1, "v(x1.b)": 1.5}
+
+
+def test_ascii_raw_is_rejected(tmp_path):
+    path = raw_file(tmp_path / "state.raw", ["time", "v(a)"], [[0, 1]], marker=b"Values:\n")
+    with pytest.raises(MeasureError):
+        buffer_bench.end_state(path)
+
+
+def test_short_raw_is_rejected(tmp_path):
+    path = raw_file(tmp_path / "state.raw", ["time", "v(a)"], [[0, 1]], points=3)
+    with pytest.raises(MeasureError):
+        buffer_bench.end_state(path)
+
+
+def test_ac_raw_is_rejected(tmp_path):
+    path = raw_file(tmp_path / "state.raw", ["time", "v(a)"], [[0, 1, 0, 1]], flags="complex")
+    with pytest.raises(MeasureError):
+        buffer_bench.end_state(path)
+
+
+def test_state_file_sets_every_node(tmp_path):
+    buffer_bench.write_state({"v(x1.b)": 0.5, "v(a)": 1.25}, tmp_path / "state.spice")
+    assert (tmp_path / "state.spice").read_text() == ".ic v(a)=1.25\n.ic v(x1.b)=0.5\n"
