@@ -1,17 +1,14 @@
-Ambrate start-up: bias from its enable, then the oscillator from its own
+Ambrate start-up, first part: the bias cell from its enable, with the oscillator held off
 .include "corner.spice"
 
 * DEFAULTS
-.param band=8
 .param bias_on=0.2n        $ bias_en edge, half way up
-.param bias_first=0        $ 1 holds bias_en high from the start
-.param vco_on=6n           $ vco_en edge, half way up
-.param stop=16n
-.param maxstep=4p
-.param kick_a=100u         $ 2 fC across the tank at the vco enable
+.param stop=1.65u          $ the oscillator enable, where the second part takes over
+.param maxstep=100p
 .param edge=40p
 .param source_ohms=200
 .param vctrl_ohms=100k
+.param band=8
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -19,10 +16,9 @@ Ambrate start-up: bias from its enable, then the oscillator from its own
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
 vcentre centre 0 {vdd}
-vbias_en bias_en_src 0 pwl(0 {vdd*bias_first} {bias_on-edge/2} {vdd*bias_first} {bias_on+edge/2} {vdd})
+vbias_en bias_en_src 0 pwl(0 0 {bias_on-edge/2} 0 {bias_on+edge/2} {vdd})
 rbias_en bias_en_src bias_en {source_ohms}
-vvco_en vco_en_src 0 pwl(0 0 {vco_on-edge/2} 0 {vco_on+edge/2} {vdd})
-rvco_en vco_en_src vco_en {source_ohms}
+vvco_en vco_en 0 0
 vband0 band0_src 0 {vdd*(band-2*floor(band/2))}
 rband0 band0_src band0 {source_ohms}
 vband1 band1_src 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -57,18 +53,16 @@ xdiv4 vdd 0 div2 div4 tspc_div2
 xwdiv4 0 div4 wires_tspc_div2
 .ic v(xdiv4.qb)={vdd} v(xdiv4.x)=0 v(xdiv4.y)=0 v(xdiv4.n1)={vdd} v(xdiv4.qi)=0 v(div4)={vdd}
 
-* A noiseless simulator never starts a balanced tank, so a small charge at the enable
-* stands in for the noise that starts it in silicon.
-ikick tankp tankn pulse(0 {kick_a} {vco_on} 5p 5p 10p 1)
-
 .options method=trap
 .tran 1p {stop} 0 {maxstep}
 
+* The second part starts from the node voltages of the last time point.
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata start.txt v(tankp) v(tankn) i(vsense_cp) i(vsense_vco)
+wrdata bias.txt i(vsense_cp) i(vsense_vco) v(iref_tail) v(xvco.vcasc)
+wrnodev state.ic
 quit
 .endc
 .end

@@ -67,21 +67,29 @@ C {devices/lab_pin.sym} -380 -230 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} -380 -260 0 1 {name=l36 lab=vss}
 T {cascode bias, weak diode} -400 -200 0 0 0.3 0.3 {}
 T {enable} -200 -540 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -260 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -220 -260 0 0 {name=l37 lab=enb}
-C {devices/lab_pin.sym} -180 -290 0 1 {name=l38 lab=vcasc}
-C {devices/lab_pin.sym} -180 -230 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} -180 -260 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -460 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M17 supplies the tail current from vdd while en is low, so the mirror and its cascode stay} -200 -600 0 0 0.3 0.3 {}
+T {at their working point and the pair starts on the full current. 96u holds tail at 0.97 V at slow} -200 -570 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -460 0 0 {name=M17 l=0.13u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -460 0 0 {name=l41 lab=en}
 C {devices/lab_pin.sym} -180 -490 0 1 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} -180 -430 0 1 {name=l43 lab=enb}
+C {devices/lab_pin.sym} -180 -430 0 1 {name=l43 lab=tail}
 C {devices/lab_pin.sym} -180 -460 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -380 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -220 -380 0 0 {name=l45 lab=en}
-C {devices/lab_pin.sym} -180 -410 0 1 {name=l46 lab=enb}
-C {devices/lab_pin.sym} -180 -350 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} -180 -380 0 1 {name=l48 lab=vss}
+T {start-up, bypasses of M3 and M5 on vmid} -1000 -170 0 0 0.3 0.3 {}
+T {they conduct only while vcasc is low, so the bias cannot rest at zero current} -1000 -140 0 0 0.3 0.3 {}
+T {CV holds vcasc against the tail's step at the enable and its ripple in the running state} -400 -140 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -60 0 0 {name=CV model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 -90 0 1 {name=l57 lab=vcasc}
+C {devices/lab_pin.sym} -400 -30 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -60 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1020 -60 0 0 {name=l37 lab=vmid}
+C {devices/lab_pin.sym} -980 -90 0 1 {name=l38 lab=iref}
+C {devices/lab_pin.sym} -980 -30 0 1 {name=l39 lab=xref}
+C {devices/lab_pin.sym} -980 -60 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -60 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -820 -60 0 0 {name=l45 lab=vmid}
+C {devices/lab_pin.sym} -780 -90 0 1 {name=l46 lab=pbias}
+C {devices/lab_pin.sym} -780 -30 0 1 {name=l47 lab=xcopy}
+C {devices/lab_pin.sym} -780 -60 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M13 l=0.5u w=600u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -380 0 0 {name=l49 lab=vcasc}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l50 lab=tail}
