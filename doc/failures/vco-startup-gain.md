@@ -22,3 +22,5 @@ The coil alone loads the tank with about 3.1 mS at 4.7 GHz, and the pair adds gd
 
 ## Fix
 The tail mirror is 300:1, which gives 5.1 mA at slow on the bias cell's current. The vco bench (schematic, through signoff) reads a start-up gain of 3.29 at slow and 4.73 at fast, which leaves about 10 % at slow for the loss and resistance of the drawn layout. The row vco_startup_gain holds it at every corner. The price is a tail above the planned 4 to 5 mA at typical and fast (vco-tail-corner-spread.md).
+
+The enable device on the tail (M17, a 96u/0.13u PMOS that supplies the tail current while en is low) adds its drain capacitance to tail and leaks 17 nA at slow. With it in place, the vco bench (`signoff sim signoff/ambrate.toml vco`, schematic) reads 3.29 at slow and 3.97 at typical, as before.
