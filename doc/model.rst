@@ -64,8 +64,19 @@ deck's time step. One over f squared is
 fitted as linear in the code (a binary bank of equal unit capacitors) plus a quadratic
 in vctrl (the varactor), and every band is written as a cubic in vctrl. The next band
 is measured at vmid and printed as ``model.fit_check_mhz``, the model's error there.
-Every frequency is read with the 4 ps maximum step of ``ambrate.plan.MAX_STEP``, once
-the tank amplitude has settled.
+Every frequency is read with the 4 ps maximum step of ``ambrate.plan.MAX_STEP``, from
+2.5 to 4 ns of the run, once the tank amplitude has settled.
+
+The tank's start lifts vctrl by 15 to 30 mV and moves the varactor gates, vb, the tail's
+cascode bias and iref_vco, which take 20 to 200 ns to come back. Two runs at vmid in the
+chosen band come first. The first, from the operating point, gives each of those nodes'
+shift, and the second, started from the presets that the first gives, refines them.
+Every later oscillator run presets the nodes by ``.ic`` so that they start where the
+running oscillator holds them, and each point is placed at its effective control
+voltage: the mean vctrl over the read cycles less the gates' mean offset from vb. The
+loop bench's ten cycles start the whole deck from the same presets, interpolated to the
+lock voltage (``model.start_vstep_mv`` prints vctrl's rise there). The failure note on
+the current into vctrl gives the reasons.
 
 Bandwidth and peaking
 ---------------------

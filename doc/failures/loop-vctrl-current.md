@@ -34,3 +34,29 @@ The oscillator deck and the whole deck now start the tank as it runs in lock, in
 - The whole deck presets vctrl at the lock voltage less the rise that the tuning runs show there, the filter's inner node at the lock voltage, and the slow nodes as above, all interpolated to the lock voltage.
 
 A check at typical (oscillator deck, lock band, vctrl held at 0.616 V, presets from the fit) kept the frequency within 0.8 MHz from 3 to 60 ns, and the gates within 2.5 mV of vb.
+
+## Attempts
+1. The pump was judged on the filter's whole charge (C1 times its voltage plus C2 times vctrl) instead of on C1, which removed the 44 fC start step from the count. The CI run on commit 9a41e6e still missed at typical (2.13) and slow (-19.8), because the drain of the step and the drifting frequency remained.
+2. The presets above, with the ten cycles on the loop's own blocks (``outputs=0``). `signoff sim signoff/ambrate.toml loop --corner C -j 1 --out build/signoff/h1_loop_C` on commit 8d8efd1, schematic netlists with the oscillator as it stood in the working tree at 04:10 on 2026-12-21:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band, lock voltage | 10, 0.649 V | 14, 0.553 V | 4, 0.717 V |
+| vctrl's rise as the tank starts | 21.1 mV | 14.6 mV | 28.6 mV |
+| settling run offset, spread | -12.55 ps, 0.29 ps | 4.57 ps, 0.23 ps | -18.84 ps, 0.13 ps |
+| model agreement | 8.6 % | 9.9 % | 16.3 % |
+| counts in the ten cycles | 32 | 32 | 32 |
+| first and last error | 31.9, 3.4 ps | 31.3, 9.6 ps | 31.5, 15.6 ps |
+| filter charge | 34.7 fC | 29.9 fC | 39.6 fC |
+| correction ratio | 1.70 | 2.12 | 1.27 |
+| locked | 1 | 0 | 1 |
+
+The frequency is now right. At slow the tank ran at 4977.3 MHz before the first pump pulse, with vctrl 1.4 mV above the lock voltage, which accounts for all but 0.2 MHz. The slow nodes stayed within 0.5 mV of where the running oscillator holds them (the gates within 0.2 mV of vb), and the filter's charge stayed flat within 0.3 fC between the pump pulses. The fb errors now fall because the pump raises vctrl, as a locked loop does.
+
+## Still open
+Slow misses the ratio's upper end by 6 %, because each pump pulse gives more charge than Icp times the error. The first pulse gave 6.4 fC at slow against 2.1 fC expected (8.6 against 3.1 fC at typical, 8.0 against 3.9 fC at fast), and the later pulses at slow gave 2.2 to 3.0 fC each, about 1.0 to 1.6 fC more than expected, with the excess growing as the error fell. The first pulse carries the pump's move from its idle operating point to its switching state. The later excess is not understood. Two suspects are left for the next attempt:
+
+- The expected charge uses the detector offset from the fit, taken with fb driven as in the settling run. The real fb edge of the divider chain may shift the detector's effective offset by several ps, and at errors of 10 to 30 ps that moves the expected charge by tens of percent.
+- The pump's internal nodes take about 12 cycles to reach their switching state (see the note on the static offset that drifts after the phase step), which is the whole of the ten cycles.
+
+A run of the whole deck at slow with the pump disabled (cp_en = 0) and the reference running is no clean reference for this: the disabled pump still pulled vctrl down by about 1.3 uA while the detector switched.
