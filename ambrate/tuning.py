@@ -162,6 +162,25 @@ def stage_delays(wave, vdd, settle):
     return delays
 
 
+def rise_time(wave, node, vdd, settle):
+    """Mean 20 to 80 % rise time of a divider node over its whole rising edges after settle."""
+    time, values = wave["time"], wave[f"v({node})"]
+    starts = measure.crossings(time, values, 0.2 * vdd, "rise")
+    stops = measure.crossings(time, values, 0.8 * vdd, "rise")
+    starts = starts[starts > settle]
+    rises = [stops[stops > start][0] - start for start in starts if np.any(stops > start)]
+    if not rises:
+        raise measure.MeasureError(f"{node} has no whole rising edge after {settle * 1e9:.1f} ns")
+    return float(np.mean(rises))
+
+
+def tanh_gain(rise, frequency):
+    """Slope of the tanh-shaped sine, vdd/2 (1 + tanh(gain sin(2 pi f t))), that rises from 20 to 80 % in rise."""
+    if not rise > 0:
+        raise measure.MeasureError(f"a rise time of {rise * 1e12:.1f} ps")
+    return 2 * np.arctanh(0.6) / (2 * np.pi * frequency * rise)
+
+
 def count_ratio(wave, node, vdd, settle):
     """Oscillator cycles for each period of a divider node, over whole periods after settle."""
     oscillator = measure.crossings(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], 0.0, "rise")

@@ -55,10 +55,10 @@ def fit_pump(corner):
     return fitting.pump_tables(sweep["v-sweep"], sweep["up_a"], sweep["down_a"], corner.vdd)
 
 
-def fit_detector(corner):
+def fit_detector(corner, fb_gain):
     folder = spicerun.run_deck(corner, "fit_detector.sp", "detector",
                                {"trim": plan.PUMP_TRIM, "vhold": corner.vdd / 2, "err": DETECTOR_ERROR,
-                                "fref": plan.REFERENCE_HZ})
+                                "fref": plan.REFERENCE_HZ, "fb_gain": fb_gain})
     values = fitting.read_values(folder / "ngspice.log",
                                  ["reset_s", "charge_late_c", "charge_early_c", "error_late_s", "error_early_s"])
     gain, offset = fitting.detector_offset(values["charge_late_c"], values["charge_early_c"],
@@ -134,7 +134,8 @@ def fit_oscillator(corner, band, check=True):
     edges = measure.crossings(chain["time"], chain["v(fb)"], corner.vdd / 2, "rise")
     if len(edges) == 0:
         raise measure.MeasureError(f"fb never rose in {CHAIN_STOP * 1e9:.1f} ns of the chain run")
-    return coefficients, measured, check_error, delays, float(edges[0]), frequency, (states, targets)
+    fb_rise = tuning.rise_time(chain, "fb", corner.vdd, TUNING_SETTLE)
+    return coefficients, measured, check_error, delays, float(edges[0]), frequency, (states, targets), fb_rise
 
 
 def fit_corner(corner, start=True):
@@ -144,11 +145,15 @@ def fit_corner(corner, start=True):
     """
     vdd, middle, low, high = corner.vdd, corner.vdd / 2, 0.3, corner.vdd - 0.3
     pump_vctrl, up, down = fit_pump(corner)
-    reset, gain, offset = fit_detector(corner)
     r_ohm, c1_f, c2_f = fit_filter(corner)
     band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
-    coefficients, measured, check_error, delays, first_fb, chain_hz, (states, targets) = fit_oscillator(
+    coefficients, measured, check_error, delays, first_fb, chain_hz, (states, targets), fb_rise = fit_oscillator(
         corner, band, check=start)
+
+    # The fb edge of the detector fit and the settling run follows the chain's own, which
+    # is 30 ps at fast and near 60 ps at slow, because the detector's offset depends on it.
+    fb_gain = tuning.tanh_gain(fb_rise, plan.REFERENCE_HZ)
+    reset, gain, offset = fit_detector(corner, fb_gain)
     bias_start, vco_start = fit_start(corner, band) if start else (0.0, 0.0)
     vlock, kvco = fitting.lock_point(coefficients[band], plan.OSCILLATOR_HZ, low, high)
     icp = (np.interp(vlock, pump_vctrl, up) + np.interp(vlock, pump_vctrl, down)) / 2
@@ -193,8 +198,9 @@ def fit_corner(corner, start=True):
     fit.save(corner.folder / "fit.json")
     lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
             "oscillator_started": start and "never started" not in source,
-            "tank": tuning.lock_start(states, vlock, targets)}
+            "tank": tuning.lock_start(states, vlock, targets), "fb_gain": fb_gain}
     figure("start_vstep_mv", lock["tank"]["vstep"] * 1e3)
+    figure("fb_rise_ps", fb_rise * 1e12)
     return fit, lock
 
 
@@ -238,7 +244,7 @@ def settling_run(corner, fit, lock):
     params = {f"k{power}": float(value) for power, value in enumerate(coefficients)}
     params.update({"target": plan.OSCILLATOR_HZ, "fref": plan.REFERENCE_HZ, "vlock": lock["vlock"],
                    "lead0": (PERIOD - reference - START_ERROR) * 1e12, "ref_delay": reference,
-                   "stop": SETTLE_STOP, "maxstep": SETTLE_STEP, "trim": plan.PUMP_TRIM})
+                   "stop": SETTLE_STOP, "maxstep": SETTLE_STEP, "trim": plan.PUMP_TRIM, "fb_gain": lock["fb_gain"]})
     folder = spicerun.run_deck(corner, "settle.sp", "settle", params)
     wave = measure.read_wrdata(folder / "settle.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(lead)"])
     half = corner.vdd / 2

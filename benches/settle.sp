@@ -15,7 +15,7 @@ Ambrate settling run: transistor detector, pump, filter and bias around a fitted
 .param edge=40p            $ reference and control edges, 0 to 100 %
 .param source_ohms=200     $ reference driver and logic outputs
 .param fb_ohms=600         $ output resistance of the last TSPC stage
-.param fb_gain=47          $ tanh slope of the fb edge, 30 ps from 20 to 80 %
+.param fb_gain=47          $ tanh slope of the fb edge, 30 ps from 20 to 80 %; the loop bench takes the chain's
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"

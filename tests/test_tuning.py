@@ -293,3 +293,21 @@ def test_lock_start_interpolates_between_points():
         tuning.lock_start(states, states[1]["control"] + 0.01, targets)
     with pytest.raises(MeasureError, match="share"):
         tuning.lock_start([states[0], states[0]], states[0]["control"], targets)
+
+
+# FB EDGE
+
+def test_rise_time_of_a_tanh_edge_gives_its_gain_back():
+    time = np.arange(0, 20e-9, 1e-12)
+    fb = 0.6 * (1 + np.tanh(30 * np.sin(2 * np.pi * 155.52e6 * time)))
+    rise = tuning.rise_time({"time": time, "v(fb)": fb}, "fb", 1.2, 1e-9)
+    assert tuning.tanh_gain(rise, 155.52e6) == pytest.approx(30, rel=0.01)
+    assert tuning.tanh_gain(30.2e-12, 155.52e6) == pytest.approx(47, rel=0.01)
+
+
+def test_flat_fb_has_no_rise_time():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(MeasureError, match="no whole rising edge"):
+        tuning.rise_time({"time": time, "v(fb)": np.full(time.shape, 1.2)}, "fb", 1.2, 1e-9)
+    with pytest.raises(MeasureError, match="rise time"):
+        tuning.tanh_gain(0.0, 155.52e6)
