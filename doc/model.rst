@@ -29,7 +29,8 @@ parameters and reads what it wrote.
      - ``fit_detector.sp``
      - two detectors, each with its pump and bias cell, into vctrl held at vmid, with fb
        10 ps late and 10 ps early, driven as in the settling run; net charge of the second
-       cycle, the error at the detector's pins, and the overlap of the up and down pulses
+       cycle, the error at the detector's pins, and the overlap of the up and down pulses.
+       The fb source rises from 20 to 80 % as fast as fb does in the chain run below
    * - ``r_ohm``, ``c1_f``, ``c2_f``
      - ``fit_filter.sp``
      - the filter with its own and the pump's wiring, charged from empty by 10 uA for

@@ -53,10 +53,22 @@ A check at typical (oscillator deck, lock band, vctrl held at 0.616 V, presets f
 
 The frequency is now right. At slow the tank ran at 4977.3 MHz before the first pump pulse, with vctrl 1.4 mV above the lock voltage, which accounts for all but 0.2 MHz. The slow nodes stayed within 0.5 mV of where the running oscillator holds them (the gates within 0.2 mV of vb), and the filter's charge stayed flat within 0.3 fC between the pump pulses. The fb errors now fall because the pump raises vctrl, as a locked loop does.
 
-## Still open
-Slow misses the ratio's upper end by 6 %, because each pump pulse gives more charge than Icp times the error. The first pulse gave 6.4 fC at slow against 2.1 fC expected (8.6 against 3.1 fC at typical, 8.0 against 3.9 fC at fast), and the later pulses at slow gave 2.2 to 3.0 fC each, about 1.0 to 1.6 fC more than expected, with the excess growing as the error fell. The first pulse carries the pump's move from its idle operating point to its switching state. The later excess is not understood. Two suspects are left for the next attempt:
+3. The detector fit and the settling run drove fb with a 30 ps edge (37 ps at the detector's pins), while the divider chain's fb rose in 50 ps at typical, 70 ps at slow and 37 ps at fast in the whole deck. The slower the real edge, the later the detector saw fb against its half-supply crossing, so the pump gave more charge than the fitted offset allowed for, which was worst at slow (first pulse 6.4 fC against 2.1 fC expected, later pulses 1.0 to 1.6 fC above). The fit now measures fb's 20 to 80 % rise in the chain run (42 ps at typical, 58 ps at slow, 30 ps at fast, without the detector's load) and gives the fb source of the detector fit and of the settling run the same rise. The same command on commit c0404d5, schematic netlists with the oscillator of commit 69abd9f (its vcasc capacitor and start-up path), `--out build/signoff/h1_loop2_C`:
 
-- The expected charge uses the detector offset from the fit, taken with fb driven as in the settling run. The real fb edge of the divider chain may shift the detector's effective offset by several ps, and at errors of 10 to 30 ps that moves the expected charge by tens of percent.
-- The pump's internal nodes take about 12 cycles to reach their switching state (see the note on the static offset that drifts after the phase step), which is the whole of the ten cycles.
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band, lock voltage | 10, 0.658 V | 15, 0.631 V | 3, 0.658 V |
+| fb rise in the chain run | 42.1 ps | 58.4 ps | 30.1 ps |
+| detector offset (fit) | -10.66 ps | -9.22 ps | -7.19 ps |
+| vctrl's rise as the tank starts | 21.2 mV | 14.6 mV | 26.5 mV |
+| settling run offset, spread | -17.34 ps, 0.29 ps | -7.28 ps, 0.26 ps | -18.45 ps, 0.14 ps |
+| model agreement | 8.0 % | 13.8 % | 17.2 % |
+| counts in the ten cycles | 32 | 32 | 32 |
+| first and last error | 32.9, 10.5 ps | 35.8, 3.4 ps | 30.9, 21.9 ps |
+| filter charge | 37.7 fC | 35.8 fC | 39.7 fC |
+| correction ratio | 1.34 | 1.64 | 1.16 |
+| locked | 1 | 1 | 1 |
 
-A run of the whole deck at slow with the pump disabled (cp_en = 0) and the reference running is no clean reference for this: the disabled pump still pulled vctrl down by about 1.3 uA while the detector switched.
+Every corner now locks. The settling run's offset moved by up to 12 ps between the two runs, and it now lies within 3 ps of the 20 ps rule at typical and fast.
+
+A run of the whole deck at slow with the pump disabled (cp_en = 0) and the reference running is no clean reference for the oscillator side: the disabled pump still pulled vctrl down by about 1.3 uA while the detector switched. Before the first reference edge the filter's charge held within 0.5 fC.
