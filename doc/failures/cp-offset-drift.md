@@ -60,4 +60,4 @@ The settling run now stops at 2 us. The CI run on commit 9a41e6e (20 ps step, 2.
 | slow | 5.01 ps | 4.56 ps | 0.23 ps |
 | fast | -18.27 ps | -18.46 ps | 0.13 ps |
 
-A maximum step of 30 ps was tried to cut the settling run's cost, on the settling deck of the CI run at typical (commit 9a41e6e) to 2 us. It cost 353 s against about 660 s, but it read the tail 1.7 to 2.8 ps less negative than the 20 ps run from 0.6 us on (-10.5 against -12.2 ps at 2 us), so 20 ps stays. Tightening chgtol to 1e-16 or reltol to 1e-4 at a 50 ps step cost more than the 20 ps run by 1.4 us, and both runs were stopped there.
+A maximum step of 30 ps was tried to cut the settling run's cost, on the settling deck of the CI run at typical (commit 9a41e6e) to 2 us. It cost 353 s of CPU against about 620 s at 20 ps, but it read the tail 1.7 to 2.8 ps less negative than the 20 ps run from 0.6 us on (-10.5 against -12.2 ps at 2 us), so 20 ps stays. Runs at a 50 ps step with chgtol tightened to 1e-16, or with reltol at 1e-4, had not reached 1.4 us after 370 s of CPU each and were stopped, so they gave no result.
