@@ -26,8 +26,9 @@ hour that the plan estimated for a 350-device deck. The make target therefore ta
 
 The loop bench's ten cycles run the same deck with ``outputs=0``, which leaves out the
 rate mux and the output buffer (326 devices). Every tap buffer stays on the divider
-chain, held off, so the chain keeps its load. That costs about 10 s of one core a ns at
-typical.
+chain, held off, so the chain keeps its load. In the loop bench's two runs at typical on
+2026-12-21 (commits 8d8efd1 and c0404d5) that cost 8 to 13 s of one core a ns, as the
+machine's load varied.
 
 Record
 ------
