@@ -20,15 +20,18 @@ STATES = Path(__file__).resolve().parent / "buffer_states"
 # Every run starts from the whole state that the run before it ended in, an .ic on each node.
 # The first run of a rate takes the nominal settled state of its corner from STATES, which
 # BUFFER_SETTLING=1 writes (schematic, no mismatch). A sample runs on from there until its
-# own correctors have settled, that is until the pad duty of the last pair of whole cycles is
-# within SETTLED_PCT of the pair before. The next chain stage loads the tap differently in
-# alternate cycles, so duties are taken in pairs. The fine trim takes microseconds and
-# stays near its nominal vt in every run.
+# own correctors have settled, that is until the pad duties of the last three pairs of whole
+# cycles lie within SETTLED_PCT of each other. The next chain stage loads the tap differently
+# in alternate cycles, so duties are taken in pairs. A sample's tap corrector hardly moves
+# until its averaging filters have followed the new duty, so a first run can look settled and
+# at least MINIMUM_RUNS are made. The fine trim takes microseconds and stays near its nominal
+# vt in every run.
 PERIODS = {0: 5, 1: 5, 2: 5}
 RUNS = {0: 10, 1: 10, 2: 10}
 SETTLING_RUNS = 30
 SETTLED_PCT = 0.05
 NOMINAL_SETTLED_PCT = 0.01
+MINIMUM_RUNS = 2
 MEASURED = 2
 
 
@@ -82,8 +85,8 @@ def pair_duties(time, value, vdd):
 
 
 def settled(pairs, tolerance):
-    """True when the last two pair duties, in time order, differ by at most tolerance."""
-    return len(pairs) >= 2 and abs(pairs[-1] - pairs[-2]) <= tolerance
+    """True when the last three pair duties, in time order, lie within tolerance of each other."""
+    return len(pairs) >= 3 and max(pairs[-3:]) - min(pairs[-3:]) <= tolerance
 
 
 def end_state(path):
@@ -133,7 +136,7 @@ def settle_rate(corner, rate, settling):
         state = corner.folder / f"{name}_end.spice"
         write_state(end_state(folder / "state.raw"), state)
         (folder / "state.raw").unlink()
-        if settled(pairs, (NOMINAL_SETTLED_PCT if settling else SETTLED_PCT) / 100):
+        if run + 1 >= MINIMUM_RUNS and settled(pairs, (NOMINAL_SETTLED_PCT if settling else SETTLED_PCT) / 100):
             break
     else:
         raise MeasureError(f"rate {rate} not settled after {run + 1} runs: last pairs at "

@@ -101,8 +101,12 @@ def test_single_cycle_makes_no_pair():
 
 def test_settling_duty_is_not_settled():
     assert not buffer_bench.settled([0.47, 0.4790, 0.4860], 0.0005)
-    assert not buffer_bench.settled([0.4860], 0.0005)
-    assert buffer_bench.settled([0.47, 0.4997, 0.5001], 0.0005)
+    assert not buffer_bench.settled([0.4997, 0.5001], 0.0005)
+    assert buffer_bench.settled([0.47, 0.4999, 0.4997, 0.5001], 0.0005)
+
+
+def test_slow_rise_over_three_pairs_is_not_settled():
+    assert not buffer_bench.settled([0.4840, 0.4844, 0.4848], 0.0005)
 
 
 def raw_file(path, names, rows, flags="real", marker=b"Binary:\n", points=None):
