@@ -10,7 +10,7 @@ BIAS_STEP = 100e-12        # nothing oscillates before the oscillator enable
 
 # OSCILLATOR PART
 VCO_ON = 0.2e-9
-VCO_RUN = 80e-9
+VCO_RUN = 30e-9
 SETTLED = 0.02             # share of the settled amplitude
 STEADY = 3e-9              # the settled amplitude is the mean over the run's last stretch
 LEAST = 0.3                # a smaller settled amplitude is a tank that never started

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ambrate import fit as fitting  # noqa: E402
-from ambrate import measure, model, plan, plots, spicerun, transfer, tuning  # noqa: E402
+from ambrate import measure, model, plan, plots, spicerun, startup, transfer, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 PERIOD = 1 / plan.REFERENCE_HZ
@@ -27,9 +27,6 @@ CHAIN_STOP = 8.2e-9        # the preset chain gives its first fb edge near 7 to 
 # 0.3 V the fast corner's varactors can stop the oscillator deck's time step.
 INNER = 0.1
 OUTER = 0.25
-BIAS_WAIT = 1.65e-6        # the sequencer's BIAS state
-START_RUN = 12e-9
-START_STEP = 100e-12       # no frequency is read from the start-up run
 
 # SETTLING RUN
 START_ERROR = 100e-12      # fb lags the reference at the first edge
@@ -75,18 +72,8 @@ def fit_filter(corner):
 
 
 def fit_start(corner, band):
-    folder = spicerun.run_deck(corner, "fit_start.sp", "start",
-                               {"band": band, "bias_on": 0.2e-9, "vco_on": BIAS_WAIT, "stop": BIAS_WAIT + START_RUN,
-                                "maxstep": START_STEP})
-    wave = measure.read_wrdata(folder / "start.txt", ["v(tankp)", "v(tankn)", "i(vsense_cp)"])
-    before = wave["time"] < BIAS_WAIT
-    bias = fitting.settling_time(wave["time"][before], wave["i(vsense_cp)"][before], 0.2e-9)
-    try:
-        oscillator = fitting.oscillator_start(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], BIAS_WAIT)
-    except measure.MeasureError as error:
-        print(f"model: {error}", file=sys.stderr)
-        oscillator = math.nan
-    return bias, oscillator
+    times = startup.start_times(corner, band)
+    return times["bias_start_s"], times["vco_start_s"]
 
 
 def fit_oscillator(corner, band, check=True):
@@ -177,7 +164,6 @@ def fit_corner(corner, start=True):
     figure("divider_delay_ps", sum(delays) * 1e12)
     if start:
         figure("bias_start_ns", bias_start * 1e9)
-    if start and math.isfinite(vco_start):
         figure("vco_start_ns", vco_start * 1e9)
 
     cumulative = np.cumsum(delays)
@@ -185,9 +171,6 @@ def fit_corner(corner, start=True):
               "stop at the divider node that feeds each tap buffer; mux_delay_s is not measured and is zero")
     if not start:
         source += "; no start-up run, so bias_start_s and vco_start_s are zero and no cold start may use this fit"
-    elif not math.isfinite(vco_start):
-        source += "; the oscillator never started from its enable, so vco_start_s is the start-up run's length"
-        vco_start = START_RUN
     fit = model.Fit(
         corner=corner.name, vdd=vdd, temp=corner.temp, max_step_s=plan.MAX_STEP, band_coefficients=coefficients,
         vctrl_low=low, vctrl_high=high, pump_vctrl=pump_vctrl, pump_up_a=up, pump_down_a=down,
@@ -197,7 +180,7 @@ def fit_corner(corner, start=True):
         mux_delay_s=0.0, bias_start_s=bias_start, vco_start_s=vco_start, source=source)
     fit.save(corner.folder / "fit.json")
     lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
-            "oscillator_started": start and "never started" not in source,
+            "oscillator_started": start,
             "tank": tuning.lock_start(states, vlock, targets), "fb_gain": fb_gain}
     figure("start_vstep_mv", lock["tank"]["vstep"] * 1e3)
     figure("fb_rise_ps", fb_rise * 1e12)
@@ -221,7 +204,7 @@ def run_model(corner, fit, lock):
     figure("linear_agreement_pct", transfer.agreement_pct(errors, linear))
 
     if not lock["oscillator_started"]:
-        print("model: no cold start, because the oscillator does not start from its enable", file=sys.stderr)
+        print("model: no cold start, because this fit has no start-up run", file=sys.stderr)
         return
     record = model.cold_start(corner.folder / "fit.json", corner.folder / "cold_start")
     figure("cold_lock_us", record["lock_s"] * 1e6)
