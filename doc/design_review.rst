@@ -31,8 +31,9 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - Peaking reaches 2.03 dB at the fast corner with Kvco 30 % low.
      - major
      - 13.9 kOhm, 40 pF, 1.7 pF, Icp 83 uA, Kvco 300 MHz/V. Built into lpf and cp.
-     - Rows loop_bandwidth and loop_peaking from the model bench at every corner (met). The
-       make target at fast with Kvco x 0.72 and Icp x 0.95 is not built.
+     - Rows loop_bandwidth and loop_peaking from the model bench at every corner (met), and
+       ``make gain-spread``, the model bench at fast with Kvco x 0.72 and Icp x 0.95: 1.71 MHz
+       and 1.73 dB (``doc/model.rst``).
    * - R3
      - A slow-to-fast rate switch passes both clocks for 4.8 ns and leaves a runt, and the
        select flip-flops of an off tap never clock.
@@ -55,12 +56,13 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - Kvco at least 215 MHz/V at any lock point and 300 MHz/V at vmid.
      - Row kvco_lock from the vco bench at every corner (met, least 275 MHz/V), the drift
        run's lock voltages, and the pump at 0.26 V at slow by hand (``benches/cp_tb.sp``).
-       The model's cold start at slow gives no figure yet (listed).
+       The model's cold start at slow locks in 31.9 us (met).
    * - R6
      - The whole transistor loop neither settles in 1 us nor fits in 30 minutes.
      - major
-     - The two-run form: a 2.5 us settling run with a fitted behavioural oscillator and
-       dividers, and ten reference cycles of the whole transistor deck started in lock.
+     - The two-run form: a 2 us settling run with a fitted behavioural oscillator and
+       dividers, and ten reference cycles of the transistor loop started in lock, with the
+       tap buffers held off as the chain's load and without the mux and output driver.
      - The loop bench at every corner. The whole transistor settling run is the make target
        ``transistor-settling``, recorded in ``doc/transistor_settling.rst``, and has not
        been run on the present cells.
@@ -74,8 +76,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - ACQUIRE was given as 3.3 us, where 32 + 2 x 64 cycles is 4.1 us.
      - minor
      - ACQUIRE is 224 cycles (5.8 us), cold start about 32 us.
-     - Row cold_start from the model bench, which gives no figure while the oscillator does
-       not start from its enable (listed). The logic bench's cold start locks in 31.9 us.
+     - Row cold_start from the model bench at every corner, 31.9 us (met), and the logic
+       bench's cold start.
    * - R9
      - The pump's steering switches follow vctrl, so its net charge changes sign across the
        lock range (+62, -24 and -53 ps at slow).
@@ -133,7 +135,11 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - The fitted and whole-deck oscillators are measured differently.
      - minor
      - One maximum step (4 ps) for every oscillator deck, and frequency read only after the
-       amplitude has settled, preset by .ic.
+       amplitude has settled, preset by .ic. The fit and the loop's ten cycles also preset
+       the varactor gates, vb, the tail's cascode bias and iref_vco where the tank's start
+       would move them, and place each tuning point at its effective control voltage
+       (failure note on the current into vctrl). The vco, spur, power and drift benches
+       still read their frequencies without those presets (listed).
      - The loop bench's transistor cycles, which show 32 oscillator cycles in every fb
        period at every corner.
    * - R17

@@ -43,10 +43,12 @@ parameters and reads what it wrote.
      - sum of the stage delays from a tank rising edge to fb, and to the divider node
        that feeds each tap buffer
    * - ``bias_start_s``, ``vco_start_s``
-     - ``fit_start.sp``
-     - bias_en at 0.2 ns with the pump as the bias cell's load; iref_cp within 5 % of its
-       final value. vco_en at 1.65 us (the sequencer's BIAS state) with a 2 fC kick; tank
-       amplitude at 90 % of its final value
+     - ``fit_start.sp``, then ``fit_start_vco.sp`` (through ``ambrate.startup``)
+     - bias_en at 0.2 ns with the pump as the bias cell's load, run to 1.65 us (the
+       sequencer's BIAS state) at a 100 ps step; iref_cp within 5 % of its final value.
+       The second run starts from the node voltages at 1.65 us, raises vco_en with a 2 fC
+       kick and runs 30 ns at the 4 ps step; the time until every cycle's amplitude stays
+       within 2 % of the mean over the last 3 ns
 
 The mux delay (``mux_delay_s``) is not measured yet and is written as zero, and the tap
 delays stop at the divider node, so they leave out the tap buffer itself.
@@ -92,8 +94,9 @@ compared with the linear one by the agreement rule below and printed as
 own settled error, because the linear loop has no static offset.
 
 Cold start runs the logic's cocotb bench around the model on ``fit.json``
-(``ambrate.model.cold_start``) and prints ``model.cold_lock_us``. The bench prints no
-cold start figure when the oscillator did not start from its enable in ``fit_start.sp``.
+(``ambrate.model.cold_start``) and prints ``model.cold_lock_us``. The start-up run is
+split at vco_en, because a 100 ps step that covers the bias cell's 1.65 us stops the run
+once the tank swings.
 
 Agreement on the phase step
 ---------------------------
@@ -152,8 +155,48 @@ read from the model fitted at that corner.
      - 5.1 %
      - 245 s
 
-No cold start figure is given at any corner, because the oscillator does not start from
-its enable in ``fit_start.sp`` (see the failure note on the oscillator's start).
+Cold start, from the same bench on commit e135a31 with the oscillator's start-up path
+(schematic, ``--out build/signoff/coord_model_CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Bias start
+     - Oscillator start
+     - Cold start to lock
+     - Bandwidth, peaking
+     - CPU
+   * - typical
+     - 10
+     - 227 ns
+     - 8.6 ns
+     - 31.9 us
+     - 2.66 MHz, 1.11 dB
+     - 504 s
+   * - slow
+     - 15
+     - 439 ns
+     - 3.6 ns
+     - 31.9 us
+     - 2.83 MHz, 0.93 dB
+     - 447 s
+   * - fast
+     - 3
+     - 117 ns
+     - 12.4 ns
+     - 31.9 us
+     - 2.49 MHz, 1.34 dB
+     - 500 s
+
+The cold start comes out the same at every corner. The logic's fixed waits and count
+windows set it, and the bias and oscillator start times fit inside its BIAS and START
+waits.
+
+``make gain-spread`` runs the bench at fast and recomputes the linear loop with Kvco
+scaled by 0.72 and Icp by 0.95. On the fast fit above (Kvco 202 MHz/V, Icp 94.5 uA after
+scaling) it gave 1.71 MHz and 1.73 dB, both within the loop rows.
 
 The loop bench's comparison with the settling run is recorded in the failure note on the
 model's agreement: 7.1 % at slow, 25.9 % at typical and 27.4 % at fast, against 20 %.
