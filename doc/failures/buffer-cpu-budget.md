@@ -1,16 +1,22 @@
 # Buffer bench: CPU time a sample
 
 ## Seen
-The plan budgets 12 s of one core for each mismatch sample of the buffer bench. A sample took 73 to 87 s at typical and 61 to 87 s at slow (the bench's cpu_s figure, 30 samples each) for its three rates.
+The plan budgets 12 s of one core for each mismatch sample of the buffer bench. A sample took 73 to 87 s at typical and 61 to 87 s at slow (the bench's cpu_s figure, 30 samples each) for its three rates, and even then read the duty before the correctors had settled (buffer-duty-mismatch).
 
 ## Cause
-The deck holds about 420 transistors (one TSPC stage and its load, three tap buffers, the rate mux, the output buffer and the bias cell). On the kit's models one Newton iteration costs about 5 ms of one core, and a time point about 3.7 iterations at 1244.16 MHz, about 3 s for each ns there. Each run also spends about 3 s reading and expanding the netlist, and 2 to 4 s on its operating point, which needs dynamic gmin stepping because of the mux flip-flops and the tap buffers. The start transient of a preset run (buffer-start-transient) needs about ten periods at 1244.16 MHz before the duty can be read.
+The deck holds about 480 transistors (one TSPC stage and its load, three tap buffers, the rate mux, the output buffer and the bias cell). On the kit's models one Newton iteration costs about 7 ms of one core, and a time point about 2.8 iterations at a maximum step of a hundredth of the period, which takes about 125 time points a period at every rate. A period therefore costs about 2.5 s at 1244.16 and 622.08 MHz and 4.7 s at 155.52 MHz. A run from DC also spent about 2 s reading and expanding the netlist and about 3 s on its operating point, which needed dynamic gmin stepping (442 iterations), and then ten periods on the start transient.
 
 ## Attempts
 - The chain is cut to the tap's own TSPC stage, clocked at twice the tap rate, with the next stage as its load, instead of four stages from 2488.32 MHz. This took the 1244.16 MHz run from about 19 ms to 13 ms a time point.
-- The maximum step is a hundredth of the tap period, so the 155.52 MHz run takes long steps between edges.
-- A node guess for the bias cell's start-up loop removed its share of the gmin stepping (about 1 s a run). Guesses for the mux flip-flops did not help.
+- The maximum step is a hundredth of the tap period, so the 155.52 MHz run takes long steps between edges. A fiftieth saved about 2 s in six periods at 1244.16 MHz and read the duty 0.1 % lower, so the step was kept.
+- A node guess for the bias cell's start-up loop removed its share of the gmin stepping (about 1 s a run). Guesses for the mux flip-flops did not help, and neither did a larger iteration limit for the operating point or device bypass.
 - The correctors start from presets instead of settling, which a sample at 155.52 MHz could not afford at all (about 150 ns).
 
 ## Fix
-None yet. 90 samples cost about 2 hours of one core, which signoff spreads over its cores. Holding the whole start state of a settled run (every node, not only the correctors) would remove the ten periods of start transient, and is the next step.
+Every run now starts from the whole state of a settled run, with an .ic on each of the deck's nodes. The operating point then needs no gmin stepping, a run costs about 3 s before its first time point, and there is no start transient. The bench runs each rate in runs of five periods, which hold two pairs of whole cycles, each from the end state of the last, and stops as soon as the pad duty has settled (buffer-duty-mismatch).
+
+Only the tap buffer that is on is simulated. On the chip each tap buffer hangs on a chain node of its own, so the off taps' always-on inverters never loaded this node, and an off tap's output and always-on inverter only hold mux flip-flops that keep their state. Both are held low in the deck. This takes about 80 of the 480 transistors out of each run.
+
+A sample takes at least two runs a rate and as many more as its own correctors need, three to eight at 1244.16 MHz at the slow corner. In the first form of the read, which allowed one run, a sample cost 58 to 150 CPU s at typical and 58 to 173 s at slow (buffer-duty-mismatch), against the 35 s aimed at. The bench is not within its budget. The floor is set by the tap corrector's settling in each sample, about 10 to 40 periods at every rate, at about 2.5 s a period at 1244.16 and 622.08 MHz and 4.7 s at 155.52 MHz.
+
+`BUFFER_SETTLING=1 signoff sim signoff/ambrate.toml buffer --corner CORNER --samples 0` writes the nominal start states of a corner (benches/buffer_states), starting from the state already there and running until the last three pairs of cycles of the tap lie within 0.01 % of each other. Without a state file it starts from DC with the correctors at mid-supply and takes longer. A cell change that adds or renames nodes needs the old state files removed first.

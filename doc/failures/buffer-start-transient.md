@@ -8,3 +8,5 @@ A run starts from a DC state with the chain's clock high, so the tap stays high 
 
 ## Fix
 None that removes it within the CPU budget. The clock now falls at once, which makes the first phase as short as the chain allows, and the filters start on the settled ripple extended back over the longer first phase. At 1244.16 MHz and 622.08 MHz the bench runs 10 and 6 periods and measures the last two. In a nominal run that point is 0.6 % (typical) and 1.4 % (slow) above the settled duty at 1244.16 MHz. At 155.52 MHz the first phase is shorter than half a period, the preset lies on the ripple, and the run stays within 0.1 % of its settled duty from the first cycle. Under mismatch each sample also starts away from its own settled point, which takes longer (buffer-duty-mismatch).
+
+Since then the bench starts from the whole settled state of every node, which removes this transient (buffer-cpu-budget).
