@@ -23,18 +23,18 @@ The bench now starts each rate from the whole settled state of a nominal run (ev
 
 The fine trim, which takes microseconds, is not settled when the bench reads. Continued by hand for 40 more periods from the point where the bench read it, typical sample 1 at 1244.16 MHz moved by 0.03 % at the tap and by 0.17 % at the pad, the latter from the fine trim. Every sample starts with the trim's vt of the nominal state, so its figure still holds the mux and driver mismatch that the trim would remove, and the trim's own balance point is open (outbuf-trim-sense).
 
-`signoff sim signoff/ambrate.toml buffer --corner CORNER -j 1 --samples 30` (schematic) gave, in the first form of the settled read (commit 8748cd6, see Attempts) and in the present one:
+`signoff sim signoff/ambrate.toml buffer --corner CORNER -j 1 --samples 30` (schematic) gave, in the first form of the settled read (commit 8748cd6, see Attempts) and in the present one. The present form was not run at slow and fast, and samples 24 to 30 at typical were not run in it.
 
 | read | corner | samples | duty_min_pct | duty_max_pct | sigma at 1244.16 / 622.08 / 155.52 MHz | CPU s a sample |
 |---|---|---|---|---|---|---|
 | first form | typical | 30 | 47.89 (sample 16) | 51.01 (sample 10) | 0.85 / 0.71 / 0.40 | 58 to 150 |
 | first form | slow | 30 | 46.75 (sample 11) | 52.14 (sample 4) | 1.27 / 0.91 / 0.45 | 58 to 173 |
 | first form | fast | 1 to 15, then stopped | 48.60 (sample 11) | 50.92 (sample 8) | 0.64 / 0.62 / 0.29 | 60 to 146 |
-TYPICAL2
+| present form (commit 3813be6) | typical | 1 to 23, then stopped | 47.90 (sample 11) | 50.95 (sample 4) | 0.79 / 0.68 / 0.38 | 82 to 265 |
 
 The nominal runs read 49.51, 49.61 and 49.49 % at typical, 49.59, 49.85 and 49.82 % at slow and 49.90, 49.92 and 50.10 % at fast (1244.16, 622.08 and 155.52 MHz), with the slowest pad edge at 10.39, 14.47 and 7.53 % of the period.
 
-The slow corner misses duty_low in sample 11 (46.75 % at 1244.16 MHz in the first form of the bench). Its tap settled at 50.08 %, the mux took 0.74 % off and the output buffer 2.55 %, against 0.9 % for both in the nominal run. With the mismatch of single groups removed in turn (hand runs from the sample's settled state, schematic), the pad moved from 46.79 % as follows:
+The slow corner misses duty_low in sample 11 (46.75 % at 1244.16 MHz in the first form of the bench), the best figure reached there. In the present form typical sample 16 read 49.05 % against 47.89 % in the first form, which had stopped it early, so the slow figures may move as well. Its tap settled at 50.08 %, the mux took 0.74 % off and the output buffer 2.55 %, against 0.9 % for both in the nominal run. With the mismatch of single groups removed in turn (hand runs from the sample's settled state, schematic), the pad moved from 46.79 % as follows:
 
 | mismatch removed | pad duty |
 |---|---|
