@@ -74,7 +74,7 @@ drift: netlist
 	done
 
 # signoff draws the buffer bench's mismatch samples at typical, so the other two corners
-# get their 30 samples here (about 40 minutes of one core a corner)
+# get their 30 samples here (about 90 minutes of one core a corner)
 buffer-mismatch: netlist
 	status=0; for corner in slow fast; do \
 	  signoff sim signoff/ambrate.toml buffer --corner $$corner --samples 30 --out build/signoff/buffer_$$corner || status=1; \

@@ -23,15 +23,17 @@ STATES = Path(__file__).resolve().parent / "buffer_states"
 # own correctors have settled, that is until the pad duties of the last three pairs of whole
 # cycles lie within SETTLED_PCT of each other. The next chain stage loads the tap differently
 # in alternate cycles, so duties are taken in pairs. A sample's tap corrector hardly moves
-# until its averaging filters have followed the new duty, so a first run can look settled and
-# at least MINIMUM_RUNS are made. The fine trim takes microseconds and stays near its nominal
-# vt in every run.
-PERIODS = {0: 5, 1: 5, 2: 5}
-RUNS = {0: 10, 1: 10, 2: 10}
-SETTLING_RUNS = 30
+# until its averaging filters have followed the new duty, so a short run can look settled,
+# and each run is as long as a sample's corrector takes at that rate (five runs of five
+# periods at 1244.16 MHz, four at 622.08 MHz and two at 155.52 MHz in the 30 typical samples
+# of commit 3813be6). Loading the kit's models costs about 10 s a run, far more than the
+# simulation, so fewer and longer runs save most of the time. The fine trim takes
+# microseconds and stays near its nominal vt in every run.
+PERIODS = {0: 25, 1: 20, 2: 10}
+RUNS = {0: 4, 1: 4, 2: 4}
+SETTLING_RUNS = 10
 SETTLED_PCT = 0.05
 NOMINAL_SETTLED_PCT = 0.01
-MINIMUM_RUNS = 2
 MEASURED = 2
 
 
@@ -114,7 +116,9 @@ def end_state(path):
 
 
 def write_state(state, path):
-    Path(path).write_text("".join(f".ic {name}={value:.6g}\n" for name, value in sorted(state.items())))
+    lines = ["* node voltages at the end of a run of benches/buffer.sp, written by benches/buffer.py\n"]
+    lines += [f".ic {name}={value:.6g}\n" for name, value in sorted(state.items())]
+    Path(path).write_text("".join(lines))
 
 
 def settle_rate(corner, rate, settling):
@@ -136,7 +140,7 @@ def settle_rate(corner, rate, settling):
         state = corner.folder / f"{name}_end.spice"
         write_state(end_state(folder / "state.raw"), state)
         (folder / "state.raw").unlink()
-        if run + 1 >= MINIMUM_RUNS and settled(pairs, (NOMINAL_SETTLED_PCT if settling else SETTLED_PCT) / 100):
+        if settled(pairs, (NOMINAL_SETTLED_PCT if settling else SETTLED_PCT) / 100):
             break
     else:
         raise MeasureError(f"rate {rate} not settled after {run + 1} runs: last pairs at "

@@ -144,4 +144,6 @@ def test_ac_raw_is_rejected(tmp_path):
 
 def test_state_file_sets_every_node(tmp_path):
     buffer_bench.write_state({"v(x1.b)": 0.5, "v(a)": 1.25}, tmp_path / "state.spice")
-    assert (tmp_path / "state.spice").read_text() == ".ic v(a)=1.25\n.ic v(x1.b)=0.5\n"
+    lines = (tmp_path / "state.spice").read_text().splitlines()
+    assert lines[0].startswith("* ") and "benches/buffer.py" in lines[0]
+    assert lines[1:] == [".ic v(a)=1.25", ".ic v(x1.b)=0.5"]

@@ -1,3 +1,4 @@
+* node voltages at the end of a nominal run of benches/buffer.sp (schematic), written by benches/buffer.py with BUFFER_SETTLING=1
 .ic v(aon0)=0
 .ic v(aon1)=0
 .ic v(aon2)=1.00421e-05

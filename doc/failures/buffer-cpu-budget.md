@@ -17,6 +17,6 @@ Every run now starts from the whole state of a settled run, with an .ic on each 
 
 Only the tap buffer that is on is simulated. On the chip each tap buffer hangs on a chain node of its own, so the off taps' always-on inverters never loaded this node, and an off tap's output and always-on inverter only hold mux flip-flops that keep their state. Both are held low in the deck. This takes about 80 of the 480 transistors out of each run.
 
-A sample takes at least two runs a rate and as many more as its own correctors need, three to eight at 1244.16 MHz at the slow corner. A sample cost 82 to 265 CPU s at typical (23 samples), and 58 to 150 s in the first form of the read, which allowed one run (buffer-duty-mismatch), against the 35 s aimed at. The bench is not within its budget. The floor is set by the tap corrector's settling in each sample, about 10 to 40 periods at every rate, at about 2.5 s a period at 1244.16 and 622.08 MHz and 4.7 s at 155.52 MHz.
+A sample cost 82 to 265 CPU s at typical (23 samples) when it took at least two runs of five periods a rate, and 58 to 150 s in the first form of the read, which allowed one run (buffer-duty-mismatch), against the 35 s aimed at. With runs of 25, 20 and 10 periods most samples settle in one run a rate, and 30 samples at slow cost 119 to 293 s each with seven runs side by side on eight cores. The bench is not within its budget. The floor is set by the tap corrector's settling in each sample, about 10 to 40 periods at every rate, at about 2.5 s a period at 1244.16 and 622.08 MHz and 4.7 s at 155.52 MHz.
 
 `BUFFER_SETTLING=1 signoff sim signoff/ambrate.toml buffer --corner CORNER --samples 0` writes the nominal start states of a corner (benches/buffer_states), starting from the state already there and running until the last three pairs of cycles of the tap lie within 0.01 % of each other. Without a state file it starts from DC with the correctors at mid-supply and takes longer. A cell change that adds or renames nodes needs the old state files removed first.
