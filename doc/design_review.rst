@@ -48,13 +48,15 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - blocker
      - A continuous duty-cycle corrector in each tap buffer and a fine trim after the mux.
        Built into tapbuf and outbuf.
-     - The tspc bench at every corner, and the buffer bench with 30 mismatch samples at
-       every corner, whose duty rows miss at 1244.16 MHz (listed).
+     - The tspc bench at every corner, and the buffer bench with 30 mismatch samples, each
+       read once its tap corrector has settled: met at typical (CI) and fast
+       (``make buffer-mismatch``), and duty_low missed at slow in one sample, 46.82 %
+       (listed).
    * - R5
      - At the slow corner the lock point lands on the pump's 0.30 V compliance edge.
      - major
      - Kvco at least 215 MHz/V at any lock point and 300 MHz/V at vmid.
-     - Row kvco_lock from the vco bench at every corner (met, least 275 MHz/V), the drift
+     - Row kvco_lock from the vco bench at every corner (met, least 265 MHz/V), the drift
        run's lock voltages, and the pump at 0.26 V at slow by hand (``benches/cp_tb.sp``).
        The model's cold start at slow locks in 31.9 us (met).
    * - R6
@@ -87,12 +89,12 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        NMOS cascode source. Built into cp and pfd.
      - Row pump_offset from the spur bench at vmid and vmid +- 0.22 V at every corner (met,
        worst 17.5 ps at slow), ``benches/cp_tb.sp`` by hand, and the settling run of the loop
-       bench (offsets -12.0, 5.0 and -18.3 ps at typical, slow and fast).
+       bench (offsets -17.3, -7.3 and -18.4 ps at typical, slow and fast).
    * - R10
      - The oscillator's start-up gain at slow is about 2.3 against 3.
      - major
      - A 300:1 cascoded tail mirror, 5.1 mA at slow on the bias cell's current. The tail
-       runs 6.1 mA at typical and 7.2 mA at fast, above the plan's 4 to 5 mA, because the
+       runs 6.1 mA at typical and 7.1 mA at fast, above the plan's 4 to 5 mA, because the
        rppd reference follows the corner.
      - Row vco_startup_gain from the vco bench at every corner (met, least 3.29 at slow).
    * - R11
@@ -109,8 +111,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - A single-tail corrector on long devices in each tap buffer, and a fine trim of about
        +- 1.8 % that senses the pad. Built into tapbuf and outbuf.
-     - The buffer bench with 30 mismatch samples at every corner, whose duty rows miss at
-       1244.16 MHz (listed).
+     - The buffer bench with 30 mismatch samples at every corner (see R4). The fine trim is
+       not settled within any bench run (listed).
    * - R13
      - The pad floats while the output is powered down.
      - minor
@@ -211,5 +213,5 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Each run's settled mean is subtracted before the rms values, and the offset
        difference is printed on its own.
-     - Row model_agreement from the loop bench at every corner (met: 9.7 % at typical,
-       9.5 % at slow, 17.1 % at fast), with the offset difference printed beside it.
+     - Row model_agreement from the loop bench at every corner (met: 8.0 % at typical,
+       13.8 % at slow, 17.2 % at fast), with the offset difference printed beside it.

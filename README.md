@@ -21,64 +21,66 @@ Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim,
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit 9a41e6e in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. No block is drawn yet, so no figure comes from an extracted layout. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs; `make buffer-mismatch` draws 30 samples at slow and fast, outside CI.
+Every figure below comes from `.ci/run` on commit 078af6f in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. No block is drawn yet, so no figure comes from an extracted layout. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI, and those figures come from the same command on commit 078af6f.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 4.90 GHz | 4.769 | 4.866 | 4.669 | schematic, vco bench | met |
-| band_cover_high | at least 5.05 GHz | 5.316 | 5.480 | 5.153 | schematic, vco bench | met |
-| band_overlap | at least 1 MHz | 154.1 | 153.1 | 153.4 | schematic, vco bench | met |
-| loop_bandwidth | 1.5 to 4 MHz | 2.67 | 2.82 | 2.62 | model, model bench | met |
-| loop_peaking | at most 2 dB | 1.11 | 0.93 | 1.30 | model, model bench | met |
-| cold_start | at most 40 us | none | none | none | model, model bench | pending: the oscillator does not start from its own enable |
+| band_cover_low | at most 4.90 GHz | 4.772 | 4.871 | 4.670 | schematic, vco bench | met |
+| band_cover_high | at least 5.05 GHz | 5.314 | 5.482 | 5.148 | schematic, vco bench | met |
+| band_overlap | at least 1 MHz | 152.8 | 154.7 | 152.3 | schematic, vco bench | met |
+| loop_bandwidth | 1.5 to 4 MHz | 2.66 | 2.83 | 2.49 | model, model bench | met |
+| loop_peaking | at most 2 dB | 1.11 | 0.93 | 1.34 | model, model bench | met |
+| cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model) | met |
 | jitter | at most 1.5 ps rms, estimate | none | | | estimate | pending: noise bench not built |
 | jitter_stretch | at most 1.2 ps rms, estimate | none | | | estimate | not measured (stretch row, gates nothing): noise bench not built |
-| ref_spur | at most -40 dBc | -66.9 | -61.7 | -67.4 | schematic, spur bench with the measured Kvco | met |
-| power_1244 | at most 36 mW | 13.10 | | | schematic, power bench | met |
-| power_saving_155 | at least 1.5 mW | 2.81 (155.52 MHz mode 10.29 mW, 622.08 MHz mode 11.37 mW) | | | schematic, power bench | met |
-| duty_low | at least 47 % | 46.93 (30 samples; nominal 49.80) | 43.31 by hand, 30 samples (nominal 50.13) | 48.27 by hand, 30 samples (nominal 50.05) | schematic, buffer bench | pending: correctors not settled within the 8 ns read |
-| duty_high | at most 53 % | 52.18 (30 samples; nominal 50.27) | 56.62 by hand, 30 samples (nominal 51.14) | 51.49 by hand, 30 samples (nominal 50.25) | schematic, buffer bench | met in CI; the hand run at slow is listed |
-| lock_typical | loop.locked = 1 | 0: settling run locked (offset -12.0 ps, spread 0.09 ps), transistor cycles 32 in every fb period but a correction of 2.13 against 0.5 to 2 | | | schematic, two-run form | pending: a current into vctrl from the oscillator side |
-| lock_corners | loop.locked = 1 at every corner | 0 | 0: settling run locked (5.0 ps, 0.10 ps), correction -19.8 | 1: offset -18.3 ps, spread 0.03 ps, correction 1.16 | schematic, two-run form | pending: as lock_typical |
-| model_agreement | at most 20 % | 9.7 (offset difference 6.2 ps) | 9.5 (-3.3 ps) | 17.1 (11.2 ps) | model against the settling run | met |
+| ref_spur | at most -40 dBc | -66.6 | -61.6 | -67.2 | schematic, spur bench with the measured Kvco | met |
+| power_1244 | at most 36 mW | 13.05 | | | schematic, power bench | met |
+| power_saving_155 | at least 1.5 mW | 2.77 (155.52 MHz mode 10.27 mW, 622.08 MHz mode 11.33 mW) | | | schematic, power bench | met |
+| duty_low | at least 47 % | 47.93 (30 samples; nominal 49.48) | 46.82 by hand, 30 samples (nominal 49.67) | 48.64 by hand, 30 samples (nominal 49.88) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
+| duty_high | at most 53 % | 50.95 (30 samples; nominal 49.62) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.06) | schematic, buffer bench | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.29 ps, correction 1.34 | | | schematic, two-run form | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.3 ps, spread 0.26 ps, correction 1.64 | 1: offset -18.4 ps, spread 0.14 ps, correction 1.16 | schematic, two-run form | met |
+| model_agreement | at most 20 % | 8.0 (offset difference 6.5 ps) | 13.8 (-2.1 ps) | 17.2 (11.2 ps) | model against the settling run | met |
 | logic_bench | 0 failures | 0 of 18 cases | | | logic around the model, on the typical and slow fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
 | bringup_cases | 0 failures | none | | | model | pending: bring-up code not built |
 | pump_offset (project) | at most 20 ps | 8.2 | 17.5 | 16.6 | schematic, spur bench | met |
-| kvco_lock (project) | at least 215 MHz/V | 292.2 | 303.0 | 274.6 | schematic, vco bench | met |
-| vco_startup_gain (project) | at least 3 | 3.98 | 3.29 | 4.73 | schematic, vco bench | met |
+| kvco_lock (project) | at least 215 MHz/V | 289.4 | 308.3 | 265.0 | schematic, vco bench | met |
+| vco_startup_gain (project) | at least 3 | 3.97 | 3.29 | 4.72 | schematic, vco bench | met |
 | divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | schematic, vco bench | met |
-| pad_edge (project) | at most 15 % of the period | 10.39 | 14.47 | 7.53 | schematic, buffer bench (nominal) | met |
+| pad_edge (project) | at most 15 % of the period | 10.39 | 14.46 | 7.53 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
 | tspc_delay_fall (project) | at most 345 ps | 137.7 | 188.0 | 104.2 | schematic | met |
 | tspc_duty (project) | 45 to 55 % | 48.9 | 48.6 | 49.2 | schematic | met |
 
-The slow and fast mismatch figures of the duty rows come from `signoff sim signoff/ambrate.toml buffer --corner C --samples 30` (the command of `make buffer-mismatch`), run before commit 7097f86 changed the fine trim's restart, which acts only at a rate change. Both faults were caught: fault_circuit_model by loop_peaking on the model bench and fault_logic by logic_bench.
+Both faults were caught: fault_circuit_model by loop_peaking on the model bench and fault_logic by logic_bench. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`).
 
-The oscillator's tail runs at 6.1 mA at typical, 5.2 mA at slow and 7.1 mA at fast, above the plan's 4 to 5 mA, because a start-up gain of 3 at slow needs 5.1 mA there and the rppd reference follows the corner. The reference spur comes from 117 to 849 uV of ripple on vctrl at the three lock points, with the Kvco measured there. The drift run (`make drift`, `doc/drift.rst`) keeps every lock voltage inside the pump's window, with a least margin of 0.070 V.
+The loop's settling offsets of -17.3 ps at typical and -18.4 ps at fast stand close to the 20 ps of the lock rule. In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+
+The oscillator's tail runs at 6.1 mA at typical, 5.1 mA at slow and 7.1 mA at fast, above the plan's 4 to 5 mA, because a start-up gain of 3 at slow needs 5.1 mA there and the rppd reference follows the corner. The oscillator now starts from its own enable (doc/failures/model-oscillator-start.md), in 8.6, 3.6 and 12.4 ns at typical, slow and fast. The reference spur comes from 115 to 850 uV of ripple on vctrl at the three lock points, with the Kvco measured there. The drift run (`make drift`, `doc/drift.rst`) keeps every lock voltage inside the pump's window, with a least margin of 0.070 V, and was run before the tank decks' presets.
 
 The settling run's lock transient at typical from that run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. That run ended in SIGNOFF FAIL only because two pending rows, model_agreement and duty_high, had nothing failing under them once the settling run's step was shortened and the duty samples were drawn at typical. Both rows have since been taken out of the list, which is the only change to what that run judged.
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. That run ended in SIGNOFF OPEN.
 
 ### CI run time
 
-`.ci/run` on commit 9a41e6e took 57 minutes of wall time on 8 cores. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit 078af6f took 58 minutes of wall time on 8 cores, with a `make loop-typical` run in a second clean clone and 30 buffer samples at fast beside it. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 7159 (2282 to 2492 a corner) |
-| buffer | 3 nominal and 30 samples | 2493 (58 to 93 a run) |
-| vco | 3 corners | 872 |
-| model | 3 corners | 727 |
-| spur | 3 corners | 674 |
-| power | typical | 608 |
-| logic | once | 166 |
-| faults | model bench at 3 corners, logic bench once | 917 |
+| loop | 3 corners | 4969 (1610 to 1728 a corner) |
+| buffer | 3 nominal and 30 samples | 5111 (124 to 217 a run) |
+| model | 3 corners | 1288 (409 to 440 a corner) |
+| vco | 3 corners | 984 |
+| spur | 3 corners | 554 |
+| power | typical | 524 |
+| logic | once | 120 |
+| faults | model bench at 3 corners, logic bench once | 1114 (model bench 327 to 349 a corner, logic bench 96) |
 | tspc | 3 corners | under 10 |
 
-The sum is about 13,620 s, 3.8 hours of CPU, against the 3.5 hours that would let CI end inside 120 minutes on a 2-core machine. This stands in `signoff/pending` as ci_cpu_budget.
+The sum is about 14,670 s, 4.1 hours of CPU, against the 3.5 hours that would let CI end inside 120 minutes on a 2-core machine. This stands in `signoff/pending` as ci_cpu_budget. Each sample of the buffer bench is now read once its own correctors have settled, which made that bench the largest.
 
 ## Getting started
 
@@ -91,7 +93,7 @@ On a fresh machine, from the project's root:
 | the tests | `make test` |
 | the closed loop at typical, writing the lock transient to `build/plots/lock_transient.png` | `make loop-typical` |
 
-Both install the Python packages of `requirements.txt` first. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
+Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone of commit 078af6f with an empty HOME: `make test` as part of CI, and `make loop-typical`, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
 
 Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
@@ -126,11 +128,11 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
 The model bench (`benches/loop.py model`) measures the blocks at its corner through its own plain decks (pump current against vctrl, the detector's reset pulse and static offset, the filter, the tuning curves of the searched band and a band six codes away, the divider delays, and the start-up times), writes the fit, and computes bandwidth and peaking from the linear loop at the lock point of the searched band. `doc/model.rst` describes the fit and the edge model.
 
-The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model), with a 50 ps maximum step, which stayed within 2 ps of a 10 ps step. The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2.5 us. The second run is ten reference cycles of the whole transistor deck (`benches/whole.sp`) started in lock, with every divider stage preset by .ic and the reference placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
+The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with a 20 ps maximum step. The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, and so are vctrl, the varactor gates, vb, the tail's cascode bias and iref_vco, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
 
 `loop.locked` is 1 when, over the last 50 reference cycles of the settling run, the phase error at the detector's inputs stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction whose charge on the filter lies between 0.5 and 2 times Icp times the summed phase error. Figures named `loop.settle_*` come from the settling run, `loop.cycles_*` from the transistor cycles and `loop.fit_*` from the block runs that the fit uses.
 
-The whole transistor deck costs about 12 to 18 s of one core for each ns, so a whole transistor settling run of 2.5 us would take eight hours or more. `make transistor-settling STOP_US=0.4` runs a shorter one, and `doc/transistor_settling.rst` records what it showed.
+The whole transistor deck with the output path costs about 12 to 18 s of one core for each ns, so a whole transistor settling run of 2 us would take seven hours or more. `make transistor-settling STOP_US=0.4` runs a shorter one, and `doc/transistor_settling.rst` records what it showed.
 
 ## Logic
 

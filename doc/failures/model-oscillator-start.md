@@ -33,7 +33,7 @@ The largest cycle amplitude is 0.15 % (typical), 0.04 % (slow) and 0.43 % (fast)
 The bypass currents flow inside the existing branches, in parallel with M3 and M5, and add nothing to the supply. While en is low with the bias running, the cell draws the full tail current through M17. In the sequencer that state lasts the 1.65 us of BIAS.
 
 ## Start-up decks
-The start-up run is split at vco_en. benches/fit_start.sp runs the bias from its enable to 1.65 us at a 100 ps maximum step with the oscillator held off, and writes its node voltages with ngspice's wrnodev as state.ic. benches/fit_start_vco.sp starts from that state (included through corner.spice) at the project's 4 ps step, enables the oscillator at 0.2 ns and runs 80 ns. ambrate/startup.py runs both and measures the two start times. It refuses a tank that never starts, a run that ends while the amplitude still moves by more than 0.5 % over its last 3 ns, and a missing wave or state file.
+The start-up run is split at vco_en. benches/fit_start.sp runs the bias from its enable to 1.65 us at a 100 ps maximum step with the oscillator held off, and writes its node voltages with ngspice's wrnodev as state.ic. benches/fit_start_vco.sp starts from that state (included through corner.spice) at the project's 4 ps step, enables the oscillator at 0.2 ns and runs 30 ns in the model bench (80 ns in the runs below; the latest start, 12.4 ns at fast, leaves the last 3 ns settled). ambrate/startup.py runs both and measures the two start times. It refuses a tank that never starts, a run that ends while the amplitude still moves by more than 0.5 % over its last 3 ns, and a missing wave or state file.
 
 A single deck cannot do both. At a 100 ps step throughout, it stopped with "timestep too small" once any tank swung, which looks like the varactor limit described in "Oscillator deck stopped at fast by the start-up kick", section Cause. At 4 ps throughout, the 1.65 us of bias would take hours.
 
