@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from .measure import MeasureError, crossings
+from .measure import MeasureError
 
 BANDS = 16
 
@@ -125,21 +125,6 @@ def settling_time(time, value, start, band=0.05):
     if not len(outside):
         return 0.0
     return float(time[outside[-1] + 1] - start)
-
-
-def oscillator_start(time, difference, start, share=0.9, least=0.3):
-    """Time from start until the tank's cycle amplitude first reaches share of its final value."""
-    time, difference = np.asarray(time, dtype=float), np.asarray(difference, dtype=float)
-    edges = crossings(time, difference, 0.0, "rise")
-    edges = edges[edges > start]
-    if len(edges) < 4:
-        raise MeasureError(f"the tank made {len(edges)} cycles after its enable: it never started")
-    amplitudes = np.array([np.ptp(difference[(time >= a) & (time < b)]) / 2 for a, b in zip(edges[:-1], edges[1:])])
-    final = float(np.mean(amplitudes[-3:]))
-    if final < least:
-        raise MeasureError(f"the tank reached only {final:.3f} V of amplitude after its enable: it never started")
-    reached = np.nonzero(amplitudes >= share * final)[0]
-    return float(edges[reached[0]] - start)
 
 
 # OSCILLATOR BANDS

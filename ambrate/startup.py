@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import fit, measure, plan, spicerun
+from . import fit, measure, plan, spicerun, tuning
 from .measure import MeasureError
 
 # BIAS PART
@@ -22,14 +22,6 @@ def bias_start(path, start=BIAS_ON):
     return fit.settling_time(wave["time"], wave["i(vsense_cp)"], start)
 
 
-def cycle_amplitudes(time, difference):
-    """Rising zero crossings of the tank's differential voltage and half the swing of each cycle."""
-    edges = measure.crossings(time, difference, 0.0, "rise")
-    amplitudes = np.array([np.ptp(difference[(time >= first) & (time < second)]) / 2
-                           for first, second in zip(edges[:-1], edges[1:])])
-    return edges[:-1], amplitudes
-
-
 def oscillator_start(path, enable, share=SETTLED, steady=STEADY, least=LEAST):
     """Time from the oscillator enable until the tank's cycle amplitude stays within share of its settled value.
 
@@ -38,7 +30,11 @@ def oscillator_start(path, enable, share=SETTLED, steady=STEADY, least=LEAST):
     """
     wave = measure.read_wrdata(path, ["v(tankp)", "v(tankn)"])
     time, difference = wave["time"], wave["v(tankp)"] - wave["v(tankn)"]
-    starts, amplitudes = cycle_amplitudes(time, difference)
+    try:
+        edges, amplitudes = tuning.cycle_amplitudes(time, difference)
+    except MeasureError as error:
+        raise MeasureError(f"{error}: it never started") from None
+    starts = edges[:-1]
     keep = starts > enable
     starts, amplitudes = starts[keep], amplitudes[keep]
     if len(starts) < 4:

@@ -4,7 +4,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ambrate import measure
 from ambrate.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location("buffer_bench", Path(__file__).resolve().parent.parent / "benches" / "buffer.py")

@@ -134,20 +134,6 @@ def test_still_moving_fails():
         fit.settling_time(time, 1 + np.sin(time / 1e-7), 0.0)
 
 
-def test_oscillator_start():
-    time = np.arange(0, 20e-9, 2e-12)
-    envelope = np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / 2e-9), 0.0)
-    difference = envelope * np.sin(2 * np.pi * 5e9 * time) + 1e-4 * np.sin(2 * np.pi * 5e9 * time)
-    assert fit.oscillator_start(time, difference, 1e-9) == pytest.approx(2e-9 * math.log(10), abs=0.25e-9)
-
-
-def test_dead_tank_fails():
-    time = np.arange(0, 20e-9, 2e-12)
-    difference = 2e-3 * np.exp(-time / 1e-9) * np.sin(2 * np.pi * 5e9 * time)
-    with pytest.raises(MeasureError):
-        fit.oscillator_start(time, difference, 1e-9)
-
-
 # BANDS
 
 def synthetic(band, vctrl):
