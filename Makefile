@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift crossings buffer-mismatch clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch clean
 
 all: netlist
 
@@ -72,6 +72,11 @@ drift: netlist
 	for corner in typical slow fast; do \
 	  signoff sim signoff/ambrate.toml drift --corner $$corner --out build/signoff/drift_$$corner || exit 1; \
 	done
+
+# Supply power in all three modes at typical; CI's power bench runs only the two that its
+# rows read.
+power-rates: netlist
+	POWER_ALL_RATES=1 signoff sim signoff/ambrate.toml power --corner typical --out build/signoff/power_rates
 
 # signoff draws the buffer bench's mismatch samples at typical, so the other two corners
 # get their 30 samples here (about 90 minutes of one core a corner)

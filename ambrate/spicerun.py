@@ -62,13 +62,21 @@ def run_deck(corner, deck, name, params=None, includes=(), timeout=1800):
     settings = [f".param {key}={value:.9g}" if isinstance(value, (int, float)) else f".param {key}={value}"
                 for key, value in (params or {}).items()]
     (folder / "settings.spice").write_text("\n".join(["* set by the bench script"] + settings) + "\n")
+    before = _children_seconds()
     try:
         done = subprocess.run(["ngspice", "-b", str(ROOT / "benches" / deck)], cwd=folder,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    # The run's own CPU time, for the CI budget (README).
+    (folder / "cpu_s.txt").write_text(f"{_children_seconds() - before:.2f}\n")
     _check(name, done, folder / "ngspice.log")
     return folder
+
+
+def _children_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
 
 
 def cpu_seconds():

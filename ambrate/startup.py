@@ -6,7 +6,10 @@ from .measure import MeasureError
 # BIAS PART
 BIAS_ON = 0.2e-9
 BIAS_WAIT = 1.65e-6        # the sequencer's BIAS state
-BIAS_STEP = 100e-12        # nothing oscillates before the oscillator enable
+# Nothing oscillates before the oscillator enable. Against a 100 ps step, 1 ns moved the
+# bias start by 0.5 to 1 ns at the three corners and no node of the state by more than
+# 0.15 mV, for an eighth of the CPU time (doc/model.rst).
+BIAS_STEP = 1e-9
 
 # OSCILLATOR PART
 VCO_ON = 0.2e-9

@@ -2,7 +2,6 @@
 """Duty cycle and edges at the pad for each rate, on one mismatch sample."""
 
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -23,18 +22,38 @@ STATES = Path(__file__).resolve().parent / "buffer_states"
 # own correctors have settled, that is until the pad duties of the last three pairs of whole
 # cycles lie within SETTLED_PCT of each other. The next chain stage loads the tap differently
 # in alternate cycles, so duties are taken in pairs. A sample's tap corrector hardly moves
-# until its averaging filters have followed the new duty, so a short run can look settled,
-# and each run is as long as a sample's corrector takes at that rate (five runs of five
-# periods at 1244.16 MHz, four at 622.08 MHz and two at 155.52 MHz in the 30 typical samples
-# of commit 3813be6). Loading the kit's models costs about 10 s a run, far more than the
-# simulation, so fewer and longer runs save most of the time. The fine trim takes
+# until its averaging filters have followed the new duty, so a short run can look settled.
+# The first run of a rate is therefore as long as most samples' correctors take (in runs of
+# five periods, the 25 typical samples of one hand run took 20 to 30 periods at 1244.16 MHz,
+# 15 to 20 at 622.08 MHz and 10 at 155.52 MHz, with a few longer), and later runs add five
+# periods at a time, so that a slow sample pays for what it needs and no more. Each run
+# costs about 2.5 s of CPU to read its netlist and find its start. The fine trim takes
 # microseconds and stays near its nominal vt in every run.
-PERIODS = {0: 25, 1: 20, 2: 10}
-RUNS = {0: 4, 1: 4, 2: 4}
+FIRST_PERIODS = {0: 20, 1: 15, 2: 10}
+MORE_PERIODS = {0: 5, 1: 5, 2: 5}
+MOST_PERIODS = {0: 100, 1: 80, 2: 40}
+# BUFFER_SETTLING=1 writes the nominal states in runs of these lengths.
+SETTLING_PERIODS = {0: 25, 1: 20, 2: 10}
 SETTLING_RUNS = 10
+# Largest time step, as a fraction of the tap period. At 1244.16 and 622.08 MHz a fiftieth
+# read one sample's settled duty 0.05 and 0.07 % below a two-hundredth, against 0.01 % at a
+# hundredth, for 34 and 27 % less CPU; the runs at 155.52 MHz take their steps from the
+# edges and cost the same at a hundredth, where a fiftieth read 0.3 % off
+# (doc/failures/buffer-cpu-budget.md).
+STEPS_PER_PERIOD = {0: 50, 1: 50, 2: 100}
 SETTLED_PCT = 0.05
 NOMINAL_SETTLED_PCT = 0.01
 MEASURED = 2
+
+
+def run_lengths(rate, settling=False):
+    """Periods of each run that a rate may take, in order."""
+    if settling:
+        return [SETTLING_PERIODS[rate]] * SETTLING_RUNS
+    lengths = [FIRST_PERIODS[rate]]
+    while sum(lengths) + MORE_PERIODS[rate] <= MOST_PERIODS[rate]:
+        lengths.append(MORE_PERIODS[rate])
+    return lengths
 
 
 def rate_settings(rate, corner, periods, whole_state):
@@ -43,7 +62,7 @@ def rate_settings(rate, corner, periods, whole_state):
     settings = {f"en{index}": bit for index, bit in enumerate(taps)}
     settings.update({f"seg{index}": bit for index, bit in enumerate(segments) if index})
     settings.update(obias1=obias[0], obias0=obias[1], period=period, t_stop=periods * period,
-                    whole_state=int(whole_state))
+                    t_step=period / STEPS_PER_PERIOD[rate], whole_state=int(whole_state))
     return settings
 
 
@@ -115,30 +134,32 @@ def end_state(path):
             if name.startswith("v(") and "#" not in name and not name.endswith("_src)")}
 
 
-def write_state(state, path):
-    lines = ["* node voltages at the end of a run of benches/buffer.sp, written by benches/buffer.py\n"]
+def write_state(state, path, title="* node voltages at the end of a run of benches/buffer.sp, written by benches/buffer.py"):
+    lines = [title + "\n"]
     lines += [f".ic {name}={value:.6g}\n" for name, value in sorted(state.items())]
     Path(path).write_text("".join(lines))
 
 
 def settle_rate(corner, rate, settling):
-    """(duty, edge) at the pad of one rate once its correctors have settled."""
+    """(duty, edge, runs, periods) at the pad of one rate once its correctors have settled."""
     nominal = STATES / f"{corner.name}_rate{rate}.spice"
     state = nominal if nominal.is_file() else None
     if state is None and not settling:
         raise MeasureError(f"no start state {nominal.name}: run the bench with BUFFER_SETTLING=1")
     period = 1e-6 / plan.RATE_MHZ[rate]
     pairs = []
-    for run in range(SETTLING_RUNS if settling else RUNS[rate]):
+    schedule = run_lengths(rate, settling)
+    for run, periods in enumerate(schedule):
         name = f"rate{rate}_{run}"
-        params = rate_settings(rate, corner, PERIODS[rate], state is not None)
+        params = rate_settings(rate, corner, periods, state is not None)
         folder = spicerun.run_deck(corner, DECK, name, params=params, includes=[state] if state else [])
         wave = measure.read_wrdata(folder / "pad.txt", ["v(clk_out)", f"v(tap{rate})"])
         # A nominal run waits for its tap, since its fine trim takes microseconds.
         watched = wave[f"v(tap{rate})"] if settling else wave["v(clk_out)"]
         pairs.extend(pair_duties(wave["time"], watched, corner.vdd))
         state = corner.folder / f"{name}_end.spice"
-        write_state(end_state(folder / "state.raw"), state)
+        last = end_state(folder / "state.raw")
+        write_state(last, state)
         (folder / "state.raw").unlink()
         if settled(pairs, (NOMINAL_SETTLED_PCT if settling else SETTLED_PCT) / 100):
             break
@@ -146,10 +167,11 @@ def settle_rate(corner, rate, settling):
         raise MeasureError(f"rate {rate} not settled after {run + 1} runs: last pairs at "
                            + ", ".join(f"{100 * pair:.2f}" for pair in pairs[-3:]) + " %")
     if settling:
-        shutil.copyfile(state, nominal)
+        write_state(last, nominal, f"* node voltages at the end of a nominal run of benches/buffer.sp at {corner.name} "
+                                   "(schematic), written by benches/buffer.py with BUFFER_SETTLING=1")
         print(f"# start state {nominal.name} after {run + 1} runs", flush=True)
     duty, edge = pad_figures(wave["time"], wave["v(clk_out)"], corner.vdd, period, MEASURED)
-    return duty, edge, run + 1
+    return duty, edge, run + 1, sum(schedule[:run + 1])
 
 
 def main():
@@ -159,12 +181,13 @@ def main():
     duties = {}
     edges = []
     for rate in (0, 1, 2):
-        duty, edge, runs = settle_rate(corner, rate, settling)
+        duty, edge, runs, periods = settle_rate(corner, rate, settling)
         duties[rate] = 100 * duty
         edges.append(100 * edge)
         figure(f"duty_{int(plan.RATE_MHZ[rate])}_pct", duties[rate])
         figure(f"edge_{int(plan.RATE_MHZ[rate])}_pct", 100 * edge)
         figure(f"runs_{int(plan.RATE_MHZ[rate])}", runs)
+        figure(f"periods_{int(plan.RATE_MHZ[rate])}", periods)
     figure("duty_min_pct", measure.worst(duties.values(), "min"))
     figure("duty_max_pct", measure.worst(duties.values(), "max"))
     figure("edge_max_pct", measure.worst(edges, "max"))

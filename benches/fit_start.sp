@@ -4,7 +4,7 @@ Ambrate start-up, first part: the bias cell from its enable, with the oscillator
 * DEFAULTS
 .param bias_on=0.2n        $ bias_en edge, half way up
 .param stop=1.65u          $ the oscillator enable, where the second part takes over
-.param maxstep=100p
+.param maxstep=1n
 .param edge=40p
 .param source_ohms=200
 .param vctrl_ohms=100k

@@ -22,7 +22,9 @@ FILTER_CURRENT = 10e-6
 # settled frequency at typical, so frequencies are read from 2.5 ns.
 TUNING_STOP = 4.0e-9
 TUNING_SETTLE = 2.5e-9
-CHAIN_STOP = 8.2e-9        # the preset chain gives its first fb edge near 7 to 7.6 ns
+# The preset chain gives its first rising fb edge near 4.3 to 4.9 ns, after which every
+# stage has risen once past TUNING_SETTLE, where the stage delays are read.
+CHAIN_STOP = 6.0e-9
 # Tuning points either side of vmid. Lock lands within 0.22 V of vmid, and at vctrl
 # 0.3 V the fast corner's varactors can stop the oscillator deck's time step.
 INNER = 0.1
@@ -35,8 +37,11 @@ START_ERROR = 100e-12      # fb lags the reference at the first edge
 SETTLE_STOP = 2.0e-6
 # The fitted oscillator is a phase integrator, but the pump's pulses are not. Against 10 ps,
 # a 50 ps maximum step read the filter's pull-in tail about 6 ps too negative by 1.3 us at
-# typical, and 20 ps stayed within 0.4 ps.
-SETTLE_STEP = 20e-12
+# typical, and 20 ps stayed within 0.4 ps. The deck's tighter local error (trtol = 1) puts
+# the steps on the edges instead: at 80 ps the typical run's offset came out -17.30 ps
+# against -17.34 ps at 20 ps, within 0.75 ps of it at every cycle, for 28 % less CPU
+# (doc/failures/cp-offset-drift.md).
+SETTLE_STEP = 80e-12
 
 # TRANSISTOR CYCLES
 CYCLES = 10

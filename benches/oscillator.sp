@@ -67,11 +67,18 @@ xwdiv8 0 div8 wires_tspc_div2
 .endif
 
 * The TSPC stages have dynamic nodes with no DC solution at slow and fast, so each
-* starts in its clock-high state.
+* starts in a defined state. Without the chain, div4 and div8 start high in their
+* clock-high state, as the band and power benches' counts expect.
+.if (chain == 0)
 .ic v(xdiv4.qb)={vdd} v(xdiv4.x)=0 v(xdiv4.y)=0 v(xdiv4.n1)={vdd} v(xdiv4.qi)=0 v(div4)={vdd}
 .ic v(xdiv8.qb)={vdd} v(xdiv8.x)=0 v(xdiv8.y)=0 v(xdiv8.n1)={vdd} v(xdiv8.qi)=0 v(div8)={vdd}
+.endif
 
+* With the chain, the stages start as benches/whole.sp starts them (see there), so that
+* fb first falls about 1 ns in and first rises near 4.3 ns.
 .if (chain == 1)
+.ic v(xdiv4.qb)=0 v(xdiv4.x)=0 v(xdiv4.y)={vdd} v(xdiv4.n1)={vdd} v(xdiv4.qi)={vdd} v(div4)=0
+.ic v(xdiv8.qb)=0 v(xdiv8.x)={vdd} v(xdiv8.y)={vdd} v(xdiv8.n1)={vdd} v(xdiv8.qi)={vdd} v(div8)=0
 xtap1 vdd 0 0 div8 tap1 aon1 tapbuf
 xwtap1 0 tap1 aon1 wires_tapbuf
 xdiv16 vdd 0 div8 div16 tspc_div2
@@ -82,8 +89,8 @@ xtap2 vdd 0 0 fb tap2 aon2 tapbuf
 xwtap2 0 tap2 aon2 wires_tapbuf
 xfb2 vdd 0 fb fb2 tspc_div2
 xwfb2 0 fb2 wires_tspc_div2
-.ic v(xdiv16.qb)={vdd} v(xdiv16.x)=0 v(xdiv16.y)=0 v(xdiv16.n1)={vdd} v(xdiv16.qi)=0 v(div16)={vdd}
-.ic v(xdiv32.qb)={vdd} v(xdiv32.x)=0 v(xdiv32.y)=0 v(xdiv32.n1)={vdd} v(xdiv32.qi)=0 v(fb)={vdd}
+.ic v(xdiv16.qb)=0 v(xdiv16.x)={vdd} v(xdiv16.y)={vdd} v(xdiv16.n1)={vdd} v(xdiv16.qi)={vdd} v(div16)=0
+.ic v(xdiv32.qb)={vdd} v(xdiv32.x)=0 v(xdiv32.y)={vdd} v(xdiv32.n1)=0 v(xdiv32.qi)=0 v(fb)={vdd}
 .ic v(xfb2.qb)={vdd} v(xfb2.x)=0 v(xfb2.y)=0 v(xfb2.n1)={vdd} v(xfb2.qi)=0 v(fb2)={vdd}
 .endif
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Supply power of the whole transistor deck in lock at each rate, with the output path preset."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -101,8 +102,15 @@ def run_rate(corner, band, rate, vlock, ref_delay):
     return corner.vdd * current, rate_hz, lag, float(drift[1] - drift[0]), float(wave["v(vctrl)"][-1] - vlock)
 
 
+# The rows read the 1244.16 and 155.52 MHz modes. The 622.08 MHz mode costs about 165 s of
+# CPU, so CI leaves it out and 'make power-rates' (POWER_ALL_RATES=1) runs all three.
+RATES = (0, 2)
+ALL_RATES = (0, 1, 2)
+
+
 def main():
     corner = spicerun.Corner.from_environment()
+    rates = ALL_RATES if os.environ.get("POWER_ALL_RATES") == "1" else RATES
 
     # PRESET BAND AND LOCK
     band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
@@ -113,7 +121,7 @@ def main():
 
     # RATES
     powers = {}
-    for rate in (0, 1, 2):
+    for rate in rates:
         powers[rate], rate_hz, lag, drift, vctrl_change = run_rate(corner, band, rate, vlock, ref_delay)
         name = int(plan.RATE_MHZ[rate])
         figure(f"p{name}_mw", powers[rate] * 1e3)

@@ -10,7 +10,7 @@ Ambrate settling run: transistor detector, pump, filter and bias around a fitted
 .param lead0=0             $ fb lead at the start, ps against an exact fref from time zero
 .param ref_delay=1.6075n   $ first reference edge, half way up
 .param stop=2.5u
-.param maxstep=20p
+.param maxstep=80p
 .param trim=3
 .param edge=40p            $ reference and control edges, 0 to 100 %
 .param source_ohms=200     $ reference driver and logic outputs
@@ -67,7 +67,9 @@ xwfb 0 fb wires_tspc_div2
 .ic v(vctrl)={vlock} v(xlpf.zero)={vlock} v(lead)={lead0}
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
 
-.options method=trap
+* Seven times tighter local error than ngspice's default, so that the steps gather on the
+* reference, fb and pump edges and the long step serves only between them.
+.options method=trap trtol=1
 .save v(ref_clk) v(fb) v(vctrl) v(lead)
 .tran 1p {stop} 0 {maxstep}
 

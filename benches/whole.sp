@@ -8,7 +8,7 @@ Ambrate whole transistor deck: every analog block, the coil and the wire loads, 
 .param vlock=0.6           $ the filter's inner node at the start, and vctrl once the tank runs
 .param vstep=0             $ vctrl's rise as the tank starts
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
-.param ref_delay=7n        $ first reference edge, half way up
+.param ref_delay=4.2n      $ first reference edge, half way up; fb first rises near 4.3 ns
 .param stop=80n
 .param maxstep=4p
 .param kick=0.05           $ half the tank's starting difference, sets the first amplitude
@@ -133,14 +133,20 @@ xana vdd 0 ref_clk ext_clk bias_en vco_en cp_en hold bypass band0 band1 band2 ba
 .ic v(xana.xpfd.qn_dn)={vdd} v(xana.xpfd.dis_dn)={vdd} v(xana.xpfd.disn_dn)=0
 
 * The TSPC stages' dynamic nodes have no DC solution at slow and fast, and ngspice then
-* finds no operating point. Each chain stage starts in the state just after a rising clock
-* edge, with its clock high (every output high), and the reference's counting divider,
-* whose clock starts low, in the matching state with its clock low.
+* finds no operating point, so every stage starts in a defined state. div2 starts high.
+* div4, div8 and div16 start low and about to rise, div4 just after a rising clock edge
+* and the others with their clocks low, and fb starts high with its clock low. On div2's
+* first rising edge the chain ripples up and fb falls, about 1 ns in, and fb first rises
+* 16 oscillator cycles later, near 4.3 ns, rather than 32 cycles later with every stage
+* high. The ten cycles and the filter's charge, read a quarter period ahead of the first
+* fb edge, then begin after the tank's start (about 2 ns). fb's counting divider and the
+* reference's start as before: the first in its clock-high state, the reference's, whose
+* clock starts low, in the matching state with its clock low.
 .ic v(xana.div2)={vdd}
-.ic v(xana.xdiv4.qb)={vdd} v(xana.xdiv4.x)=0 v(xana.xdiv4.y)=0 v(xana.xdiv4.n1)={vdd} v(xana.xdiv4.qi)=0 v(xana.div4)={vdd}
-.ic v(xana.xdiv8.qb)={vdd} v(xana.xdiv8.x)=0 v(xana.xdiv8.y)=0 v(xana.xdiv8.n1)={vdd} v(xana.xdiv8.qi)=0 v(xana.div8)={vdd}
-.ic v(xana.xdiv16.qb)={vdd} v(xana.xdiv16.x)=0 v(xana.xdiv16.y)=0 v(xana.xdiv16.n1)={vdd} v(xana.xdiv16.qi)=0 v(xana.div16)={vdd}
-.ic v(xana.xdiv32.qb)={vdd} v(xana.xdiv32.x)=0 v(xana.xdiv32.y)=0 v(xana.xdiv32.n1)={vdd} v(xana.xdiv32.qi)=0 v(fb)={vdd}
+.ic v(xana.xdiv4.qb)=0 v(xana.xdiv4.x)=0 v(xana.xdiv4.y)={vdd} v(xana.xdiv4.n1)={vdd} v(xana.xdiv4.qi)={vdd} v(xana.div4)=0
+.ic v(xana.xdiv8.qb)=0 v(xana.xdiv8.x)={vdd} v(xana.xdiv8.y)={vdd} v(xana.xdiv8.n1)={vdd} v(xana.xdiv8.qi)={vdd} v(xana.div8)=0
+.ic v(xana.xdiv16.qb)=0 v(xana.xdiv16.x)={vdd} v(xana.xdiv16.y)={vdd} v(xana.xdiv16.n1)={vdd} v(xana.xdiv16.qi)={vdd} v(xana.div16)=0
+.ic v(xana.xdiv32.qb)={vdd} v(xana.xdiv32.x)=0 v(xana.xdiv32.y)={vdd} v(xana.xdiv32.n1)=0 v(xana.xdiv32.qi)=0 v(fb)={vdd}
 .ic v(xana.xfb2.qb)={vdd} v(xana.xfb2.x)=0 v(xana.xfb2.y)=0 v(xana.xfb2.n1)={vdd} v(xana.xfb2.qi)=0 v(xana.fb2)={vdd}
 .ic v(xana.xfb4.qb)={vdd} v(xana.xfb4.x)=0 v(xana.xfb4.y)=0 v(xana.xfb4.n1)={vdd} v(xana.xfb4.qi)=0 v(clk_fbc)={vdd}
 .ic v(xana.xref2.qb)={vdd} v(xana.xref2.x)=0 v(xana.xref2.y)={vdd} v(xana.xref2.n1)=0 v(xana.xref2.qi)=0 v(xana.ref2)={vdd}

@@ -45,7 +45,7 @@ parameters and reads what it wrote.
    * - ``bias_start_s``, ``vco_start_s``
      - ``fit_start.sp``, then ``fit_start_vco.sp`` (through ``ambrate.startup``)
      - bias_en at 0.2 ns with the pump as the bias cell's load, run to 1.65 us (the
-       sequencer's BIAS state) at a 100 ps step; iref_cp within 5 % of its final value.
+       sequencer's BIAS state) at a 1 ns step; iref_cp within 5 % of its final value.
        The second run starts from the node voltages at 1.65 us, raises vco_en with a 2 fC
        kick and runs 30 ns at the 4 ps step; the time until every cycle's amplitude stays
        within 2 % of the mean over the last 3 ns
@@ -95,8 +95,13 @@ own settled error, because the linear loop has no static offset.
 
 Cold start runs the logic's cocotb bench around the model on ``fit.json``
 (``ambrate.model.cold_start``) and prints ``model.cold_lock_us``. The start-up run is
-split at vco_en, because a 100 ps step that covers the bias cell's 1.65 us stops the run
-once the tank swings.
+split at vco_en, because a step long enough to cover the bias cell's 1.65 us stops the run
+once the tank swings. The bias part's 1 ns step was compared with 100 ps by hand on the
+model bench's own decks (schematic, 2026-12-21): bias start 438.1 against 438.6 ns at
+slow, 118.0 against 117.2 ns at fast and 227.9 against 226.9 ns at typical; no node of
+the state at 1.65 us differed by more than 0.15 mV, and the oscillator part run from
+either state at slow started within one tank cycle (3.42 against 3.62 ns). The bias part
+took 13 CPU s instead of 99.
 
 Agreement on the phase step
 ---------------------------

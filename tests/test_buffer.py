@@ -146,3 +146,12 @@ def test_state_file_sets_every_node(tmp_path):
     lines = (tmp_path / "state.spice").read_text().splitlines()
     assert lines[0].startswith("* ") and "benches/buffer.py" in lines[0]
     assert lines[1:] == [".ic v(a)=1.25", ".ic v(x1.b)=0.5"]
+
+
+def test_runs_add_short_runs_up_to_the_longest_wait():
+    lengths = buffer_bench.run_lengths(0)
+    assert lengths[0] == buffer_bench.FIRST_PERIODS[0]
+    assert set(lengths[1:]) == {buffer_bench.MORE_PERIODS[0]}
+    assert sum(lengths) <= buffer_bench.MOST_PERIODS[0] < sum(lengths) + buffer_bench.MORE_PERIODS[0]
+    # the nominal settling keeps its own runs, which wrote the committed start states
+    assert buffer_bench.run_lengths(2, settling=True) == [buffer_bench.SETTLING_PERIODS[2]] * buffer_bench.SETTLING_RUNS

@@ -39,6 +39,8 @@ def test_run_deck_known_answer(tmp_path):
     folder = spicerun.run_deck(corner, str(deck), "rc")
     wave = read_wrdata(folder / "wave.txt", ["v(out)"])
     assert np.interp(1e-6, wave["time"], wave["v(out)"]) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    # the run's CPU time is kept beside its outputs
+    assert 0 <= float((folder / "cpu_s.txt").read_text()) < 60
 
     # the settings file overrides the deck's own default
     folder = spicerun.run_deck(corner, str(deck), "rc", params={"rvalue": 2000})

@@ -35,7 +35,7 @@ Every figure below comes from `.ci/run` on commit 078af6f in a clean clone with 
 | jitter_stretch | at most 1.2 ps rms, estimate | none | | | estimate | not measured (stretch row, gates nothing): noise bench not built |
 | ref_spur | at most -40 dBc | -66.6 | -61.6 | -67.2 | schematic, spur bench with the measured Kvco | met |
 | power_1244 | at most 36 mW | 13.05 | | | schematic, power bench | met |
-| power_saving_155 | at least 1.5 mW | 2.77 (155.52 MHz mode 10.27 mW, 622.08 MHz mode 11.33 mW) | | | schematic, power bench | met |
+| power_saving_155 | at least 1.5 mW | 2.77 (155.52 MHz mode 10.27 mW; 622.08 MHz mode 11.33 mW in `make power-rates` on the cells of commit eeca1f2) | | | schematic, power bench | met |
 | duty_low | at least 47 % | 47.93 (30 samples; nominal 49.48) | 46.82 by hand, 30 samples (nominal 49.67) | 48.64 by hand, 30 samples (nominal 49.88) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
 | duty_high | at most 53 % | 50.95 (30 samples; nominal 49.62) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.06) | schematic, buffer bench | met |
 | lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.29 ps, correction 1.34 | | | schematic, two-run form | met |
@@ -128,7 +128,7 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
 The model bench (`benches/loop.py model`) measures the blocks at its corner through its own plain decks (pump current against vctrl, the detector's reset pulse and static offset, the filter, the tuning curves of the searched band and a band six codes away, the divider delays, and the start-up times), writes the fit, and computes bandwidth and peaking from the linear loop at the lock point of the searched band. `doc/model.rst` describes the fit and the edge model.
 
-The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with a 20 ps maximum step. The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, and so are vctrl, the varactor gates, vb, the tail's cascode bias and iref_vco, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
+The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with an 80 ps maximum step and a local error tolerance (trtol) of 1, which keeps it within 0.7 ps of a 10 ps step (doc/failures/cp-offset-drift.md). The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, so that fb first falls about 1 ns into the run and first rises near 4.3 ns, and so are vctrl, the varactor gates, vb, the tail's cascode bias and iref_vco, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
 
 `loop.locked` is 1 when, over the last 50 reference cycles of the settling run, the phase error at the detector's inputs stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction whose charge on the filter lies between 0.5 and 2 times Icp times the summed phase error. Figures named `loop.settle_*` come from the settling run, `loop.cycles_*` from the transistor cycles and `loop.fit_*` from the block runs that the fit uses.
 

@@ -61,3 +61,16 @@ The settling run now stops at 2 us. The CI run on commit 9a41e6e (20 ps step, 2.
 | fast | -18.27 ps | -18.46 ps | 0.13 ps |
 
 A maximum step of 30 ps was tried to cut the settling run's cost, on the settling deck of the CI run at typical (commit 9a41e6e) to 2 us. It cost 353 s of CPU against about 620 s at 20 ps, but it read the tail 1.7 to 2.8 ps less negative than the 20 ps run from 0.6 us on (-10.5 against -12.2 ps at 2 us), so 20 ps stays. Runs at a 50 ps step with chgtol tightened to 1e-16, or with reltol at 1e-4, had not reached 1.4 us after 370 s of CPU each and were stopped, so they gave no result.
+
+The settling run now uses an 80 ps maximum step with the local truncation error tolerance tightened from ngspice's default of 7 to 1 (`.options trtol=1` in benches/settle.sp), which puts the short steps on the reference, fb and pump edges. It was compared by hand on the settling deck of a loop bench run at typical (schematic, cells of commit eeca1f2, fit of that run), each run to 2 us on one core:
+
+| maximum step, trtol | CPU | lock offset (last 50 cycles) | spread | largest difference from the 10 ps run, any cycle | at the end |
+|---|---|---|---|---|---|
+| 10 ps, 7 | 1266 s | -17.18 ps | 0.28 ps | | |
+| 20 ps, 7 (before) | 700 s | -17.34 ps | 0.29 ps | 0.53 ps | -0.17 ps |
+| 40 ps, 2 | 468 s | -19.07 ps | 0.25 ps | 2.38 ps | -1.88 ps |
+| 80 ps, 1 (now) | 507 s | -17.30 ps | 0.23 ps | 0.66 ps | -0.24 ps |
+
+At fast the same comparison, on the settling deck of a loop bench run at fast with the same cells, read -17.09 ps at a 10 ps step (1199 s), -18.45 ps at the old 20 ps (715 s), whose tail lay 1.37 ps below the 10 ps run at the end and 1.60 ps at most, and -17.06 ps at 80 ps with trtol 1, within 0.08 ps at the end and 0.73 ps at most. So the old step was the less accurate at fast, and the CI figure of -18.4 ps there was about 1.4 ps too negative.
+
+Shorter runs of the same deck to 0.6 us at 40 ps with trtol 1, 60 ps and 100 ps with trtol 2, and 100 ps and 200 ps with trtol 1 stayed within 0.6 to 1.9 ps of the 10 ps run; the 40 ps run with trtol 2, whose tail drifts by 1.9 ps by 2 us, shows that the tail has to be read to 2 us before a setting is taken.
