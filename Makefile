@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch clean
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch clean layout
 
 all: netlist
 
@@ -92,6 +92,16 @@ crossings: netlist
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/ambrate_crossings.toml $$bench || status=1; \
 	done; exit $$status
+
+# Oscillator core and bank drawn in Magic from the kit's generators, with its plot
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
+layout: layout/vco.tcl layout/plot.py
+	@mkdir -p build/layout doc/plots
+	rm -f build/layout/vco.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null
+	@test -s build/layout/vco.gds || { echo "magic wrote no build/layout/vco.gds"; exit 1; }
+	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
 
 clean:
 	rm -rf build
