@@ -174,8 +174,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - The plan's CPU estimates were low by about 40 %.
      - major
      - Presets in place of settling, fewer fit points, long sweeps as make targets.
-     - The README's CPU seconds for each bench. CI still spends about 5 hours of CPU
-       against 3.5 (listed).
+     - The README's CPU seconds for each bench. CI on commit 32b3980 spent 3.1 hours of
+       CPU, within the 3.5, above the 2.5 aimed at (listed).
    * - C1
      - After one recovered slip the alarm can never be cleared, and lock stays high while
        the loop slips or the reference is lost.

@@ -17,11 +17,11 @@ ref_clk 155.52 MHz ─┬──────────────────�
                                                                                  outbuf ─► clk_out (1 pF pad)
 ```
 
-Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim, and no block is drawn yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
+Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core is partly drawn in Magic (`make layout`, doc/layout.rst), and no bench reads a layout yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit 078af6f in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. No block is drawn yet, so no figure comes from an extracted layout. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI, and those figures come from the same command on commit 078af6f.
+Every figure below comes from `.ci/run` on commit 32b3980 in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. No figure comes from an extracted layout yet. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI. Those figures come from the same command on commit 078af6f, whose buffer runs took a hundredth of the period as their largest step (now a fiftieth at the two fast rates, which moved the typical samples by 0.03 % or less).
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -36,11 +36,11 @@ Every figure below comes from `.ci/run` on commit 078af6f in a clean clone with 
 | ref_spur | at most -40 dBc | -66.6 | -61.6 | -67.2 | schematic, spur bench with the measured Kvco | met |
 | power_1244 | at most 36 mW | 13.05 | | | schematic, power bench | met |
 | power_saving_155 | at least 1.5 mW | 2.77 (155.52 MHz mode 10.27 mW; 622.08 MHz mode 11.33 mW in `make power-rates` on the cells of commit eeca1f2) | | | schematic, power bench | met |
-| duty_low | at least 47 % | 47.93 (30 samples; nominal 49.48) | 46.82 by hand, 30 samples (nominal 49.67) | 48.64 by hand, 30 samples (nominal 49.88) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
-| duty_high | at most 53 % | 50.95 (30 samples; nominal 49.62) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.06) | schematic, buffer bench | met |
-| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.29 ps, correction 1.34 | | | schematic, two-run form | met |
-| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.3 ps, spread 0.26 ps, correction 1.64 | 1: offset -18.4 ps, spread 0.14 ps, correction 1.16 | schematic, two-run form | met |
-| model_agreement | at most 20 % | 8.0 (offset difference 6.5 ps) | 13.8 (-2.1 ps) | 17.2 (11.2 ps) | model against the settling run | met |
+| duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 by hand, 30 samples (nominal 49.71) | 48.64 by hand, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
+| duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.00) | schematic, buffer bench | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.24 ps, correction 1.30 | | | schematic, two-run form | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.6 ps, spread 0.28 ps, correction 1.58 | 1: offset -17.0 ps, spread 0.21 ps, correction 1.13 | schematic, two-run form | met |
+| model_agreement | at most 20 % | 7.6 (offset difference 6.5 ps) | 13.7 (-1.8 ps) | 15.2 (9.8 ps) | model against the settling run | met |
 | logic_bench | 0 failures | 0 of 18 cases | | | logic around the model, on the typical and slow fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
@@ -49,16 +49,16 @@ Every figure below comes from `.ci/run` on commit 078af6f in a clean clone with 
 | kvco_lock (project) | at least 215 MHz/V | 289.4 | 308.3 | 265.0 | schematic, vco bench | met |
 | vco_startup_gain (project) | at least 3 | 3.97 | 3.29 | 4.72 | schematic, vco bench | met |
 | divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | schematic, vco bench | met |
-| pad_edge (project) | at most 15 % of the period | 10.39 | 14.46 | 7.53 | schematic, buffer bench (nominal) | met |
+| pad_edge (project) | at most 15 % of the period | 10.43 | 14.51 | 7.57 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
 | tspc_delay_fall (project) | at most 345 ps | 137.7 | 188.0 | 104.2 | schematic | met |
 | tspc_duty (project) | 45 to 55 % | 48.9 | 48.6 | 49.2 | schematic | met |
 
 Both faults were caught: fault_circuit_model by loop_peaking on the model bench and fault_logic by logic_bench. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`).
 
-The loop's settling offsets of -17.3 ps at typical and -18.4 ps at fast stand close to the 20 ps of the lock rule. In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+The loop's settling offsets of -17.3 ps at typical and -17.0 ps at fast stand close to the 20 ps of the lock rule. The fast figure was -18.4 ps in the CI run on commit 078af6f, whose 20 ps step read the tail there 1.4 ps too negative against a 10 ps step (doc/failures/cp-offset-drift.md). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
 
-The oscillator's tail runs at 6.1 mA at typical, 5.1 mA at slow and 7.1 mA at fast, above the plan's 4 to 5 mA, because a start-up gain of 3 at slow needs 5.1 mA there and the rppd reference follows the corner. The oscillator now starts from its own enable (doc/failures/model-oscillator-start.md), in 8.6, 3.6 and 12.4 ns at typical, slow and fast. The reference spur comes from 115 to 850 uV of ripple on vctrl at the three lock points, with the Kvco measured there. The drift run (`make drift`, `doc/drift.rst`) keeps every lock voltage inside the pump's window, with a least margin of 0.070 V, and was run before the tank decks' presets.
+The oscillator's tail runs at 6.1 mA at typical, 5.1 mA at slow and 7.1 mA at fast, above the plan's 4 to 5 mA, because a start-up gain of 3 at slow needs 5.1 mA there and the rppd reference follows the corner. The oscillator now starts from its own enable (doc/failures/model-oscillator-start.md), in 8.8, 3.4 and 12.4 ns at typical, slow and fast. The reference spur comes from 115 to 850 uV of ripple on vctrl at the three lock points, with the Kvco measured there. The drift run (`make drift`, `doc/drift.rst`) keeps every lock voltage inside the pump's window, with a least margin of 0.070 V, and was run before the tank decks' presets.
 
 The settling run's lock transient at typical from that run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
 
@@ -66,21 +66,21 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 ### CI run time
 
-`.ci/run` on commit 078af6f took 58 minutes of wall time on 8 cores, with a `make loop-typical` run in a second clean clone and 30 buffer samples at fast beside it. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit 32b3980 took 41 minutes of wall time on 8 cores, with a layout run of one or two cores beside it for part of the time. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 4969 (1610 to 1728 a corner) |
-| buffer | 3 nominal and 30 samples | 5111 (124 to 217 a run) |
-| model | 3 corners | 1288 (409 to 440 a corner) |
-| vco | 3 corners | 984 |
-| spur | 3 corners | 554 |
-| power | typical | 524 |
-| logic | once | 120 |
-| faults | model bench at 3 corners, logic bench once | 1114 (model bench 327 to 349 a corner, logic bench 96) |
+| loop | 3 corners | 3789 (1196 to 1319 a corner: settling run 414 to 459, ten cycles 613 to 709) |
+| buffer | 3 nominal and 30 samples | 3153 (66 to 75 a nominal run, 73 to 172 a sample) |
+| model | 3 corners | 1013 (319 to 360 a corner) |
+| vco | 3 corners | 968 |
+| spur | 3 corners | 559 |
+| power | typical | 336 |
+| logic | once | 96 |
+| faults | model bench at 3 corners, logic bench once | 1148 (model bench 319 to 360 a corner, logic bench 114) |
 | tspc | 3 corners | under 10 |
 
-The sum is about 14,670 s, 4.1 hours of CPU, against the 3.5 hours that would let CI end inside 120 minutes on a 2-core machine. This stands in `signoff/pending` as ci_cpu_budget. Each sample of the buffer bench is now read once its own correctors have settled, which made that bench the largest.
+The sum is about 11,070 s, 3.1 hours of CPU, within the 3.5 hours that let CI end inside 120 minutes on a 2-core machine but above the 2.5 hours aimed at while the layout and the flow are still to come. The run on commit 078af6f had taken 14,670 s; the cuts and the attempts that were dropped are in doc/failures/ci-cpu-whole.md. Every ngspice run now leaves its own CPU time in cpu_s.txt in its folder.
 
 ## Getting started
 
@@ -93,7 +93,7 @@ On a fresh machine, from the project's root:
 | the tests | `make test` |
 | the closed loop at typical, writing the lock transient to `build/plots/lock_transient.png` | `make loop-typical` |
 
-Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone of commit 078af6f with an empty HOME: `make test` as part of CI, and `make loop-typical`, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
+Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit 32b3980, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
 
 Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
@@ -103,12 +103,16 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | `make drift` | the band searched at one end of the supply and temperature range and its lock voltage at the other, at each process corner | `doc/drift.rst` |
 | `make crossings` | each block's testbench at the crossings of the specification's ranges | `doc/crossings.rst` |
 | `make logic-cases` | the model bench at typical and slow, whose fits become the logic bench's case files in `tests/cases` | the files' `source` field |
+| `make power-rates` | the power bench at typical in all three modes (CI runs the two that its rows read) | the power row of the results table |
+| `make buffer-mismatch` | 30 buffer samples at slow and at fast | the duty rows of the results table |
+| `make layout` | the oscillator core in Magic, written to `build/layout/vco.gds`, and its plot | `doc/layout.rst` |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one xschem leaf cell for each analog block, sizes explained beside the devices |
+| `layout/` | the Magic script that draws the oscillator core, and its plot script |
 | `spice/` | the analog top above the leaves, the coil model, and one wire-load file for each block |
 | `rtl/` | the logic in SystemVerilog: sequencer, band search, lock and alarm, rate change, registers |
 | `benches/` | sign-off bench scripts and the plain ngspice decks they run, the cocotb cases of the logic bench (`benches/logic/`), and block testbenches run by hand |

@@ -29,4 +29,17 @@ The circuit fault reruns the model bench at every corner, so the model bench's c
 7. Two tuning points fewer in the fit (outer points, chain point and far band only) moved Kvco at lock by 0.5 % at typical but vctrl's start step in the ten cycles by 1.4 mV, about 0.4 MHz; not taken. A held-off tap buffer cut to the devices on its input was tried on the ten cycles, but the trial deck still read the whole tap buffer, so it gave no result.
 
 ## Results
-To be read from the next clean-clone CI run.
+`.ci/run` on commit 32b3980 in a clean clone (schematic, 8 cores, 41 minutes of wall time) spent about 11,070 s of CPU, 3.1 hours:
+
+| bench | 078af6f | 32b3980 |
+|---|---|---|
+| loop | 4969 | 3789 |
+| buffer | 5111 | 3153 |
+| model | 1288 | 1013 |
+| faults | 1114 | 1148 |
+| vco | 984 | 968 |
+| spur | 554 | 559 |
+| power | 524 | 336 |
+| logic | 120 | 96 |
+
+Every row met before is still met, at the figures in the README. The ten cycles took 613 to 709 s a corner against about 860 s, more than their 4 % shorter run explains, and cpu_s moves with the load of the shared machine (ci-cpu-budget.md saw 114 and 163 s for one deck). The fault's model runs took 319 to 360 s a corner, against 327 to 349 s on commit 078af6f, whose own model bench had then taken 409 to 440 s; that earlier difference was not looked into. CI now stays within the 3.5 hours, and misses the 2.5 hours aimed at by about 2,070 s. What remains is set by the tap corrector's settling in 30 buffer samples, the ten transistor cycles at 4 ps at three corners and the model bench run six times.
