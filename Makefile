@@ -96,11 +96,12 @@ crossings: netlist
 # Oscillator core and bank drawn in Magic from the kit's generators, with its plot
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= $(PYTHON)
-layout: layout/vco.tcl layout/plot.py
+layout: layout/vco.tcl layout/extblock.py layout/plot.py
 	@mkdir -p build/layout doc/plots
 	rm -f build/layout/vco.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco.tcl </dev/null
 	@test -s build/layout/vco.gds || { echo "magic wrote no build/layout/vco.gds"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/vco.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
 
 clean:

@@ -227,12 +227,192 @@ foreach side {-1 1} {
     via 6 $xa 48.5 $xb 95.5
 }
 
+# SINGLE DEVICES
+# Every terminal is lifted to Metal4 and dropped to a Metal5 track below the row
+proc track_tap {net x y} {
+    global track_y track_x
+    set ty [dict get $track_y $net]
+    rect metal4 [expr {$x-0.15}] [expr {min($y,$ty)}] [expr {$x+0.15}] [expr {max($y,$ty)}]
+    via 4 [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+    dict lappend track_x $net $x
+}
+
+# Via2 on a Metal2 spot, a Metal3 jog to column cx, Via3 there. The jog runs on
+# past cx by out so that a short one still has the Metal3 area.
+proc lift {x y cx {out 0}} {
+    rect via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    set ends [list $x $cx [expr {$cx+$out}]]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$ends]-0.15}] [expr {$y-0.1}] [expr {[tcl::mathfunc::max {*}$ends]+0.15}] [expr {$y+0.1}]
+    via 3 [expr {$cx-0.1}] [expr {$y-0.1}] [expr {$cx+0.1}] [expr {$y+0.1}]
+}
+
+# One finger with its own ring: nets of the left stripe, gate, right stripe and ring
+proc single {gen w l x y nets} {
+    lassign $nets left gate right bulk
+    set half [expr {($l+0.38)/2.0}]
+    set arm [expr {max($half, 0.65)}]
+    set ring [expr {$x-$half-0.51}]
+    if {$w < 1} {
+        # Stripes this short cannot clear the gate bars in Metal2 (M2.b), so they
+        # are taken up by own Via1 onto pads that keep 0.21 from the bars, and the
+        # ring by a pad on the outside of its left side.
+        device $gen $x $y w $w l $l nf 1 m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0
+        foreach side {-1 1} {
+            set xs [expr {$x+$side*$half}]
+            rect via1 [expr {$xs-0.1}] [expr {$y-0.1}] [expr {$xs+0.1}] [expr {$y+0.1}]
+            rect metal2 [expr {min($xs-$side*0.15, $xs+$side*0.51)}] [expr {$y-0.11}] [expr {max($xs-$side*0.15, $xs+$side*0.51)}] [expr {$y+0.11}]
+        }
+        set tap [expr {$half+0.35}]
+        set g1 [expr {$y-$w/2.0-0.32}]
+        set ring [expr {$x-1.4}]
+        set yb [expr {$y+0.55}]
+        rect metal1 [expr {$x-1.3}] [expr {$yb-0.15}] [expr {$x-0.87}] [expr {$yb+0.15}]
+        rect via1 [expr {$x-1.25}] [expr {$yb-0.1}] [expr {$x-1.05}] [expr {$yb+0.1}]
+        rect metal2 [expr {$x-1.55}] [expr {$yb-0.15}] [expr {$x-1.0}] [expr {$yb+0.15}]
+    } else {
+        device $gen $x $y w $w l $l nf 1 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80 viagl 100
+        set tap $half
+        set g1 [expr {$y-$w/2.0-0.32}]
+        set yb [expr {$y+0.5}]
+        if {$l < 0.2} {
+            # gate bars and stripes of a short device are under the Metal2 area
+            foreach side {-1 1} {
+                set bar [expr {$y+$side*($w/2.0+0.22)}]
+                rect metal2 [expr {$x-0.255}] [expr {$bar-0.145}] [expr {$x+0.255}] [expr {$bar+0.145}]
+                rect metal2 [expr {$x-0.255}] [expr {min($bar+$side*0.145, $bar+$side*0.345)}] [expr {$x+0.255}] [expr {max($bar+$side*0.145, $bar+$side*0.345)}]
+                rect metal2 [expr {$x+$side*0.155}] [expr {$y-0.4*$w+0.1}] [expr {$x+$side*0.405}] [expr {$y+0.4*$w-0.1}]
+            }
+        }
+    }
+    rect via2 [expr {$x-0.2}] $g1 [expr {$x+0.2}] [expr {$g1+0.2}]
+    lift [expr {$x-$tap}] $y [expr {$x-$arm}] -0.45
+    track_tap $left [expr {$x-$arm}] $y
+    lift [expr {$x+$tap}] $y [expr {$x+$arm}] 0.45
+    track_tap $right [expr {$x+$arm}] $y
+    rect metal3 [expr {$x-0.25}] [expr {$g1-0.05}] [expr {$x+0.25}] [expr {$g1+0.25}]
+    via 3 [expr {$x-0.2}] $g1 [expr {$x+0.2}] [expr {$g1+0.2}]
+    track_tap $gate $x [expr {$g1+0.1}]
+    set column [expr {$x-$half-1.06}]
+    lift $ring $yb $column -0.3
+    track_tap $bulk $column $yb
+}
+
+# BIAS ROW
+# One row under the tail, Metal5 tracks under the row, one per net
+set row_y -52
+set track_y {}
+set track_x {}
+set k 0
+foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail} {
+    dict set track_y $net [expr {-58 - 1.5*$k}]
+    dict set track_x $net {}
+    incr k
+}
+
+single sg13_lv_pmos 1 2 -50 $row_y {vss vmid vb vb}
+single sg13_lv_nmos 1 0.13 -44 $row_y {iref vmid xref vss}
+single sg13_lv_nmos 2 0.5 -38 $row_y {iref vcasc xref vss}
+single sg13_lv_nmos 2 0.5 -32 $row_y {xref iref vss vss}
+single sg13_lv_nmos 2 0.5 -16 $row_y {xcopy iref vss vss}
+single sg13_lv_nmos 2 0.5 -10 $row_y {pbias vcasc xcopy vss}
+single sg13_lv_nmos 2 0.13 -5 $row_y {pbias vmid xcopy vss}
+single sg13_lv_nmos 1 2 6 $row_y {vcasc vcasc vss vss}
+single sg13_lv_pmos 4 0.5 12 $row_y {pbias pbias vdd vdd}
+single sg13_lv_pmos 4 0.5 18 $row_y {vcasc pbias vdd vdd}
+single sg13_lv_pmos 0.5 0.5 32 $row_y {vb pbias vdd vdd}
+
+# start-up switch XM17, tail on the upper bar, vdd on the lower
+set m17 [rows sg13_lv_pmos 6 0.13 16 1 44 $row_y viagl 100]
+foreach dx {-3 3} {
+    bar_tap $m17 $row_y lower [expr {44+$dx}]
+    track_tap vdd [expr {44+$dx}] [expr {$row_y-1.0}]
+}
+foreach dx {-1.5 1.5} {
+    bar_tap $m17 $row_y upper [expr {44+$dx}]
+    track_tap tail [expr {44+$dx}] [expr {$row_y+1.0}]
+}
+gate_pad $m17 $row_y bottom 44
+track_tap en 44 [expr {$row_y-3.22}]
+lift 39.41 [expr {$row_y+0.5}] 38.86 -0.3
+track_tap vdd 38.86 [expr {$row_y+0.5}]
+
+# core nets down to the row: vcasc and iref from the left gate straps, tail from
+# its strap at x = 14.08, vss from the bus, each in Metal5 over the other Metal4
+set bridge_y -45.5
+via 4 -21.45 -10.15 -21.15 -9.85
+rect metal5 -26.3 -10.3 -21.0 -9.7
+rect metal5 -26.3 $bridge_y -25.7 -9.7
+via 4 -26.15 [expr {$bridge_y-0.15}] -25.85 [expr {$bridge_y+0.15}]
+track_tap vcasc -26 $bridge_y
+via 4 -21.45 -35.15 -21.15 -34.85
+rect metal5 -21.6 $bridge_y -21.0 -34.7
+via 4 -21.45 [expr {$bridge_y-0.15}] -21.15 [expr {$bridge_y+0.15}]
+track_tap iref -21.3 $bridge_y
+via 4 13.93 -15.15 14.23 -14.85
+rect metal5 13.78 -15.3 26.3 -14.7
+rect metal5 25.7 $bridge_y 26.3 -14.7
+via 4 25.85 [expr {$bridge_y-0.15}] 26.15 [expr {$bridge_y+0.15}]
+track_tap tail 26 $bridge_y
+track_tap vss 0 $vss_y1
+
+# VARACTOR BIAS RESISTORS
+# XRB1 and XRB2 stand at the outer edges, the top end on the bottom plate of
+# the coupling capacitor, the bottom end down to the vb track
+set rb_y 41.7
+foreach side {-1 1} {
+    set x [expr {56*$side}]
+    device rppd $x $rb_y w 0.5 l 96 bar 0
+    set top [expr {$rb_y+48.28}]
+    rect metal2 [expr {$x-0.2}] [expr {$top-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
+    rect via2 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
+    stack 3 5 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
+    set edge [expr {51.0*$side}]
+    rect metal5 [expr {min($x,$edge)-0.2}] [expr {$top-0.2}] [expr {max($x,$edge)+0.2}] [expr {$top+0.2}]
+    set bottom [expr {$rb_y-48.28}]
+    rect metal2 [expr {$x-0.2}] [expr {$bottom-0.2}] [expr {$x+0.2}] [expr {$bottom+0.2}]
+    rect via2 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
+    via 3 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
+    track_tap vb $x $bottom
+}
+
+# MIM CAPACITORS BELOW THE TRACKS
+# Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by Via4
+proc mim {x y size top bottom topx bottomx} {
+    device cap_cmim $x $y w $size l $size
+    set edge [expr {$y+$size/2.0+0.6}]
+    set pad [expr {$edge+2.3}]
+    rect metal6 [expr {$topx-1}] [expr {$y+$size/2.0-1.0}] [expr {$topx+1}] [expr {$pad+0.85}]
+    via 5 [expr {$topx-0.5}] $pad [expr {$topx+0.5}] [expr {$pad+1.0}]
+    via 4 [expr {$topx-0.15}] [expr {$pad+0.35}] [expr {$topx+0.15}] [expr {$pad+0.65}]
+    track_tap $top $topx [expr {$pad+0.5}]
+    via 4 [expr {$bottomx-0.15}] [expr {$edge-1.3}] [expr {$bottomx+0.15}] [expr {$edge-1.0}]
+    track_tap $bottom $bottomx [expr {$edge-1.15}]
+}
+mim -30 -102 45 vcasc vss -26 -41
+mim 15 -88 20 vb vss 15 22
+
+# TRACKS
+foreach net [dict keys $track_y] {
+    set ty [dict get $track_y $net]
+    set xs [lsort -real [dict get $track_x $net]]
+    set x1 [expr {[lindex $xs 0]-0.3}]
+    if {$net in {vdd en vmid}} {set x1 -58.5}
+    rect metal5 $x1 [expr {$ty-0.3}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.3}]
+}
+
 # PORTS
 pin tankp metal7 -28.5 92.0 -6.0 96.0
 pin tankn metal7 6.0 92.0 28.5 96.0
 pin vss metal4 -23.3 -42.6 23.3 -42.0
 pin vctrl metal4 -53 61.2 -51 61.8
 pin iref metal4 21.05 -39.0 21.55 -38.0
+pin vdd metal5 -58.5 [expr {[dict get $track_y vdd]-0.3}] -57.5 [expr {[dict get $track_y vdd]+0.3}]
+pin en metal5 -58.5 [expr {[dict get $track_y en]-0.3}] -57.5 [expr {[dict get $track_y en]+0.3}]
+pin vmid metal5 -58.5 [expr {[dict get $track_y vmid]-0.3}] -57.5 [expr {[dict get $track_y vmid]+0.3}]
+foreach bit {0 1 2 3} {
+    set y [expr {12 + 4*$bit}]
+    pin band$bit metal5 -58.5 [expr {$y-0.3}] -57.5 [expr {$y+0.3}]
+}
 
 select top cell
 gds write build/layout/vco.gds
