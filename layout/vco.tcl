@@ -193,27 +193,27 @@ foreach side {-1 1} {
 # VARACTORS AND THEIR COUPLING CAPACITORS
 # XCC1 and XCC2 sit above the bank area with their varactors underneath, so the
 # gate of each varactor rises straight to the bottom plate. TopMetal1 is the tank side.
+# Each side has 27 two-finger cells in their own rings, nine columns by three rows,
+# so that every cell keeps its substrate tie close.
 set var_y 72
-set var_rows {}
 foreach side {-1 1} {
     set xc [expr {27*$side}]
     device cap_cmim $xc $var_y w 48 l 48
-    set dev [rows sg13_lv_nmos 5 0.13 18 3 $xc $var_y]
-    foreach yc [dict get $dev centres] {
-        foreach dx {-3.8 0 3.8} {
-            set x [expr {$xc+$dx}]
-            lassign [gate_pad $dev $yc top $x] g1 g2
-            via 4 [expr {$x-0.2}] $g1 [expr {$x+0.2}] $g2
+    for {set column -4} {$column <= 4} {incr column} {
+        set x [expr {$xc+3.4*$column}]
+        foreach y {64.5 72 79.5} {
+            device sg13_lv_nmos $x $y w 5 l 0.13 nf 2 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80
+            foreach dx {-0.51 0 0.51} {
+                rect via2 [expr {$x+$dx-0.1}] [expr {$y-0.6}] [expr {$x+$dx+0.1}] [expr {$y+0.6}]
+            }
+            rect metal3 [expr {$x-0.61}] [expr {$y-0.65}] [expr {$x+0.85}] [expr {$y+0.65}]
+            via 3 [expr {$x+0.6}] [expr {$y-0.5}] [expr {$x+0.8}] [expr {$y+0.5}]
+            set g1 [expr {$y+2.62}]
+            rect metal3 [expr {$x-0.25}] [expr {$g1-0.05}] [expr {$x+0.25}] [expr {$g1+0.25}]
+            rect via2 [expr {$x-0.2}] $g1 [expr {$x+0.2}] [expr {$g1+0.2}]
+            stack 3 5 [expr {$x-0.2}] $g1 [expr {$x+0.2}] [expr {$g1+0.2}]
         }
-        foreach dx {-1.9 1.9} {
-            bar_tap $dev $yc upper [expr {$xc+$dx}]
-            bar_tap $dev $yc lower [expr {$xc+$dx}]
-        }
-    }
-    set c [dict get $dev centres]
-    foreach dx {-1.9 1.9} {
-        set x [expr {$xc+$dx}]
-        rect metal4 [expr {$x-0.25}] 61.2 [expr {$x+0.25}] [expr {[lindex $c end]+1.9}]
+        rect metal4 [expr {$x+0.55}] 61.2 [expr {$x+0.85}] 80.05
     }
 }
 rect metal4 -53 61.2 53 61.8
