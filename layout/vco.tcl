@@ -303,7 +303,7 @@ set row_y -52
 set track_y {}
 set track_x {}
 set k 0
-foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail} {
+foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail band0 band1 band2 band3 band0_n band1_n band2_n band3_n} {
     dict set track_y $net [expr {-58 - 1.5*$k}]
     dict set track_x $net {}
     incr k
@@ -375,6 +375,92 @@ foreach side {-1 1} {
     track_tap vb $x $bottom
 }
 
+# BANK
+# Unit MIMs of 3.92 um under the tank rails, hung from TopMetal2 by TopVia2. The
+# units of one bit share one Metal5 bottom plate. Rows from the pair upwards:
+# bit 3 in two rows, bit 2, bit 1 at the outer two columns, bit 0 at the outer one.
+set unit_x {25.5 20 14.5 9}
+set bank_rows {3 13 {0 1 2 3} 3 18.5 {0 1 2 3} 2 24.3 {0 1 2 3} 1 30.1 {0 1} 0 35.9 {0}}
+foreach side {-1 1} {
+    foreach {bit y columns} $bank_rows {
+        foreach column $columns {
+            set x [expr {-$side*[lindex $unit_x $column]}]
+            device cap_cmim $x $y w 3.92 l 3.92
+            via 6 [expr {$x-1.2}] [expr {$y-1.2}] [expr {$x+1.2}] [expr {$y+1.2}]
+        }
+        set xa [expr {[lindex $unit_x [lindex $columns 0]]+2.56}]
+        set xb [expr {[lindex $unit_x [lindex $columns end]]-2.56}]
+        rect metal5 [expr {min(-$side*$xa, -$side*$xb)}] [expr {$y-2.56}] [expr {max(-$side*$xa, -$side*$xb)}] [expr {$y+2.56}]
+    }
+}
+rect metal5 -28.06 15.0 -6.44 16.5
+rect metal5 6.44 15.0 28.06 16.5
+
+# switches on the axis, bank<n>p on the lower bar, bank<n>n on the upper bar
+# bit row of the switch, then the x and y where its plate is taken on each side
+set switches {3 14.5 {7.5 13.3} {7.5 15.7} 2 24 {7.5 22.8} {7.5 25.2} 1 32.5 {18.5 31.3} {18.5 31.3} 0 42 {25.5 36} {25.5 36}}
+foreach {bit yc left right} $switches {
+    set nf [expr {2 << $bit}]
+    set dev [rows sg13_lv_nmos 6 0.13 $nf 1 0 $yc]
+    set xs [dict get $dev xs]
+    gate_pad $dev $yc bottom 0 0
+    dict set band_y $bit [expr {$yc-3.22}]
+
+    set x0 [lindex $xs 0]
+    bar_tap $dev $yc lower $x0 0.1
+    lassign $left px py
+    rect metal4 [expr {-$px}] [expr {$yc-1.5}] [expr {$x0+0.15}] [expr {$yc-0.9}]
+    rect metal4 [expr {-$px-0.3}] [expr {min($py,$yc-1.5)}] [expr {-$px+0.3}] [expr {max($py,$yc-0.9)}]
+    via 4 [expr {-$px-0.15}] [expr {$py-0.15}] [expr {-$px+0.15}] [expr {$py+0.15}]
+
+    set x1 [lindex $xs [expr {$nf-1}]]
+    bar_tap $dev $yc upper $x1 0.1
+    lassign $right px py
+    rect metal4 [expr {$x1-0.15}] [expr {$yc+0.9}] $px [expr {$yc+1.5}]
+    rect metal4 [expr {$px-0.3}] [expr {min($py,$yc+0.9)}] [expr {$px+0.3}] [expr {max($py,$yc+1.5)}]
+    via 4 [expr {$px-0.15}] [expr {$py-0.15}] [expr {$px+0.15}] [expr {$py+0.15}]
+}
+
+# bias resistors beside the rails, top end to the bit's plate in Metal5, bottom
+# end to the band<n>_n line in Metal3
+set bank_res {0 31 35.9 1 33.5 30.1 2 36 24.3 3 38.5 15.75}
+foreach side {-1 1} {
+    foreach {bit xr yrow} $bank_res {
+        set x [expr {$side*$xr}]
+        device rppd $x 27 w 0.5 l 38 bar 0
+        set top [expr {27+19.28}]
+        rect metal2 [expr {$x-0.2}] [expr {$top-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
+        rect via2 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
+        stack 3 5 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
+        rect metal5 [expr {$x-0.2}] [expr {$yrow-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
+        set edge [expr {28.0*$side}]
+        rect metal5 [expr {min($x,$edge)-0.2}] [expr {$yrow-0.2}] [expr {max($x,$edge)+0.2}] [expr {$yrow+0.2}]
+        set bottom [expr {27-19.28}]
+        set yn [expr {8.6+0.5*$bit}]
+        rect metal2 [expr {$x-0.2}] [expr {$bottom-0.2}] [expr {$x+0.2}] [expr {$bottom+0.2}]
+        rect via2 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
+        via 3 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
+        rect metal4 [expr {$x-0.2}] [expr {$bottom-0.2}] [expr {$x+0.2}] [expr {$yn+0.2}]
+        via 3 [expr {$x-0.1}] [expr {$yn-0.1}] [expr {$x+0.1}] [expr {$yn+0.1}]
+    }
+}
+
+# inverters at the left end of the bias row, their nets up the left edge
+foreach bit {0 1 2 3} {
+    single sg13_lv_pmos 2 0.13 [expr {-61-10*$bit}] $row_y [list band${bit}_n band$bit vdd vdd]
+    single sg13_lv_nmos 1 0.13 [expr {-66-10*$bit}] $row_y [list band${bit}_n band$bit vss vss]
+    set x [expr {-106-0.8*$bit}]
+    set y [dict get $band_y $bit]
+    track_tap band$bit $x $y
+    via 3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    rect metal3 [expr {$x-0.15}] [expr {$y-0.1}] 0.25 [expr {$y+0.1}]
+    set x [expr {-109.2-0.8*$bit}]
+    set y [expr {8.6+0.5*$bit}]
+    track_tap band${bit}_n $x $y
+    via 3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    rect metal3 [expr {$x-0.15}] [expr {$y-0.1}] 38.65 [expr {$y+0.1}]
+}
+
 # MIM CAPACITORS BELOW THE TRACKS
 # Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by Via4
 proc mim {x y size top bottom topx bottomx} {
@@ -388,15 +474,15 @@ proc mim {x y size top bottom topx bottomx} {
     via 4 [expr {$bottomx-0.15}] [expr {$edge-1.3}] [expr {$bottomx+0.15}] [expr {$edge-1.0}]
     track_tap $bottom $bottomx [expr {$edge-1.15}]
 }
-mim -30 -102 45 vcasc vss -26 -41
-mim 15 -88 20 vb vss 15 22
+mim -30 -113 45 vcasc vss -26 -41
+mim 15 -100 20 vb vss 15 22
 
 # TRACKS
 foreach net [dict keys $track_y] {
     set ty [dict get $track_y $net]
     set xs [lsort -real [dict get $track_x $net]]
     set x1 [expr {[lindex $xs 0]-0.3}]
-    if {$net in {vdd en vmid}} {set x1 -58.5}
+    if {$net in {vdd en vmid band0 band1 band2 band3}} {set x1 -114}
     rect metal5 $x1 [expr {$ty-0.3}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.3}]
 }
 
@@ -406,12 +492,9 @@ pin tankn metal7 6.0 92.0 28.5 96.0
 pin vss metal4 -23.3 -42.6 23.3 -42.0
 pin vctrl metal4 -53 61.2 -51 61.8
 pin iref metal4 21.05 -39.0 21.55 -38.0
-pin vdd metal5 -58.5 [expr {[dict get $track_y vdd]-0.3}] -57.5 [expr {[dict get $track_y vdd]+0.3}]
-pin en metal5 -58.5 [expr {[dict get $track_y en]-0.3}] -57.5 [expr {[dict get $track_y en]+0.3}]
-pin vmid metal5 -58.5 [expr {[dict get $track_y vmid]-0.3}] -57.5 [expr {[dict get $track_y vmid]+0.3}]
-foreach bit {0 1 2 3} {
-    set y [expr {12 + 4*$bit}]
-    pin band$bit metal5 -58.5 [expr {$y-0.3}] -57.5 [expr {$y+0.3}]
+foreach net {vdd en vmid band0 band1 band2 band3} {
+    set y [dict get $track_y $net]
+    pin $net metal5 -114 [expr {$y-0.3}] -113 [expr {$y+0.3}]
 }
 
 select top cell
