@@ -202,7 +202,12 @@ foreach side {-1 1} {
     for {set column -4} {$column <= 4} {incr column} {
         set x [expr {$xc+3.4*$column}]
         foreach y {64.5 72 79.5} {
-            device sg13_lv_nmos $x $y w 5 l 0.13 nf 2 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80
+            device sg13_lv_nmos $x $y w 5 l 0.13 nf 2 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80 viagl 100 viagr 100
+            foreach dx {-1 1} {
+                set xr [expr {$x+$dx*1.02}]
+                rect via2 [expr {$xr-0.1}] [expr {$y+1.9}] [expr {$xr+0.1}] [expr {$y+2.1}]
+                rect metal3 [expr {min($xr-$dx*0.15, $x+$dx*1.85)}] [expr {$y+1.9}] [expr {max($xr-$dx*0.15, $x+$dx*1.85)}] [expr {$y+2.1}]
+            }
             foreach dx {-0.51 0 0.51} {
                 rect via2 [expr {$x+$dx-0.1}] [expr {$y-0.6}] [expr {$x+$dx+0.1}] [expr {$y+0.6}]
             }
@@ -215,8 +220,16 @@ foreach side {-1 1} {
         }
         rect metal4 [expr {$x+0.55}] 61.2 [expr {$x+0.85}] 80.05
     }
+
+    # ring ties: Metal3 in every gap between columns, down to a vss line under the cells
+    for {set column -4} {$column <= 5} {incr column} {
+        set x [expr {$xc+3.4*$column-1.7}]
+        rect metal3 [expr {$x-0.15}] 59.8 [expr {$x+0.15}] 81.6
+    }
 }
 rect metal4 -53 61.2 53 61.8
+rect metal3 -58.65 59.8 42.45 60.2
+via 3 -58.6 59.9 -58.4 60.1
 
 # TANK RAILS
 # TopMetal2 from the pair plates up over the coupling capacitors
@@ -354,6 +367,9 @@ rect metal5 25.7 $bridge_y 26.3 -14.7
 via 4 25.85 [expr {$bridge_y-0.15}] 26.15 [expr {$bridge_y+0.15}]
 track_tap tail 26 $bridge_y
 track_tap vss 0 $vss_y1
+
+# ring ties of the varactors come down the left edge
+track_tap vss -58.5 60
 
 # VARACTOR BIAS RESISTORS
 # XRB1 and XRB2 stand at the outer edges, the top end on the bottom plate of
