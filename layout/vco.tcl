@@ -100,9 +100,21 @@ proc bar_tap {dev yc which x {hw 0.25}} {
 set pair_y {0 4.4}
 foreach side {-1 1} {
     set xc [expr {24*$side}]
+    set outer [expr {$side < 0 ? "viagl" : "viagr"}]
     set rows_pair($side) [list \
-        [rows sg13_lv_nmos 2 0.13 84 1 $xc [lindex $pair_y 0]] \
-        [rows sg13_lv_nmos 2 0.13 83 1 $xc [lindex $pair_y 1]]]
+        [rows sg13_lv_nmos 2 0.13 84 1 $xc [lindex $pair_y 0] $outer 100] \
+        [rows sg13_lv_nmos 2 0.13 83 1 $xc [lindex $pair_y 1] $outer 100]]
+
+    # outer ring sides to vss at the edge
+    foreach nf {84 83} yc $pair_y dy {-1.1 1.1} {
+        set xr [expr {$xc+$side*($nf/2.0*0.51+0.51)}]
+        set y [expr {$yc+$dy}]
+        rect via2 [expr {$xr-0.1}] [expr {$y-0.1}] [expr {$xr+0.1}] [expr {$y+0.1}]
+        rect metal3 [expr {min($xr-$side*0.15, 47.15*$side)}] [expr {$y-0.1}] [expr {max($xr-$side*0.15, 47.15*$side)}] [expr {$y+0.1}]
+    }
+    rect metal3 [expr {min(46.85*$side, 47.15*$side)}] -1.3 [expr {max(46.85*$side, 47.15*$side)}] 5.6
+    rect metal3 [expr {min(46.85*$side, 58.65*$side)}] 2.1 [expr {max(46.85*$side, 58.65*$side)}] 2.3
+    via 3 [expr {58.5*$side-0.1}] 2.1 [expr {58.5*$side+0.1}] 2.3
 }
 
 foreach side {-1 1} {
@@ -144,7 +156,7 @@ foreach side {-1 1} {
 # XM13 (vcasc) over XM14 (iref), 300 fingers each in six rows of 50
 set tail_x {0 -7.04 7.04 -14.08 14.08}
 set ytail_x {-3.52 3.52 -10.56 10.56 -17.6 17.6}
-set m13 [rows sg13_lv_nmos 2 0.5 50 6 0 -13]
+set m13 [rows sg13_lv_nmos 2 0.5 50 6 0 -13 viagl 100 viagr 100]
 set m14 [rows sg13_lv_nmos 2 0.5 50 6 0 -33]
 set top13 [lindex [dict get $m13 centres] end]
 set bottom13 [lindex [dict get $m13 centres] 0]
@@ -188,6 +200,13 @@ foreach side {-1 1} {
     stack 1 4 $xa -41.45 $xb -24.55
     rect metal1 [expr {min(23.3*$side, 22.5*$side)}] -41.5 [expr {max(23.3*$side, 22.5*$side)}] -24.5
     rect metal4 $xa $vss_y1 $xb -24.55
+
+    # XM13's ring down to XM14's tie in Metal3
+    set xr [expr {22.51*$side}]
+    rect via2 [expr {$xr-0.1}] -13.1 [expr {$xr+0.1}] -12.9
+    rect metal3 [expr {min($xr-0.15*$side, 24.15*$side)}] -13.1 [expr {max($xr-0.15*$side, 24.15*$side)}] -12.9
+    rect metal3 [expr {min(23.85*$side, 24.15*$side)}] -30.1 [expr {max(23.85*$side, 24.15*$side)}] -12.9
+    rect metal3 [expr {min(23.0*$side, 24.15*$side)}] -30.1 [expr {max(23.0*$side, 24.15*$side)}] -29.9
 }
 
 # VARACTORS AND THEIR COUPLING CAPACITORS
@@ -368,8 +387,9 @@ via 4 25.85 [expr {$bridge_y-0.15}] 26.15 [expr {$bridge_y+0.15}]
 track_tap tail 26 $bridge_y
 track_tap vss 0 $vss_y1
 
-# ring ties of the varactors come down the left edge
+# ring ties of the varactors and the pair come down the edges
 track_tap vss -58.5 60
+track_tap vss 58.5 2.2
 
 # VARACTOR BIAS RESISTORS
 # XRB1 and XRB2 stand at the outer edges, the top end on the bottom plate of
