@@ -398,6 +398,13 @@ set rb_y 41.7
 foreach side {-1 1} {
     set x [expr {56*$side}]
     device rppd $x $rb_y w 0.5 l 96 bar 0
+    set edge [expr {58.5*$side}]
+    rect metal1 [expr {min(55.75*$side, $edge+0.2*$side)}] -0.2 [expr {max(55.75*$side, $edge+0.2*$side)}] 0.2
+    rect via1 [expr {$edge-0.1}] -0.1 [expr {$edge+0.1}] 0.1
+    rect metal2 [expr {$edge-0.2}] -0.2 [expr {$edge+0.2}] 0.2
+    rect metal3 [expr {$edge-0.2}] -0.2 [expr {$edge+0.2}] 0.2
+    rect via2 [expr {$edge-0.1}] -0.1 [expr {$edge+0.1}] 0.1
+    via 3 [expr {$edge-0.1}] -0.1 [expr {$edge+0.1}] 0.1
     set top [expr {$rb_y+48.28}]
     rect metal2 [expr {$x-0.2}] [expr {$top-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
     rect via2 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
@@ -457,6 +464,18 @@ foreach {bit yc left right} $switches {
     via 4 [expr {$px-0.15}] [expr {$py-0.15}] [expr {$px+0.15}] [expr {$py+0.15}]
 }
 
+# switch rings chained in Metal1 on the axis up to the vss line under the varactors
+proc vss_drop {x y1} {
+    rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] 60.2
+    rect via1 [expr {$x-0.1}] 59.9 [expr {$x+0.1}] 60.1
+    rect metal2 [expr {$x-0.2}] 59.8 [expr {$x+0.2}] 60.2
+    rect via2 [expr {$x-0.1}] 59.9 [expr {$x+0.1}] 60.1
+}
+foreach {lower upper} {14.5 24 24 32.5 32.5 42} {
+    rect metal1 -0.15 [expr {$lower+3.6}] 0.15 [expr {$upper-3.6}]
+}
+vss_drop 0 45.6
+
 # bias resistors beside the rails, top end to the bit's plate in Metal5, bottom
 # end to the band<n>_n line in Metal3
 set bank_res {0 31 35.9 1 33.5 30.1 2 36 24.3 3 38.5 15.75}
@@ -464,6 +483,7 @@ foreach side {-1 1} {
     foreach {bit xr yrow} $bank_res {
         set x [expr {$side*$xr}]
         device rppd $x 27 w 0.5 l 38 bar 0
+        vss_drop $x 46.95
         set top [expr {27+19.28}]
         rect metal2 [expr {$x-0.2}] [expr {$top-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
         rect via2 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
