@@ -1,10 +1,12 @@
 Oscillator core layout
 ======================
 
-The oscillator core and bank (cell ``vco``) is being drawn in Magic from the kit's device
-generators by ``layout/vco.tcl``. ``make layout`` writes ``build/layout/vco.gds`` and the plot
-below. The drawing is not finished: the core and the varactors are in place, the bank and the
-bias devices are not.
+The oscillator core, its bias and the 4-bit bank (cell ``vco``) are drawn in Magic from the
+kit's device generators by ``layout/vco.tcl``. ``make layout`` writes
+``build/layout/vco.gds``, adds EXTBlock (111/0) over the salicide block of every rppd cell with
+``layout/extblock.py`` (Magic leaves that layer out, and without it the deck sees no resistor),
+and draws the plot below. Every device of the schematic is drawn, the layout is DRC clean and
+it matches the schematic in LVS.
 
 .. image:: plots/vco_layout.png
 
@@ -14,28 +16,48 @@ Floorplan
 The tank's axis is the vertical centre line (x = 0). Everything on tankp lies to its left and
 its mirror image on tankn to its right, so the two tank nodes see the same load.
 
-- The cross-coupled pair sits just below the middle. XM1 (left) and XM2 (right) each have
+- The cross-coupled pair sits at y = 0 to 6.6 um. XM1 (left) and XM2 (right) each have
   167 fingers of 2u/0.13u in two rows of 84 and 83. Every drain bar is stacked from Metal3
-  up to a TopMetal1 plate along its full length, and a TopMetal2 plate lies over it, so the
-  drain current reaches the tank metals without running along a thin bar. Each gate crosses
-  the axis in Metal4 to the other device's drain bar, next to the axis, which keeps the
-  cross-coupling short and equal on both sides.
-- The sources of both devices meet in a Metal3 trunk on the axis, which turns into Metal4 and
-  runs down over the cascoded tail. XM13 (vcasc) lies above XM14 (iref), each with 300 fingers
-  of 2u/0.5u in six rows of 50 inside one guard ring. Metal4 straps tie the rows: tail and
-  vss straps on one set of columns, ytail straps on the columns between them, and the gate
-  straps at both ends of the rows.
+  up to a TopMetal1 plate along its full length, and a TopMetal2 plate lies over it. Each
+  gate crosses the axis in Metal4 to the other device's drain bar, next to the axis.
+- The sources meet in a Metal3 trunk on the axis, which turns into Metal4 and runs down over
+  the cascoded tail. XM13 (vcasc) lies above XM14 (iref), each with 300 fingers of 2u/0.5u in
+  six rows of 50 with its own ring. Metal4 straps tie the rows, and XM14's sources reach a
+  Metal4 vss bus along its bottom edge.
 - The coupling capacitors XCC1 and XCC2 (48u x 48u cap_cmim) sit at the top, one on each side.
-  Each varactor (54 fingers of 5u/0.13u in three rows) lies under its own capacitor, so its
-  gates rise straight to the bottom plate in Metal5. The vctrl straps leave the varactors in
-  Metal4 under the capacitors.
+  Under each lie its 27 varactors as separate two-finger cells of 5u/0.13u, nine columns by
+  three rows, each in its own ring. Their gates rise straight to the bottom plate, and their
+  drains and sources reach the vctrl line below them through one Metal4 strap per column.
 - TopMetal2 rails, 22.5 um wide, run from the pair plates up over the coupling capacitors and
-  end at the top edge, where the coil is to be attached. The band between the pair and the
-  coupling capacitors (about y = 8 um to 46 um) is kept free for the bank, whose capacitors
-  will hang from the same rails.
+  end at the top edge, where the coil is to be attached.
+- The bank fills the band between the pair and the coupling capacitors (y = 10 to 46 um). Its
+  capacitors are cap_cmim squares of 3.92 um under the rails, hung from TopMetal2 by TopVia2:
+  8 units a side for bit 3 in two rows, then 4 for bit 2, 2 for bit 1 and 1 for bit 0. The
+  units of one bit share a Metal5 bottom plate, and plates of different bits keep 0.6 um
+  apart. The four switches are stacked on the axis (bit 3 lowest), with the left bottom plate
+  of each bit on the lower source/drain bar and the right one on the upper bar, both in
+  Metal4. The bias resistors (rppd, 0.5u x 38u) stand beside the rails, four a side, with
+  their top end on the bit's plate in Metal5. Their bottom ends meet the band0_n to band3_n
+  lines, which run in Metal3 across the whole width just above the pair.
+- XRB1 and XRB2 (rppd, 0.5u x 96u) stand at the outer edges, their top ends on the bottom
+  plates of XCC1 and XCC2.
+- The bias devices (XM3 to XM9, XM15, XM16, XMP1, XMP2), the start-up switch XM17 and the
+  four bank inverters form one row at y = -52 um, below the tail. Each device is a single
+  generator cell with its own ring (XM17 has 16 fingers). Every terminal, ring included,
+  drops in Metal4 to one of 19 Metal5 tracks under the row, one per net. vcasc, iref and tail
+  come down from the core to the row in Metal5, and vss from the tail's bus.
+- XCV (45u x 45u, on vcasc) and XCB (20u x 20u, on vb) sit below the tracks. Their top
+  plates leave in TopMetal1 past the bottom plate and come down to Metal4.
+- The band and band_n nets of the inverters rise in Metal4 at the left edge and cross to the
+  switches' gates and the resistors in Metal3.
 
-Every device has its own guard ring from the generator. XM14's ring is tied to the vss bus in
-Metal4 under the tail. The other rings reach vss only through the substrate so far.
+Every device has its own ring from the generator, and every ring is tied to vss in metal. The
+rings of the bias row reach the vss track like any other terminal. The varactor rings are tied
+in Metal3 in every gap between columns, down to a vss line at y = 60 um. The switch rings are
+chained in Metal1 on the axis up to that line, and so are the bank resistors' rings. The pair's
+outer ring sides, XRB1 and XRB2 reach two Metal4 spines at x = -58.5 and 58.5 um, which run
+down to the vss track. XM13's ring reaches XM14's tie in Metal3. All of these were found on
+the vss bus's net by a KLayout connectivity probe of the metal and via layers.
 
 Ports
 -----
@@ -46,45 +68,76 @@ Port      Layer      Where
 tankp     TopMetal2  top edge, left rail
 tankn     TopMetal2  top edge, right rail
 vss       Metal4     bus along the bottom of XM14
-vctrl     Metal4     left end of the line under the capacitors
+vctrl     Metal4     left end of the line under the varactors
 iref      Metal4     right gate strap of XM14
+vdd       Metal5     left end of its track under the bias row
+en        Metal5     left end of its track
+vmid      Metal5     left end of its track
+band0-3   Metal5     left ends of their tracks
 ========  =========  ===============================================
-
-vdd, en, vmid and band0 to band3 have no shapes yet.
 
 Status
 ------
 
-The bounding box is 106 um x 139.2 um, 14755 um2 (``vco.area_um2`` from the run below).
+The bounding box is 172.8 um x 232.7 um, 40211 um2 (``vco.area_um2``). DRC and LVS come from
+``signoff run build/layout/ambrate_vco.toml --only drc,lvs -j 2 --out build/signoff/h8_vco``
+on the GDS of ``make layout`` from commit e43b2a5, with the trial configuration's schematic set
+to ``build/layout/vco_units.spice``. That netlist is ``build/netlist/vco.spice`` with the bank
+capacitors given as units (below).
 
-``signoff run build/layout/ambrate_vco.toml --only drc,lvs -j 2 --out build/signoff/h7_vco``
-on the GDS from ``make layout``:
+- DRC: zero errors in the kit's KLayout deck. Density and antenna rules were not run.
+- LVS: 52 devices and 12 ports match.
 
-- DRC: zero errors in the kit's KLayout deck.
-- LVS: not compared. The check stops before the match because vdd, en, vmid and band0 to
-  band3 have no label on a drawn shape.
+The same GDS also matches ``build/netlist/vco.spice`` itself (52 devices and 12 ports), from
+``signoff run build/layout/ambrate_vco_sch.toml --only lvs -j 2 --out build/signoff/h8_vco_sch``,
+a copy of the trial configuration that points at the schematic's netlist.
 
-A flat Magic extraction of the same GDS (``ext2spice hierarchy off``) gives the drawn devices
-with the schematic's connections: XM1 and XM2 at 334u/0.13u each with drains on tankp and
-tankn and crossed gates, XM13 and XM14 at 600u/0.5u each in series from the pair's sources to
-vss, XMV1 and XMV2 at 270u/0.13u with drain and source on vctrl and the gate on the bottom plate
-of XCC1 or XCC2, and both coupling capacitors at 48u x 48u with their top plates on the tank.
+``signoff extract build/layout/ambrate_vco.toml vco`` writes the flat extracted netlist in
+about 10 s. No bench reads it yet, and the pex check has not been run.
+
+Bank capacitors in the schematic
+--------------------------------
+
+The bank is drawn as unit squares, so that the binary ratio holds for both the area and the
+edge of the capacitors. The schematic still gives each bit as one rectangle. The match above
+holds because the LVS setup merges parallel MIMs and compares their total area, which is the
+same. The schematic must change to the drawn units, so that the simulation sees the drawn
+perimeter:
+
+========  ==========================================  ==========================================
+Devices   Now in cells/vco.sch                        Drawn, to be entered
+========  ==========================================  ==========================================
+XC0, XC1  w=3.92e-6 l=3.92e-6 m=1                     unchanged
+XC2, XC3  w=3.92e-6 l=7.84e-6 m=1                     w=3.92e-6 l=3.92e-6 m=2
+XC4, XC5  w=7.84e-6 l=7.84e-6 m=1                     w=3.92e-6 l=3.92e-6 m=4
+XC6, XC7  w=7.84e-6 l=15.68e-6 m=1                    w=3.92e-6 l=3.92e-6 m=8
+========  ==========================================  ==========================================
+
+The kit's MIM model (cmim_core) has 1.5 fF/um2 of area and 0.04 fF/um of perimeter at the
+typical corner, so the units add capacitance through their larger edge. Per side:
+
+=====  =================  =============  =======
+Bit    Rectangle (fF)     Units (fF)     Change
+=====  =================  =============  =======
+0      23.68              23.68          0
+1      47.04              47.35          +0.67 %
+2      93.45              94.71          +1.34 %
+3      186.28             189.41         +1.68 %
+=====  =================  =============  =======
+
+With every bit on, the bank grows by 4.70 fF a side, and the steps become exactly 1:2:4:8
+instead of 1:1.987:3.947:7.868. The switches and the coupling of the bank to the tank are not
+changed. The band search and the drift run have to be repeated once the schematic carries the
+units.
 
 Not done
 --------
 
-- The bank: per bit an inverter, the switch, two rppd bias resistors and the cap_cmim units.
-  The units are to be repeated 3.92u squares (one, two, four and eight a side). The kit's
-  netgen setup merges parallel MIMs by area and by perimeter, so units drawn in parallel are
-  expected not to match the schematic's single 3.92u x 7.84u, 7.84u x 7.84u and
-  7.84u x 15.68u rectangles (this has not been tried in an LVS run). Keeping the ratio would
-  then need the schematic to list the units as well.
-- The varactor bias (XRB1, XRB2, XMP1, XMP2, XCB) and the tail bias (XM3 to XM9, XM15, XM16,
-  XM17 and XCV).
-- The varactors are drawn as one device of 54 fingers in three rows inside one ring on each
-  side. The schematic's m = 27 stands for 27 separate two-finger instances with their own
-  substrate ties, which keeps the bulk resistance of each low. They must be redrawn as 27
-  generator cells with a ring each.
-- The rppd resistors will need EXTBlock (111/0) added to the GDS after Magic, by a short
-  klayout step in the same make target.
-- More substrate ties to vss around the pair and the varactors.
+- The schematic change above, which needs a CI run.
+- The pex check, and any bench on the extracted netlist. The bias row lies about 50 um below
+  the tail, so vcasc, iref and tail carry long wires, whose load has not been extracted.
+- The layout is not compacted. The inverters at the left end of the bias row and the band
+  nets rising at the left edge widen it by about 55 um, and XCV and XCB add 60 um below the
+  tracks.
+- Density and antenna checks, the coil and its attachment at the top edge, and a layout key
+  for the cell in the project's sign-off configuration.
