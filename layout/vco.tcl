@@ -55,7 +55,6 @@ proc rows {gen w l nf m x y args} {
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + ($k - $nf/2.0)*$pitch}]}
     foreach yc $centres {
-        set odd [lrange $xs 1 end]
         rect metal3 [expr {[lindex $xs 1]-0.1}] [expr {$yc+0.05}] [expr {[lindex $xs [expr {$nf - ($nf+1)%2}]]+0.1}] [expr {$yc+$half}]
         rect metal3 [expr {[lindex $xs 0]-0.1}] [expr {$yc-$half}] [expr {[lindex $xs [expr {$nf - $nf%2}]]+0.1}] [expr {$yc-0.16}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -398,6 +397,8 @@ set rb_y 41.7
 foreach side {-1 1} {
     set x [expr {56*$side}]
     device rppd $x $rb_y w 0.5 l 96 bar 0
+
+    # ring to the spine
     set edge [expr {58.5*$side}]
     rect metal1 [expr {min(55.75*$side, $edge+0.2*$side)}] -0.2 [expr {max(55.75*$side, $edge+0.2*$side)}] 0.2
     rect via1 [expr {$edge-0.1}] -0.1 [expr {$edge+0.1}] 0.1
@@ -405,6 +406,8 @@ foreach side {-1 1} {
     rect metal3 [expr {$edge-0.2}] -0.2 [expr {$edge+0.2}] 0.2
     rect via2 [expr {$edge-0.1}] -0.1 [expr {$edge+0.1}] 0.1
     via 3 [expr {$edge-0.1}] -0.1 [expr {$edge+0.1}] 0.1
+
+    # ends
     set top [expr {$rb_y+48.28}]
     rect metal2 [expr {$x-0.2}] [expr {$top-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
     rect via2 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
