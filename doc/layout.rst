@@ -81,7 +81,7 @@ Status
 
 The bounding box is 172.8 um x 232.7 um, 40211 um2 (``vco.area_um2``). DRC and LVS come from
 ``signoff run build/layout/ambrate_vco.toml --only drc,lvs -j 2 --out build/signoff/h8_vco``
-on the GDS of ``make layout`` from commit e43b2a5, with the trial configuration's schematic set
+on the GDS of ``make layout`` from commit 16cd2c6, with the trial configuration's schematic set
 to ``build/layout/vco_units.spice``. That netlist is ``build/netlist/vco.spice`` with the bank
 capacitors given as units (below).
 
@@ -92,8 +92,28 @@ The same GDS also matches ``build/netlist/vco.spice`` itself (52 devices and 12 
 ``signoff run build/layout/ambrate_vco_sch.toml --only lvs -j 2 --out build/signoff/h8_vco_sch``,
 a copy of the trial configuration that points at the schematic's netlist.
 
-``signoff extract build/layout/ambrate_vco.toml vco`` writes the flat extracted netlist in
-about 10 s. No bench reads it yet, and the pex check has not been run.
+``signoff run build/layout/ambrate_vco.toml --only pex -j 2 --out build/signoff/h8_vco_pex``
+gives 2245 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
+resistance). Summed over the capacitors of each net in that netlist, the largest loads are:
+
+=======  ==========
+Net      Wiring (fF)
+=======  ==========
+tail     502
+ytail    407
+tankp    271
+tankn    270
+vctrl    263
+vcasc    224
+iref     206
+vgp      110
+vgn      109
+=======  ==========
+
+The tank nodes carry the pair's drain plates, the rails and the bank's top plates. No bench
+has run on the extracted netlist, so the shift of the bands it causes is not known yet.
+``signoff extract build/layout/ambrate_vco.toml vco`` writes the flat netlist for such a
+bench in about 10 s.
 
 Bank capacitors in the schematic
 --------------------------------
@@ -134,8 +154,9 @@ Not done
 --------
 
 - The schematic change above, which needs a CI run.
-- The pex check, and any bench on the extracted netlist. The bias row lies about 50 um below
-  the tail, so vcasc, iref and tail carry long wires, whose load has not been extracted.
+- A bench on the extracted netlist: the band positions, Kvco and start-up with about 270 fF
+  of wiring on each tank node. The bias row lies about 50 um below the tail, which adds to
+  the load of vcasc, iref and tail. Wire resistance has not been extracted.
 - The layout is not compacted. The inverters at the left end of the bias row and the band
   nets rising at the left edge widen it by about 55 um, and XCV and XCB add 60 um below the
   tracks.
