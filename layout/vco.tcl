@@ -334,7 +334,7 @@ set row_y -52
 set track_y {}
 set track_x {}
 set k 0
-foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail band0 band1 band2 band3 band0_n band1_n band2_n band3_n} {
+foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail} {
     dict set track_y $net [expr {-58 - 1.5*$k}]
     dict set track_x $net {}
     incr k
@@ -504,21 +504,39 @@ foreach side {-1 1} {
     }
 }
 
-# inverters at the left end of the bias row, their nets up the left edge
-foreach bit {0 1 2 3} {
-    single sg13_lv_pmos 2 0.13 [expr {-61-10*$bit}] $row_y [list band${bit}_n band$bit vdd vdd]
-    single sg13_lv_nmos 1 0.13 [expr {-66-10*$bit}] $row_y [list band${bit}_n band$bit vss vss]
-    set x [expr {-106-0.8*$bit}]
-    set y [dict get $band_y $bit]
-    track_tap band$bit $x $y
-    via 3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    rect metal3 [expr {$x-0.15}] [expr {$y-0.1}] 0.25 [expr {$y+0.1}]
-    set x [expr {-109.2-0.8*$bit}]
-    set y [expr {8.6+0.5*$bit}]
-    track_tap band${bit}_n $x $y
-    via 3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    rect metal3 [expr {$x-0.15}] [expr {$y-0.1}] 38.65 [expr {$y+0.1}]
+# inverters left of the bank, one block a bit, each with its own Metal5 tracks
+# for band, band_n, vdd and vss under it. vdd comes up in Metal4 beside the
+# vss spine.
+proc track_via {net x} {
+    global track_y track_x
+    set ty [dict get $track_y $net]
+    via 4 [expr {$x-0.15}] [expr {$ty-0.15}] [expr {$x+0.15}] [expr {$ty+0.15}]
+    dict lappend track_x $net $x
 }
+foreach bit {0 1 2 3} {
+    set y [expr {15.2+9.2*$bit}]
+    dict set track_y band${bit}_n [expr {$y-3.0}]
+    dict set track_y band$bit [expr {$y-4.2}]
+    dict set track_y vdd$bit [expr {$y-5.4}]
+    dict set track_y vss$bit [expr {$y-6.6}]
+    single sg13_lv_pmos 2 0.13 -50 $y [list band${bit}_n band$bit vdd$bit vdd$bit]
+    single sg13_lv_nmos 1 0.13 -45 $y [list band${bit}_n band$bit vss$bit vss$bit]
+    track_via vss$bit -58.5
+    track_via vdd$bit -57.8
+
+    set x [expr {-43.5+0.8*$bit}]
+    set yl [dict get $band_y $bit]
+    track_tap band$bit $x $yl
+    via 3 [expr {$x-0.1}] [expr {$yl-0.1}] [expr {$x+0.1}] [expr {$yl+0.1}]
+    rect metal3 [expr {$x-0.15}] [expr {$yl-0.1}] 0.25 [expr {$yl+0.1}]
+
+    set x [expr {-53.5-0.8*$bit}]
+    set yl [expr {8.6+0.5*$bit}]
+    track_tap band${bit}_n $x $yl
+    via 3 [expr {$x-0.1}] [expr {$yl-0.1}] [expr {$x+0.1}] [expr {$yl+0.1}]
+    rect metal3 [expr {$x-0.15}] [expr {$yl-0.1}] 38.65 [expr {$yl+0.1}]
+}
+track_tap vdd -57.8 [dict get $track_y vdd3]
 
 # MIM CAPACITORS BELOW THE TRACKS
 # Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by Via4
@@ -533,15 +551,15 @@ proc mim {x y size top bottom topx bottomx} {
     via 4 [expr {$bottomx-0.15}] [expr {$edge-1.3}] [expr {$bottomx+0.15}] [expr {$edge-1.0}]
     track_tap $bottom $bottomx [expr {$edge-1.15}]
 }
-mim -30 -113 45 vcasc vss -26 -41
-mim 15 -100 20 vb vss 15 22
+mim -30 -102 45 vcasc vss -26 -41
+mim 15 -88 20 vb vss 15 22
 
 # TRACKS
 foreach net [dict keys $track_y] {
     set ty [dict get $track_y $net]
     set xs [lsort -real [dict get $track_x $net]]
     set x1 [expr {[lindex $xs 0]-0.3}]
-    if {$net in {vdd en vmid band0 band1 band2 band3}} {set x1 -114}
+    if {$net in {vdd en vmid band0 band1 band2 band3}} {set x1 -60}
     rect metal5 $x1 [expr {$ty-0.3}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.3}]
 }
 
@@ -553,7 +571,7 @@ pin vctrl metal4 -53 61.2 -51 61.8
 pin iref metal4 21.05 -39.0 21.55 -38.0
 foreach net {vdd en vmid band0 band1 band2 band3} {
     set y [dict get $track_y $net]
-    pin $net metal5 -114 [expr {$y-0.3}] -113 [expr {$y+0.3}]
+    pin $net metal5 -60 [expr {$y-0.3}] -59 [expr {$y+0.3}]
 }
 
 select top cell
