@@ -41,15 +41,18 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
   lines, which run in Metal3 across the whole width just above the pair.
 - XRB1 and XRB2 (rppd, 0.5u x 96u) stand at the outer edges, their top ends on the bottom
   plates of XCC1 and XCC2.
-- The bias devices (XM3 to XM9, XM15, XM16, XMP1, XMP2), the start-up switch XM17 and the
-  four bank inverters form one row at y = -52 um, below the tail. Each device is a single
-  generator cell with its own ring (XM17 has 16 fingers). Every terminal, ring included,
-  drops in Metal4 to one of 19 Metal5 tracks under the row, one per net. vcasc, iref and tail
-  come down from the core to the row in Metal5, and vss from the tail's bus.
+- The bias devices (XM3 to XM9, XM15, XM16, XMP1, XMP2) and the start-up switch XM17 form
+  one row at y = -52 um, below the tail. Each device is a single generator cell with its own
+  ring (XM17 has 16 fingers). Every terminal, ring included, drops in Metal4 to one of 11
+  Metal5 tracks under the row, one per net. vcasc, iref and tail come down from the core to
+  the row in Metal5, and vss from the tail's bus.
 - XCV (45u x 45u, on vcasc) and XCB (20u x 20u, on vb) sit below the tracks. Their top
   plates leave in TopMetal1 past the bottom plate and come down to Metal4.
-- The band and band_n nets of the inverters rise in Metal4 at the left edge and cross to the
-  switches' gates and the resistors in Metal3.
+- The four bank inverters stand left of the bank resistors, one block a bit, each with its
+  own Metal5 tracks for band, band_n, vdd and vss under it. Their vss tracks meet the Metal4
+  spine at the left edge, and their vdd tracks a Metal4 line beside it that rises from the
+  vdd track under the bias row. The band and band_n nets cross to the switches' gates and to
+  the resistors in Metal3.
 
 Every device has its own ring from the generator, and every ring is tied to vss in metal. The
 rings of the bias row reach the vss track like any other terminal. The varactor rings are tied
@@ -71,17 +74,17 @@ vss       Metal4     bus along the bottom of XM14
 vctrl     Metal4     left end of the line under the varactors
 iref      Metal4     right gate strap of XM14
 vdd       Metal5     left end of its track under the bias row
-en        Metal5     left end of its track
-vmid      Metal5     left end of its track
-band0-3   Metal5     left ends of their tracks
+en        Metal5     left end of its track under the bias row
+vmid      Metal5     left end of its track under the bias row
+band0-3   Metal5     left ends of the inverters' input tracks
 ========  =========  ===============================================
 
 Status
 ------
 
-The bounding box is 172.8 um x 232.7 um, 40211 um2 (``vco.area_um2``). DRC and LVS come from
+The bounding box is 118.8 um x 221.7 um, 26338 um2 (``vco.area_um2``). DRC and LVS come from
 ``signoff run build/layout/ambrate_vco.toml --only drc,lvs -j 2 --out build/signoff/h8_vco``
-on the GDS of ``make layout`` from commit 16cd2c6, with the trial configuration's schematic set
+on the GDS of ``make layout`` from commit 5854e43, with the trial configuration's schematic set
 to ``build/layout/vco_units.spice``. That netlist is ``build/netlist/vco.spice`` with the bank
 capacitors given as units (below).
 
@@ -93,7 +96,7 @@ The same GDS also matches ``build/netlist/vco.spice`` itself (52 devices and 12 
 a copy of the trial configuration that points at the schematic's netlist.
 
 ``signoff run build/layout/ambrate_vco.toml --only pex -j 2 --out build/signoff/h8_vco_pex``
-gives 2245 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
+gives 2091 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
 resistance). Summed over the capacitors of each net in that netlist, the largest loads are:
 
 =======  ==========
@@ -104,7 +107,7 @@ ytail    407
 tankp    271
 tankn    270
 vctrl    263
-vcasc    224
+vcasc    223
 iref     206
 vgp      110
 vgn      109
@@ -157,8 +160,7 @@ Not done
 - A bench on the extracted netlist: the band positions, Kvco and start-up with about 270 fF
   of wiring on each tank node. The bias row lies about 50 um below the tail, which adds to
   the load of vcasc, iref and tail. Wire resistance has not been extracted.
-- The layout is not compacted. The inverters at the left end of the bias row and the band
-  nets rising at the left edge widen it by about 55 um, and XCV and XCB add 60 um below the
-  tracks.
+- The layout is loosely packed. XCV and XCB take 50 um below the bias tracks, and the band
+  between the tail and the bias row is left open for the Metal5 lines that come down to it.
 - Density and antenna checks, the coil and its attachment at the top edge, and a layout key
   for the cell in the project's sign-off configuration.
