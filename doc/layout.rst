@@ -54,13 +54,15 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
   vdd track under the bias row. The band and band_n nets cross to the switches' gates and to
   the resistors in Metal3.
 
-Every device has its own ring from the generator, and every ring is tied to vss in metal. The
-rings of the bias row reach the vss track like any other terminal. The varactor rings are tied
+Every device has its own ring from the generator. Every NMOS and resistor ring is tied to vss
+in metal, and every PMOS ring to its source net (vdd, or vb for XMP1). The rings of the bias
+row and the inverters reach their tracks like any other terminal. The varactor rings are tied
 in Metal3 in every gap between columns, down to a vss line at y = 60 um. The switch rings are
 chained in Metal1 on the axis up to that line, and so are the bank resistors' rings. The pair's
 outer ring sides, XRB1 and XRB2 reach two Metal4 spines at x = -58.5 and 58.5 um, which run
-down to the vss track. XM13's ring reaches XM14's tie in Metal3. All of these were found on
-the vss bus's net by a KLayout connectivity probe of the metal and via layers.
+down to the vss track. XM13's ring reaches XM14's tie in Metal3. A KLayout connectivity probe
+of the metal and via layers (substrate left out) found the rings of the pair, XM13, the
+varactors, the switches and the resistors on the net of the vss bus.
 
 Ports
 -----
@@ -160,7 +162,7 @@ Not done
 - A bench on the extracted netlist: the band positions, Kvco and start-up with about 270 fF
   of wiring on each tank node. The bias row lies about 50 um below the tail, which adds to
   the load of vcasc, iref and tail. Wire resistance has not been extracted.
-- The layout is loosely packed. XCV and XCB take 50 um below the bias tracks, and the band
-  between the tail and the bias row is left open for the Metal5 lines that come down to it.
+- The layout is loosely packed. XCV and XCB take 50 um below the bias tracks, and the bias
+  row sits 10 um below the tail.
 - Density and antenna checks, the coil and its attachment at the top edge, and a layout key
   for the cell in the project's sign-off configuration.
