@@ -1,0 +1,221 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, transfer
+from .measure import MeasureError
+
+# IMPULSE SENSITIVITY
+
+def kick_shifts(time, difference, kicks, period, settle=1.5, guard=0.05, taus=np.arange(0.5, 8.01, 0.25)):
+    """(phase of each kick in cycles, phase shift it leaves in rad) from one kicked transient.
+
+    difference is the tank's differential voltage, kicks the times of the charge kicks and
+    period a settled period ahead of the first kick. Each kick's phase counts from the last
+    rising zero crossing before it. A kick moves the crossings by a step at once and by a
+    tail that settles over a few cycles, as the amplitude that it disturbed recovers
+    (AM to PM). Every crossing from settle periods before the first kick is fitted at once
+    by a cubic drift in time and, for each kick, a step and an exponential tail whose time
+    constant is the one of taus (in periods) that fits best. The shift is step plus tail,
+    and a positive shift is an advance (the crossings come earlier).
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    time = np.asarray(time, dtype=float)
+    if not period > 0:
+        raise MeasureError(f"a period of {period!r} s")
+    if len(kicks) < 1 or np.any(np.diff(kicks) <= 2 * settle * period):
+        raise MeasureError("kicks must rise, each more than two settling spans after the last")
+    if kicks[0] - 4 * period < time[0] or kicks[-1] + 4 * period > time[-1]:
+        raise MeasureError("a kick lies too near the start or the end of the run")
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    edges = edges[edges > kicks[0] - max(settle, 4) * period]
+    # A crossing during a kick moves by only part of the step, so it is left out.
+    nearest = np.min(np.abs(edges[:, None] - kicks[None, :]), axis=1)
+    edges = edges[nearest > guard * period]
+    if len(edges) < 3 * len(kicks) + 4:
+        raise MeasureError(f"{len(edges)} zero crossings for {len(kicks)} kicks")
+    counts = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(counts) < 1) or np.any(np.diff(counts) > 2):
+        raise MeasureError("the tank's period strays from the one given by more than a quarter")
+    residual = edges - edges[0] - counts * period
+    scaled = (edges - edges.mean()) / (edges[-1] - edges[0])
+    drift = [scaled ** power for power in range(4)]
+    best = None
+    for tau in taus:
+        columns = list(drift)
+        for kick in kicks:
+            after = edges > kick
+            columns += [after.astype(float), after * (1 - np.exp(-(edges - kick) / (tau * period)))]
+        design = np.column_stack(columns)
+        solution, *_ = np.linalg.lstsq(design, residual, rcond=None)
+        error = float(np.sum((residual - design @ solution) ** 2))
+        if best is None or error < best[0]:
+            best = (error, solution)
+    delays = best[1][len(drift):].reshape(-1, 2).sum(axis=1)
+    starts = np.array([edges[edges < kick][-1] if np.any(edges < kick) else math.nan for kick in kicks])
+    if np.any(np.isnan(starts)):
+        raise MeasureError("a kick has no zero crossing ahead of it")
+    return ((kicks - starts) / period) % 1.0, -2 * math.pi * delays / period
+
+
+def isf_fit(phases, values, harmonics=3):
+    """Fourier coefficients (c0, a1, b1, a2, b2, ...) of an ISF sampled at phases in cycles."""
+    phases, values = np.asarray(phases, dtype=float), np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise MeasureError("phases and values must be matching lists")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("an ISF sample is not finite")
+    if len(phases) < 2 * harmonics + 3:
+        raise MeasureError(f"{len(phases)} kicks for {harmonics} harmonics, {2 * harmonics + 3} needed")
+    # Every part of the cycle must hold a sample, or the fit can swing freely there.
+    if np.max(np.diff(np.sort(np.concatenate([phases % 1.0, [phases.min() % 1.0 + 1]])))) > 1 / (harmonics + 1):
+        raise MeasureError("the kicks leave a gap in the cycle")
+    return np.linalg.lstsq(_fourier_basis(phases, harmonics), values, rcond=None)[0]
+
+
+def _fourier_basis(phases, harmonics):
+    angle = 2 * math.pi * np.asarray(phases, dtype=float)
+    columns = [np.ones_like(angle)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * angle), np.sin(order * angle)]
+    return np.column_stack(columns)
+
+
+def isf_value(coefficients, phases):
+    harmonics = (len(coefficients) - 1) // 2
+    return _fourier_basis(np.atleast_1d(phases), harmonics) @ np.asarray(coefficients)
+
+
+def isf_mean_rms(coefficients):
+    """Mean and rms over a cycle of a fitted ISF."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    mean = float(coefficients[0])
+    return mean, math.sqrt(mean ** 2 + float(np.sum(coefficients[1:] ** 2)) / 2)
+
+
+# OSCILLATOR PHASE NOISE
+
+def oscillator_phase_psd(offsets, sensitivity, high, low, signs=None):
+    """One-sided phase noise of the oscillator in rad^2/Hz at each offset (Hajimiri and Lee).
+
+    sensitivity is the ISF in rad/C at equally spaced bias points over one cycle, high the
+    tank's noise current there in A^2/Hz near the carrier, and low the same at each offset
+    (points by offsets). Each bias point scales one noise current, so the ISF is weighted by
+    the current's amplitude, with the sign (signs, +1 or -1) in which the pair hands it to
+    the tank there. Noise near the carrier and its harmonics is turned into phase by the
+    weighted ISF's varying part, noise at the offset (flicker) by its mean.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    sensitivity, high = np.asarray(sensitivity, dtype=float), np.asarray(high, dtype=float)
+    low = np.asarray(low, dtype=float)
+    signs = np.ones(len(sensitivity)) if signs is None else np.asarray(signs, dtype=float)
+    if sensitivity.ndim != 1 or high.shape != sensitivity.shape or low.shape != (len(sensitivity), len(offsets)):
+        raise MeasureError("the ISF, the noise near the carrier and the noise at the offsets do not match in shape")
+    if signs.shape != sensitivity.shape or not np.all(np.abs(signs) == 1):
+        raise MeasureError("one sign of +1 or -1 is needed for each bias point")
+    if np.any(offsets <= 0) or np.any(high < 0) or np.any(low < 0):
+        raise MeasureError("offsets must be positive and noise densities not negative")
+    weighted = signs * sensitivity * np.sqrt(high)
+    varying = float(np.mean(weighted ** 2) - np.mean(weighted) ** 2)
+    upconverted = np.mean((signs * sensitivity)[:, None] * np.sqrt(low), axis=0) ** 2
+    return (varying + upconverted) / (2 * math.pi * offsets) ** 2
+
+
+# LOOP
+
+def oscillator_through_loop(loop, offsets, psd):
+    """Oscillator phase noise left at the output by the loop's high pass."""
+    return np.asarray(psd, dtype=float) * np.abs(1 - transfer.closed_loop(loop, offsets)) ** 2
+
+
+def pump_phase_psd(loop, offsets, current_psd):
+    """Oscillator phase noise from the pump's output noise current in A^2/Hz."""
+    gain = 2 * math.pi * loop.divide / loop.icp_a
+    return np.asarray(current_psd, dtype=float) * gain ** 2 * np.abs(transfer.closed_loop(loop, offsets)) ** 2
+
+
+def filter_phase_psd(loop, offsets, vctrl_psd):
+    """Oscillator phase noise from the filter's own noise on an unloaded vctrl in V^2/Hz."""
+    offsets = np.asarray(offsets, dtype=float)
+    return (np.asarray(vctrl_psd, dtype=float) * (loop.kvco_hz_per_v / offsets) ** 2
+            * np.abs(1 - transfer.closed_loop(loop, offsets)) ** 2)
+
+
+def gated_psd(shares, densities, floors):
+    """Noise density of a block that spends each share of every reference cycle in one state.
+
+    densities holds each state's noise at the offsets and floors its white noise near the
+    reference frequency and above. A state's slow noise (flicker) is gated, so it passes
+    by the square of its share, while its white noise folds back from every harmonic of the
+    reference and passes by the share itself.
+    """
+    shares = np.asarray(shares, dtype=float)
+    densities, floors = np.asarray(densities, dtype=float), np.asarray(floors, dtype=float)
+    if shares.ndim != 1 or densities.shape[0] != len(shares) or floors.shape != shares.shape:
+        raise MeasureError("one noise density and one floor are needed for each share")
+    if np.any(shares < 0) or abs(float(np.sum(shares)) - 1) > 1e-6:
+        raise MeasureError(f"shares {list(shares)} must be positive and add up to 1")
+    if np.any(densities < 0) or np.any(floors < 0):
+        raise MeasureError("noise densities may not be negative")
+    return np.tensordot(shares ** 2, densities, axes=1) + float(np.sum(shares * (1 - shares) * floors))
+
+
+# JITTER
+
+def integrated_jitter(offsets, psd, carrier_hz, start, stop):
+    """rms jitter in s from one-sided phase noise in rad^2/Hz of a carrier, between start and stop.
+
+    The density is taken as a straight line in log-log between the given offsets.
+    """
+    offsets, psd = np.asarray(offsets, dtype=float), np.asarray(psd, dtype=float)
+    if offsets.shape != psd.shape or offsets.ndim != 1 or len(offsets) < 2:
+        raise MeasureError("offsets and densities must be matching lists of two or more")
+    if np.any(np.diff(offsets) <= 0) or offsets[0] <= 0:
+        raise MeasureError("offsets must be positive and rise")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise MeasureError("a phase noise density is not positive")
+    if not offsets[0] * (1 - 1e-9) <= start < stop <= offsets[-1] * (1 + 1e-9) or not carrier_hz > 0:
+        raise MeasureError(f"{start:.4g} to {stop:.4g} Hz lies outside the offsets given")
+    grid = np.logspace(math.log10(start), math.log10(stop), 4001)
+    density = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(psd)))
+    return math.sqrt(float(np.trapezoid(density, grid))) / (2 * math.pi * carrier_hz)
+
+
+def dbc_per_hz(psd):
+    """Single-sideband phase noise in dBc/Hz from one-sided phase noise in rad^2/Hz."""
+    return 10 * np.log10(np.asarray(psd, dtype=float) / 2)
+
+
+# DECK OUTPUTS
+
+def read_spectrum(path):
+    """(frequency, density) of an ngspice noise spectrum written by wrdata."""
+    columns = measure.read_wrdata(Path(path), ["onoise_spectrum"], scale="frequency")
+    frequency, density = columns["frequency"], columns["onoise_spectrum"]
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError(f"{path}: frequencies must rise and densities may not be negative")
+    return frequency, density
+
+
+def read_gain(path, name):
+    """The first value of one vector in a wrdata file of an AC run at a single frequency."""
+    path = Path(path)
+    lines = path.read_text().splitlines() if path.is_file() else []
+    if len(lines) < 2 or [word.lower() for word in lines[0].split()] != ["frequency", name.lower()]:
+        raise MeasureError(f"{path} holds no {name}")
+    try:
+        value = float(lines[1].split()[1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: {name} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return value
+
+
+def at_frequencies(frequency, density, wanted):
+    """Density interpolated in log-log at each wanted frequency, all inside the spectrum."""
+    frequency, density, wanted = (np.asarray(values, dtype=float) for values in (frequency, density, wanted))
+    if np.any(wanted < frequency[0] * (1 - 1e-9)) or np.any(wanted > frequency[-1] * (1 + 1e-9)):
+        raise MeasureError("a frequency lies outside the noise spectrum")
+    return np.exp(np.interp(np.log(wanted), np.log(frequency), np.log(np.maximum(density, 1e-300))))

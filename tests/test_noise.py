@@ -1,0 +1,245 @@
+import math
+
+import numpy as np
+import pytest
+
+from ambrate import noise, transfer
+from ambrate.measure import MeasureError
+
+CARRIER = 5e9
+PERIOD = 1 / CARRIER
+
+
+def kicked_tank(shifts, kicks, drift=0.0, tail=0.0, stop=None):
+    """A sine whose phase advances by each shift at each kick, with a slow linear frequency drift.
+
+    A part tail of each shift comes in over a time constant of two periods after the kick.
+    """
+    stop = stop or kicks[-1] + 8 * PERIOD
+    time = np.arange(0, stop, PERIOD / 200)
+    phase = 2 * math.pi * CARRIER * time * (1 + drift * time / stop)
+    for kick, shift in zip(kicks, shifts):
+        after = time >= kick
+        settling = 1 - np.exp(-(time - kick) / (2 * PERIOD))
+        phase = phase + shift * after * ((1 - tail) + tail * settling)
+    return time, np.sin(phase)
+
+
+def evenly_kicked(count=24, start=2e-9):
+    return start + np.arange(count) * (6 + 1 / count) * PERIOD + 0.13 * PERIOD
+
+
+# KICKS
+
+def test_kick_shifts_reads_each_step_and_phase():
+    kicks = evenly_kicked()
+    shifts = 0.01 * np.sin(2 * math.pi * (kicks / PERIOD))
+    time, wave = kicked_tank(shifts, kicks)
+    # Each shift moves the later crossings, and with them the later kicks' phases.
+    expected_phases = (kicks / PERIOD + np.concatenate([[0], np.cumsum(shifts)[:-1]]) / (2 * math.pi)) % 1.0
+    phases, found = noise.kick_shifts(time, wave, kicks, PERIOD)
+    assert phases == pytest.approx(expected_phases, abs=1e-3)
+    assert found == pytest.approx(shifts, abs=2e-4)
+
+
+def test_kick_shifts_count_the_settling_tail():
+    kicks = evenly_kicked(count=20)
+    shifts = 0.01 * np.cos(2 * math.pi * (kicks / PERIOD))
+    time, wave = kicked_tank(shifts, kicks, drift=1e-4, tail=0.5)
+    _, found = noise.kick_shifts(time, wave, kicks, PERIOD)
+    assert found == pytest.approx(shifts, abs=3e-4)
+
+
+def test_kick_shifts_advance_is_positive():
+    kicks = evenly_kicked(count=3)
+    time, wave = kicked_tank([0.02, -0.02, 0.02], kicks)
+    _, found = noise.kick_shifts(time, wave, kicks, PERIOD)
+    assert list(np.sign(found)) == [1, -1, 1]
+
+
+def test_kick_shifts_ignore_a_slow_drift():
+    kicks = evenly_kicked(count=6)
+    time, wave = kicked_tank(np.zeros(6), kicks, drift=1e-3)
+    _, found = noise.kick_shifts(time, wave, kicks, PERIOD)
+    assert np.max(np.abs(found)) < 2e-4
+
+
+def test_kick_shifts_reject_close_or_late_kicks():
+    kicks = evenly_kicked(count=4)
+    time, wave = kicked_tank(np.zeros(4), kicks)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(time, wave, kicks[::-1], PERIOD)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(time, wave, np.append(kicks, time[-1] - 2 * PERIOD), PERIOD)
+    with pytest.raises(MeasureError):
+        noise.kick_shifts(time, wave, kicks, 0.0)
+
+
+# ISF
+
+def test_isf_mean_and_rms_of_a_known_function():
+    phases = (np.arange(24) / 24 + 0.01) % 1.0
+    values = 0.3 + np.cos(2 * math.pi * phases) + 0.2 * np.sin(4 * math.pi * phases)
+    mean, rms = noise.isf_mean_rms(noise.isf_fit(phases, values))
+    assert mean == pytest.approx(0.3, abs=1e-9)
+    assert rms == pytest.approx(math.sqrt(0.09 + 1.04 / 2), rel=1e-9)
+    assert noise.isf_value(noise.isf_fit(phases, values), [0.25]) == pytest.approx([0.3 - 0.0], abs=1e-9)
+
+
+def test_isf_fit_rejects_few_kicks_a_gap_and_nan():
+    with pytest.raises(MeasureError):
+        noise.isf_fit(np.arange(6) / 6, np.ones(6))
+    with pytest.raises(MeasureError):
+        noise.isf_fit(np.linspace(0, 0.5, 20), np.ones(20))
+    values = np.ones(24)
+    values[3] = math.nan
+    with pytest.raises(MeasureError):
+        noise.isf_fit(np.arange(24) / 24, values)
+
+
+# OSCILLATOR PHASE NOISE
+
+def test_white_noise_through_a_sinusoidal_isf():
+    points = np.arange(8) / 8
+    amplitude, offsets, density = 1e12, np.array([1e5, 1e6]), 1e-22
+    sensitivity = amplitude * np.sin(2 * math.pi * points)
+    psd = noise.oscillator_phase_psd(offsets, sensitivity, np.full(8, density), np.full((8, 2), density))
+    assert psd == pytest.approx(amplitude ** 2 / 2 * density / (2 * math.pi * offsets) ** 2, rel=1e-9)
+
+
+def test_flicker_goes_through_the_isf_mean_only():
+    points = np.arange(8) / 8
+    mean, amplitude, offsets, density, corner = 2e11, 1e12, np.array([1e4, 1e5, 1e6]), 1e-22, 1e6
+    sensitivity = mean + amplitude * np.sin(2 * math.pi * points)
+    low = np.tile(density * (1 + corner / offsets), (8, 1))
+    psd = noise.oscillator_phase_psd(offsets, sensitivity, np.full(8, density), low)
+    expected = (amplitude ** 2 / 2 * density + mean ** 2 * density * (1 + corner / offsets)) / (2 * math.pi * offsets) ** 2
+    assert psd == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_commuted_by_the_pair_goes_through_the_isf_sign():
+    points = (np.arange(8) + 0.5) / 8
+    amplitude, offsets, density = 1e12, np.array([1e4]), 1e-20
+    sensitivity = amplitude * np.sin(2 * math.pi * points)
+    signs = np.sign(sensitivity)
+    low = np.full((8, 1), density)
+    plain = noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low)
+    commuted = noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low, signs)
+    assert plain[0] == pytest.approx(0.0, abs=1e-12 * commuted[0])
+    mean = np.mean(np.abs(sensitivity))
+    assert commuted[0] == pytest.approx(mean ** 2 * density / (2 * math.pi * offsets[0]) ** 2, rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low, np.zeros(8))
+
+
+def test_phase_noise_rejects_mismatched_shapes():
+    with pytest.raises(MeasureError):
+        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(7), np.ones((8, 1)))
+    with pytest.raises(MeasureError):
+        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(8), np.ones((1, 8)))
+
+
+# LOOP
+
+def loop():
+    return transfer.LoopGain(100e-6, 300e6, 14e3, 40e-12, 1.7e-12, divide=32)
+
+
+def test_pump_noise_passes_at_low_offsets():
+    offsets = np.array([1e3])
+    psd = noise.pump_phase_psd(loop(), offsets, [1e-22])
+    assert psd[0] == pytest.approx(1e-22 * (2 * math.pi * 32 / 100e-6) ** 2, rel=1e-3)
+
+
+def test_filter_and_oscillator_pass_above_the_loop():
+    offsets = np.array([2e9])
+    filtered = noise.filter_phase_psd(loop(), offsets, [1e-16])
+    assert filtered[0] == pytest.approx(1e-16 * (300e6 / 2e9) ** 2, rel=1e-2)
+    assert noise.oscillator_through_loop(loop(), offsets, [1e-10])[0] == pytest.approx(1e-10, rel=1e-2)
+    assert noise.oscillator_through_loop(loop(), [1e3], [1e-10])[0] < 1e-14
+
+
+def test_gated_noise_of_white_and_of_flicker():
+    shares = [0.1, 0.2, 0.7]
+    white = np.array([[4.0, 4.0], [2.0, 2.0], [1.0, 1.0]])
+    assert noise.gated_psd(shares, white, white[:, 0]) == pytest.approx([0.1 * 4 + 0.2 * 2 + 0.7 * 1] * 2)
+    flicker = np.array([[9.0, 3.0], [0.0, 0.0], [0.0, 0.0]])
+    assert noise.gated_psd(shares, flicker, np.zeros(3)) == pytest.approx([0.09, 0.03])
+
+
+def test_gated_noise_rejects_bad_shares():
+    states = np.ones((3, 2))
+    with pytest.raises(MeasureError):
+        noise.gated_psd([0.1, 0.2, 0.6], states, np.ones(3))
+    with pytest.raises(MeasureError):
+        noise.gated_psd([-0.1, 0.4, 0.7], states, np.ones(3))
+    with pytest.raises(MeasureError):
+        noise.gated_psd([0.1, 0.2, 0.7], states, np.ones(2))
+
+
+# JITTER
+
+def test_white_phase_noise_integrates_to_a_known_jitter():
+    offsets = np.logspace(4, math.log10(77.76e6), 30)
+    level = 1e-13
+    jitter = noise.integrated_jitter(offsets, np.full(30, level), 1244.16e6, 1e4, 77.76e6)
+    assert jitter == pytest.approx(math.sqrt(level * (77.76e6 - 1e4)) / (2 * math.pi * 1244.16e6), rel=1e-6)
+
+
+def test_one_over_f_squared_integrates_to_a_known_jitter():
+    offsets = np.logspace(4, 8, 9)
+    scale = 1.0
+    jitter = noise.integrated_jitter(offsets, scale / offsets ** 2, 1e9, 1e4, 1e8)
+    assert jitter == pytest.approx(math.sqrt(scale * (1e-4 - 1e-8)) / (2 * math.pi * 1e9), rel=1e-4)
+
+
+def test_integrated_jitter_rejects_bad_input():
+    offsets = np.logspace(4, 8, 9)
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets, -np.ones(9), 1e9, 1e4, 1e8)
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets, np.ones(9), 1e9, 1e3, 1e8)
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets[::-1], np.ones(9), 1e9, 1e4, 1e8)
+    with pytest.raises(MeasureError):
+        noise.integrated_jitter(offsets, np.ones(8), 1e9, 1e4, 1e8)
+
+
+def test_dbc_per_hz():
+    assert noise.dbc_per_hz([2e-10]) == pytest.approx([-100.0])
+
+
+# DECK OUTPUTS
+
+def test_read_spectrum_and_interpolation(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e4 2e-9\n 1e5 2e-9\n 1e6 2e-10\n")
+    frequency, density = noise.read_spectrum(path)
+    assert noise.at_frequencies(frequency, density, [1e4, math.sqrt(1e5 * 1e6)]) == pytest.approx(
+        [2e-9, math.sqrt(2e-9 * 2e-10)], rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.at_frequencies(frequency, density, [2e6])
+
+
+def test_read_spectrum_rejects_garbled_files(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text(" frequency onoise_spectrum\n 1e4 2e-9\n 1e5 x\n 1e6 2e-10\n")
+    with pytest.raises(MeasureError):
+        noise.read_spectrum(path)
+    path.write_text(" frequency onoise_spectrum\n 1e5 2e-9\n 1e4 2e-9\n 1e6 2e-10\n")
+    with pytest.raises(MeasureError):
+        noise.read_spectrum(path)
+    with pytest.raises(MeasureError):
+        noise.read_spectrum(tmp_path / "missing.txt")
+
+
+def test_read_gain_and_its_rejects(tmp_path):
+    path = tmp_path / "tail0.txt"
+    path.write_text(" frequency tail_gain\n 1e4 -0.999\n")
+    assert noise.read_gain(path, "tail_gain") == pytest.approx(-0.999)
+    path.write_text(" frequency tail_gain\n 1e4 nan\n")
+    with pytest.raises(MeasureError):
+        noise.read_gain(path, "tail_gain")
+    path.write_text(" frequency other\n 1e4 1\n")
+    with pytest.raises(MeasureError):
+        noise.read_gain(path, "tail_gain")
