@@ -151,7 +151,9 @@ Not built yet
 
 The first and the last kick read about 0.3 rad/pC either side of the curve through the
 others, where the cubic drift fits the ends of the run least well. Both stay in the Fourier
-fit.
+fit. Left out by hand from the same run's shifts, they move the ISF's mean and rms by less than
+0.01 rad/pC and halve the scatter. A drift of degree 5 or 7 in place of the cubic made the
+steps trade off against the drift and the scatter grow.
 
 Running the bench
 -----------------
