@@ -17,7 +17,7 @@ ref_clk 155.52 MHz ─┬──────────────────�
                                                                                  outbuf ─► clk_out (1 pF pad)
 ```
 
-Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core is partly drawn in Magic (`make layout`, doc/layout.rst), and no bench reads a layout yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
+Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core and bank are drawn in Magic (`make layout`, doc/layout.rst), with no DRC error and an LVS match in a trial configuration that CI does not run yet, and no bench reads the layout yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
 
 ## Results
 
@@ -31,8 +31,8 @@ Every figure below comes from `.ci/run` on commit 32b3980 in a clean clone with 
 | loop_bandwidth | 1.5 to 4 MHz | 2.66 | 2.83 | 2.49 | model, model bench | met |
 | loop_peaking | at most 2 dB | 1.11 | 0.93 | 1.34 | model, model bench | met |
 | cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model) | met |
-| jitter | at most 1.5 ps rms, estimate | none | | | estimate | pending: noise bench not built |
-| jitter_stretch | at most 1.2 ps rms, estimate | none | | | estimate | not measured (stretch row, gates nothing): noise bench not built |
+| jitter | at most 1.5 ps rms, estimate | 2.32, without the detector, dividers and output path | | | estimate, schematic, noise bench through a trial configuration outside CI on commit bfff444 (doc/noise.rst) | missed: the oscillator's tail reference flicker gives 2.30 ps (listed) |
+| jitter_stretch | at most 1.2 ps rms, estimate | 2.32, as above | | | estimate, same run | missed (stretch row, gates nothing); not in CI yet |
 | ref_spur | at most -40 dBc | -66.6 | -61.6 | -67.2 | schematic, spur bench with the measured Kvco | met |
 | power_1244 | at most 36 mW | 13.05 | | | schematic, power bench | met |
 | power_saving_155 | at least 1.5 mW | 2.77 (155.52 MHz mode 10.27 mW; 622.08 MHz mode 11.33 mW in `make power-rates` on the cells of commit eeca1f2) | | | schematic, power bench | met |
@@ -105,7 +105,7 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | `make logic-cases` | the model bench at typical and slow, whose fits become the logic bench's case files in `tests/cases` | the files' `source` field |
 | `make power-rates` | the power bench at typical in all three modes (CI runs the two that its rows read) | the power row of the results table |
 | `make buffer-mismatch` | 30 buffer samples at slow and at fast | the duty rows of the results table |
-| `make layout` | the oscillator core in Magic, written to `build/layout/vco.gds`, and its plot | `doc/layout.rst` |
+| `make layout` | the oscillator core and bank in Magic, written to `build/layout/vco.gds`, and its plot | `doc/layout.rst` |
 
 ## Layout of the repository
 
