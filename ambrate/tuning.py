@@ -344,3 +344,28 @@ def echoed(log, names):
         except ValueError:
             raise measure.MeasureError(f"{log}: {name} = {found[-1]} is not a number") from None
     return values
+
+
+# BIAS LINE
+
+def bias_line(voltages, currents, at, vdd):
+    """(source, resistance) that stand for a current output read at a few voltages around at.
+
+    The output is a source into the node with a resistor from the node to vdd, so that both
+    the current at at and its slope there are kept. The current must fall as the node rises.
+    """
+    voltages, currents = np.asarray(voltages, dtype=float), np.asarray(currents, dtype=float)
+    if len(voltages) != len(currents) or len(voltages) < 3:
+        raise measure.MeasureError("the bias line needs matching voltages and currents, three at least")
+    if np.any(np.diff(voltages) <= 0):
+        raise measure.MeasureError("the bias line's voltages must rise")
+    if not voltages[0] <= at <= voltages[-1]:
+        raise measure.MeasureError(f"{at:.3f} V lies outside the sweep, {voltages[0]:.3f} to {voltages[-1]:.3f} V")
+    if np.any(currents <= 0):
+        raise measure.MeasureError("the bias output gives no current at some point of the sweep")
+    slope, _ = np.polyfit(voltages, currents, 1)
+    if not slope < 0:
+        raise measure.MeasureError(f"the bias output's current rises with its node ({slope * 1e6:.3g} uA/V)")
+    conductance = -slope
+    current = float(np.interp(at, voltages, currents))
+    return current - (vdd - at) * conductance, 1 / conductance

@@ -115,10 +115,78 @@ vgp      110
 vgn      109
 =======  ==========
 
-The tank nodes carry the pair's drain plates, the rails and the bank's top plates. No bench
-has run on the extracted netlist, so the shift of the bands it causes is not known yet.
-``signoff extract build/layout/ambrate_vco.toml vco`` writes the flat netlist for such a
-bench in about 10 s.
+The tank nodes carry the pair's drain plates, the rails and the bank's top plates. Their
+effect on the bands is given below. ``signoff extract build/layout/ambrate_vco.toml vco``
+writes the flat netlist in about 10 s.
+
+Bands on the extracted netlist
+------------------------------
+
+The testbench ``benches/vco_drawn.sp`` holds the cell ``vco`` with the coil of
+``spice/coil.spice`` (centre tap on vdd) and the divider's input stage as kit devices: the two
+coupling capacitors, the clock bias, both latches and their tails, sized as in the cml_div2
+schematic. The level shifter and output inverters of that cell load only the slave latch and
+are left out. vctrl and vmid come from ideal sources. The oscillator's iref is fed by a
+current source and a resistor to vdd, which give the bias cell's iref_vco current and its
+slope at the node's own voltage (0.47 V). ``benches/vco_drawn.py`` reads that line from the
+bias cell's schematic at the same corner, in a DC sweep of the same deck, and the divider's
+tail mirror takes the bias cell's iref_div directly. Every band runs at vctrl = 0.3 V and
+vdd - 0.3 V for 2.5 ns with a 4 ps largest step, and the frequency is read on the settled
+cycles after 1 ns, as in the oscillator bench. ``vco_drawn.cover_high_ghz`` is the highest
+frequency of all bands at both ends, always band 0 at the top of vctrl.
+
+The bias line at each corner:
+
+========  ================  ===================  ========
+Corner    iref_vco (uA)     Output resistance    vmid (V)
+========  ================  ===================  ========
+typical   20.04             1.49 MOhm            0.600
+slow      16.96             1.83 MOhm            0.570
+fast      23.61             1.24 MOhm            0.630
+========  ================  ===================  ========
+
+The row drawn_band_cover_high (at least 5.05 GHz) and band 15 at the bottom of vctrl:
+
+========  ===============  ===============  =================  ==================
+Corner    Schematic (GHz)  Extracted (GHz)  Drop               Band 15 at 0.3 V
+========  ===============  ===============  =================  ==================
+typical   5.347            4.739            608 MHz, 11.4 %    4.799 / 4.410 GHz
+slow      5.526            4.834            691 MHz, 12.5 %    4.905 / 4.468 GHz
+fast      5.168            4.635            533 MHz, 10.3 %    4.688 / 4.344 GHz
+========  ===============  ===============  =================  ==================
+
+The band 15 column gives the schematic and then the extracted figure. The schematic figures
+come from ``signoff sim build/layout/ambrate_vco_bench.toml vco_drawn --corner
+typical,slow,fast --schematic -j 3 --out build/signoff/h10_vco_sch``. That configuration is
+``build/layout/ambrate_vco_sch.toml`` with the bench added. The extracted figures come from
+``signoff run build/layout/ambrate_vco_bench.toml -j 3 --out build/signoff/h10_vco`` on
+``build/layout/vco.gds`` with the tree at commit 892eb2b, where drc, lvs and pex passed. Its spec check stopped at run_deck's 1800 s
+time-out, because the 32 points of a corner then ran in one ngspice run at about 70 s each.
+The bands that had finished (0 to 11 at typical and fast, 0 to 12 at slow) were read from the
+run's waveform files with ``tuning.oscillator_frequency``, and the rest came from the same
+deck with the same settings, run by hand in ``build/signoff/h10_vco_rest``. The bench now
+splits the bands four to a run. It has not been run through signoff on the extracted
+netlist since.
+
+The row misses at every corner, by 416 MHz at fast (4.635 against 5.05 GHz). The wiring also
+narrows the tuning. At typical one code step near band 0 falls from 25 MHz to 14 MHz and the
+vctrl span of band 0 from 200 MHz to 125 MHz. Two extracted loads explain most of this:
+
+- tankp and tankn each carry 128 fF to tail, 82 fF to vss and 45 fF to each other. By a hand
+  estimate that adds about 160 fF to the differential tank capacitance, against the 200 fF
+  that the drop at typical implies.
+- The two bottom plates of bit 3 couple by 28 fF across their switch, and vgp and vgn each
+  carry 64 fF to vss and 41 fF to vctrl. Both shrink the share of the bank and the varactors
+  in the tank.
+
+Band 0 has every bank bit off, so no change of codes can raise it. To bring band 0's top at
+fast to 5.05 GHz, the differential tank capacitance there (982 fF) must fall by 155 fF, which
+is about the whole extracted wiring of the tank nodes. A coil of 1.01 nH instead of 1.2 nH
+gives the same shift. With 155 fF less, band 0's top would sit at 5.185 GHz at typical and
+5.310 GHz at slow, and the bottom of band 15 at 4.836 GHz at slow, still under the 4.90 GHz
+of band_cover_low. These come from a 1/sqrt(LC) estimate on the extracted figures, not from a
+run, so the bank's range must be checked again on the extracted netlist once the tank is
+re-centred. The extracted bands keep at least 99 MHz of overlap at every corner.
 
 Bank capacitors in the schematic
 --------------------------------
@@ -159,9 +227,9 @@ Not done
 --------
 
 - The schematic change above, which needs a CI run.
-- A bench on the extracted netlist: the band positions, Kvco and start-up with about 270 fF
-  of wiring on each tank node. The bias row lies about 50 um below the tail, which adds to
-  the load of vcasc, iref and tail. Wire resistance has not been extracted.
+- The tank re-centring above, and Kvco and start-up on the extracted netlist. The bias row
+  lies about 50 um below the tail, which adds to the load of vcasc, iref and tail. Wire
+  resistance has not been extracted.
 - The layout is loosely packed. XCV and XCB take 50 um below the bias tracks, and the bias
   row sits 10 um below the tail.
 - Density and antenna checks, the coil and its attachment at the top edge, and a layout key

@@ -311,3 +311,28 @@ def test_flat_fb_has_no_rise_time():
         tuning.rise_time({"time": time, "v(fb)": np.full(time.shape, 1.2)}, "fb", 1.2, 1e-9)
     with pytest.raises(MeasureError, match="rise time"):
         tuning.tanh_gain(0.0, 155.52e6)
+
+
+# BIAS LINE
+
+def test_bias_line_keeps_the_current_and_slope_at_the_node():
+    voltages = np.array([0.42, 0.47, 0.52])
+    currents = 20e-6 - (voltages - 0.47) / 1.5e6
+    source, ohms = tuning.bias_line(voltages, currents, 0.47, 1.2)
+    assert ohms == pytest.approx(1.5e6)
+    assert source == pytest.approx(20e-6 - 0.73 / 1.5e6)
+    assert source + (1.2 - 0.5) / ohms == pytest.approx(20e-6 - 0.03 / 1.5e6)
+
+
+def test_garbled_bias_line_is_refused():
+    voltages = [0.42, 0.47, 0.52]
+    with pytest.raises(MeasureError, match="rises with its node"):
+        tuning.bias_line(voltages, [19e-6, 20e-6, 21e-6], 0.47, 1.2)
+    with pytest.raises(MeasureError, match="must rise"):
+        tuning.bias_line([0.52, 0.47, 0.42], [19e-6, 20e-6, 21e-6], 0.47, 1.2)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        tuning.bias_line(voltages, [21e-6, 20e-6, 19e-6], 0.75, 1.2)
+    with pytest.raises(MeasureError, match="no current"):
+        tuning.bias_line(voltages, [1e-6, 0.0, -1e-6], 0.47, 1.2)
+    with pytest.raises(MeasureError, match="three at least"):
+        tuning.bias_line(voltages[:2], [21e-6, 20e-6], 0.47, 1.2)

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Band edges of the drawn oscillator at one corner, on the bias cell's output line."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from ambrate import measure, plan, spicerun, tuning  # noqa: E402
+from ambrate.spicerun import figure  # noqa: E402
+
+DECK = "vco_drawn.sp"
+# The bias cell is not drawn, so its schematic serves both the schematic and the extracted runs.
+BIAS = ["build/netlist/bias.spice"]
+STOP = 2.5e-9
+SETTLE = 1.0e-9
+IREF_AT = 0.47           # oscillator's iref node, V
+IREF_STEP = 0.05
+IREF_SLACK = 0.1         # the line holds this far from IREF_AT
+# On the extracted netlist a point takes about 70 s of one core, so the bands run four to a
+# deck run to stay well inside run_deck's time-out.
+BANDS_PER_RUN = 4
+
+
+def main():
+    corner = spicerun.Corner.from_environment()
+    low, high = 0.3, corner.vdd - 0.3
+
+    # BIAS CELL
+    folder = spicerun.run_deck(corner, DECK, "bias", params={"bias_only": 1, "iref_at": IREF_AT, "iref_step": IREF_STEP},
+                               includes=BIAS)
+    line = measure.read_wrdata(folder / "bias.txt", ["i(vprobe)", "v(vmid_bias)"], scale="v-sweep")
+    source, ohms = tuning.bias_line(line["v-sweep"], line["i(vprobe)"], IREF_AT, corner.vdd)
+    vmid = float(np.mean(line["v(vmid_bias)"]))
+    figure("iref_ua", float(np.interp(IREF_AT, line["v-sweep"], line["i(vprobe)"])) * 1e6)
+    figure("iref_kohm", ohms / 1e3)
+    figure("vmid_v", vmid)
+
+    # BAND EDGES
+    params = {"npoints": 2, "point0": low, "point1": high, "stop": STOP, "maxstep": plan.MAX_STEP, "kick": tuning.KICK,
+              "iref_at": IREF_AT, "iref_source": source, "iref_ohms": ohms, "vmid_bias": vmid}
+    folders = {}
+    for first in range(0, 16, BANDS_PER_RUN):
+        params.update({"band_from": first, "band_to": first + BANDS_PER_RUN - 1})
+        folder = spicerun.run_deck(corner, DECK, f"bands{first:02d}", params=params, includes=BIAS)
+        folders.update({band: folder for band in range(first, first + BANDS_PER_RUN)})
+    edges, nodes = {}, []
+    for band in range(16):
+        folder = folders[band]
+        pair = []
+        for index in (0, 1):
+            wave = measure.read_wrdata(folder / f"band{band}_point{index}.txt", ["v(tankp)", "v(tankn)", "v(iref)"])
+            pair.append(tuning.oscillator_frequency(wave, SETTLE)[0])
+            nodes.append(float(np.mean(wave["v(iref)"][wave["time"] >= SETTLE])))
+        edges[band] = tuple(pair)
+        figure(f"band{band:02d}_low_mhz", pair[0] / 1e6)
+        figure(f"band{band:02d}_high_mhz", pair[1] / 1e6)
+    if max(abs(node - IREF_AT) for node in nodes) > IREF_SLACK:
+        raise measure.MeasureError(f"iref sits at {min(nodes):.3f} to {max(nodes):.3f} V, off the bias line read at {IREF_AT} V")
+    figure("iref_node_v", float(np.mean(nodes)))
+
+    cover_low, cover_high = tuning.band_cover(edges)
+    figure("cover_low_ghz", cover_low / 1e9)
+    figure("cover_high_ghz", cover_high / 1e9)
+    figure("cpu_s", spicerun.cpu_seconds())
+
+
+if __name__ == "__main__":
+    spicerun.bench_main(main, "vco_drawn")
