@@ -17,7 +17,7 @@ ref_clk 155.52 MHz ─┬──────────────────�
                                                                                  outbuf ─► clk_out (1 pF pad)
 ```
 
-Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core and bank are drawn in Magic (`make layout`, doc/layout.rst), with no DRC error and an LVS match in a trial configuration that CI does not run yet, and no bench reads the layout yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
+Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core and bank are drawn in Magic (`make layout`, doc/layout.rst), with no DRC error and an LVS match in a trial configuration that CI does not run yet. On its extraction the bands run 10 to 12 % lower and miss the drawn row (doc/layout.rst), and no CI bench reads the layout yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
 
 ## Results
 
