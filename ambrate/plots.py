@@ -21,3 +21,18 @@ def lock_transient(path, times, errors, wave, title, model=None):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def phase_noise(path, offsets, sources, title):
+    """Phase noise in dBc/Hz of each source against offset, as a small PNG."""
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
+    for name, dbc in sources.items():
+        axes.semilogx(offsets, dbc, linewidth=1.0, label=name)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at 1244.16 MHz (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

@@ -81,8 +81,8 @@ def _children_seconds():
 
 def cpu_seconds():
     """CPU time of this process and every ngspice it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + _children_seconds()
 
 
 def figure(name, value):

@@ -10,13 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 import loop as loop_bench  # noqa: E402
-from ambrate import measure, noise, plan, spicerun, transfer  # noqa: E402
+from ambrate import measure, noise, plan, plots, spicerun, transfer  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 OUTPUT_HZ = plan.RATE_MHZ[0] * 1e6
@@ -136,20 +131,6 @@ def loop_noise(corner, fit, lock):
 
 # PLOT
 
-def phase_noise_plot(path, sources, title):
-    figure_, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
-    for name, psd in sources.items():
-        axes.semilogx(OFFSETS, noise.dbc_per_hz(psd), linewidth=1.0, label=name)
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f) at 1244.16 MHz (dBc/Hz)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
-    figure_.tight_layout()
-    figure_.savefig(path)
-    plt.close(figure_)
-
-
 # BENCH
 
 def main():
@@ -201,8 +182,9 @@ def main():
     figure("output_dbc_1mhz", float(np.interp(6.0, np.log10(OFFSETS), noise.dbc_per_hz(total))))
 
     sources["sum of these"] = total
-    phase_noise_plot(corner.folder / "phase_noise.png", sources,
-                     f"estimate at {corner.name}, schematic; detector, dividers and output path not built")
+    plots.phase_noise(corner.folder / "phase_noise.png", OFFSETS,
+                      {name: noise.dbc_per_hz(psd) for name, psd in sources.items()},
+                      f"estimate at {corner.name}, schematic; detector, dividers and output path not built")
     np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([OFFSETS] + list(sources.values())),
                header="offset_hz " + " ".join(name.replace(" ", "_") + "_rad2_per_hz" for name in sources))
     figure("cpu_s", spicerun.cpu_seconds())

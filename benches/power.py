@@ -105,7 +105,7 @@ def run_rate(corner, band, rate, vlock, ref_delay):
 # The rows read the 1244.16 and 155.52 MHz modes. The 622.08 MHz mode costs about 165 s of
 # CPU, so CI leaves it out and 'make power-rates' (POWER_ALL_RATES=1) runs all three.
 RATES = (0, 2)
-ALL_RATES = (0, 1, 2)
+ALL_RATES = tuple(plan.RATE_MHZ)
 
 
 def main():
