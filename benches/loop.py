@@ -81,6 +81,16 @@ def fit_start(corner, band):
     return times["bias_start_s"], times["vco_start_s"]
 
 
+def filtered_presets(preset, targets):
+    """The slow nodes' presets with the oscillator's filtered varactor bias (vbq) and tail gate
+    (irefq) added at the running means of vb and iref_vco.
+
+    With vco_fast low those two nodes hold their start through any run, and the operating
+    point would otherwise leave them on the presets of vb and iref_vco.
+    """
+    return {**preset, "vbq": targets["vb"], "irefq": targets["iref"]}
+
+
 def fit_oscillator(corner, band, check=True):
     """Band curves from a few points, the divider delays, the first fb edge of the preset chain,
     and the tank's start state at each point of the lock band."""
@@ -94,10 +104,10 @@ def fit_oscillator(corner, band, check=True):
     _, wave = tuning.measure_points(corner, "presets", band, [middle], TUNING_STOP, TUNING_SETTLE, chain=False)[0]
     first = tuning.tank_state(wave, TUNING_SETTLE)
     targets = tuning.settled_targets(first)
-    preset = tuning.presets(targets, first["shift"])
+    preset = filtered_presets(tuning.presets(targets, first["shift"]), targets)
     _, wave = tuning.measure_points(corner, "presets_again", band, [middle], TUNING_STOP, TUNING_SETTLE, chain=False,
                                     preset=preset)[0]
-    preset = tuning.presets(targets, tuning.tank_state(wave, TUNING_SETTLE)["shift"])
+    preset = filtered_presets(tuning.presets(targets, tuning.tank_state(wave, TUNING_SETTLE)["shift"]), targets)
 
     # Each point is placed at its effective control voltage, because the tank's start lifts
     # vctrl by some 20 mV within the run.
@@ -187,6 +197,7 @@ def fit_corner(corner, start=True):
     lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
             "oscillator_started": start,
             "tank": tuning.lock_start(states, vlock, targets), "fb_gain": fb_gain}
+    lock["tank"]["presets"] = filtered_presets(lock["tank"]["presets"], targets)
     figure("start_vstep_mv", lock["tank"]["vstep"] * 1e3)
     figure("fb_rise_ps", fb_rise * 1e12)
     return fit, lock

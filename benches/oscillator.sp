@@ -12,6 +12,7 @@ Ambrate oscillator with its coil, the bias cell and the divider as the tank's lo
 .param source_ohms=200     $ logic outputs
 .param vctrl_ohms=100k     $ vctrl is driven through the loop filter, as the pump does
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
+.param preset_vbq=0 preset_irefq=0  $ the filtered varactor bias and tail gate, 0 as above
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -21,6 +22,8 @@ vdd vdd 0 {vdd}
 vcentre centre 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en {source_ohms}
+vvco_fast vco_fast_src 0 0
+rvco_fast vco_fast_src vco_fast {source_ohms}
 vband0 band0_src 0 0
 rband0 band0_src band0 {source_ohms}
 vband1 band1_src 0 0
@@ -37,7 +40,7 @@ xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 
 * OSCILLATOR, COIL AND FILTER
-xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
+xvco vdd 0 en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
 xcoil tankp tankn centre coil
 xwvco 0 tankp tankn wires_vco
 xlpf vctrl 0 lpf
@@ -64,6 +67,13 @@ xwdiv8 0 div8 wires_tspc_div2
 .if (preset_vb > 0)
 .ic v(xvco.vgp)={preset_vgp} v(xvco.vgn)={preset_vgn} v(xvco.vb)={preset_vb}
 .ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref}
+.endif
+
+* The operating point holds vb and iref_vco at their presets, and the filtered nodes behind
+* them would follow and keep that offset through the run (a 2 us time constant), so they
+* are preset at the running means of vb and iref_vco.
+.if (preset_vbq > 0)
+.ic v(xvco.vbq)={preset_vbq} v(xvco.irefq)={preset_irefq}
 .endif
 
 * The TSPC stages have dynamic nodes with no DC solution at slow and fast, so each

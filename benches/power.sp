@@ -39,6 +39,8 @@ vbias_en bias_en_src 0 {vdd}
 rbias_en bias_en_src bias_en {source_ohms}
 vvco_en vco_en_src 0 {vdd}
 rvco_en vco_en_src vco_en {source_ohms}
+vvco_fast vco_fast_src 0 0
+rvco_fast vco_fast_src vco_fast {source_ohms}
 vcp_en cp_en_src 0 {vdd}
 rcp_en cp_en_src cp_en {source_ohms}
 vhold hold_src 0 0
@@ -87,7 +89,7 @@ vobias1 obias1_src 0 {vdd*on_obias1}
 robias1 obias1_src obias1 {source_ohms}
 
 * ANALOG TOP AND PAD
-xana vdd 0 ref_clk ext_clk rst_n bias_en vco_en cp_en hold bypass band0 band1 band2 band3
+xana vdd 0 ref_clk ext_clk rst_n bias_en vco_en vco_fast cp_en hold bypass band0 band1 band2 band3
 + trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 sel0 sel1 sel2 seg0 seg1 seg2 seg3 obias0 obias1
 + clk_out clk_log clk_fbc vctrl fb tankp tankn ambrate_analog
 cpad clk_out 0 1p

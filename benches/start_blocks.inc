@@ -7,6 +7,11 @@ rband2 band2_src band2 {source_ohms}
 vband3 band3_src 0 {vdd*floor(band/8)}
 rband3 band3_src band3 {source_ohms}
 
+* The sequencer holds vco_fast high through BIAS and START, so the filtered tail and
+* varactor bias follow their sources.
+vvco_fast vco_fast_src 0 {vdd}
+rvco_fast vco_fast_src vco_fast {source_ohms}
+
 * BIAS
 xbias vdd 0 bias_en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
@@ -19,7 +24,7 @@ xcp vdd 0 iref_pump vmid 0 vdd 0 vdd vdd vdd 0 bias_en 0 vctrl cp
 * OSCILLATOR, COIL AND FILTER
 * The hold switch keeps vctrl at vmid while the pump is off.
 rtuning vmid vctrl {vctrl_ohms}
-xvco vdd 0 vco_en vctrl vmid band0 band1 band2 band3 iref_tail tankp tankn vco
+xvco vdd 0 vco_en vco_fast vctrl vmid band0 band1 band2 band3 iref_tail tankp tankn vco
 xcoil tankp tankn centre coil
 xwvco 0 tankp tankn wires_vco
 xlpf vctrl 0 lpf

@@ -14,6 +14,8 @@ Ambrate oscillator start-up gain: pair gm over the tank's differential loss at i
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en {source_ohms}
+vvco_fast vco_fast_src 0 0
+rvco_fast vco_fast_src vco_fast {source_ohms}
 vband0 band0_src 0 {vdd*(code-2*floor(code/2))}
 rband0 band0_src band0 {source_ohms}
 vband1 band1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -30,7 +32,7 @@ xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 
 * OSCILLATOR, COIL, FILTER AND DIVIDER INPUT
-xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
+xvco vdd 0 en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
 xcoil tankp tankn vdd coil
 xwvco 0 tankp tankn wires_vco
 xlpf vctrl 0 lpf

@@ -8,6 +8,7 @@ Ambrate whole transistor deck: every analog block, the coil and the wire loads, 
 .param vlock=0.6           $ the filter's inner node at the start, and vctrl once the tank runs
 .param vstep=0             $ vctrl's rise as the tank starts
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
+.param preset_vbq=0 preset_irefq=0  $ the filtered varactor bias and tail gate, 0 as above
 .param ref_delay=4.2n      $ first reference edge, half way up; fb first rises near 4.3 ns
 .param stop=80n
 .param maxstep=4p
@@ -36,6 +37,8 @@ vbias_en bias_en_src 0 {vdd}
 rbias_en bias_en_src bias_en {source_ohms}
 vvco_en vco_en_src 0 {vdd}
 rvco_en vco_en_src vco_en {source_ohms}
+vvco_fast vco_fast_src 0 0
+rvco_fast vco_fast_src vco_fast {source_ohms}
 vcp_en cp_en_src 0 {vdd*cp_on}
 rcp_en cp_en_src cp_en {source_ohms}
 vhold hold_src 0 0
@@ -95,14 +98,14 @@ vrst_n rst_n_src 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 rrst_n rst_n_src rst_n {source_ohms}
 
 * ANALOG TOP AND PAD
-xana vdd 0 ref_clk ext_clk rst_n bias_en vco_en cp_en hold bypass band0 band1 band2 band3
+xana vdd 0 ref_clk ext_clk rst_n bias_en vco_en vco_fast cp_en hold bypass band0 band1 band2 band3
 + trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 sel0 sel1 sel2 seg0 seg1 seg2 seg3 obias0 obias1
 + clk_out clk_log clk_fbc vctrl fb tankp tankn ambrate_analog
 cpad clk_out 0 1p
 
 .else
 * LOOP ALONE
-xana vdd 0 ref_clk ext_clk bias_en vco_en cp_en hold bypass band0 band1 band2 band3
+xana vdd 0 ref_clk ext_clk bias_en vco_en vco_fast cp_en hold bypass band0 band1 band2 band3
 + trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 clk_log clk_fbc vctrl fb tankp tankn ambrate_loop
 .endif
 
@@ -123,6 +126,12 @@ xana vdd 0 ref_clk ext_clk bias_en vco_en cp_en hold bypass band0 band1 band2 ba
 .if (preset_vb > 0)
 .ic v(xana.xvco.vgp)={preset_vgp} v(xana.xvco.vgn)={preset_vgn} v(xana.xvco.vb)={preset_vb}
 .ic v(xana.xvco.vcasc)={preset_vcasc} v(xana.iref_vco)={preset_iref}
+.endif
+
+* vco_fast is low in lock, so the filtered varactor bias and tail gate hold their start for
+* the whole run and are preset at the running means of vb and iref_vco (see benches/oscillator.sp).
+.if (preset_vbq > 0)
+.ic v(xana.xvco.vbq)={preset_vbq} v(xana.xvco.irefq)={preset_irefq}
 .endif
 
 * The detector starts cleared. fb starts high, and with its clock high the fb side's

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -1200 -800 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -1200 -780 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -1200 -760 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -1200 -750 0 0 {name=p13 lab=vco_fast}
 C {devices/ipin.sym} -1200 -740 0 0 {name=p4 lab=vctrl}
 C {devices/ipin.sym} -1200 -720 0 0 {name=p5 lab=vmid}
 C {devices/ipin.sym} -1200 -700 0 0 {name=p6 lab=band0}
@@ -96,7 +97,7 @@ C {devices/lab_pin.sym} 20 -410 0 1 {name=l50 lab=tail}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l51 lab=ytail}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=M14 l=0.5u w=600u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 -260 0 0 {name=l53 lab=iref}
+C {devices/lab_pin.sym} -20 -260 0 0 {name=l53 lab=irefq}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l54 lab=ytail}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l56 lab=vss}
@@ -112,7 +113,7 @@ C {devices/lab_pin.sym} 420 -730 0 1 {name=l304 lab=vctrl}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l305 lab=vctrl}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l306 lab=vss}
 C {sg13g2_pr/rppd.sym} 550 -760 0 0 {name=RB1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 550 -790 0 1 {name=l307 lab=vb}
+C {devices/lab_pin.sym} 550 -790 0 1 {name=l307 lab=vbq}
 C {devices/lab_pin.sym} 550 -730 0 1 {name=l308 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 250 -460 0 0 {name=CC2 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -490 0 1 {name=l309 lab=tankn}
@@ -123,7 +124,7 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=l312 lab=vctrl}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l313 lab=vctrl}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/rppd.sym} 550 -460 0 0 {name=RB2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 550 -490 0 1 {name=l315 lab=vb}
+C {devices/lab_pin.sym} 550 -490 0 1 {name=l315 lab=vbq}
 C {devices/lab_pin.sym} 550 -430 0 1 {name=l316 lab=vgn}
 T {varactor gate bias, vmid plus one PMOS gate-source drop} 700 -1000 0 0 0.3 0.3 {}
 T {tracks the varactor threshold over process and temperature} 700 -970 0 0 0.3 0.3 {}
@@ -180,10 +181,10 @@ C {devices/lab_pin.sym} -570 270 0 0 {name=l225 lab=band1}
 C {devices/lab_pin.sym} -530 240 0 1 {name=l226 lab=band1_n}
 C {devices/lab_pin.sym} -530 300 0 1 {name=l227 lab=vss}
 C {devices/lab_pin.sym} -530 270 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 150 0 0 {name=C2 model=cap_cmim w=3.92e-6 l=7.84e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 150 0 0 {name=C2 model=cap_cmim w=3.92e-6 l=3.92e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} -400 120 0 1 {name=l229 lab=tankp}
 C {devices/lab_pin.sym} -400 180 0 1 {name=l230 lab=bank1p}
-C {sg13g2_pr/cap_cmim.sym} -250 150 0 0 {name=C3 model=cap_cmim w=3.92e-6 l=7.84e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -250 150 0 0 {name=C3 model=cap_cmim w=3.92e-6 l=3.92e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} -250 120 0 1 {name=l231 lab=tankn}
 C {devices/lab_pin.sym} -250 180 0 1 {name=l232 lab=bank1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MB6 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -207,10 +208,10 @@ C {devices/lab_pin.sym} -120 270 0 0 {name=l245 lab=band2}
 C {devices/lab_pin.sym} -80 240 0 1 {name=l246 lab=band2_n}
 C {devices/lab_pin.sym} -80 300 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 50 150 0 0 {name=C4 model=cap_cmim w=7.84e-6 l=7.84e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 50 150 0 0 {name=C4 model=cap_cmim w=3.92e-6 l=3.92e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 50 120 0 1 {name=l249 lab=tankp}
 C {devices/lab_pin.sym} 50 180 0 1 {name=l250 lab=bank2p}
-C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C5 model=cap_cmim w=7.84e-6 l=7.84e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C5 model=cap_cmim w=3.92e-6 l=3.92e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 120 0 1 {name=l251 lab=tankn}
 C {devices/lab_pin.sym} 200 180 0 1 {name=l252 lab=bank2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 50 300 0 0 {name=MB10 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -234,10 +235,10 @@ C {devices/lab_pin.sym} 330 270 0 0 {name=l265 lab=band3}
 C {devices/lab_pin.sym} 370 240 0 1 {name=l266 lab=band3_n}
 C {devices/lab_pin.sym} 370 300 0 1 {name=l267 lab=vss}
 C {devices/lab_pin.sym} 370 270 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C6 model=cap_cmim w=7.84e-6 l=15.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C6 model=cap_cmim w=3.92e-6 l=3.92e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l269 lab=tankp}
 C {devices/lab_pin.sym} 500 180 0 1 {name=l270 lab=bank3p}
-C {sg13g2_pr/cap_cmim.sym} 650 150 0 0 {name=C7 model=cap_cmim w=7.84e-6 l=15.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 150 0 0 {name=C7 model=cap_cmim w=3.92e-6 l=3.92e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 650 120 0 1 {name=l271 lab=tankn}
 C {devices/lab_pin.sym} 650 180 0 1 {name=l272 lab=bank3n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MB14 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -251,3 +252,65 @@ C {devices/lab_pin.sym} 500 480 0 1 {name=l278 lab=band3_n}
 C {sg13g2_pr/rppd.sym} 650 450 0 0 {name=R7 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 650 420 0 1 {name=l279 lab=bank3n}
 C {devices/lab_pin.sym} 650 480 0 1 {name=l280 lab=band3_n}
+T {tail mirror gate filter, 4 x 49 k rppd and 4 x 2.5 pF, 80 kHz before XM14's gate adds to the cap} 1200 -1000 0 0 0.3 0.3 {}
+T {it keeps the flicker of XM4, most of the tail's noise, off XM14 above the corner} 1200 -970 0 0 0.3 0.3 {}
+T {200 k of the RB1 unit holds the cap to four 41u squares, and its own noise stays small} 1200 -940 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 -860 0 0 {name=RT1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -890 0 1 {name=l401 lab=iref}
+C {devices/lab_pin.sym} 1200 -830 0 1 {name=l402 lab=irefq1}
+C {sg13g2_pr/rppd.sym} 1350 -860 0 0 {name=RT2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1350 -890 0 1 {name=l403 lab=irefq1}
+C {devices/lab_pin.sym} 1350 -830 0 1 {name=l404 lab=irefq2}
+C {sg13g2_pr/rppd.sym} 1500 -860 0 0 {name=RT3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -890 0 1 {name=l405 lab=irefq2}
+C {devices/lab_pin.sym} 1500 -830 0 1 {name=l406 lab=irefq3}
+C {sg13g2_pr/rppd.sym} 1650 -860 0 0 {name=RT4 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1650 -890 0 1 {name=l407 lab=irefq3}
+C {devices/lab_pin.sym} 1650 -830 0 1 {name=l408 lab=irefq}
+C {sg13g2_pr/cap_cmim.sym} 1800 -860 0 0 {name=CT model=cap_cmim w=41e-6 l=41e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -890 0 1 {name=l409 lab=irefq}
+C {devices/lab_pin.sym} 1800 -830 0 1 {name=l410 lab=vss}
+T {MT shorts them while vco_fast is high, so irefq settles with the bias. iref sits near 0.47 V, so an NMOS passes it} 1200 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -680 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -680 0 0 {name=l411 lab=vco_fast}
+C {devices/lab_pin.sym} 1220 -710 0 1 {name=l412 lab=iref}
+C {devices/lab_pin.sym} 1220 -650 0 1 {name=l413 lab=irefq}
+C {devices/lab_pin.sym} 1220 -680 0 1 {name=l414 lab=vss}
+T {varactor bias filter, the same 200 k and 10 pF between vb and RB1, RB2} 1200 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 -460 0 0 {name=RV1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -490 0 1 {name=l415 lab=vb}
+C {devices/lab_pin.sym} 1200 -430 0 1 {name=l416 lab=vbq1}
+C {sg13g2_pr/rppd.sym} 1350 -460 0 0 {name=RV2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1350 -490 0 1 {name=l417 lab=vbq1}
+C {devices/lab_pin.sym} 1350 -430 0 1 {name=l418 lab=vbq2}
+C {sg13g2_pr/rppd.sym} 1500 -460 0 0 {name=RV3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 -490 0 1 {name=l419 lab=vbq2}
+C {devices/lab_pin.sym} 1500 -430 0 1 {name=l420 lab=vbq3}
+C {sg13g2_pr/rppd.sym} 1650 -460 0 0 {name=RV4 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1650 -490 0 1 {name=l421 lab=vbq3}
+C {devices/lab_pin.sym} 1650 -430 0 1 {name=l422 lab=vbq}
+C {sg13g2_pr/cap_cmim.sym} 1800 -460 0 0 {name=CVB model=cap_cmim w=41e-6 l=41e-6 m=4 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 -490 0 1 {name=l423 lab=vbq}
+C {devices/lab_pin.sym} 1800 -430 0 1 {name=l424 lab=vss}
+T {vb sits near 1.15 V, which an NMOS alone would not pass, so the switch is a transmission gate} 1200 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=MVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -280 0 0 {name=l425 lab=vco_fast}
+C {devices/lab_pin.sym} 1220 -310 0 1 {name=l426 lab=vb}
+C {devices/lab_pin.sym} 1220 -250 0 1 {name=l427 lab=vbq}
+C {devices/lab_pin.sym} 1220 -280 0 1 {name=l428 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -280 0 0 {name=MVP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 -280 0 0 {name=l429 lab=vco_fast_n}
+C {devices/lab_pin.sym} 1420 -310 0 1 {name=l430 lab=vb}
+C {devices/lab_pin.sym} 1420 -250 0 1 {name=l431 lab=vbq}
+C {devices/lab_pin.sym} 1420 -280 0 1 {name=l432 lab=vdd}
+T {vco_fast inverter} 1600 -360 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -280 0 0 {name=MFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -280 0 0 {name=l433 lab=vco_fast}
+C {devices/lab_pin.sym} 1620 -310 0 1 {name=l434 lab=vdd}
+C {devices/lab_pin.sym} 1620 -250 0 1 {name=l435 lab=vco_fast_n}
+C {devices/lab_pin.sym} 1620 -280 0 1 {name=l436 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -160 0 0 {name=MFN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -160 0 0 {name=l437 lab=vco_fast}
+C {devices/lab_pin.sym} 1620 -190 0 1 {name=l438 lab=vco_fast_n}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l439 lab=vss}
+C {devices/lab_pin.sym} 1620 -160 0 1 {name=l440 lab=vss}

@@ -13,7 +13,7 @@ xlpf vctrl vss lpf
 xwlpf vss vctrl wires_lpf
 
 * OSCILLATOR
-xvco vdd vss vco_en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
+xvco vdd vss vco_en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
 xcoil tankp tankn vdd coil
 xwvco vss tankp tankn wires_vco
 
