@@ -19,12 +19,12 @@ C {devices/iopin.sym} -1200 -600 0 0 {name=p11 lab=tankp}
 C {devices/iopin.sym} -1200 -580 0 0 {name=p12 lab=tankn}
 T {cross-coupled pair, 334u/0.13u each} -200 -860 0 0 0.3 0.3 {}
 T {wider adds more tank capacitance than gm; width sets the band centre} -200 -830 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=334u ng=167 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=336u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -700 0 0 {name=l1 lab=tankn}
 C {devices/lab_pin.sym} -180 -730 0 1 {name=l2 lab=tankp}
 C {devices/lab_pin.sym} -180 -670 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} -180 -700 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M2 l=0.13u w=334u ng=167 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M2 l=0.13u w=336u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l5 lab=tankp}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l6 lab=tankn}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l7 lab=tail}

@@ -2,6 +2,12 @@ cellname create vco
 load vco
 box values 0 0 0 0
 
+# SIZES
+set pair_width 6            ;# finger width of XM1 and XM2
+set pair_fingers 56         ;# fingers of each
+set bank_unit 3.92          ;# side of one bank MIM
+set bank_units {1 2 4 8}    ;# units a side for bits 0 to 3
+
 # DRAWING HELPERS
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -94,65 +100,98 @@ proc bar_tap {dev yc which x {hw 0.25}} {
     }
 }
 
+# Rectangle and via region between x = side*xa and side*xb, for the two mirrored halves
+proc mrect {layer side xa y1 xb y2} {
+    rect $layer [expr {min($side*$xa, $side*$xb)}] $y1 [expr {max($side*$xa, $side*$xb)}] $y2
+}
+
+proc mvia {n side xa y1 xb y2} {
+    via $n [expr {min($side*$xa, $side*$xb)}] $y1 [expr {max($side*$xa, $side*$xb)}] $y2
+}
+
 # CROSS-COUPLED PAIR
-# XM1 left of the axis on tankp, XM2 mirrored on tankn, 167 fingers each in two rows
-set pair_y {0 4.4}
+# XM1 left of the axis on tankp, XM2 mirrored on tankn, one row of pair_fingers
+# each. Drains are picked up at the upper end of the fingers and sources at the
+# lower end, each stripe by its own Via1 and Via2 pad there, so that no Metal2
+# of one terminal runs beside the other. Only the drain plate rises past Metal4,
+# and only above the device.
+set pair_x 17
+set pair_y 0.3
+set pair_half [expr {$pair_fingers/2.0*0.51}]
+set drain_y1 [expr {$pair_y+1.3}]
+set drain_y2 [expr {$pair_y+2.65}]
+set source_y1 [expr {$pair_y-2.65}]
+set source_y2 [expr {$pair_y-1.3}]
+set collector_y1 [expr {$pair_y+4.0}]
+set collector_y2 [expr {$pair_y+6.4}]
+set drain_inner 4.1
+set rail_inner 6.0
+set rail_outer 28.5
+
 foreach side {-1 1} {
-    set xc [expr {24*$side}]
+    set xc [expr {$pair_x*$side}]
     set outer [expr {$side < 0 ? "viagl" : "viagr"}]
-    set rows_pair($side) [list \
-        [rows sg13_lv_nmos 2 0.13 84 1 $xc [lindex $pair_y 0] $outer 100] \
-        [rows sg13_lv_nmos 2 0.13 83 1 $xc [lindex $pair_y 1] $outer 100]]
+    device sg13_lv_nmos $xc $pair_y w $pair_width l 0.13 nf $pair_fingers m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0 $outer 100
 
-    # outer ring sides to vss at the edge
-    foreach nf {84 83} yc $pair_y dy {-1.1 1.1} {
-        set xr [expr {$xc+$side*($nf/2.0*0.51+0.51)}]
-        set y [expr {$yc+$dy}]
-        rect via2 [expr {$xr-0.1}] [expr {$y-0.1}] [expr {$xr+0.1}] [expr {$y+0.1}]
-        rect metal3 [expr {min($xr-$side*0.15, 47.15*$side)}] [expr {$y-0.1}] [expr {max($xr-$side*0.15, 47.15*$side)}] [expr {$y+0.1}]
+    # stripe pads, drains up and sources down
+    for {set k 0} {$k <= $pair_fingers} {incr k} {
+        set xk [expr {$xc + ($k - $pair_fingers/2.0)*0.51}]
+        if {$k % 2} {
+            set y1 [expr {$drain_y1+0.05}]
+            set y2 [expr {$drain_y2-0.05}]
+        } else {
+            set y1 [expr {$source_y1+0.05}]
+            set y2 [expr {$source_y2-0.05}]
+        }
+        rect metal2 [expr {$xk-0.1}] [expr {$y1-0.05}] [expr {$xk+0.1}] [expr {$y2+0.05}]
+        rect via1 [expr {$xk-0.1}] $y1 [expr {$xk+0.1}] $y2
+        rect via2 [expr {$xk-0.1}] $y1 [expr {$xk+0.1}] $y2
     }
-    rect metal3 [expr {min(46.85*$side, 47.15*$side)}] -1.3 [expr {max(46.85*$side, 47.15*$side)}] 5.6
-    rect metal3 [expr {min(46.85*$side, 58.65*$side)}] 2.1 [expr {max(46.85*$side, 58.65*$side)}] 2.3
-    via 3 [expr {58.5*$side-0.1}] 2.1 [expr {58.5*$side+0.1}] 2.3
+
+    # drain bar, Metal4 plate from it over the gate bar and ring to the collector
+    set first [expr {$pair_x-$pair_half+0.51-0.1}]
+    set last [expr {$pair_x+$pair_half-0.51+0.1}]
+    mrect metal3 $side $first $drain_y1 $last $drain_y2
+    mvia 3 $side [expr {$drain_inner+0.05}] [expr {$drain_y1+0.05}] [expr {$last-0.05}] [expr {$drain_y2-0.05}]
+    mrect metal4 $side $drain_inner $drain_y1 $last [expr {$collector_y2+0.05}]
+
+    # collector up to the rail, outside the device
+    mvia 4 $side $rail_inner $collector_y1 $rail_outer $collector_y2
+    mvia 5 $side $rail_inner $collector_y1 $rail_outer $collector_y2
+    mvia 6 $side $rail_inner $collector_y1 $rail_outer $collector_y2
+
+    # outer ring side to the vss spine
+    set xr [expr {$pair_x+$pair_half+0.51}]
+    mrect via2 $side [expr {$xr-0.1}] 2.1 [expr {$xr+0.1}] 2.3
+    mrect metal3 $side [expr {$xr-0.15}] 2.1 58.65 2.3
+    mvia 3 $side 58.4 2.1 58.6 2.3
 }
 
-foreach side {-1 1} {
-    foreach dev $rows_pair($side) yc $pair_y {
-        # drain bar up to TopMetal1 along its length
-        lassign [dict get $dev upper] x1 x2
-        stack 3 5 $x1 [expr {$yc+0.1}] $x2 [expr {$yc+0.65}]
-        via 5 $x1 [expr {$yc+0.05}] $x2 [expr {$yc+0.7}]
+# source bar across both devices and the axis, in Metal3 and Metal4
+set source_end [expr {$pair_x+$pair_half+0.1}]
+rect metal3 -$source_end $source_y1 $source_end $source_y2
+via 3 [expr {-$source_end+0.05}] [expr {$source_y1+0.05}] [expr {$source_end-0.05}] [expr {$source_y2-0.05}]
 
-        # source bar out to the tail trunk on the axis
-        lassign [dict get $dev lower] x1 x2
-        if {$side < 0} {rect metal3 $x2 [expr {$yc-0.7}] 0.6 [expr {$yc-0.16}]
-        } else {rect metal3 -0.6 [expr {$yc-0.7}] $x1 [expr {$yc-0.16}]}
-
-        # gate across the axis to the other drain bar in Metal4
-        set xg [expr {3.3*$side}]
-        if {$side < 0} {lassign [gate_pad $dev $yc top $xg] g1 g2
-        } else {lassign [gate_pad $dev $yc bottom $xg] g1 g2}
-        set xo [expr {-$xg}]
-        rect metal4 [expr {-3.55}] [expr {$g1-0.05}] 3.55 [expr {$g2+0.05}]
-        if {$side < 0} {rect metal4 [expr {$xo-0.25}] [expr {$yc+0.05}] [expr {$xo+0.25}] [expr {$g2+0.05}]
-        } else {rect metal4 [expr {$xo-0.25}] [expr {$g1-0.05}] [expr {$xo+0.25}] [expr {$yc+0.7}]}
-    }
+# Gates cross the axis above the devices. XM1's gate runs right in Metal3 to the
+# XM2 plate, XM2's gate rises in Metal4 and runs left in Metal3 above it.
+set gate_y [expr {$pair_y+$pair_width/2.0+0.12}]
+set cross_a [expr {$pair_y+3.9}]
+set cross_b [expr {$pair_y+4.45}]
+foreach x {-3.0 3.0} {
+    rect metal3 [expr {$x-0.25}] [expr {$gate_y-0.05}] [expr {$x+0.25}] [expr {$gate_y+0.25}]
+    rect via2 [expr {$x-0.2}] $gate_y [expr {$x+0.2}] [expr {$gate_y+0.2}]
 }
-
-# tank plates over the pair, TopMetal1 and TopMetal2
-set pair_bottom -2.0
-set pair_top 6.6
-foreach side {-1 1} {
-    set xi [expr {2.0*$side}]
-    set xo [expr {46.6*$side}]
-    set xa [expr {min($xi,$xo)}]
-    set xb [expr {max($xi,$xo)}]
-    rect metal6 $xa $pair_bottom $xb $pair_top
-    via 6 $xa $pair_bottom $xb $pair_top
-}
+rect metal3 -3.15 [expr {$gate_y-0.05}] -2.85 [expr {$cross_a+0.3}]
+rect metal3 -3.15 $cross_a 4.55 [expr {$cross_a+0.3}]
+via 3 4.3 [expr {$cross_a+0.05}] 4.5 [expr {$cross_a+0.25}]
+via 3 2.8 $gate_y 3.2 [expr {$gate_y+0.2}]
+rect metal4 2.75 [expr {$gate_y-0.05}] 3.25 [expr {$cross_b+0.3}]
+via 3 2.9 [expr {$cross_b+0.05}] 3.1 [expr {$cross_b+0.25}]
+rect metal3 -4.55 $cross_b 3.15 [expr {$cross_b+0.3}]
+via 3 -4.5 [expr {$cross_b+0.05}] -4.3 [expr {$cross_b+0.25}]
 
 # TAIL
-# XM13 (vcasc) over XM14 (iref), 300 fingers each in six rows of 50
+# XM13 (vcasc) over XM14 (irefq), 300 fingers each in six rows of 50
 set tail_x {0 -7.04 7.04 -14.08 14.08}
 set ytail_x {-3.52 3.52 -10.56 10.56 -17.6 17.6}
 set m13 [rows sg13_lv_nmos 2 0.5 50 6 0 -13 viagl 100 viagr 100]
@@ -163,13 +202,13 @@ set top14 [lindex [dict get $m14 centres] end]
 set bottom14 [lindex [dict get $m14 centres] 0]
 
 # tail trunk: Metal3 through the pair, Metal4 down over XM13
-rect metal3 -0.6 -3.3 0.6 [expr {[lindex $pair_y 1]-0.16}]
+rect metal3 -0.6 -3.3 0.6 $source_y1
 via 3 -0.55 -3.25 0.55 -2.75
 foreach x $tail_x {
     rect metal4 [expr {$x-0.25}] [expr {$bottom13-0.7}] [expr {$x+0.25}] [expr {$top13+0.7}]
     foreach yc [dict get $m13 centres] {bar_tap $m13 $yc upper $x}
 }
-rect metal4 -0.6 [expr {$top13+0.7}] 0.6 -2.75
+rect metal4 -0.6 [expr {$top13+0.7}] 0.6 $source_y1
 foreach x $ytail_x {
     rect metal4 [expr {$x-0.25}] [expr {$bottom14-0.7}] [expr {$x+0.25}] [expr {$top13}]
     foreach yc [dict get $m13 centres] {bar_tap $m13 $yc lower $x}
@@ -209,17 +248,24 @@ foreach side {-1 1} {
 }
 
 # VARACTORS AND THEIR COUPLING CAPACITORS
-# XCC1 and XCC2 sit above the bank area with their varactors underneath, so the
-# gate of each varactor rises straight to the bottom plate. TopMetal1 is the tank side.
-# Each side has 27 two-finger cells in their own rings, nine columns by three rows,
-# so that every cell keeps its substrate tie close.
-set var_y 72
+# XCC1 and XCC2 sit above the bank area. Their varactors stand beside them,
+# outside the vss spines, so that no vctrl wiring lies under a bottom plate.
+# Each side has 27 two-finger cells in their own rings, four columns by seven
+# rows with the top outer place left empty. Each column's gates rise to a
+# Metal5 strap, and a Metal5 bus at the middle row takes them to the bottom plate.
+set var_columns {62.2 65.6 69.0 72.4}
+set var_rows {51.5 59 66.5 74 81.5 89 96.5}
+set vss_line 46.9
+set vctrl_line 47.55
+set var_edge 74.25
 foreach side {-1 1} {
     set xc [expr {27*$side}]
-    device cap_cmim $xc $var_y w 48 l 48
-    for {set column -4} {$column <= 4} {incr column} {
-        set x [expr {$xc+3.4*$column}]
-        foreach y {64.5 72 79.5} {
+    device cap_cmim $xc 72 w 48 l 48
+    foreach column $var_columns {
+        set rows $var_rows
+        if {$column == [lindex $var_columns end]} {set rows [lrange $var_rows 0 end-1]}
+        set x [expr {$column*$side}]
+        foreach y $rows {
             device sg13_lv_nmos $x $y w 5 l 0.13 nf 2 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80 viagl 100 viagr 100
             foreach dx {-1 1} {
                 set xr [expr {$x+$dx*1.02}]
@@ -229,33 +275,41 @@ foreach side {-1 1} {
             foreach dx {-0.51 0 0.51} {
                 rect via2 [expr {$x+$dx-0.1}] [expr {$y-0.6}] [expr {$x+$dx+0.1}] [expr {$y+0.6}]
             }
-            rect metal3 [expr {$x-0.61}] [expr {$y-0.65}] [expr {$x+0.85}] [expr {$y+0.65}]
-            via 3 [expr {$x+0.6}] [expr {$y-0.5}] [expr {$x+0.8}] [expr {$y+0.5}]
+            mrect metal3 $side [expr {$column-0.61}] [expr {$y-0.65}] [expr {$column+1.3}] [expr {$y+0.65}]
+            mvia 3 $side [expr {$column+1.0}] [expr {$y-0.5}] [expr {$column+1.2}] [expr {$y+0.5}]
             set g1 [expr {$y+2.62}]
             rect metal3 [expr {$x-0.25}] [expr {$g1-0.05}] [expr {$x+0.25}] [expr {$g1+0.25}]
             rect via2 [expr {$x-0.2}] $g1 [expr {$x+0.2}] [expr {$g1+0.2}]
             stack 3 5 [expr {$x-0.2}] $g1 [expr {$x+0.2}] [expr {$g1+0.2}]
         }
-        rect metal4 [expr {$x+0.55}] 61.2 [expr {$x+0.85}] 80.05
-    }
 
-    # ring ties: Metal3 in every gap between columns, down to a vss line under the cells
-    for {set column -4} {$column <= 5} {incr column} {
-        set x [expr {$xc+3.4*$column-1.7}]
-        rect metal3 [expr {$x-0.15}] 59.8 [expr {$x+0.15}] 81.6
+        # vgp strap up the column, vctrl strap down to the vctrl line
+        rect metal5 [expr {$x-0.25}] [expr {[lindex $rows 0]+2.57}] [expr {$x+0.25}] [expr {[lindex $rows end]+2.87}]
+        mrect metal4 $side [expr {$column+0.95}] [expr {$vctrl_line-0.15}] [expr {$column+1.25}] [expr {[lindex $rows end]+0.65}]
+        mrect metal3 $side [expr {$column+0.55}] [expr {$vctrl_line-0.15}] [expr {$column+1.25}] [expr {$vctrl_line+0.15}]
+        mrect via2 $side [expr {$column+1.0}] [expr {$vctrl_line-0.1}] [expr {$column+1.2}] [expr {$vctrl_line+0.1}]
+        mvia 3 $side [expr {$column+1.0}] [expr {$vctrl_line-0.1}] [expr {$column+1.2}] [expr {$vctrl_line+0.1}]
     }
+    set bus [expr {[lindex $var_rows 3]+2.62}]
+    mrect metal5 $side 51.0 [expr {$bus-0.2}] [expr {[lindex $var_columns end]+0.25}] [expr {$bus+0.4}]
+
+    # ring ties: Metal3 in every gap between columns, down to the vss line
+    foreach column $var_columns {
+        mrect metal3 $side [expr {$column-1.85}] [expr {$vss_line-0.2}] [expr {$column-1.55}] [expr {[lindex $var_rows end]+2.1}]
+    }
+    mrect metal3 $side [expr {$var_edge-0.3}] [expr {$vss_line-0.2}] $var_edge [expr {[lindex $var_rows end]+2.1}]
+    mvia 3 $side 58.4 [expr {$vss_line-0.1}] 58.6 [expr {$vss_line+0.1}]
 }
-rect metal4 -53 61.2 53 61.8
-rect metal3 -58.65 59.8 42.45 60.2
-via 3 -58.6 59.9 -58.4 60.1
+
+# vss line under the varactors and the bank, vctrl line beside it in Metal2
+rect metal3 -$var_edge [expr {$vss_line-0.2}] $var_edge [expr {$vss_line+0.2}]
+rect metal2 -$var_edge [expr {$vctrl_line-0.2}] $var_edge [expr {$vctrl_line+0.2}]
 
 # TANK RAILS
-# TopMetal2 from the pair plates up over the coupling capacitors
+# TopMetal2 from the pair's collectors up over the coupling capacitors
 foreach side {-1 1} {
-    set xa [expr {min(6.0*$side, 28.5*$side)}]
-    set xb [expr {max(6.0*$side, 28.5*$side)}]
-    rect metal7 $xa $pair_bottom $xb 96.0
-    via 6 $xa 48.5 $xb 95.5
+    mrect metal7 $side $rail_inner $collector_y1 $rail_outer 96.0
+    mvia 6 $side $rail_inner 48.5 $rail_outer 95.5
 }
 
 # SINGLE DEVICES
@@ -295,11 +349,19 @@ proc single {gen w l x y nets} {
         }
         set tap [expr {$half+0.35}]
         set g1 [expr {$y-$w/2.0-0.32}]
-        set ring [expr {$x-1.4}]
+        set side [expr {$x-$half-0.51}]
+        set ring [expr {$side-0.45}]
         set yb [expr {$y+0.55}]
-        rect metal1 [expr {$x-1.3}] [expr {$yb-0.15}] [expr {$x-0.87}] [expr {$yb+0.15}]
-        rect via1 [expr {$x-1.25}] [expr {$yb-0.1}] [expr {$x-1.05}] [expr {$yb+0.1}]
-        rect metal2 [expr {$x-1.55}] [expr {$yb-0.15}] [expr {$x-1.0}] [expr {$yb+0.15}]
+        rect metal1 [expr {$side-0.35}] [expr {$yb-0.15}] [expr {$side+0.08}] [expr {$yb+0.15}]
+        rect via1 [expr {$side-0.3}] [expr {$yb-0.1}] [expr {$side-0.1}] [expr {$yb+0.1}]
+        rect metal2 [expr {$side-0.6}] [expr {$yb-0.15}] [expr {$side-0.05}] [expr {$yb+0.15}]
+        if {$l < 0.2} {
+            # the gate bars' Metal2 alone is under the Metal2 area
+            foreach dy {-1 1} {
+                set bar [expr {$y+$dy*($w/2.0+0.22)}]
+                rect metal2 [expr {$x-0.255}] [expr {min($bar-$dy*0.145, $bar+$dy*0.345)}] [expr {$x+0.255}] [expr {max($bar-$dy*0.145, $bar+$dy*0.345)}]
+            }
+        }
     } else {
         device $gen $x $y w $w l $l nf 1 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80 viagl 100
         set tap $half
@@ -334,7 +396,7 @@ set row_y -52
 set track_y {}
 set track_x {}
 set k 0
-foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail} {
+foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail irefq vbq vco_fast vco_fast_n} {
     dict set track_y $net [expr {-58 - 1.5*$k}]
     dict set track_x $net {}
     incr k
@@ -378,7 +440,7 @@ track_tap vcasc -26 $bridge_y
 via 4 -21.45 -35.15 -21.15 -34.85
 rect metal5 -21.6 $bridge_y -21.0 -34.7
 via 4 -21.45 [expr {$bridge_y-0.15}] -21.15 [expr {$bridge_y+0.15}]
-track_tap iref -21.3 $bridge_y
+track_tap irefq -21.3 $bridge_y
 via 4 13.93 -15.15 14.23 -14.85
 rect metal5 13.78 -15.3 26.3 -14.7
 rect metal5 25.7 $bridge_y 26.3 -14.7
@@ -386,13 +448,13 @@ via 4 25.85 [expr {$bridge_y-0.15}] 26.15 [expr {$bridge_y+0.15}]
 track_tap tail 26 $bridge_y
 track_tap vss 0 $vss_y1
 
-# ring ties of the varactors and the pair come down the edges
-track_tap vss -58.5 60
-track_tap vss 58.5 2.2
+# the vss spines come down the edges from the vss line
+track_tap vss -58.5 $vss_line
+track_tap vss 58.5 $vss_line
 
 # VARACTOR BIAS RESISTORS
 # XRB1 and XRB2 stand at the outer edges, the top end on the bottom plate of
-# the coupling capacitor, the bottom end down to the vb track
+# the coupling capacitor, the bottom end down to the vbq track
 set rb_y 41.7
 foreach side {-1 1} {
     set x [expr {56*$side}]
@@ -418,72 +480,141 @@ foreach side {-1 1} {
     rect metal2 [expr {$x-0.2}] [expr {$bottom-0.2}] [expr {$x+0.2}] [expr {$bottom+0.2}]
     rect via2 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
     via 3 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
-    track_tap vb $x $bottom
+    track_tap vbq $x $bottom
+}
+
+# FILTER RESISTORS
+# XRT1 to XRT4 (iref to irefq) left of the spine, XRV1 to XRV4 (vb to vbq) right
+# of it, four in series with alternate ends joined in Metal3. Both chain ends are
+# at the bottom and drop to their tracks. The rings join the spine in Metal1.
+proc rppd_end {x y} {
+    rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect via2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    rect metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+set filter_y -3
+set filter_x {61 63.5 66 68.5}
+foreach side {-1 1} chain {{iref irefq} {vb vbq}} {
+    set top [expr {$filter_y+48.28}]
+    set bottom [expr {$filter_y-48.28}]
+    foreach xr $filter_x {
+        set x [expr {$side*$xr}]
+        device rppd $x $filter_y w 0.5 l 96 bar 0
+        rppd_end $x $top
+        rppd_end $x $bottom
+    }
+    mrect metal3 $side [lindex $filter_x 0] [expr {$top-0.2}] [lindex $filter_x 1] [expr {$top+0.2}]
+    mrect metal3 $side [lindex $filter_x 1] [expr {$bottom-0.2}] [lindex $filter_x 2] [expr {$bottom+0.2}]
+    mrect metal3 $side [lindex $filter_x 2] [expr {$top-0.2}] [lindex $filter_x 3] [expr {$top+0.2}]
+    foreach xr [list [lindex $filter_x 0] [lindex $filter_x end]] net $chain {
+        set x [expr {$side*$xr}]
+        via 3 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
+        track_tap $net $x $bottom
+    }
+    mrect metal1 $side 58.7 -0.2 [expr {[lindex $filter_x end]+1.0}] 0.2
 }
 
 # BANK
-# Unit MIMs of 3.92 um under the tank rails, hung from TopMetal2 by TopVia2. The
-# units of one bit share one Metal5 bottom plate. Rows from the pair upwards:
-# bit 3 in two rows, bit 2, bit 1 at the outer two columns, bit 0 at the outer one.
-set unit_x {25.5 20 14.5 9}
-set bank_rows {3 13 {0 1 2 3} 3 18.5 {0 1 2 3} 2 24.3 {0 1 2 3} 1 30.1 {0 1} 0 35.9 {0}}
+# Unit MIMs under the tank rails, hung from TopMetal2 by TopVia2. The units of
+# one bit share one Metal5 bottom plate. Rows from the pair upwards, bit 3 first,
+# four columns from the outer edge of the rail inwards.
+set bank_pitch [expr {$bank_unit+1.58}]
+set bank_half [expr {$bank_unit/2.0+0.6}]
+set unit_x {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend unit_x [expr {$rail_outer-0.44-$bank_half-$k*$bank_pitch}]
+}
+set bank_rows {}
+set y [expr {10.44+$bank_half}]
+foreach bit {3 2 1 0} {
+    set left [lindex $bank_units $bit]
+    set first 1
+    while {$left > 0} {
+        set n [expr {min($left, 4)}]
+        set columns {}
+        for {set k 0} {$k < $n} {incr k} {lappend columns $k}
+        if {!$first} {set y [expr {$y+$bank_pitch}]}
+        lappend bank_rows $bit $y $columns
+        set left [expr {$left-$n}]
+        set first 0
+    }
+    set y [expr {$y+$bank_unit+1.88}]
+}
+
+# plate of each bit: lowest and highest y, inner edge
+set plates {}
+foreach {bit y columns} $bank_rows {
+    set inner [expr {[lindex $unit_x [lindex $columns end]]-$bank_half}]
+    if {[dict exists $plates $bit]} {
+        lassign [dict get $plates $bit] lo hi
+        dict set plates $bit [list $lo [expr {$y+$bank_half}] [expr {min($inner, [lindex [dict get $plates $bit] 2])}]]
+    } else {
+        dict set plates $bit [list [expr {$y-$bank_half}] [expr {$y+$bank_half}] $inner]
+    }
+}
+
+set outer_edge [expr {[lindex $unit_x 0]+$bank_half}]
 foreach side {-1 1} {
+    set previous {}
     foreach {bit y columns} $bank_rows {
         foreach column $columns {
             set x [expr {-$side*[lindex $unit_x $column]}]
-            device cap_cmim $x $y w 3.92 l 3.92
+            device cap_cmim $x $y w $bank_unit l $bank_unit
             via 6 [expr {$x-1.2}] [expr {$y-1.2}] [expr {$x+1.2}] [expr {$y+1.2}]
         }
-        set xa [expr {[lindex $unit_x [lindex $columns 0]]+2.56}]
-        set xb [expr {[lindex $unit_x [lindex $columns end]]-2.56}]
-        rect metal5 [expr {min(-$side*$xa, -$side*$xb)}] [expr {$y-2.56}] [expr {max(-$side*$xa, -$side*$xb)}] [expr {$y+2.56}]
+        set xb [expr {[lindex $unit_x [lindex $columns end]]-$bank_half}]
+        mrect metal5 [expr {-$side}] $outer_edge [expr {$y-$bank_half}] $xb [expr {$y+$bank_half}]
+        if {[llength $previous] && [lindex $previous 0] == $bit} {
+            mrect metal5 [expr {-$side}] $outer_edge [lindex $previous 1] $xb $y
+        }
+        set previous [list $bit $y]
     }
 }
-rect metal5 -28.06 15.0 -6.44 16.5
-rect metal5 6.44 15.0 28.06 16.5
 
 # switches on the axis, bank<n>p on the lower bar, bank<n>n on the upper bar
-# bit row of the switch, then the x and y where its plate is taken on each side
-set switches {3 14.5 {7.5 13.3} {7.5 15.7} 2 24 {7.5 22.8} {7.5 25.2} 1 32.5 {18.5 31.3} {18.5 31.3} 0 42 {25.5 36} {25.5 36}}
-foreach {bit yc left right} $switches {
+foreach {bit yc} {3 14.5 2 24 1 32.5 0 42} {
     set nf [expr {2 << $bit}]
     set dev [rows sg13_lv_nmos 6 0.13 $nf 1 0 $yc]
     set xs [dict get $dev xs]
     gate_pad $dev $yc bottom 0 0
     dict set band_y $bit [expr {$yc-3.22}]
+    lassign [dict get $plates $bit] lo hi inner
+    set px [expr {$inner+1.06}]
 
     set x0 [lindex $xs 0]
     bar_tap $dev $yc lower $x0 0.1
-    lassign $left px py
+    set py [expr {min(max($yc-1.2, $lo+0.3), $hi-0.3)}]
     rect metal4 [expr {-$px}] [expr {$yc-1.5}] [expr {$x0+0.15}] [expr {$yc-0.9}]
     rect metal4 [expr {-$px-0.3}] [expr {min($py,$yc-1.5)}] [expr {-$px+0.3}] [expr {max($py,$yc-0.9)}]
     via 4 [expr {-$px-0.15}] [expr {$py-0.15}] [expr {-$px+0.15}] [expr {$py+0.15}]
 
     set x1 [lindex $xs [expr {$nf-1}]]
     bar_tap $dev $yc upper $x1 0.1
-    lassign $right px py
+    set py [expr {min(max($yc+1.2, $lo+0.3), $hi-0.3)}]
     rect metal4 [expr {$x1-0.15}] [expr {$yc+0.9}] $px [expr {$yc+1.5}]
     rect metal4 [expr {$px-0.3}] [expr {min($py,$yc+0.9)}] [expr {$px+0.3}] [expr {max($py,$yc+1.5)}]
     via 4 [expr {$px-0.15}] [expr {$py-0.15}] [expr {$px+0.15}] [expr {$py+0.15}]
 }
 
-# switch rings chained in Metal1 on the axis up to the vss line under the varactors
+# switch rings chained in Metal1 on the axis up to the vss line
 proc vss_drop {x y1} {
-    rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] 60.2
-    rect via1 [expr {$x-0.1}] 59.9 [expr {$x+0.1}] 60.1
-    rect metal2 [expr {$x-0.2}] 59.8 [expr {$x+0.2}] 60.2
-    rect via2 [expr {$x-0.1}] 59.9 [expr {$x+0.1}] 60.1
+    global vss_line
+    rect metal1 [expr {$x-0.15}] [expr {min($y1, $vss_line-0.2)}] [expr {$x+0.15}] [expr {$vss_line+0.2}]
+    rect via1 [expr {$x-0.1}] [expr {$vss_line-0.1}] [expr {$x+0.1}] [expr {$vss_line+0.1}]
+    rect metal2 [expr {$x-0.2}] [expr {$vss_line-0.2}] [expr {$x+0.2}] [expr {$vss_line+0.2}]
+    rect via2 [expr {$x-0.1}] [expr {$vss_line-0.1}] [expr {$x+0.1}] [expr {$vss_line+0.1}]
 }
 foreach {lower upper} {14.5 24 24 32.5 32.5 42} {
     rect metal1 -0.15 [expr {$lower+3.6}] 0.15 [expr {$upper-3.6}]
 }
 vss_drop 0 45.6
 
-# bias resistors beside the rails, top end to the bit's plate in Metal5, bottom
-# end to the band<n>_n line in Metal3
-set bank_res {0 31 35.9 1 33.5 30.1 2 36 24.3 3 38.5 15.75}
+# bias resistors beside the rails, top end to the middle of the bit's plate in
+# Metal5, bottom end to the band<n>_n line in Metal3
 foreach side {-1 1} {
-    foreach {bit xr yrow} $bank_res {
+    foreach {bit xr} {0 31 1 33.5 2 36 3 38.5} {
+        lassign [dict get $plates $bit] lo hi
+        set yrow [expr {($lo+$hi)/2.0}]
         set x [expr {$side*$xr}]
         device rppd $x 27 w 0.5 l 38 bar 0
         vss_drop $x 46.95
@@ -492,8 +623,7 @@ foreach side {-1 1} {
         rect via2 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
         stack 3 5 [expr {$x-0.15}] [expr {$top-0.15}] [expr {$x+0.15}] [expr {$top+0.15}]
         rect metal5 [expr {$x-0.2}] [expr {$yrow-0.2}] [expr {$x+0.2}] [expr {$top+0.2}]
-        set edge [expr {28.0*$side}]
-        rect metal5 [expr {min($x,$edge)-0.2}] [expr {$yrow-0.2}] [expr {max($x,$edge)+0.2}] [expr {$yrow+0.2}]
+        mrect metal5 $side [expr {$outer_edge-0.26}] [expr {$yrow-0.2}] [expr {$xr+0.2}] [expr {$yrow+0.2}]
         set bottom [expr {27-19.28}]
         set yn [expr {8.6+0.5*$bit}]
         rect metal2 [expr {$x-0.2}] [expr {$bottom-0.2}] [expr {$x+0.2}] [expr {$bottom+0.2}]
@@ -538,8 +668,18 @@ foreach bit {0 1 2 3} {
 }
 track_tap vdd -57.8 [dict get $track_y vdd3]
 
+# FILTER SWITCHES AND THE VCO_FAST INVERTER
+# Small devices in the free places of the bias row
+single sg13_lv_nmos 2 0.13 -28.5 $row_y {iref vco_fast irefq vss}
+single sg13_lv_nmos 0.5 0.13 -2 $row_y {vco_fast_n vco_fast vss vss}
+single sg13_lv_nmos 2 0.13 2 $row_y {vb vco_fast vbq vss}
+single sg13_lv_pmos 4 0.13 22 $row_y {vb vco_fast_n vbq vdd}
+single sg13_lv_pmos 1 0.13 52 $row_y {vdd vco_fast vco_fast_n vdd}
+
 # MIM CAPACITORS BELOW THE TRACKS
-# Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by Via4
+# Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by
+# Via4. Three columns; the Metal4 drops of the lower rows pass under the upper
+# ones at places of their own.
 proc mim {x y size top bottom topx bottomx} {
     device cap_cmim $x $y w $size l $size
     set edge [expr {$y+$size/2.0+0.6}]
@@ -551,15 +691,26 @@ proc mim {x y size top bottom topx bottomx} {
     via 4 [expr {$bottomx-0.15}] [expr {$edge-1.3}] [expr {$bottomx+0.15}] [expr {$edge-1.0}]
     track_tap $bottom $bottomx [expr {$edge-1.15}]
 }
-mim -30 -102 45 vcasc vss -26 -41
-mim 15 -88 20 vb vss 15 22
+mim -47 -104 41 irefq vss -62.5 -35.5
+mim 0 -104 41 irefq vss -13.4 14.6
+mim 47 -104 41 irefq vss 28.2 62.5
+mim -47 -152 41 irefq vss -54.2 -41.5
+mim 0 -152 41 vbq vss -7.8 8.9
+mim 47 -152 41 vbq vss 34.5 64
+mim -47 -200 41 vbq vss -47 -65.5
+mim 0 -200 41 vbq vss -19.4 19.7
+mim 47 -202 45 vcasc vss 36.5 65.5
+mim 47 -241 20 vb vss 48.3 53.5
 
 # TRACKS
+set pin_nets {vdd en vmid iref vco_fast band0 band1 band2 band3}
+set track_left {}
 foreach net [dict keys $track_y] {
     set ty [dict get $track_y $net]
     set xs [lsort -real [dict get $track_x $net]]
     set x1 [expr {[lindex $xs 0]-0.3}]
-    if {$net in {vdd en vmid band0 band1 band2 band3}} {set x1 -60}
+    if {$net in $pin_nets} {set x1 [expr {min($x1, -60)}]}
+    dict set track_left $net $x1
     rect metal5 $x1 [expr {$ty-0.3}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.3}]
 }
 
@@ -567,11 +718,11 @@ foreach net [dict keys $track_y] {
 pin tankp metal7 -28.5 92.0 -6.0 96.0
 pin tankn metal7 6.0 92.0 28.5 96.0
 pin vss metal4 -23.3 -42.6 23.3 -42.0
-pin vctrl metal4 -53 61.2 -51 61.8
-pin iref metal4 21.05 -39.0 21.55 -38.0
-foreach net {vdd en vmid band0 band1 band2 band3} {
+pin vctrl metal2 -$var_edge [expr {$vctrl_line-0.2}] [expr {1.0-$var_edge}] [expr {$vctrl_line+0.2}]
+foreach net $pin_nets {
     set y [dict get $track_y $net]
-    pin $net metal5 -60 [expr {$y-0.3}] -59 [expr {$y+0.3}]
+    set x1 [dict get $track_left $net]
+    pin $net metal5 $x1 [expr {$y-0.3}] [expr {$x1+1.0}] [expr {$y+0.3}]
 }
 
 select top cell
