@@ -111,17 +111,18 @@ proc mvia {n side xa y1 xb y2} {
 
 # CROSS-COUPLED PAIR
 # XM1 left of the axis on tankp, XM2 mirrored on tankn, one row of pair_fingers
-# each. Drains are picked up at the upper end of the fingers and sources at the
-# lower end, each stripe by its own Via1 and Via2 pad there, so that no Metal2
-# of one terminal runs beside the other. Only the drain plate rises past Metal4,
-# and only above the device.
+# each. The stripes are contacted over the middle half of the finger only, to
+# halve the Metal1 that runs beside the other terminal. Drains are picked up in
+# the upper part of that and sources in the lower part, each stripe by its own
+# Via1 and Via2 pad. Only the drain plate rises past Metal4, and only above the
+# device.
 set pair_x 17
 set pair_y 0.3
 set pair_half [expr {$pair_fingers/2.0*0.51}]
-set drain_y1 [expr {$pair_y+1.3}]
-set drain_y2 [expr {$pair_y+2.65}]
-set source_y1 [expr {$pair_y-2.65}]
-set source_y2 [expr {$pair_y-1.3}]
+set drain_y1 [expr {$pair_y+0.25}]
+set drain_y2 [expr {$pair_y+1.45}]
+set source_y1 [expr {$pair_y-2.4}]
+set source_y2 [expr {$pair_y-0.25}]
 set collector_y1 [expr {$pair_y+4.0}]
 set collector_y2 [expr {$pair_y+6.4}]
 set drain_inner 4.1
@@ -131,7 +132,7 @@ set rail_outer 28.5
 foreach side {-1 1} {
     set xc [expr {$pair_x*$side}]
     set outer [expr {$side < 0 ? "viagl" : "viagr"}]
-    device sg13_lv_nmos $xc $pair_y w $pair_width l 0.13 nf $pair_fingers m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0 $outer 100
+    device sg13_lv_nmos $xc $pair_y w $pair_width l 0.13 nf $pair_fingers m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0 diffcov 50 $outer 100
 
     # stripe pads, drains up and sources down
     for {set k 0} {$k <= $pair_fingers} {incr k} {
@@ -140,7 +141,7 @@ foreach side {-1 1} {
             set y1 [expr {$drain_y1+0.05}]
             set y2 [expr {$drain_y2-0.05}]
         } else {
-            set y1 [expr {$source_y1+0.05}]
+            set y1 [expr {$pair_y-1.4}]
             set y2 [expr {$source_y2-0.05}]
         }
         rect metal2 [expr {$xk-0.1}] [expr {$y1-0.05}] [expr {$xk+0.1}] [expr {$y2+0.05}]
@@ -167,10 +168,11 @@ foreach side {-1 1} {
     mvia 3 $side 58.4 2.1 58.6 2.3
 }
 
-# source bar across both devices and the axis, in Metal3 and Metal4
+# source bar across both devices and the axis in Metal3, with Metal4 on its
+# lower part only, away from the drain plate
 set source_end [expr {$pair_x+$pair_half+0.1}]
 rect metal3 -$source_end $source_y1 $source_end $source_y2
-via 3 [expr {-$source_end+0.05}] [expr {$source_y1+0.05}] [expr {$source_end-0.05}] [expr {$source_y2-0.05}]
+via 3 [expr {-$source_end+0.05}] [expr {$source_y1+0.05}] [expr {$source_end-0.05}] [expr {$pair_y-1.25}]
 
 # Gates cross the axis above the devices. XM1's gate runs right in Metal3 to the
 # XM2 plate, XM2's gate rises in Metal4 and runs left in Metal3 above it.
