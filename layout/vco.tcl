@@ -680,8 +680,9 @@ single sg13_lv_pmos 1 0.13 52 $row_y {vdd vco_fast vco_fast_n vdd}
 
 # MIM CAPACITORS BELOW THE TRACKS
 # Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by
-# Via4. Three columns; the Metal4 drops of the lower rows pass under the upper
-# ones at places of their own.
+# Via4. XCB stands left of the tail, the others in three columns below the
+# tracks. The Metal4 drops of the lower rows pass under the upper ones at
+# places of their own.
 proc mim {x y size top bottom topx bottomx} {
     device cap_cmim $x $y w $size l $size
     set edge [expr {$y+$size/2.0+0.6}]
@@ -693,6 +694,7 @@ proc mim {x y size top bottom topx bottomx} {
     via 4 [expr {$bottomx-0.15}] [expr {$edge-1.3}] [expr {$bottomx+0.15}] [expr {$edge-1.0}]
     track_tap $bottom $bottomx [expr {$edge-1.15}]
 }
+mim -41 -28 20 vb vss -47 -35.5
 mim -47 -104 41 irefq vss -62.5 -35.5
 mim 0 -104 41 irefq vss -13.4 14.6
 mim 47 -104 41 irefq vss 28.2 62.5
@@ -702,7 +704,6 @@ mim 47 -152 41 vbq vss 34.5 64
 mim -47 -200 41 vbq vss -47 -65.5
 mim 0 -200 41 vbq vss -19.4 19.7
 mim 47 -202 45 vcasc vss 36.5 65.5
-mim 47 -241 20 vb vss 48.3 53.5
 
 # TRACKS
 set pin_nets {vdd en vmid iref vco_fast band0 band1 band2 band3}
