@@ -1,8 +1,8 @@
 Oscillator core layout
 ======================
 
-The oscillator core, its bias and the 4-bit bank (cell ``vco``) are drawn in Magic from the
-kit's device generators by ``layout/vco.tcl``. ``make layout`` writes
+The oscillator core, its bias, the two bias filters and the 4-bit bank (cell ``vco``) are drawn
+in Magic from the kit's device generators by ``layout/vco.tcl``. ``make layout`` writes
 ``build/layout/vco.gds``, adds EXTBlock (111/0) over the salicide block of every rppd cell with
 ``layout/extblock.py`` (Magic leaves that layer out, and without it the deck sees no resistor),
 and draws the plot below. Every device of the schematic is drawn, the layout is DRC clean and
@@ -10,227 +10,203 @@ it matches the schematic in LVS.
 
 .. image:: plots/vco_layout.png
 
+This is the second drawing. The first one put about 270 fF of wiring on each tank node, most
+of it in the pair (doc/failures/layout-vco-bands-low.md). The pair is now one row of wide
+fingers a side with its drains taken up above the device, and the varactors stand beside the
+coupling capacitors instead of under them. Each tank node now carries 100 fF of wiring, 76 fF
+of it in the pair's section (below).
+
 Floorplan
 ---------
 
 The tank's axis is the vertical centre line (x = 0). Everything on tankp lies to its left and
 its mirror image on tankn to its right, so the two tank nodes see the same load.
 
-- The cross-coupled pair sits at y = 0 to 6.6 um. XM1 (left) and XM2 (right) each have
-  167 fingers of 2u/0.13u in two rows of 84 and 83. Every drain bar is stacked from Metal3
-  up to a TopMetal1 plate along its full length, and a TopMetal2 plate lies over it. Each
-  gate crosses the axis in Metal4 to the other device's drain bar, next to the axis.
-- The sources meet in a Metal3 trunk on the axis, which turns into Metal4 and runs down over
-  the cascoded tail. XM13 (vcasc) lies above XM14 (iref), each with 300 fingers of 2u/0.5u in
-  six rows of 50 with its own ring. Metal4 straps tie the rows, and XM14's sources reach a
-  Metal4 vss bus along its bottom edge.
+- The cross-coupled pair sits at y = -3.4 to 7 um. XM1 (left) and XM2 (right) are each one row
+  of 56 fingers of 6u/0.13u (336 um, within 0.6 % of the 334 um of the first drawing), centred
+  at x = -17 and 17 um. Every finger's gate is contacted at both ends, by the generator's gate
+  bars above and below the row, each in poly, Metal1 and Metal2. The source/drain stripes are
+  contacted over the middle half of the finger only, to halve the Metal1 that runs beside the
+  other terminal. Each drain stripe has its own Via1 and Via2 pad in the upper part of that,
+  each source stripe in the lower part.
+- The drains meet in a Metal3 bar across the upper part of the fingers. A Metal4 plate runs
+  from that bar over the gate bar and the ring to a collector above the device, where the
+  stack rises through Metal5 and TopMetal1 to the TopMetal2 rail. Nothing of the tank rises
+  past Metal4 over the fingers, and no source wiring runs beside the drain plate.
+- The sources meet in one Metal3 bar across both devices and the axis, with Metal4 on its
+  lower part. A trunk on the axis runs down in Metal3 and Metal4 to the cascoded tail. XM13
+  (vcasc) lies above XM14 (irefq), each with 300 fingers of 2u/0.5u in six rows of 50.
+- Each gate is picked up at the inner end of its upper gate bar. XM1's gate runs right in
+  Metal3 to XM2's drain plate, XM2's gate rises in Metal4 and runs left in Metal3 above it to
+  XM1's plate. The two crossings lie between y = 3.4 and 5.1 um, within 4.6 um of the axis.
+- TopMetal2 rails, 22.5 um wide, run from the collectors (y = 4.3 um) up over the bank and the
+  coupling capacitors and end at the top edge, where the coil is to be attached.
+- The bank fills the band between the pair and the coupling capacitors (y = 10 to 39 um). Its
+  capacitors are cap_cmim squares under the rails, hung from TopMetal2 by TopVia2: 8 units a
+  side for bit 3 in two rows, then 4 for bit 2, 2 for bit 1 and 1 for bit 0. The units of one
+  bit share a Metal5 bottom plate. The unit's side and the units of each bit are set by
+  ``bank_unit`` and ``bank_units`` at the top of the script, and the rows, plates, switch taps
+  and bias resistor taps follow from them. The four switches are stacked on the axis (bit 3
+  lowest), with the left plate of each bit on the lower source/drain bar and the right one on
+  the upper bar, both in Metal4. The bias resistors (rppd, 0.5u x 38u) stand beside the rails,
+  four a side, with their top end on the middle of the bit's plate in Metal5. Their bottom
+  ends meet the band0_n to band3_n lines, which run in Metal3 across the width above the pair.
 - The coupling capacitors XCC1 and XCC2 (48u x 48u cap_cmim) sit at the top, one on each side.
-  Under each lie its 27 varactors as separate two-finger cells of 5u/0.13u, nine columns by
-  three rows, each in its own ring. Their gates rise straight to the bottom plate, and their
-  drains and sources reach the vctrl line below them through one Metal4 strap per column.
-- TopMetal2 rails, 22.5 um wide, run from the pair plates up over the coupling capacitors and
-  end at the top edge, where the coil is to be attached.
-- The bank fills the band between the pair and the coupling capacitors (y = 10 to 46 um). Its
-  capacitors are cap_cmim squares of 3.92 um under the rails, hung from TopMetal2 by TopVia2:
-  8 units a side for bit 3 in two rows, then 4 for bit 2, 2 for bit 1 and 1 for bit 0. The
-  units of one bit share a Metal5 bottom plate, and plates of different bits keep 0.6 um
-  apart. The four switches are stacked on the axis (bit 3 lowest), with the left bottom plate
-  of each bit on the lower source/drain bar and the right one on the upper bar, both in
-  Metal4. The bias resistors (rppd, 0.5u x 38u) stand beside the rails, four a side, with
-  their top end on the bit's plate in Metal5. Their bottom ends meet the band0_n to band3_n
-  lines, which run in Metal3 across the whole width just above the pair.
-- XRB1 and XRB2 (rppd, 0.5u x 96u) stand at the outer edges, their top ends on the bottom
-  plates of XCC1 and XCC2.
-- The bias devices (XM3 to XM9, XM15, XM16, XMP1, XMP2) and the start-up switch XM17 form
-  one row at y = -52 um, below the tail. Each device is a single generator cell with its own
-  ring (XM17 has 16 fingers). Every terminal, ring included, drops in Metal4 to one of 11
-  Metal5 tracks under the row, one per net. vcasc, iref and tail come down from the core to
-  the row in Metal5, and vss from the tail's bus.
-- XCV (45u x 45u, on vcasc) and XCB (20u x 20u, on vb) sit below the tracks. Their top
-  plates leave in TopMetal1 past the bottom plate and come down to Metal4.
-- The four bank inverters stand left of the bank resistors, one block a bit, each with its
-  own Metal5 tracks for band, band_n, vdd and vss under it. Their vss tracks meet the Metal4
-  spine at the left edge, and their vdd tracks a Metal4 line beside it that rises from the
-  vdd track under the bias row. The band and band_n nets cross to the switches' gates and to
-  the resistors in Metal3.
+  Their 27 varactors a side stand outside the vss spines, beside the capacitors, as two-finger
+  cells of 5u/0.13u in their own rings, four columns by seven rows with the top outer place
+  left empty. Each column's gates rise to a Metal5 strap, and a Metal5 bus at the middle row
+  joins the straps to the bottom plate. Each column's drains and sources reach the vctrl line
+  through one Metal4 strap, which lies beside the Metal5 strap and under no bottom plate.
+- XRB1 and XRB2 (rppd, 0.5u x 96u) stand between the coupling capacitors and the spines, their
+  top ends on the bottom plates and their bottom ends on the vbq track.
+- The filter resistors stand outside the spines below the varactors, XRT1 to XRT4 (iref to
+  irefq) on the left and XRV1 to XRV4 (vb to vbq) on the right, each 0.5u x 96u, in series with
+  alternate ends joined in Metal3. Both ends of a chain are at the bottom and drop to their
+  tracks.
+- The bias devices (XM3 to XM9, XM15, XM16, XMP1, XMP2), the start-up switch XM17, the filter
+  switches XMT, XMVN and XMVP and the vco_fast inverter (XMFP, XMFN) form one row at y = -52 um,
+  below the tail. Each device is a single generator cell with its own ring (XM17 has 16
+  fingers). Every terminal, ring included, drops in Metal4 to one of 15 Metal5 tracks under the
+  row, one per net. vcasc, irefq and tail come down from the core to the row in Metal5, and vss
+  from the tail's bus.
+- XCB (20u x 20u, on vb) stands left of the tail. XCV (45u x 45u, on vcasc) and the filter
+  capacitors XCT and XCVB (four 41u x 41u units each, on irefq and vbq) fill three columns of
+  three below the tracks. Each unit's top plate leaves in TopMetal1 past the bottom plate and
+  comes down to Metal4. The Metal4 drops of the lower rows pass under the upper units at
+  places of their own, away from every drop of the bias row.
+- The four bank inverters stand left of the bank resistors, one block a bit, each with its own
+  Metal5 tracks for band, band_n, vdd and vss under it. Their vss tracks meet the Metal4 spine
+  at the left edge, and their vdd tracks a Metal4 line beside it that rises from the vdd track
+  under the bias row.
 
 Every device has its own ring from the generator. Every NMOS and resistor ring is tied to vss
-in metal, and every PMOS ring to its source net (vdd, or vb for XMP1). The rings of the bias
-row and the inverters reach their tracks like any other terminal. The varactor rings are tied
-in Metal3 in every gap between columns, down to a vss line at y = 60 um. The switch rings are
-chained in Metal1 on the axis up to that line, and so are the bank resistors' rings. The pair's
-outer ring sides, XRB1 and XRB2 reach two Metal4 spines at x = -58.5 and 58.5 um, which run
-down to the vss track. XM13's ring reaches XM14's tie in Metal3. A KLayout connectivity probe
-of the metal and via layers (substrate left out) found the rings of the pair, XM13, the
-varactors, the switches and the resistors on the net of the vss bus.
+in metal, and every PMOS ring to its source net (vdd, or vb for XMP1). The varactor rings are
+tied in Metal3 in every gap between columns, down to a Metal3 vss line at y = 46.9 um that
+runs across the whole width under the bank's resistors and the varactors. The switch rings
+are chained in Metal1 on the axis up to that line, and so are the bank resistors' rings. The
+vss line and the pair's outer ring sides reach two Metal4 spines at x = -58.5 and 58.5 um,
+which run down to the vss track. XRB1, XRB2 and the filter resistors join the spines in Metal1
+at y = 0. XM13's ring reaches XM14's tie in Metal3.
 
 Ports
 -----
 
-========  =========  ===============================================
-Port      Layer      Where
-========  =========  ===============================================
-tankp     TopMetal2  top edge, left rail
-tankn     TopMetal2  top edge, right rail
-vss       Metal4     bus along the bottom of XM14
-vctrl     Metal4     left end of the line under the varactors
-iref      Metal4     right gate strap of XM14
-vdd       Metal5     left end of its track under the bias row
-en        Metal5     left end of its track under the bias row
-vmid      Metal5     left end of its track under the bias row
-band0-3   Metal5     left ends of the inverters' input tracks
-========  =========  ===============================================
+==========  =========  =================================================
+Port        Layer      Where
+==========  =========  =================================================
+tankp       TopMetal2  top edge, left rail
+tankn       TopMetal2  top edge, right rail
+vss         Metal4     bus along the bottom of XM14
+vctrl       Metal2     left end of the vctrl line beside the vss line
+vdd         Metal5     left end of its track under the bias row
+en          Metal5     left end of its track under the bias row
+vco_fast    Metal5     left end of its track under the bias row
+vmid        Metal5     left end of its track under the bias row
+iref        Metal5     left end of its track under the bias row
+band0-3     Metal5     left ends of the inverters' input tracks
+==========  =========  =================================================
 
 Status
 ------
 
-The bounding box is 118.8 um x 221.7 um, 26338 um2 (``vco.area_um2``). DRC and LVS come from
-``signoff run build/layout/ambrate_vco.toml --only drc,lvs -j 2 --out build/signoff/h8_vco``
-on the GDS of ``make layout`` from commit 5854e43, with the trial configuration's schematic set
-to ``build/layout/vco_units.spice``. That netlist is ``build/netlist/vco.spice`` with the bank
-capacitors given as units (below).
+The bounding box is 148.5 um x 324.9 um, 48243 um2 (``vco.area_um2``), against 26338 um2 for
+the first drawing. The two filters take most of the difference: their eight 41u x 41u
+capacitors alone hold 13448 um2 of MIM. DRC, LVS and the extraction come from
+``signoff run signoff/ambrate_vco.toml --only drc,lvs,pex --out build/signoff/h2_vco_pex`` on
+the GDS of ``make layout`` from commit 88d3c70, against ``build/netlist/vco.spice`` of the
+same tree. ``signoff/ambrate_vco.toml`` is the cell's own configuration of kind analog, with
+the locked ``signoff/ambrate_vco.limits.toml``. Its spec check was not run, because the drawn
+oscillator's bench is not in that configuration yet.
 
 - DRC: zero errors in the kit's KLayout deck. Density and antenna rules were not run.
-- LVS: 52 devices and 12 ports match.
+- LVS: 67 devices and 13 ports match. The schematic carries the bank as unit squares, so the
+  match no longer rests on parallel MIMs being merged by area.
+- Extraction: 2098 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
+  resistance).
 
-The same GDS also matches ``build/netlist/vco.spice`` itself (52 devices and 12 ports), from
-``signoff run build/layout/ambrate_vco_sch.toml --only lvs -j 2 --out build/signoff/h8_vco_sch``,
-a copy of the trial configuration that points at the schematic's netlist.
+Summed over the capacitors of each net in that netlist, the tank nodes and the varactor gates
+carry:
 
-``signoff run build/layout/ambrate_vco.toml --only pex -j 2 --out build/signoff/h8_vco_pex``
-gives 2091 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
-resistance). Summed over the capacitors of each net in that netlist, the largest loads are:
+=======  ============  ===========  ============  ==================================
+Net      Total (fF)    To vss (fF)  To tail (fF)  Other (fF)
+=======  ============  ===========  ============  ==================================
+tankp    99.7          37.8         35.3          11.5 to tankn, 15.1 to bank and vgp
+tankn    99.4          37.9         35.4          11.5 to tankp, 14.6 to bank and vgn
+vgp      84.8          58.9         0             21.1 to vctrl, 3.9 to tankp
+vgn      84.9          59.0         0             21.1 to vctrl, 3.9 to tankn
+=======  ============  ===========  ============  ==================================
 
-=======  ==========
-Net      Wiring (fF)
-=======  ==========
-tail     502
-ytail    407
-tankp    271
-tankn    270
-vctrl    263
-vcasc    223
-iref     206
-vgp      110
-vgn      109
-=======  ==========
+The first drawing carried 271 fF on tankp and 270 fF on tankn (128 fF to tail, 82 fF to vss,
+45 fF between them), and 105 fF on each varactor gate (64 fF to vss, 41 fF to vctrl), from
+``signoff run build/layout/ambrate_vco.toml --only pex -j 2 --out build/signoff/h8_vco_pex`` on
+the GDS of commit 5854e43.
 
-The tank nodes carry the pair's drain plates, the rails and the bank's top plates. Their
-effect on the bands is given below. ``signoff extract build/layout/ambrate_vco.toml vco``
-writes the flat netlist in about 10 s.
+Tank node capacitance by section
+--------------------------------
+
+The pair's share was measured by a section extraction: Magic reads the flat GDS of the run
+above (``build/signoff/h2_vco_pex/cells/vco/flat.gds``), erases everything outside
+x = -35 to 35 um and y = -3.6 to 8 um, labels the two collectors, the source bar and the ring
+tie, and extracts with the settings of signoff's pex (``ext2spice cthresh 0``, no resistance).
+The section holds both devices, their gate crossings, the collectors and the first 4 um of the
+rails.
+
+=============================  ==========  ===========  ============  =============
+Section                        Total (fF)  To vss (fF)  To tail (fF)  To tankn (fF)
+=============================  ==========  ===========  ============  =============
+pair, tankp                    75.7        30.2         35.2          10.3
+whole cell, tankp              99.7        37.8         35.3          11.5
+=============================  ==========  ===========  ============  =============
+
+The remaining 24 fF lie in the rails, the bank and the coupling capacitors, much as in the
+first drawing (about 30 fF). Smaller sections located what is left in the pair:
+
+- The 35 fF to tail come from the fingers themselves, where each drain stripe's Metal1 runs
+  beside two source stripes 0.25 um away. That coupling grows with the total width and not
+  with the number of fingers. With the stripes contacted over the whole finger it was 61 fF
+  (doc/failures/layout-vco-pair-stripes.md).
+- Of the 30 fF to vss, 23 fF are the gate bars of the other device (poly, Metal1 and Metal2
+  over the field at both ends of every finger), which are on the same tank node. XM1 alone,
+  without the crossings and the layers above Metal4, has under 3 fF to vss.
+- The gate crossings and the drain plates over the gate bars give the 10 fF between the two
+  tank nodes.
+
+By a hand estimate (half of each node's load to vss, tail and the bank, plus the load between
+the nodes) the wiring adds about 56 fF to the differential tank capacitance, against about
+158 fF in the first drawing. At fast, where the first drawing's extracted band 0 needed its
+differential capacitance of 982 fF to fall by 155 fF to reach 5.05 GHz, the 102 fF now saved
+would bring the top of band 0 from 4.635 GHz to about 4.90 GHz by 1/sqrt(LC). That is an
+estimate on the first drawing's figures, not a run. The lower load on the varactor gates is
+not in it. The rest has to come from re-centring the bank (``bank_unit`` and ``bank_units``),
+which must be checked on the extracted netlist of this drawing.
+
+Gate resistance
+---------------
+
+Each 6 um finger is contacted at both ends, so by a hand estimate (salicided poly of about
+7 Ohm/sq) a finger adds about 27 Ohm and the 56 fingers of a device about 0.5 Ohm. The gate
+bars in Metal1 and Metal2, fed at their inner end only, add about 2 Ohm. Wire resistance has
+not been extracted.
 
 Bands on the extracted netlist
 ------------------------------
 
 The testbench ``benches/vco_drawn.sp`` holds the cell ``vco`` with the coil of
-``spice/coil.spice`` (centre tap on vdd) and the divider's input stage as kit devices: the two
-coupling capacitors, the clock bias, both latches and their tails, sized as in the cml_div2
-schematic. The level shifter and output inverters of that cell load only the slave latch and
-are left out. vctrl and vmid come from ideal sources. The oscillator's iref is fed by a
-current source and a resistor to vdd, which give the bias cell's iref_vco current and its
-slope at the node's own voltage (0.47 V). ``benches/vco_drawn.py`` reads that line from the
-bias cell's schematic at the same corner, in a DC sweep of the same deck, and the divider's
-tail mirror takes the bias cell's iref_div directly. Every band runs at vctrl = 0.3 V and
-vdd - 0.3 V for 2.5 ns with a 4 ps largest step, and the frequency is read on the settled
-cycles after 1 ns, as in the oscillator bench. ``vco_drawn.cover_high_ghz`` is the highest
-frequency of all bands at both ends, always band 0 at the top of vctrl.
-
-The bias line at each corner:
-
-========  ================  ===================  ========
-Corner    iref_vco (uA)     Output resistance    vmid (V)
-========  ================  ===================  ========
-typical   20.04             1.49 MOhm            0.600
-slow      16.96             1.83 MOhm            0.570
-fast      23.61             1.24 MOhm            0.630
-========  ================  ===================  ========
-
-The row drawn_band_cover_high (at least 5.05 GHz) and band 15 at the bottom of vctrl:
-
-========  ===============  ===============  =================  ==================
-Corner    Schematic (GHz)  Extracted (GHz)  Drop               Band 15 at 0.3 V
-========  ===============  ===============  =================  ==================
-typical   5.347            4.739            608 MHz, 11.4 %    4.799 / 4.410 GHz
-slow      5.526            4.834            691 MHz, 12.5 %    4.905 / 4.468 GHz
-fast      5.168            4.635            533 MHz, 10.3 %    4.688 / 4.344 GHz
-========  ===============  ===============  =================  ==================
-
-The band 15 column gives the schematic and then the extracted figure. The schematic figures
-come from ``signoff sim build/layout/ambrate_vco_bench.toml vco_drawn --corner
-typical,slow,fast --schematic -j 3 --out build/signoff/h10_vco_sch``. That configuration is
-``build/layout/ambrate_vco_sch.toml`` with the bench added. The extracted figures come from
-``signoff run build/layout/ambrate_vco_bench.toml -j 3 --out build/signoff/h10_vco`` on
-``build/layout/vco.gds`` with the tree at commit 892eb2b, where drc, lvs and pex passed. Its spec check stopped at run_deck's 1800 s
-time-out, because the 32 points of a corner then ran in one ngspice run at about 70 s each.
-The bands that had finished (0 to 11 at typical and fast, 0 to 12 at slow) were read from the
-run's waveform files with ``tuning.oscillator_frequency``, and the rest came from the same
-deck with the same settings, run by hand in ``build/signoff/h10_vco_rest``. The bench now
-splits the bands four to a run. It has not been run through signoff on the extracted
-netlist since.
-
-The row misses at every corner, by 416 MHz at fast (4.635 against 5.05 GHz). The wiring also
-narrows the tuning. At typical one code step near band 0 falls from 25 MHz to 14 MHz and the
-vctrl span of band 0 from 200 MHz to 125 MHz. Two extracted loads explain most of this:
-
-- tankp and tankn each carry 128 fF to tail, 82 fF to vss and 45 fF to each other. By a hand
-  estimate that adds about 160 fF to the differential tank capacitance, against the 200 fF
-  that the drop at typical implies.
-- The two bottom plates of bit 3 couple by 28 fF across their switch, and vgp and vgn each
-  carry 64 fF to vss and 41 fF to vctrl. Both shrink the share of the bank and the varactors
-  in the tank.
-
-Band 0 has every bank bit off, so no change of codes can raise it. To bring band 0's top at
-fast to 5.05 GHz, the differential tank capacitance there (982 fF) must fall by 155 fF, which
-is about the whole extracted wiring of the tank nodes. A coil of 1.01 nH instead of 1.2 nH
-gives the same shift. With 155 fF less, band 0's top would sit at 5.185 GHz at typical and
-5.310 GHz at slow, and the bottom of band 15 at 4.836 GHz at slow, still under the 4.90 GHz
-of band_cover_low. These come from a 1/sqrt(LC) estimate on the extracted figures, not from a
-run, so the bank's range must be checked again on the extracted netlist once the tank is
-re-centred. The extracted bands keep at least 99 MHz of overlap at every corner.
-
-Bank capacitors in the schematic
---------------------------------
-
-The bank is drawn as unit squares, so that the binary ratio holds for both the area and the
-edge of the capacitors. The schematic still gives each bit as one rectangle. The match above
-holds because the LVS setup merges parallel MIMs and compares their total area, which is the
-same. The schematic must change to the drawn units, so that the simulation sees the drawn
-perimeter:
-
-========  ==========================================  ==========================================
-Devices   Now in cells/vco.sch                        Drawn, to be entered
-========  ==========================================  ==========================================
-XC0, XC1  w=3.92e-6 l=3.92e-6 m=1                     unchanged
-XC2, XC3  w=3.92e-6 l=7.84e-6 m=1                     w=3.92e-6 l=3.92e-6 m=2
-XC4, XC5  w=7.84e-6 l=7.84e-6 m=1                     w=3.92e-6 l=3.92e-6 m=4
-XC6, XC7  w=7.84e-6 l=15.68e-6 m=1                    w=3.92e-6 l=3.92e-6 m=8
-========  ==========================================  ==========================================
-
-The kit's MIM model (cmim_core) has 1.5 fF/um2 of area and 0.04 fF/um of perimeter at the
-typical corner, so the units add capacitance through their larger edge. Per side:
-
-=====  =================  =============  =======
-Bit    Rectangle (fF)     Units (fF)     Change
-=====  =================  =============  =======
-0      23.68              23.68          0
-1      47.04              47.35          +0.67 %
-2      93.45              94.71          +1.34 %
-3      186.28             189.41         +1.68 %
-=====  =================  =============  =======
-
-With every bit on, the bank grows by 4.70 fF a side, and the steps become exactly 1:2:4:8
-instead of 1:1.987:3.947:7.868. The switches and the coupling of the bank to the tank are not
-changed. The band search and the drift run have to be repeated once the schematic carries the
-units.
+``spice/coil.spice`` (centre tap on vdd) and the divider's input stage as kit devices, and
+``benches/vco_drawn.py`` runs every band at vctrl = 0.3 V and vdd - 0.3 V. The row
+drawn_band_cover_high needs at least 5.05 GHz at every corner. On the first drawing it read
+4.739, 4.834 and 4.635 GHz at typical, slow and fast against 5.347, 5.526 and 5.168 GHz on the
+schematic, from ``signoff run build/layout/ambrate_vco_bench.toml -j 3 --out
+build/signoff/h10_vco`` with the tree at commit 892eb2b (doc/failures/layout-vco-bands-low.md
+has the run's history). The bench has not been run on this drawing.
 
 Not done
 --------
 
-- The schematic change above, which needs a CI run.
-- The tank re-centring above, and Kvco and start-up on the extracted netlist. The bias row
-  lies about 50 um below the tail, which adds to the load of vcasc, iref and tail. Wire
-  resistance has not been extracted.
-- The layout is loosely packed. XCV and XCB take 50 um below the bias tracks, and the bias
-  row sits 10 um below the tail.
-- Density and antenna checks, the coil and its attachment at the top edge, and a layout key
-  for the cell in the project's sign-off configuration.
+- The drawn oscillator's bands, Kvco and start-up on the extraction of this drawing, and the
+  bank's re-centring that they will call for.
+- A merged extraction for the benches. The flat extraction still has one device a finger
+  (864 sg13_lv_nmos, of which the pair now has 112 and the tail 600).
+- Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
+- The layout is loosely packed. The filter capacitors fill 145 um below the tracks, and the
+  bias row sits 10 um below the tail.
