@@ -1,7 +1,7 @@
 # Oscillator layout, second drawing: DRC errors while drawing
 
 ## Seen
-The first DRC of the second drawing (`signoff run signoff/ambrate_vco.toml --only drc,lvs --out build/signoff/h2_vco` on the layout script as committed in 628fb06, before its fix) gave, with LVS already matching:
+The first DRC of the second drawing (`signoff run signoff/ambrate_vco.toml --only drc,lvs --out build/signoff/h2_vco` on the script's first version, before commit 628fb06) gave, with LVS already matching:
 - two M2.d errors (Metal2 area 0.144 um2) on the gate bars of XMFN (0.5u/0.13u, one finger), and one M1.b error (Metal1 space 0.18 um) beside its ring pad;
 - eight M3.d errors (Metal3 area) at the Via2 and Via3 stacks that take each varactor column's vctrl strap down to the vctrl line;
 - eight V1.c1 and 24 V1.c errors (Metal1 enclosure of Via1) where the bank resistors' rings are tied to the vss line, now at y = 46.9 um.
