@@ -314,3 +314,25 @@ C {devices/lab_pin.sym} 1580 -160 0 0 {name=l437 lab=vco_fast}
 C {devices/lab_pin.sym} 1620 -190 0 1 {name=l438 lab=vco_fast_n}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l439 lab=vss}
 C {devices/lab_pin.sym} 1620 -160 0 1 {name=l440 lab=vss}
+T {vb boost, while vco_fast is high MP3 and MP5, eight units of MP2 and MP1, drive vb as well} 1200 -80 0 0 0.3 0.3 {}
+T {MP2 alone took 5 us to bring vb and CVB within 5 mV at typical. The same current density keeps vb within 5 mV} 1200 -50 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=MP3 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 40 0 0 {name=l501 lab=pbias}
+C {devices/lab_pin.sym} 1220 10 0 1 {name=l502 lab=vdd}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l503 lab=vbup}
+C {devices/lab_pin.sym} 1220 40 0 1 {name=l504 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 40 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 40 0 0 {name=l505 lab=vco_fast_n}
+C {devices/lab_pin.sym} 1420 10 0 1 {name=l506 lab=vbup}
+C {devices/lab_pin.sym} 1420 70 0 1 {name=l507 lab=vb}
+C {devices/lab_pin.sym} 1420 40 0 1 {name=l508 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 180 0 0 {name=MP5 l=2u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 180 0 0 {name=l509 lab=vmid}
+C {devices/lab_pin.sym} 1220 150 0 1 {name=l510 lab=vb}
+C {devices/lab_pin.sym} 1220 210 0 1 {name=l511 lab=vbdn}
+C {devices/lab_pin.sym} 1220 180 0 1 {name=l512 lab=vb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 180 0 0 {name=MN5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 180 0 0 {name=l513 lab=vco_fast}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=l514 lab=vbdn}
+C {devices/lab_pin.sym} 1420 210 0 1 {name=l515 lab=vss}
+C {devices/lab_pin.sym} 1420 180 0 1 {name=l516 lab=vss}
