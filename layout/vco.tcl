@@ -192,6 +192,17 @@ via 3 2.9 [expr {$cross_b+0.05}] 3.1 [expr {$cross_b+0.25}]
 rect metal3 -4.55 $cross_b 3.15 [expr {$cross_b+0.3}]
 via 3 -4.5 [expr {$cross_b+0.05}] -4.3 [expr {$cross_b+0.25}]
 
+# The lower gate bars are fed too, through a Metal5 strap from the upper pad, so
+# that every finger is driven from both ends.
+set gate_low [expr {$pair_y-$pair_width/2.0-0.32}]
+foreach x {-3.0 3.0} {
+    rect metal3 [expr {$x-0.25}] [expr {$gate_low-0.05}] [expr {$x+0.25}] [expr {$gate_low+0.25}]
+    rect via2 [expr {$x-0.2}] $gate_low [expr {$x+0.2}] [expr {$gate_low+0.2}]
+    stack 3 5 [expr {$x-0.2}] $gate_low [expr {$x+0.2}] [expr {$gate_low+0.2}]
+    stack 3 5 [expr {$x-0.2}] $gate_y [expr {$x+0.2}] [expr {$gate_y+0.2}]
+    rect metal5 [expr {$x-0.25}] [expr {$gate_low-0.05}] [expr {$x+0.25}] [expr {$gate_y+0.25}]
+}
+
 # TAIL
 # XM13 (vcasc) over XM14 (irefq), 300 fingers each in six rows of 50
 set tail_x {0 -7.04 7.04 -14.08 14.08}
