@@ -1,4 +1,6 @@
+import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -238,15 +240,16 @@ SEARCH_STOP = 2.5e-9
 SEARCH_SETTLE = 1.0e-9
 
 
-def search_band(corner, name, target_hz):
+def search_band(corner, name, target_hz, known=None):
     """The band code whose frequency at vctrl = vmid is nearest the target.
 
     A successive approximation from the top bit finds the highest code still at or above
     the target, as the logic's search does, and the nearer of it and the next code is
-    taken. Bands must fall in frequency as the code rises.
+    taken. Bands must fall in frequency as the code rises. known, {code: frequency at
+    vmid} from runs of the same deck and length, saves those bands a run.
     """
     middle = corner.vdd / 2
-    found = {}
+    found = dict(known or {})
 
     def frequency(code):
         if code not in found:
@@ -296,6 +299,68 @@ def band_cover(edges):
     """(lowest, highest) frequency that the bands reach together."""
     every = [frequency for pair in edges.values() for frequency in pair]
     return measure.worst(every, "min"), measure.worst(every, "max")
+
+
+# CALIBRATED RANGE
+
+# CHECK accepts a band only within three counts of 256 (58 MHz) of its frequency at vmid,
+# so that is all of a band that the logic calibrates to.
+CHECK_REACH = 58e6
+
+
+@dataclass(frozen=True)
+class Calibration:
+    cover_low: float       # lowest vmid frequency less the reach
+    cover_high: float      # highest vmid frequency plus the reach
+    overlap_min: float     # narrowest overlap of neighbouring codes on that reading
+    window_low: float      # lowest frequency at vctrl = 0.3 V
+    window_high: float     # highest frequency at vctrl = vdd - 0.3 V
+    reach_min: float       # least distance from a vmid frequency to its band's window ends
+
+
+def calibration(bands, reach=CHECK_REACH):
+    """The bands as the logic calibrates to them, from {code: (f at 0.3 V, f at vmid, f at vdd - 0.3 V)}.
+
+    Each band covers its vmid frequency plus or minus reach. Bands out of code order (the
+    frequency must fall as the code rises) or not rising with vctrl raise.
+    """
+    codes = sorted(bands)
+    if len(codes) < 2 or codes != list(range(codes[0], codes[-1] + 1)):
+        raise measure.MeasureError(f"band codes {codes} are not a run of neighbours")
+    if not reach > 0:
+        raise measure.MeasureError(f"a reach of {reach} Hz")
+    points = {}
+    for code in codes:
+        values = [float(value) for value in bands[code]]
+        if len(values) != 3 or not all(math.isfinite(value) and value > 0 for value in values):
+            raise measure.MeasureError(f"band {code} needs three positive frequencies, not {bands[code]}")
+        low, middle, high = values
+        if not low < middle < high:
+            raise measure.MeasureError(f"band {code} does not rise with vctrl "
+                                       f"({low / 1e6:.1f}, {middle / 1e6:.1f}, {high / 1e6:.1f} MHz)")
+        points[code] = values
+    for code in codes[:-1]:
+        if not points[code][1] > points[code + 1][1]:
+            raise measure.MeasureError(f"bands {code} and {code + 1} are out of code order")
+
+    middles = [points[code][1] for code in codes]
+    overlaps = [(points[code + 1][1] + reach) - (points[code][1] - reach) for code in codes[:-1]]
+    reaches = [min(middle - low, high - middle) for low, middle, high in points.values()]
+    return Calibration(cover_low=min(middles) - reach, cover_high=max(middles) + reach,
+                       overlap_min=min(overlaps),
+                       window_low=min(low for low, _, _ in points.values()),
+                       window_high=max(high for _, _, high in points.values()),
+                       reach_min=min(reaches))
+
+
+def print_calibration(found):
+    """The calibrated range's figures, as the vco and drawn oscillator benches print them."""
+    spicerun.figure("cover_low_ghz", found.cover_low / 1e9)
+    spicerun.figure("cover_high_ghz", found.cover_high / 1e9)
+    spicerun.figure("overlap_min_mhz", found.overlap_min / 1e6)
+    spicerun.figure("window_low_ghz", found.window_low / 1e9)
+    spicerun.figure("window_high_ghz", found.window_high / 1e9)
+    spicerun.figure("reach_min_mhz", found.reach_min / 1e6)
 
 
 def slopes(points, frequencies):

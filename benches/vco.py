@@ -25,37 +25,38 @@ def main():
     middle = corner.vdd / 2
     amplitudes = []
 
-    # BAND EDGES
-    waves = tuning.run_bands(corner, "bands", range(1, 15), [low, high], STOP)
+    # BANDS AT BOTH WINDOW ENDS AND VMID
+    window = [low, middle, high]
+    waves = tuning.run_bands(corner, "bands", range(1, 15), window, STOP)
     for band in (0, 15):
-        waves.update(tuning.run_bands(corner, f"band{band:02d}", [band], [low, high], END_STOP))
-    edges = {}
+        waves.update(tuning.run_bands(corner, f"band{band:02d}", [band], window, END_STOP))
+    bands = {}
     for band in range(16):
-        edges[band] = tuning.oscillator_frequency(waves[band, 0], SETTLE)[0], tuning.oscillator_frequency(waves[band, 1], SETTLE)[0]
-        amplitudes += [tuning.amplitude(waves[band, index], SETTLE) for index in (0, 1)]
-        figure(f"band{band:02d}_low_mhz", edges[band][0] / 1e6)
-        figure(f"band{band:02d}_high_mhz", edges[band][1] / 1e6)
-    cover_low, cover_high = tuning.band_cover(edges)
-    figure("cover_low_ghz", cover_low / 1e9)
-    figure("cover_high_ghz", cover_high / 1e9)
-    figure("overlap_min_mhz", measure.worst(tuning.band_overlaps(edges), "min") / 1e6)
-    figure("width_min_mhz", measure.worst([edge_high - edge_low for edge_low, edge_high in edges.values()], "min") / 1e6)
-    steps = [edges[band][index] - edges[band + 1][index] for band in range(15) for index in (0, 1)]
+        bands[band] = tuple(tuning.oscillator_frequency(waves[band, index], SETTLE)[0] for index in range(3))
+        amplitudes += [tuning.amplitude(waves[band, index], SETTLE) for index in range(3)]
+        figure(f"band{band:02d}_low_mhz", bands[band][0] / 1e6)
+        figure(f"band{band:02d}_mid_mhz", bands[band][1] / 1e6)
+        figure(f"band{band:02d}_high_mhz", bands[band][2] / 1e6)
+    tuning.print_calibration(tuning.calibration(bands))
+    figure("width_min_mhz", measure.worst([top - bottom for bottom, _, top in bands.values()], "min") / 1e6)
+    steps = [bands[band][index] - bands[band + 1][index] for band in range(15) for index in range(3)]
     figure("step_max_mhz", measure.worst(steps, "max") / 1e6)
-    tails = [tuning.tail_current(waves[band, index], SETTLE) for band in (0, 15) for index in (0, 1)]
+    tails = [tuning.tail_current(waves[band, index], SETTLE) for band in (0, 15) for index in (0, 2)]
     figure("tail_min_ma", measure.worst(tails, "min") * 1e3)
     figure("tail_max_ma", measure.worst(tails, "max") * 1e3)
 
     # DIVIDER COUNT AT THE END BANDS
     counts = []
     for band in (0, 15):
-        for index in (0, 1):
+        for index in (0, 2):
             counts += tuning.count_ratio(waves[band, index], "div4", corner.vdd, COUNT_FROM)
     figure("count_min", measure.worst(counts, "min"))
     figure("count_max", measure.worst(counts, "max"))
 
     # GAIN AROUND VMID, BAND NEAREST THE TARGET
-    nearest = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
+    # The search reads the vmid points above instead of running its own.
+    known = {band: bands[band][1] for band in range(16)}
+    nearest = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ, known=known)
     figure("nearest_band", nearest)
     centres = (middle - LOCK_OFFSET, middle, middle + LOCK_OFFSET)
     points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
