@@ -96,30 +96,113 @@ def isf_mean_rms(coefficients):
 
 # OSCILLATOR PHASE NOISE
 
-def oscillator_phase_psd(offsets, sensitivity, high, low, signs=None):
-    """One-sided phase noise of the oscillator in rad^2/Hz at each offset (Hajimiri and Lee).
+def tail_referred(low, gains, strong=0.5):
+    """(tail noise current at each offset, the noise left at each bias point), in A^2/Hz.
+
+    low is the tank's noise current at each bias point and offset (points by offsets) and
+    gains the probe's transfer from the tail into the tank at each point. Where the pair is
+    switched hard (|gain| at least strong times the largest), nearly all of the tank's noise
+    comes through the tail, so the least of low / gain^2 over those points is the tail's own
+    noise. What the tail does not explain is left at each point.
+    """
+    low, gains = np.asarray(low, dtype=float), np.asarray(gains, dtype=float)
+    if gains.ndim != 1 or low.ndim != 2 or low.shape[0] != len(gains):
+        raise MeasureError("one probe gain is needed for each bias point")
+    if not (np.all(np.isfinite(gains)) and np.all(np.isfinite(low))) or np.any(low < 0):
+        raise MeasureError("a probe gain or a noise density is not finite, or a density is negative")
+    largest = float(np.max(np.abs(gains)))
+    if not largest > 0:
+        raise MeasureError("the tail reaches the tank at no bias point")
+    hard = np.abs(gains) >= strong * largest
+    tail = np.min(low[hard] / gains[hard, None] ** 2, axis=0)
+    return tail, np.maximum(low - gains[:, None] ** 2 * tail, 0.0)
+
+
+def isf_pushing(sensitivity, gains):
+    """Frequency pushing in Hz/A that the ISF's DC term gives a tail current change.
+
+    sensitivity is the ISF in rad/C at equally spaced bias points over one cycle, gains
+    the probe's transfer from the tail into the tank there (amplitude and sign).
+    """
+    sensitivity, gains = np.asarray(sensitivity, dtype=float), np.asarray(gains, dtype=float)
+    if sensitivity.ndim != 1 or gains.shape != sensitivity.shape or len(gains) < 2:
+        raise MeasureError("one ISF value and one probe gain are needed for each bias point")
+    if not (np.all(np.isfinite(sensitivity)) and np.all(np.isfinite(gains))):
+        raise MeasureError("an ISF value or a probe gain is not finite")
+    return float(np.mean(sensitivity * gains)) / (2 * math.pi)
+
+
+def oscillator_phase_psd(offsets, sensitivity, high, low, gains, pushing=None):
+    """One-sided phase noise of the oscillator in rad^2/Hz at each offset (Hajimiri and Lee),
+    as {"carrier": ..., "tail": ..., "rest": ...}.
 
     sensitivity is the ISF in rad/C at equally spaced bias points over one cycle, high the
-    tank's noise current there in A^2/Hz near the carrier, and low the same at each offset
-    (points by offsets). Each bias point scales one noise current, so the ISF is weighted by
-    the current's amplitude, with the sign (signs, +1 or -1) in which the pair hands it to
-    the tank there. Noise near the carrier and its harmonics is turned into phase by the
-    weighted ISF's varying part, noise at the offset (flicker) by its mean.
+    tank's noise current there in A^2/Hz near the carrier, low the same at each offset
+    (points by offsets) and gains the probe's transfer from the tail into the tank at each
+    point. Noise near the carrier and its harmonics passes through the varying part of the
+    ISF weighted by the noise's amplitude (carrier). Noise at the offset is split by
+    tail_referred. The tail's share reaches the tank through the probe gain at every point,
+    so it passes by the ISF's DC term taken with the gains, or by pushing in Hz/A where a
+    pushing run gives it (tail). A device's own noise keeps its sign through the cycle, so
+    what is left passes through the ISF's mean weighted by its amplitude (rest).
     """
     offsets = np.asarray(offsets, dtype=float)
     sensitivity, high = np.asarray(sensitivity, dtype=float), np.asarray(high, dtype=float)
-    low = np.asarray(low, dtype=float)
-    signs = np.ones(len(sensitivity)) if signs is None else np.asarray(signs, dtype=float)
+    low, gains = np.asarray(low, dtype=float), np.asarray(gains, dtype=float)
     if sensitivity.ndim != 1 or high.shape != sensitivity.shape or low.shape != (len(sensitivity), len(offsets)):
         raise MeasureError("the ISF, the noise near the carrier and the noise at the offsets do not match in shape")
-    if signs.shape != sensitivity.shape or not np.all(np.abs(signs) == 1):
-        raise MeasureError("one sign of +1 or -1 is needed for each bias point")
+    if gains.shape != sensitivity.shape:
+        raise MeasureError("one probe gain is needed for each bias point")
     if np.any(offsets <= 0) or np.any(high < 0) or np.any(low < 0):
         raise MeasureError("offsets must be positive and noise densities not negative")
-    weighted = signs * sensitivity * np.sqrt(high)
+    if pushing is not None and not math.isfinite(pushing):
+        raise MeasureError(f"a pushing of {pushing!r} Hz/A")
+    weighted = sensitivity * np.sqrt(high)
     varying = float(np.mean(weighted ** 2) - np.mean(weighted) ** 2)
-    upconverted = np.mean((signs * sensitivity)[:, None] * np.sqrt(low), axis=0) ** 2
-    return (varying + upconverted) / (2 * math.pi * offsets) ** 2
+    tail, rest = tail_referred(low, gains)
+    slope = 2 * math.pi * (isf_pushing(sensitivity, gains) if pushing is None else pushing)
+    own = np.mean(sensitivity[:, None] * np.sqrt(rest), axis=0) ** 2
+    scale = (2 * math.pi * offsets) ** 2
+    return {"carrier": np.full(len(offsets), varying) / scale, "tail": tail * slope ** 2 / scale, "rest": own / scale}
+
+
+def frequency_noise_psd(offsets, voltage_psd, gain_hz_per_v):
+    """One-sided phase noise in rad^2/Hz from a node's noise in V^2/Hz that moves the
+    frequency by gain_hz_per_v."""
+    offsets = np.asarray(offsets, dtype=float)
+    voltage_psd = np.asarray(voltage_psd, dtype=float)
+    if voltage_psd.shape != offsets.shape or np.any(offsets <= 0) or np.any(voltage_psd < 0):
+        raise MeasureError("one noise density, not negative, is needed for each positive offset")
+    return voltage_psd * (gain_hz_per_v / offsets) ** 2
+
+
+# PUSHING
+
+def pushing_run(time, difference, current, windows, guard=0.05):
+    """Frequency pushing in Hz/A from one transient whose tail takes current extra in its middle.
+
+    windows holds (start, stop) of the spans before, during and after the step. Each span's
+    frequency is the slope of its rising zero crossings. The middle span is compared with
+    the mean of the other two, so a slow drift through the run cancels.
+    """
+    if len(windows) != 3 or any(not start < stop for start, stop in windows):
+        raise MeasureError("three spans, each with its start before its stop, are needed")
+    if not all(windows[index][1] <= windows[index + 1][0] for index in range(2)):
+        raise MeasureError("the spans must follow each other")
+    if not (math.isfinite(current) and abs(current) > 0):
+        raise MeasureError(f"a tail step of {current!r} A")
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    frequencies = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 4:
+            raise MeasureError(f"{len(inside)} cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        slope = np.polyfit(np.arange(len(inside)), inside, 1)[0]
+        if np.max(np.abs(np.diff(inside) - slope)) > guard * slope:
+            raise MeasureError(f"the period strays by more than {guard:.0%} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+        frequencies.append(1 / slope)
+    before, during, after = frequencies
+    return (during - (before + after) / 2) / current
 
 
 # LOOP

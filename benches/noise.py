@@ -33,8 +33,19 @@ SPACING_CYCLES = 6 + 1 / KICKS      # each kick lands a twentieth of a cycle lat
 ISF_STEP = 1e-12                    # 200 steps a cycle
 HARMONICS = 3
 
+# PUSHING
+# A tail step of 1 % moves the tank by some 4 MHz, a period by 0.2 ps, and the amplitude
+# settles within 1.5 ns of each edge of the step.
+PUSH_CURRENT = 60e-6
+PUSH_AT = 4.6e-9
+PUSH_WIDTH = 4e-9
+PUSH_SETTLE = 1.5e-9
+PUSH_STOP = PUSH_AT + 2 * PUSH_WIDTH
+
 # BIAS POINTS
-BIAS_POINTS = 8
+# The pair hands the tail from one side to the other within a thirty-second of a cycle,
+# so fewer points miss the crossings, where the ISF is largest.
+BIAS_POINTS = 32
 TIE_OHM = 1.0
 
 # Sources that are not built yet print no figure.
@@ -51,10 +62,9 @@ def impulse_sensitivity(corner, lock):
     period = 1 / plan.OSCILLATOR_HZ
     spacing = SPACING_CYCLES * period
     stop = FIRST_KICK + (KICKS - 1) * spacing + 8 * period
-    params = {"band": lock["band"], "vtune": lock["vlock"] - lock["tank"]["vstep"], "stop": stop,
-              "maxstep": ISF_STEP, "charge": KICK_CHARGE, "width": KICK_WIDTH, "edge": KICK_EDGE,
-              "first": FIRST_KICK, "spacing": spacing}
-    params.update({f"preset_{name}": value for name, value in lock["tank"]["presets"].items()})
+    params = tank_params(lock, stop)
+    params.update({"charge": KICK_CHARGE, "width": KICK_WIDTH, "edge": KICK_EDGE, "first": FIRST_KICK,
+                   "spacing": spacing})
     folder = spicerun.run_deck(corner, "noise_isf.sp", "isf", params)
     wave = measure.read_wrdata(folder / "isf.txt", ["v(tankp)", "v(tankn)", "v(vctrl)"])
     difference = wave["v(tankp)"] - wave["v(tankn)"]
@@ -67,6 +77,24 @@ def impulse_sensitivity(corner, lock):
     kicks = FIRST_KICK + np.arange(KICKS) * spacing + KICK_EDGE + KICK_WIDTH / 2
     phases, shifts = noise.kick_shifts(wave["time"], difference, kicks, tank_period)
     return phases, shifts / KICK_CHARGE, wave, settled, tank_period
+
+
+def tank_params(lock, stop):
+    params = {"band": lock["band"], "vtune": lock["vlock"] - lock["tank"]["vstep"], "stop": stop, "maxstep": ISF_STEP}
+    params.update({f"preset_{name}": value for name, value in lock["tank"]["presets"].items()})
+    return params
+
+
+def pushing(corner, lock):
+    """Frequency pushing in Hz/A from a tail step in the kicked deck with no kicks."""
+    params = tank_params(lock, PUSH_STOP)
+    params.update({"charge": 0.0, "first": PUSH_STOP, "spacing": PUSH_STOP, "edge": KICK_EDGE,
+                   "tail_extra": PUSH_CURRENT, "tail_at": PUSH_AT, "tail_width": PUSH_WIDTH})
+    folder = spicerun.run_deck(corner, "noise_isf.sp", "pushing", params)
+    wave = measure.read_wrdata(folder / "isf.txt", ["v(tankp)", "v(tankn)"])
+    windows = [(FIRST_KICK, PUSH_AT), (PUSH_AT + PUSH_SETTLE, PUSH_AT + PUSH_WIDTH),
+               (PUSH_AT + PUSH_WIDTH + PUSH_SETTLE, PUSH_STOP)]
+    return noise.pushing_run(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], PUSH_CURRENT, windows)
 
 
 def bias_points(wave, settled, tank_period):
@@ -82,7 +110,8 @@ def bias_points(wave, settled, tank_period):
 
 def oscillator_noise(corner, lock, tank_hz, tankp, tankn, vctrl):
     """Tank noise current in A^2/Hz at each bias point, near the carrier and at each offset,
-    and the sign in which the tail's current reaches the tank there."""
+    the gain with which the tail's current reaches the tank there (as a current kicked into
+    tankp and out of tankn), and the mean of the varactor gates' noise in V^2/Hz at each offset."""
     params = {"band": lock["band"], "vtune": vctrl, "tie": TIE_OHM, "npoints": BIAS_POINTS}
     params.update({f"p{index}": value for index, value in enumerate(tankp)})
     params.update({f"n{index}": value for index, value in enumerate(tankn)})
@@ -96,13 +125,15 @@ def oscillator_noise(corner, lock, tank_hz, tankp, tankn, vctrl):
     # The coil's loss is a stationary white source, taken at the carrier.
     frequency, coil = current_psd(folder / "coil.txt")
     coil_high = float(noise.at_frequencies(frequency, coil, [tank_hz])[0])
-    high, low, signs = [], [], []
+    high, low, gains, gates = [], [], [], []
     for index in range(BIAS_POINTS):
         frequency, density = current_psd(folder / f"point{index}.txt")
         high.append(float(noise.at_frequencies(frequency, density, [tank_hz])[0]) + coil_high)
         low.append(noise.at_frequencies(frequency, density, OFFSETS) + coil_high)
-        signs.append(-1.0 if noise.read_gain(folder / f"tail{index}.txt", "tail_gain") < 0 else 1.0)
-    return np.array(high), np.array(low), np.array(signs)
+        gains.append(noise.read_gain(folder / f"tail{index}.txt", "tail_gain") / (2 * TIE_OHM))
+        frequency, density = noise.read_spectrum(folder / f"gates{index}.txt")
+        gates.append(noise.at_frequencies(frequency, density ** 2, OFFSETS))
+    return np.array(high), np.array(low), np.array(gains), np.mean(gates, axis=0)
 
 
 # LOOP BLOCKS
@@ -129,8 +160,6 @@ def loop_noise(corner, fit, lock):
     return pump, noise.at_frequencies(frequency, density ** 2, OFFSETS), (up, down)
 
 
-# PLOT
-
 # BENCH
 
 def main():
@@ -152,18 +181,41 @@ def main():
     np.savetxt(corner.folder / "isf.txt", np.column_stack([phases, sensitivity]), header="phase_cycles isf_rad_per_c")
 
     points, tankp, tankn, vctrl = bias_points(wave, settled, tank_period)
-    high, low, signs = oscillator_noise(corner, lock, 1 / tank_period, tankp, tankn, vctrl)
-    free = noise.oscillator_phase_psd(OFFSETS, noise.isf_value(coefficients, points), high, low, signs)
+    high, low, gains, gates = oscillator_noise(corner, lock, 1 / tank_period, tankp, tankn, vctrl)
+    at_points = noise.isf_value(coefficients, points)
+    figure("tail_gain_min", float(np.min(gains)))
+    figure("tail_gain_max", float(np.max(gains)))
+
+    # The tail's noise passes by the pushing run's figure, and the ISF's DC term is its check.
+    isf_push = noise.isf_pushing(at_points, gains)
+    run_push = pushing(corner, lock)
+    figure("pushing_isf_mhz_per_ma", isf_push * 1e-9)
+    figure("pushing_run_mhz_per_ma", run_push * 1e-9)
+    figure("pushing_ratio_db", 20 * math.log10(abs(run_push / isf_push)))
+    parts = noise.oscillator_phase_psd(OFFSETS, at_points, high, low, gains, pushing=run_push)
+    by_isf = noise.oscillator_phase_psd(OFFSETS, at_points, high, low, gains)
+    free = sum(parts.values())
     figure("vco_free_dbc_100khz", float(np.interp(5.0, np.log10(OFFSETS), noise.dbc_per_hz(free))))
     figure("vco_free_dbc_1mhz", float(np.interp(6.0, np.log10(OFFSETS), noise.dbc_per_hz(free))))
+
+    # VARACTOR BIAS
+    # The varactors see the gates less vctrl, so the gates move the tank by -Kvco.
+    gate_gain = -lock["kvco"]
+    figure("gate_gain_mhz_per_v", gate_gain * 1e-6)
+    direct = noise.frequency_noise_psd(OFFSETS, gates, gate_gain)
 
     # LOOP
     pump_current, filter_voltage, (up, down) = loop_noise(corner, fit, lock)
     figure("pump_up_share", up)
     figure("pump_down_share", down)
     divide = (plan.OSCILLATOR_HZ / OUTPUT_HZ) ** 2
+    for name, psd in list(parts.items()) + [("isf", sum(by_isf.values()))]:
+        part = noise.oscillator_through_loop(gain, OFFSETS, psd) / divide
+        jitter = noise.integrated_jitter(OFFSETS, np.maximum(part, 1e-300), OUTPUT_HZ, START_HZ, STOP_HZ)
+        figure(f"jitter_vco_{name}_ps", jitter * 1e12)
     sources = {
         "vco": noise.oscillator_through_loop(gain, OFFSETS, free) / divide,
+        "varactor bias": noise.oscillator_through_loop(gain, OFFSETS, direct) / divide,
         "pump": noise.pump_phase_psd(gain, OFFSETS, pump_current) / divide,
         "filter": noise.filter_phase_psd(gain, OFFSETS, filter_voltage) / divide,
     }
@@ -174,7 +226,7 @@ def main():
     squares = 0.0
     for name, psd in sources.items():
         jitter = noise.integrated_jitter(OFFSETS, psd, OUTPUT_HZ, START_HZ, STOP_HZ)
-        figure(f"jitter_{name}_ps", jitter * 1e12)
+        figure(f"jitter_{name.replace(' ', '_')}_ps", jitter * 1e12)
         squares += jitter ** 2
     figure("jitter_rms_ps", math.sqrt(squares) * 1e12)
     total = sum(sources.values())
@@ -184,7 +236,7 @@ def main():
     sources["sum of these"] = total
     plots.phase_noise(corner.folder / "phase_noise.png", OFFSETS,
                       {name: noise.dbc_per_hz(psd) for name, psd in sources.items()},
-                      f"estimate at {corner.name}, schematic; detector, dividers and output path not built")
+                      f"estimate at {corner.name}; detector, dividers and output path not built")
     np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([OFFSETS] + list(sources.values())),
                header="offset_hz " + " ".join(name.replace(" ", "_") + "_rad2_per_hz" for name in sources))
     figure("cpu_s", spicerun.cpu_seconds())

@@ -12,10 +12,12 @@ Ambrate oscillator ISF: small differential charge kicks at stepped phases in one
 .param edge=1p
 .param first=3n            $ the tank amplitude has settled by then
 .param spacing=1.2n        $ whole cycles plus a fraction, so each kick lands at a new phase
-.param tail_extra=0        $ added tail current, for a pushing check by hand
+.param tail_extra=0        $ tail current added from tail_at for tail_width, for the pushing run
+.param tail_at=0 tail_width=1
 .param source_ohms=200
 .param vctrl_ohms=100k
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
+.param preset_vbq=0 preset_irefq=0  $ the filtered varactor bias and tail gate, 0 as above
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -25,6 +27,8 @@ vdd vdd 0 {vdd}
 vcentre centre 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en {source_ohms}
+vvco_fast vco_fast_src 0 0
+rvco_fast vco_fast_src vco_fast {source_ohms}
 vband0 band0_src 0 {vdd*(band-2*floor(band/2))}
 rband0 band0_src band0 {source_ohms}
 vband1 band1_src 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -41,7 +45,7 @@ xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 
 * OSCILLATOR, COIL AND FILTER
-xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
+xvco vdd 0 en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
 xcoil tankp tankn centre coil
 xwvco 0 tankp tankn wires_vco
 xlpf vctrl 0 lpf
@@ -61,13 +65,16 @@ xwdiv8 0 div8 wires_tspc_div2
 * Charge goes into tankp and out of tankn, so only the tank's differential mode is kicked.
 ikick tankn tankp pulse(0 {charge/(width+edge)} {first} {edge} {edge} {width} {spacing})
 
-itail xvco.tail 0 dc {tail_extra}
+itail xvco.tail 0 dc 0 pulse(0 {tail_extra} {tail_at} {edge} {edge} {tail_width} 1)
 
 * Start as the oscillator deck starts, with the slow nodes preset where the running tank holds them.
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(xcml.mp)={vdd-0.1} v(xcml.mn)={vdd-0.4}
 .if (preset_vb > 0)
 .ic v(xvco.vgp)={preset_vgp} v(xvco.vgn)={preset_vgn} v(xvco.vb)={preset_vb}
 .ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref}
+.endif
+.if (preset_vbq > 0)
+.ic v(xvco.vbq)={preset_vbq} v(xvco.irefq)={preset_irefq}
 .endif
 .ic v(xdiv4.qb)={vdd} v(xdiv4.x)=0 v(xdiv4.y)=0 v(xdiv4.n1)={vdd} v(xdiv4.qi)=0 v(div4)={vdd}
 .ic v(xdiv8.qb)={vdd} v(xdiv8.x)=0 v(xdiv8.y)=0 v(xdiv8.n1)={vdd} v(xdiv8.qi)=0 v(div8)={vdd}

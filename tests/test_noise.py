@@ -99,44 +99,128 @@ def test_isf_fit_rejects_few_kicks_a_gap_and_nan():
 
 # OSCILLATOR PHASE NOISE
 
+POINTS = (np.arange(8) + 0.5) / 8
+
+
 def test_white_noise_through_a_sinusoidal_isf():
-    points = np.arange(8) / 8
     amplitude, offsets, density = 1e12, np.array([1e5, 1e6]), 1e-22
-    sensitivity = amplitude * np.sin(2 * math.pi * points)
-    psd = noise.oscillator_phase_psd(offsets, sensitivity, np.full(8, density), np.full((8, 2), density))
-    assert psd == pytest.approx(amplitude ** 2 / 2 * density / (2 * math.pi * offsets) ** 2, rel=1e-9)
+    sensitivity = amplitude * np.sin(2 * math.pi * POINTS)
+    parts = noise.oscillator_phase_psd(offsets, sensitivity, np.full(8, density), np.zeros((8, 2)), np.ones(8))
+    assert parts["carrier"] == pytest.approx(amplitude ** 2 / 2 * density / (2 * math.pi * offsets) ** 2, rel=1e-9)
 
 
-def test_flicker_goes_through_the_isf_mean_only():
-    points = np.arange(8) / 8
-    mean, amplitude, offsets, density, corner = 2e11, 1e12, np.array([1e4, 1e5, 1e6]), 1e-22, 1e6
-    sensitivity = mean + amplitude * np.sin(2 * math.pi * points)
-    low = np.tile(density * (1 + corner / offsets), (8, 1))
-    psd = noise.oscillator_phase_psd(offsets, sensitivity, np.full(8, density), low)
-    expected = (amplitude ** 2 / 2 * density + mean ** 2 * density * (1 + corner / offsets)) / (2 * math.pi * offsets) ** 2
-    assert psd == pytest.approx(expected, rel=1e-9)
+def test_tail_noise_goes_through_the_probe_gain():
+    # The pair hands the tail's current to the tank in proportion to its switching, so the
+    # ISF's DC term with the gains is half the ISF's amplitude.
+    amplitude, offsets, tail = 1e12, np.array([1e4, 1e5]), 1e-20
+    sensitivity = amplitude * np.sin(2 * math.pi * POINTS)
+    gains = np.sin(2 * math.pi * POINTS)
+    low = gains[:, None] ** 2 * np.full((8, 2), tail)
+    parts = noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low, gains)
+    assert parts["tail"] == pytest.approx(tail * (amplitude / 2) ** 2 / (2 * math.pi * offsets) ** 2, rel=1e-9)
+    assert parts["rest"] == pytest.approx([0, 0], abs=1e-12 * parts["tail"][0])
 
 
-def test_flicker_commuted_by_the_pair_goes_through_the_isf_sign():
-    points = (np.arange(8) + 0.5) / 8
-    amplitude, offsets, density = 1e12, np.array([1e4]), 1e-20
-    sensitivity = amplitude * np.sin(2 * math.pi * points)
-    signs = np.sign(sensitivity)
-    low = np.full((8, 1), density)
-    plain = noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low)
-    commuted = noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low, signs)
-    assert plain[0] == pytest.approx(0.0, abs=1e-12 * commuted[0])
-    mean = np.mean(np.abs(sensitivity))
-    assert commuted[0] == pytest.approx(mean ** 2 * density / (2 * math.pi * offsets[0]) ** 2, rel=1e-9)
+def test_tail_noise_goes_through_a_measured_pushing():
+    offsets, tail, push = np.array([1e4]), 1e-20, -7e10
+    gains = np.sin(2 * math.pi * POINTS)
+    low = gains[:, None] ** 2 * tail
+    parts = noise.oscillator_phase_psd(offsets, np.ones(8), np.zeros(8), low, gains, pushing=push)
+    assert parts["tail"][0] == pytest.approx(tail * push ** 2 / offsets[0] ** 2, rel=1e-9)
+
+
+def test_a_devices_own_noise_goes_through_the_isf_mean():
+    # Noise at the two crossings, where the tail reaches the tank least, is the pair's own.
+    mean, amplitude, offsets, own = 2e11, 1e12, np.array([1e4]), 4e-20
+    sensitivity = mean + amplitude * np.cos(2 * math.pi * POINTS)
+    gains = np.sign(np.sin(2 * math.pi * POINTS))
+    low = np.zeros((8, 1))
+    low[[3, 4], 0] = own
+    parts = noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low, gains)
+    expected = (np.sum(sensitivity[[3, 4]]) * math.sqrt(own) / 8) ** 2 / (2 * math.pi * offsets[0]) ** 2
+    assert parts["tail"][0] == pytest.approx(0.0, abs=1e-30)
+    assert parts["rest"][0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_tail_referred_noise_and_what_is_left():
+    gains = np.array([1.0, -0.9, 0.2, -0.05])
+    tail = np.array([3e-20, 1e-21])
+    own = np.array([[0, 0], [0, 0], [1e-21, 1e-22], [2e-21, 0]])
+    found, rest = noise.tail_referred(gains[:, None] ** 2 * tail + own, gains)
+    assert found == pytest.approx(tail, rel=1e-9)
+    assert rest.ravel() == pytest.approx(own.ravel(), abs=1e-30)
+
+
+def test_tail_referred_rejects_missing_or_dead_gains():
     with pytest.raises(MeasureError):
-        noise.oscillator_phase_psd(offsets, sensitivity, np.zeros(8), low, np.zeros(8))
+        noise.tail_referred(np.ones((4, 2)), np.ones(3))
+    with pytest.raises(MeasureError):
+        noise.tail_referred(np.ones((4, 2)), np.zeros(4))
+    with pytest.raises(MeasureError):
+        noise.tail_referred(np.ones((4, 2)), np.array([1, math.nan, 1, 1]))
+
+
+def test_isf_pushing_known_answer_and_sign():
+    sensitivity = -3e11 + 1e12 * np.sin(2 * math.pi * POINTS)
+    assert noise.isf_pushing(sensitivity, np.ones(8)) == pytest.approx(-3e11 / (2 * math.pi), rel=1e-9)
+    assert noise.isf_pushing(sensitivity, -np.ones(8)) == pytest.approx(3e11 / (2 * math.pi), rel=1e-9)
+    gains = np.sin(2 * math.pi * POINTS)
+    assert noise.isf_pushing(sensitivity, gains) == pytest.approx(1e12 / 2 / (2 * math.pi), rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.isf_pushing(sensitivity, np.ones(7))
 
 
 def test_phase_noise_rejects_mismatched_shapes():
     with pytest.raises(MeasureError):
-        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(7), np.ones((8, 1)))
+        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(7), np.ones((8, 1)), np.ones(8))
     with pytest.raises(MeasureError):
-        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(8), np.ones((1, 8)))
+        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(8), np.ones((1, 8)), np.ones(8))
+    with pytest.raises(MeasureError):
+        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(8), np.ones((8, 1)), np.ones(6))
+    with pytest.raises(MeasureError):
+        noise.oscillator_phase_psd([1e6], np.ones(8), np.ones(8), np.ones((8, 1)), np.ones(8), pushing=math.nan)
+
+
+def test_frequency_noise_of_a_node():
+    offsets = np.array([1e4, 1e6])
+    psd = noise.frequency_noise_psd(offsets, [1e-16, 1e-16], -300e6)
+    assert psd == pytest.approx(1e-16 * (300e6 / offsets) ** 2, rel=1e-9)
+    with pytest.raises(MeasureError):
+        noise.frequency_noise_psd(offsets, [1e-16], -300e6)
+    with pytest.raises(MeasureError):
+        noise.frequency_noise_psd(offsets, [1e-16, -1e-16], -300e6)
+
+
+# PUSHING
+
+def stepped_tank(step_hz, start, stop, drift=0.0):
+    """A tank at CARRIER that runs step_hz faster from start to stop, with a slow linear drift."""
+    time = np.arange(0, 12e-9, PERIOD / 200)
+    rate = CARRIER * (1 + drift * time / time[-1]) + step_hz * ((time >= start) & (time < stop))
+    phase = 2 * math.pi * np.concatenate([[0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))])
+    return time, np.sin(phase)
+
+
+PUSH_WINDOWS = [(2.6e-9, 4.6e-9), (6.1e-9, 8.6e-9), (10.1e-9, 12e-9)]
+
+
+def test_pushing_run_known_answer():
+    time, wave = stepped_tank(-4.26e6, 4.6e-9, 8.6e-9, drift=2e-4)
+    assert noise.pushing_run(time, wave, 60e-6, PUSH_WINDOWS) == pytest.approx(-4.26e6 / 60e-6, rel=0.02)
+    time, wave = stepped_tank(3e6, 4.6e-9, 8.6e-9)
+    assert noise.pushing_run(time, wave, 60e-6, PUSH_WINDOWS) == pytest.approx(5e10, rel=0.02)
+
+
+def test_pushing_run_rejects_bad_spans():
+    time, wave = stepped_tank(3e6, 4.6e-9, 8.6e-9)
+    with pytest.raises(MeasureError):
+        noise.pushing_run(time, wave, 60e-6, PUSH_WINDOWS[::-1])
+    with pytest.raises(MeasureError):
+        noise.pushing_run(time, wave, 60e-6, [(2.6e-9, 2.8e-9)] + PUSH_WINDOWS[1:])
+    with pytest.raises(MeasureError):
+        noise.pushing_run(time, wave, 0.0, PUSH_WINDOWS)
+    with pytest.raises(MeasureError):
+        noise.pushing_run(time, np.zeros_like(wave), 60e-6, PUSH_WINDOWS)
 
 
 # LOOP
