@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch clean layout
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch clean layout extract
 
 all: netlist
 
@@ -103,6 +103,18 @@ layout: layout/vco.tcl layout/extblock.py layout/plot.py
 	@test -s build/layout/vco.gds || { echo "magic wrote no build/layout/vco.gds"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/vco.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
+
+# The drawn oscillator's own extraction for the benches, capacitance only, with parallel
+# fingers merged into one device each (run make layout first). Magic leaves out the kit
+# parameters that an extracted transistor needs, which kit_params.py adds.
+extract: build/extracted/vco_merged.spice
+
+build/extracted/vco_merged.spice: build/layout/vco.gds build/netlist/vco.spice layout/extract.tcl layout/kit_params.py
+	@mkdir -p $(@D)
+	rm -f $@ build/extracted/vco_magic.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
+	@test -s build/extracted/vco_magic.spice || { echo "magic wrote no build/extracted/vco_magic.spice"; exit 1; }
+	$(PYTHON) layout/kit_params.py build/extracted/vco_magic.spice build/netlist/vco.spice $@
 
 clean:
 	rm -rf build
