@@ -19,8 +19,8 @@ SETTLE = 1.0e-9
 IREF_AT = 0.47           # oscillator's iref node, V
 IREF_STEP = 0.05
 IREF_SLACK = 0.1         # the line holds this far from IREF_AT
-# On the extracted netlist a point takes about 70 s of one core, so the bands run four to a
-# deck run to stay well inside run_deck's time-out.
+# On signoff's flat extraction a point took about 70 s of one core, so the bands run four
+# to a deck run to stay well inside run_deck's time-out on any netlist.
 BANDS_PER_RUN = 4
 
 
@@ -38,32 +38,31 @@ def main():
     figure("iref_kohm", ohms / 1e3)
     figure("vmid_v", vmid)
 
-    # BAND EDGES
-    params = {"npoints": 2, "point0": low, "point1": high, "stop": STOP, "maxstep": plan.MAX_STEP, "kick": tuning.KICK,
-              "iref_at": IREF_AT, "iref_source": source, "iref_ohms": ohms, "vmid_bias": vmid}
+    # BANDS AT BOTH WINDOW ENDS AND VMID
+    params = {"npoints": 3, "point0": low, "point1": vmid, "point2": high, "stop": STOP, "maxstep": plan.MAX_STEP,
+              "kick": tuning.KICK, "iref_at": IREF_AT, "iref_source": source, "iref_ohms": ohms, "vmid_bias": vmid}
     folders = {}
     for first in range(0, 16, BANDS_PER_RUN):
         params.update({"band_from": first, "band_to": first + BANDS_PER_RUN - 1})
         folder = spicerun.run_deck(corner, DECK, f"bands{first:02d}", params=params, includes=BIAS)
         folders.update({band: folder for band in range(first, first + BANDS_PER_RUN)})
-    edges, nodes = {}, []
+    bands, nodes = {}, []
     for band in range(16):
         folder = folders[band]
-        pair = []
-        for index in (0, 1):
+        found = []
+        for index in range(3):
             wave = measure.read_wrdata(folder / f"band{band}_point{index}.txt", ["v(tankp)", "v(tankn)", "v(iref)"])
-            pair.append(tuning.oscillator_frequency(wave, SETTLE)[0])
+            found.append(tuning.oscillator_frequency(wave, SETTLE)[0])
             nodes.append(float(np.mean(wave["v(iref)"][wave["time"] >= SETTLE])))
-        edges[band] = tuple(pair)
-        figure(f"band{band:02d}_low_mhz", pair[0] / 1e6)
-        figure(f"band{band:02d}_high_mhz", pair[1] / 1e6)
+        bands[band] = tuple(found)
+        figure(f"band{band:02d}_low_mhz", found[0] / 1e6)
+        figure(f"band{band:02d}_mid_mhz", found[1] / 1e6)
+        figure(f"band{band:02d}_high_mhz", found[2] / 1e6)
     if max(abs(node - IREF_AT) for node in nodes) > IREF_SLACK:
         raise measure.MeasureError(f"iref sits at {min(nodes):.3f} to {max(nodes):.3f} V, off the bias line read at {IREF_AT} V")
     figure("iref_node_v", float(np.mean(nodes)))
 
-    cover_low, cover_high = tuning.band_cover(edges)
-    figure("cover_low_ghz", cover_low / 1e9)
-    figure("cover_high_ghz", cover_high / 1e9)
+    tuning.print_calibration(tuning.calibration(bands))
     figure("cpu_s", spicerun.cpu_seconds())
 
 

@@ -4,8 +4,8 @@ Ambrate drawn oscillator with its coil, on the bias cell's output line, loaded b
 * DEFAULTS
 .param bias_only=0         $ 1 reads the bias cell's line and stops
 .param band_from=0 band_to=15
-.param npoints=2           $ vctrl points run in each band, point0 onwards
-.param point0=0.3 point1={vdd-0.3}
+.param npoints=3           $ vctrl points run in each band, point0 onwards
+.param point0=0.3 point1={vdd/2} point2={vdd-0.3}
 .param stop=2.5n
 .param maxstep=4p
 .param kick=0.04           $ half the tank's starting difference
@@ -21,6 +21,7 @@ Ambrate drawn oscillator with its coil, on the bias cell's output line, loaded b
 vdd vdd 0 {vdd}
 vcentre centre 0 {vdd}
 ven en 0 {vdd}
+vfast vco_fast 0 0         $ low once START ends, filter resistors in
 vband0 band0_src 0 0
 rband0 band0_src band0 {source_ohms}
 vband1 band1_src 0 0
@@ -45,7 +46,7 @@ xloadout out_bias out_bias 0 0 sg13_lv_nmos w=2u l=1u
 * OSCILLATOR AND COIL
 iref vdd iref {iref_source}
 riref vdd iref {iref_ohms}
-xvco vdd 0 en vctrl vmid band0 band1 band2 band3 iref tankp tankn vco
+xvco vdd 0 en vco_fast vctrl vmid band0 band1 band2 band3 iref tankp tankn vco
 xcoil tankp tankn centre coil
 
 * DIVIDER INPUT STAGE
@@ -91,7 +92,9 @@ xdms8 ssw en 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 m=1
 * metastable point.
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(mp)={vdd-0.1} v(mn)={vdd-0.4}
 
-.options method=trap
+* Floating metal in an extraction has no DC path of its own, which leaves the operating
+* point singular and drops the .ic above.
+.options method=trap rshunt=1e15
 .csparam bias_only={bias_only}
 .csparam band_from={band_from}
 .csparam band_to={band_to}
@@ -101,6 +104,7 @@ xdms8 ssw en 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 m=1
 .csparam supply={vdd}
 .csparam point0={point0}
 .csparam point1={point1}
+.csparam point2={point2}
 .csparam sweep_from={iref_at-iref_step}
 .csparam sweep_to={iref_at+iref_step}
 .csparam sweep_step={iref_step}
@@ -114,9 +118,10 @@ if bias_only > 0.5
   wrdata bias.txt i(vprobe) v(vmid_bias)
   quit
 end
-let points = vector(2)
+let points = vector(3)
 let points[0] = point0
 let points[1] = point1
+let points[2] = point2
 let code = band_from
 while code <= band_to
   * BAND
