@@ -716,6 +716,32 @@ mim -47 -200 41 vbq vss -47 -65.5
 mim 0 -200 41 vbq vss -19.4 19.7
 mim 47 -202 45 vcasc vss 36.5 65.5
 
+# VB DRIVE ROW
+# XMP3 (eight units of XMP2), XMP4, XMP5 (eight units of XMP1) and XMN5 in a row
+# of their own at the bottom, with local tracks under it. Each net that the row
+# shares with the bias row climbs to its main track at the edge, clear of the
+# capacitors' drops.
+set drive_y -235
+set k 0
+foreach net {vss vdd pbias vmid vb vbup vbdn vco_fast vco_fast_n} {
+    set key [expr {$net in {vbup vbdn} ? $net : "$net.low"}]
+    dict set track_y $key [expr {$drive_y - 6 - 1.5*$k}]
+    dict set track_x $key {}
+    incr k
+}
+for {set k 0} {$k < 8} {incr k} {
+    single sg13_lv_pmos 0.5 0.5 [expr {-56+4*$k}] $drive_y {vdd.low pbias.low vbup vdd.low}
+}
+single sg13_lv_pmos 2 0.13 -23 $drive_y {vbup vco_fast_n.low vb.low vdd.low}
+for {set k 0} {$k < 8} {incr k} {
+    single sg13_lv_pmos 1 2 [expr {-14+5.5*$k}] $drive_y {vb.low vmid.low vbdn vb.low}
+}
+single sg13_lv_nmos 2 0.13 32 $drive_y {vbdn vco_fast.low vss.low vss.low}
+foreach {net x} {vss -73.5 vdd -72.0 pbias -70.5 vmid 70.5 vb 72.0 vco_fast 73.5 vco_fast_n 67.0} {
+    track_tap $net $x [dict get $track_y $net.low]
+    track_tap $net.low $x [dict get $track_y $net]
+}
+
 # TRACKS
 set pin_nets {vdd en vmid iref vco_fast band0 band1 band2 band3}
 set track_left {}
