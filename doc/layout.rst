@@ -1,7 +1,7 @@
 Oscillator core layout
 ======================
 
-The oscillator core, its bias, the two bias filters and the 4-bit bank (cell ``vco``) are drawn
+The oscillator core, its bias, the two bias filters, the vb drive and the 4-bit bank (cell ``vco``) are drawn
 in Magic from the kit's device generators by ``layout/vco.tcl``. ``make layout`` writes
 ``build/layout/vco.gds``, adds EXTBlock (111/0) over the salicide block of every rppd cell with
 ``layout/extblock.py`` (Magic leaves that layer out, and without it the deck sees no resistor),
@@ -13,8 +13,8 @@ it matches the schematic in LVS.
 This is the second drawing. The first one put about 270 fF of wiring on each tank node, most
 of it in the pair (doc/failures/layout-vco-bands-low.md). The pair is now one row of wide
 fingers a side with its drains taken up above the device, and the varactors stand beside the
-coupling capacitors instead of under them. Each tank node now carries 100 fF of wiring, 76 fF
-of it in the pair's section (below).
+coupling capacitors instead of under them. Each tank node now carries 100.5 fF of wiring,
+76.6 fF of it in the pair's section (below).
 
 Floorplan
 ---------
@@ -25,7 +25,9 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
 - The cross-coupled pair sits at y = -3.4 to 7 um. XM1 (left) and XM2 (right) are each one row
   of 56 fingers of 6u/0.13u (336 um, within 0.6 % of the 334 um of the first drawing), centred
   at x = -17 and 17 um. Every finger's gate is contacted at both ends, by the generator's gate
-  bars above and below the row, each in poly, Metal1 and Metal2. The source/drain stripes are
+  bars above and below the row, each in poly, Metal1 and Metal2, and both bars are fed from
+  the gate's pad at the inner end, the lower one through a Metal5 strap over the source and
+  drain bars. The source/drain stripes are
   contacted over the middle half of the finger only, to halve the Metal1 that runs beside the
   other terminal. Each drain stripe has its own Via1 and Via2 pad in the upper part of that,
   each source stripe in the lower part.
@@ -74,6 +76,11 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
   three below the tracks. Each unit's top plate leaves in TopMetal1 past the bottom plate and
   comes down to Metal4. The Metal4 drops of the lower rows pass under the upper units at
   places of their own, away from every drop of the bias row.
+- The vb drive devices form a row of their own at the bottom (y = -235 um): XMP3 and XMP5 as
+  eight single-finger units each, XMP4 and XMN5, with nine local tracks under the row. Each
+  net that the row shares with the bias row (vss, vdd, pbias, vmid, vb, vco_fast and
+  vco_fast_n) climbs in Metal4 at the left or right edge, outside the capacitors' drops, to its
+  main track.
 - The four bank inverters stand left of the bank resistors, one block a bit, each with its own
   Metal5 tracks for band, band_n, vdd and vss under it. Their vss tracks meet the Metal4 spine
   at the left edge, and their vdd tracks a Metal4 line beside it that rises from the vdd track
@@ -109,20 +116,25 @@ band0-3     Metal5     left ends of the inverters' input tracks
 Status
 ------
 
-The bounding box is 148.5 um x 324.9 um, 48243 um2 (``vco.area_um2``), against 26338 um2 for
-the first drawing. The two filters take most of the difference: their eight 41u x 41u
-capacitors alone hold 13448 um2 of MIM. DRC, LVS and the extraction come from
-``signoff run signoff/ambrate_vco.toml --only drc,lvs,pex --out build/signoff/h2_vco_pex`` on
-the GDS of ``make layout`` from commit 88d3c70, against ``build/netlist/vco.spice`` of the
-same tree. ``signoff/ambrate_vco.toml`` is the cell's own configuration of kind analog, with
-the locked ``signoff/ambrate_vco.limits.toml``. Its spec check was not run, because the drawn
-oscillator's bench is not in that configuration yet.
+The bounding box is 148.5 um x 353.1 um, 52431 um2 (``vco.area_um2``), against 26338 um2 for
+the first drawing. The filters and the vb drive take most of the difference: the eight
+41u x 41u filter capacitors alone hold 13448 um2 of MIM. ``signoff/ambrate_vco.toml`` is the
+cell's own configuration of kind analog, with the locked ``signoff/ambrate_vco.limits.toml``.
+All figures below are on the GDS of ``make layout`` from commit 493ccbd, against
+``build/netlist/vco.spice`` of the same tree.
 
-- DRC: zero errors in the kit's KLayout deck. Density and antenna rules were not run.
-- LVS: 67 devices and 13 ports match. The schematic carries the bank as unit squares, so the
-  match no longer rests on parallel MIMs being merged by area.
-- Extraction: 2098 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
-  resistance).
+- DRC: zero errors in the kit's KLayout deck, from ``signoff run signoff/ambrate_vco.toml
+  --only drc,lvs --out build/signoff/h2_vco``. Density and antenna rules were not run.
+- LVS: 71 devices and 13 ports match, from the same run. The schematic carries the bank and
+  the filter capacitors as unit squares, so the match no longer rests on parallel MIMs being
+  merged by area.
+- Extraction: 2318 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
+  resistance), from Magic's own extraction in ``signoff run build/h2/ambrate_vco.toml --only
+  drc,lvs,pex --out build/signoff/h2_vco_pex``. That file is the configuration's first version
+  (commit 628fb06). The committed configuration reads the merged extraction
+  (``build/extracted/vco_merged.spice``) in its pex check instead, which has to be made again
+  from this GDS before that check can pass. Its spec check (the drawn oscillator's bench) was
+  not run.
 
 Summed over the capacitors of each net in that netlist, the tank nodes and the varactor gates
 carry:
@@ -130,8 +142,8 @@ carry:
 =======  ============  ===========  ============  ==================================
 Net      Total (fF)    To vss (fF)  To tail (fF)  Other (fF)
 =======  ============  ===========  ============  ==================================
-tankp    99.7          37.8         35.3          11.5 to tankn, 15.1 to bank and vgp
-tankn    99.4          37.9         35.4          11.5 to tankp, 14.6 to bank and vgn
+tankp    100.5         37.9         35.7          11.8 to tankn, 15.1 to bank and vgp
+tankn    100.3         38.0         35.7          11.8 to tankp, 14.8 to bank and vgn
 vgp      84.8          58.9         0             21.1 to vctrl, 3.9 to tankp
 vgn      84.9          59.0         0             21.1 to vctrl, 3.9 to tankn
 =======  ============  ===========  ============  ==================================
@@ -154,8 +166,8 @@ rails.
 =============================  ==========  ===========  ============  =============
 Section                        Total (fF)  To vss (fF)  To tail (fF)  To tankn (fF)
 =============================  ==========  ===========  ============  =============
-pair, tankp                    75.7        30.2         35.2          10.3
-whole cell, tankp              99.7        37.8         35.3          11.5
+pair, tankp                    76.6        30.3         35.6          10.6
+whole cell, tankp              100.5       37.9         35.7          11.8
 =============================  ==========  ===========  ============  =============
 
 The remaining 24 fF lie in the rails, the bank and the coupling capacitors, much as in the
@@ -168,8 +180,8 @@ first drawing (about 30 fF). Smaller sections located what is left in the pair:
 - Of the 30 fF to vss, 23 fF are the gate bars of the other device (poly, Metal1 and Metal2
   over the field at both ends of every finger), which are on the same tank node. XM1 alone,
   without the crossings and the layers above Metal4, has under 3 fF to vss.
-- The gate crossings and the drain plates over the gate bars give the 10 fF between the two
-  tank nodes.
+- The gate crossings, the lower gate bars' straps and the drain plates over the gate bars give
+  the 10.6 fF between the two tank nodes.
 
 By a hand estimate (half of each node's load to vss, tail and the bank, plus the load between
 the nodes) the wiring adds about 56 fF to the differential tank capacitance, against about
@@ -183,10 +195,13 @@ which must be checked on the extracted netlist of this drawing.
 Gate resistance
 ---------------
 
-Each 6 um finger is contacted at both ends, so by a hand estimate (salicided poly of about
-7 Ohm/sq) a finger adds about 27 Ohm and the 56 fingers of a device about 0.5 Ohm. The gate
-bars in Metal1 and Metal2, fed at their inner end only, add about 2 Ohm. Wire resistance has
-not been extracted.
+Each 6 um finger is driven from both ends, so by a hand estimate (salicided poly of about
+7 Ohm/sq) a finger adds about 27 Ohm and the 56 fingers of a device about 0.5 Ohm. The two
+gate bars in Metal1 and Metal2, each fed at its inner end, add about 0.9 Ohm, so a device's
+gate sees about 1.4 Ohm. With only the upper bar fed (the commits before e7244df) the lower
+bar carried almost no current, and the same estimate gave about 3.7 Ohm
+(doc/failures/layout-vco-gate-bars.md). Wire resistance has not been
+extracted.
 
 Bands on the extracted netlist
 ------------------------------
@@ -205,8 +220,9 @@ Not done
 
 - The drawn oscillator's bands, Kvco and start-up on the extraction of this drawing, and the
   bank's re-centring that they will call for.
-- A merged extraction for the benches. The flat extraction still has one device a finger
-  (864 sg13_lv_nmos, of which the pair now has 112 and the tail 600).
+- The merged extraction that the committed configuration reads, made again from this GDS. The
+  flat extraction still has one device a finger (865 sg13_lv_nmos, of which the pair now has
+  112 and the tail 600).
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
-- The layout is loosely packed. The filter capacitors fill 145 um below the tracks, and the
-  bias row sits 10 um below the tail.
+- The layout is loosely packed. The filter capacitors fill 145 um below the tracks, the vb
+  drive row another 28 um below them, and the bias row sits 10 um below the tail.
