@@ -1,8 +1,8 @@
 Oscillator core layout
 ======================
 
-The oscillator core, its bias, the two bias filters, the vb drive and the 4-bit bank (cell ``vco``) are drawn
-in Magic from the kit's device generators by ``layout/vco.tcl``. ``make layout`` writes
+The oscillator core, its bias, the two bias filters, the vb drive and the 4-bit bank (cell
+``vco``) are drawn in Magic from the kit's device generators by ``layout/vco.tcl``. ``make layout`` writes
 ``build/layout/vco.gds``, adds EXTBlock (111/0) over the salicide block of every rppd cell with
 ``layout/extblock.py`` (Magic leaves that layer out, and without it the deck sees no resistor),
 and draws the plot below. Every device of the schematic is drawn, the layout is DRC clean and
@@ -27,9 +27,8 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
   at x = -17 and 17 um. Every finger's gate is contacted at both ends, by the generator's gate
   bars above and below the row, each in poly, Metal1 and Metal2, and both bars are fed from
   the gate's pad at the inner end, the lower one through a Metal5 strap over the source and
-  drain bars. The source/drain stripes are
-  contacted over the middle half of the finger only, to halve the Metal1 that runs beside the
-  other terminal. Each drain stripe has its own Via1 and Via2 pad in the upper part of that,
+  drain bars. The source/drain stripes are contacted over the middle half of the finger only,
+  to halve the Metal1 that runs beside the other terminal. Each drain stripe has its own Via1 and Via2 pad in the upper part of that,
   each source stripe in the lower part.
 - The drains meet in a Metal3 bar across the upper part of the fingers. A Metal4 plate runs
   from that bar over the gate bar and the ring to a collector above the device, where the
@@ -200,18 +199,17 @@ Each 6 um finger is driven from both ends, so by a hand estimate (salicided poly
 gate bars in Metal1 and Metal2, each fed at its inner end, add about 0.9 Ohm, so a device's
 gate sees about 1.4 Ohm. With only the upper bar fed (the commits before e7244df) the lower
 bar carried almost no current, and the same estimate gave about 3.7 Ohm
-(doc/failures/layout-vco-gate-bars.md). Wire resistance has not been
-extracted.
+(doc/failures/layout-vco-gate-bars.md). Wire resistance has not been extracted.
 
 Bands on the extracted netlist
 ------------------------------
 
 The testbench ``benches/vco_drawn.sp`` holds the cell ``vco`` with the coil of
 ``spice/coil.spice`` (centre tap on vdd) and the divider's input stage as kit devices, and
-``benches/vco_drawn.py`` runs every band at vctrl = 0.3 V and vdd - 0.3 V. The row
-drawn_band_cover_high needs at least 5.05 GHz at every corner. On the first drawing it read
-4.739, 4.834 and 4.635 GHz at typical, slow and fast against 5.347, 5.526 and 5.168 GHz on the
-schematic, from ``signoff run build/layout/ambrate_vco_bench.toml -j 3 --out
+``benches/vco_drawn.py`` runs every band at both ends of the pump's window and at vmid. The
+row drawn_band_cover_high needs at least 5.05 GHz at every corner. On the first drawing the
+highest band edge read 4.739, 4.834 and 4.635 GHz at typical, slow and fast against 5.347,
+5.526 and 5.168 GHz on the schematic, from ``signoff run build/layout/ambrate_vco_bench.toml -j 3 --out
 build/signoff/h10_vco`` with the tree at commit 892eb2b (doc/failures/layout-vco-bands-low.md
 has the run's history). The bench has not been run on this drawing.
 
