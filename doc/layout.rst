@@ -123,20 +123,19 @@ All figures below are on the GDS of ``make layout`` from commit 493ccbd, against
 ``build/netlist/vco.spice`` of the same tree.
 
 - DRC: zero errors in the kit's KLayout deck, from ``signoff run signoff/ambrate_vco.toml
-  --only drc,lvs --out build/signoff/h2_vco``. Density and antenna rules were not run.
+  --only drc,lvs,pex --out build/signoff/h2_vco_final`` after ``make extract``, with the tree
+  at commit 0ba48e4. Density and antenna rules were not run.
 - LVS: 71 devices and 13 ports match, from the same run. The schematic carries the bank and
   the filter capacitors as unit squares, so the match no longer rests on parallel MIMs being
   merged by area.
-- Extraction: 2318 fF of wiring capacitance (``vco.wiring_fF``, capacitance only, no wire
-  resistance), from Magic's own extraction in ``signoff run build/h2/ambrate_vco.toml --only
-  drc,lvs,pex --out build/signoff/h2_vco_pex``. That file is the configuration's first version
-  (commit 628fb06). The committed configuration reads the merged extraction
-  (``build/extracted/vco_merged.spice``) in its pex check instead, which has to be made again
-  from this GDS before that check can pass. Its spec check (the drawn oscillator's bench) was
-  not run.
+- Extraction: the same run's pex check passes on the merged extraction
+  (``build/extracted/vco_merged.spice``), with 2318 fF of wiring capacitance (``vco.wiring_fF``,
+  capacitance only, no wire resistance). The spec check (the drawn oscillator's bench) was not
+  run.
 
-Summed over the capacitors of each net in that netlist, the tank nodes and the varactor gates
-carry:
+Summed over the capacitors of each net in the merged extraction (Magic's flat extraction of
+``signoff run build/h2/ambrate_vco.toml --only pex``, a copy of the configuration without the
+``extracted`` key, gives the same sums), the tank nodes and the varactor gates carry:
 
 =======  ============  ===========  ============  ==================================
 Net      Total (fF)    To vss (fF)  To tail (fF)  Other (fF)
@@ -156,7 +155,7 @@ Tank node capacitance by section
 --------------------------------
 
 The pair's share was measured by a section extraction: Magic reads the flat GDS of the run
-above (``build/signoff/h2_vco_pex/cells/vco/flat.gds``), erases everything outside
+above (``build/signoff/h2_vco_final/cells/vco/flat.gds``), erases everything outside
 x = -35 to 35 um and y = -3.6 to 8 um, labels the two collectors, the source bar and the ring
 tie, and extracts with the settings of signoff's pex (``ext2spice cthresh 0``, no resistance).
 The section holds both devices, their gate crossings, the collectors and the first 4 um of the
@@ -218,9 +217,8 @@ Not done
 
 - The drawn oscillator's bands, Kvco and start-up on the extraction of this drawing, and the
   bank's re-centring that they will call for.
-- The merged extraction that the committed configuration reads, made again from this GDS. The
-  flat extraction still has one device a finger (865 sg13_lv_nmos, of which the pair now has
-  112 and the tail 600).
+- signoff's own flat extraction still has one device a finger (865 sg13_lv_nmos, of which the
+  pair now has 112 and the tail 600). The benches read the merged one.
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
 - The layout is loosely packed. The filter capacitors fill 145 um below the tracks, the vb
   drive row another 28 um below them, and the bias row sits 10 um below the tail.
