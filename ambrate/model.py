@@ -15,6 +15,9 @@ RATE_TAP = {0: 0, 1: 1, 2: 2}
 RATE_PERIOD = {rate: TAPS[tap] / (REFERENCE_HZ * FEEDBACK_DIVIDE) for rate, tap in RATE_TAP.items()}
 PUMP_STEP = 0.2e-9         # the pump current is re-read from its table this often while it flows
 PHASE_STEP = 1e-9          # longest Gauss-Legendre panel of the phase integral
+# With vco_fast low the oscillator's filtered varactor bias came within 5 mV 19 us after
+# the bias enable (typical, schematic), because MP2 alone charges CVB through 200 kOhm.
+FILTER_SETTLE_S = 20e-6
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -245,7 +248,9 @@ class Loop:
         self.hold = not powered
         self.cp_en = powered
         self.bias_en = self.vco_en = powered
+        self.vco_fast = False
         self.bias_ready = -1.0 if powered else math.inf
+        self.filter_ready = -1.0 if powered else math.inf
         self.vco_ready = -1.0 if powered else math.inf
         self.bypass = False
         self.tap_en = 0
@@ -286,10 +291,14 @@ class Loop:
                 value = bool(value)
                 if value and not self.bias_en:
                     self.bias_ready = self.time + self.fit.bias_start_s
+                    self.filter_ready = self.bias_ready + (0.0 if self.vco_fast else FILTER_SETTLE_S)
+                    self.bias_en = True
                     self._vco_restart()
                 elif not value:
-                    self.bias_ready = self.vco_ready = math.inf
+                    self.bias_ready = self.vco_ready = self.filter_ready = math.inf
                 self.bias_en = value
+            elif name == "vco_fast":
+                self._set_fast(bool(value))
             elif name == "vco_en":
                 value = bool(value)
                 if value and not self.vco_en:
@@ -336,7 +345,28 @@ class Loop:
 
     def _vco_restart(self):
         if self.vco_en and self.bias_en:
-            self.vco_ready = max(self.time, self.bias_ready) + self.fit.vco_start_s
+            self.vco_ready = max(self.time, self.bias_ready, self.filter_ready) + self.fit.vco_start_s
+
+    def _set_fast(self, value):
+        """vco_fast shorts the filter resistors, so the filtered nodes settle with the bias.
+
+        Opened before they settle, they take the whole settling time from then on. A tank
+        that already runs keeps running either way.
+        """
+        if value == self.vco_fast:
+            return
+        self.vco_fast = value
+        if not self.bias_en:
+            return
+        waiting = self.vco_en and self.vco_ready > self.time
+        if value:
+            self.filter_ready = min(self.filter_ready, max(self.time, self.bias_ready))
+            if waiting:
+                self.vco_ready = min(self.vco_ready, max(self.time, self.bias_ready) + self.fit.vco_start_s)
+        elif self.filter_ready > self.time:
+            self.filter_ready = max(self.time, self.bias_ready) + FILTER_SETTLE_S
+            if waiting:
+                self.vco_ready = max(self.vco_ready, self.filter_ready + self.fit.vco_start_s)
 
     def _set_reference(self, hz):
         self.reference_hz = hz

@@ -88,10 +88,12 @@ Sequencer
    * - State
      - bias_en
      - vco_en
+     - vco_fast
      - hold
      - cp_en
      - Length in clk_log cycles
    * - OFF
+     - 0
      - 0
      - 0
      - 1
@@ -101,9 +103,11 @@ Sequencer
      - 1
      - 0
      - 1
+     - 1
      - 0
      - 64
    * - START
+     - 1
      - 1
      - 1
      - 1
@@ -112,12 +116,14 @@ Sequencer
    * - SEARCH
      - 1
      - 1
+     - 0
      - 1
      - 0
      - 936
    * - CHECK
      - 1
      - 1
+     - 0
      - 1
      - 0
      - 1
@@ -125,17 +131,20 @@ Sequencer
      - 1
      - 1
      - 0
+     - 0
      - 1
      - 224 nominal, at most 1056
    * - LOCKED
      - 1
      - 1
      - 0
+     - 0
      - 1
      -
    * - FAIL
      - 1
      - 1
+     - 0
      - 1
      - 0
      - until restart
@@ -144,6 +153,13 @@ These controls are registered one cycle after the state, so no decode glitch rea
 the pump or the hold switch. START goes to SEARCH in auto mode and straight to
 ACQUIRE in manual mode. Cold start to lock is 1242 cycles (31.9 us) with the nominal
 ACQUIRE.
+
+vco_fast closes the switches across the resistors of the oscillator's two bias
+filters (the tail mirror's gate and the varactor bias, 200 kOhm and 10 pF each). It is high
+through BIAS and START, so the filtered nodes follow the bias cell as it starts and
+the oscillator starts on them, and it falls one cycle after START ends. A restart
+raises it again for the new START. With the resistors in from the bias enable, the
+varactor bias would take about 19 us to settle.
 
 Band search
 -----------
@@ -351,8 +367,8 @@ the register at cfg_addr, without a clock. Address 7 reads zero.
 * STATUS.ref_lost is sticky and is cleared with the alarm latch, because software
   can only read STATUS after the reference has returned.
 
-Reset leaves OFF: bias_en, vco_en, cp_en, bypass, tap_en, sel, seg_en and obias low,
-hold high, lock and alarm low, band 8 and trim 3.
+Reset leaves OFF: bias_en, vco_en, vco_fast, cp_en, bypass, tap_en, sel, seg_en and
+obias low, hold high, lock and alarm low, band 8 and trim 3.
 
 Checks
 ------

@@ -103,6 +103,26 @@ the state at 1.65 us differed by more than 0.15 mV, and the oscillator part run 
 either state at slow started within one tank cycle (3.42 against 3.62 ns). The bias part
 took 13 CPU s instead of 99.
 
+Both parts of the start-up run hold vco_fast high, as the sequencer does through BIAS
+and START, so ``vco_start_s`` is the start of an oscillator enabled with its bias
+filters shorted. The edge model keeps the time at which the oscillator's filtered
+nodes (the tail mirror's gate and the varactor bias) have settled:
+
+* with vco_fast high at the bias enable, they settle with the bias (``bias_start_s``);
+* with vco_fast low there, or dropped before they have settled, they need
+  ``ambrate.model.FILTER_SETTLE_S`` from the later of that moment and the bias start;
+* a rising vco_fast lets them settle with the bias from then on;
+* a bias disable discharges them.
+
+The oscillator starts ``vco_start_s`` after the latest of its enable, the bias and the
+filters. A tank that already runs keeps running when vco_fast changes, because the
+nodes then move by millivolts only. FILTER_SETTLE_S (20 us) comes from the bias part of
+the start-up run at typical with vco_fast held low, run by hand to 25 us on the
+schematic of commit f54e3ae. The filtered varactor bias (vbq) came within 5 mV of its
+settled 1.152 V 19.1 us after the bias enable and the filtered tail gate (irefq) within
+5 mV of 0.469 V after 11.2 us, because MP2 alone charges the varactor filter through its
+200 kOhm. With vco_fast high both were within 5 mV by 1.3 us.
+
 Agreement on the phase step
 ---------------------------
 

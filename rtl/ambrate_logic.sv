@@ -10,7 +10,7 @@ module ambrate_logic (
   output logic [7:0] cfg_rdata,  // read data for cfg_addr
   output logic       lock,
   output logic       alarm,
-  output logic       bias_en, vco_en, hold, cp_en, bypass,
+  output logic       bias_en, vco_en, vco_fast, hold, cp_en, bypass,
   output logic [3:0] band,
   output logic [2:0] trim,
   output logic [2:0] tap_en,     // bit 0 divide by 4 (1244.16), bit 1 divide by 8, bit 2 divide by 32
@@ -126,6 +126,7 @@ module ambrate_logic (
     .band          (band),
     .bias_en       (bias_en),
     .vco_en        (vco_en),
+    .vco_fast      (vco_fast),
     .hold          (hold),
     .cp_en         (cp_en),
     .locked        (locked),

@@ -26,6 +26,7 @@ module ambrate_sequencer #(
   output logic [3:0]         band,
   output logic               bias_en,
   output logic               vco_en,
+  output logic               vco_fast,     // shorts the oscillator's bias filters
   output logic               hold,
   output logic               cp_en,
   output logic               locked,
@@ -355,19 +356,23 @@ module ambrate_sequencer #(
   // ANALOG CONTROLS
   // Registered so that no decode glitch reaches the pump or the hold switch. Lock
   // follows the action, so it falls in the same cycle as the state leaves LOCKED.
+  // vco_fast falls one cycle after START ends, so the oscillator's filtered bias
+  // nodes leave their shorting switches already settled.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      bias_en <= 1'b0;
-      vco_en  <= 1'b0;
-      hold    <= 1'b1;
-      cp_en   <= 1'b0;
-      locked  <= 1'b0;
+      bias_en  <= 1'b0;
+      vco_en   <= 1'b0;
+      vco_fast <= 1'b0;
+      hold     <= 1'b1;
+      cp_en    <= 1'b0;
+      locked   <= 1'b0;
     end else begin
-      bias_en <= state != OFF;
-      vco_en  <= state != OFF && state != BIAS;
-      hold    <= state != ACQUIRE && state != LOCKED;
-      cp_en   <= state == ACQUIRE || state == LOCKED;
-      locked  <= action == GO_LOCKED || (state == LOCKED && action == STAY);
+      bias_en  <= state != OFF;
+      vco_en   <= state != OFF && state != BIAS;
+      vco_fast <= state == BIAS || state == START;
+      hold     <= state != ACQUIRE && state != LOCKED;
+      cp_en    <= state == ACQUIRE || state == LOCKED;
+      locked   <= action == GO_LOCKED || (state == LOCKED && action == STAY);
     end
   end
 

@@ -326,12 +326,86 @@ def test_offset_drift_stops_at_its_end(fit):
     assert loop.offset_hz == pytest.approx(-10e6, rel=1e-9)
 
 
+def first_fb2(loop, stop):
+    times = clock_times(loop, stop, "fb2")
+    return times[0] if times else math.inf
+
+
+def fb2_margin(fit):
+    return 2 * model.FEEDBACK_DIVIDE / TARGET + fit.divider_delay_s
+
+
 def test_start_up_times(fit):
     loop = model.Loop(fit, band=BAND, powered=False)
-    loop.set(bias_en=True, vco_en=True)
-    first = clock_times(loop, 3e-6, "fb2")[0]
+    loop.set(bias_en=True, vco_fast=True, vco_en=True)
+    first = first_fb2(loop, 3e-6)
     ready = fit.bias_start_s + fit.vco_start_s
-    assert ready < first < ready + 2 * model.FEEDBACK_DIVIDE / TARGET + fit.divider_delay_s
+    assert ready < first < ready + fb2_margin(fit)
+
+
+def test_start_in_the_sequence_order(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_fast=True)
+    loop.run_until(1.65e-6)
+    loop.set(vco_en=True)
+    times = clock_times(loop, 1.65e-6 + 16 * 4 / model.REFERENCE_HZ, "fb2")
+    loop.set(vco_fast=False)
+    first = (times + clock_times(loop, 3e-6, "fb2"))[0]
+    ready = 1.65e-6 + fit.vco_start_s
+    assert ready < first < ready + fb2_margin(fit)
+
+
+def test_start_without_vco_fast_waits_for_the_filters(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_en=True)
+    ready = fit.bias_start_s + model.FILTER_SETTLE_S + fit.vco_start_s
+    first = first_fb2(loop, ready + 1e-6)
+    assert ready < first < ready + fb2_margin(fit)
+
+
+def test_vco_fast_dropped_before_the_bias_settles_restarts_the_wait(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_fast=True, vco_en=True)
+    loop.run_until(fit.bias_start_s / 2)
+    loop.set(vco_fast=False)
+    ready = fit.bias_start_s + model.FILTER_SETTLE_S + fit.vco_start_s
+    first = first_fb2(loop, ready + 1e-6)
+    assert ready < first < ready + fb2_margin(fit)
+
+
+def test_vco_fast_raised_late_cuts_the_wait(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_en=True)
+    late = fit.bias_start_s + 1e-6
+    loop.run_until(late)
+    loop.set(vco_fast=True)
+    first = first_fb2(loop, late + 2e-6)
+    ready = late + fit.vco_start_s
+    assert ready < first < ready + fb2_margin(fit)
+
+
+def test_running_oscillator_ignores_vco_fast(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_fast=True, vco_en=True)
+    loop.run_until(fit.bias_start_s + fit.vco_start_s + 0.1e-6)
+    assert loop.oscillating()
+    loop.set(vco_fast=False)
+    assert loop.oscillating()
+    before = len(clock_times(loop, loop.time + 0.5e-6, "fb2"))
+    loop.set(vco_fast=True)
+    assert before > 0 and len(clock_times(loop, loop.time + 0.5e-6, "fb2")) == before
+
+
+def test_bias_off_discharges_the_filters(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    loop.set(bias_en=True, vco_fast=True, vco_en=True)
+    loop.run_until(3e-6)
+    loop.set(bias_en=False, vco_en=False, vco_fast=False)
+    loop.run_until(4e-6)
+    loop.set(bias_en=True, vco_en=True)
+    ready = 4e-6 + fit.bias_start_s + model.FILTER_SETTLE_S + fit.vco_start_s
+    first = first_fb2(loop, ready + 1e-6)
+    assert ready < first < ready + fb2_margin(fit)
 
 
 def test_pinned_vctrl_ignores_the_pump(fit):

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import traceback
 from collections import deque
@@ -15,9 +16,10 @@ CTRL, RATE, BAND, TRIM, STATUS, COUNT, ALARM_CLR = range(7)
 ENABLE, AUTO, BYPASS, RESTART = 1, 2, 4, 8
 TARGET = model.REFERENCE_HZ * model.FEEDBACK_DIVIDE
 RATE_SETTINGS = {0: (0b001, 0b1111, 0b11), 1: (0b010, 0b0011, 0b01), 2: (0b100, 0b0001, 0b00)}
-CONTROLS = ("bias_en", "vco_en", "hold", "cp_en", "bypass", "band", "trim", "tap_en", "sel")
+CONTROLS = ("bias_en", "vco_fast", "vco_en", "hold", "cp_en", "bypass", "band", "trim", "tap_en", "sel")
 WATCHED = CONTROLS + ("lock", "alarm", "seg_en", "obias")
 COLD_LIMIT = 40e-6
+START_CYCLES = 16
 RELOCK_LIMIT = 600e-6      # three slow slips of 85 us, a search and the relocks between them
 
 # clk_log delays that step the write across an eighth of each tap's period
@@ -248,6 +250,13 @@ async def cold_start(dut, holder):
     lock = await bench.cold_start()
     figures = holder["figures"] = {"lock_s": lock, "band": bench.seen["band"], "vctrl": bench.loop.vctrl,
                                    "fit": bench.fit.source}
+
+    # vco_fast from the bias enable to one cycle past START
+    fast_on, bias_on, vco_on = bench.rises("vco_fast"), bench.rises("bias_en"), bench.rises("vco_en")
+    fast_off = bench.falls("vco_fast", fast_on[0]) if fast_on else []
+    expect(fast_on[:1] == bias_on[:1] and len(fast_on) == 1, f"vco_fast rose at {fast_on}, bias_en at {bias_on}")
+    start_cycles = (fast_off[0] - vco_on[0]) * model.REFERENCE_HZ / 4 if fast_off and vco_on else math.nan
+    expect(round(start_cycles) == START_CYCLES, f"vco_fast fell {start_cycles:.2f} cycles after vco_en rose")
     locked_at = bench.loop.time
     await bench.run(20e-6)
     expect(not bench.falls("lock", locked_at), "lock dropped after it was declared")

@@ -21,7 +21,7 @@ module reset_tb;
   logic [7:0] cfg_wdata = 8'd0;
   logic       cfg_we    = 1'b0;
   logic [7:0] cfg_rdata;
-  logic       lock, alarm, bias_en, vco_en, hold, cp_en, bypass;
+  logic       lock, alarm, bias_en, vco_en, vco_fast, hold, cp_en, bypass;
   logic [3:0] band;
   logic [2:0] trim;
   logic [2:0] tap_en;
@@ -32,13 +32,13 @@ module reset_tb;
   ambrate_logic dut (.*);
 
   // CHECK
-  localparam int BITS = 37;
+  localparam int BITS = 38;
 
   logic [BITS-1:0] outputs;
   logic [BITS-1:0] unknown = '0;
   int              count;
 
-  assign outputs = {cfg_rdata, lock, alarm, bias_en, vco_en, hold, cp_en, bypass,
+  assign outputs = {cfg_rdata, lock, alarm, bias_en, vco_en, vco_fast, hold, cp_en, bypass,
                     band, trim, tap_en, sel, seg_en, obias};
 
   task automatic sample();
