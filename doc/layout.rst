@@ -212,6 +212,70 @@ highest band edge read 4.739, 4.834 and 4.635 GHz at typical, slow and fast agai
 build/signoff/h10_vco`` with the tree at commit 892eb2b (doc/failures/layout-vco-bands-low.md
 has the run's history). The bench has not been run on this drawing.
 
+Merged extraction and simulation cost
+-------------------------------------
+
+The benches read the drawn oscillator from ``build/extracted/vco_merged.spice``, which
+``signoff/ambrate_vco.toml`` names as the cell's ``extracted`` netlist. ``make extract`` writes
+it from the GDS of ``make layout``, and CI runs both before sign-off. ``layout/extract.tcl``
+flattens the drawing in Magic with the top cell's labels only, puts the ports in the order of
+``build/netlist/vco.spice`` and extracts capacitance without wire resistance. ext2spice merges
+the parallel fingers of one model, gate, bulk, drain and source pair, w and l into one device
+with M. ``layout/kit_params.py`` then adds pre_layout=0 to every transistor and rfmode=1 to the
+varactors, as signoff does for its own flat extraction. Without them the models add their own
+overlap estimate on top of the extracted wiring, and band 0 of the first drawing read 4352 MHz
+instead of 4739 MHz (doc/failures/layout-extract-kit-params.md).
+
+On the GDS of commit 42d777c the merged netlist holds 25 sg13_lv_nmos, 14 sg13_lv_pmos, 18
+rppd and 42 cap_cmim, and the 2318 fF of the pex check above. Magic's unmerged netlist of the
+same GDS has 968 devices. Two things differ from it:
+
+- The source and drain area on vctrl grows from 348 um2 to 11,156 um2, because Magic
+  gives a net's leftover diffusion to one finger and the merge multiplies it by M. The drawn
+  bench drives vctrl from an ideal source, so its bands do not see it. A bench that drives
+  vctrl from the pump would.
+- Ten pieces of metal beside the rppd resistors touch only capacitors. The drawn oscillator
+  deck sets rshunt=1e15 so that its operating point is not singular.
+
+One band point (band 0, vctrl 0.9 V, 2.5 ns with a 4 ps largest step) was run by hand from the
+deck's own files at typical, on the GDS and schematic of commit 628fb06:
+
+=================================  ===============  =======================
+Netlist                            Frequency (MHz)  CPU of one core (s)
+=================================  ===============  =======================
+schematic                          5321.69          2.47
+merged extraction                  4950.94          2.65
+signoff's flat extraction          4950.25          36.95
+=================================  ===============  =======================
+
+The whole drawn bench (a bias sweep and 48 band points in four ngspice runs) at typical:
+
+==============================  ==============  =================  ================
+Figure                          Schematic       Merged extraction  Merged, 628fb06
+==============================  ==============  =================  ================
+``cover_low_ghz``               4.799           4.626              4.578
+``cover_high_ghz``              5.276           4.987              4.933
+``overlap_min_mhz``             89.2            95.8               97.5
+``window_low_ghz``              4.775           4.626              4.580
+``window_high_ghz``             5.322           5.008              4.951
+``reach_min_mhz``               82.3            57.95 (band 15)    55.8 (band 15)
+``cpu_s``                       87.5            113.2              91.5
+==============================  ==============  =================  ================
+
+The first two columns come from ``signoff sim signoff/ambrate_vco.toml vco_drawn --corner
+typical --samples 0``, with ``--schematic --out build/signoff/h3_drawn_sch`` on the schematic of
+commit f54e3ae (the cell has not changed since), and with ``--out build/signoff/h3_drawn`` on
+the tree of commit 42d777c after ``make layout`` and ``make extract``. The third comes from a
+copy of that configuration that reads the GDS, the merged extraction and the schematic of
+commit 628fb06. All three ran the bench of commit d9af9a3 on a machine shared with other
+simulations, which makes the CPU figures vary by some 20 %. The merged extraction costs about
+what the schematic does, and signoff's flat extraction 14 times as much.
+
+The bands are read as the logic calibrates to them: f(band, vmid) plus or minus 58 MHz. On the
+extraction the top of the calibrated range misses drawn_band_cover_high (4.987 against
+5.05 GHz). Below vmid, band 15 reaches only 57.95 MHz (bands 13 and 14 58.7 and 58.4 MHz), so
+the window's low end (4.626 GHz) lies 0.05 MHz inside the calibrated range instead of below it.
+
 Not done
 --------
 
