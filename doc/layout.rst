@@ -276,6 +276,27 @@ extraction the top of the calibrated range misses drawn_band_cover_high (4.987 a
 5.05 GHz). Below vmid, band 15 reaches only 57.95 MHz (bands 13 and 14 58.7 and 58.4 MHz), so
 the window's low end (4.626 GHz) lies 0.05 MHz inside the calibrated range instead of below it.
 
+The same command at the other corners on the extraction (``--corner slow --out
+build/signoff/h3_drawn_slow`` and ``--corner fast --out build/signoff/h3_drawn_fast``, tree at
+commit 37b5b41) gave:
+
+==============================  =================  =================
+Figure                          Slow               Fast
+==============================  =================  =================
+``cover_low_ghz``               4.694              4.550
+``cover_high_ghz``              5.099              4.873
+``overlap_min_mhz``             92.0               99.3
+``window_low_ghz``              4.690              4.557
+``window_high_ghz``             5.117              4.897
+``reach_min_mhz``               61.9               50.6
+``cpu_s``                       112.3              135.8
+==============================  =================  =================
+
+drawn_band_cover_high is met at slow and missed at fast by 177 MHz. At fast the reach below
+vmid is under 58 MHz in bands 5 to 15 (down to 50.6 MHz), while every band reaches at least
+77 MHz above vmid. The bank has to be re-centred on the extraction, and the tuning curve is
+lopsided about vmid.
+
 Not done
 --------
 
