@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1620 -190 0 1 {name=l438 lab=vco_fast_n}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l439 lab=vss}
 C {devices/lab_pin.sym} 1620 -160 0 1 {name=l440 lab=vss}
 T {vb boost, while vco_fast is high MP3 and MP5, eight units of MP2 and MP1, drive vb as well} 1200 -80 0 0 0.3 0.3 {}
-T {MP2 alone took 5 us to bring vb and CVB within 5 mV at typical. The same current density keeps vb within 5 mV} 1200 -50 0 0 0.3 0.3 {}
+T {MP2 alone took 5 us to bring vb and CVB within 5 mV at typical. The same current density keeps vb within 6 mV} 1200 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=MP3 l=0.5u w=0.5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 40 0 0 {name=l501 lab=pbias}
 C {devices/lab_pin.sym} 1220 10 0 1 {name=l502 lab=vdd}

@@ -215,6 +215,45 @@ Cold start, from the same bench on commit e135a31 with the oscillator's start-up
      - 2.49 MHz, 1.34 dB
      - 500 s
 
+The same bench on commit 6dbfed1, with the oscillator's bias filters and vco_fast
+(schematic, ``--out build/signoff/h1_model_CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Bias start
+     - Oscillator start
+     - Cold start to lock
+     - Bandwidth, peaking
+     - CPU
+   * - typical
+     - 9
+     - 227 ns
+     - 2.6 ns
+     - 31.9 us
+     - 2.69 MHz, 1.10 dB
+     - 175 s
+   * - slow
+     - 13
+     - 437 ns
+     - 2.4 ns
+     - 31.9 us
+     - 2.82 MHz, 0.93 dB
+     - 167 s
+   * - fast
+     - 2
+     - 117 ns
+     - 3.6 ns
+     - 31.9 us
+     - 2.51 MHz, 1.33 dB
+     - 200 s
+
+The oscillator starts three to four times sooner than on commit e135a31, with vb and
+the tail mirror's gate both settled at the enable. Which of the changes in the cell
+gives most of that was not looked into.
+
 The cold start comes out the same at every corner. The logic's fixed waits and count
 windows set it, and the bias and oscillator start times fit inside its BIAS and START
 waits.

@@ -7,11 +7,12 @@ The oscillator's varactor bias got a low-pass of four 49 kOhm rppd and 10.1 pF o
 vb comes from MP2 (0.5u/0.5u PMOS on pbias, a few uA) against the source follower MP1. The switch puts CVB straight on vb, and MP2's current charges it at about 0.17 V/us. The filter on the tail mirror's gate has no such limit, because iref is the diode node of XM4 and settled within 1 us.
 
 ## Fix
-MP3 and MP5 (eight units of MP2 and of MP1, in series with a PMOS and an NMOS switch on vco_fast) drive vb beside MP2 and MP1 while vco_fast is high. The current density is the same, so vb keeps its level. The same deck on commit f54e3ae:
+MP3 and MP5 (eight units of MP2 and of MP1, in series with a PMOS and an NMOS switch on vco_fast) drive vb beside MP2 and MP1 while vco_fast is high. The current density is the same, so vb keeps its level within a few mV. The same deck on commit f54e3ae, with vco_fast held high to 12 us:
 
-| Corner | vb at 1.65 us | vb at 2.06 us | vb at 12 us |
-|---|---|---|---|
-| typical | 1.1468 V | 1.1472 V | 1.1470 V |
-| slow | 1.0891 V | 1.0919 V | 1.0927 V |
+| Corner | vb at 1.65 us | vb at 2.06 us | vb at 12 us | vb with vco_fast low (operating point of the oscillator deck) |
+|---|---|---|---|---|
+| typical | 1.1468 V | 1.1472 V | 1.1470 V | 1.1519 V |
+| slow | 1.0891 V | 1.0919 V | 1.0927 V | 1.0974 V |
+| fast | 1.1886 V | 1.1886 V | 1.1881 V | 1.1934 V |
 
-At typical the boosted vb sits 5 mV below the 1.152 V that MP2 and MP1 alone hold, about 1.5 MHz, which vbq takes up through the filter after START. The boost draws current only through BIAS and START. The fast corner was not run by hand.
+The boosted vb sits 5 to 6 mV below the level that MP2 and MP1 alone hold, about 1.5 MHz, which vbq takes up through the filter after START. The boost draws current only through BIAS and START. The last column comes from the first sample of the model bench's preset runs (`signoff sim signoff/ambrate.toml model --corner CORNER --samples 0`, commit 6dbfed1).
