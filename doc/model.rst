@@ -81,6 +81,11 @@ loop bench's ten cycles start the whole deck from the same presets, interpolated
 lock voltage (``model.start_vstep_mv`` prints vctrl's rise there). The failure note on
 the current into vctrl gives the reasons.
 
+vco_fast is low in these runs, so the oscillator's filtered varactor bias (vbq) and tail
+mirror gate (irefq) hold their start through them. The operating point would leave them
+on the presets of vb and iref_vco, so both are preset as well, at the running means of
+vb and iref_vco that the first run gives (``filtered_presets`` in ``benches/loop.py``).
+
 Bandwidth and peaking
 ---------------------
 
