@@ -178,31 +178,47 @@ def frequency_noise_psd(offsets, voltage_psd, gain_hz_per_v):
 
 # PUSHING
 
-def pushing_run(time, difference, current, windows, guard=0.05):
+def span_frequency(time, difference, start, stop, guard=0.05):
+    """Tank frequency from start to stop, the slope of the rising zero crossings there."""
+    if not start < stop:
+        raise MeasureError(f"a span from {start!r} to {stop!r} s")
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 4:
+        raise MeasureError(f"{len(inside)} cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    slope = np.polyfit(np.arange(len(inside)), inside, 1)[0]
+    if np.max(np.abs(np.diff(inside) - slope)) > guard * slope:
+        raise MeasureError(f"the period strays by more than {guard:.0%} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    return 1 / slope
+
+
+def pushing_run(time, difference, current, windows):
     """Frequency pushing in Hz/A from one transient whose tail takes current extra in its middle.
 
-    windows holds (start, stop) of the spans before, during and after the step. Each span's
-    frequency is the slope of its rising zero crossings. The middle span is compared with
-    the mean of the other two, so a slow drift through the run cancels.
+    windows holds (start, stop) of the spans before, during and after the step. The middle
+    span's frequency is compared with the mean of the other two, so a slow drift through the
+    run cancels.
     """
-    if len(windows) != 3 or any(not start < stop for start, stop in windows):
-        raise MeasureError("three spans, each with its start before its stop, are needed")
+    if len(windows) != 3:
+        raise MeasureError("three spans are needed")
     if not all(windows[index][1] <= windows[index + 1][0] for index in range(2)):
         raise MeasureError("the spans must follow each other")
     if not (math.isfinite(current) and abs(current) > 0):
         raise MeasureError(f"a tail step of {current!r} A")
-    edges = measure.crossings(time, difference, 0.0, "rise")
-    frequencies = []
-    for start, stop in windows:
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if len(inside) < 4:
-            raise MeasureError(f"{len(inside)} cycles from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-        slope = np.polyfit(np.arange(len(inside)), inside, 1)[0]
-        if np.max(np.abs(np.diff(inside) - slope)) > guard * slope:
-            raise MeasureError(f"the period strays by more than {guard:.0%} from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-        frequencies.append(1 / slope)
-    before, during, after = frequencies
+    before, during, after = (span_frequency(time, difference, start, stop) for start, stop in windows)
     return (during - (before + after) / 2) / current
+
+
+def node_gain(base, shifted, step, span):
+    """Frequency gain in Hz/V of a node, from two runs alike but for the node's start.
+
+    base and shifted are (time, difference) of the tank in each run, and step is how much
+    higher the node starts in the shifted one. Both are read over the same span, so the
+    runs' common drift cancels.
+    """
+    if not (math.isfinite(step) and abs(step) > 0):
+        raise MeasureError(f"a step of {step!r} V")
+    return (span_frequency(*shifted, *span) - span_frequency(*base, *span)) / step
 
 
 # LOOP

@@ -42,6 +42,12 @@ PUSH_WIDTH = 4e-9
 PUSH_SETTLE = 1.5e-9
 PUSH_STOP = PUSH_AT + 2 * PUSH_WIDTH
 
+# GATES
+# The gates and their filtered bias start 20 mV high, about 6 MHz. The gates settle to the
+# filtered bias over some 200 ns and it to vb over 2 us, so the step holds through the run.
+GATE_STEP = 0.02
+GATE_NODES = ("vgp", "vgn", "vbq")
+
 # BIAS POINTS
 # The pair hands the tail from one side to the other within a thirty-second of a cycle,
 # so fewer points miss the crossings, where the ISF is largest.
@@ -85,16 +91,25 @@ def tank_params(lock, stop):
     return params
 
 
-def pushing(corner, lock):
-    """Frequency pushing in Hz/A from a tail step in the kicked deck with no kicks."""
+def tank_run(corner, lock, name, extra, shift=0.0):
+    """(time, tank difference) of the kicked deck with no kicks, its gate bias presets raised by shift."""
     params = tank_params(lock, PUSH_STOP)
-    params.update({"charge": 0.0, "first": PUSH_STOP, "spacing": PUSH_STOP, "edge": KICK_EDGE,
-                   "tail_extra": PUSH_CURRENT, "tail_at": PUSH_AT, "tail_width": PUSH_WIDTH})
-    folder = spicerun.run_deck(corner, "noise_isf.sp", "pushing", params)
+    params.update({"charge": 0.0, "first": PUSH_STOP, "spacing": PUSH_STOP, "edge": KICK_EDGE})
+    params.update({f"preset_{node}": params[f"preset_{node}"] + shift for node in GATE_NODES})
+    params.update(extra)
+    folder = spicerun.run_deck(corner, "noise_isf.sp", name, params)
     wave = measure.read_wrdata(folder / "isf.txt", ["v(tankp)", "v(tankn)"])
+    return wave["time"], wave["v(tankp)"] - wave["v(tankn)"]
+
+
+def pushing(corner, lock):
+    """Frequency pushing in Hz/A from a tail step, the varactor gates' gain in Hz/V from a
+    start shifted on the gates' bias, and the pushing run's wave."""
+    wave = tank_run(corner, lock, "pushing", {"tail_extra": PUSH_CURRENT, "tail_at": PUSH_AT, "tail_width": PUSH_WIDTH})
     windows = [(FIRST_KICK, PUSH_AT), (PUSH_AT + PUSH_SETTLE, PUSH_AT + PUSH_WIDTH),
                (PUSH_AT + PUSH_WIDTH + PUSH_SETTLE, PUSH_STOP)]
-    return noise.pushing_run(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], PUSH_CURRENT, windows)
+    shifted = tank_run(corner, lock, "gates", {"stop": PUSH_AT}, GATE_STEP)
+    return noise.pushing_run(*wave, PUSH_CURRENT, windows), noise.node_gain(wave, shifted, GATE_STEP, windows[0])
 
 
 def bias_points(wave, settled, tank_period):
@@ -188,7 +203,7 @@ def main():
 
     # The tail's noise passes by the pushing run's figure, and the ISF's DC term is its check.
     isf_push = noise.isf_pushing(at_points, gains)
-    run_push = pushing(corner, lock)
+    run_push, gate_gain = pushing(corner, lock)
     figure("pushing_isf_mhz_per_ma", isf_push * 1e-9)
     figure("pushing_run_mhz_per_ma", run_push * 1e-9)
     figure("pushing_ratio_db", 20 * math.log10(abs(run_push / isf_push)))
@@ -199,9 +214,9 @@ def main():
     figure("vco_free_dbc_1mhz", float(np.interp(6.0, np.log10(OFFSETS), noise.dbc_per_hz(free))))
 
     # VARACTOR BIAS
-    # The varactors see the gates less vctrl, so the gates move the tank by -Kvco.
-    gate_gain = -lock["kvco"]
+    # The varactors see the gates less vctrl, so the measured gain should lie near -Kvco.
     figure("gate_gain_mhz_per_v", gate_gain * 1e-6)
+    figure("gate_gain_over_kvco", gate_gain / lock["kvco"])
     direct = noise.frequency_noise_psd(OFFSETS, gates, gate_gain)
 
     # LOOP

@@ -211,6 +211,17 @@ def test_pushing_run_known_answer():
     assert noise.pushing_run(time, wave, 60e-6, PUSH_WINDOWS) == pytest.approx(5e10, rel=0.02)
 
 
+def test_node_gain_known_answer_and_sign():
+    base = stepped_tank(0.0, 0.0, 1.0, drift=2e-4)
+    shifted = stepped_tank(-6.3e6, 0.0, 1.0, drift=2e-4)
+    assert noise.node_gain(base, shifted, 0.02, (2.6e-9, 4.6e-9)) == pytest.approx(-315e6, rel=0.02)
+    assert noise.node_gain(shifted, base, 0.02, (2.6e-9, 4.6e-9)) == pytest.approx(315e6, rel=0.02)
+    with pytest.raises(MeasureError):
+        noise.node_gain(base, shifted, 0.0, (2.6e-9, 4.6e-9))
+    with pytest.raises(MeasureError):
+        noise.node_gain(base, shifted, 0.02, (4.6e-9, 2.6e-9))
+
+
 def test_pushing_run_rejects_bad_spans():
     time, wave = stepped_tank(3e6, 4.6e-9, 8.6e-9)
     with pytest.raises(MeasureError):
