@@ -81,10 +81,13 @@ Varactor bias
 The varactors' gates (vgp, vgn) are biased from the filtered vb through RB1 and RB2, and their
 sources and drains sit on vctrl. At each bias point ``noise_vco.sp`` also runs ``.noise`` of the
 mean of the two gates, formed by noiseless controlled sources, and the bench averages the
-spectra over the points. The varactors see the gate less vctrl, so the gates move the frequency
-by -Kvco, with Kvco taken from the fit at the lock point. This gain is derived and not measured.
-The gates' noise passes as frequency noise, Kvco squared times its density over f squared, and
-is high-passed by the loop as the oscillator's own noise is.
+spectra over the points. The varactors see the gate less vctrl, so the gates should move the
+frequency by about -Kvco. The gain is measured (``noise.node_gain``): the kicked deck with no
+kicks runs to 4.6 ns with vgp, vgn and vbq preset 20 mV high, and its frequency from 2.6 to
+4.6 ns is compared with the pushing run's over the same span. The gates settle towards vbq over
+some 200 ns and vbq towards vb over 2 us, so the step holds through the run. The gates' noise
+passes as frequency noise, the gain squared times its density over f squared, and is
+high-passed by the loop as the oscillator's own noise is.
 
 Loop blocks
 -----------
@@ -106,10 +109,11 @@ Results
 
 The filtered oscillator's figures come from ``signoff sim build/h4/ambrate_noise.toml noise
 --corner typical --samples 0 --out build/signoff/h4_noise_typical``, run in a clean export of
-commit 3387af9, whose oscillator has the tail gate and the varactor bias filtered (from commit
+commit 89c9aa2, whose oscillator has the tail gate and the varactor bias filtered (from commit
 e9c65f8 on). The figures before the filter come from the same bench on the oscillator of commit
-aeb3cd9, run in a clean export of that commit with the bench's files of 3387af9 copied in and
-vco_fast taken out of the two oscillator decks (``--out build/signoff/h4_noise_prefilter``).
+aeb3cd9, run in a clean export of that commit with the bench's files of 89c9aa2 copied in,
+vco_fast taken out of the two oscillator decks and vbq out of the nodes that the gates' run
+raises (``--out build/signoff/h4_noise_prefilter``).
 Both are schematic runs at typical.
 
 .. list-table::
@@ -117,7 +121,7 @@ Both are schematic runs at typical.
 
    * - Source
      - Figure
-     - Filtered, 3387af9
+     - Filtered, 89c9aa2
      - Before the filter, aeb3cd9
      - Plan's budget
    * - oscillator
@@ -142,8 +146,8 @@ Both are schematic runs at typical.
      -
    * - varactor bias, direct FM
      - ``noise.jitter_varactor_bias_ps``
-     - 0.086 ps
-     - 0.147 ps
+     - 0.079 ps
+     - 0.135 ps
      -
    * - pump
      - ``noise.jitter_pump_ps``
@@ -177,7 +181,7 @@ The same runs gave:
    :header-rows: 1
 
    * - Figure
-     - Filtered, 3387af9
+     - Filtered, 89c9aa2
      - Before the filter, aeb3cd9
    * - pushing from the ISF's DC term (``pushing_isf_mhz_per_ma``)
      - -51.2 MHz/mA
@@ -197,9 +201,9 @@ The same runs gave:
    * - rms of the 20 shifts about the fitted ISF
      - 0.140 rad/pC
      - 0.136 rad/pC
-   * - gates' gain, -Kvco at the lock point (``gate_gain_mhz_per_v``)
-     - -314.9 MHz/V
-     - -312.4 MHz/V
+   * - gates' gain (``gate_gain_mhz_per_v``), and over Kvco at the lock point
+     - -290.3 MHz/V, -0.92
+     - -288.0 MHz/V, -0.92
    * - free-running phase noise at 4985.2 MHz, 100 kHz and 1 MHz
      - -58.3 and -93.0 dBc/Hz
      - -56.7 and -83.0 dBc/Hz
@@ -210,8 +214,8 @@ The same runs gave:
      - 2.69 MHz
      - 2.66 MHz
    * - CPU of one core
-     - 243 s
-     - 196 s
+     - 298 s
+     - 271 s
 
 With the filter the estimate meets the 1.5 ps of the jitter row without the detector, the
 dividers and the output path. Their budgets of 0.10 and 0.60 ps would bring it to about 1.26 ps,
@@ -224,8 +228,12 @@ ISF's DC term. The present bench gives 2.43 ps for that oscillator with the ISF'
 term at -49.6 MHz/mA, because the crossings, where the pair hands the tail over, fell between
 them.
 
-The filtered run's CPU of 243 s splits into 105 s for the fit, 79 s for the kicked transient,
-37 s for the pushing run, 17 s for the 32 bias points and 2 s for the pump and filter deck. The
+The filtered run's CPU of 298 s splits into 119 s for the fit, 91 s for the kicked transient,
+46 s for the pushing run, 19 s for the gates' run, 19 s for the 32 bias points and 2 s for the
+pump and filter deck. The bench of commit 3387af9, without the gates' run and with -Kvco as the
+gates' gain, took 243 s on the filtered oscillator and gave the same figures but 0.086 ps for the
+varactor bias. Its kicked transient took 79 s against 91 s here, so the machine's load moves the
+CPU figures by some 15 %. The
 phase noise by source is ``doc/plots/phase_noise_typical.png``, written by the filtered run
 into its folder and copied from there.
 
@@ -241,8 +249,9 @@ most of the rest on the bias cell's XM1 and XM3.
 The filter (200 kOhm of rppd and 10 pF of cap_cmim between XM4 and XM14's gate) lowers the
 free-running phase noise by 10 dB at 1 MHz, where the loop no longer holds it, and by 1.6 dB at
 100 kHz, which lies near the filter's corner. A ``.noise`` summary from 1 to 10 MHz at the bias
-point a quarter cycle after the rising crossing, on a copy of ``noise_vco.sp`` in the filtered
-run's folder, split what is left as follows:
+point a quarter cycle after the rising crossing, on a copy of ``noise_vco.sp`` with the bias
+points of the filtered run on commit 3387af9 (the same as on 89c9aa2), split what is left as
+follows:
 
 .. list-table::
    :header-rows: 1
@@ -272,12 +281,13 @@ Not built yet
   need a deck of their own. The bench prints no figure for them and says so on stderr.
 - Output path (tap buffer, rate mux and output driver into the pad): edge noise from
   ``.noise`` and slope, not filtered by the loop. The same applies.
-- The drawn oscillator. The bench has not run on its extraction. The drawn layout of the time
-  did not match the filtered schematic (24 against 25 NMOS, 11 against 14 PMOS and 37 against 39
-  nets, parallel devices merged), and its extraction keeps no names for the inner nets that the
-  decks probe and preset (tail, vgp, vgn, vb, vbq, vcasc, irefq).
-- The gates' gain of -Kvco is derived, not measured.
-- Slow, fast and the mismatch samples.
+- The drawn oscillator. The bench has not run on its extraction. On the merged extraction of
+  the layout of commit c5a6076 (``make layout``, ``make extract``), run through
+  ``build/h4/ambrate_noise_extracted.toml``, the fit's first band run finds no operating point,
+  because net a_n7750_1600# of the extraction has only capacitors on it. The extraction also
+  keeps no names for the inner nets that the decks probe and preset (tail, vgp, vgn, vb, vbq,
+  vcasc, irefq), so the layout needs labels on them first.
+- Slow and fast, which the row does not ask for.
 
 Running the bench
 -----------------

@@ -7,12 +7,12 @@ The first noise bench (`signoff sim build/noise/ambrate_noise.toml noise --corne
 The tail current's flicker is upconverted. The pair hands the tail's current to one side of the tank or the other, and the ISF has a large part that follows the amplitude (AM to PM through the varactors), so the two halves of the cycle add instead of cancelling. The weighted ISF mean gives -50 MHz/mA of pushing, and a pushing run by hand gave -71 MHz/mA (doc/noise.rst). Between 10 kHz and 100 kHz, 82 % of the tank's noise power at a switched bias point comes from the flicker of XM4 in the vco cell, the 2 um by 0.5 um reference device that XM14 mirrors 300 times, and most of the rest from XM1 and XM3 of the bias cell.
 
 ## Fix
-The tail mirror's gate (XM14) and the varactor bias (vbq) were each given 200 kOhm of rppd and 10 pF of cap_cmim, shorted by vco_fast while the sequencer is in BIAS and START (commit e9c65f8). The noise bench of commit 3387af9, which weights the tail's noise by the probe gain at 32 bias points and passes it by a pushing run's figure, gave on the schematic at typical (`signoff sim build/h4/ambrate_noise.toml noise --corner typical --samples 0`, estimates, doc/noise.rst):
+The tail mirror's gate (XM14) and the varactor bias (vbq) were each given 200 kOhm of rppd and 10 pF of cap_cmim, shorted by vco_fast while the sequencer is in BIAS and START (commit e9c65f8). The noise bench of commit 89c9aa2, which weights the tail's noise by the probe gain at 32 bias points and passes it by a pushing run's figure, gave on the schematic at typical (`signoff sim build/h4/ambrate_noise.toml noise --corner typical --samples 0`, estimates, doc/noise.rst):
 
-| Figure | Before the filter (aeb3cd9) | Filtered (3387af9) |
+| Figure | Before the filter (aeb3cd9) | Filtered (89c9aa2) |
 |---|---|---|
 | oscillator | 3.22 ps | 1.05 ps |
-| varactor bias, direct FM | 0.147 ps | 0.086 ps |
+| varactor bias, direct FM | 0.135 ps | 0.079 ps |
 | total without detector, dividers and output path | 3.24 ps | 1.09 ps |
 | free-running phase noise at 1 MHz | -83.0 dBc/Hz | -93.0 dBc/Hz |
 | pushing run, ISF's DC term | -69.3, -52.3 MHz/mA | -70.8, -51.2 MHz/mA |
