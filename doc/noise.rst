@@ -113,8 +113,7 @@ commit 89c9aa2, whose oscillator has the tail gate and the varactor bias filtere
 e9c65f8 on). The figures before the filter come from the same bench on the oscillator of commit
 aeb3cd9, run in a clean export of that commit with the bench's files of 89c9aa2 copied in,
 vco_fast taken out of the two oscillator decks and vbq out of the nodes that the gates' run
-raises (``--out build/signoff/h4_noise_prefilter``).
-Both are schematic runs at typical.
+raises (``--out build/signoff/h4_noise_prefilter``). Both are schematic runs at typical.
 
 .. list-table::
    :header-rows: 1
@@ -231,11 +230,11 @@ them.
 The filtered run's CPU of 298 s splits into 119 s for the fit, 91 s for the kicked transient,
 46 s for the pushing run, 19 s for the gates' run, 19 s for the 32 bias points and 2 s for the
 pump and filter deck. The bench of commit 3387af9, without the gates' run and with -Kvco as the
-gates' gain, took 243 s on the filtered oscillator and gave the same figures but 0.086 ps for the
-varactor bias. Its kicked transient took 79 s against 91 s here, so the machine's load moves the
-CPU figures by some 15 %. The
-phase noise by source is ``doc/plots/phase_noise_typical.png``, written by the filtered run
-into its folder and copied from there.
+gates' gain, took 243 s on the filtered oscillator and gave the same figures but 0.086 ps for
+the varactor bias. Its kicked transient took 79 s against 91 s here, so the machine's load
+moves the CPU figures by some 15 %. The phase noise by source is
+``doc/plots/phase_noise_typical.png``, written by the filtered run into its folder and copied
+from there.
 
 The oscillator's flicker
 ------------------------
