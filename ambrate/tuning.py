@@ -316,6 +316,7 @@ class Calibration:
     window_low: float      # lowest frequency at vctrl = 0.3 V
     window_high: float     # highest frequency at vctrl = vdd - 0.3 V
     reach_min: float       # least distance from a vmid frequency to its band's window ends
+    window_margin: float   # least distance by which the window's ends lie outside the calibrated range
 
 
 def calibration(bands, reach=CHECK_REACH):
@@ -346,11 +347,12 @@ def calibration(bands, reach=CHECK_REACH):
     middles = [points[code][1] for code in codes]
     overlaps = [(points[code + 1][1] + reach) - (points[code][1] - reach) for code in codes[:-1]]
     reaches = [min(middle - low, high - middle) for low, middle, high in points.values()]
-    return Calibration(cover_low=min(middles) - reach, cover_high=max(middles) + reach,
-                       overlap_min=min(overlaps),
-                       window_low=min(low for low, _, _ in points.values()),
-                       window_high=max(high for _, _, high in points.values()),
-                       reach_min=min(reaches))
+    cover_low, cover_high = min(middles) - reach, max(middles) + reach
+    window_low = min(low for low, _, _ in points.values())
+    window_high = max(high for _, _, high in points.values())
+    return Calibration(cover_low=cover_low, cover_high=cover_high, overlap_min=min(overlaps),
+                       window_low=window_low, window_high=window_high, reach_min=min(reaches),
+                       window_margin=min(cover_low - window_low, window_high - cover_high))
 
 
 def print_calibration(found):
@@ -361,6 +363,7 @@ def print_calibration(found):
     spicerun.figure("window_low_ghz", found.window_low / 1e9)
     spicerun.figure("window_high_ghz", found.window_high / 1e9)
     spicerun.figure("reach_min_mhz", found.reach_min / 1e6)
+    spicerun.figure("window_margin_mhz", found.window_margin / 1e6)
 
 
 def slopes(points, frequencies):
@@ -434,3 +437,93 @@ def bias_line(voltages, currents, at, vdd):
     conductance = -slope
     current = float(np.interp(at, voltages, currents))
     return current - (vdd - at) * conductance, 1 / conductance
+
+
+# START-UP PAIR
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 0.13u or 2meg."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise measure.MeasureError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+
+
+def subckt_instances(text, cell):
+    """{instance name: (nodes, model, parameters)} of the subcircuit instances in .subckt cell, names lowercased."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            inside, found = True, True
+        elif words[0] == ".ends" and inside:
+            inside = False
+        elif inside:
+            lines.append(line)
+    if not found:
+        raise measure.MeasureError(f"the netlist holds no .subckt {cell}")
+    instances = {}
+    for line in lines:
+        if not line.startswith("x"):
+            continue
+        words = line.replace(" = ", "=").split()
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if len(positional) < 2:
+            raise measure.MeasureError(f"instance line without nodes and model: {line}")
+        instances[words[0]] = (positional[:-1], positional[-1], parameters)
+    return instances
+
+
+def cross_pair(text, cell="vco", model="sg13_lv_nmos", drain="tankp", gate="tankn"):
+    """Instance name of the pair device whose drain is on drain and gate on gate, in .subckt cell.
+
+    Exactly one such device must exist, and exactly one partner with drain and gate
+    swapped, the same source and bulk, and the same length and total width (w times m).
+    A pair split over several instances, as an unmerged extraction gives, raises.
+    """
+    instances = subckt_instances(text, cell)
+
+    def matching(to_drain, to_gate):
+        return [name for name, (nodes, kind, _) in instances.items()
+                if kind == model and len(nodes) == 4 and nodes[0] == to_drain and nodes[1] == to_gate]
+
+    devices, partners = matching(drain, gate), matching(gate, drain)
+    if len(devices) != 1 or len(partners) != 1:
+        raise measure.MeasureError(f"{len(devices)} {model} from {drain} with gate {gate} and {len(partners)} "
+                                   f"the other way round in {cell}: the pair is not one device a side")
+    device, partner = devices[0], partners[0]
+
+    def size(name):
+        nodes, _, parameters = instances[name]
+        try:
+            width = spice_number(parameters["w"]) * spice_number(parameters.get("m", "1"))
+            return nodes[2:], width, spice_number(parameters["l"])
+        except KeyError as missing:
+            raise measure.MeasureError(f"{name} has no {missing}") from None
+
+    (terminals, width, length), (partner_terminals, partner_width, partner_length) = size(device), size(partner)
+    if terminals != partner_terminals:
+        raise measure.MeasureError(f"{device} and {partner} do not share source and bulk")
+    if not (width > 0 and length > 0 and math.isclose(width, partner_width, rel_tol=1e-3)
+            and math.isclose(length, partner_length, rel_tol=1e-3)):
+        raise measure.MeasureError(f"{device} and {partner} differ in size")
+    return device
+
+
+def pair_probe(name):
+    """Deck parameters that name the pair device for its @-probes: xm1 as the schematic names it, x1 as an extraction does."""
+    found = re.fullmatch(r"x(m?)(\d+)", name.lower())
+    if not found:
+        raise measure.MeasureError(f"the pair device {name} is named neither xmN nor xN, which the deck probes")
+    return {"pair": int(found.group(2)), "pair_schematic": int(bool(found.group(1)))}

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Band edges of the drawn oscillator at one corner, on the bias cell's output line."""
+"""Bands, gain and start-up gain of the drawn oscillator at one corner, on the bias cell's output line."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,7 @@ from ambrate import measure, plan, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 DECK = "vco_drawn.sp"
+STARTUP_DECK = "vco_drawn_startup.sp"
 # The bias cell is not drawn, so its schematic serves both the schematic and the extracted runs.
 BIAS = ["build/netlist/bias.spice"]
 STOP = 2.5e-9
@@ -22,6 +23,10 @@ IREF_SLACK = 0.1         # the line holds this far from IREF_AT
 # On signoff's flat extraction a point took about 70 s of one core, so the bands run four
 # to a deck run to stay well inside run_deck's time-out on any netlist.
 BANDS_PER_RUN = 4
+LOCK_OFFSET = 0.22       # lock lands within this of vmid after the band search
+KVCO_STEP = 0.03
+# The pair's two devices carry the whole tail between them.
+TAIL_SLACK = 0.02
 
 
 def main():
@@ -58,11 +63,48 @@ def main():
         figure(f"band{band:02d}_low_mhz", found[0] / 1e6)
         figure(f"band{band:02d}_mid_mhz", found[1] / 1e6)
         figure(f"band{band:02d}_high_mhz", found[2] / 1e6)
+    tuning.print_calibration(tuning.calibration(bands))
+
+    # GAIN AROUND VMID, BAND NEAREST THE TARGET
+    nearest = min(bands, key=lambda band: abs(bands[band][1] - plan.OSCILLATOR_HZ))
+    figure("nearest_band", nearest)
+    centres = (vmid - LOCK_OFFSET, vmid, vmid + LOCK_OFFSET)
+    points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
+    params.update({"band_from": nearest, "band_to": nearest, "npoints": len(points)})
+    params.update({f"point{index}": vctrl for index, vctrl in enumerate(points)})
+    folder = spicerun.run_deck(corner, DECK, "kvco", params=params, includes=BIAS)
+    frequencies = []
+    for index in range(len(points)):
+        wave = measure.read_wrdata(folder / f"band{nearest}_point{index}.txt", ["v(tankp)", "v(tankn)", "v(iref)"])
+        frequencies.append(tuning.oscillator_frequency(wave, SETTLE)[0])
+        nodes.append(float(np.mean(wave["v(iref)"][wave["time"] >= SETTLE])))
+    gains = [(frequencies[index + 1] - frequencies[index]) / (2 * KVCO_STEP) / 1e6 for index in (0, 2, 4)]
+    figure("kvco_low_mhz_per_v", gains[0])
+    figure("kvco_mid_mhz_per_v", gains[1])
+    figure("kvco_high_mhz_per_v", gains[2])
+    figure("kvco_min_mhz_per_v", measure.worst(gains, "min"))
     if max(abs(node - IREF_AT) for node in nodes) > IREF_SLACK:
         raise measure.MeasureError(f"iref sits at {min(nodes):.3f} to {max(nodes):.3f} V, off the bias line read at {IREF_AT} V")
     figure("iref_node_v", float(np.mean(nodes)))
 
-    tuning.print_calibration(tuning.calibration(bands))
+    # START-UP GAIN, WORST BAND AT THE LOW END OF VCTRL
+    # Devices of an extraction are numbered, not named, so the pair is found in the cell's
+    # netlist by its terminals and probed under the name found there.
+    pair = tuning.cross_pair(corner.netlist.read_text())
+    startup = {"code": 15, "vtune": low, "iref_at": IREF_AT, "iref_source": source, "iref_ohms": ohms,
+               "vmid_bias": vmid, **tuning.pair_probe(pair)}
+    folder = spicerun.run_deck(corner, STARTUP_DECK, "startup", params=startup, includes=BIAS)
+    small_signal = tuning.echoed(folder / "ngspice.log", ["startup_gain", "gm_ms", "loss_ms", "resonance_mhz",
+                                                          "tail_ma", "pair_ma"])
+    if abs(2 * small_signal["pair_ma"] / small_signal["tail_ma"] - 1) > TAIL_SLACK:
+        raise measure.MeasureError(f"{pair} carries {small_signal['pair_ma']:.3f} mA of a {small_signal['tail_ma']:.3f} mA "
+                                   "tail, so it is not one side of the pair")
+    figure("startup_gain", small_signal["startup_gain"])
+    figure("startup_gm_ms", small_signal["gm_ms"])
+    figure("startup_loss_ms", small_signal["loss_ms"])
+    figure("startup_tail_ma", small_signal["tail_ma"])
+    figure("startup_resonance_mhz", small_signal["resonance_mhz"])
+
     figure("cpu_s", spicerun.cpu_seconds())
 
 

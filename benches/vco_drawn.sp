@@ -4,8 +4,9 @@ Ambrate drawn oscillator with its coil, on the bias cell's output line, loaded b
 * DEFAULTS
 .param bias_only=0         $ 1 reads the bias cell's line and stops
 .param band_from=0 band_to=15
-.param npoints=3           $ vctrl points run in each band, point0 onwards
+.param npoints=3           $ vctrl points run in each band, point0 onwards, six at most
 .param point0=0.3 point1={vdd/2} point2={vdd-0.3}
+.param point3={vdd/2} point4={vdd/2} point5={vdd/2}
 .param stop=2.5n
 .param maxstep=4p
 .param kick=0.04           $ half the tank's starting difference
@@ -105,6 +106,9 @@ xdms8 ssw en 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 m=1
 .csparam point0={point0}
 .csparam point1={point1}
 .csparam point2={point2}
+.csparam point3={point3}
+.csparam point4={point4}
+.csparam point5={point5}
 .csparam sweep_from={iref_at-iref_step}
 .csparam sweep_to={iref_at+iref_step}
 .csparam sweep_step={iref_step}
@@ -118,10 +122,13 @@ if bias_only > 0.5
   wrdata bias.txt i(vprobe) v(vmid_bias)
   quit
 end
-let points = vector(3)
+let points = vector(6)
 let points[0] = point0
 let points[1] = point1
 let points[2] = point2
+let points[3] = point3
+let points[4] = point4
+let points[5] = point5
 let code = band_from
 while code <= band_to
   * BAND

@@ -19,6 +19,22 @@ def test_known_answer():
     assert found.window_low == pytest.approx(5.2e9 - 120e6 - 90e6, abs=1e3)
     assert found.window_high == pytest.approx(5.27e9, abs=1e3)
     assert found.reach_min == pytest.approx(70e6, abs=1e3)
+    assert found.window_margin == pytest.approx(12e6, abs=1e3)
+
+
+def test_window_margin_takes_the_nearer_end_in_either_order():
+    uneven = bands()
+    uneven[0] = (uneven[0][0], uneven[0][1], uneven[0][1] + 61e6)
+    uneven[3] = (uneven[3][1] - 100e6, uneven[3][1], uneven[3][2])
+    for order in (sorted(uneven), sorted(uneven, reverse=True)):
+        found = tuning.calibration({code: uneven[code] for code in order})
+        assert found.window_margin == pytest.approx(3e6, abs=1e3)
+
+
+def test_window_inside_the_calibrated_range_reads_negative():
+    short = bands()
+    short[3] = (short[3][1] - 50e6, short[3][1], short[3][2])
+    assert tuning.calibration(short).window_margin == pytest.approx(-8e6, abs=1e3)
 
 
 def test_reach_scales_the_range():
