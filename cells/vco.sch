@@ -17,7 +17,7 @@ C {devices/ipin.sym} -1200 -640 0 0 {name=p9 lab=band3}
 C {devices/ipin.sym} -1200 -620 0 0 {name=p10 lab=iref}
 C {devices/iopin.sym} -1200 -600 0 0 {name=p11 lab=tankp}
 C {devices/iopin.sym} -1200 -580 0 0 {name=p12 lab=tankn}
-T {cross-coupled pair, 334u/0.13u each} -200 -860 0 0 0.3 0.3 {}
+T {cross-coupled pair, 336u/0.13u each, 56 fingers of 6u} -200 -860 0 0 0.3 0.3 {}
 T {wider adds more tank capacitance than gm; width sets the band centre} -200 -830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -700 0 0 {name=M1 l=0.13u w=336u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -220 -700 0 0 {name=l1 lab=tankn}
@@ -127,13 +127,14 @@ C {sg13g2_pr/rppd.sym} 550 -460 0 0 {name=RB2 w=0.5e-6 l=96e-6 model=rppd body=v
 C {devices/lab_pin.sym} 550 -490 0 1 {name=l315 lab=vbq}
 C {devices/lab_pin.sym} 550 -430 0 1 {name=l316 lab=vgn}
 T {varactor gate bias, vmid plus one PMOS gate-source drop} 700 -1000 0 0 0.3 0.3 {}
+T {MP1 at 2.2u sets the C-V step so that the drawn band 15 reaches 58 MHz below vmid at fast} 700 -940 0 0 0.3 0.3 {}
 T {tracks the varactor threshold over process and temperature} 700 -970 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=MP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -900 0 0 {name=l317 lab=pbias}
 C {devices/lab_pin.sym} 820 -930 0 1 {name=l318 lab=vdd}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l319 lab=vb}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MP1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MP1 l=2u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l321 lab=vmid}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l322 lab=vb}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l323 lab=vss}
@@ -141,7 +142,7 @@ C {devices/lab_pin.sym} 820 -700 0 1 {name=l324 lab=vb}
 C {sg13g2_pr/cap_cmim.sym} 950 -600 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 950 -630 0 1 {name=l325 lab=vb}
 C {devices/lab_pin.sym} 950 -570 0 1 {name=l326 lab=vss}
-T {binary bank, LSB cap 3.92u square, switch 12u} -1000 0 0 0 0.3 0.3 {}
+T {binary bank, LSB cap 4.11u square, switch 12u} -1000 0 0 0 0.3 0.3 {}
 T {LSB keeps the step under 33 MHz at slow, the largest} -1000 60 0 0 0.3 0.3 {}
 T {switch terminals at vdd when off} -1000 30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 150 0 0 {name=MB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -154,10 +155,10 @@ C {devices/lab_pin.sym} -1020 270 0 0 {name=l205 lab=band0}
 C {devices/lab_pin.sym} -980 240 0 1 {name=l206 lab=band0_n}
 C {devices/lab_pin.sym} -980 300 0 1 {name=l207 lab=vss}
 C {devices/lab_pin.sym} -980 270 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -850 150 0 0 {name=C0 model=cap_cmim w=3.92e-6 l=3.92e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -850 150 0 0 {name=C0 model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -850 120 0 1 {name=l209 lab=tankp}
 C {devices/lab_pin.sym} -850 180 0 1 {name=l210 lab=bank0p}
-C {sg13g2_pr/cap_cmim.sym} -700 150 0 0 {name=C1 model=cap_cmim w=3.92e-6 l=3.92e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -700 150 0 0 {name=C1 model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 120 0 1 {name=l211 lab=tankn}
 C {devices/lab_pin.sym} -700 180 0 1 {name=l212 lab=bank0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -850 300 0 0 {name=MB2 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -181,10 +182,10 @@ C {devices/lab_pin.sym} -570 270 0 0 {name=l225 lab=band1}
 C {devices/lab_pin.sym} -530 240 0 1 {name=l226 lab=band1_n}
 C {devices/lab_pin.sym} -530 300 0 1 {name=l227 lab=vss}
 C {devices/lab_pin.sym} -530 270 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 150 0 0 {name=C2 model=cap_cmim w=3.92e-6 l=3.92e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 150 0 0 {name=C2 model=cap_cmim w=4.11e-6 l=4.11e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} -400 120 0 1 {name=l229 lab=tankp}
 C {devices/lab_pin.sym} -400 180 0 1 {name=l230 lab=bank1p}
-C {sg13g2_pr/cap_cmim.sym} -250 150 0 0 {name=C3 model=cap_cmim w=3.92e-6 l=3.92e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -250 150 0 0 {name=C3 model=cap_cmim w=4.11e-6 l=4.11e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} -250 120 0 1 {name=l231 lab=tankn}
 C {devices/lab_pin.sym} -250 180 0 1 {name=l232 lab=bank1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MB6 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -208,10 +209,10 @@ C {devices/lab_pin.sym} -120 270 0 0 {name=l245 lab=band2}
 C {devices/lab_pin.sym} -80 240 0 1 {name=l246 lab=band2_n}
 C {devices/lab_pin.sym} -80 300 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} -80 270 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 50 150 0 0 {name=C4 model=cap_cmim w=3.92e-6 l=3.92e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 50 150 0 0 {name=C4 model=cap_cmim w=4.11e-6 l=4.11e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 50 120 0 1 {name=l249 lab=tankp}
 C {devices/lab_pin.sym} 50 180 0 1 {name=l250 lab=bank2p}
-C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C5 model=cap_cmim w=3.92e-6 l=3.92e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 150 0 0 {name=C5 model=cap_cmim w=4.11e-6 l=4.11e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 120 0 1 {name=l251 lab=tankn}
 C {devices/lab_pin.sym} 200 180 0 1 {name=l252 lab=bank2n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 50 300 0 0 {name=MB10 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -235,10 +236,10 @@ C {devices/lab_pin.sym} 330 270 0 0 {name=l265 lab=band3}
 C {devices/lab_pin.sym} 370 240 0 1 {name=l266 lab=band3_n}
 C {devices/lab_pin.sym} 370 300 0 1 {name=l267 lab=vss}
 C {devices/lab_pin.sym} 370 270 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C6 model=cap_cmim w=3.92e-6 l=3.92e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 150 0 0 {name=C6 model=cap_cmim w=4.11e-6 l=4.11e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 120 0 1 {name=l269 lab=tankp}
 C {devices/lab_pin.sym} 500 180 0 1 {name=l270 lab=bank3p}
-C {sg13g2_pr/cap_cmim.sym} 650 150 0 0 {name=C7 model=cap_cmim w=3.92e-6 l=3.92e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 150 0 0 {name=C7 model=cap_cmim w=4.11e-6 l=4.11e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 650 120 0 1 {name=l271 lab=tankn}
 C {devices/lab_pin.sym} 650 180 0 1 {name=l272 lab=bank3n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=MB14 l=0.13u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -326,7 +327,7 @@ C {devices/lab_pin.sym} 1380 40 0 0 {name=l505 lab=vco_fast_n}
 C {devices/lab_pin.sym} 1420 10 0 1 {name=l506 lab=vbup}
 C {devices/lab_pin.sym} 1420 70 0 1 {name=l507 lab=vb}
 C {devices/lab_pin.sym} 1420 40 0 1 {name=l508 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 180 0 0 {name=MP5 l=2u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 180 0 0 {name=MP5 l=2u w=2.2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 180 0 0 {name=l509 lab=vmid}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l510 lab=vb}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l511 lab=vbdn}

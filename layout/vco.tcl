@@ -5,7 +5,7 @@ box values 0 0 0 0
 # SIZES
 set pair_width 6            ;# finger width of XM1 and XM2
 set pair_fingers 56         ;# fingers of each
-set bank_unit 3.92          ;# side of one bank MIM
+set bank_unit 4.11          ;# side of one bank MIM
 set bank_units {1 2 4 8}    ;# units a side for bits 0 to 3
 
 # DRAWING HELPERS
@@ -415,7 +415,7 @@ foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail irefq vbq vco_f
     incr k
 }
 
-single sg13_lv_pmos 1 2 -50 $row_y {vss vmid vb vb}
+single sg13_lv_pmos 2.2 2 -50 $row_y {vss vmid vb vb}
 single sg13_lv_nmos 1 0.13 -44 $row_y {iref vmid xref vss}
 single sg13_lv_nmos 2 0.5 -38 $row_y {iref vcasc xref vss}
 single sg13_lv_nmos 2 0.5 -32 $row_y {xref iref vss vss}
@@ -734,7 +734,7 @@ for {set k 0} {$k < 8} {incr k} {
 }
 single sg13_lv_pmos 2 0.13 -23 $drive_y {vbup vco_fast_n.low vb.low vdd.low}
 for {set k 0} {$k < 8} {incr k} {
-    single sg13_lv_pmos 1 2 [expr {-14+5.5*$k}] $drive_y {vb.low vmid.low vbdn vb.low}
+    single sg13_lv_pmos 2.2 2 [expr {-14+5.5*$k}] $drive_y {vb.low vmid.low vbdn vb.low}
 }
 single sg13_lv_nmos 2 0.13 32 $drive_y {vbdn vco_fast.low vss.low vss.low}
 foreach {net x} {vss -73.5 vdd -72.0 pbias -70.5 vmid 70.5 vb 72.0 vco_fast 73.5 vco_fast_n 67.0} {

@@ -3,12 +3,12 @@
 .subckt coil tankp tankn ct
 
 * SERIES BRANCHES
-* 1.2 nH differential as two uncoupled 0.6 nH halves. Each half has Q 10 at
-* 4.98 GHz, so R = 2 pi f L / Q = 1.88 ohm.
-lhalfp ct nodep 0.6n
-rhalfp nodep tankp 1.88
-lhalfn ct noden 0.6n
-rhalfn noden tankn 1.88
+* 1.105 nH differential as two uncoupled 0.5525 nH halves. Each half has Q 10 at
+* 4.98 GHz, so R = 2 pi f L / Q = 1.73 ohm.
+lhalfp ct nodep 0.5525n
+rhalfp nodep tankp 1.73
+lhalfn ct noden 0.5525n
+rhalfn noden tankn 1.73
 
 * SUBSTRATE SHUNT
 * Oxide capacitance of each winding end in series with the substrate resistance.
