@@ -1,12 +1,15 @@
 Design review
 =============
 
-Four reviews have read the design. Two read the plan before any circuit was drawn: the
+Six reviews have read the design. Two read the plan before any circuit was drawn: the
 first (Design review of the architecture, section Findings) gave R1 to R8, and a second
 reading of the plan and the specification gave C1 to C5. Neither simulated anything. A
 third read the first loop that landed, its netlists, benches and measurement code, with
 short block runs at one corner each, and gave R9 to R16. A fourth read the plan as
-changed after those, by arithmetic only, and gave R17 to R20. The table keeps each
+changed after those, by arithmetic only, and gave R17 to R20. A fifth read the landed loop,
+logic and model and the oscillator's first drawing as netlists, decks and waveforms, with
+short block benches at one corner each, and gave R21 to R33 and R39. A sixth read the plan
+as changed after those, by arithmetic only, and gave R34 to R38. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it. Where that test
 does not exist yet it says so, and the item stands in ``signoff/pending``.
 
@@ -176,6 +179,143 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - Presets in place of settling, fewer fit points, long sweeps as make targets.
      - The README's CPU seconds for each bench. CI on commit 32b3980 spent 3.1 hours of
        CPU, within the 3.5, above the 2.5 aimed at (listed).
+   * - R21
+     - The pump offset row drives ref and fb with the same 40 ps edge and reads cycles 3 to
+       6, so it reads 8 to 18 ps where the loop settles at -17.3 ps, with under 1 ps left
+       at a lock point 0.22 V from vmid.
+     - major
+     - Matched input buffers in pfd, the offset deck on the settling run's drive read after
+       12 cycles at vmid and vmid +- 0.22 V, and a project row on its difference from the
+       settling run.
+     - Not built yet (listed).
+   * - R22
+     - The oscillator's tail mirror gate sits on XM4's diode node, whose flicker gives 2.30
+       of the 2.32 ps jitter estimate. The noise bench read the tail by its sign alone,
+       left out the varactor bias's FM, and its ISF implies -48 MHz/mA of pushing against
+       -71 MHz/mA from a pushing run.
+     - major
+     - 200 kOhm of rppd and 10 pF of cap_cmim on XM14's gate and on the varactor bias, each
+       resistor shorted by vco_fast in BIAS and START, with an eight-times copy of the vb
+       drive that charges the filter while vco_fast is high. The noise bench weights the
+       tail by its probe gain at 32 bias points, adds the varactor bias's FM and prints the
+       pushing run beside the ISF's DC term.
+     - The noise bench at typical on the filtered schematic, through a trial configuration
+       outside CI on commit 89c9aa2: 1.09 ps rms without the detector, dividers and output
+       path, 1.05 ps of it from the oscillator against 3.22 ps before the filter, and
+       pushing of -70.8 MHz/mA from the run against -51.2 MHz/mA from the ISF
+       (``doc/noise.rst``). Row cold_start from the model bench at every corner with
+       vco_fast. The jitter row stays listed until the bench is complete.
+   * - R23
+     - The drawn pair puts about 250 fF on each tank node, and the drawn bands run 11 %
+       low.
+     - blocker
+     - The pair redrawn as 56 fingers of 6 um with its drains taken up above the device,
+       the varactors beside the coupling capacitors, and the tank re-centred on the
+       extraction with a 1.105 nH coil, bank units of 4.11 um and a lower varactor bias.
+     - ``signoff/ambrate_vco.toml`` in CI: DRC, LVS and the drawn rows on the merged
+       extraction. 100.5 fF of wiring per tank node against 271 fF, and a calibrated range
+       of 4.865 to 5.083 GHz over the corners on commit 642d1ac (``doc/layout.rst``).
+       drawn_kvco_lock misses at typical and fast (listed).
+   * - R24
+     - The band rows read each band between vctrl 0.3 V and vdd - 0.3 V, where CHECK accepts
+       a band only within 58 MHz of its frequency at vmid. On the slow fit the calibrated
+       range starts at 4913 MHz.
+     - major
+     - The band rows read f(band, vmid) +- 58 MHz, and the window's ends are figures of their
+       own that must lie outside that range.
+     - Rows band_cover_low, band_cover_high, band_overlap and the project row band_window
+       from the vco bench at every corner, and the same reading of the drawn oscillator by
+       the drawn bench on its extraction, both in CI.
+   * - R25
+     - During a relock, lock is high for up to 122 us on a loop that is out of reach.
+     - major
+     - A window comparator on vctrl in cp, and lock needs vctrl inside the window.
+     - Not built yet (listed).
+   * - R26
+     - One re-search in the part's life ends in FAIL at the next drift.
+     - major
+     - The re-search returns after 2^16 cycles in LOCKED.
+     - Not built yet (listed).
+   * - R27
+     - The tap buffer drops pulses at slow transistors, 1.14 V and -40 C.
+     - blocker
+     - Starving currents drawn from the bias cell, and a row at slow and -40 C.
+     - Not built yet (listed as crossing_tapbuf_slow_cold).
+   * - R28
+     - The duty rows are read with the fine trim at a stored value that the part never
+       sits at after a rate change.
+     - major
+     - Duty read with the trim held at its restart level, four times W L on the mux's and
+       driver's gates, and a slicer-sensed trim of +- 4 %.
+     - Not built yet (listed).
+   * - R29
+     - No bench starts the output path from reset.
+     - major
+     - Nominal buffer runs from the reset state, which must deliver the rate within the
+       rate change's wait, and state files written again from DC.
+     - Not built yet (listed).
+   * - R30
+     - Kvco, power, the 32-count part of lock and the correction's filter charge have no
+       test, and each can be broken with every test passing.
+     - major
+     - These measurements move into ``ambrate/`` with known-answer tests.
+     - Not built yet (listed).
+   * - R31
+     - The logic bench runs on case fits that predate the oscillator's enable start.
+     - major
+     - The fits written again from the present cells, each with a digest of the netlists it
+       was fitted on, checked by the logic bench.
+     - Not built yet (listed).
+   * - R32
+     - The model's runt check cannot fail, since its taps are exactly 50 % with no mux
+       delay.
+     - minor
+     - The model takes the taps' duty and the mux's delays from the buffer and rate benches.
+     - Not built yet (listed).
+   * - R33
+     - The loop fit leaves the varactors' 0.9 to 1.26 pF off vctrl.
+     - minor
+     - fit_filter.sp and settle.sp load vctrl with the oscillator's varactor branch.
+     - Not built yet (listed).
+   * - R34
+     - A loop that has drifted but still holds lock stays in ACQUIRE for good once vwin
+       drops.
+     - major
+     - vwin's thresholds at 0.28 V and vdd - 0.28 V within 10 mV, and vwin low at the end of
+       ACQUIRE counts as a failed relock.
+     - Not built yet (listed).
+   * - R35
+     - Reference dropouts use up the re-search and put a healthy part into FAIL.
+     - major
+     - Only a loss raised by the count, the slip or vwin counts towards a failed relock.
+     - Not built yet (listed).
+   * - R36
+     - The fine trim winds up in the low gap of a rate switch.
+     - major
+     - The trim is held at its restart level from step 1 until step 2's wait ends.
+     - Not built yet (listed).
+   * - R37
+     - The CPU budget did not close once the layout, noise, rate, flow and bring-up benches
+       come in.
+     - major
+     - Runs from reset replace the nominal buffer runs, the rate bench simulates step 2
+       alone, and Kvco is measured once for the band and spur rows.
+     - The README's CPU seconds for each bench. The rest of the fix is not built yet
+       (listed as ci_cpu_aim).
+   * - R38
+     - Four times W L on a gate can double its duty error where its driver is not scaled.
+     - moderate
+     - Each enlarged gate's driver is scaled with it, confirmed on 30 slow samples.
+     - Not built yet (listed).
+   * - R39
+     - signoff's flat extraction of the drawn oscillator has one device a finger and
+       simulated a band point 18 times slower than the schematic.
+     - blocker for CI
+     - ``make extract`` writes the drawing with parallel fingers merged, and the drawn
+       configuration names it with ``extracted``.
+     - The drawn bench at every corner in CI on the merged extraction, at about 1.2
+       times its CPU on the schematic. One band point took 2.65 s merged, 2.47 s on the
+       schematic and 36.95 s on signoff's flat extraction (``doc/layout.rst``).
    * - C1
      - After one recovered slip the alarm can never be cleared, and lock stays high while
        the loop slips or the reference is lost.

@@ -210,7 +210,7 @@ row drawn_band_cover_high needs at least 5.05 GHz at every corner. On the first 
 highest band edge read 4.739, 4.834 and 4.635 GHz at typical, slow and fast against 5.347,
 5.526 and 5.168 GHz on the schematic, from ``signoff run build/layout/ambrate_vco_bench.toml -j 3 --out
 build/signoff/h10_vco`` with the tree at commit 892eb2b (doc/failures/layout-vco-bands-low.md
-has the run's history). The bench has not been run on this drawing.
+has the run's history). The figures of this drawing follow.
 
 Merged extraction and simulation cost
 -------------------------------------
@@ -297,11 +297,93 @@ vmid is under 58 MHz in bands 5 to 15 (down to 50.6 MHz), while every band reach
 77 MHz above vmid. The bank has to be re-centred on the extraction, and the tuning curve is
 lopsided about vmid.
 
+Re-centring on the extraction
+-----------------------------
+
+The bands are read as the logic calibrates to them, so drawn_band_cover_high needs band 0 at
+vmid at 4992 MHz or above at every corner, and band_cover_low needs band 15 at vmid at
+4958 MHz or below. With the 1.2 nH coil the extraction of this drawing gave band 0 at
+4929 MHz at typical and 4815 MHz at fast, and band 15 at 4752 MHz at slow, so the whole
+range sat about 4 % low while its span had room to spare. We re-centred the tank in three
+changes, each tried first on a copy of the extracted netlist:
+
+- The coil went from 1.2 to 1.105 nH, with its resistance scaled to keep Q 10. That raises
+  every band by about 4 % and leaves the start-up gain above 3 at slow.
+- The bank's unit grew from 3.92 to 4.11 um (10 % more area), which widens the span so that
+  band 15 at slow falls well below 4958 MHz.
+- MP1 and MP5 went from 1 to 2.2 um wide. That lowers vb and moves the varactors' C-V step
+  towards vmid, so that band 15 reaches 58 MHz below vmid at fast and the window's low end
+  lies outside the calibrated range (doc/failures/vco-drawn-kvco.md).
+
+The drawn bench also reads Kvco in the band nearest 4976.64 MHz at vmid and vmid +- 0.22 V,
+each from points 0.03 V either side, and the start-up gain at code 15 and vctrl 0.3 V from the
+AC admittance across the tank (``benches/vco_drawn_startup.sp``). The extraction numbers its
+devices, so the pair device is found in the cell's netlist by its drain on tankp and its gate
+on tankn, its partner and its size, and its gm is probed under that name. On the tree of commit
+642d1ac, after ``make layout`` and ``make extract``, ``signoff sim signoff/ambrate_vco.toml
+vco_drawn --corner C --samples 0`` gave on the merged extraction:
+
+==============================  =================  =================  =================
+Figure                          Typical            Slow               Fast
+==============================  =================  =================  =================
+``cover_low_ghz``               4.798              4.865              4.725
+``cover_high_ghz``              5.201              5.318              5.083
+``overlap_min_mhz``             92.4               88.2               97.1
+``window_low_ghz``              4.793              4.856              4.724
+``window_high_ghz``             5.227              5.339              5.113
+``window_margin_mhz``           5.00               8.81               1.09
+``reach_min_mhz``               63.0               66.8               59.1
+``nearest_band``                8                  12                 3
+``kvco_low_mhz_per_v``          205.8              227.0              184.8
+``kvco_mid_mhz_per_v``          226.7              278.9              230.6
+``kvco_high_mhz_per_v``         273.1              260.7              273.2
+``startup_gain``                3.97               3.24               4.77
+``startup_tail_ma``             6.04               5.12               7.11
+``cpu_s``                       148.3              127.7              152.8
+==============================  =================  =================  =================
+
+Every drawn band row is met at every corner: the calibrated range runs from 4.865 GHz at slow
+to 5.083 GHz at fast, 35 and 33 MHz beyond 4.90 and 5.05 GHz. drawn_kvco_lock misses at
+typical and fast at vmid - 0.22 V, where the varactors are close to full inversion, and stands
+in ``signoff/pending`` (doc/failures/vco-drawn-kvco.md). A 6 ns run of the typical gain points
+by hand kept kvco_low at 204 to 205 MHz/V but moved kvco_mid from 227 to 250 MHz/V, because
+each point settles 3 to 4 MHz lower after 2.5 ns, so the 2.5 ns reading is a little
+pessimistic in the middle of the range.
+
+The same bench on the schematic (``--schematic``) took 123.9 s of CPU at typical, so the
+merged extraction costs about 1.2 times the schematic. Its bands are not comparable with the
+table, because the drawn deck carries no estimated wire load.
+
+The schematic's estimated tank load (``spice/wires/vco.spice``) now comes from this
+extraction: 165 fF from each tank node to vss and 12 fF between them, set so that band 0 at
+vmid on the schematic matches the extraction at typical. About 56 fF of the differential
+total is wiring, and the rest is what the drawn pair, bank and varactors add over the
+schematic's own junction estimates. The vco bench of ``signoff/ambrate.toml`` on that schematic
+read, with ``--out build/signoff/lead_v3_C``:
+
+==============================  =================  =================  =================
+Figure                          Typical            Slow               Fast
+==============================  =================  =================  =================
+``cover_low_ghz``               4.771              4.863              4.671
+``cover_high_ghz``              5.253              5.409              5.095
+``overlap_min_mhz``             88.9               83.7               93.8
+``window_margin_mhz``           28.9               27.8               24.0
+``kvco_min_mhz_per_v``          241.4              259.2              267.6
+``startup_gain``                3.80               3.13               4.53
+``cpu_s``                       254.2              229.2              254.8
+==============================  =================  =================  =================
+
+The schematic keeps more of the bank's and the varactors' swing than the extraction, because
+its estimated load sits on the tank nodes alone and not on the bank's plates or the varactor
+gates. Its band 0 at fast and band 15 at slow, which set the two rows, agree with the
+extraction within 12 and 2 MHz.
+
 Not done
 --------
 
-- The drawn oscillator's bands, Kvco and start-up on the extraction of this drawing, and the
-  bank's re-centring that they will call for.
+- The varactor bias centred on the extraction, so that drawn_kvco_lock holds at vmid - 0.22 V.
+- Labels on the inner nets (tail, vgp, vgn, vb, vbq, vcasc, irefq) and the ten floating
+  metal pieces beside the rppd resistors tied, so that every bench can read the extraction.
 - signoff's own flat extraction still has one device a finger (865 sg13_lv_nmos, of which the
   pair now has 112 and the tail 600). The benches read the merged one.
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
