@@ -184,13 +184,25 @@ def tanh_gain(rise, frequency):
 
 
 def count_ratio(wave, node, vdd, settle):
-    """Oscillator cycles for each period of a divider node, over whole periods after settle."""
+    """Oscillator cycles in each whole period of a divider node after settle.
+
+    Each count is the divider's period over the oscillator's own period inside it, rounded.
+    Counting tank edges between the divider's edges reads 3 or 5 whenever the divider's delay
+    puts its edge within a step's error of a tank edge, while a swallowed or extra cycle
+    still moves the period by a whole oscillator period.
+    """
     oscillator = measure.crossings(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], 0.0, "rise")
     divided = measure.crossings(wave["time"], wave[f"v({node})"], vdd / 2, "rise")
     divided = divided[divided > settle]
     if len(divided) < 2:
         raise measure.MeasureError(f"{node} gave fewer than two edges")
-    return [measure.count_between(oscillator, start, stop) for start, stop in zip(divided[:-1], divided[1:])]
+    counts = []
+    for start, stop in zip(divided[:-1], divided[1:]):
+        inside = oscillator[(oscillator >= start) & (oscillator < stop)]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"fewer than two oscillator cycles in the {node} period from {start * 1e9:.3f} ns")
+        counts.append(int(round((stop - start) / np.mean(np.diff(inside)))))
+    return counts
 
 
 # RUNS

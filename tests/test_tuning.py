@@ -69,6 +69,30 @@ def test_count_ratio_of_a_divide_by_four():
     assert set(tuning.count_ratio(wave, "div4", 1.2, 0.5e-9)) == {2}
 
 
+def divider(time, starts, high):
+    """Divider output with edges 2 ps wide, rising at starts and high for the given time."""
+    edge = lambda at: 0.5 * (1 + np.tanh((time - at[:, None]) / 1e-12))
+    return 1.2 * np.sum(edge(np.asarray(starts)) - edge(np.asarray(starts) + high), axis=0)
+
+
+def test_count_ratio_holds_when_the_divider_edge_meets_a_tank_edge():
+    wave = tank(TARGET, 1.0)
+    period = 1 / TARGET
+    # The first period starts just before a tank edge and ends just after one, as a divider
+    # whose delay is a whole number of cycles leaves it with a step's error.
+    starts = np.array([1.0, 5.0, 9.0, 13.0]) * period + np.array([-0.5e-12, 0.5e-12, 0.5e-12, 0.5e-12])
+    wave["v(div4)"] = divider(wave["time"], starts, 2 * period)
+    assert tuning.count_ratio(wave, "div4", 1.2, 0.5 * period) == [4, 4, 4]
+
+
+def test_count_ratio_sees_a_swallowed_and_an_extra_cycle():
+    wave = tank(TARGET, 1.0)
+    time = wave["time"]
+    period = 1 / TARGET
+    wave["v(div4)"] = divider(time, np.array([1.3, 5.3, 8.3, 13.3]) * period, 1.5 * period)
+    assert tuning.count_ratio(wave, "div4", 1.2, 0.5 * period) == [4, 3, 5]
+
+
 def test_count_ratio_of_a_stopped_divider_fails():
     wave = tank(TARGET, 1.0)
     wave["v(div4)"] = np.full(wave["time"].shape, 1.2)
