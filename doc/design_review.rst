@@ -177,8 +177,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - The plan's CPU estimates were low by about 40 %.
      - major
      - Presets in place of settling, fewer fit points, long sweeps as make targets.
-     - The README's CPU seconds for each bench. CI on commit 32b3980 spent 3.1 hours of
-       CPU, within the 3.5, above the 2.5 aimed at (listed).
+     - The README's CPU seconds for each bench. CI on commit 3e07246 spent about 5,700 s
+       (1.6 hours) of CPU, within the 2.5 hours aimed at.
    * - R21
      - The pump offset row drives ref and fb with the same 40 ps edge and reads cycles 3 to
        6, so it reads 8 to 18 ps where the loop settles at -17.3 ps, with under 1 ps left
@@ -300,8 +300,9 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Runs from reset replace the nominal buffer runs, the rate bench simulates step 2
        alone, and Kvco is measured once for the band and spur rows.
-     - The README's CPU seconds for each bench. The rest of the fix is not built yet
-       (listed as ci_cpu_aim).
+     - The README's CPU seconds for each bench: about 5,700 s in CI on commit 3e07246. The
+       runs from reset, the rate bench's step-2 form and the shared Kvco are not built yet
+       (listed as output_reset_start and rate_bench).
    * - R38
      - Four times W L on a gate can double its duty error where its driver is not scaled.
      - moderate

@@ -352,7 +352,10 @@ pessimistic in the middle of the range.
 
 The same bench on the schematic (``--schematic``) took 123.9 s of CPU at typical, so the
 merged extraction costs about 1.2 times the schematic. Its bands are not comparable with the
-table, because the drawn deck carries no estimated wire load.
+table, because the drawn deck carries no estimated wire load. In CI on commit 3e07246 the
+drawn bench on the merged extraction took 111.6, 98.7 and 115.8 s at typical, slow and fast,
+and ``--schematic --out build/signoff/lead_ds_C`` on the same tree afterwards took 93.1,
+87.5 and 90.0 s, ratios of 1.20, 1.13 and 1.29.
 
 The schematic's estimated tank load (``spice/wires/vco.spice``) now comes from this
 extraction: 165 fF from each tank node to vss and 12 fF between them, set so that band 0 at

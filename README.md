@@ -6,7 +6,7 @@ Ambrate is a multirate transmit clock PLL for the forwarded clock of a die-to-di
 ref_clk 155.52 MHz ─┬────────────────────► pfd ─► cp ─► lpf ─┬─ vctrl
                     │      ext_clk ──────►  ▲ (bypass)        │
                     └─► tspc ÷2 ÷2 ─► clk_log 38.88 MHz       ▼
-                                        │        coil ═ vco 4976.64 MHz ◄─ band[3:0]
+                                        │        coil ═ vco 4976.64 MHz ◄─ band[3:0]   (vco: drawn)
                                         ▼                     │
                                       logic                cml_div2 ─► tspc ÷2 ─┬─► tspc ÷2 ─┬─► tspc ÷2 ─► tspc ÷2 ─┬─► fb
                                         ▲                                   1244.16      622.08                   155.52
@@ -17,70 +17,82 @@ ref_clk 155.52 MHz ─┬──────────────────�
                                                                                  outbuf ─► clk_out (1 pF pad)
 ```
 
-Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core and bank are drawn in Magic (`make layout`, doc/layout.rst), with no DRC error and an LVS match in a trial configuration that CI does not run yet. On its extraction the bands run 10 to 12 % lower and miss the drawn row (doc/layout.rst), and no CI bench reads the layout yet. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
+Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core, its bias filters and its bank are the one drawn block (marked in the diagram). `make layout` draws it in Magic and `make extract` writes its extraction with parallel fingers merged, both run by CI, and its own configuration `signoff/ambrate_vco.toml` signs off DRC, LVS and the drawn bands on that extraction (doc/layout.rst). The other configuration still simulates the oscillator's schematic, with a tank load taken from the extraction. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
+
+![oscillator layout](doc/plots/vco_layout.png)
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit 32b3980 in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. No figure comes from an extracted layout yet. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI. Those figures come from the same command on commit 078af6f, whose buffer runs took a hundredth of the period as their largest step (now a fiftieth at the two fast rates, which moved the typical samples by 0.03 % or less).
+Every figure below comes from `.ci/run` on commit 3e07246 in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. The oscillator's estimated tank load now comes from its merged extraction (doc/layout.rst), and the rows marked extracted come from `signoff/ambrate_vco.toml` on that extraction. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 4.90 GHz | 4.772 | 4.871 | 4.670 | schematic, vco bench | met |
-| band_cover_high | at least 5.05 GHz | 5.314 | 5.482 | 5.148 | schematic, vco bench | met |
-| band_overlap | at least 1 MHz | 152.8 | 154.7 | 152.3 | schematic, vco bench | met |
-| loop_bandwidth | 1.5 to 4 MHz | 2.66 | 2.83 | 2.49 | model, model bench | met |
-| loop_peaking | at most 2 dB | 1.11 | 0.93 | 1.34 | model, model bench | met |
-| cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model) | met |
-| jitter | at most 1.5 ps rms, estimate | 2.32, without the detector, dividers and output path | | | estimate, schematic, noise bench through a trial configuration outside CI on commit bfff444 (doc/noise.rst) | missed: the oscillator's tail reference flicker gives 2.30 ps (listed) |
-| jitter_stretch | at most 1.2 ps rms, estimate | 2.32, as above | | | estimate, same run | missed (stretch row, gates nothing); not in CI yet |
-| ref_spur | at most -40 dBc | -66.6 | -61.6 | -67.2 | schematic, spur bench with the measured Kvco | met |
-| power_1244 | at most 36 mW | 13.05 | | | schematic, power bench | met |
-| power_saving_155 | at least 1.5 mW | 2.77 (155.52 MHz mode 10.27 mW; 622.08 MHz mode 11.33 mW in `make power-rates` on the cells of commit eeca1f2) | | | schematic, power bench | met |
+| band_cover_low | at most 4.90 GHz | 4.771 | 4.863 | 4.671 | schematic, vco bench, lowest f(band, vmid) - 58 MHz | met |
+| band_cover_high | at least 5.05 GHz | 5.253 | 5.409 | 5.095 | schematic, vco bench, highest f(band, vmid) + 58 MHz | met |
+| band_overlap | at least 1 MHz | 88.9 | 83.7 | 93.8 | schematic, vco bench, on the same reading | met |
+| drawn_band_cover_high | at least 5.05 GHz | 5.201 | 5.318 | 5.083 | extracted, drawn bench | met |
+| loop_bandwidth | 1.5 to 4 MHz | 2.53 | 2.67 | 2.45 | model, model bench | met |
+| loop_peaking | at most 2 dB | 1.14 | 0.96 | 1.36 | model, model bench | met |
+| cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model, vco_fast through BIAS and START) | met |
+| jitter | at most 1.5 ps rms, estimate | 1.09, without the detector, dividers and output path | | | estimate, schematic, noise bench through a trial configuration outside CI on commit 89c9aa2 (doc/noise.rst) | open: the bench is not complete and not in CI (listed) |
+| jitter_stretch | at most 1.2 ps rms, estimate | 1.09, as above; about 1.26 with the budgets of the missing blocks | | | estimate, same run | stretch row, gates nothing; not in CI yet |
+| ref_spur | at most -40 dBc | -67.6 | -62.9 | -67.9 | schematic, spur bench with the measured Kvco | met |
+| power_1244 | at most 36 mW | 13.03 | | | schematic, power bench | met |
+| power_saving_155 | at least 1.5 mW | 2.77 | | | schematic, power bench | met |
 | duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 by hand, 30 samples (nominal 49.71) | 48.64 by hand, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
 | duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.00) | schematic, buffer bench | met |
-| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.24 ps, correction 1.30 | | | schematic, two-run form | met |
-| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.6 ps, spread 0.28 ps, correction 1.58 | 1: offset -17.0 ps, spread 0.21 ps, correction 1.13 | schematic, two-run form | met |
-| model_agreement | at most 20 % | 7.6 (offset difference 6.5 ps) | 13.7 (-1.8 ps) | 15.2 (9.8 ps) | model against the settling run | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -17.4 ps, spread 0.28 ps, correction 1.34 | | | schematic, two-run form | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.6 ps, spread 0.28 ps, correction 1.43 | 1: offset -17.3 ps, spread 0.20 ps, correction 1.22 | schematic, two-run form | met |
+| model_agreement | at most 20 % | 6.9 (offset difference 6.6 ps) | 11.4 (-2.1 ps) | 14.7 (10.3 ps) | model against the settling run | met |
 | logic_bench | 0 failures | 0 of 18 cases | | | logic around the model, on the typical and slow fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
 | bringup_cases | 0 failures | none | | | model | pending: bring-up code not built |
 | pump_offset (project) | at most 20 ps | 8.2 | 17.5 | 16.6 | schematic, spur bench | met |
-| kvco_lock (project) | at least 215 MHz/V | 289.4 | 308.3 | 265.0 | schematic, vco bench | met |
-| vco_startup_gain (project) | at least 3 | 3.97 | 3.29 | 4.72 | schematic, vco bench | met |
+| kvco_lock (project) | at least 215 MHz/V | 241.4 | 259.2 | 267.6 | schematic, vco bench | met |
+| band_window (project) | at least 0 MHz | 28.9 | 27.8 | 24.0 | schematic, vco bench: the window's ends outside the calibrated range | met |
+| vco_startup_gain (project) | at least 3 | 3.80 | 3.13 | 4.53 | schematic, vco bench | met |
 | divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | schematic, vco bench | met |
+| drawn_band_cover_low (project) | at most 4.90 GHz | 4.798 | 4.865 | 4.725 | extracted, drawn bench | met |
+| drawn_band_overlap (project) | at least 1 MHz | 92.4 | 88.1 | 96.8 | extracted, drawn bench | met |
+| drawn_band_window (project) | at least 0 MHz | 5.04 | 8.84 | 1.02 | extracted, drawn bench | met |
+| drawn_kvco_lock (project) | at least 215 MHz/V | 206.5 | 227.0 | 185.8 | extracted, drawn bench | missed at typical and fast (listed) |
+| drawn_startup_gain (project) | at least 3 | 3.97 | 3.24 | 4.77 | extracted, drawn bench | met |
 | pad_edge (project) | at most 15 % of the period | 10.43 | 14.51 | 7.57 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
 | tspc_delay_fall (project) | at most 345 ps | 137.7 | 188.0 | 104.2 | schematic | met |
 | tspc_duty (project) | 45 to 55 % | 48.9 | 48.6 | 49.2 | schematic | met |
 
-Both faults were caught: fault_circuit_model by loop_peaking on the model bench and fault_logic by logic_bench. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`).
+Both faults were caught: fault_circuit_model by loop_peaking on the model bench and fault_logic by logic_bench. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`), before the oscillator's re-centring; it has not been run since.
 
-The loop's settling offsets of -17.3 ps at typical and -17.0 ps at fast stand close to the 20 ps of the lock rule. The fast figure was -18.4 ps in the CI run on commit 078af6f, whose 20 ps step read the tail there 1.4 ps too negative against a 10 ps step (doc/failures/cp-offset-drift.md). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+The drawn oscillator is re-centred on its extraction with a 1.105 nH coil, bank units of 4.11 um and a lower varactor bias, and its calibrated range runs from 4.865 GHz at slow to 5.083 GHz at fast. Its gain at vmid - 0.22 V is still short of the 215 MHz/V that the schematic meets, because the varactors sit close to full inversion there (doc/failures/vco-drawn-kvco.md). The oscillator's tail mirror gate and varactor bias are each filtered by 200 kOhm and 10 pF, shorted by vco_fast through BIAS and START. On the schematic at typical this brings the noise bench's estimate from 3.24 ps to 1.09 ps, 1.05 ps of it from the oscillator, now mostly tail noise through the cascode's gate (doc/noise.rst). Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet.
 
-The oscillator's tail runs at 6.1 mA at typical, 5.1 mA at slow and 7.1 mA at fast, above the plan's 4 to 5 mA, because a start-up gain of 3 at slow needs 5.1 mA there and the rppd reference follows the corner. The oscillator now starts from its own enable (doc/failures/model-oscillator-start.md), in 8.8, 3.4 and 12.4 ns at typical, slow and fast. The reference spur comes from 115 to 850 uV of ripple on vctrl at the three lock points, with the Kvco measured there. The drift run (`make drift`, `doc/drift.rst`) keeps every lock voltage inside the pump's window, with a least margin of 0.070 V, and was run before the tank decks' presets.
+The loop's settling offsets of -17.4 ps at typical and -17.3 ps at fast stand close to the 20 ps of the lock rule (design review R21, listed as pump_offset_drive). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+
+The oscillator's tail runs at 6.05 mA at typical, 5.14 mA at slow and 7.10 mA at fast, and the oscillator starts from its own enable in 2.65, 2.65 and 3.25 ns. The reference spur comes from 115 to 850 uV of ripple on vctrl at the three lock points, with the Kvco measured there.
 
 The settling run's lock transient at typical from that run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. That run ended in SIGNOFF OPEN.
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Both configurations ended in SIGNOFF OPEN.
 
 ### CI run time
 
-`.ci/run` on commit 32b3980 took 41 minutes of wall time on 8 cores, with a layout run of one or two cores beside it for part of the time. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit 3e07246 took 21 minutes of wall time on 8 cores, with nothing else running. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 3789 (1196 to 1319 a corner: settling run 414 to 459, ten cycles 613 to 709) |
-| buffer | 3 nominal and 30 samples | 3153 (66 to 75 a nominal run, 73 to 172 a sample) |
-| model | 3 corners | 1013 (319 to 360 a corner) |
-| vco | 3 corners | 968 |
-| spur | 3 corners | 559 |
-| power | typical | 336 |
-| logic | once | 96 |
-| faults | model bench at 3 corners, logic bench once | 1148 (model bench 319 to 360 a corner, logic bench 114) |
+| loop | 3 corners | 1713 (528 to 601 a corner: settling run 182 to 208, ten cycles 261 to 305) |
+| buffer | 3 nominal and 30 samples | 1664 |
+| vco | 3 corners | 562 (177 to 194 a corner) |
+| model | 3 corners | 455 (141 to 158 a corner) |
+| faults | model bench at 3 corners, logic bench once | 488 (model bench 132 to 151 a corner, logic bench 57) |
+| vco_drawn (drawn configuration) | 3 corners | 326 (99 to 116 a corner) |
+| spur | 3 corners | 235 |
+| power | typical | 189 |
+| logic | once | 56 |
 | tspc | 3 corners | under 10 |
 
-The sum is about 11,070 s, 3.1 hours of CPU, within the 3.5 hours that let CI end inside 120 minutes on a 2-core machine but above the 2.5 hours aimed at while the layout and the flow are still to come. The run on commit 078af6f had taken 14,670 s; the cuts and the attempts that were dropped are in doc/failures/ci-cpu-whole.md. Every ngspice run now leaves its own CPU time in cpu_s.txt in its folder.
+The sum is about 5,700 s, 1.6 hours of CPU, within the 2.5 hours aimed at. The same decks ran faster than in the run on commit 32b3980 (the settling run at typical took 199 s against 414 to 459 s then, with the same 80 ps step), so part of the drop from that run's 11,070 s comes from the machine. The drawn block's DRC, LVS and pex checks took 10, 4 and 4 s of wall time.
 
 ## Getting started
 
@@ -93,7 +105,7 @@ On a fresh machine, from the project's root:
 | the tests | `make test` |
 | the closed loop at typical, writing the lock transient to `build/plots/lock_transient.png` | `make loop-typical` |
 
-Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit 32b3980, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
+Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit 3e07246, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
 
 Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
@@ -105,7 +117,7 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | `make logic-cases` | the model bench at typical and slow, whose fits become the logic bench's case files in `tests/cases` | the files' `source` field |
 | `make power-rates` | the power bench at typical in all three modes (CI runs the two that its rows read) | the power row of the results table |
 | `make buffer-mismatch` | 30 buffer samples at slow and at fast | the duty rows of the results table |
-| `make layout` | the oscillator core and bank in Magic, written to `build/layout/vco.gds`, and its plot | `doc/layout.rst` |
+| `make layout`, `make extract` | the oscillator core and bank in Magic, written to `build/layout/vco.gds` with its plot, and its extraction with parallel fingers merged, `build/extracted/vco_merged.spice` (CI runs both before sign-off) | `doc/layout.rst` |
 
 ## Layout of the repository
 
@@ -128,7 +140,7 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | reference, feedback divide | 155.52 MHz, 32 |
 | pump current | 52 uA + 10.4 uA x trim, 83.2 uA at trim 3 |
 | filter | 13.9 kOhm rppd, 40 pF and 1.7 pF cap_cmim |
-| oscillator | 16 bands of at most 33 MHz a step, code 0 highest, varactors AC-coupled, 1.2 nH coil of Q 10 |
+| oscillator | 16 bands of at most 33 MHz a step, code 0 highest, varactors AC-coupled, 1.105 nH coil of Q 10, tail mirror gate and varactor bias filtered by 200 kOhm and 10 pF |
 
 The model bench (`benches/loop.py model`) measures the blocks at its corner through its own plain decks (pump current against vctrl, the detector's reset pulse and static offset, the filter, the tuning curves of the searched band and a band six codes away, the divider delays, and the start-up times), writes the fit, and computes bandwidth and peaking from the linear loop at the lock point of the searched band. `doc/model.rst` describes the fit and the edge model.
 
