@@ -2,8 +2,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ambrate.measure import MeasureError  # noqa: E402
+from ambrate.tuning import spice_number  # noqa: E402
+
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(ValueError):
@@ -11,10 +15,10 @@ class NetlistError(ValueError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.strip().lower())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    return float(match[1]) * SCALE.get(match[2], 1)
+    try:
+        return spice_number(text)
+    except MeasureError as error:
+        raise NetlistError(str(error)) from None
 
 
 def joined(text):
