@@ -378,6 +378,33 @@ def print_calibration(found):
     spicerun.figure("window_margin_mhz", found.window_margin / 1e6)
 
 
+# GAIN AT THE LOCK POINTS
+
+LOCK_OFFSET = 0.22       # lock lands within this of vmid after the band search
+KVCO_STEP = 0.03
+
+
+def lock_points(middle):
+    """vctrl points KVCO_STEP either side of vmid - LOCK_OFFSET, vmid and vmid + LOCK_OFFSET, rising."""
+    return [centre + sign * KVCO_STEP for centre in (middle - LOCK_OFFSET, middle, middle + LOCK_OFFSET)
+            for sign in (-1, 1)]
+
+
+def lock_gains(frequencies):
+    """Kvco in Hz/V at the three lock points, from the frequencies at lock_points."""
+    if len(frequencies) != 6:
+        raise measure.MeasureError(f"lock gains need the six frequencies of lock_points, not {len(frequencies)}")
+    return [(frequencies[index + 1] - frequencies[index]) / (2 * KVCO_STEP) for index in (0, 2, 4)]
+
+
+def print_lock_gains(gains):
+    """The lock points' gains, as the vco and drawn oscillator benches print them."""
+    spicerun.figure("kvco_low_mhz_per_v", gains[0] / 1e6)
+    spicerun.figure("kvco_mid_mhz_per_v", gains[1] / 1e6)
+    spicerun.figure("kvco_high_mhz_per_v", gains[2] / 1e6)
+    spicerun.figure("kvco_min_mhz_per_v", measure.worst(gains, "min") / 1e6)
+
+
 def slopes(points, frequencies):
     """Gain between each pair of neighbouring points, in Hz/V."""
     points, frequencies = np.asarray(points, dtype=float), np.asarray(frequencies, dtype=float)

@@ -15,8 +15,6 @@ SETTLE = 1.0e-9
 # divider's delay has settled; a period still moving by a fraction of a cycle miscounts.
 END_STOP = 3.3e-9
 COUNT_FROM = 1.2e-9
-LOCK_OFFSET = 0.22       # lock lands within this of vmid after the band search
-KVCO_STEP = 0.03
 
 
 def main():
@@ -58,16 +56,10 @@ def main():
     known = {band: bands[band][1] for band in range(16)}
     nearest = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ, known=known)
     figure("nearest_band", nearest)
-    centres = (middle - LOCK_OFFSET, middle, middle + LOCK_OFFSET)
-    points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
-    results = tuning.measure_points(corner, "kvco", nearest, points, STOP, SETTLE, chain=False)
+    results = tuning.measure_points(corner, "kvco", nearest, tuning.lock_points(middle), STOP, SETTLE, chain=False)
     frequencies = [frequency for frequency, _ in results]
     amplitudes += [tuning.amplitude(wave, SETTLE) for _, wave in results]
-    gains = [(frequencies[index + 1] - frequencies[index]) / (2 * KVCO_STEP) / 1e6 for index in (0, 2, 4)]
-    figure("kvco_low_mhz_per_v", gains[0])
-    figure("kvco_mid_mhz_per_v", gains[1])
-    figure("kvco_high_mhz_per_v", gains[2])
-    figure("kvco_min_mhz_per_v", measure.worst(gains, "min"))
+    tuning.print_lock_gains(tuning.lock_gains(frequencies))
     figure("mid_mhz", (frequencies[2] + frequencies[3]) / 2 / 1e6)
 
     # START-UP GAIN, WORST BAND AT THE LOW END OF VCTRL

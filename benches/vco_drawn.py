@@ -23,8 +23,6 @@ IREF_SLACK = 0.1         # the line holds this far from IREF_AT
 # On signoff's flat extraction a point took about 70 s of one core, so the bands run four
 # to a deck run to stay well inside run_deck's time-out on any netlist.
 BANDS_PER_RUN = 4
-LOCK_OFFSET = 0.22       # lock lands within this of vmid after the band search
-KVCO_STEP = 0.03
 # The pair's two devices carry the whole tail between them.
 TAIL_SLACK = 0.02
 
@@ -68,8 +66,7 @@ def main():
     # GAIN AROUND VMID, BAND NEAREST THE TARGET
     nearest = min(bands, key=lambda band: abs(bands[band][1] - plan.OSCILLATOR_HZ))
     figure("nearest_band", nearest)
-    centres = (vmid - LOCK_OFFSET, vmid, vmid + LOCK_OFFSET)
-    points = [centre + sign * KVCO_STEP for centre in centres for sign in (-1, 1)]
+    points = tuning.lock_points(vmid)
     params.update({"band_from": nearest, "band_to": nearest, "npoints": len(points)})
     params.update({f"point{index}": vctrl for index, vctrl in enumerate(points)})
     folder = spicerun.run_deck(corner, DECK, "kvco", params=params, includes=BIAS)
@@ -78,11 +75,7 @@ def main():
         wave = measure.read_wrdata(folder / f"band{nearest}_point{index}.txt", ["v(tankp)", "v(tankn)", "v(iref)"])
         frequencies.append(tuning.oscillator_frequency(wave, SETTLE)[0])
         nodes.append(float(np.mean(wave["v(iref)"][wave["time"] >= SETTLE])))
-    gains = [(frequencies[index + 1] - frequencies[index]) / (2 * KVCO_STEP) / 1e6 for index in (0, 2, 4)]
-    figure("kvco_low_mhz_per_v", gains[0])
-    figure("kvco_mid_mhz_per_v", gains[1])
-    figure("kvco_high_mhz_per_v", gains[2])
-    figure("kvco_min_mhz_per_v", measure.worst(gains, "min"))
+    tuning.print_lock_gains(tuning.lock_gains(frequencies))
     if max(abs(node - IREF_AT) for node in nodes) > IREF_SLACK:
         raise measure.MeasureError(f"iref sits at {min(nodes):.3f} to {max(nodes):.3f} V, off the bias line read at {IREF_AT} V")
     figure("iref_node_v", float(np.mean(nodes)))

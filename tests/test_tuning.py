@@ -360,3 +360,22 @@ def test_garbled_bias_line_is_refused():
         tuning.bias_line(voltages, [1e-6, 0.0, -1e-6], 0.47, 1.2)
     with pytest.raises(MeasureError, match="three at least"):
         tuning.bias_line(voltages[:2], [21e-6, 20e-6], 0.47, 1.2)
+
+
+# GAIN AT THE LOCK POINTS
+
+def test_lock_gains_of_a_known_curve():
+    points = tuning.lock_points(0.6)
+    assert points == pytest.approx([0.35, 0.41, 0.57, 0.63, 0.79, 0.85])
+    # 300 MHz/V below vmid, 250 at vmid and 200 above, each over its own pair of points
+    slopes = [300e6, 250e6, 200e6]
+    frequencies = []
+    for slope, (lower, upper) in zip(slopes, zip(points[0::2], points[1::2])):
+        frequencies += [4.9e9 + slope * lower, 4.9e9 + slope * upper]
+    assert tuning.lock_gains(frequencies) == pytest.approx(slopes)
+    assert tuning.lock_gains(frequencies[::-1]) == pytest.approx([-200e6, -250e6, -300e6])
+
+
+def test_lock_gains_need_six_frequencies():
+    with pytest.raises(MeasureError, match="six"):
+        tuning.lock_gains([4.9e9] * 4)
