@@ -94,6 +94,8 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 The sum is about 5,700 s, 1.6 hours of CPU, within the 2.5 hours aimed at. The same decks ran faster than in the run on commit 32b3980 (the settling run at typical took 199 s against 414 to 459 s then, with the same 80 ps step), so part of the drop from that run's 11,070 s comes from the machine. The drawn block's DRC, LVS and pex checks took 10, 4 and 4 s of wall time.
 
+`.ci/run` on commit 9a8eee9, after two tidy-ups of the measurement code, passed again in 20 minutes with 5,400 s of CPU. Every schematic and model figure above came out the same. The drawn bench's figures moved by up to 1.5 MHz/V in Kvco and 0.13 MHz in the bands (drawn_kvco_lock 208.0 and 187.1 MHz/V at typical and fast), because Magic writes the extracted capacitors in a different order from run to run and the transient's steps follow it.
+
 ## Getting started
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and in CI. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
