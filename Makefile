@@ -105,16 +105,19 @@ layout: layout/vco.tcl layout/extblock.py layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
 
 # The drawn oscillator's own extraction for the benches, capacitance only, with parallel
-# fingers merged into one device each (run make layout first). Magic leaves out the kit
-# parameters that an extracted transistor needs, which kit_params.py adds.
+# fingers merged into one device each (run make layout first). kit_params.py adds the kit
+# parameters that Magic leaves out, gives each merged device the mean junction areas of its
+# fingers, and moves the capacitors of every rppd body to the resistor's two ends.
 extract: build/extracted/vco_merged.spice
 
 build/extracted/vco_merged.spice: build/layout/vco.gds build/netlist/vco.spice layout/extract.tcl layout/kit_params.py
 	@mkdir -p $(@D)
-	rm -f $@ build/extracted/vco_magic.spice
+	rm -f $@ build/extracted/vco_magic.spice build/extracted/vco_fingers.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null
 	@test -s build/extracted/vco_magic.spice || { echo "magic wrote no build/extracted/vco_magic.spice"; exit 1; }
-	$(PYTHON) layout/kit_params.py build/extracted/vco_magic.spice build/netlist/vco.spice $@
+	@test -s build/extracted/vco_fingers.spice || { echo "magic wrote no build/extracted/vco_fingers.spice"; exit 1; }
+	$(PYTHON) layout/kit_params.py build/extracted/vco_magic.spice build/extracted/vco_fingers.spice \
+		build/extracted/vco.ext build/netlist/vco.spice $@
 
 clean:
 	rm -rf build

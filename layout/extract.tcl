@@ -59,4 +59,8 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice -o vco_magic.spice
+
+# The same netlist one device a finger, for the junction areas of the merged one
+ext2spice merge none
+ext2spice -o vco_fingers.spice
 quit -noprompt

@@ -754,6 +754,33 @@ foreach net [dict keys $track_y] {
     rect metal5 $x1 [expr {$ty-0.3}] [expr {[lindex $xs end]+0.3}] [expr {$ty+0.3}]
 }
 
+# INNER NET LABELS
+# Labels only, no ports, so that the extraction carries the schematic's names for
+# the nets that the benches probe and preset
+proc tag {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+}
+foreach net {tail vcasc pbias xref xcopy vb irefq vbq vco_fast_n vbup vbdn band0_n band1_n band2_n band3_n} {
+    tag $net metal5 [lindex [lsort -real [dict get $track_x $net]] 0] [dict get $track_y $net]
+}
+tag ytail metal4 [lindex $ytail_x 0] [expr {($top14+$bottom13)/2.0}]
+set bus [expr {[lindex $var_rows 3]+2.72}]
+tag vgp metal5 -52.0 $bus
+tag vgn metal5 52.0 $bus
+foreach bit {0 1 2 3} {
+    lassign [dict get $plates $bit] lo hi
+    tag bank${bit}p metal5 -29.0 [expr {($lo+$hi)/2.0}]
+    tag bank${bit}n metal5 29.0 [expr {($lo+$hi)/2.0}]
+}
+set filter_top [expr {$filter_y+48.28}]
+set filter_bottom [expr {$filter_y-48.28}]
+foreach side {-1 1} prefix {irefq vbq} {
+    tag ${prefix}1 metal3 [expr {$side*62.25}] $filter_top
+    tag ${prefix}2 metal3 [expr {$side*64.75}] $filter_bottom
+    tag ${prefix}3 metal3 [expr {$side*67.25}] $filter_top
+}
+
 # PORTS
 pin tankp metal7 -28.5 92.0 -6.0 96.0
 pin tankn metal7 6.0 92.0 28.5 96.0
