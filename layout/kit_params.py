@@ -179,8 +179,8 @@ def with_finger_areas(merged, fingers):
 
 
 def resistor_bodies(ext):
-    """Body node and the two end nets of every resistor in Magic's .ext file, with
-    each name given as the set of names that Magic joins with it."""
+    """Body node, the two end nets and the bulk of every resistor in Magic's .ext file,
+    with each name given as the set of names that Magic joins with it."""
     aliases = {}
 
     def find(name):
@@ -194,7 +194,7 @@ def resistor_bodies(ext):
         if line.startswith("equiv ") and len(names) == 2:
             aliases[find(names[0])] = find(names[1])
         elif line.startswith("device rsubckt ") and len(names) >= 4:
-            devices.append(names[1:4])
+            devices.append(names[1:4] + names[:1])
     classes = {}
     for name in set(aliases) | set(aliases.values()) | {name for names in devices for name in names}:
         classes.setdefault(find(name), set()).add(name)
@@ -216,7 +216,8 @@ def nodes_of(text):
 
 
 def with_bodies_split(text, bodies):
-    """Every resistor body's capacitors moved half to each end of the resistor. ext2spice
+    """Every resistor body's capacitors moved half to each end of the resistor, except
+    those to its bulk, which the kit's rppd model already carries at both ends. ext2spice
     keeps the body (pres) as a net of its own, which no device touches."""
     present = nodes_of(text)
 
@@ -225,17 +226,21 @@ def with_bodies_split(text, bodies):
         return found[0] if found else None
 
     weights = {}
-    for body, first, second in bodies:
+    bulks = {}
+    for body, first, second, bulk in bodies:
         body, first, second = one(body), one(first), one(second)
         if body is None:
             continue
         if first is None or second is None:
             raise NetlistError(f"resistor body {body} has an end that is not in the netlist")
         weights[body] = [(first, 0.5), (second, 0.5)]
+        bulks[body] = bulk
     out = []
     for line in text.splitlines():
         words = line.split()
         if line.lower().startswith("c") and len(words) >= 4 and (words[1] in weights or words[2] in weights):
+            if words[1] in bulks.get(words[2], ()) or words[2] in bulks.get(words[1], ()):
+                continue
             value = number(words[3])
             parts = 0
             for a, weight_a in weights.get(words[1], [(words[1], 1.0)]):

@@ -122,20 +122,22 @@ device rsubckt rppd 0 0 1 1 w=100 l=19200 "vss" "a_9#" 0 0 "a_5#" 100 8600,372 "
 BODIES = """.subckt vco vb vbq vss
 X0 vbq vb vss rppd l=96u w=0.5u
 X1 vbq vss cap_cmim l=41u w=41u
+X2 tankp vss cap_cmim l=48u w=48u
 C0 a_9# vss 6f
 C1 vb a_9# 2f
 C2 a_9# a_8# 1f
+C3 tankp a_9# 4f
 .ends
 """
 
 
-def test_body_capacitors_go_half_to_each_end():
+def test_body_capacitors_go_half_to_each_end_but_not_to_its_bulk():
     bodies = kit_params.resistor_bodies(EXT)
     assert len(bodies) == 1 and "vbq" in bodies[0][1]
     text = kit_params.with_bodies_split(BODIES.replace("C2 a_9# a_8# 1f\n", ""), bodies)
     caps = [line.split() for line in text.splitlines() if line.startswith("C")]
     femto = {frozenset((a, b)): round(kit_params.number(value) * 1e15, 6) for _, a, b, value in caps}
-    assert femto == {frozenset(("vb", "vss")): 3, frozenset(("vbq", "vss")): 3, frozenset(("vb", "vbq")): 1}
+    assert femto == {frozenset(("vb", "vbq")): 1, frozenset(("vbq", "tankp")): 2, frozenset(("vb", "tankp")): 2}
     assert kit_params.floating(text) == []
 
 
