@@ -260,6 +260,89 @@ def gated_psd(shares, densities, floors):
     return np.tensordot(shares ** 2, densities, axes=1) + float(np.sum(shares * (1 - shares) * floors))
 
 
+# EDGES
+
+def edge_event(time, columns, path, edge="rise", span=0.5e-9, least_swing=0.2):
+    """Mid-swing crossings of one edge as it passes along a path of nodes, the latest whole one.
+
+    columns holds each node's waveform by name, and path lists the transitions in order, each
+    a {name: sign} of the nodes whose signed sum crosses (one node, or +1 and -1 for the two
+    sides of a differential pair). The last transition crosses in the direction edge, and each
+    earlier one, in either direction, within span before the one after it. Returns one
+    (time, slope in V/s, swing in V) for each transition.
+    """
+    time = np.asarray(time, dtype=float)
+    if edge not in ("rise", "fall") or not path:
+        raise MeasureError("a path and an edge of rise or fall are needed")
+    sums = []
+    for transition in path:
+        if not transition or any(name not in columns for name in transition):
+            raise MeasureError(f"no waveform for {sorted(transition)}")
+        value = sum(sign * np.asarray(columns[name], dtype=float) for name, sign in transition.items())
+        swing = float(np.max(value) - np.min(value))
+        if not swing >= least_swing:
+            raise MeasureError(f"{sorted(transition)} swings by {swing:.3f} V, less than {least_swing} V")
+        sums.append((value, swing, (float(np.max(value)) + float(np.min(value))) / 2))
+
+    def crossings_of(index, direction):
+        value, _, level = sums[index]
+        return measure.crossings(time, value, level, direction)
+
+    for anchor in crossings_of(len(path) - 1, edge)[::-1]:
+        times = [float(anchor)]
+        for index in range(len(path) - 2, -1, -1):
+            earlier = np.concatenate([crossings_of(index, "rise"), crossings_of(index, "fall")])
+            earlier = earlier[(earlier < times[0]) & (earlier >= times[0] - span)]
+            if len(earlier) == 0:
+                break
+            times.insert(0, float(np.max(earlier)))
+        else:
+            return [(at, _slope(time, value, at), swing) for at, (value, swing, _) in zip(times, sums)]
+    raise MeasureError(f"no whole {edge} edge along {[sorted(transition) for transition in path]}")
+
+
+def _slope(time, value, at):
+    index = int(np.clip(np.searchsorted(time, at), 1, len(time) - 1))
+    return float((value[index] - value[index - 1]) / (time[index] - time[index - 1]))
+
+
+def snapshot(time, columns, at):
+    """Every column's value at one time."""
+    return {name: float(np.interp(at, time, values)) for name, values in columns.items() if name != "time"}
+
+
+def edge_timing_psd(current_psd, floor, current, slope, swing, rate):
+    """Timing noise in s^2/Hz of one node's crossings, sampled once at each edge of rate.
+
+    current_psd is the node's short-circuit noise current at each offset in A^2/Hz and floor
+    its white level. The node is held at the crossing, where its drive current charges it
+    with the crossing's slope. Charge that the noise adds while the node swings from the rail
+    to mid-swing, over a window of swing / 2 / slope, moves the crossing by that charge over
+    the drive current (Hajimiri, Limotyrakis and Lee). A node is thus sensitive for a share of
+    each period, and that share gates the noise as gated_psd does.
+    """
+    if not (math.isfinite(current) and current > 0 and math.isfinite(slope) and slope != 0):
+        raise MeasureError(f"a drive current of {current!r} A and a slope of {slope!r} V/s")
+    if not (swing > 0 and rate > 0):
+        raise MeasureError(f"a swing of {swing!r} V and an edge rate of {rate!r} Hz")
+    share = swing / 2 / abs(slope) * rate
+    if not share < 1:
+        raise MeasureError(f"the crossing's window is {share:.2f} of a period")
+    current_psd = np.asarray(current_psd, dtype=float)
+    gated = gated_psd([share, 1 - share], [current_psd, np.zeros_like(current_psd)], [floor, 0.0])
+    return gated / (current * rate) ** 2
+
+
+def timing_phase_psd(timing_psd, carrier_hz):
+    """Phase noise in rad^2/Hz of a carrier from timing noise in s^2/Hz."""
+    return np.asarray(timing_psd, dtype=float) * (2 * math.pi * carrier_hz) ** 2
+
+
+def reference_through_loop(loop, offsets, phase_psd):
+    """Phase noise at the oscillator's output from noise that enters the loop as the reference does."""
+    return np.asarray(phase_psd, dtype=float) * np.abs(transfer.closed_loop(loop, offsets)) ** 2
+
+
 # JITTER
 
 def integrated_jitter(offsets, psd, carrier_hz, start, stop):
@@ -309,6 +392,22 @@ def read_gain(path, name):
         raise MeasureError(f"{path}: {name} is not a number") from None
     if not math.isfinite(value):
         raise MeasureError(f"{path}: {name} is not finite")
+    return value
+
+
+def read_held(path):
+    """The held deck's read value at its operating point."""
+    path = Path(path)
+    lines = path.read_text().splitlines() if path.is_file() else []
+    words = [line.split() for line in lines[:2]]
+    if len(words) < 2 or len(words[0]) != len(words[1]) or words[0][-1].lower() != "v(read)":
+        raise MeasureError(f"{path} holds no v(read)")
+    try:
+        value = float(words[1][-1])
+    except ValueError:
+        raise MeasureError(f"{path}: v(read) is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: v(read) is not finite")
     return value
 
 

@@ -54,11 +54,57 @@ GATE_NODES = ("vgp", "vgn", "vbq")
 BIAS_POINTS = 32
 TIE_OHM = 1.0
 
-# Sources that are not built yet print no figure.
-NOT_BUILT = {
-    "detector and dividers in the loop": "no edge-noise deck for the pfd, cml_div2 and tspc_div2 stages yet",
-    "output path": "no edge-noise deck for the tap buffer, rate mux and output driver yet",
+# EDGES
+BUFFER_STATES = Path(__file__).resolve().parent / "buffer_states"
+OUTPUT_CELLS = ("xtap0.", "xmux.", "xout.")
+
+
+def tspc_held(name, clock, output):
+    held = {node: f"v(x{name}.{node})" for node in ("x", "y", "qb", "qi")}
+    return {"clk": f"v({clock})", **held, "q": f"v({output})"}
+
+
+TSPC_PATH = [{"y": 1}, {"qb": 1}, {"qi": 1}, {"q": 1}]
+CML_HELD = {node: f"v(xcml.{node})" for node in ("ckp", "ckn", "mn", "mp", "sn", "sp", "x", "x1", "x2")}
+CML_HELD["out"] = "v(div2)"
+CML_PATH = [{"sp": 1, "sn": -1}, {"x": 1}, {"x1": 1}, {"x2": 1}, {"out": 1}]
+PFD_NODES = ("refselb", "clk_up", "rin_up", "dis_up", "disn_up", "qn_up", "q_up", "up_a", "up", "up_c", "upb",
+             "fbselb", "clk_dn", "rin_dn", "dis_dn", "disn_dn", "qn_dn", "q_dn", "dn_a", "dn", "dn_c", "dnb",
+             "pre", "delay", "rstb", "rst", "rst_arm")
+PFD_HELD = {"ref": "v(ref_clk)", "fb": "v(fb)"}
+PFD_HELD.update({node: f"v({node})" if node in ("up", "upb", "dn", "dnb") else f"v(xpfd.{node})"
+                 for node in PFD_NODES})
+OUTPUT_HELD = {"in": "v(div4)", "aon": "v(aon0)", "tap": "v(tap0)", "muxout": "v(muxout)", "pad": "v(clk_out)"}
+OUTPUT_HELD.update({node: f"v(xtap0.{node})" for node in ("gated", "slow", "restored", "slow2", "sharp", "drive",
+                                                             "outb", "vc")})
+OUTPUT_HELD.update({node: f"v(xmux.{node})" for node in ("gated_0", "gated_1", "gated_2", "en_0", "enb_0", "inb_0",
+                                                            "en_1", "enb_1", "en_2", "enb_2", "q1_0", "q2_0",
+                                                            "q1_1", "q2_1", "q1_2", "q2_2")})
+OUTPUT_HELD.update({node: f"v(xout.{node})" for node in ("in_b", "data", "gate_p0", "gate_p1", "gate_p2", "gate_p3",
+                                                            "gate_n0", "gate_n1", "gate_n2", "gate_n3", "vt")})
+# The four driver segments turn on together, so their gates cross as one node of four times
+# the drive.
+GATES_P = {f"gate_p{segment}": 1 for segment in range(4)}
+
+# Each block's edge: (deck, held nodes, path to the edge that the next block takes).
+BLOCKS = {
+    "cml_div2": ("noise_cml.sp", CML_HELD, CML_PATH),
+    "div4": ("noise_tspc.sp", tspc_held("div4", "div2", "div4"), TSPC_PATH),
+    "div8": ("noise_tspc.sp", tspc_held("div8", "div4", "div8"), TSPC_PATH),
+    "div16": ("noise_tspc.sp", tspc_held("div16", "div8", "div16"), TSPC_PATH),
+    "div32": ("noise_tspc.sp", tspc_held("div32", "div16", "fb"), TSPC_PATH),
+    "detector_up": ("noise_pfd.sp", PFD_HELD, [{node: 1} for node in ("refselb", "clk_up", "qn_up", "q_up", "up_a", "up")]),
+    "detector_down": ("noise_pfd.sp", PFD_HELD, [{node: 1} for node in ("fbselb", "clk_dn", "qn_dn", "q_dn", "dn_a", "dn")]),
+    "tap_buffer": ("noise_output.sp", OUTPUT_HELD, [{node: 1} for node in ("aon", "gated", "slow", "restored", "slow2",
+                                                                           "sharp", "drive", "tap")]),
+    "rate_mux": ("noise_output.sp", OUTPUT_HELD, [{"gated_0": 1}, {"muxout": 1}]),
+    "output_driver": ("noise_output.sp", OUTPUT_HELD, [{"in_b": 1}, {"data": 1}, GATES_P, {"pad": 1}]),
 }
+# Every fb edge carries one edge of each loop block, so their noise is sampled at the
+# reference. Every output edge carries one edge of the output blocks and of the two chain
+# stages ahead of the tap, whose noise also reaches the output directly.
+LOOP_BLOCKS = ("detector_up", "detector_down", "cml_div2", "div4", "div8", "div16", "div32")
+OUTPUT_BLOCKS = ("cml_div2", "div4", "tap_buffer", "rate_mux", "output_driver")
 
 
 # OSCILLATOR
@@ -151,6 +197,55 @@ def oscillator_noise(corner, lock, tank_hz, tankp, tankn, vctrl):
     return np.array(high), np.array(low), np.array(gains), np.mean(gates, axis=0)
 
 
+# EDGES
+
+def output_state(corner):
+    """The tap buffer's, mux's and driver's .ic lines from the buffer bench's settled state at 1244.16 MHz."""
+    source = BUFFER_STATES / f"{corner.name}_rate0.spice"
+    if not source.is_file():
+        raise measure.MeasureError(f"no settled output path state {source.name}")
+    lines = [line for line in source.read_text().splitlines()
+             if any(line.startswith(f".ic v({cell}") for cell in OUTPUT_CELLS)]
+    path = corner.folder / "output_state.spice"
+    path.write_text("\n".join(["* output path state, from " + source.name] + lines) + "\n")
+    return path
+
+
+def edge_noise(corner, lock, tank_hz, swing):
+    """Timing noise in s^2/Hz at the offsets of each block's edge at each of two edge rates
+    (reference, output), and one row per crossing for the run folder's table."""
+    params = {"tank_hz": tank_hz, "swing": swing, "vlock": lock["vlock"], "trim": plan.PUMP_TRIM}
+    folder = spicerun.run_deck(corner, "noise_edges.sp", "edges", params, includes=[output_state(corner)])
+    columns = {}
+    for name in ("chain", "detector", "output"):
+        columns.update(measure.read_wrdata(folder / f"{name}.txt"))
+    time = columns.pop("time")
+
+    rates = {"reference": plan.REFERENCE_HZ, "output": OUTPUT_HZ}
+    timing = {name: {rate: np.zeros(len(OFFSETS)) for rate in rates} for name in BLOCKS}
+    rows = []
+    for block, (deck, held, path) in BLOCKS.items():
+        waves = {name: columns[vector] for name, vector in held.items()}
+        for index, ((at, slope, swing_v), transition) in enumerate(zip(noise.edge_event(time, waves, path), path)):
+            values = noise.snapshot(time, waves, at)
+            params = {f"v_{name}": value for name, value in values.items()}
+            params.update({f"s_{name}": sign * (1 if slope > 0 else -1) for name, sign in transition.items()})
+            run = spicerun.run_deck(corner, deck, f"edge_{block}_{index}", params)
+            # read is the selected ties' voltage, so the drive into the rising sum shows as a negative read.
+            current = -noise.read_held(run / "held.txt") / TIE_OHM
+            frequency, density = noise.read_spectrum(run / "spectrum.txt")
+            current_psd = (density / TIE_OHM) ** 2
+            window = swing_v / 2 / abs(slope)
+            floor = float(noise.at_frequencies(frequency, current_psd, [min(1 / (2 * window), frequency[-1])])[0])
+            psd = noise.at_frequencies(frequency, current_psd, OFFSETS)
+            for rate, hertz in rates.items():
+                timing[block][rate] += noise.edge_timing_psd(psd, floor, current, abs(slope), swing_v, hertz)
+            white = math.sqrt(floor * window / 2) / current
+            rows.append((block, "+".join(sorted(transition)), at * 1e9, abs(slope) * 1e-9, swing_v, current * 1e6,
+                         window * 1e12, white * 1e15))
+    return timing, rows
+
+
 # LOOP BLOCKS
 
 def loop_noise(corner, fit, lock):
@@ -213,6 +308,16 @@ def main():
     figure("vco_free_dbc_100khz", float(np.interp(5.0, np.log10(OFFSETS), noise.dbc_per_hz(free))))
     figure("vco_free_dbc_1mhz", float(np.interp(6.0, np.log10(OFFSETS), noise.dbc_per_hz(free))))
 
+    # EDGES
+    inside = (wave["time"] > settled[0]) & (wave["time"] < FIRST_KICK)
+    swing = float(np.max(np.abs(wave["v(tankp)"][inside] - wave["v(tankn)"][inside])))
+    figure("tank_swing_v", swing)
+    timing, rows = edge_noise(corner, lock, 1 / tank_period, swing)
+    with open(corner.folder / "edges.txt", "w") as table:
+        table.write("block transition time_ns slope_v_per_ns swing_v drive_ua window_ps white_fs\n")
+        for row in rows:
+            table.write(" ".join([row[0], row[1]] + [f"{value:.4g}" for value in row[2:]]) + "\n")
+
     # VARACTOR BIAS
     # The varactors see the gates less vctrl, so the measured gain should lie near -Kvco.
     figure("gate_gain_mhz_per_v", gate_gain * 1e-6)
@@ -234,8 +339,22 @@ def main():
         "pump": noise.pump_phase_psd(gain, OFFSETS, pump_current) / divide,
         "filter": noise.filter_phase_psd(gain, OFFSETS, filter_voltage) / divide,
     }
-    for name, reason in NOT_BUILT.items():
-        print(f"noise: {name} not built yet ({reason}), so it is left out of the total", file=sys.stderr)
+
+    # The detector's and the loop dividers' timing noise enters the loop as the reference's
+    # would, and the output path's, with the two stages ahead of the tap, reaches the output
+    # directly.
+    loop_blocks, output_blocks = {}, {}
+    for block in LOOP_BLOCKS:
+        loop_blocks[block] = noise.reference_through_loop(
+            gain, OFFSETS, noise.timing_phase_psd(timing[block]["reference"], OUTPUT_HZ))
+    for block in OUTPUT_BLOCKS:
+        output_blocks[block] = noise.timing_phase_psd(timing[block]["output"], OUTPUT_HZ)
+    for group, parts in (("loop", loop_blocks), ("output", output_blocks)):
+        for block, psd in parts.items():
+            jitter = noise.integrated_jitter(OFFSETS, np.maximum(psd, 1e-300), OUTPUT_HZ, START_HZ, STOP_HZ)
+            figure(f"jitter_{group}_{block}_ps", jitter * 1e12)
+    sources["pfd div"] = sum(loop_blocks.values())
+    sources["output"] = sum(output_blocks.values())
 
     # JITTER
     squares = 0.0
@@ -249,9 +368,10 @@ def main():
     figure("output_dbc_1mhz", float(np.interp(6.0, np.log10(OFFSETS), noise.dbc_per_hz(total))))
 
     sources["sum of these"] = total
+    labels = {"pfd div": "detector and loop dividers", "output": "output path"}
     plots.phase_noise(corner.folder / "phase_noise.png", OFFSETS,
-                      {name: noise.dbc_per_hz(psd) for name, psd in sources.items()},
-                      f"estimate at {corner.name}; detector, dividers and output path not built")
+                      {labels.get(name, name): noise.dbc_per_hz(psd) for name, psd in sources.items()},
+                      f"estimate at {corner.name}, reference and supply quiet")
     np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([OFFSETS] + list(sources.values())),
                header="offset_hz " + " ".join(name.replace(" ", "_") + "_rad2_per_hz" for name in sources))
     figure("cpu_s", spicerun.cpu_seconds())

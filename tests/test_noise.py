@@ -338,3 +338,101 @@ def test_read_gain_and_its_rejects(tmp_path):
     path.write_text(" frequency other\n 1e4 1\n")
     with pytest.raises(MeasureError):
         noise.read_gain(path, "tail_gain")
+
+
+# EDGES
+
+def ramps(starts, rise=60e-12, step=1e-12, stop=4e-9):
+    """Waveforms that each ramp from 0 to 1.2 V at their start (or down, for a negative start)."""
+    time = np.arange(0, stop, step)
+    columns = {}
+    for name, start in starts.items():
+        up = np.clip((time - abs(start)) / rise, 0, 1) * 1.2
+        columns[name] = up if start > 0 else 1.2 - up
+    return time, columns
+
+
+def test_edge_event_reads_each_crossing_and_slope():
+    time, columns = ramps({"a": 1e-9, "b": -1.05e-9, "c": 1.1e-9})
+    found = noise.edge_event(time, columns, [{"a": 1}, {"b": 1}, {"c": 1}])
+    # Each ramp crosses mid-swing half way up, at 20 V/ns, falling for b.
+    assert [at for at, _, _ in found] == pytest.approx([1.03e-9, 1.08e-9, 1.13e-9], abs=1e-13)
+    assert [slope for _, slope, _ in found] == pytest.approx([20e9, -20e9, 20e9], rel=1e-6)
+    assert [swing for _, _, swing in found] == pytest.approx([1.2] * 3)
+
+
+def test_edge_event_of_a_differential_pair():
+    time, columns = ramps({"p": 1e-9, "n": -1e-9, "out": 1.1e-9})
+    (at, slope, swing), _ = noise.edge_event(time, columns, [{"p": 1, "n": -1}, {"out": 1}])
+    assert at == pytest.approx(1.03e-9, abs=1e-13)
+    assert slope == pytest.approx(40e9, rel=1e-6)
+    assert swing == pytest.approx(2.4)
+
+
+def test_edge_event_takes_the_latest_whole_edge():
+    time = np.arange(0, 4e-9, 1e-12)
+    clock = 0.6 + 0.6 * np.sin(2 * math.pi * 1e9 * time)
+    late = 0.6 - 0.6 * np.sin(2 * math.pi * 1e9 * (time - 0.1e-9))
+    found = noise.edge_event(time, {"clock": clock, "late": late}, [{"clock": 1}, {"late": 1}], edge="rise")
+    assert found[1][0] == pytest.approx(3.6e-9, abs=1e-12)
+    assert found[0][0] == pytest.approx(3.5e-9, abs=1e-12)
+
+
+def test_edge_event_rejects_a_dead_node_or_a_broken_path():
+    time, columns = ramps({"a": 1e-9, "c": 1.1e-9})
+    columns["dead"] = np.full(len(time), 0.6)
+    with pytest.raises(MeasureError):
+        noise.edge_event(time, columns, [{"a": 1}, {"dead": 1}, {"c": 1}])
+    with pytest.raises(MeasureError):
+        noise.edge_event(time, columns, [{"c": 1}, {"a": 1}])
+    with pytest.raises(MeasureError):
+        noise.edge_event(time, columns, [{"a": 1}, {"missing": 1}])
+
+
+def test_snapshot_interpolates_every_column():
+    time, columns = ramps({"a": 1e-9, "b": -1e-9})
+    values = noise.snapshot(time, dict(columns, time=time), 1.03e-9)
+    assert values == pytest.approx({"a": 0.6, "b": 0.6})
+
+
+def test_edge_timing_of_flicker_and_of_white_noise():
+    # A 30 ps window (0.6 V at 20 V/ns) and 100 uA of drive: slow noise moves the crossing by
+    # its charge over the window, white noise gives each edge S tau / 2 / I^2 of variance.
+    rate, current, density = 1e9, 100e-6, np.array([1e-22, 4e-23])
+    slow = noise.edge_timing_psd(density, 0.0, current, 20e9, 1.2, rate)
+    assert slow == pytest.approx((30e-12 / current) ** 2 * density, rel=1e-9)
+    white = noise.edge_timing_psd(np.zeros(2), 1e-23, current, -20e9, 1.2, rate)
+    share = 30e-12 * rate
+    # Spread evenly up to half the edge rate, it holds the per-edge variance.
+    assert white[0] * rate / 2 == pytest.approx(1e-23 * 30e-12 / 2 / current ** 2 * (1 - share), rel=1e-9)
+
+
+def test_edge_timing_rejects_a_backward_drive_or_a_long_window():
+    with pytest.raises(MeasureError):
+        noise.edge_timing_psd([1e-22], 1e-23, -100e-6, 20e9, 1.2, 1e9)
+    with pytest.raises(MeasureError):
+        noise.edge_timing_psd([1e-22], 1e-23, 100e-6, 0.5e9, 1.2, 1e9)
+
+
+def test_timing_noise_integrates_to_its_own_jitter():
+    offsets = np.logspace(4, 8, 41)
+    phase = noise.timing_phase_psd(np.full(41, 1e-30), 1244.16e6)
+    jitter = noise.integrated_jitter(offsets, phase, 1244.16e6, 1e4, 1e8)
+    assert jitter == pytest.approx(math.sqrt(1e-30 * (1e8 - 1e4)), rel=1e-6)
+
+
+def test_reference_noise_passes_inside_the_loop_only():
+    assert noise.reference_through_loop(loop(), [1e3], [1e-10])[0] == pytest.approx(1e-10, rel=1e-2)
+    assert noise.reference_through_loop(loop(), [1e9], [1e-10])[0] < 1e-13
+
+
+def test_read_held_and_its_rejects(tmp_path):
+    path = tmp_path / "held.txt"
+    path.write_text(" vdd             v(read)\n 1.2  -8.5e-05\n")
+    assert noise.read_held(path) == pytest.approx(-8.5e-5)
+    path.write_text(" vdd             v(read)\n 1.2  nan\n")
+    with pytest.raises(MeasureError):
+        noise.read_held(path)
+    path.write_text(" vdd             v(other)\n 1.2  1\n")
+    with pytest.raises(MeasureError):
+        noise.read_held(path)
