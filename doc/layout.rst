@@ -112,6 +112,28 @@ iref        Metal5     left end of its track under the bias row
 band0-3     Metal5     left ends of the inverters' input tracks
 ==========  =========  =================================================
 
+Inner net labels
+----------------
+
+The top cell also carries a label, not a port, on every inner net of the schematic, so that
+the extraction uses the schematic's names and the benches can probe and preset the nets by
+them (xvco.tail, xvco.vgp and so on).
+
+==================================  =========  =================================================
+Nets                                Layer      Where
+==================================  =========  =================================================
+tail, vcasc, pbias, xref, xcopy     Metal5     left end of the net's track under the bias row
+vb, irefq, vbq, vco_fast_n          Metal5     left end of the net's track under the bias row
+vbup, vbdn                          Metal5     left end of the net's track under the vb drive row
+band0_n to band3_n                  Metal5     left end of the net's track under the bit's inverters
+ytail                               Metal4     strap at x = -3.52 um between XM13 and XM14
+vgp, vgn                            Metal5     varactor bus at x = -52 and 52 um
+bank0p to bank3p                    Metal5     strap from the bit's left bias resistor, x = -29 um
+bank0n to bank3n                    Metal5     the same on the right, x = 29 um
+irefq1 to irefq3                    Metal3     joins of the XRT1 to XRT4 chain
+vbq1 to vbq3                        Metal3     joins of the XRV1 to XRV4 chain
+==================================  =========  =================================================
+
 Status
 ------
 
@@ -132,6 +154,10 @@ All figures below are on the GDS of ``make layout`` from commit 493ccbd, against
   (``build/extracted/vco_merged.spice``), with 2318 fF of wiring capacitance (``vco.wiring_fF``,
   capacitance only, no wire resistance). The spec check (the drawn oscillator's bench) was not
   run.
+- Inner net labels: the drawing of commit 1470d38, with the labels above, passed ``signoff run
+  signoff/ambrate_vco.toml --only drc,lvs,pex --out build/signoff/h6_vco`` after ``make layout``
+  and ``make extract`` on the tree of commit 4a262b0: zero DRC errors, 71 devices and 13 ports
+  matched, and 2131 fF of wiring in the merged extraction (below).
 
 Summed over the capacitors of each net in the merged extraction (Magic's flat extraction of
 ``signoff run build/h2/ambrate_vco.toml --only pex``, a copy of the configuration without the
@@ -219,23 +245,57 @@ The benches read the drawn oscillator from ``build/extracted/vco_merged.spice``,
 ``signoff/ambrate_vco.toml`` names as the cell's ``extracted`` netlist. ``make extract`` writes
 it from the GDS of ``make layout``, and CI runs both before sign-off. ``layout/extract.tcl``
 flattens the drawing in Magic with the top cell's labels only, puts the ports in the order of
-``build/netlist/vco.spice`` and extracts capacitance without wire resistance. ext2spice merges
-the parallel fingers of one model, gate, bulk, drain and source pair, w and l into one device
-with M. ``layout/kit_params.py`` then adds pre_layout=0 to every transistor and rfmode=1 to the
-varactors, as signoff does for its own flat extraction. Without them the models add their own
-overlap estimate on top of the extracted wiring, and band 0 of the first drawing read 4352 MHz
-instead of 4739 MHz (doc/failures/layout-extract-kit-params.md).
+``build/netlist/vco.spice`` and extracts capacitance without wire resistance. ext2spice writes
+the extraction twice, once with the parallel fingers of one model, gate, bulk, drain and source
+pair, w and l merged into one device with M, and once a device a finger
+(``build/extracted/vco_fingers.spice``). ``layout/kit_params.py`` then finishes the merged
+netlist in three steps:
 
-On the GDS of commit 42d777c the merged netlist holds 25 sg13_lv_nmos, 14 sg13_lv_pmos, 18
-rppd and 42 cap_cmim, and the 2318 fF of the pex check above. Magic's unmerged netlist of the
-same GDS has 968 devices. Two things differ from it:
+- Each merged device gets the mean area and perimeter of its fingers on its drain net and on
+  its source net. Magic gives a net's leftover diffusion to one finger, and the merge
+  multiplied that finger's area by M, to 11,156 um2 on vctrl against 348 um2 unmerged
+  (doc/failures/layout-extract-junction-area.md). Every net now carries the unmerged
+  netlist's junction area. The step fails when a merged device has no fingers or a group's
+  fingers do not add up to its M.
+- The capacitors of each rppd body go half to each end of its resistor, except those to vss,
+  its bulk, which the kit's rppd model already carries at both ends. ext2spice keeps the 18
+  bodies as nets of their own that only capacitors touch, which left the operating point
+  singular without ``.options rshunt`` (doc/failures/layout-extract-resistor-bodies.md). The
+  step fails when any net is still touched by capacitors alone.
+- Every transistor gets pre_layout=0, and the varactors rfmode=1, as signoff does for its own
+  flat extraction. Without them the models add their own overlap estimate on top of the
+  extracted wiring, and band 0 of the first drawing read 4352 MHz instead of 4739 MHz
+  (doc/failures/layout-extract-kit-params.md).
 
-- The source and drain area on vctrl grows from 348 um2 to 11,156 um2, because Magic
-  gives a net's leftover diffusion to one finger and the merge multiplies it by M. The drawn
-  bench drives vctrl from an ideal source, so its bands do not see it. A bench that drives
-  vctrl from the pump would.
-- Ten pieces of metal beside the rppd resistors touch only capacitors. The drawn oscillator
-  deck sets rshunt=1e15 so that its operating point is not singular.
+On the tree of commit 4a262b0, after ``make layout`` and ``make extract``, the merged netlist
+holds 25 sg13_lv_nmos, 14 sg13_lv_pmos, 18 rppd and 42 cap_cmim against 968 devices in the
+unmerged one, with 2131 fF of wiring capacitance. Its nets are exactly those of the schematic,
+under the same names. Magic's own netlist of the same run carries 2323 fF. The 193 fF left out
+are the bodies' capacitance to vss, which the kit's model puts at the resistor's ends from its
+w and l (about 9 fF for a 96 um resistor against about 15 fF extracted).
+
+Band 0 at vmid was run by hand at typical on netlists made from one Magic run with each step
+left out in turn (ngspice on ``benches/vco_drawn.sp`` of commit 1470d38, one 2.5 ns point with a
+4 ps largest step, the frequency counted from the tank's zero crossings after 1 ns):
+
+==================================================  ===============
+Netlist                                             Band 0 at vmid
+==================================================  ===============
+as merged by Magic, bodies floating (rshunt)        5144.8 MHz
+fingers' mean areas, bodies floating (rshunt)       5144.1 MHz
+bodies split, Magic's areas                         5144.4 MHz
+both, as ``make extract`` writes it                 5144.0 MHz
+both, the deck without rshunt                       5144.0 MHz
+both, with the bodies' capacitance to vss as well   5129.6 MHz
+==================================================  ===============
+
+The merged extraction's operating point now converges without ``.options rshunt``, and the
+start-up deck (``benches/vco_drawn_startup.sp``) without it gave the same start-up gain, 3.968,
+by hand at typical on the netlist of the bench run below. Neither step moves the band by more
+than 1 MHz, and the area step cannot move it much, since the drawn deck drives vctrl from an
+ideal source. A bench that drives vctrl from the pump sees 348 um2 of junction there instead of
+11,156 um2. Counting the bodies' capacitance to vss twice, in the model and in the extraction,
+would have lowered the band by 14 MHz.
 
 One band point (band 0, vctrl 0.9 V, 2.5 ns with a 4 ps largest step) was run by hand from the
 deck's own files at typical, on the GDS and schematic of commit 628fb06:
@@ -350,6 +410,30 @@ by hand kept kvco_low at 204 to 205 MHz/V but moved kvco_mid from 227 to 250 MHz
 each point settles 3 to 4 MHz lower after 2.5 ns, so the 2.5 ns reading is a little
 pessimistic in the middle of the range.
 
+With the inner net labels, the bodies' split and the fingers' areas (tree of commit 4a262b0,
+after ``make layout`` and ``make extract``), the same command with ``--out
+build/signoff/h6_drawn`` at typical and ``--out build/signoff/h6_drawn_fast`` at fast gave:
+
+==============================  =================  =================
+Figure                          Typical            Fast
+==============================  =================  =================
+``cover_low_ghz``               4.798              4.724
+``cover_high_ghz``              5.200              5.083
+``overlap_min_mhz``             93.1               97.7
+``window_margin_mhz``           5.02               1.12
+``reach_min_mhz``               63.0               59.1
+``kvco_low_mhz_per_v``          206.7              186.4
+``kvco_mid_mhz_per_v``          221.7              226.1
+``kvco_high_mhz_per_v``         273.0              269.6
+``startup_gain``                3.97               4.77
+``cpu_s``                       151.0              156.0
+==============================  =================  =================
+
+The bands, the window margin and the start-up gain agree with the table above within 1 MHz and
+0.01. kvco_low moved by 0.9 and 1.6 MHz/V, about the run-to-run spread that the order of the
+extracted capacitors gives, kvco_high by 0.1 and 3.6 MHz/V, and kvco_mid by 5.0 and 4.5 MHz/V
+at typical and fast. Slow was not run again.
+
 The same bench on the schematic (``--schematic``) took 123.9 s of CPU at typical, so the
 merged extraction costs about 1.2 times the schematic. Its bands are not comparable with the
 table, because the drawn deck carries no estimated wire load. In CI on commit 3e07246 the
@@ -385,8 +469,8 @@ Not done
 --------
 
 - The varactor bias centred on the extraction, so that drawn_kvco_lock holds at vmid - 0.22 V.
-- Labels on the inner nets (tail, vgp, vgn, vb, vbq, vcasc, irefq) and the ten floating
-  metal pieces beside the rppd resistors tied, so that every bench can read the extraction.
+- The drawn oscillator's decks still set ``.options rshunt``, which the merged extraction no
+  longer needs.
 - signoff's own flat extraction still has one device a finger (865 sg13_lv_nmos, of which the
   pair now has 112 and the tail 600). The benches read the merged one.
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.

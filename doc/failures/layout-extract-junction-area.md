@@ -8,4 +8,4 @@
 
 ## Fix
 - `layout/extract.tcl` writes a second netlist in the same Magic run with `ext2spice merge none` (`build/extracted/vco_fingers.spice`). `layout/kit_params.py` groups its fingers by model, gate, bulk, the unordered drain and source pair, w and l, and gives each merged device the mean area and perimeter of its group on its drain net and on its source net, halved between the two where both are the same net. It fails when a merged device has no group or when the fingers of a group do not add up to the merged M.
-- Every net now carries exactly the unmerged netlist's junction area (1231.3 um2 in all, 347.8 um2 on vctrl).
+- After `make extract` on commit 1470d38 every net carried exactly the unmerged netlist's junction area (1231.3 um2 in all, 347.8 um2 on vctrl).

@@ -8,4 +8,4 @@
 
 ## Fix
 - `layout/vco.tcl` puts a label, not a port, on metal in the top cell for each of the 32 inner nets of the schematic: tail, ytail, vcasc, pbias, xref, xcopy, vgp, vgn, vb, vbq, vbq1 to vbq3, irefq, irefq1 to irefq3, vco_fast_n, vbup, vbdn, band0_n to band3_n, bank0p to bank3p and bank0n to bank3n. The tracks under the bias and drive rows carry theirs on Metal5, ytail on a Metal4 strap between XM13 and XM14, vgp and vgn on the varactors' Metal5 bus, the bank plates on the Metal5 strap from each bias resistor, and the inner nodes of the filter chains on their Metal3 joins.
-- After `make layout` and `make extract` every one of the 32 names appears in `build/extracted/vco_merged.spice`, the port line is unchanged, and no generated name is left except the resistor bodies (doc/failures/layout-extract-resistor-bodies.md). `signoff run signoff/ambrate_vco.toml --only drc,lvs,pex --out build/signoff/h6_vco` passed DRC and LVS (71 devices and 13 ports) on that drawing.
+- After `make layout` and `make extract` on commit 1470d38 every one of the 32 names appears in `build/extracted/vco_merged.spice`, the port line is unchanged, and once the resistor bodies' capacitors are moved to their ends (doc/failures/layout-extract-resistor-bodies.md) no generated name is left. `signoff run signoff/ambrate_vco.toml --only drc,lvs,pex --out build/signoff/h6_vco` passed DRC and LVS (71 devices and 13 ports) on that drawing.
