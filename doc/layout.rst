@@ -476,3 +476,16 @@ Not done
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
 - The layout is loosely packed. The filter capacitors fill 145 um below the tracks, the vb
   drive row another 28 um below them, and the bias row sits 10 um below the tail.
+
+Layout fault
+------------
+
+The fault ``fault_layout`` of ``signoff/ambrate_vco.toml`` leaves out the Via4 that joins each
+bank switch's upper source/drain bar to its bit's right-hand plate, so the four switches no
+longer reach bank0n to bank3n (``tests/cases/faults/fault_layout.patch``). Its build is ``make
+layout extract``, which still completes, and LVS catches it. On the tree of commit 7f422f9,
+``signoff run signoff/ambrate_vco.toml --only faults,lvs --out build/signoff/h10_fault_7f422f9``
+passed LVS on the clean drawing and caught the fault with 43 nets in the layout against 39 in
+the schematic, because each switch's upper bar is a net of its own. The fault took 19 s of
+wall time in that run. Run alone (``--only faults``, timed by ``/usr/bin/time``), it took 28 s
+of CPU.
