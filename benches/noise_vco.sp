@@ -33,7 +33,6 @@ vtuning vctrl 0 {vtune}
 xbias vdd 0 en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 xvco vdd 0 en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
-xwvco 0 tankp tankn wires_vco
 
 * TAIL PROBE
 * A unit current at the tail gives the gain, amplitude and sign, with which the pair hands
