@@ -101,13 +101,14 @@ C {devices/lab_pin.sym} -20 -260 0 0 {name=l53 lab=irefq}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l54 lab=ytail}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 20 -260 0 1 {name=l56 lab=vss}
-T {varactors, AC-coupled, 27 x 10u/0.13u a side} 300 -860 0 0 0.3 0.3 {}
+T {varactors, AC-coupled, 27 x 10u/0.14u a side} 300 -920 0 0 0.3 0.3 {}
+T {0.14u adds about 15 % to Kvco at every lock point, since the overlap capacitance stays fixed} 300 -890 0 0 0.3 0.3 {}
 T {m=27 is drawn as 27 instances, each with its own substrate ties} 300 -830 0 0 0.3 0.3 {}
 T {3.5 pF coupling keeps 86 to 92 % of the varactor swing; 50 k bias resistors} 300 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 250 -760 0 0 {name=CC1 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -790 0 1 {name=l301 lab=tankp}
 C {devices/lab_pin.sym} 250 -730 0 1 {name=l302 lab=vgp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MV1 l=0.13u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MV1 l=0.14u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l303 lab=vgp}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l304 lab=vctrl}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l305 lab=vctrl}
@@ -118,7 +119,7 @@ C {devices/lab_pin.sym} 550 -730 0 1 {name=l308 lab=vgp}
 C {sg13g2_pr/cap_cmim.sym} 250 -460 0 0 {name=CC2 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -490 0 1 {name=l309 lab=tankn}
 C {devices/lab_pin.sym} 250 -430 0 1 {name=l310 lab=vgn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MV2 l=0.13u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MV2 l=0.14u w=10u ng=2 m=27 model=sg13_lv_nmos spiceprefix=X rfmode=1 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l311 lab=vgn}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l312 lab=vctrl}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l313 lab=vctrl}
@@ -126,15 +127,16 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/rppd.sym} 550 -460 0 0 {name=RB2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 550 -490 0 1 {name=l315 lab=vbq}
 C {devices/lab_pin.sym} 550 -430 0 1 {name=l316 lab=vgn}
-T {varactor gate bias, vmid plus one PMOS gate-source drop} 700 -1000 0 0 0.3 0.3 {}
-T {MP1 at 2.2u sets the C-V step so that the drawn band 15 reaches 58 MHz below vmid at fast} 700 -940 0 0 0.3 0.3 {}
-T {tracks the varactor threshold over process and temperature} 700 -970 0 0 0.3 0.3 {}
+T {varactor gate bias, vmid plus one PMOS gate-source drop} 700 -1030 0 0 0.3 0.3 {}
+T {MP1 at 2.2u/0.5u holds vb about 0.44 V above vmid, so the varactors' step lies inside the lock range} 700 -970 0 0 0.3 0.3 {}
+T {and the drawn Kvco stays above 215 MHz/V from vmid - 0.22 V to vmid + 0.22 V at every corner} 700 -940 0 0 0.3 0.3 {}
+T {tracks the varactor threshold over process and temperature} 700 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=MP2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -900 0 0 {name=l317 lab=pbias}
 C {devices/lab_pin.sym} 820 -930 0 1 {name=l318 lab=vdd}
 C {devices/lab_pin.sym} 820 -870 0 1 {name=l319 lab=vb}
 C {devices/lab_pin.sym} 820 -900 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MP1 l=2u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MP1 l=0.5u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l321 lab=vmid}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l322 lab=vb}
 C {devices/lab_pin.sym} 820 -670 0 1 {name=l323 lab=vss}
@@ -293,7 +295,7 @@ C {devices/lab_pin.sym} 1650 -430 0 1 {name=l422 lab=vbq}
 C {sg13g2_pr/cap_cmim.sym} 1800 -460 0 0 {name=CVB model=cap_cmim w=41e-6 l=41e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -490 0 1 {name=l423 lab=vbq}
 C {devices/lab_pin.sym} 1800 -430 0 1 {name=l424 lab=vss}
-T {vb sits near 1.15 V, which an NMOS alone would not pass, so the switch is a transmission gate} 1200 -360 0 0 0.3 0.3 {}
+T {vb sits near 1.05 V, which an NMOS alone would not pass, so the switch is a transmission gate} 1200 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=MVN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l425 lab=vco_fast}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l426 lab=vb}
@@ -327,7 +329,7 @@ C {devices/lab_pin.sym} 1380 40 0 0 {name=l505 lab=vco_fast_n}
 C {devices/lab_pin.sym} 1420 10 0 1 {name=l506 lab=vbup}
 C {devices/lab_pin.sym} 1420 70 0 1 {name=l507 lab=vb}
 C {devices/lab_pin.sym} 1420 40 0 1 {name=l508 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 180 0 0 {name=MP5 l=2u w=2.2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 180 0 0 {name=MP5 l=0.5u w=2.2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 180 0 0 {name=l509 lab=vmid}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l510 lab=vb}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l511 lab=vbdn}

@@ -271,6 +271,8 @@ set var_rows {51.5 59 66.5 74 81.5 89 96.5}
 set vss_line 46.9
 set vctrl_line 47.55
 set var_edge 74.25
+set var_l 0.14
+set var_pitch [expr {$var_l+0.38}]  ;# stripe pitch of the two-finger cells
 foreach side {-1 1} {
     set xc [expr {27*$side}]
     device cap_cmim $xc 72 w 48 l 48
@@ -279,16 +281,16 @@ foreach side {-1 1} {
         if {$column == [lindex $var_columns end]} {set rows [lrange $var_rows 0 end-1]}
         set x [expr {$column*$side}]
         foreach y $rows {
-            device sg13_lv_nmos $x $y w 5 l 0.13 nf 2 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80 viagl 100 viagr 100
+            device sg13_lv_nmos $x $y w 5 l $var_l nf 2 m 1 guard 1 conn_gates 1 viasrc 80 viadrn 80 viagl 100 viagr 100
             foreach dx {-1 1} {
-                set xr [expr {$x+$dx*1.02}]
+                set xr [expr {$x+$dx*($var_pitch+0.51)}]
                 rect via2 [expr {$xr-0.1}] [expr {$y+1.9}] [expr {$xr+0.1}] [expr {$y+2.1}]
                 rect metal3 [expr {min($xr-$dx*0.15, $x+$dx*1.85)}] [expr {$y+1.9}] [expr {max($xr-$dx*0.15, $x+$dx*1.85)}] [expr {$y+2.1}]
             }
-            foreach dx {-0.51 0 0.51} {
+            foreach dx [list -$var_pitch 0 $var_pitch] {
                 rect via2 [expr {$x+$dx-0.1}] [expr {$y-0.6}] [expr {$x+$dx+0.1}] [expr {$y+0.6}]
             }
-            mrect metal3 $side [expr {$column-0.61}] [expr {$y-0.65}] [expr {$column+1.3}] [expr {$y+0.65}]
+            mrect metal3 $side [expr {$column-$var_pitch-0.1}] [expr {$y-0.65}] [expr {$column+1.3}] [expr {$y+0.65}]
             mvia 3 $side [expr {$column+1.0}] [expr {$y-0.5}] [expr {$column+1.2}] [expr {$y+0.5}]
             set g1 [expr {$y+2.62}]
             rect metal3 [expr {$x-0.25}] [expr {$g1-0.05}] [expr {$x+0.25}] [expr {$g1+0.25}]
@@ -415,7 +417,7 @@ foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail irefq vbq vco_f
     incr k
 }
 
-single sg13_lv_pmos 2.2 2 -50 $row_y {vss vmid vb vb}
+single sg13_lv_pmos 2.2 0.5 -50 $row_y {vss vmid vb vb}
 single sg13_lv_nmos 1 0.13 -44 $row_y {iref vmid xref vss}
 single sg13_lv_nmos 2 0.5 -38 $row_y {iref vcasc xref vss}
 single sg13_lv_nmos 2 0.5 -32 $row_y {xref iref vss vss}
@@ -734,7 +736,7 @@ for {set k 0} {$k < 8} {incr k} {
 }
 single sg13_lv_pmos 2 0.13 -23 $drive_y {vbup vco_fast_n.low vb.low vdd.low}
 for {set k 0} {$k < 8} {incr k} {
-    single sg13_lv_pmos 2.2 2 [expr {-14+5.5*$k}] $drive_y {vb.low vmid.low vbdn vb.low}
+    single sg13_lv_pmos 2.2 0.5 [expr {-14+5.5*$k}] $drive_y {vb.low vmid.low vbdn vb.low}
 }
 single sg13_lv_nmos 2 0.13 32 $drive_y {vbdn vco_fast.low vss.low vss.low}
 foreach {net x} {vss -73.5 vdd -72.0 pbias -70.5 vmid 70.5 vb 72.0 vco_fast 73.5 vco_fast_n 67.0} {
