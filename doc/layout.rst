@@ -465,10 +465,62 @@ its estimated load sits on the tank nodes alone and not on the bank's plates or 
 gates. Its band 0 at fast and band 15 at slow, which set the two rows, agree with the
 extraction within 12 and 2 MHz.
 
+Varactor bias
+^^^^^^^^^^^^^
+
+drawn_kvco_lock still missed at vmid - 0.22 V, so the varactors were centred on the
+extraction in a fourth change, again tried first on a copy of the extracted netlist
+(doc/failures/vco-drawn-kvco.md):
+
+- The varactors' channel went from 0.13 to 0.14 um, which raises Kvco by 10 to 18 % at every
+  lock point and corner and lowers the end bands by 20 to 26 MHz.
+- MP1 and MP5 went from 2.2/2 um to 2.2/0.5 um. vb now sits 0.43 to 0.45 V above vmid instead
+  of 0.50 to 0.52 V, which moves the step towards the bottom of the lock range and brings the
+  end bands back up by about 20 MHz.
+
+A lower vb alone was not enough, because the gain at slow falls off above vmid + 0.22 V as
+quickly as the gain at fast falls off below vmid - 0.22 V. The layout changes only in the
+varactor cells' length, with the stripe vias and the ring taps on the new pitch, and in the
+nine PMOS of MP1 and MP5. On commit b3c649c, after ``make netlist layout extract``,
+``signoff run signoff/ambrate_vco.toml -j 2 --out build/signoff/h9_vco`` passed DRC, LVS,
+pex and the layout fault, and gave on the merged extraction:
+
+==============================  =================  =================  =================
+Figure                          Typical            Slow               Fast
+==============================  =================  =================  =================
+``cover_low_ghz``               4.793              4.864              4.719
+``cover_high_ghz``              5.193              5.314              5.074
+``overlap_min_mhz``             93.4               89.2               97.3
+``window_low_ghz``              4.774              4.842              4.703
+``window_high_ghz``             5.229              5.342              5.117
+``window_margin_mhz``           18.70              22.11              15.57
+``reach_min_mhz``               76.7               77.4               73.6
+``nearest_band``                8                  12                 2
+``kvco_low_mhz_per_v``          258.6              286.8              238.0
+``kvco_mid_mhz_per_v``          279.1              315.7              272.2
+``kvco_high_mhz_per_v``         302.6              259.7              321.7
+``startup_gain``                3.94               3.22               4.73
+``startup_tail_ma``             6.04               5.12               7.11
+``cpu_s``                       133.8              111.7              142.0
+==============================  =================  =================  =================
+
+Every row of ``signoff/ambrate_vco.toml`` is met at every corner. The lowest gain, 238.0 MHz/V
+at fast and vmid - 0.22 V, stands 23 MHz/V above the row. The calibrated range runs from 4.864
+GHz at slow to 5.074 GHz at fast, 36 and 24 MHz beyond the band rows, and the window's ends now
+lie 16 to 22 MHz outside it, against 1 to 9 MHz before. The longer channel costs a little loss,
+so the start-up gain at slow fell from 3.24 to 3.22.
+
+The cold start was checked by hand on the schematic, in a deck of the bias cell and the
+oscillator alone (no pump, dividers or wire loads) with vco_fast held high from the bias
+enable, run to 2.1 us with a 1 ns largest step (``build/h9/cold``). vb reached 1.0489 V at 1.65
+us and 1.0490 V at 2.06 us at typical against 1.0520 V with vco_fast low, 0.9897 and 0.9911 V
+against 0.9956 V at slow, and 1.0752 and 1.0752 V against 1.0766 V at fast. The boosted vb thus
+sits 1.4 to 4.5 mV low at the end of START, against 5.5 mV at typical in the same deck with the
+sizes before.
+
 Not done
 --------
 
-- The varactor bias centred on the extraction, so that drawn_kvco_lock holds at vmid - 0.22 V.
 - The drawn oscillator's decks still set ``.options rshunt``, which the merged extraction no
   longer needs.
 - signoff's own flat extraction still has one device a finger (865 sg13_lv_nmos, of which the
