@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ambrate import measure, spicerun  # noqa: E402
+from ambrate import measure, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -31,7 +31,11 @@ def pump(corner, block, deck):
 
 def printed(corner, block, deck):
     """Run a testbench that prints its own figures, and print them under the block's name."""
-    folder = spicerun.run_deck(corner, deck, block)
+    params = None
+    if block == "vco":
+        # The pair is probed under the name that the cell's netlist gives it.
+        params = tuning.pair_probe(tuning.cross_pair(corner.netlist.read_text()))
+    folder = spicerun.run_deck(corner, deck, block, params=params)
     found = 0
     for line in (folder / "ngspice.log").read_text().splitlines():
         match = FIGURE.match(line)

@@ -42,7 +42,6 @@ xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 * OSCILLATOR, COIL AND FILTER
 xvco vdd 0 en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
 xcoil tankp tankn centre coil
-xwvco 0 tankp tankn wires_vco
 xlpf vctrl 0 lpf
 xwlpf 0 vctrl wires_lpf
 

@@ -26,7 +26,6 @@ xcp vdd 0 iref_pump vmid 0 vdd 0 vdd vdd vdd 0 bias_en 0 vctrl cp
 rtuning vmid vctrl {vctrl_ohms}
 xvco vdd 0 vco_en vco_fast vctrl vmid band0 band1 band2 band3 iref_tail tankp tankn vco
 xcoil tankp tankn centre coil
-xwvco 0 tankp tankn wires_vco
 xlpf vctrl 0 lpf
 xwlpf 0 vctrl wires_lpf
 

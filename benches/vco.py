@@ -63,7 +63,10 @@ def main():
     figure("mid_mhz", (frequencies[2] + frequencies[3]) / 2 / 1e6)
 
     # START-UP GAIN, WORST BAND AT THE LOW END OF VCTRL
-    folder = spicerun.run_deck(corner, "vco_tb.sp", "startup", params={"code": 15, "vtune": low})
+    # An extraction numbers its devices, so the pair is probed under the name that its
+    # terminals find in the cell's netlist.
+    pair = tuning.pair_probe(tuning.cross_pair(corner.netlist.read_text()))
+    folder = spicerun.run_deck(corner, "vco_tb.sp", "startup", params={"code": 15, "vtune": low, **pair})
     small_signal = tuning.echoed(folder / "ngspice.log", ["startup_gain", "gm_ms", "loss_ms", "resonance_mhz"])
     figure("startup_gain", small_signal["startup_gain"])
     figure("startup_gm_ms", small_signal["gm_ms"])

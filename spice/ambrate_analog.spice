@@ -1,9 +1,12 @@
-* Ambrate analog top: every leaf cell, the coil and the estimated wire loads
+* Ambrate analog top: every leaf cell, the coil and the estimated wire loads of the blocks
+* that are not drawn
 
 .include wires/bias.spice
 .include wires/pfd.spice
 .include wires/cp.spice
 .include wires/lpf.spice
+* The oscillator is simulated from its extraction with its own wiring. Only the noise decks
+* still place this load.
 .include wires/vco.spice
 .include wires/cml_div2.spice
 .include wires/tspc_div2.spice

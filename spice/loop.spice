@@ -15,7 +15,6 @@ xwlpf vss vctrl wires_lpf
 * OSCILLATOR
 xvco vdd vss vco_en vco_fast vctrl vmid band0 band1 band2 band3 iref_vco tankp tankn vco
 xcoil tankp tankn vdd coil
-xwvco vss tankp tankn wires_vco
 
 * DIVIDER CHAIN
 xcml vdd vss vco_en iref_div tankp tankn div2 cml_div2

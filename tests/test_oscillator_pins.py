@@ -83,3 +83,15 @@ def test_filtered_presets_take_the_targets():
     assert values["vbq"] == 1.15 and values["irefq"] == 0.47
     assert {name: values[name] for name in preset} == preset
 
+
+
+def test_oscillator_decks_carry_no_estimated_tank_load():
+    for path in DECKS:
+        assert not instances(path, "wires_vco"), path
+
+
+@pytest.mark.parametrize("path", ["benches/vco_tb.sp", "benches/vco_drawn_startup.sp"])
+def test_startup_decks_probe_the_pair_by_the_name_given(path):
+    text = (ROOT / path).read_text()
+    assert ".param pair=" in text and ".param pair_schematic=" in text
+    assert "@n.xvco.xm1." not in text and "@n.xvco.xm13." not in text
