@@ -5,9 +5,6 @@
 .include wires/pfd.spice
 .include wires/cp.spice
 .include wires/lpf.spice
-* The oscillator is simulated from its extraction with its own wiring. Only the noise decks
-* still place this load.
-.include wires/vco.spice
 .include wires/cml_div2.spice
 .include wires/tspc_div2.spice
 .include wires/tapbuf.spice

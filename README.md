@@ -17,13 +17,13 @@ ref_clk 155.52 MHz ─┬──────────────────�
                                                                                  outbuf ─► clk_out (1 pF pad)
 ```
 
-Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core, its bias filters and its bank are the one drawn block (marked in the diagram). `make layout` draws it in Magic and `make extract` writes its extraction with parallel fingers merged, both run by CI, and its own configuration `signoff/ambrate_vco.toml` signs off DRC, LVS and the drawn bands on that extraction (doc/layout.rst). The other configuration still simulates the oscillator's schematic, with a tank load taken from the extraction. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
+Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core, its bias filters and its bank are the one drawn block (marked in the diagram). `make layout` draws it in Magic and `make extract` writes its extraction with parallel fingers merged, both run by CI, and its own configuration `signoff/ambrate_vco.toml` signs off DRC, LVS and the drawn bands on that extraction (doc/layout.rst). `signoff/ambrate.toml` names the same layout and extraction for the oscillator, so every bench of it simulates the extraction. That netlist carries its own wiring, and the oscillator has no estimated wire load any more, while the other blocks keep theirs. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
 
 ![oscillator layout](doc/plots/vco_layout.png)
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit 3e07246 in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. The oscillator's estimated tank load now comes from its merged extraction (doc/layout.rst), and the rows marked extracted come from `signoff/ambrate_vco.toml` on that extraction. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
+Every figure below comes from `.ci/run` on commit 3e07246 in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. In that run the oscillator was still its schematic with an estimated tank load taken from its merged extraction (doc/layout.rst), and the rows marked extracted come from `signoff/ambrate_vco.toml` on that extraction. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -127,7 +127,7 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 |---|---|
 | `cells/` | one xschem leaf cell for each analog block, sizes explained beside the devices |
 | `layout/` | the Magic script that draws the oscillator core, and its plot script |
-| `spice/` | the analog top above the leaves, the coil model, and one wire-load file for each block |
+| `spice/` | the analog top above the leaves, the coil model, and one wire-load file for each block that is not drawn |
 | `rtl/` | the logic in SystemVerilog: sequencer, band search, lock and alarm, rate change, registers |
 | `benches/` | sign-off bench scripts and the plain ngspice decks they run, the cocotb cases of the logic bench (`benches/logic/`), and block testbenches run by hand |
 | `ambrate/` | measurement code, the oscillator tuning runs, the fit, the linear loop and the edge-by-edge model |
