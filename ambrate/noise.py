@@ -133,8 +133,8 @@ def isf_pushing(sensitivity, gains):
 
 
 def oscillator_phase_psd(offsets, sensitivity, high, low, gains, pushing=None):
-    """One-sided phase noise of the oscillator in rad^2/Hz at each offset (Hajimiri and Lee),
-    as {"carrier": ..., "tail": ..., "rest": ...}.
+    """One-sided phase noise of the oscillator in rad^2/Hz at each offset ("A General Theory of
+    Phase Noise in Electrical Oscillators", Hajimiri and Lee), as {"carrier": ..., "tail": ..., "rest": ...}.
 
     sensitivity is the ISF in rad/C at equally spaced bias points over one cycle, high the
     tank's noise current there in A^2/Hz near the carrier, low the same at each offset
@@ -318,8 +318,9 @@ def edge_timing_psd(current_psd, floor, current, slope, swing, rate):
     its white level. The node is held at the crossing, where its drive current charges it
     with the crossing's slope. Charge that the noise adds while the node swings from the rail
     to mid-swing, over a window of swing / 2 / slope, moves the crossing by that charge over
-    the drive current (Hajimiri, Limotyrakis and Lee). A node is thus sensitive for a share of
-    each period, and that share gates the noise as gated_psd does.
+    the drive current, the ISF of a switching stage in "Jitter and Phase Noise in Ring
+    Oscillators" (Hajimiri, Limotyrakis and Lee). A node is thus sensitive for a share of each
+    period, and that share gates the noise as gated_psd does.
     """
     if not (math.isfinite(current) and current > 0 and math.isfinite(slope) and slope != 0):
         raise MeasureError(f"a drive current of {current!r} A and a slope of {slope!r} V/s")

@@ -2,18 +2,18 @@ Jitter estimate
 ===============
 
 The noise bench (``benches/noise.py``) estimates the integrated jitter of the 1244.16 MHz
-output from 10 kHz to 77.76 MHz at typical, on the schematic netlists of the leaf cells with
-their estimated wire loads. Every figure here is an estimate. The reference is taken as
-noiseless and the supply as quiet. The bench adds the oscillator, the direct FM of the
-varactors' gate bias, the pump and the loop filter so far. The detector, the dividers in the
-loop and the output path are not built yet (see below), so its total is a lower bound on the
-row's.
+output from 10 kHz to 77.76 MHz at typical. It runs on the oscillator's merged extraction and
+on the schematic netlists of the other leaf cells with their estimated wire loads. Every figure
+here is an estimate. The reference is taken as noiseless and the supply as quiet. The bench
+adds six sources, each printed as a figure of its own: the oscillator, the direct FM of the
+varactors' gate bias, the pump, the loop filter, the detector with the dividers in the loop,
+and the output path. ``noise.jitter_rms_ps`` is their root sum of squares.
 
 The script fits the loop's blocks at the corner as the loop bench does
 (``fit_corner`` of ``benches/loop.py``, without the start-up run), writes ``fit.json`` into its
 run folder, and takes Icp and Kvco at the lock point, with R, C1 and C2, into
-``ambrate.transfer.LoopGain``. Each source is turned into phase noise at the oscillator, shaped
-by the loop, divided by 4 to the output and integrated by ``ambrate.noise``.
+``ambrate.transfer.LoopGain``. Each source is turned into phase noise at the output, shaped
+by the loop where the loop sees it, and integrated by ``ambrate.noise``.
 
 Oscillator
 ----------
@@ -51,7 +51,8 @@ least half its largest value, nearly all of the noise comes through the tail, so
 noise over gain squared there is the tail's own noise current. What this does not explain at
 a point is the devices' own noise there (the pair near the crossings, the varactors, the bank).
 
-The phase noise follows Hajimiri and Lee (``noise.oscillator_phase_psd``):
+The phase noise follows "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri
+and Lee) (``noise.oscillator_phase_psd``):
 
 - Noise near the carrier and its harmonics passes through the varying part of the ISF,
   weighted at each point by the noise's amplitude.
@@ -104,75 +105,215 @@ share, because it folds back from every harmonic of the reference
 The same deck runs ``.noise`` of the filter alone on an unloaded vctrl, which gives R's
 noise through the C1 and C2 divider. It reaches the oscillator through Kvco / f and 1 - H(f).
 
+Detector, dividers and output path
+----------------------------------
+
+These blocks add timing noise to the edges that pass through them. ``benches/noise_edges.sp``
+runs one transient of 1.8 ns at a 4 ps maximum step, which gives every edge of the path ten
+steps or more. It holds the divider chain from cml_div2 to fb with the counting stages and the
+tap buffers as its loads, the detector with the pump as its load, and the 1244.16 MHz output
+path: tap buffer, rate mux and output driver into the pad's 1 pF. A sine of the running tank's
+swing (the kicked run's differential peak before the first kick, 1.17 V) through 100 Ohm a
+side stands in for the tank, whose own noise is counted above. The TSPC stages of the loop
+start low and about to rise, so that the chain ripples up to fb on div2's first rising edge,
+and fb rises near 1.2 ns, 90 ps after the reference. The output path starts from the buffer
+bench's settled state at 1244.16 MHz (``benches/buffer_states``), whose ``.ic`` lines for the
+tap buffer, the mux and the driver the bench includes. Started from DC instead, the mux drops
+its enable and passes no edge within the run (``doc/failures/noise-edge-start.md``).
+
+Each block's edge is followed along its nodes, from the edge that the block takes to the edge
+that it hands on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Nodes along the edge
+     - Sampled at
+   * - detector, up side
+     - refselb, clk_up, qn_up, q_up, up_a, up
+     - 155.52 MHz
+   * - detector, down side
+     - fbselb, clk_dn, qn_dn, q_dn, dn_a, dn
+     - 155.52 MHz
+   * - cml_div2
+     - slave latch (sp less sn), x, x1, x2, div2
+     - 155.52 MHz in the loop, 1244.16 MHz at the output
+   * - each tspc_div2 stage (div4, div8, div16, fb)
+     - y, qb, qi, q of the stage's rising output
+     - 155.52 MHz in the loop, 1244.16 MHz at the output for div4
+   * - tap buffer
+     - aon, gated, slow, restored, slow2, sharp, drive, tap0
+     - 1244.16 MHz
+   * - rate mux
+     - gated_0, muxout
+     - 1244.16 MHz
+   * - output driver
+     - in_b, data, the four gate_p nodes as one, clk_out
+     - 1244.16 MHz
+
+``noise.edge_event`` takes the latest whole edge of the run: the last node's crossing of
+mid-swing in the edge's direction, and before it each earlier node's latest crossing within
+0.5 ns. It gives each crossing's time, slope and swing, and ``noise.snapshot`` every node's
+value at that time.
+
+Each crossing is then held in a deck of its own cell: ``noise_tspc.sp``, ``noise_cml.sp``,
+``noise_pfd.sp`` and ``noise_output.sp`` (tap buffer, mux and driver). Every output node of the
+cell's gates is held at its value at the crossing through a noiseless 1 Ohm tie, and the inputs
+stand where they are then. The series nodes of the gates, the tails and mirrors of the CML
+divider, the bias cell and the averaging filters find their own operating point, so that their
+noise reaches the held nodes. The TSPC stage has no DC operating point at mid-swing, because
+its dynamic nodes float, so its deck holds the clock at its value at the crossing and x, y, qb,
+qi and q through ties, with the crossing node at mid-swing. The tie's DC current is the drive
+that charges the node at the crossing, and ``.noise`` of the tie's voltage gives the node's
+short-circuit noise current. A 1 TOhm shunt on every node (``rshunt``) lets the operating
+point converge without gmin stepping, which had doubled the output path deck's time.
+
+Noise charge that reaches the node while it swings from the rail to mid-swing, over a window
+of swing / (2 slope), moves the crossing by that charge over the drive current. This is the
+impulse sensitivity of a switching stage that "Jitter and Phase Noise in Ring Oscillators"
+(Hajimiri, Limotyrakis and Lee) derives from the slope of a ring stage's transition, taken
+here at one crossing instead of around a ring.
+The node is sensitive for the window's share of each sampled period, so, as for the pump,
+flicker passes by the square of the share and white noise, which folds back from every
+harmonic of the edge rate, by the share (``noise.edge_timing_psd``). A differential pair
+crosses as the difference of its two nodes, with the difference of their noise currents, and
+the driver's four segments turn on together, so their gates cross as one node with four times
+the drive.
+
+Each fb edge carries one edge of every loop block, so their timing noise is sampled at the
+reference, and it enters the loop as the reference's would. Timing noise x becomes phase
+noise of (2 pi 1244.16 MHz x) squared at the output, low-passed by the closed loop, abs(H(f))
+squared (``noise.reference_through_loop``). Each output edge carries one edge of the tap
+buffer, the mux and the driver and of the two chain stages ahead of the tap, and their noise
+reaches the output unfiltered. cml_div2 and div4 are thus counted twice, which errs high: the
+loop in fact removes the part of their slow noise that fb also sees.
+
 Results
 -------
 
-The filtered oscillator's figures come from ``signoff sim build/h4/ambrate_noise.toml noise
---corner typical --samples 0 --out build/signoff/h4_noise_typical``, run in a clean export of
-commit 89c9aa2, whose oscillator has the tail gate and the varactor bias filtered (from commit
-e9c65f8 on). The figures before the filter come from the same bench on the oscillator of commit
-aeb3cd9, run in a clean export of that commit with the bench's files of 89c9aa2 copied in,
-vco_fast taken out of the two oscillator decks and vbq out of the nodes that the gates' run
-raises (``--out build/signoff/h4_noise_prefilter``). Both are schematic runs at typical.
+Two runs at typical give the figures below. The extracted run is ``signoff sim
+build/h8/ambrate_noise.toml noise --corner typical --samples 0 --out
+build/signoff/h8_noise_extracted`` in a clean export of commit 2c7c25f after ``make netlist
+layout extract``, so the oscillator is its merged extraction (``[[cell]]`` vco of
+``signoff/ambrate.toml``). The schematic run is the same command (``--out
+build/signoff/h8_noise_schematic``) in a clean export of commit b0271eb, whose oscillator is the
+schematic of that commit with its estimated tank load in every deck, before the varactor bias
+was re-centred on the extraction (commit b3c649c). Both run folders are kept under
+``build/signoff/`` with the commit in their names.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Figure
-     - Filtered, 89c9aa2
-     - Before the filter, aeb3cd9
+     - Extracted, 2c7c25f
+     - Schematic, b0271eb
      - Plan's budget
    * - oscillator
      - ``noise.jitter_vco_ps``
-     - 1.05 ps
-     - 3.22 ps
-     - 0.15 ps
+     - 0.956 ps
+     - 1.091 ps
+     - 0.75 ps
    * - of which the tail's noise
      - ``noise.jitter_vco_tail_ps``
-     - 1.05 ps
-     - 3.22 ps
+     - 0.953 ps
+     - 1.088 ps
      -
    * - of which noise near the carrier
      - ``noise.jitter_vco_carrier_ps``
-     - 0.085 ps
-     - 0.081 ps
+     - 0.075 ps
+     - 0.088 ps
      -
    * - of which the devices' own noise
      - ``noise.jitter_vco_rest_ps``
-     - 0.006 ps
-     - 0.003 ps
+     - 0.004 ps
+     - 0.005 ps
      -
    * - varactor bias, direct FM
      - ``noise.jitter_varactor_bias_ps``
+     - 0.082 ps
      - 0.079 ps
-     - 0.135 ps
      -
    * - pump
      - ``noise.jitter_pump_ps``
-     - 0.22 ps
-     - 0.22 ps
+     - 0.211 ps
+     - 0.214 ps
      - 0.25 ps
    * - loop filter R
      - ``noise.jitter_filter_ps``
-     - 0.14 ps
-     - 0.14 ps
+     - 0.138 ps
+     - 0.140 ps
      - 0.12 ps
    * - detector and dividers in the loop
-     - none, not built
-     -
-     -
+     - ``noise.jitter_pfd_div_ps``
+     - 0.129 ps
+     - 0.130 ps
      - 0.10 ps
    * - output path
-     - none, not built
-     -
-     -
+     - ``noise.jitter_output_ps``
+     - 0.249 ps
+     - 0.249 ps
      - 0.60 ps
    * - root sum of squares of the above
      - ``noise.jitter_rms_ps``
-     - 1.09 ps
-     - 3.24 ps
-     - 0.70 ps
+     - 1.031 ps
+     - 1.158 ps
+     - 1.0 ps
+
+Both meet the 1.5 ps of the jitter row, and the extracted run meets the 1.2 ps of the stretch
+row with 0.17 ps to spare. The oscillator still gives 86 % of the total's square in the
+extracted run. The detector and the dividers miss their budget by 0.03 ps and the output path
+comes in at less than half of its own.
+
+The edge blocks' figures, each integrated at the output on its own, came out the same within
+0.001 ps in both runs, as they should, since neither run changed those cells. From the
+extracted run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - In the loop (``jitter_loop_*_ps``)
+     - At the output (``jitter_output_*_ps``)
+     - White jitter of one edge, root sum over its nodes
+   * - detector, up side
+     - 0.062 ps
+     -
+     - 207 fs
+   * - detector, down side
+     - 0.063 ps
+     -
+     - 212 fs
+   * - cml_div2
+     - 0.058 ps
+     - 0.102 ps
+     - 190 fs
+   * - div4
+     - 0.036 ps
+     - 0.051 ps
+     - 110 fs
+   * - div8, div16, fb
+     - 0.039, 0.037 and 0.037 ps
+     -
+     - 125, 122 and 119 fs
+   * - tap buffer
+     - 
+     - 0.188 ps
+     - 408 fs
+   * - rate mux
+     -
+     - 0.070 ps
+     - 132 fs
+   * - output driver
+     -
+     - 0.091 ps
+     - 91 fs
+
+The tap buffer's starved stages set the output path. Its aon and gated nodes cross over
+windows of 75 to 80 ps, against 20 to 50 ps for the chain's nodes, and gated carries 56 uA of
+drive. Each node's crossing, slope, swing, drive, window and white jitter is in ``edges.txt``
+of the run folder.
 
 The same runs gave:
 
@@ -180,61 +321,58 @@ The same runs gave:
    :header-rows: 1
 
    * - Figure
-     - Filtered, 89c9aa2
-     - Before the filter, aeb3cd9
+     - Extracted, 2c7c25f
+     - Schematic, b0271eb
    * - pushing from the ISF's DC term (``pushing_isf_mhz_per_ma``)
-     - -51.2 MHz/mA
-     - -52.3 MHz/mA
+     - -42.2 MHz/mA
+     - -53.1 MHz/mA
    * - pushing run (``pushing_run_mhz_per_ma``)
-     - -70.8 MHz/mA
-     - -69.3 MHz/mA
+     - -58.5 MHz/mA
+     - -70.2 MHz/mA
    * - run over ISF (``pushing_ratio_db``)
      - 2.8 dB
      - 2.4 dB
    * - oscillator with the ISF's DC term in place of the run (``jitter_vco_isf_ps``)
-     - 0.76 ps
-     - 2.43 ps
+     - 0.69 ps
+     - 0.83 ps
    * - ISF mean and rms (``isf_mean_rad_per_pc``, ``isf_rms_rad_per_pc``)
-     - -0.032 and 0.936 rad/pC
+     - -0.030 and 0.819 rad/pC
      - -0.029 and 0.945 rad/pC
    * - rms of the 20 shifts about the fitted ISF
-     - 0.140 rad/pC
-     - 0.136 rad/pC
+     - 0.149 rad/pC
+     - 0.139 rad/pC
    * - gates' gain (``gate_gain_mhz_per_v``), and over Kvco at the lock point
-     - -290.3 MHz/V, -0.92
-     - -288.0 MHz/V, -0.92
-   * - free-running phase noise at 4985.2 MHz, 100 kHz and 1 MHz
+     - -258.6 MHz/V, -0.89
+     - -268.9 MHz/V, -0.90
+   * - tank's differential peak (``tank_swing_v``)
+     - 1.17 V
+     - 1.13 V
+   * - free-running phase noise at 4984.6 MHz, 100 kHz and 1 MHz
+     - -60.0 and -94.3 dBc/Hz
      - -58.3 and -93.0 dBc/Hz
-     - -56.7 and -83.0 dBc/Hz
    * - output phase noise, 100 kHz and 1 MHz
-     - -104.6 and -109.1 dBc/Hz
-     - -103.0 and -99.4 dBc/Hz
+     - -105.3 and -109.6 dBc/Hz
+     - -104.0 and -108.7 dBc/Hz
    * - closed-loop bandwidth of the fit
-     - 2.69 MHz
-     - 2.66 MHz
-   * - CPU of one core
-     - 298 s
-     - 271 s
+     - 2.45 MHz
+     - 2.53 MHz
+   * - CPU of one core (``cpu_s``)
+     - 269 s
+     - 391 s
 
-With the filter the estimate meets the 1.5 ps of the jitter row without the detector, the
-dividers and the output path. Their budgets of 0.10 and 0.60 ps would bring it to about 1.26 ps,
-above the 1.2 ps of the stretch row. The oscillator's figure is still seven times its budget.
-
-The first bench read 2.32 ps in all, 2.30 ps from the oscillator, on commit bfff444. It weighted
-each bias point by the tail probe's sign alone and the whole of the tank's noise there by the
-ISF's DC term. The present bench gives 2.43 ps for that oscillator with the ISF's DC term, and
-3.22 ps with the pushing run's figure, 2.4 dB above the term. Eight bias points had put the
-term at -49.6 MHz/mA, because the crossings, where the pair hands the tail over, fell between
-them.
-
-The filtered run's CPU of 298 s splits into 119 s for the fit, 91 s for the kicked transient,
-46 s for the pushing run, 19 s for the gates' run, 19 s for the 32 bias points and 2 s for the
-pump and filter deck. The bench of commit 3387af9, without the gates' run and with -Kvco as the
-gates' gain, took 243 s on the filtered oscillator and gave the same figures but 0.086 ps for
-the varactor bias. Its kicked transient took 79 s against 91 s here, so the machine's load
-moves the CPU figures by some 15 %. The phase noise by source is
-``doc/plots/phase_noise_typical.png``, written by the filtered run into its folder and copied
+The extracted run's CPU of 269 s splits into 93 s for the fit, 70 s for the kicked transient,
+31 s for the pushing run, 12 s for the gates' run, 14 s for the 32 bias points, 21 s for the
+edge transient, 24 s for the 47 held edge decks and 2 s for the pump and filter deck. The
+schematic run took 104 s for the same kicked transient on a machine busy with other runs, so
+the load moves these figures by a third. The phase noise by source is
+``doc/plots/phase_noise_typical.png``, written by the extracted run into its folder and copied
 from there.
+
+Earlier runs of the bench on the schematic, without the detector, the dividers and the output
+path, read 1.09 ps on commit 89c9aa2 (1.05 ps from the oscillator, 298 s of CPU) and 3.24 ps
+on the oscillator of commit aeb3cd9, before its tail gate and varactor bias were filtered
+(``doc/failures/vco-tail-flicker.md``). The first bench read 2.32 ps on commit bfff444, with
+each bias point weighted by the tail probe's sign alone (``doc/failures/noise-isf-reading.md``).
 
 The oscillator's flicker
 ------------------------
@@ -247,53 +385,67 @@ most of the rest on the bias cell's XM1 and XM3.
 
 The filter (200 kOhm of rppd and 10 pF of cap_cmim between XM4 and XM14's gate) lowers the
 free-running phase noise by 10 dB at 1 MHz, where the loop no longer holds it, and by 1.6 dB at
-100 kHz, which lies near the filter's corner. A ``.noise`` summary from 1 to 10 MHz at the bias
-point a quarter cycle after the rising crossing, on a copy of ``noise_vco.sp`` with the bias
-points of the filtered run on commit 3387af9 (the same as on 89c9aa2), split what is left as
-follows:
+100 kHz, which lies near the filter's corner. What is left was split again on the extracted
+run of commit 2c7c25f, by a copy of ``noise_vco.sp`` run by hand with that run folder's bias
+points, at the point a quarter cycle after the rising crossing, with a ``.noise`` summary. Each
+extracted device (X0, X1 and so on) was named by the schematic device with the same model and
+terminal nets. The split from 1 to 10 MHz, where the loop no longer holds the oscillator, is
+nearly the one that the schematic gave on commit 3387af9:
 
 .. list-table::
    :header-rows: 1
 
    * - Devices
-     - Share of the tank's noise power, 1 to 10 MHz
+     - Share of the tank's noise power, 1 to 10 MHz, extracted
+     - The same, schematic of 3387af9
+     - 10 to 100 kHz, extracted
    * - cascode bias of the vco cell (XM6 to XM9)
+     - 43 %
      - 42 %
-   * - bias cell (mostly XM3 and XM1)
+     - 2 %
+   * - bias cell
+     - 35 %
      - 32 %
+     - 12 %
    * - XM4
      - 12 %
-   * - the filter's four rppd segments (XRT1 to XRT4)
      - 12 %
+     - 45 %
+   * - the filter's four rppd segments (XRT1 to XRT4)
+     - 8 %
+     - 12 %
+     - 41 %
    * - XM14
+     - 2 %
      - 3 %
+     - 0.3 %
 
 XM6 to XM9 set the cascode's gate (vcasc), and XM6's gate sits on iref ahead of the filter, so
-the bias cell's and XM4's noise reach the tail through vcasc as well. Filtering vcasc, or
-giving it a larger capacitor, is the next step on the oscillator's figure.
+the bias cell's and XM4's noise reach the tail through vcasc as well as through the filter.
+Nearly all of the oscillator's 0.956 ps is the tail's noise, whose power goes with these
+shares. Without the 43 % of XM6 to XM9 the oscillator would give about 0.72 ps and the total
+about 0.82 ps. A filter on vcasc that also stops the part of the bias cell's and XM4's noise
+that passes through XM6 would bring the oscillator lower still, to between 0.72 ps and 0.3 ps,
+depending on how much of their 47 % takes that path, which this split does not tell apart.
 
-Not built yet
--------------
+Not counted
+-----------
 
-- Detector and dividers in the loop (pfd, cml_div2 and the tspc_div2 stages to fb): edge noise
-  from ``.noise`` and slope. The TSPC stages have no DC operating point at mid-swing, so they
-  need a deck of their own. The bench prints no figure for them and says so on stderr.
-- Output path (tap buffer, rate mux and output driver into the pad): edge noise from
-  ``.noise`` and slope, not filtered by the loop. The same applies.
-- The drawn oscillator. The bench has not run on its extraction. On the merged extraction of
-  the layout of commit c5a6076 (``make layout``, ``make extract``), run through
-  ``build/h4/ambrate_noise_extracted.toml``, the fit's first band run finds no operating point,
-  because net a_n7750_1600# of the extraction has only capacitors on it. The extraction also
-  keeps no names for the inner nets that the decks probe and preset (tail, vgp, vgn, vb, vbq,
-  vcasc, irefq), so the layout needs labels on them first.
+- The reference and the supply, which are taken as quiet.
+- The slow noise of the tap buffer's duty corrector (vc) and of the driver's trim (vt). Both
+  are held in ``noise_output.sp``, so their noise moving the edges' delay is left out.
+- The loop's removal of the slow noise that cml_div2 and div4 put on fb. Their noise is counted
+  both in the loop and directly at the output, which errs high.
+- The output path at 622.08 and 155.52 MHz, which the row does not ask for.
 - Slow and fast, which the row does not ask for.
 
 Running the bench
 -----------------
 
 The noise bench is kept out of CI for now. A trial configuration under ``build/`` (the runs
-above used ``build/h4/ambrate_noise.toml``) includes ``signoff/ambrate.toml`` and adds only the
-bench:
+above used ``build/h8/ambrate_noise.toml``) includes ``signoff/ambrate.toml``, whose
+``[[cell]]`` entry for vco runs the bench on the oscillator's merged extraction, and adds only
+the bench:
 
 .. code-block:: toml
 
@@ -302,8 +454,7 @@ bench:
    [[bench]]
    name = "noise"
    command = "python3 benches/noise.py"
-   cell = ["pfd", "cp", "lpf", "vco", "cml_div2", "tspc_div2", "tapbuf", "bias"]
-   minutes = 30
+   cell = ["pfd", "cp", "lpf", "vco", "cml_div2", "tspc_div2", "tapbuf", "ratemux", "bias", "outbuf"]
+   minutes = 25
 
-For the drawn oscillator, the same file with a ``[[cell]]`` entry for vco that gives its
-``layout`` and ``extracted`` netlist makes signoff run the bench on the extraction.
+The minutes allow about four times the schematic run's 391 s of CPU.
