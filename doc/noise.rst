@@ -435,8 +435,7 @@ Not counted
 - The slow noise of the tap buffer's duty corrector (vc) and of the driver's trim (vt). Both
   are held in ``noise_output.sp``, so their noise moving the edges' delay is left out. Each
   moves the rising and the falling edge in opposite directions, which its own loop corrects
-  within its bandwidth (a time constant of 30 to 50 ns), so the part left should be small, but
-  it has not been run.
+  within its bandwidth, so the part left should be small, but it has not been run.
 - The loop's removal of the slow noise that cml_div2 and div4 put on fb. Their noise is counted
   both in the loop and directly at the output, which errs high.
 - The output path at 622.08 and 155.52 MHz, which the row does not ask for.
