@@ -518,6 +518,32 @@ against 0.9956 V at slow, and 1.0752 and 1.0752 V against 1.0766 V at fast. The 
 sits 1.4 to 4.5 mV low at the end of START, against 5.5 mV at typical in the same deck with the
 sizes before.
 
+The vco bench of ``signoff/ambrate.toml`` now reads the same extraction. On commit 2c7c25f,
+``signoff sim signoff/ambrate.toml vco --corner C --samples 0`` with ``--out
+build/signoff/h9_vco_typical``, ``build/signoff/h9_vco_wip_slow`` and
+``build/signoff/h9_vco_fast`` gave:
+
+==============================  =================  =================  =================
+Figure                          Typical            Slow               Fast
+==============================  =================  =================  =================
+``cover_low_ghz``               4.804              4.870              4.738
+``cover_high_ghz``              5.209              5.324              5.097
+``overlap_min_mhz``             92.9               88.9               96.7
+``window_margin_mhz``           21.11              21.85              19.46
+``count_min``, ``count_max``    4, 4               4, 4               4, 4
+``nearest_band``                9                  13                 4
+``kvco_low_mhz_per_v``          269.6              298.4              251.4
+``kvco_mid_mhz_per_v``          249.2              306.6              253.4
+``kvco_high_mhz_per_v``         282.4              247.4              287.8
+``startup_gain``                3.93               3.22               4.73
+``cpu_s``                       185.6              166.9              191.5
+==============================  =================  =================  =================
+
+Every row of the bench is met at every corner, kvco_lock by 32 to 36 MHz/V. Its gain curve is
+flatter than the drawn bench's. The two benches differ in their bias (iref from the bias cell
+itself here, from a line fitted to it there) and in the drive of vctrl (through the loop filter
+here, from an ideal source there).
+
 Not done
 --------
 
