@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} -180 -430 0 1 {name=l43 lab=tail}
 C {devices/lab_pin.sym} -180 -460 0 1 {name=l44 lab=vdd}
 T {start-up, bypasses of M3 and M5 on vmid} -1000 -170 0 0 0.3 0.3 {}
 T {they conduct only while vcasc is low, so the bias cannot rest at zero current} -1000 -140 0 0 0.3 0.3 {}
-T {CV holds vcasc against the tail's step at the enable and its ripple in the running state} -400 -140 0 0 0.3 0.3 {}
+T {CV holds XM13's gate (vcascq) against the tail's step at the enable and its ripple in the running state} -400 -140 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} -400 -60 0 0 {name=CV model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 -90 0 1 {name=l57 lab=vcasc}
+C {devices/lab_pin.sym} -400 -90 0 1 {name=l57 lab=vcascq}
 C {devices/lab_pin.sym} -400 -30 0 1 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -60 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1020 -60 0 0 {name=l37 lab=vmid}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} -780 -90 0 1 {name=l46 lab=pbias}
 C {devices/lab_pin.sym} -780 -30 0 1 {name=l47 lab=xcopy}
 C {devices/lab_pin.sym} -780 -60 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M13 l=0.5u w=600u ng=300 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 -380 0 0 {name=l49 lab=vcasc}
+C {devices/lab_pin.sym} -20 -380 0 0 {name=l49 lab=vcascq}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l50 lab=tail}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l51 lab=ytail}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l52 lab=vss}
@@ -339,3 +339,28 @@ C {devices/lab_pin.sym} 1380 180 0 0 {name=l513 lab=vco_fast}
 C {devices/lab_pin.sym} 1420 150 0 1 {name=l514 lab=vbdn}
 C {devices/lab_pin.sym} 1420 210 0 1 {name=l515 lab=vss}
 C {devices/lab_pin.sym} 1420 180 0 1 {name=l516 lab=vss}
+T {cascode gate filter, 4 x 49 k rppd into CV, 230 kHz; XM13's gate only, so the reference cascodes keep vcasc} 1200 300 0 0 0.3 0.3 {}
+T {it keeps the noise of XM6 to XM9 and of iref, which reach vcasc, off the tail cascode between 1 and 10 MHz} 1200 330 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 420 0 0 {name=RC1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 390 0 1 {name=l601 lab=vcasc}
+C {devices/lab_pin.sym} 1200 450 0 1 {name=l602 lab=vcascq1}
+C {sg13g2_pr/rppd.sym} 1350 420 0 0 {name=RC2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1350 390 0 1 {name=l603 lab=vcascq1}
+C {devices/lab_pin.sym} 1350 450 0 1 {name=l604 lab=vcascq2}
+C {sg13g2_pr/rppd.sym} 1500 420 0 0 {name=RC3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 390 0 1 {name=l605 lab=vcascq2}
+C {devices/lab_pin.sym} 1500 450 0 1 {name=l606 lab=vcascq3}
+C {sg13g2_pr/rppd.sym} 1650 420 0 0 {name=RC4 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1650 390 0 1 {name=l607 lab=vcascq3}
+C {devices/lab_pin.sym} 1650 450 0 1 {name=l608 lab=vcascq}
+T {vcasc sits near 0.72 V, so its bypass on vco_fast is a transmission gate as well} 1200 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l609 lab=vco_fast}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l610 lab=vcasc}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l611 lab=vcascq}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l612 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MCP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l613 lab=vco_fast_n}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l614 lab=vcasc}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l615 lab=vcascq}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l616 lab=vdd}

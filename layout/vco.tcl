@@ -411,8 +411,9 @@ set row_y -52
 set track_y {}
 set track_x {}
 set k 0
-foreach net {vss vdd iref vcasc pbias xref xcopy vmid vb en tail irefq vbq vco_fast vco_fast_n} {
-    dict set track_y $net [expr {-58 - 1.5*$k}]
+# A 1.35 um pitch keeps the last track clear of the upper MIM row's top-plate pads.
+foreach net {vss vdd iref vcasc vcascq pbias xref xcopy vmid vb en tail irefq vbq vco_fast vco_fast_n} {
+    dict set track_y $net [expr {-58 - 1.35*$k}]
     dict set track_x $net {}
     incr k
 }
@@ -451,7 +452,7 @@ via 4 -21.45 -10.15 -21.15 -9.85
 rect metal5 -26.3 -10.3 -21.0 -9.7
 rect metal5 -26.3 $bridge_y -25.7 -9.7
 via 4 -26.15 [expr {$bridge_y-0.15}] -25.85 [expr {$bridge_y+0.15}]
-track_tap vcasc -26 $bridge_y
+track_tap vcascq -26 $bridge_y
 via 4 -21.45 -35.15 -21.15 -34.85
 rect metal5 -21.6 $bridge_y -21.0 -34.7
 via 4 -21.45 [expr {$bridge_y-0.15}] -21.15 [expr {$bridge_y+0.15}]
@@ -528,6 +529,24 @@ foreach side {-1 1} chain {{iref irefq} {vb vbq}} {
     }
     mrect metal1 $side 58.7 -0.2 [expr {[lindex $filter_x end]+1.0}] 0.2
 }
+
+# XRC1 to XRC4 (vcasc to vcascq) outside the right-hand chain, joined the same way
+set cascode_x {71 73.5 76 78.5}
+set top [expr {$filter_y+48.28}]
+set bottom [expr {$filter_y-48.28}]
+foreach x $cascode_x {
+    device rppd $x $filter_y w 0.5 l 96 bar 0
+    rppd_end $x $top
+    rppd_end $x $bottom
+}
+rect metal3 [lindex $cascode_x 0] [expr {$top-0.2}] [lindex $cascode_x 1] [expr {$top+0.2}]
+rect metal3 [lindex $cascode_x 1] [expr {$bottom-0.2}] [lindex $cascode_x 2] [expr {$bottom+0.2}]
+rect metal3 [lindex $cascode_x 2] [expr {$top-0.2}] [lindex $cascode_x 3] [expr {$top+0.2}]
+foreach x [list [lindex $cascode_x 0] [lindex $cascode_x end]] net {vcasc vcascq} {
+    via 3 [expr {$x-0.15}] [expr {$bottom-0.15}] [expr {$x+0.15}] [expr {$bottom+0.15}]
+    track_tap $net $x $bottom
+}
+rect metal1 [expr {[lindex $filter_x end]+1.0}] -0.2 [expr {[lindex $cascode_x end]+1.0}] 0.2
 
 # BANK
 # Unit MIMs under the tank rails, hung from TopMetal2 by TopVia2. The units of
@@ -690,6 +709,8 @@ single sg13_lv_nmos 0.5 0.13 -2 $row_y {vco_fast_n vco_fast vss vss}
 single sg13_lv_nmos 2 0.13 2 $row_y {vb vco_fast vbq vss}
 single sg13_lv_pmos 4 0.13 22 $row_y {vb vco_fast_n vbq vdd}
 single sg13_lv_pmos 1 0.13 52 $row_y {vdd vco_fast vco_fast_n vdd}
+single sg13_lv_nmos 2 0.13 29 $row_y {vcasc vco_fast vcascq vss}
+single sg13_lv_pmos 4 0.13 35.8 $row_y {vcasc vco_fast_n vcascq vdd}
 
 # MIM CAPACITORS BELOW THE TRACKS
 # Top plate out in TopMetal1 past the bottom plate, down to Metal4; bottom plate by
@@ -716,7 +737,7 @@ mim 0 -152 41 vbq vss -7.8 8.9
 mim 47 -152 41 vbq vss 34.5 64
 mim -47 -200 41 vbq vss -47 -65.5
 mim 0 -200 41 vbq vss -19.4 19.7
-mim 47 -202 45 vcasc vss 36.5 65.5
+mim 47 -202 45 vcascq vss 36.5 65.5
 
 # VB DRIVE ROW
 # XMP3 (eight units of XMP2), XMP4, XMP5 (eight units of XMP1) and XMN5 in a row
@@ -763,7 +784,7 @@ proc tag {name layer x y} {
     box values $x $y $x $y
     label $name c $layer
 }
-foreach net {tail vcasc pbias xref xcopy vb irefq vbq vco_fast_n vbup vbdn band0_n band1_n band2_n band3_n} {
+foreach net {tail vcasc vcascq pbias xref xcopy vb irefq vbq vco_fast_n vbup vbdn band0_n band1_n band2_n band3_n} {
     tag $net metal5 [lindex [lsort -real [dict get $track_x $net]] 0] [dict get $track_y $net]
 }
 tag ytail metal4 [lindex $ytail_x 0] [expr {($top14+$bottom13)/2.0}]
@@ -782,6 +803,9 @@ foreach side {-1 1} prefix {irefq vbq} {
     tag ${prefix}2 metal3 [expr {$side*64.75}] $filter_bottom
     tag ${prefix}3 metal3 [expr {$side*67.25}] $filter_top
 }
+tag vcascq1 metal3 72.25 $filter_top
+tag vcascq2 metal3 74.75 $filter_bottom
+tag vcascq3 metal3 77.25 $filter_top
 
 # PORTS
 pin tankp metal7 -28.5 92.0 -6.0 96.0
