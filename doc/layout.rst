@@ -441,12 +441,12 @@ drawn bench on the merged extraction took 111.6, 98.7 and 115.8 s at typical, sl
 and ``--schematic --out build/signoff/lead_ds_C`` on the same tree afterwards took 93.1,
 87.5 and 90.0 s, ratios of 1.20, 1.13 and 1.29.
 
-The schematic's estimated tank load (``spice/wires/vco.spice``) now comes from this
-extraction: 165 fF from each tank node to vss and 12 fF between them, set so that band 0 at
-vmid on the schematic matches the extraction at typical. About 56 fF of the differential
-total is wiring, and the rest is what the drawn pair, bank and varactors add over the
-schematic's own junction estimates. The vco bench of ``signoff/ambrate.toml`` on that schematic
-read, with ``--out build/signoff/lead_v3_C``:
+Until commit ff6d73e the schematic carried an estimated tank load (``spice/wires/vco.spice``)
+taken from this extraction: 165 fF from each tank node to vss and 12 fF between them, set so
+that band 0 at vmid on the schematic matched the extraction at typical. About 56 fF of the
+differential total was wiring, and the rest was what the drawn pair, bank and varactors add
+over the schematic's own junction estimates. The vco bench of ``signoff/ambrate.toml`` on that
+schematic read, with ``--out build/signoff/lead_v3_C``:
 
 ==============================  =================  =================  =================
 Figure                          Typical            Slow               Fast
@@ -460,10 +460,19 @@ Figure                          Typical            Slow               Fast
 ``cpu_s``                       254.2              229.2              254.8
 ==============================  =================  =================  =================
 
-The schematic keeps more of the bank's and the varactors' swing than the extraction, because
-its estimated load sits on the tank nodes alone and not on the bank's plates or the varactor
-gates. Its band 0 at fast and band 15 at slow, which set the two rows, agree with the
+The schematic kept more of the bank's and the varactors' swing than the extraction, because
+its estimated load sat on the tank nodes alone and not on the bank's plates or the varactor
+gates. Its band 0 at fast and band 15 at slow, which set the two rows, agreed with the
 extraction within 12 and 2 MHz.
+
+The schematic no longer carries that load, and the file is gone. ``signoff/ambrate.toml`` now
+names the layout and the merged extraction for the vco, so every bench that lists the cell
+(vco, model, loop, spur, power, drift and settling_full) simulates the extraction with its own
+wiring. The vco bench's start-up deck (``benches/vco_tb.sp``) probes the pair under the name
+that its terminals find in the cell's netlist, as the drawn start-up deck does, and reads the
+tail current at the coil's centre tap. ``signoff sim`` extracts the layout in Magic and
+matches the merged netlist against the schematic in LVS before the bench runs, which takes
+seconds.
 
 Varactor bias
 ^^^^^^^^^^^^^
@@ -543,6 +552,68 @@ Every row of the bench is met at every corner, kvco_lock by 32 to 36 MHz/V. Its 
 flatter than the drawn bench's. The two benches differ in their bias (iref from the bias cell
 itself here, from a line fitted to it there) and in the drive of vctrl (through the loop filter
 here, from an ideal source there).
+
+Main configuration on the extraction
+------------------------------------
+
+Every bench that a row of ``signoff/ambrate.toml`` reads on the oscillator was run at typical
+with ``signoff sim signoff/ambrate.toml BENCH --corner typical --samples 0 --out
+build/signoff/h7_BENCH``, one or two at a time, on the tree of commit 2c7c25f after ``make
+netlist layout extract`` (the cell of commit b3c649c). The schematic column is the same
+command on an export of commit 1470d38 (``build/signoff/h7_base_BENCH`` under the export),
+whose cell predates the varactor change and whose decks still place the estimated tank load.
+It gives the README's figures again. The middle column is the extraction of commit 1470d38
+read by the decks of commit ff6d73e, which shows what the estimated load left out on the
+same cell.
+
+============================  ====================  ====================  ====================
+Row                           Schematic, 1470d38    Extracted, 1470d38    Extracted, 2c7c25f
+============================  ====================  ====================  ====================
+band_cover_low (GHz)          4.771                 4.800                 4.804
+band_cover_high (GHz)         5.253                 5.201                 5.209
+band_overlap (MHz)            88.9                  91.7                  92.9
+band_window (MHz)             28.9                  7.7                   21.1
+kvco_lock (MHz/V)             241.4                 218.8                 249.2
+vco_startup_gain              3.80                  3.96                  3.93
+divider_count_low/high        4, 4                  4, 4                  4, 4
+loop_bandwidth (MHz)          2.53                  2.05                  2.45
+loop_peaking (dB)             1.14                  1.31                  1.17
+cold_start (us)               31.9                  31.9                  31.9
+lock_typical                  1 (-17.36 ps)         1 (-17.30 ps)         1 (-17.36 ps)
+model_agreement (%)           6.88                  8.73                  7.87
+ref_spur (dBc)                -67.6                 -68.1                 -67.3
+pump_offset (ps)              8.25                  8.25                  8.25
+power_1244 (mW)               13.03                 13.04                 13.04
+power_saving_155 (mW)         2.77                  2.77                  2.77
+============================  ====================  ====================  ====================
+
+Every row is met on the extraction. On the cell of commit 1470d38 the extraction's searched
+band had less gain than the schematic's (244 against 298 MHz/V at the model bench's lock
+point), which lowered the bandwidth and raised the peaking, and its window margin fell from
+28.9 to 7.7 MHz. The varactor change of commit b3c649c brings both back near the schematic's.
+The lock rows' offsets are the settling run's, whose oscillator is the fitted model, so they
+move only with the fit.
+
+The CPU of each bench (``cpu_s``, one core) on the shared machine, with the schematic runs made
+beside the extracted ones:
+
+========  ==========================  ==========================  =====
+Bench     Schematic, 1470d38 (s)      Extracted, 2c7c25f (s)      Ratio
+========  ==========================  ==========================  =====
+vco       166.9                       179.7                       1.08
+model     147.1                       143.4                       0.97
+loop      528.1 (settling 185.1,      540.5 (settling 177.6,      1.02
+          cycles 252.0)               cycles 274.7)
+spur      70.1                        73.3                        1.05
+power     160.9                       157.7                       0.98
+========  ==========================  ==========================  =====
+
+The ten transistor cycles, which hold the oscillator, cost 9 % more and the vco bench 8 %
+more, and the rest is within the machine's spread. The runs of the middle column took 1.6 to
+1.8 times the schematic's CPU, while four sets of simulations shared the machine. Their
+settling run, which holds no oscillator, took 1.4 times, so most of that was the machine's
+load, and those figures are not a measure of the extraction's cost. The drift and
+settling_full benches list the cell too and were not run.
 
 Not done
 --------
