@@ -12,7 +12,7 @@ POINTS_PER_RUN = 6
 KICK = 0.04              # half the tank's starting difference, every band starts at fast
 # Slow nodes that the tank's start moves, preset in the decks as preset_NAME
 SLOW_NODES = {"vgp": "v(xvco.vgp)", "vgn": "v(xvco.vgn)", "vb": "v(xvco.vb)", "vcasc": "v(xvco.vcasc)",
-              "iref": "v(iref_vco)"}
+              "iref": "v(iref_vco)", "vcascq": "v(xvco.vcascq)"}
 
 # The tank settles near 1 V differential peak. The start-up kick rings down below
 # 0.1 V within 3 ns when the pair cannot sustain it, so a settled amplitude under

@@ -12,6 +12,7 @@ Ambrate oscillator with its coil, the bias cell and the divider as the tank's lo
 .param source_ohms=200     $ logic outputs
 .param vctrl_ohms=100k     $ vctrl is driven through the loop filter, as the pump does
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
+.param preset_vcascq=0     $ the tail cascode's filtered gate, set with the others
 .param preset_vbq=0 preset_irefq=0  $ the filtered varactor bias and tail gate, 0 as above
 .include "settings.spice"
 
@@ -61,11 +62,12 @@ xwdiv8 0 div8 wires_tspc_div2
 
 * As the tank starts, the kick and the swing move the varactor gates, vb, the tail's
 * cascode bias and iref_vco off their operating points, and each takes 20 to 200 ns to come
-* back, which moves the frequency by several MHz. The fit presets them by the shift that a
+* back, which moves the frequency by several MHz. The cascode's filtered gate (vcascq) is
+* lifted through XM13's gate-drain capacitance and takes about 0.6 us. The fit presets them by the shift that a
 * first run shows, so that they start where the running oscillator holds them.
 .if (preset_vb > 0)
 .ic v(xvco.vgp)={preset_vgp} v(xvco.vgn)={preset_vgn} v(xvco.vb)={preset_vb}
-.ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref}
+.ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref} v(xvco.vcascq)={preset_vcascq}
 .endif
 
 * The operating point holds vb and iref_vco at their presets, and the filtered nodes behind
@@ -147,9 +149,9 @@ while code <= band_to
     tran 1p $&t_stop 0 $&max_step
     set file = "band{$&code}_point{$&index}.txt"
     if with_chain > 0.5
-      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) v(div16) v(fb) i(vcentre) v(vctrl) v(xvco.vgp) v(xvco.vgn) v(xvco.vb) v(xvco.vcasc) v(iref_vco)
+      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) v(div16) v(fb) i(vcentre) v(vctrl) v(xvco.vgp) v(xvco.vgn) v(xvco.vb) v(xvco.vcasc) v(iref_vco) v(xvco.vcascq)
     else
-      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) i(vcentre) v(vctrl) v(xvco.vgp) v(xvco.vgn) v(xvco.vb) v(xvco.vcasc) v(iref_vco)
+      wrdata $file v(tankp) v(tankn) v(div2) v(div4) v(div8) i(vcentre) v(vctrl) v(xvco.vgp) v(xvco.vgn) v(xvco.vb) v(xvco.vcasc) v(iref_vco) v(xvco.vcascq)
     end
     destroy all
     let index = index + 1

@@ -8,6 +8,7 @@ Ambrate whole transistor deck: every analog block, the coil and the wire loads, 
 .param vlock=0.6           $ the filter's inner node at the start, and vctrl once the tank runs
 .param vstep=0             $ vctrl's rise as the tank starts
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
+.param preset_vcascq=0     $ the tail cascode's filtered gate, set with the others
 .param preset_vbq=0 preset_irefq=0  $ the filtered varactor bias and tail gate, 0 as above
 .param ref_delay=4.2n      $ first reference edge, half way up; fb first rises near 4.3 ns
 .param stop=80n
@@ -125,7 +126,7 @@ xana vdd 0 ref_clk ext_clk bias_en vco_en vco_fast cp_en hold bypass band0 band1
 .ic v(vctrl)={vlock-vstep}
 .if (preset_vb > 0)
 .ic v(xana.xvco.vgp)={preset_vgp} v(xana.xvco.vgn)={preset_vgn} v(xana.xvco.vb)={preset_vb}
-.ic v(xana.xvco.vcasc)={preset_vcasc} v(xana.iref_vco)={preset_iref}
+.ic v(xana.xvco.vcasc)={preset_vcasc} v(xana.iref_vco)={preset_iref} v(xana.xvco.vcascq)={preset_vcascq}
 .endif
 
 * vco_fast is low in lock, so the filtered varactor bias and tail gate hold their start for

@@ -271,11 +271,11 @@ def test_fit_lock_voltage_and_gain():
 # TANK START STATE
 
 def started(vctrl=(0.60, 0.62), vgp=(1.15, 1.10), vgn=(1.15, 1.18), vb=(1.15, 1.15), vcasc=(0.72, 0.74),
-            iref=(0.47, 0.472)):
+            iref=(0.47, 0.472), vcascq=(0.72, 0.726)):
     """A settled tank whose slow nodes jump from their start to a second value as it starts."""
     wave = tank(TARGET, 1.0)
     later = wave["time"] > 0.1e-9
-    for vector, (start, settled) in zip(["v(vctrl)"] + list(tuning.SLOW_NODES.values()), [vctrl, vgp, vgn, vb, vcasc, iref]):
+    for vector, (start, settled) in zip(["v(vctrl)"] + list(tuning.SLOW_NODES.values()), [vctrl, vgp, vgn, vb, vcasc, iref, vcascq]):
         wave[vector] = np.where(later, settled, start)
     return wave
 
@@ -296,6 +296,7 @@ def test_presets_put_the_means_on_vb_and_the_operating_point():
     assert values["vgn"] == pytest.approx(1.12)
     assert values["vb"] == pytest.approx(1.15)
     assert values["vcasc"] == pytest.approx(0.70)
+    assert values["vcascq"] == pytest.approx(0.714)
     assert tuning.deck_presets(values)["preset_iref"] == pytest.approx(0.468)
 
 
