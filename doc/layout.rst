@@ -558,29 +558,30 @@ Main configuration on the extraction
 
 Every bench that a row of ``signoff/ambrate.toml`` reads on the oscillator was run at typical
 with ``signoff sim signoff/ambrate.toml BENCH --corner typical --samples 0 --out
-build/signoff/h7_BENCH``, one or two at a time, on the tree of commit 2c7c25f after ``make
-netlist layout extract`` (the cell of commit b3c649c). The schematic column is the same
-command on an export of commit 1470d38 (``build/signoff/h7_base_BENCH`` under the export),
-whose cell predates the varactor change and whose decks still place the estimated tank load.
-It gives the README's figures again. The middle column is the extraction of commit 1470d38
-read by the decks of commit ff6d73e, which shows what the estimated load left out on the
-same cell.
+build/signoff/h7_BENCH4``, one or two at a time, on the tree of commit adda685 after ``make
+netlist layout extract`` (the cell of commit ee41908, with the tail cascode's gate filter).
+The schematic column is the same command on an export of commit 1470d38
+(``build/signoff/h7_base_BENCH`` under the export), whose cell predates the varactor change
+and whose decks still place the estimated tank load. It gives the README's figures again. The
+middle column is the extraction of commit 1470d38 read by the decks of commit ff6d73e
+(``build/signoff/h7_BENCH``, since overwritten), which shows what the estimated load left out
+on the same cell.
 
 ============================  ====================  ====================  ====================
-Row                           Schematic, 1470d38    Extracted, 1470d38    Extracted, 2c7c25f
+Row                           Schematic, 1470d38    Extracted, 1470d38    Extracted, adda685
 ============================  ====================  ====================  ====================
 band_cover_low (GHz)          4.771                 4.800                 4.804
-band_cover_high (GHz)         5.253                 5.201                 5.209
-band_overlap (MHz)            88.9                  91.7                  92.9
+band_cover_high (GHz)         5.253                 5.201                 5.210
+band_overlap (MHz)            88.9                  91.7                  93.1
 band_window (MHz)             28.9                  7.7                   21.1
-kvco_lock (MHz/V)             241.4                 218.8                 249.2
+kvco_lock (MHz/V)             241.4                 218.8                 252.8
 vco_startup_gain              3.80                  3.96                  3.93
 divider_count_low/high        4, 4                  4, 4                  4, 4
-loop_bandwidth (MHz)          2.53                  2.05                  2.45
+loop_bandwidth (MHz)          2.53                  2.05                  2.44
 loop_peaking (dB)             1.14                  1.31                  1.17
 cold_start (us)               31.9                  31.9                  31.9
-lock_typical                  1 (-17.36 ps)         1 (-17.30 ps)         1 (-17.36 ps)
-model_agreement (%)           6.88                  8.73                  7.87
+lock_typical                  1 (-17.36 ps)         1 (-17.30 ps)         1 (-17.33 ps)
+model_agreement (%)           6.88                  8.73                  7.76
 ref_spur (dBc)                -67.6                 -68.1                 -67.3
 pump_offset (ps)              8.25                  8.25                  8.25
 power_1244 (mW)               13.03                 13.04                 13.04
@@ -590,30 +591,31 @@ power_saving_155 (mW)         2.77                  2.77                  2.77
 Every row is met on the extraction. On the cell of commit 1470d38 the extraction's searched
 band had less gain than the schematic's (244 against 298 MHz/V at the model bench's lock
 point), which lowered the bandwidth and raised the peaking, and its window margin fell from
-28.9 to 7.7 MHz. The varactor change of commit b3c649c brings both back near the schematic's.
-The lock rows' offsets are the settling run's, whose oscillator is the fitted model, so they
-move only with the fit.
+28.9 to 7.7 MHz. The varactor change of commit b3c649c brought both back near the
+schematic's. The lock rows' offsets are the settling run's, whose oscillator is the fitted
+model, so they move only with the fit.
 
-The CPU of each bench (``cpu_s``, one core) on the shared machine, with the schematic runs made
-beside the extracted ones:
+The CPU of each bench (``cpu_s``, one core) on the shared machine. Each pair of runs that
+shared the machine (the two vco runs, model with loop on each side) ran at the same time:
 
 ========  ==========================  ==========================  =====
-Bench     Schematic, 1470d38 (s)      Extracted, 2c7c25f (s)      Ratio
+Bench     Schematic, 1470d38 (s)      Extracted, adda685 (s)      Ratio
 ========  ==========================  ==========================  =====
-vco       166.9                       179.7                       1.08
-model     147.1                       143.4                       0.97
-loop      528.1 (settling 185.1,      540.5 (settling 177.6,      1.02
-          cycles 252.0)               cycles 274.7)
-spur      70.1                        73.3                        1.05
-power     160.9                       157.7                       0.98
+vco       177.4                       201.2                       1.13
+model     147.1                       150.5                       1.02
+loop      528.1 (settling 185.1,      557.7 (settling 179.9,      1.06
+          cycles 252.0)               cycles 285.2)
+spur      70.1                        73.7                        1.05
+power     160.9                       161.3                       1.00
 ========  ==========================  ==========================  =====
 
-The ten transistor cycles, which hold the oscillator, cost 9 % more and the vco bench 8 %
-more, and the rest is within the machine's spread. The runs of the middle column took 1.6 to
-1.8 times the schematic's CPU, while four sets of simulations shared the machine. Their
-settling run, which holds no oscillator, took 1.4 times, so most of that was the machine's
-load, and those figures are not a measure of the extraction's cost. The drift and
-settling_full benches list the cell too and were not run.
+The ten transistor cycles, which hold the oscillator, cost 13 % more and the vco bench 13 %
+more, and the rest is within the machine's spread. Over three corners, with the faults' model
+runs, that adds about 200 s to the 5,400 s of the CI run on commit 9a8eee9. The runs of the middle column took 1.6 to 1.8
+times the schematic's CPU while four sets of simulations shared the machine. Their settling
+run, which holds no oscillator, took 1.4 times, so most of that was the machine's load, and
+those figures are not a measure of the extraction's cost. The drift and settling_full benches
+list the cell too and were not run.
 
 Not done
 --------
