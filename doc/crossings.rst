@@ -224,3 +224,164 @@ Findings
 - An earlier pass found no operating point for the pump testbench's upward dc sweep at
   ``slow_cold`` (at vctrl = 0.82 V, with ngspice naming the bias cell's ``fb`` node). The
   testbench now sweeps downward, which converges, and the figures above come from it.
+
+Extracted oscillator
+--------------------
+
+The record above reads the oscillator's schematic with its estimated tank load. Since then
+the oscillator has been drawn, and ``signoff/crossings/ambrate_crossings.toml`` names
+the same layout and merged extraction for the vco as ``signoff/ambrate.toml``, so every
+crossing bench that lists the cell simulates the extraction with its own wiring (the layout
+notes). The configuration also holds the drawn oscillator's bench of
+``signoff/ambrate_vco.toml`` (``vco_drawn``), unchanged, so that the drawn bands, the window,
+Kvco at the lock points and the start-up gain are read at each crossing.
+
+We ran the two benches that contain the oscillator at each of the five corners, on the
+tree of commit 0ed4660 after ``make netlist layout extract``:
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/ambrate_crossings.toml plain --corner C --samples 0 --out build/signoff/h11_plain_C
+   signoff sim signoff/crossings/ambrate_crossings.toml vco_drawn --corner C --samples 0 --out build/signoff/h11_vco_drawn_C
+
+``make crossings`` does not yet build the layout or run ``vco_drawn``, so these runs were
+started by hand. The other block testbenches (tspc, bias, cml_div2, tapbuf, ratemux, outbuf)
+contain no oscillator and were not run again, so their figures above still stand. Every
+figure in the table below comes from the merged extraction of the oscillator, with the
+bias cell and the divider's input stage from their schematics and the coil from its model.
+None comes from the edge model.
+
+The limits are the rows of ``signoff/ambrate_vco.limits.toml`` and the project rows of
+``signoff/ambrate_vco.toml``. signoff judges no row in a crossing run, so each figure was
+compared with its limit by hand. Kvco is read in the band nearest 4976.64 MHz at vmid - 0.22
+V, vmid and vmid + 0.22 V, and the start-up gain at code 15 and vctrl 0.3 V.
+
+.. list-table:: Drawn oscillator at the crossings (merged extraction, commit 0ed4660)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - drawn_band_cover_low (GHz)
+     - at most 4.90
+     - 4.793
+     - 4.847
+     - 4.759
+     - 4.884
+     - 4.702
+   * - drawn_band_cover_high (GHz)
+     - at least 5.05
+     - 5.193
+     - 5.292
+     - 5.118
+     - 5.256
+     - 5.129
+   * - drawn_band_overlap (MHz)
+     - at least 1
+     - 93.4
+     - 89.8
+     - 96.6
+     - 95.4
+     - 91.2
+   * - drawn_band_window (MHz)
+     - at least 0
+     - 18.71
+     - 18.16
+     - 13.48
+     - 12.14
+     - 25.94
+   * - window ends (GHz)
+     -
+     - 4.774, 5.229
+     - 4.828, 5.323
+     - 4.746, 5.146
+     - 4.872, 5.278
+     - 4.676, 5.179
+   * - nearest band
+     -
+     - 8
+     - 11
+     - 5
+     - 13
+     - 4
+   * - Kvco at vmid - 0.22 V, vmid, vmid + 0.22 V (MHz/V)
+     -
+     - 259.4, 258.3, 307.5
+     - 274.5, 289.8, 299.3
+     - 258.2, 274.0, 302.4
+     - 248.1, 245.9, 273.2
+     - 276.1, 305.5, 332.0
+   * - drawn_kvco_lock (MHz/V)
+     - at least 215
+     - 258.3
+     - 274.5
+     - 258.2
+     - 245.9
+     - 276.1
+   * - drawn_startup_gain
+     - at least 3
+     - 3.93
+     - 4.28
+     - 3.45
+     - 3.69
+     - 4.09
+   * - tail current at start-up (mA)
+     -
+     - 6.04
+     - 5.22
+     - 6.39
+     - 6.24
+     - 5.82
+   * - resonance at start-up (MHz)
+     -
+     - 4823
+     - 4770
+     - 4889
+     - 4952
+     - 4700
+   * - ``vco_drawn`` CPU (s)
+     -
+     - 108.0
+     - 107.1
+     - 91.0
+     - 104.6
+     - 110.3
+
+Every row is met at every crossing. The oscillator's start-up deck in ``plain`` (the
+oscillator with the bias cell itself and the divider's input stage) gives the same start-up
+gain, tail current and resonance as the drawn bench's start-up deck within 0.001, 0.002 mA
+and 0.1 MHz at each crossing. On the schematic with its estimated tank load (the first table) the same
+deck gave 3.98, 4.34, 3.48, 3.77 and 4.10, resonating at 4829, 4781, 4886, 4993 and 4670
+MHz. The detector's and pump's figures of ``plain`` repeat the first table to its last digit.
+The start-up deck took under 1 s of CPU at each corner, and the whole of ``plain`` 22 to 27 s.
+
+Findings on the extraction
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+- The crossings set three of the drawn rows more tightly than the sign-off corners. At
+  ``slow_fast_passives`` (slow transistors at 125 C with best-case passives)
+  drawn_band_cover_low reads 4.884 GHz, 16 MHz inside its limit against 36 MHz at the slow
+  corner (4.864 GHz on commit b3c649c in the layout notes), and the window margin is 12.1 MHz
+  against 15.6 MHz at fast. The same crossing gives the lowest Kvco, 245.9 MHz/V at vmid,
+  which still stands 31 MHz/V above the row. This crossing differs from the slow corner only
+  in its best-case passives, so the 20 MHz rise of the lowest band comes from the MIM
+  capacitors and the rppd resistors.
+- drawn_band_cover_high is least at the fast sign-off corner (5.074 GHz in the layout
+  notes), and no crossing comes closer than 5.118 GHz (``fast_hot_low``). The start-up gain
+  is least at the slow sign-off corner (3.22), and no crossing comes closer than 3.45
+  (``fast_hot_low``, where the pair's gm is 36.3 mS against 38.9 mS at typical and the
+  tank's loss 5.26 mS against 4.94 mS).
+- The drawn bench fits the bias cell's output as a line at 0.47 V on the oscillator's iref
+  node. At the crossings that node sits at 0.39 V (``fast_hot_low``) to 0.53 V
+  (``slow_cold``), against 0.45 to 0.47 V at the sign-off corners, where temperature and
+  process partly cancel. This stays inside the bench's 0.1 V check, and the tail current
+  agrees with ``plain``, which uses the bias cell itself, within 0.002 mA, so the line still
+  holds there.
+- At typical kvco_mid reads 258.3 MHz/V against 279.1 MHz/V on commit b3c649c.
+  Extractions of one drawing have differed by as much at vmid (the failure note on the
+  tail cascode gate), and the least margin on drawn_kvco_lock, 31 MHz/V, stays above that
+  spread.
