@@ -86,9 +86,10 @@ buffer-mismatch: netlist
 	done; exit $$status
 
 # Each block's own testbench at the crossings of the specification's ranges that CI does
-# not run (doc/crossings.rst), about 50 minutes of one core
-CROSSING_BENCHES := tspc bias cml_div2 tapbuf ratemux outbuf plain
-crossings: netlist
+# not run (doc/crossings.rst), about 60 minutes of one core. The oscillator is read from
+# its merged extraction.
+CROSSING_BENCHES := tspc bias cml_div2 tapbuf ratemux outbuf plain vco_drawn
+crossings: netlist layout extract
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/ambrate_crossings.toml $$bench || status=1; \
 	done; exit $$status
