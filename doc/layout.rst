@@ -595,6 +595,28 @@ point), which lowered the bandwidth and raised the peaking, and its window margi
 schematic's. The lock rows' offsets are the settling run's, whose oscillator is the fitted
 model, so they move only with the fit.
 
+The vco, model, loop and spur benches at slow and fast (``--corner slow`` and ``--corner
+fast``, ``--out build/signoff/h7_BENCH4_CORNER``) on the same tree met every row too:
+
+============================  ====================  ====================
+Row                           Slow                  Fast
+============================  ====================  ====================
+band_cover_low (GHz)          4.870                 4.738
+band_cover_high (GHz)         5.324                 5.097
+band_overlap (MHz)            89.0                  96.7
+band_window (MHz)             23.1                  19.4
+kvco_lock (MHz/V)             248.8                 251.4
+vco_startup_gain              3.22                  4.73
+divider_count_low/high        4, 4                  4, 4
+loop_bandwidth (MHz)          2.48                  2.46
+loop_peaking (dB)             1.01                  1.35
+cold_start (us)               31.9                  31.9
+lock_corners                  1 (-7.72 ps)          1 (-17.33 ps)
+model_agreement (%)           11.86                 14.60
+ref_spur (dBc)                -63.6                 -67.1
+pump_offset (ps)              17.54                 16.60
+============================  ====================  ====================
+
 The CPU of each bench (``cpu_s``, one core) on the shared machine. Each pair of runs that
 shared the machine (the two vco runs, model with loop on each side) ran at the same time:
 
