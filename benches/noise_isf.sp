@@ -17,6 +17,7 @@ Ambrate oscillator ISF: small differential charge kicks at stepped phases in one
 .param source_ohms=200
 .param vctrl_ohms=100k
 .param preset_vgp=0 preset_vgn=0 preset_vb=0 preset_vcasc=0 preset_iref=0  $ 0 leaves them at the operating point
+.param preset_vcascq=0     $ the tail cascode's filtered gate, set with the others
 .param preset_vbq=0 preset_irefq=0  $ the filtered varactor bias and tail gate, 0 as above
 .include "settings.spice"
 
@@ -70,7 +71,7 @@ itail xvco.tail 0 dc 0 pulse(0 {tail_extra} {tail_at} {edge} {edge} {tail_width}
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(xcml.mp)={vdd-0.1} v(xcml.mn)={vdd-0.4}
 .if (preset_vb > 0)
 .ic v(xvco.vgp)={preset_vgp} v(xvco.vgn)={preset_vgn} v(xvco.vb)={preset_vb}
-.ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref}
+.ic v(xvco.vcasc)={preset_vcasc} v(iref_vco)={preset_iref} v(xvco.vcascq)={preset_vcascq}
 .endif
 .if (preset_vbq > 0)
 .ic v(xvco.vbq)={preset_vbq} v(xvco.irefq)={preset_irefq}

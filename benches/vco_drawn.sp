@@ -93,9 +93,7 @@ xdms8 ssw en 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 m=1
 * metastable point.
 .ic v(tankp)={vdd+kick} v(tankn)={vdd-kick} v(mp)={vdd-0.1} v(mn)={vdd-0.4}
 
-* Floating metal in an extraction has no DC path of its own, which leaves the operating
-* point singular and drops the .ic above.
-.options method=trap rshunt=1e15
+.options method=trap
 .csparam bias_only={bias_only}
 .csparam band_from={band_from}
 .csparam band_to={band_to}

@@ -87,8 +87,6 @@ xdms8 ssw en 0 0 sg13_lv_nmos w=25u l=0.13u ng=5 m=1
 * DIFFERENTIAL TEST CURRENT
 itest tankn tankp dc 0 ac 1
 
-* Floating metal in an extraction has no DC path of its own.
-.options rshunt=1e15
 .csparam pair={pair}
 .csparam pair_schematic={pair_schematic}
 

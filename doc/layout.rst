@@ -642,8 +642,6 @@ list the cell too and were not run.
 Not done
 --------
 
-- The drawn oscillator's decks still set ``.options rshunt``, which the merged extraction no
-  longer needs.
 - signoff's own flat extraction still has one device a finger (865 sg13_lv_nmos, of which the
   pair now has 112 and the tail 600). The benches read the merged one.
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
