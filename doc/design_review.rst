@@ -196,26 +196,29 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - 200 kOhm of rppd and 10 pF of cap_cmim on XM14's gate and on the varactor bias, each
        resistor shorted by vco_fast in BIAS and START, with an eight-times copy of the vb
-       drive that charges the filter while vco_fast is high. The noise bench weights the
-       tail by its probe gain at 32 bias points, adds the varactor bias's FM and prints the
-       pushing run beside the ISF's DC term.
-     - The noise bench at typical on the filtered schematic, through a trial configuration
-       outside CI on commit 89c9aa2: 1.09 ps rms without the detector, dividers and output
-       path, 1.05 ps of it from the oscillator against 3.22 ps before the filter, and
-       pushing of -70.8 MHz/mA from the run against -51.2 MHz/mA from the ISF
-       (``doc/noise.rst``). Row cold_start from the model bench at every corner with
-       vco_fast. The jitter row stays listed until the bench is complete.
+       drive that charges the filter while vco_fast is high. The cascode's gate (vcasc),
+       which then set 43 % of the tail's noise, got the same filter. The noise bench weights
+       the tail by its probe gain at 32 bias points, adds the varactor bias's FM and prints
+       the pushing run beside the ISF's DC term.
+     - Rows jitter and jitter_stretch from the noise bench at typical in CI on commit
+       eb13f4c, on the extracted oscillator: 0.762 ps rms, 0.657 ps of it from the
+       oscillator, with the detector, loop dividers and output path counted. Pushing of
+       -58.5 MHz/mA from the run against -42.2 MHz/mA from the ISF (``doc/noise.rst``).
+       Row cold_start from the model bench at every corner with vco_fast.
    * - R23
      - The drawn pair puts about 250 fF on each tank node, and the drawn bands run 11 %
        low.
      - blocker
      - The pair redrawn as 56 fingers of 6 um with its drains taken up above the device,
        the varactors beside the coupling capacitors, and the tank re-centred on the
-       extraction with a 1.105 nH coil, bank units of 4.11 um and a lower varactor bias.
-     - ``signoff/ambrate_vco.toml`` in CI: DRC, LVS and the drawn rows on the merged
-       extraction. 100.5 fF of wiring per tank node against 271 fF, and a calibrated range
-       of 4.865 to 5.083 GHz over the corners on commit 642d1ac (``doc/layout.rst``).
-       drawn_kvco_lock misses at typical and fast (listed).
+       extraction with a 1.105 nH coil, bank units of 4.11 um, varactor channels of
+       0.14 um and a lower varactor bias.
+     - ``signoff/ambrate_vco.toml`` in CI on commit eb13f4c, SIGNOFF PASS: DRC, LVS, the
+       layout fault and the six drawn rows on the merged extraction at every corner, with a
+       calibrated range of 4.864 to 5.074 GHz and a least lock-point gain of 239 MHz/V.
+       Every bench of ``signoff/ambrate.toml`` simulates the same extraction
+       (``doc/layout.rst``), and the drawn bench held every row at the five crossings
+       (``doc/crossings.rst``).
    * - R24
      - The band rows read each band between vctrl 0.3 V and vdd - 0.3 V, where CHECK accepts
        a band only within 58 MHz of its frequency at vmid. On the slow fit the calibrated
@@ -300,9 +303,10 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Runs from reset replace the nominal buffer runs, the rate bench simulates step 2
        alone, and Kvco is measured once for the band and spur rows.
-     - The README's CPU seconds for each bench: about 5,700 s in CI on commit 3e07246. The
-       runs from reset, the rate bench's step-2 form and the shared Kvco are not built yet
-       (listed as output_reset_start and rate_bench).
+     - The README's CPU seconds for each bench: about 6,150 s in CI on commit eb13f4c with
+       the drawn oscillator in every bench and the noise bench. The runs from reset, the
+       rate bench's step-2 form and the shared Kvco are not built yet (listed as
+       output_reset_start and rate_bench).
    * - R38
      - Four times W L on a gate can double its duty error where its driver is not scaled.
      - moderate
@@ -312,11 +316,13 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - signoff's flat extraction of the drawn oscillator has one device a finger and
        simulated a band point 18 times slower than the schematic.
      - blocker for CI
-     - ``make extract`` writes the drawing with parallel fingers merged, and the drawn
-       configuration names it with ``extracted``.
-     - The drawn bench at every corner in CI on the merged extraction, at about 1.2
-       times its CPU on the schematic. One band point took 2.65 s merged, 2.47 s on the
-       schematic and 36.95 s on signoff's flat extraction (``doc/layout.rst``).
+     - ``make extract`` writes the drawing with parallel fingers merged, each merged device
+       keeping its fingers' mean junction areas, with the inner nets named as in the
+       schematic, and both configurations name it with ``extracted``.
+     - Every bench that holds the oscillator, in CI on commit eb13f4c. The extraction costs
+       about 13 % more CPU than the schematic in the vco bench and in the loop bench's
+       transistor cycles (``doc/layout.rst``). One band point took 2.65 s merged, 2.47 s on
+       the schematic and 36.95 s on signoff's flat extraction.
    * - C1
      - After one recovered slip the alarm can never be cleared, and lock stays high while
        the loop slips or the reference is lost.

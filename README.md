@@ -19,82 +19,81 @@ ref_clk 155.52 MHz ─┬──────────────────�
 
 Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim. The oscillator core, its bias filters and its bank are the one drawn block (marked in the diagram). `make layout` draws it in Magic and `make extract` writes its extraction with parallel fingers merged, both run by CI, and its own configuration `signoff/ambrate_vco.toml` signs off DRC, LVS and the drawn bands on that extraction (doc/layout.rst). `signoff/ambrate.toml` names the same layout and extraction for the oscillator, so every bench of it simulates the extraction. That netlist carries its own wiring, and the oscillator has no estimated wire load any more, while the other blocks keep theirs. The logic is SystemVerilog, and an edge-by-edge model in Python stands for the loop wherever a run is too long for transistors.
 
-![oscillator layout](doc/plots/vco_layout.png)
-
 ## Results
 
-Every figure below comes from `.ci/run` on commit 3e07246 in a clean clone with an empty HOME (2026-12-21), on the schematic netlists of the leaf cells with estimated wire loads, unless the row says otherwise. In that run the oscillator was still its schematic with an estimated tank load taken from its merged extraction (doc/layout.rst), and the rows marked extracted come from `signoff/ambrate_vco.toml` on that extraction. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
+Every figure below comes from `.ci/run` on commit eb13f4c in a clean clone with an empty HOME (2026-12-21), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 4.90 GHz | 4.771 | 4.863 | 4.671 | schematic, vco bench, lowest f(band, vmid) - 58 MHz | met |
-| band_cover_high | at least 5.05 GHz | 5.253 | 5.409 | 5.095 | schematic, vco bench, highest f(band, vmid) + 58 MHz | met |
-| band_overlap | at least 1 MHz | 88.9 | 83.7 | 93.8 | schematic, vco bench, on the same reading | met |
-| drawn_band_cover_high | at least 5.05 GHz | 5.201 | 5.318 | 5.083 | extracted, drawn bench | met |
-| loop_bandwidth | 1.5 to 4 MHz | 2.53 | 2.67 | 2.45 | model, model bench | met |
-| loop_peaking | at most 2 dB | 1.14 | 0.96 | 1.36 | model, model bench | met |
+| band_cover_low | at most 4.90 GHz | 4.804 | 4.870 | 4.738 | extracted oscillator, vco bench, lowest f(band, vmid) - 58 MHz | met |
+| band_cover_high | at least 5.05 GHz | 5.210 | 5.324 | 5.097 | extracted oscillator, vco bench, highest f(band, vmid) + 58 MHz | met |
+| band_overlap | at least 1 MHz | 93.2 | 89.0 | 96.8 | extracted oscillator, vco bench, on the same reading | met |
+| drawn_band_cover_high | at least 5.05 GHz | 5.193 | 5.314 | 5.074 | extracted, drawn bench of `signoff/ambrate_vco.toml` | met |
+| loop_bandwidth | 1.5 to 4 MHz | 2.44 | 2.49 | 2.46 | model, model bench, fitted on the extracted oscillator | met |
+| loop_peaking | at most 2 dB | 1.17 | 1.00 | 1.35 | model, as above | met |
 | cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model, vco_fast through BIAS and START) | met |
-| jitter | at most 1.5 ps rms, estimate | 1.09, without the detector, dividers and output path | | | estimate, schematic, noise bench through a trial configuration outside CI on commit 89c9aa2 (doc/noise.rst) | open: the bench is not complete and not in CI (listed) |
-| jitter_stretch | at most 1.2 ps rms, estimate | 1.09, as above; about 1.26 with the budgets of the missing blocks | | | estimate, same run | stretch row, gates nothing; not in CI yet |
-| ref_spur | at most -40 dBc | -67.6 | -62.9 | -67.9 | schematic, spur bench with the measured Kvco | met |
-| power_1244 | at most 36 mW | 13.03 | | | schematic, power bench | met |
-| power_saving_155 | at least 1.5 mW | 2.77 | | | schematic, power bench | met |
+| jitter | at most 1.5 ps rms, estimate | 0.762 | | | estimate, noise bench at typical on the extracted oscillator (doc/noise.rst) | met |
+| jitter_stretch | at most 1.2 ps rms, estimate | 0.762 | | | estimate, same run | met (stretch row, gates nothing) |
+| ref_spur | at most -40 dBc | -67.3 | -63.5 | -67.2 | extracted oscillator, spur bench with the measured Kvco | met |
+| power_1244 | at most 36 mW | 13.04 | | | extracted oscillator, power bench | met |
+| power_saving_155 | at least 1.5 mW | 2.77 | | | extracted oscillator, power bench | met |
 | duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 by hand, 30 samples (nominal 49.71) | 48.64 by hand, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
 | duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.00) | schematic, buffer bench | met |
-| lock_typical | loop.locked = 1 | 1: settling offset -17.4 ps, spread 0.28 ps, correction 1.34 | | | schematic, two-run form | met |
-| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.6 ps, spread 0.28 ps, correction 1.43 | 1: offset -17.3 ps, spread 0.20 ps, correction 1.22 | schematic, two-run form | met |
-| model_agreement | at most 20 % | 6.9 (offset difference 6.6 ps) | 11.4 (-2.1 ps) | 14.7 (10.3 ps) | model against the settling run | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.30 ps, correction 1.19 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.7 ps, spread 0.37 ps, correction 1.38 | 1: offset -17.3 ps, spread 0.24 ps, correction 1.12 | as above | met |
+| model_agreement | at most 20 % | 8.0 (offset difference 6.4 ps) | 11.8 (-2.0 ps) | 14.6 (10.3 ps) | model against the settling run | met |
 | logic_bench | 0 failures | 0 of 18 cases | | | logic around the model, on the typical and slow fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
 | bringup_cases | 0 failures | none | | | model | pending: bring-up code not built |
 | pump_offset (project) | at most 20 ps | 8.2 | 17.5 | 16.6 | schematic, spur bench | met |
-| kvco_lock (project) | at least 215 MHz/V | 241.4 | 259.2 | 267.6 | schematic, vco bench | met |
-| band_window (project) | at least 0 MHz | 28.9 | 27.8 | 24.0 | schematic, vco bench: the window's ends outside the calibrated range | met |
-| vco_startup_gain (project) | at least 3 | 3.80 | 3.13 | 4.53 | schematic, vco bench | met |
-| divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | schematic, vco bench | met |
-| drawn_band_cover_low (project) | at most 4.90 GHz | 4.798 | 4.865 | 4.725 | extracted, drawn bench | met |
-| drawn_band_overlap (project) | at least 1 MHz | 92.4 | 88.1 | 96.8 | extracted, drawn bench | met |
-| drawn_band_window (project) | at least 0 MHz | 5.04 | 8.84 | 1.02 | extracted, drawn bench | met |
-| drawn_kvco_lock (project) | at least 215 MHz/V | 206.5 | 227.0 | 185.8 | extracted, drawn bench | missed at typical and fast (listed) |
-| drawn_startup_gain (project) | at least 3 | 3.97 | 3.24 | 4.77 | extracted, drawn bench | met |
+| kvco_lock (project) | at least 215 MHz/V | 250.6 | 247.9 | 250.7 | extracted oscillator, vco bench | met |
+| band_window (project) | at least 0 MHz | 21.2 | 21.9 | 19.3 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
+| vco_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted oscillator, vco bench | met |
+| divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | extracted oscillator, vco bench | met |
+| drawn_band_cover_low (project) | at most 4.90 GHz | 4.793 | 4.864 | 4.718 | extracted, drawn bench | met |
+| drawn_band_overlap (project) | at least 1 MHz | 93.6 | 89.3 | 96.9 | extracted, drawn bench | met |
+| drawn_band_window (project) | at least 0 MHz | 18.6 | 22.1 | 15.6 | extracted, drawn bench | met |
+| drawn_kvco_lock (project) | at least 215 MHz/V | 256.9 | 273.3 | 239.4 | extracted, drawn bench | met |
+| drawn_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted, drawn bench | met |
 | pad_edge (project) | at most 15 % of the period | 10.43 | 14.51 | 7.57 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
 | tspc_delay_fall (project) | at most 345 ps | 137.7 | 188.0 | 104.2 | schematic | met |
 | tspc_duty (project) | 45 to 55 % | 48.9 | 48.6 | 49.2 | schematic | met |
 
-Both faults were caught: fault_circuit_model by loop_peaking on the model bench and fault_logic by logic_bench. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`), before the oscillator's re-centring; it has not been run since.
+`signoff/ambrate_vco.toml` ended SIGNOFF PASS: DRC, LVS, pex, its six rows at every corner and fault_layout. `signoff/ambrate.toml` ended SIGNOFF OPEN, with the flow and bring-up rows open as listed. All three faults were caught: fault_circuit_model by loop_peaking on the model bench, fault_logic by logic_bench and fault_layout by LVS. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`), before the oscillator's re-centring; it has not been run since.
 
-The drawn oscillator is re-centred on its extraction with a 1.105 nH coil, bank units of 4.11 um and a lower varactor bias, and its calibrated range runs from 4.865 GHz at slow to 5.083 GHz at fast. Its gain at vmid - 0.22 V is still short of the 215 MHz/V that the schematic meets, because the varactors sit close to full inversion there (doc/failures/vco-drawn-kvco.md). The oscillator's tail mirror gate and varactor bias are each filtered by 200 kOhm and 10 pF, shorted by vco_fast through BIAS and START. On the schematic at typical this brings the noise bench's estimate from 3.24 ps to 1.09 ps, 1.05 ps of it from the oscillator, now mostly tail noise through the cascode's gate (doc/noise.rst). Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet.
+The noise bench's 0.762 ps splits into 0.657 ps from the oscillator (nearly all of it the tail's noise), 0.249 ps from the output path, 0.211 ps from the pump, 0.138 ps from the filter resistor, 0.129 ps from the detector and the loop dividers and 0.082 ps from the varactor bias. Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet. The phase noise by source is `doc/plots/phase_noise_typical.png`, from the same run. The tail cascode's gate is filtered like the tail mirror's gate and the varactor bias (200 kOhm and 10 pF each, shorted by vco_fast through BIAS and START), which took the oscillator's part from 0.956 ps to 0.657 ps (doc/noise.rst).
 
-The loop's settling offsets of -17.4 ps at typical and -17.3 ps at fast stand close to the 20 ps of the lock rule (design review R21, listed as pump_offset_drive). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 239 and 318 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
 
-The oscillator's tail runs at 6.05 mA at typical, 5.14 mA at slow and 7.10 mA at fast, and the oscillator starts from its own enable in 2.65, 2.65 and 3.25 ns. The reference spur comes from 115 to 850 uV of ripple on vctrl at the three lock points, with the Kvco measured there.
+The loop's settling offsets of -17.3 ps at typical and at fast stand close to the 20 ps of the lock rule (design review R21, listed as pump_offset_drive). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
 
-The settling run's lock transient at typical from that run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
+The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 4.85 ns (model bench). The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Both configurations ended in SIGNOFF OPEN.
+The settling run's lock transient at typical from the same run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ### CI run time
 
-`.ci/run` on commit 3e07246 took 21 minutes of wall time on 8 cores, with nothing else running. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit eb13f4c took 27 minutes of wall time on 8 cores, with nothing else running. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 1713 (528 to 601 a corner: settling run 182 to 208, ten cycles 261 to 305) |
-| buffer | 3 nominal and 30 samples | 1664 |
-| vco | 3 corners | 562 (177 to 194 a corner) |
-| model | 3 corners | 455 (141 to 158 a corner) |
-| faults | model bench at 3 corners, logic bench once | 488 (model bench 132 to 151 a corner, logic bench 57) |
-| vco_drawn (drawn configuration) | 3 corners | 326 (99 to 116 a corner) |
-| spur | 3 corners | 235 |
-| power | typical | 189 |
-| logic | once | 56 |
+| loop | 3 corners | 1855 (555 to 658 a corner) |
+| buffer | 3 nominal and 30 samples | 1546 |
+| vco | 3 corners | 602 (181 to 214 a corner) |
+| faults | model bench at 3 corners, logic bench once | 577 (model bench 155 to 182 a corner, logic bench 61) |
+| model | 3 corners | 464 (140 to 163 a corner) |
+| vco_drawn (drawn configuration) | 3 corners | 333 (101 to 118 a corner) |
+| noise | typical | 288 |
+| spur | 3 corners | 239 |
+| power | typical | 188 |
+| logic | once | 55 |
 | tspc | 3 corners | under 10 |
 
-The sum is about 5,700 s, 1.6 hours of CPU, within the 2.5 hours aimed at. The same decks ran faster than in the run on commit 32b3980 (the settling run at typical took 199 s against 414 to 459 s then, with the same 80 ps step), so part of the drop from that run's 11,070 s comes from the machine. The drawn block's DRC, LVS and pex checks took 10, 4 and 4 s of wall time.
-
-`.ci/run` on commit 9a8eee9, after two tidy-ups of the measurement code, passed again in 20 minutes with 5,400 s of CPU. Every schematic and model figure above came out the same. The drawn bench's figures moved by up to 1.5 MHz/V in Kvco and 0.13 MHz in the bands (drawn_kvco_lock 208.0 and 187.1 MHz/V at typical and fast), because Magic writes the extracted capacitors in a different order from run to run and the transient's steps follow it.
+The sum is about 6,150 s, 1.7 hours of CPU, within the 3.5 hours allowed. On a 2-core machine with both cores kept busy the benches alone would take about 51 minutes. The drawn configuration's DRC, LVS and pex checks took 11, 4 and 4 s of wall time and fault_layout (the layout and extraction remade in a copy, then LVS) 14 s. Against the schematic, the extraction costs about 13 % more CPU in the vco bench and in the loop bench's ten transistor cycles (doc/layout.rst).
 
 ## Getting started
 
@@ -107,7 +106,7 @@ On a fresh machine, from the project's root:
 | the tests | `make test` |
 | the closed loop at typical, writing the lock transient to `build/plots/lock_transient.png` | `make loop-typical` |
 
-Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit 3e07246, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
+Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit eb13f4c, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
 
 Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
@@ -142,15 +141,21 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | reference, feedback divide | 155.52 MHz, 32 |
 | pump current | 52 uA + 10.4 uA x trim, 83.2 uA at trim 3 |
 | filter | 13.9 kOhm rppd, 40 pF and 1.7 pF cap_cmim |
-| oscillator | 16 bands of at most 33 MHz a step, code 0 highest, varactors AC-coupled, 1.105 nH coil of Q 10, tail mirror gate and varactor bias filtered by 200 kOhm and 10 pF |
+| oscillator | 16 bands of at most 33 MHz a step, code 0 highest, varactors AC-coupled, 1.105 nH coil of Q 10, tail mirror gate, tail cascode gate and varactor bias each filtered by 200 kOhm of rppd and cap_cmim |
 
 The model bench (`benches/loop.py model`) measures the blocks at its corner through its own plain decks (pump current against vctrl, the detector's reset pulse and static offset, the filter, the tuning curves of the searched band and a band six codes away, the divider delays, and the start-up times), writes the fit, and computes bandwidth and peaking from the linear loop at the lock point of the searched band. `doc/model.rst` describes the fit and the edge model.
 
-The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with an 80 ps maximum step and a local error tolerance (trtol) of 1, which keeps it within 0.7 ps of a 10 ps step (doc/failures/cp-offset-drift.md). The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, so that fb first falls about 1 ns into the run and first rises near 4.3 ns, and so are vctrl, the varactor gates, vb, the tail's cascode bias and iref_vco, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
+The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with an 80 ps maximum step and a local error tolerance (trtol) of 1, which keeps it within 0.7 ps of a 10 ps step (doc/failures/cp-offset-drift.md). The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, so that fb first falls about 1 ns into the run and first rises near 4.3 ns, and so are vctrl, the varactor gates, vb, the tail's cascode bias and its filtered gate, iref_vco and the filtered nodes vbq and irefq, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
 
 `loop.locked` is 1 when, over the last 50 reference cycles of the settling run, the phase error at the detector's inputs stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction whose charge on the filter lies between 0.5 and 2 times Icp times the summed phase error. Figures named `loop.settle_*` come from the settling run, `loop.cycles_*` from the transistor cycles and `loop.fit_*` from the block runs that the fit uses.
 
 The whole transistor deck with the output path costs about 12 to 18 s of one core for each ns, so a whole transistor settling run of 2 us would take seven hours or more. `make transistor-settling STOP_US=0.4` runs a shorter one, and `doc/transistor_settling.rst` records what it showed.
+
+## Oscillator layout
+
+The oscillator core, its bias and filters, the vb drive and the 4-bit bank are drawn by one Magic script, `layout/vco.tcl`, from the kit's device generators. The tank's axis runs down the middle, with everything on tankp to its left and its mirror image on tankn to its right. The cross-coupled pair sits on the axis below the bank, as one row of 56 fingers of 6 um a side. Its drains are taken up through Metal4 to collectors above the device, where the stack rises to the TopMetal2 rails that carry the tank over the bank and the coupling capacitors to the coil's attachment at the top edge. The tail lies below the pair. The bank's cap_cmim units hang from the rails in binary groups of one repeated unit, the varactors stand beside the coupling capacitors, and the bias row, the filter capacitors and the vb drive fill the lower part. Every device has its own guard ring, and every port and the inner nets that the benches probe are labelled on metal in the top cell. The cell is 54,285 um2. The coil stays a pi model outside the cell (`spice/coil.spice`). `doc/layout.rst` has the floorplan, the extraction and its figures.
+
+![oscillator layout](doc/plots/vco_layout.png)
 
 ## Logic
 
@@ -162,5 +167,6 @@ The logic (`rtl/`) runs on clk_log, the reference divided by 4, and counts clk_f
 |---|---|---|
 | fault_circuit_model | the filter resistor drawn 4 um wide at the length meant for 1 um (about 3.5 kOhm) | loop_peaking on the model bench |
 | fault_logic | ACQUIRE without its slip rule | logic_bench (the pinned loop 20 MHz short) |
+| fault_layout | the bank switches' Via4 to their right-hand plates left out of `layout/vco.tcl` | lvs of `signoff/ambrate_vco.toml` |
 
 Each patch is in `tests/cases/faults/`, and its first lines say it is a deliberate test bug.
