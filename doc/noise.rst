@@ -18,17 +18,17 @@ by the loop where the loop sees it, and integrated by ``ambrate.noise``.
 Oscillator
 ----------
 
-The impulse sensitivity function (ISF) comes from one transient of ``benches/noise_isf.sp``,
-the oscillator deck's tank, coil, bias cell and divider load with a 1 ps maximum step (200 steps
-a cycle), with vco_fast low as in the running state. The tank starts from the fit's presets at
-the lock point, the filtered tail gate (irefq) and varactor bias (vbq) included, and from
-2.6 ns on it takes 20 kicks of 10 fC each, into tankp and out of tankn, spaced 6.05 cycles
-apart, so that each kick lands a twentieth of a cycle later than the one before. A kick moves
-the zero crossings by a step at once and by a tail that settles over about two cycles as the
-disturbed amplitude recovers (AM to PM conversion). ``noise.kick_shifts`` therefore fits every
-rising crossing at once by a cubic drift in time and, for each kick, a step and an exponential
-tail with one common time constant. The shift that a kick leaves is step plus tail, and a
-positive shift is an advance. A Fourier series to the third harmonic through the 20 shifts
+The impulse sensitivity function (ISF) comes from one transient of ``benches/noise_isf.sp``, the
+oscillator deck's tank, coil, bias cell and divider load with a 1 ps maximum step (200 steps a
+cycle), with vco_fast low as in the running state. The tank starts from the fit's presets at the
+lock point, the filtered tail gate (irefq), cascode gate (vcascq) and varactor bias (vbq)
+included. From 2.6 ns on it takes 20 kicks of 10 fC each, into tankp and out of tankn, spaced
+6.05 cycles apart, so that each kick lands a twentieth of a cycle later than the one before. A
+kick moves the zero crossings by a step at once and by a tail that settles over about two cycles
+as the disturbed amplitude recovers (AM to PM conversion). ``noise.kick_shifts`` therefore fits
+every rising crossing at once by a cubic drift in time and, for each kick, a step and an
+exponential tail with one common time constant. The shift that a kick leaves is step plus tail,
+and a positive shift is an advance. A Fourier series to the third harmonic through the 20 shifts
 gives the ISF in rad/C, its mean and its rms.
 
 In the first bench's run (commit bfff444), the first and the last kick read about 0.3 rad/pC
@@ -192,61 +192,74 @@ loop in fact removes the part of their slow noise that fb also sees.
 Results
 -------
 
-Two runs at typical give the figures below. The extracted run is ``signoff sim
-build/h8/ambrate_noise.toml noise --corner typical --samples 0 --out
+Three runs at typical give the figures below, and every one of them is an estimate. The CI run
+is ``signoff run signoff/ambrate.toml`` from ``.ci/run`` on commit eb13f4c in a clean clone
+with an empty HOME (2026-12-21), and its folder is ``build/signoff/ambrate/spec/noise/typical``.
+Its oscillator is the merged extraction with the tail cascode's gate filtered (vcascq, commit
+ee41908), and the ISF deck presets vcascq with the other slow nodes. The two earlier runs came
+before that filter. The extracted run is ``signoff sim build/h8/ambrate_noise.toml noise --corner typical --samples 0 --out
 build/signoff/h8_noise_extracted`` in a clean export of commit 2c7c25f after ``make netlist
 layout extract``, so the oscillator is its merged extraction (``[[cell]]`` vco of
 ``signoff/ambrate.toml``). The schematic run is the same command (``--out
 build/signoff/h8_noise_schematic``) in a clean export of commit b0271eb, whose oscillator is the
 schematic of that commit with its estimated tank load in every deck, before the varactor bias
-was re-centred on the extraction (commit b3c649c). Both run folders are kept under
-``build/signoff/`` with the commit in their names.
+was re-centred on the extraction (commit b3c649c). The two earlier run folders are kept
+under ``build/signoff/`` with the commit in their names.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Figure
+     - CI, extracted, eb13f4c
      - Extracted, 2c7c25f
      - Schematic, b0271eb
      - Plan's budget
    * - oscillator
      - ``noise.jitter_vco_ps``
+     - 0.657 ps
      - 0.956 ps
      - 1.091 ps
      - 0.75 ps
    * - of which the tail's noise
      - ``noise.jitter_vco_tail_ps``
+     - 0.653 ps
      - 0.953 ps
      - 1.088 ps
      -
    * - of which noise near the carrier
      - ``noise.jitter_vco_carrier_ps``
      - 0.075 ps
+     - 0.075 ps
      - 0.088 ps
      -
    * - of which the devices' own noise
      - ``noise.jitter_vco_rest_ps``
+     - 0.002 ps
      - 0.004 ps
      - 0.005 ps
      -
    * - varactor bias, direct FM
      - ``noise.jitter_varactor_bias_ps``
      - 0.082 ps
+     - 0.082 ps
      - 0.079 ps
      -
    * - pump
      - ``noise.jitter_pump_ps``
+     - 0.211 ps
      - 0.211 ps
      - 0.214 ps
      - 0.25 ps
    * - loop filter R
      - ``noise.jitter_filter_ps``
      - 0.138 ps
+     - 0.138 ps
      - 0.140 ps
      - 0.12 ps
    * - detector and dividers in the loop
      - ``noise.jitter_pfd_div_ps``
+     - 0.129 ps
      - 0.129 ps
      - 0.130 ps
      - 0.10 ps
@@ -254,21 +267,24 @@ was re-centred on the extraction (commit b3c649c). Both run folders are kept und
      - ``noise.jitter_output_ps``
      - 0.249 ps
      - 0.249 ps
+     - 0.249 ps
      - 0.60 ps
    * - root sum of squares of the above
      - ``noise.jitter_rms_ps``
+     - 0.762 ps
      - 1.031 ps
      - 1.158 ps
      - 1.0 ps
 
-Both meet the 1.5 ps of the jitter row, and the extracted run meets the 1.2 ps of the stretch
-row with 0.17 ps to spare. The oscillator still gives 86 % of the total's square in the
-extracted run. The detector and the dividers miss their budget by 0.03 ps and the output path
+All three meet the 1.5 ps of the jitter row. The CI run meets the 1.2 ps of the stretch row
+with 0.44 ps to spare, and its oscillator now stays inside the budget of 0.75 ps. The
+oscillator gives 74 % of the total's square in the CI run, against 86 % in the extracted run of
+2c7c25f. The detector and the dividers still miss their budget by 0.03 ps, and the output path
 comes in at less than half of its own.
 
 The edge blocks' figures, each integrated at the output on its own, came out the same within
-0.001 ps in both runs, as they should, since neither run changed those cells. From the
-extracted run:
+0.001 ps in all three runs, as they should, since none of the changes between them touched
+those cells. From the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -321,52 +337,70 @@ The same runs gave:
    :header-rows: 1
 
    * - Figure
+     - CI, extracted, eb13f4c
      - Extracted, 2c7c25f
      - Schematic, b0271eb
    * - pushing from the ISF's DC term (``pushing_isf_mhz_per_ma``)
      - -42.2 MHz/mA
+     - -42.2 MHz/mA
      - -53.1 MHz/mA
    * - pushing run (``pushing_run_mhz_per_ma``)
+     - -58.5 MHz/mA
      - -58.5 MHz/mA
      - -70.2 MHz/mA
    * - run over ISF (``pushing_ratio_db``)
      - 2.8 dB
+     - 2.8 dB
      - 2.4 dB
    * - oscillator with the ISF's DC term in place of the run (``jitter_vco_isf_ps``)
+     - 0.48 ps
      - 0.69 ps
      - 0.83 ps
    * - ISF mean and rms (``isf_mean_rad_per_pc``, ``isf_rms_rad_per_pc``)
      - -0.030 and 0.819 rad/pC
+     - -0.030 and 0.819 rad/pC
      - -0.029 and 0.945 rad/pC
    * - rms of the 20 shifts about the fitted ISF
      - 0.149 rad/pC
+     - 0.149 rad/pC
      - 0.139 rad/pC
    * - gates' gain (``gate_gain_mhz_per_v``), and over Kvco at the lock point
+     - -258.5 MHz/V, -0.90
      - -258.6 MHz/V, -0.89
      - -268.9 MHz/V, -0.90
    * - tank's differential peak (``tank_swing_v``)
      - 1.17 V
+     - 1.17 V
      - 1.13 V
    * - free-running phase noise at 4984.6 MHz, 100 kHz and 1 MHz
+     - -60.0 and -100.3 dBc/Hz
      - -60.0 and -94.3 dBc/Hz
      - -58.3 and -93.0 dBc/Hz
    * - output phase noise, 100 kHz and 1 MHz
+     - -105.3 and -114.5 dBc/Hz
      - -105.3 and -109.6 dBc/Hz
      - -104.0 and -108.7 dBc/Hz
    * - closed-loop bandwidth of the fit
+     - 2.44 MHz
      - 2.45 MHz
      - 2.53 MHz
    * - CPU of one core (``cpu_s``)
+     - 288 s
      - 269 s
      - 391 s
 
-The extracted run's CPU of 269 s splits into 93 s for the fit, 70 s for the kicked transient,
-31 s for the pushing run, 12 s for the gates' run, 14 s for the 32 bias points, 21 s for the
-edge transient, 24 s for the 47 held edge decks and 2 s for the pump and filter deck. The
-schematic run took 104 s for the same kicked transient on a machine busy with other runs, so
-the load moves these figures by a third. The phase noise by source is
-``doc/plots/phase_noise_typical.png``, written by the extracted run into its folder and copied
-from there.
+The cascode gate's filter leaves the ISF, the pushing, the gates' gain and the swing where the
+extracted run of 2c7c25f had them, within the spread between runs, and moves only the tail's
+noise. The free-running phase noise falls by 6.0 dB at 1 MHz and stays within 0.1 dB at
+100 kHz, which lies below the filter's corner near 230 kHz.
+
+The CI run's log gives only its total CPU. The extracted run's CPU of 269 s splits into 93 s
+for the fit, 70 s for the kicked transient, 31 s for the pushing run, 12 s for the gates' run,
+14 s for the 32 bias points, 21 s for the edge transient, 24 s for the 47 held edge decks and
+2 s for the pump and filter deck. The schematic run took 104 s for the same kicked transient on
+a machine busy with other runs, so the load moves these figures by a third. The phase noise by
+source is ``doc/plots/phase_noise_typical.png``, refreshed from the CI run (``phase_noise.png``
+of its folder) in place of the plot of the extracted run of 2c7c25f.
 
 Earlier runs of the bench on the schematic, without the detector, the dividers and the output
 path, read 1.09 ps on commit 89c9aa2 (1.05 ps from the oscillator, 298 s of CPU) and 3.24 ps
@@ -377,13 +411,13 @@ each bias point weighted by the tail probe's sign alone (``doc/failures/noise-is
 The oscillator's flicker
 ------------------------
 
-Before the filter, the oscillator's figure came almost entirely from flicker of the tail
+Before the tail filter, the oscillator's figure came almost entirely from flicker of the tail
 current. A ``.noise`` summary from 10 kHz to 100 kHz at the bias point where tankp is highest,
 on a copy of ``noise_vco.sp`` in the first bench's run (commit bfff444), put 82 % of the noise
 power on the flicker of XM4 of the vco cell (2 um by 0.5 um, mirrored 300 times into XM14), and
 most of the rest on the bias cell's XM1 and XM3.
 
-The filter (200 kOhm of rppd and 10 pF of cap_cmim between XM4 and XM14's gate) lowers the
+The tail filter (200 kOhm of rppd and 10 pF of cap_cmim between XM4 and XM14's gate) lowers the
 free-running phase noise by 10 dB at 1 MHz, where the loop no longer holds it, and by 1.6 dB at
 100 kHz, which lies near the filter's corner. What is left was split again on the extracted
 run of commit 2c7c25f, by a copy of ``noise_vco.sp`` run by hand with that run folder's bias
@@ -420,13 +454,29 @@ nearly the one that the schematic gave on commit 3387af9:
      - 3 %
      - 0.3 %
 
-XM6 to XM9 set the cascode's gate (vcasc), and XM6's gate sits on iref ahead of the filter, so
-the bias cell's and XM4's noise reach the tail through vcasc as well as through the filter.
-Nearly all of the oscillator's 0.956 ps is the tail's noise, whose power goes with these
-shares. Without the 43 % of XM6 to XM9 the oscillator would give about 0.72 ps and the total
-about 0.82 ps. A filter on vcasc that also stops the part of the bias cell's and XM4's noise
-that passes through XM6 would bring the oscillator lower still, to between 0.72 ps and 0.3 ps,
-depending on how much of their 47 % takes that path, which this split does not tell apart.
+XM6 to XM9 set the cascode's gate (vcasc), and XM6's gate sits on iref ahead of the tail
+filter, so the bias cell's and XM4's noise reach the tail through vcasc as well as through the
+filter. Nearly all of the oscillator's 0.956 ps on 2c7c25f was the tail's noise, whose power
+goes with these shares. Without the 43 % of XM6 to XM9 the oscillator would have given about
+0.72 ps and the total about 0.82 ps. A filter on vcasc that also stopped the part of the bias
+cell's and XM4's noise that passes through XM6 would have brought the oscillator to between
+0.72 ps and 0.3 ps, depending on how much of their 47 % takes that path.
+
+The cascode's gate now sits behind a filter of its own (vcascq, 200 kOhm of rppd from XRC1 to
+XRC4 with CV, corner near 230 kHz, ``doc/failures/vco-cascode-gate-noise.md``), and the CI run
+is the first run of the bench with it. The oscillator goes from 0.956 ps to 0.657 ps and the
+total from 1.031 ps to 0.762 ps, inside the range predicted above and near its upper end. The
+tail's noise power fell by 53 %, more than the 43 % of XM6 to XM9, even with the noise of the
+four new segments added. Read with the same shares, at least 10 points of the bias cell's and
+XM4's 47 % went through XM6, and most of the rest reaches the tail through the tail filter.
+The shares were taken from 1 to 10 MHz only, so this reading is rough.
+
+The tail's noise still gives nearly all of the oscillator's figure (0.653 of 0.657 ps) and
+74 % of the total's square. No new split has been run on the filtered cascode gate, so the
+devices that the remaining tail noise comes from, and what the new segments add, are not known.
+By the shares above, the bias cell, XM4 and the tail filter's own segments are the likely
+sources. A split of the CI run's bias points with a ``.noise`` summary, as on 2c7c25f, would
+tell them apart.
 
 Not counted
 -----------
@@ -444,19 +494,21 @@ Not counted
 Running the bench
 -----------------
 
-The noise bench is kept out of CI for now. A trial configuration under ``build/`` (the runs
-above used ``build/h8/ambrate_noise.toml``) includes ``signoff/ambrate.toml``, whose
-``[[cell]]`` entry for vco runs the bench on the oscillator's merged extraction, and adds only
-the bench:
+The noise bench is a bench of ``signoff/ambrate.toml`` and runs in CI. Its ``[[cell]]`` entry
+for vco runs the bench on the oscillator's merged extraction, so ``make netlist layout
+extract`` must come first. The bench runs at typical only, because its two rows (jitter and
+jitter_stretch) are stated at typical alone. The trial configuration that the earlier runs
+used is no longer needed.
 
 .. code-block:: toml
 
-   include = "signoff/ambrate.toml"
-
+   # The jitter rows are read at typical alone, so this bench runs only there.
    [[bench]]
    name = "noise"
    command = "python3 benches/noise.py"
    cell = ["pfd", "cp", "lpf", "vco", "cml_div2", "tspc_div2", "tapbuf", "ratemux", "bias", "outbuf"]
    minutes = 25
 
-The minutes allow about four times the schematic run's 391 s of CPU.
+The minutes allow about five times the CI run's 288 s of CPU. While designing, the bench is
+run alone with ``signoff sim signoff/ambrate.toml noise --corner typical --samples 0 --out
+build/signoff/NAME``.
