@@ -197,8 +197,8 @@ is ``signoff run signoff/ambrate.toml`` from ``.ci/run`` on commit eb13f4c in a 
 with an empty HOME (2026-12-21), and its folder is ``build/signoff/ambrate/spec/noise/typical``.
 Its oscillator is the merged extraction with the tail cascode's gate filtered (vcascq, commit
 ee41908), and the ISF deck presets vcascq with the other slow nodes. The two earlier runs came
-before that filter. The extracted run is ``signoff sim build/h8/ambrate_noise.toml noise --corner typical --samples 0 --out
-build/signoff/h8_noise_extracted`` in a clean export of commit 2c7c25f after ``make netlist
+before that filter. The extracted run is ``signoff sim build/h8/ambrate_noise.toml noise
+--corner typical --samples 0 --out build/signoff/h8_noise_extracted`` in a clean export of commit 2c7c25f after ``make netlist
 layout extract``, so the oscillator is its merged extraction (``[[cell]]`` vco of
 ``signoff/ambrate.toml``). The schematic run is the same command (``--out
 build/signoff/h8_noise_schematic``) in a clean export of commit b0271eb, whose oscillator is the
