@@ -193,18 +193,18 @@ Results
 -------
 
 Three runs at typical give the figures below, and every one of them is an estimate. The CI run
-is ``signoff run signoff/ambrate.toml`` from ``.ci/run`` on commit eb13f4c in a clean clone
-with an empty HOME (2026-12-21), and its folder is ``build/signoff/ambrate/spec/noise/typical``.
-Its oscillator is the merged extraction with the tail cascode's gate filtered (vcascq, commit
+is ``signoff run signoff/ambrate.toml`` from ``.ci/run`` on commit eb13f4c in a clean clone with
+an empty HOME (2026-12-21), and its folder is ``build/signoff/ambrate/spec/noise/typical``. Its
+oscillator is the merged extraction with the tail cascode's gate filtered (vcascq, commit
 ee41908), and the ISF deck presets vcascq with the other slow nodes. The two earlier runs came
 before that filter. The extracted run is ``signoff sim build/h8/ambrate_noise.toml noise
---corner typical --samples 0 --out build/signoff/h8_noise_extracted`` in a clean export of commit 2c7c25f after ``make netlist
-layout extract``, so the oscillator is its merged extraction (``[[cell]]`` vco of
-``signoff/ambrate.toml``). The schematic run is the same command (``--out
+--corner typical --samples 0 --out build/signoff/h8_noise_extracted`` in a clean export of
+commit 2c7c25f after ``make netlist layout extract``, so the oscillator is its merged extraction
+(``[[cell]]`` vco of ``signoff/ambrate.toml``). The schematic run is the same command (``--out
 build/signoff/h8_noise_schematic``) in a clean export of commit b0271eb, whose oscillator is the
 schematic of that commit with its estimated tank load in every deck, before the varactor bias
-was re-centred on the extraction (commit b3c649c). The two earlier run folders are kept
-under ``build/signoff/`` with the commit in their names.
+was re-centred on the extraction (commit b3c649c). The two earlier run folders are kept under
+``build/signoff/`` with the commit in their names.
 
 .. list-table::
    :header-rows: 1
