@@ -9,7 +9,7 @@ XM13, the tail's cascode, had its gate on vcasc, the node that XM8 drives into t
 ## Fix
 XM13's gate now has its own node, vcascq, behind four 49 kOhm rppd (XRC1 to XRC4), and CV moved onto it, which gives a corner near 230 kHz. The reference cascodes stay on vcasc. A transmission gate (XMCN 2u, XMCP 4u) shorts the chain while vco_fast is high, like the one on vb, because vcasc sits at 0.66 to 0.79 V over the corners, too high for an NMOS alone at slow.
 
-A `.noise` run by hand on the schematic at typical, at the operating point with the oscillator enabled but not running (the bias cell and the oscillator alone), read the noise at XM13's gate as below. It includes the new resistors' own noise. Figures are estimates, and the noise bench has not been run on the change.
+A `.noise` run by hand on the schematic at typical, at the operating point with the oscillator enabled but not running (the bias cell and the oscillator alone), read the noise at XM13's gate as below. It includes the new resistors' own noise. Figures are estimates.
 
 | Frequency | Before (vcasc) | After (vcascq) |
 |---|---|---|
@@ -20,7 +20,7 @@ A `.noise` run by hand on the schematic at typical, at the operating point with 
 
 In the cold-start deck of the varactor bias (bias cell and oscillator schematic, vco_fast held high from the bias enable, by hand), vcascq stood within 0.2 mV of its level with vco_fast low at 1.65 us at typical, slow and fast. The four resistors stand in a column of their own right of the vb filter, which widens the cell by 5.25 um (52431 to 54285 um2), and the bias row's tracks moved to a 1.35 um pitch to make room for the vcascq track.
 
-vcascq is now a slow node once vco_fast is low. When the tank starts, the tail's mean voltage rises by about 30 mV and lifts vcascq through XM13's gate-drain capacitance by about 6 mV, which then decays with the chain's time constant of about 0.6 us instead of about 35 ns. A 40 ns run of the drawn deck by hand (band 8, vmid, typical, extraction of commit ee41908) showed vcascq at 0.7247 V from 1 to 2.5 ns and 0.7243 V at 35 to 40 ns, against 0.7185 V at the operating point, while vcasc stayed at 0.7190 V. 10 mV on XM13's gate moves band 8 at vmid by 1.9 MHz (by hand, the drawn deck with a source in series with the gate), so the step is worth about 1.1 MHz. In the chip the transmission gate is closed when the oscillator starts in START, so the step decays through vcasc before SEARCH. Decks that start the tank with vco_fast low see it decay over microseconds. The decks' presets of slow nodes name vcasc and not vcascq.
+vcascq is now a slow node once vco_fast is low. When the tank starts, the tail's mean voltage rises by about 30 mV and lifts vcascq through XM13's gate-drain capacitance by about 6 mV, which then decays with the chain's time constant of about 0.6 us instead of about 35 ns. A 40 ns run of the drawn deck by hand (band 8, vmid, typical, extraction of commit ee41908) showed vcascq at 0.7247 V from 1 to 2.5 ns and 0.7243 V at 35 to 40 ns, against 0.7185 V at the operating point, while vcasc stayed at 0.7190 V. 10 mV on XM13's gate moves band 8 at vmid by 1.9 MHz (by hand, the drawn deck with a source in series with the gate), so the step is worth about 1.1 MHz. In the chip the transmission gate is closed when the oscillator starts in START, so the step decays through vcasc before SEARCH. Decks that start the tank with vco_fast low see it decay over microseconds, so the oscillator, whole and noise decks preset vcascq with the other slow nodes (doc/failures/loop-cascode-gate-preset.md).
 
 On commit ee41908, after `make netlist layout extract`, `signoff run signoff/ambrate_vco.toml --only drc,lvs,pex,faults -j 2 --out build/signoff/h9_vco_cascode_chk` passed all four checks. The drawn bench (`signoff sim signoff/ambrate_vco.toml vco_drawn --corner C --samples 0 --out build/signoff/h9_casc_drawn_C`) and the vco bench (`signoff sim signoff/ambrate.toml vco --corner C --samples 0 --out build/signoff/h9_casc_vco_C`) met every row on the extraction:
 
@@ -37,3 +37,5 @@ On commit ee41908, after `make netlist layout extract`, `signoff run signoff/amb
 | vco startup_gain | 3.93 | 3.22 | 4.73 |
 
 The bands and the start-up gain agree with the runs before the change within 0.2 MHz and 0.01. The drawn kvco_mid at typical read 261.0 MHz/V against 279.1 before. The same drawing extracted from a copy of the tree before the commit read 281.2 MHz/V (build/signoff/h9_trial_drawn_typical), so that difference is the spread between extractions and runs, not the filter.
+
+The noise bench in CI on commit eb13f4c, on the extracted oscillator at typical, estimated 0.657 ps rms from the oscillator and 0.762 ps in all, against 0.956 and 1.031 ps on commit 2c7c25f before the change (doc/noise.rst).
