@@ -36,7 +36,7 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
   past Metal4 over the fingers, and no source wiring runs beside the drain plate.
 - The sources meet in one Metal3 bar across both devices and the axis, with Metal4 on its
   lower part. A trunk on the axis runs down in Metal3 and Metal4 to the cascoded tail. XM13
-  (vcasc) lies above XM14 (irefq), each with 300 fingers of 2u/0.5u in six rows of 50.
+  (vcascq) lies above XM14 (irefq), each with 300 fingers of 2u/0.5u in six rows of 50.
 - Each gate is picked up at the inner end of its upper gate bar. XM1's gate runs right in
   Metal3 to XM2's drain plate, XM2's gate rises in Metal4 and runs left in Metal3 above it to
   XM1's plate. The two crossings lie between y = 3.4 and 5.1 um, within 4.6 um of the axis.
@@ -54,45 +54,58 @@ its mirror image on tankn to its right, so the two tank nodes see the same load.
   ends meet the band0_n to band3_n lines, which run in Metal3 across the width above the pair.
 - The coupling capacitors XCC1 and XCC2 (48u x 48u cap_cmim) sit at the top, one on each side.
   Their 27 varactors a side stand outside the vss spines, beside the capacitors, as two-finger
-  cells of 5u/0.13u in their own rings, four columns by seven rows with the top outer place
-  left empty. Each column's gates rise to a Metal5 strap, and a Metal5 bus at the middle row
-  joins the straps to the bottom plate. Each column's drains and sources reach the vctrl line
-  through one Metal4 strap, which lies beside the Metal5 strap and under no bottom plate.
+  cells of 5u/0.14u fingers in their own rings, four columns by seven rows with the top outer
+  place left empty. The stripe vias and the ring taps follow the channel length (``var_l``,
+  stripe pitch 0.52 um). Each column's gates rise to a Metal5 strap, and a Metal5 bus at the
+  middle row joins the straps to the bottom plate. Each column's drains and sources reach the
+  vctrl line through one Metal4 strap, which lies beside the Metal5 strap and under no bottom
+  plate.
 - XRB1 and XRB2 (rppd, 0.5u x 96u) stand between the coupling capacitors and the spines, their
   top ends on the bottom plates and their bottom ends on the vbq track.
 - The filter resistors stand outside the spines below the varactors, XRT1 to XRT4 (iref to
   irefq) on the left and XRV1 to XRV4 (vb to vbq) on the right, each 0.5u x 96u, in series with
   alternate ends joined in Metal3. Both ends of a chain are at the bottom and drop to their
   tracks.
+- The tail cascode's gate filter, XRC1 to XRC4 (vcasc to vcascq, 0.5u x 96u each), is a
+  column of its own right of the vb filter, at x = 71 to 78.5 um on the same 2.5 um pitch and
+  joined the same way. XRC1's bottom end drops to the vcasc track and XRC4's to the vcascq
+  track. This column alone makes the cell 5.25 um wider on the right, so the bounding box is
+  no longer centred on the axis.
 - The bias devices (XM3 to XM9, XM15, XM16, XMP1, XMP2), the start-up switch XM17, the filter
-  switches XMT, XMVN and XMVP and the vco_fast inverter (XMFP, XMFN) form one row at y = -52 um,
-  below the tail. Each device is a single generator cell with its own ring (XM17 has 16
-  fingers). Every terminal, ring included, drops in Metal4 to one of 15 Metal5 tracks under the
-  row, one per net. vcasc, irefq and tail come down from the core to the row in Metal5, and vss
-  from the tail's bus.
-- XCB (20u x 20u, on vb) stands left of the tail. XCV (45u x 45u, on vcasc) and the filter
+  switches XMT, XMVN and XMVP, the cascode filter's transmission gate (XMCN 2u/0.13u at
+  x = 29 um and XMCP 4u/0.13u at x = 35.8 um, on either side of XMP2) and the vco_fast inverter
+  (XMFP, XMFN) form one row at y = -52 um, below the tail. Each device is a single generator
+  cell with its own ring (XM17 has 16 fingers). Every terminal, ring included, drops in Metal4
+  to one of 16 Metal5 tracks under the row, one per net, from y = -58 um down on a 1.35 um
+  pitch. The pitch was 1.5 um before the vcascq track was added, and at that pitch the lowest
+  track would run into the top-plate pads of the upper capacitor row. vcascq (XM13's gate),
+  irefq and tail come down from the core to the row in Metal5, and vss from the tail's bus.
+  vcasc no longer reaches the core and joins only the bias devices, XRC1 and the
+  transmission gate.
+- XCB (20u x 20u, on vb) stands left of the tail. XCV (45u x 45u, on vcascq) and the filter
   capacitors XCT and XCVB (four 41u x 41u units each, on irefq and vbq) fill three columns of
   three below the tracks. Each unit's top plate leaves in TopMetal1 past the bottom plate and
   comes down to Metal4. The Metal4 drops of the lower rows pass under the upper units at
   places of their own, away from every drop of the bias row.
 - The vb drive devices form a row of their own at the bottom (y = -235 um): XMP3 and XMP5 as
-  eight single-finger units each, XMP4 and XMN5, with nine local tracks under the row. Each
-  net that the row shares with the bias row (vss, vdd, pbias, vmid, vb, vco_fast and
-  vco_fast_n) climbs in Metal4 at the left or right edge, outside the capacitors' drops, to its
-  main track.
+  eight single-finger units each (those of XMP5 at 2.2u/0.5u, as XMP1), XMP4 and XMN5, with
+  nine local tracks under the row. Each net that the row shares with the bias row (vss, vdd,
+  pbias, vmid, vb, vco_fast and vco_fast_n) climbs in Metal4 at the left or right edge,
+  outside the capacitors' drops, to its main track.
 - The four bank inverters stand left of the bank resistors, one block a bit, each with its own
   Metal5 tracks for band, band_n, vdd and vss under it. Their vss tracks meet the Metal4 spine
   at the left edge, and their vdd tracks a Metal4 line beside it that rises from the vdd track
   under the bias row.
 
 Every device has its own ring from the generator. Every NMOS and resistor ring is tied to vss
-in metal, and every PMOS ring to its source net (vdd, or vb for XMP1). The varactor rings are
-tied in Metal3 in every gap between columns, down to a Metal3 vss line at y = 46.9 um that
+in metal, and every PMOS ring to its source net (vdd, or vb for XMP1 and XMP5). The varactor
+rings are tied in Metal3 in every gap between columns, down to a Metal3 vss line at y = 46.9 um that
 runs across the whole width under the bank's resistors and the varactors. The switch rings
 are chained in Metal1 on the axis up to that line, and so are the bank resistors' rings. The
 vss line and the pair's outer ring sides reach two Metal4 spines at x = -58.5 and 58.5 um,
 which run down to the vss track. XRB1, XRB2 and the filter resistors join the spines in Metal1
-at y = 0. XM13's ring reaches XM14's tie in Metal3.
+at y = 0, and the XRC column's rings continue the right-hand tie outwards. XM13's ring reaches
+XM14's tie in Metal3.
 
 Ports
 -----
@@ -122,7 +135,8 @@ them (xvco.tail, xvco.vgp and so on).
 ==================================  =========  =================================================
 Nets                                Layer      Where
 ==================================  =========  =================================================
-tail, vcasc, pbias, xref, xcopy     Metal5     left end of the net's track under the bias row
+tail, vcasc, vcascq, pbias, xref    Metal5     left end of the net's track under the bias row
+xcopy                               Metal5     left end of the net's track under the bias row
 vb, irefq, vbq, vco_fast_n          Metal5     left end of the net's track under the bias row
 vbup, vbdn                          Metal5     left end of the net's track under the vb drive row
 band0_n to band3_n                  Metal5     left end of the net's track under the bit's inverters
@@ -132,45 +146,49 @@ bank0p to bank3p                    Metal5     strap from the bit's left bias re
 bank0n to bank3n                    Metal5     the same on the right, x = 29 um
 irefq1 to irefq3                    Metal3     joins of the XRT1 to XRT4 chain
 vbq1 to vbq3                        Metal3     joins of the XRV1 to XRV4 chain
+vcascq1 to vcascq3                  Metal3     joins of the XRC1 to XRC4 chain
 ==================================  =========  =================================================
 
 Status
 ------
 
-The bounding box is 148.5 um x 353.1 um, 52431 um2 (``vco.area_um2``), against 26338 um2 for
-the first drawing. The filters and the vb drive take most of the difference: the eight
-41u x 41u filter capacitors alone hold 13448 um2 of MIM. ``signoff/ambrate_vco.toml`` is the
-cell's own configuration of kind analog, with the locked ``signoff/ambrate_vco.limits.toml``.
-All figures below are on the GDS of ``make layout`` from commit 493ccbd, against
-``build/netlist/vco.spice`` of the same tree.
+The bounding box is 153.75 um x 353.07 um (x = -74.25 to 79.5 um, y = -253.3 to 99.77 um),
+54285 um2 (``vco.area_um2``). It was 148.5 um wide (52431 um2) before the cascode gate filter's
+column was added, and 26338 um2 for the first drawing. The filters and the vb drive take most
+of the growth since the first drawing, and the eight 41u x 41u filter capacitors alone hold
+13448 um2 of MIM. ``signoff/ambrate_vco.toml`` is the cell's own configuration of kind analog,
+with the locked ``signoff/ambrate_vco.limits.toml``.
 
-- DRC: zero errors in the kit's KLayout deck, from ``signoff run signoff/ambrate_vco.toml
-  --only drc,lvs,pex --out build/signoff/h2_vco_final`` after ``make extract``, with the tree
-  at commit 0ba48e4. Density and antenna rules were not run.
-- LVS: 71 devices and 13 ports match, from the same run. The schematic carries the bank and
-  the filter capacitors as unit squares, so the match no longer rests on parallel MIMs being
-  merged by area.
-- Extraction: the same run's pex check passes on the merged extraction
-  (``build/extracted/vco_merged.spice``), with 2318 fF of wiring capacitance (``vco.wiring_fF``,
-  capacitance only, no wire resistance). The spec check (the drawn oscillator's bench) was not
-  run.
-- Inner net labels: the drawing of commit 1470d38, with the labels above, passed ``signoff run
-  signoff/ambrate_vco.toml --only drc,lvs,pex --out build/signoff/h6_vco`` after ``make layout``
-  and ``make extract`` on the tree of commit 4a262b0: zero DRC errors, 71 devices and 13 ports
-  matched, and 2131 fF of wiring in the merged extraction (below).
+The figures below come from ``.ci/run`` on commit eb13f4c in a clean clone with an empty HOME,
+whose drawn configuration ended in SIGNOFF PASS. The box was read by KLayout from that clone's
+``build/layout/vco.gds``, and it agrees with the area that signoff records.
 
-Summed over the capacitors of each net in the merged extraction (Magic's flat extraction of
-``signoff run build/h2/ambrate_vco.toml --only pex``, a copy of the configuration without the
-``extracted`` key, gives the same sums), the tank nodes and the varactor gates carry:
+- DRC: no violation in the kit's KLayout deck (10.8 s of wall time). Density and antenna rules
+  were not run.
+- LVS: 77 devices and 13 ports match, with 40 nets on each side, and netgen reports that the
+  circuits match uniquely (4.5 s). The schematic carries the bank and the filter capacitors as
+  unit squares, so the match does not rest on parallel MIMs being merged by area.
+- Extraction: the pex check passes on the merged extraction
+  (``build/extracted/vco_merged.spice``), with 2181 fF of wiring capacitance (``vco.wiring_fF``)
+  and no wire resistance (4.1 s).
+
+Summed over the capacitors of each net in the clone's merged extraction, the tank nodes and
+the varactor gates carry:
 
 =======  ============  ===========  ============  ==================================
 Net      Total (fF)    To vss (fF)  To tail (fF)  Other (fF)
 =======  ============  ===========  ============  ==================================
-tankp    100.5         37.9         35.7          11.8 to tankn, 15.1 to bank and vgp
-tankn    100.3         38.0         35.7          11.8 to tankp, 14.8 to bank and vgn
-vgp      84.8          58.9         0             21.1 to vctrl, 3.9 to tankp
-vgn      84.9          59.0         0             21.1 to vctrl, 3.9 to tankn
+tankp    100.7         37.8         35.7          11.8 to tankn, 15.4 to bank and vgp
+tankn    100.5         37.9         35.7          11.8 to tankp, 15.1 to bank and vgn
+vgp      85.8          59.3         0             21.5 to vctrl, 3.9 to tankp
+vgn      85.7          59.4         0             21.5 to vctrl, 3.9 to tankn
 =======  ============  ===========  ============  ==================================
+
+The drawing of commit 493ccbd, before the re-centring, the varactor change and the cascode
+gate filter, gave 100.5 and 100.3 fF on the tank nodes and 84.8 and 84.9 fF on the varactor
+gates (``signoff run signoff/ambrate_vco.toml --only drc,lvs,pex --out
+build/signoff/h2_vco_final`` after ``make extract``, tree at commit 0ba48e4). The section
+extraction below was made on that run's GDS.
 
 The first drawing carried 271 fF on tankp and 270 fF on tankn (128 fF to tail, 82 fF to vss,
 45 fF between them), and 105 fF on each varactor gate (64 fF to vss, 41 fF to vctrl), from
@@ -180,8 +198,8 @@ the GDS of commit 5854e43.
 Tank node capacitance by section
 --------------------------------
 
-The pair's share was measured by a section extraction: Magic reads the flat GDS of the run
-above (``build/signoff/h2_vco_final/cells/vco/flat.gds``), erases everything outside
+The pair's share was measured by a section extraction: Magic reads the flat GDS of the run on
+commit 0ba48e4 (``build/signoff/h2_vco_final/cells/vco/flat.gds``), erases everything outside
 x = -35 to 35 um and y = -3.6 to 8 um, labels the two collectors, the source bar and the ring
 tie, and extracts with the settings of signoff's pex (``ext2spice cthresh 0``, no resistance).
 The section holds both devices, their gate crossings, the collectors and the first 4 um of the
@@ -639,11 +657,45 @@ run, which holds no oscillator, took 1.4 times, so most of that was the machine'
 those figures are not a measure of the extraction's cost. The drift and settling_full benches
 list the cell too and were not run.
 
+Sign-off in CI
+--------------
+
+``.ci/run`` on commit eb13f4c (clean clone, empty HOME) ran ``signoff/ambrate_vco.toml`` after
+``make netlist layout extract``. It ended in SIGNOFF PASS with DRC, LVS, pex, the six drawn rows
+at three corners and the layout fault, which LVS caught with 44 nets in the layout against 40
+in the schematic. The drawn bench (``benches/vco_drawn.py``) read the merged extraction that
+``make extract`` wrote in the clone, so these are extracted figures. From
+``build/signoff/ambrate_vco/spec/vco_drawn/CORNER/command.log`` of that run:
+
+==============================  =================  =================  =================
+Figure                          Typical            Slow               Fast
+==============================  =================  =================  =================
+``cover_low_ghz``               4.793              4.864              4.718
+``cover_high_ghz``              5.193              5.314              5.074
+``overlap_min_mhz``             93.6               89.3               96.9
+``window_margin_mhz``           18.58              22.10              15.58
+``kvco_low_mhz_per_v``          256.9              288.6              239.4
+``kvco_mid_mhz_per_v``          285.6              317.5              271.3
+``kvco_high_mhz_per_v``         300.4              273.3              317.7
+``startup_gain``                3.93               3.22               4.73
+``cpu_s``                       114.8              100.6              117.7
+==============================  =================  =================  =================
+
+Every drawn row is met at every corner. The tightest are drawn_band_cover_high at 5.074 GHz
+(fast, 24 MHz above the row), drawn_kvco_lock at 239.4 MHz/V (fast, vmid - 0.22 V) and
+drawn_startup_gain at 3.22 (slow). The bands, the window margin and the start-up gain agree
+with the run on commit b3c649c above within 1 MHz and 0.01. kvco_high at slow reads
+273.3 MHz/V against 259.7 MHz/V on commit b3c649c and 271.0 MHz/V on commit ee41908
+(doc/failures/vco-cascode-gate-noise.md). kvco_mid at typical has read 279.1, 261.0 and
+285.6 MHz/V on the extractions of commits b3c649c, ee41908 and eb13f4c, which is the spread
+between extractions that the same note traced.
+
 Not done
 --------
 
-- signoff's own flat extraction still has one device a finger (865 sg13_lv_nmos, of which the
-  pair now has 112 and the tail 600). The benches read the merged one.
+- signoff's own flat extraction still has one device a finger (866 sg13_lv_nmos in the CI run
+  on commit eb13f4c, of which the pair has 112 and the tail 600). The benches read the merged
+  one.
 - Wire resistance, density and antenna checks, the coil and its attachment at the top edge.
 - The layout is loosely packed. The filter capacitors fill 145 um below the tracks, the vb
   drive row another 28 um below them, and the bias row sits 10 um below the tail.
