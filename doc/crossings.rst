@@ -244,8 +244,8 @@ tree of commit 0ed4660 after ``make netlist layout extract``:
    signoff sim signoff/crossings/ambrate_crossings.toml plain --corner C --samples 0 --out build/signoff/h11_plain_C
    signoff sim signoff/crossings/ambrate_crossings.toml vco_drawn --corner C --samples 0 --out build/signoff/h11_vco_drawn_C
 
-``make crossings`` does not yet build the layout or run ``vco_drawn``, so these runs were
-started by hand. The other block testbenches (tspc, bias, cml_div2, tapbuf, ratemux, outbuf)
+These runs were started one by one, before ``make crossings`` built the layout and ran
+``vco_drawn`` (commit 5ea29e3). The other block testbenches (tspc, bias, cml_div2, tapbuf, ratemux, outbuf)
 contain no oscillator and were not run again, so their figures above still stand. Every
 figure in the table below comes from the merged extraction of the oscillator, with the
 bias cell and the divider's input stage from their schematics and the coil from its model.
@@ -253,7 +253,7 @@ None comes from the edge model.
 
 The limits are the rows of ``signoff/ambrate_vco.limits.toml`` and the project rows of
 ``signoff/ambrate_vco.toml``. signoff judges no row in a crossing run, so each figure was
-compared with its limit by hand. Kvco is read in the band nearest 4976.64 MHz at vmid - 0.22
+compared with its limit in the table below. Kvco is read in the band nearest 4976.64 MHz at vmid - 0.22
 V, vmid and vmid + 0.22 V, and the start-up gain at code 15 and vctrl 0.3 V.
 
 .. list-table:: Drawn oscillator at the crossings (merged extraction, commit 0ed4660)

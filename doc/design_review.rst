@@ -44,7 +44,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - Interlocked channels whose flip-flops are clocked by each tap's always-on inverter
        and cleared by reset. Built into ratemux and tapbuf.
      - The logic bench's six rate switches at eight write phases around the model's rate
-       mux, and ``benches/ratemux_tb.sp`` by hand. The transistor rate bench is not built
+       mux, and ``benches/ratemux_tb.sp`` on its own. The transistor rate bench is not built
        yet (listed).
    * - R4
      - The TSPC taps leave the chain near 40 % duty, against 47 % for duty_low.
@@ -60,7 +60,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Kvco at least 215 MHz/V at any lock point and 300 MHz/V at vmid.
      - Row kvco_lock from the vco bench at every corner (met, least 265 MHz/V), the drift
-       run's lock voltages, and the pump at 0.26 V at slow by hand (``benches/cp_tb.sp``).
+       run's lock voltages, and the pump at 0.26 V at slow in a one-off run (``benches/cp_tb.sp``).
        The model's cold start at slow locks in 31.9 us (met).
    * - R6
      - The whole transistor loop neither settles in 1 us nor fits in 30 minutes.
@@ -91,7 +91,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        below the cascodes, with balanced detector drive and a balancing capacitor on each
        NMOS cascode source. Built into cp and pfd.
      - Row pump_offset from the spur bench at vmid and vmid +- 0.22 V at every corner (met,
-       worst 17.5 ps at slow), ``benches/cp_tb.sp`` by hand, and the settling run of the loop
+       worst 17.5 ps at slow), ``benches/cp_tb.sp`` on its own, and the settling run of the loop
        bench (offsets -17.3, -7.3 and -18.4 ps at typical, slow and fast).
    * - R10
      - The oscillator's start-up gain at slow is about 2.3 against 3.
@@ -106,7 +106,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Varactors AC-coupled through 3.5 pF cap_cmim, their gates biased through 50 kOhm
        rppd at vmid plus one PMOS gate-source drop. Built into vco.
-     - Row kvco_lock at every corner, Kvco at both temperature ends by hand and in the
+     - Row kvco_lock at every corner, Kvco at both temperature ends in one-off runs and in the
        drift run (least 240 MHz/V at fast and 125 C), and the drift run.
    * - R12
      - The duty corrector sees neither the mux nor the driver, and its split tail has about

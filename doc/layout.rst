@@ -292,7 +292,7 @@ under the same names. Magic's own netlist of the same run carries 2323 fF. The 1
 are the bodies' capacitance to vss, which the kit's model puts at the resistor's ends from its
 w and l (about 9 fF for a 96 um resistor against about 15 fF extracted).
 
-Band 0 at vmid was run by hand at typical on netlists made from one Magic run with each step
+Band 0 at vmid was run on its own at typical on netlists made from one Magic run with each step
 left out in turn (ngspice on ``benches/vco_drawn.sp`` of commit 1470d38, one 2.5 ns point with a
 4 ps largest step, the frequency counted from the tank's zero crossings after 1 ns):
 
@@ -309,13 +309,13 @@ both, with the bodies' capacitance to vss as well   5129.6 MHz
 
 The merged extraction's operating point now converges without ``.options rshunt``, and the
 start-up deck (``benches/vco_drawn_startup.sp``) without it gave the same start-up gain, 3.968,
-by hand at typical on the netlist of the bench run below. Neither step moves the band by more
+in a one-off run at typical on the netlist of the bench run below. Neither step moves the band by more
 than 1 MHz, and the area step cannot move it much, since the drawn deck drives vctrl from an
 ideal source. A bench that drives vctrl from the pump sees 348 um2 of junction there instead of
 11,156 um2. Counting the bodies' capacitance to vss twice, in the model and in the extraction,
 would have lowered the band by 14 MHz.
 
-One band point (band 0, vctrl 0.9 V, 2.5 ns with a 4 ps largest step) was run by hand from the
+One band point (band 0, vctrl 0.9 V, 2.5 ns with a 4 ps largest step) was run on its own from the
 deck's own files at typical, on the GDS and schematic of commit 628fb06:
 
 =================================  ===============  =======================
@@ -423,8 +423,8 @@ Figure                          Typical            Slow               Fast
 Every drawn band row is met at every corner: the calibrated range runs from 4.865 GHz at slow
 to 5.083 GHz at fast, 35 and 33 MHz beyond 4.90 and 5.05 GHz. drawn_kvco_lock misses at
 typical and fast at vmid - 0.22 V, where the varactors are close to full inversion, and stands
-in ``signoff/pending`` (doc/failures/vco-drawn-kvco.md). A 6 ns run of the typical gain points
-by hand kept kvco_low at 204 to 205 MHz/V but moved kvco_mid from 227 to 250 MHz/V, because
+in ``signoff/pending`` (doc/failures/vco-drawn-kvco.md). A one-off 6 ns run of the typical gain points
+kept kvco_low at 204 to 205 MHz/V but moved kvco_mid from 227 to 250 MHz/V, because
 each point settles 3 to 4 MHz lower after 2.5 ns, so the 2.5 ns reading is a little
 pessimistic in the middle of the range.
 
@@ -537,7 +537,7 @@ GHz at slow to 5.074 GHz at fast, 36 and 24 MHz beyond the band rows, and the wi
 lie 16 to 22 MHz outside it, against 1 to 9 MHz before. The longer channel costs a little loss,
 so the start-up gain at slow fell from 3.24 to 3.22.
 
-The cold start was checked by hand on the schematic, in a deck of the bias cell and the
+The cold start was checked in a one-off run on the schematic, in a deck of the bias cell and the
 oscillator alone (no pump, dividers or wire loads) with vco_fast held high from the bias
 enable, run to 2.1 us with a 1 ns largest step (``build/h9/cold``). vb reached 1.0489 V at 1.65
 us and 1.0490 V at 2.06 us at typical against 1.0520 V with vco_fast low, 0.9897 and 0.9911 V

@@ -101,8 +101,8 @@ own settled error, because the linear loop has no static offset.
 Cold start runs the logic's cocotb bench around the model on ``fit.json``
 (``ambrate.model.cold_start``) and prints ``model.cold_lock_us``. The start-up run is
 split at vco_en, because a step long enough to cover the bias cell's 1.65 us stops the run
-once the tank swings. The bias part's 1 ns step was compared with 100 ps by hand on the
-model bench's own decks (schematic, 2026-12-21): bias start 438.1 against 438.6 ns at
+once the tank swings. The bias part's 1 ns step was compared with 100 ps in one-off runs of
+the model bench's own decks (schematic, 2026-12-21): bias start 438.1 against 438.6 ns at
 slow, 118.0 against 117.2 ns at fast and 227.9 against 226.9 ns at typical; no node of
 the state at 1.65 us differed by more than 0.15 mV, and the oscillator part run from
 either state at slow started within one tank cycle (3.42 against 3.62 ns). The bias part
@@ -122,7 +122,7 @@ nodes (the tail mirror's gate and the varactor bias) have settled:
 The oscillator starts ``vco_start_s`` after the latest of its enable, the bias and the
 filters. A tank that already runs keeps running when vco_fast changes, because the
 nodes then move by millivolts only. FILTER_SETTLE_S (20 us) comes from the bias part of
-the start-up run at typical with vco_fast held low, run by hand to 25 us on the
+the start-up run at typical with vco_fast held low, run on its own to 25 us on the
 schematic of commit f54e3ae. The filtered varactor bias (vbq) came within 5 mV of its
 settled 1.152 V 19.1 us after the bias enable and the filtered tail gate (irefq) within
 5 mV of 0.469 V after 11.2 us, because MP2 alone charges the varactor filter through its

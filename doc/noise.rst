@@ -33,7 +33,7 @@ gives the ISF in rad/C, its mean and its rms.
 
 In the first bench's run (commit bfff444), the first and the last kick read about 0.3 rad/pC
 either side of the curve through the others, where the cubic drift fits the ends of the run
-least well. Both stay in the Fourier fit. Left out by hand from the same run's shifts, they
+least well. Both stay in the Fourier fit. Left out of the same run's shifts, they
 move the ISF's mean and rms by less than 0.01 rad/pC and halve the scatter. A drift of degree 5
 or 7 in place of the cubic made the steps trade off against the drift and the scatter grow.
 
@@ -420,7 +420,7 @@ most of the rest on the bias cell's XM1 and XM3.
 The tail filter (200 kOhm of rppd and 10 pF of cap_cmim between XM4 and XM14's gate) lowers the
 free-running phase noise by 10 dB at 1 MHz, where the loop no longer holds it, and by 1.6 dB at
 100 kHz, which lies near the filter's corner. What is left was split again on the extracted
-run of commit 2c7c25f, by a copy of ``noise_vco.sp`` run by hand with that run folder's bias
+run of commit 2c7c25f, by a copy of ``noise_vco.sp`` run on its own with that run folder's bias
 points, at the point a quarter cycle after the rising crossing, with a ``.noise`` summary. Each
 extracted device (X0, X1 and so on) was named by the schematic device with the same model and
 terminal nets. The split from 1 to 10 MHz, where the loop no longer holds the oscillator, is

@@ -37,8 +37,8 @@ Every figure below comes from `.ci/run` on commit eb13f4c in a clean clone with 
 | ref_spur | at most -40 dBc | -67.3 | -63.5 | -67.2 | extracted oscillator, spur bench with the measured Kvco | met |
 | power_1244 | at most 36 mW | 13.04 | | | extracted oscillator, power bench | met |
 | power_saving_155 | at least 1.5 mW | 2.77 | | | extracted oscillator, power bench | met |
-| duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 by hand, 30 samples (nominal 49.71) | 48.64 by hand, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
-| duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 by hand, 30 samples (nominal 49.86) | 50.79 by hand, 30 samples (nominal 50.00) | schematic, buffer bench | met |
+| duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 from make buffer-mismatch, 30 samples (nominal 49.71) | 48.64 from make buffer-mismatch, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
+| duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 from make buffer-mismatch, 30 samples (nominal 49.86) | 50.79 from make buffer-mismatch, 30 samples (nominal 50.00) | schematic, buffer bench | met |
 | lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.30 ps, correction 1.19 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
 | lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.7 ps, spread 0.37 ps, correction 1.38 | 1: offset -17.3 ps, spread 0.24 ps, correction 1.12 | as above | met |
 | model_agreement | at most 20 % | 8.0 (offset difference 6.4 ps) | 11.8 (-2.0 ps) | 14.6 (10.3 ps) | model against the settling run | met |
@@ -128,7 +128,7 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | `layout/` | the Magic script that draws the oscillator core, and its plot script |
 | `spice/` | the analog top above the leaves, the coil model, and one wire-load file for each block that is not drawn |
 | `rtl/` | the logic in SystemVerilog: sequencer, band search, lock and alarm, rate change, registers |
-| `benches/` | sign-off bench scripts and the plain ngspice decks they run, the cocotb cases of the logic bench (`benches/logic/`), and block testbenches run by hand |
+| `benches/` | sign-off bench scripts and the plain ngspice decks they run, the cocotb cases of the logic bench (`benches/logic/`), and block testbenches that run on their own |
 | `ambrate/` | measurement code, the oscillator tuning runs, the fit, the linear loop and the edge-by-edge model |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossing configuration that CI does not run (`signoff/crossings/`) |
 | `doc/` | design review, logic, model, drift, crossing and transistor settling records, and one note for each design failure |

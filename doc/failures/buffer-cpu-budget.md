@@ -20,7 +20,7 @@ Only the tap buffer that is on is simulated. On the chip each tap buffer hangs o
 A sample cost 82 to 265 CPU s at typical (23 samples) when it took at least two runs of five periods a rate, and 58 to 150 s in the first form of the read, which allowed one run (buffer-duty-mismatch), against the 35 s aimed at. With runs of 25, 20 and 10 periods most samples settle in one run a rate, and 30 samples at slow cost 119 to 293 s each with seven runs side by side on eight cores. The bench is not within its budget. The floor is set by the tap corrector's settling in each sample, about 10 to 40 periods at every rate, at about 2.5 s a period at 1244.16 and 622.08 MHz and 4.7 s at 155.52 MHz.
 
 ## Second fix
-CI's buffer bench still spent 5111 s of CPU on commit 078af6f (33 runs of the bench, 124 to 217 s a sample), the largest share of the whole run. Two changes followed, each compared by hand at typical on the first eight mismatch samples (`signoff sim signoff/ambrate.toml buffer --corner typical --samples 8 -j 4`, schematic):
+CI's buffer bench still spent 5111 s of CPU on commit 078af6f (33 runs of the bench, 124 to 217 s a sample), the largest share of the whole run. Two changes followed, each compared in one-off runs at typical on the first eight mismatch samples (`signoff sim signoff/ambrate.toml buffer --corner typical --samples 8 -j 4`, schematic):
 
 - Runs of a rate are no longer all as long as the slowest samples need. The first run is 20, 15 and 10 periods at 1244.16, 622.08 and 155.52 MHz, and each later run adds five periods, up to 100, 80 and 40. With the old hundredth-of-a-period step this alone gave 133 to 199 s a sample (mean 161 s), no gain: the samples took 20 to 30, 15 to 30 and 10 to 25 periods, so the short runs' start-up cost ate what the shorter reads saved.
 - The largest time step is now a fiftieth of the period at 1244.16 and 622.08 MHz and stays a hundredth at 155.52 MHz. The earlier attempt above read the duty 0.1 % lower in six periods from a start transient; read on one settled sample from the same start state, 25 periods at 1244.16 MHz gave 49.036 % at a fiftieth, 49.082 % at a hundredth and 49.089 % at a two-hundredth, and 20 periods at 622.08 MHz gave 48.910, 48.976 and 48.977 %, for 34 and 27 % less CPU than a hundredth. At 155.52 MHz a fiftieth read 0.3 % off and cost the same, since those runs take their steps from the edges. Tighter local error control (trtol of 1 or 2) with a longer step cost as much as a hundredth or more, and read no closer. The nominal start states were written again at the new steps (BUFFER_SETTLING=1, all three corners).

@@ -16,12 +16,12 @@ The bench started every sample from DC with the nominal correctors preset, and r
 - The start from DC kicks the tap corrector (buffer-start-transient). Even a nominal run at the slow corner started at 59 % at the tap, undershot to 48.4 % after 14 periods and was still rising towards its settled 50.5 % after 30 periods (hand run of benches/buffer.sp, schematic).
 - Under mismatch the tap buffer's starved stages, its restoring inverters and the stage inputs move the uncorrected tap. In slow sample 15 the tap ran 8.7 % below the nominal run in the same cycles (hand runs of benches/buffer.sp from the same start, schematic). With the mismatch of the four starving devices removed it was still 3.7 % below, and with that of the stage inputs and the restoring inverters removed instead, 4.2 % below. The integrator's own devices moved it by 0.4 %. The corrector needs about 20 ns to take this out.
 
-Rerun by hand for 40 periods from the same start (slow corner), the pad settled at 50.3 % in sample 12 (from 71 % in the first cycle) and at 48.9 % in sample 15. In sample 15 the settled tap stood at 50.7 %, so the mux and the output buffer of that sample took 1.8 % off the duty. The fine trim, which would remove that, moves by less than 0.2 % of duty in the run.
+Rerun on its own for 40 periods from the same start (slow corner), the pad settled at 50.3 % in sample 12 (from 71 % in the first cycle) and at 48.9 % in sample 15. In sample 15 the settled tap stood at 50.7 %, so the mux and the output buffer of that sample took 1.8 % off the duty. The fine trim, which would remove that, moves by less than 0.2 % of duty in the run.
 
 ## Fix
 The bench now starts each rate from the whole settled state of a nominal run (every node, benches/buffer_states) and goes on in runs of 25, 20 and 10 periods (1244.16, 622.08 and 155.52 MHz), each from the end state of the last, until the sample's own correctors have settled. Those lengths cover what the 30 typical samples of the second form needed. The figure is the pad duty of the last two whole cycles once the last three pairs of cycles lie within 0.05 % of each other. A sample that has not settled after four runs fails the bench (buffer-cpu-budget).
 
-The fine trim, which takes microseconds, is not settled when the bench reads. Continued by hand for 40 more periods from the point where the bench read it, typical sample 1 at 1244.16 MHz moved by 0.03 % at the tap and by 0.17 % at the pad, the latter from the fine trim. Every sample starts with the trim's vt of the nominal state, so its figure still holds the mux and driver mismatch that the trim would remove, and the trim's own balance point is open (outbuf-trim-sense).
+The fine trim, which takes microseconds, is not settled when the bench reads. Continued in a one-off run for 40 more periods from the point where the bench read it, typical sample 1 at 1244.16 MHz moved by 0.03 % at the tap and by 0.17 % at the pad, the latter from the fine trim. Every sample starts with the trim's vt of the nominal state, so its figure still holds the mux and driver mismatch that the trim would remove, and the trim's own balance point is open (outbuf-trim-sense).
 
 `signoff sim signoff/ambrate.toml buffer --corner CORNER -j 1 --samples 30` (schematic) gave, in the first form of the settled read (commit 8748cd6, see Attempts), in the second (commit 3813be6, at least two runs of five periods) and in the present one (runs of 25, 20 and 10 periods at 1244.16, 622.08 and 155.52 MHz, with `-j 7`). The second form was stopped after 23 typical samples. The present form was run at slow only before CI, whose typical samples are in the README.
 
@@ -56,4 +56,4 @@ These small gates in the signal path between the tap and the pre-driver are ther
 - Four times the gate area, by doubling width and length, on the tap buffer's starving devices, stage inputs and restoring inverters. In benches/tapbuf_tb.sp at the slow corner (schematic, no mismatch) the tap then stayed near 60.1 % instead of settling at 50.4 %, and in the buffer bench it swung between 4 % and 96 % duty. The larger gates on the starved nodes change the corrector's range and loop gain, and the change was dropped.
 - Eight times the width of the output buffer's bias diodes and of the mirrors that feed them (M2 to M9, same lengths and current densities), and twice the width and length of the fine trim's starving devices. In a nominal hand run of benches/buffer.sp at slow (schematic, 30 periods) the slowest pad edge rose from 14.47 % to 14.73 % of the period, with the same pad duty within 0.1 %. The group study above later showed that the bias mirrors' mismatch does not move the duty, and the change was dropped.
 - A fine trim solved in the nominal runs, by secant steps on vt to bring the pad's mean voltage to mid. The steps had not found the balance when they were stopped (outbuf-trim-sense), so the nominal states keep the trim where the earlier presets had it, moved only by the settling runs.
-- A first form of the settled read stopped when the last pair of cycles was within 0.05 % of the pair before, which a single run could satisfy. In slow sample 2 at 622.08 MHz it read 47.43 % after one run, while the sample's averaging filters were still following its duty. Continued by hand for 30 more periods, the pad rose steadily to 49.03 % and the tap from 48.7 % to 50.1 %. The second form needed three pairs within 0.05 % and at least two runs of five periods, and the present form makes each run as long as those runs took together.
+- A first form of the settled read stopped when the last pair of cycles was within 0.05 % of the pair before, which a single run could satisfy. In slow sample 2 at 622.08 MHz it read 47.43 % after one run, while the sample's averaging filters were still following its duty. Continued in a one-off run for 30 more periods, the pad rose steadily to 49.03 % and the tap from 48.7 % to 50.1 %. The second form needed three pairs within 0.05 % and at least two runs of five periods, and the present form makes each run as long as those runs took together.

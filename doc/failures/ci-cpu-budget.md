@@ -56,7 +56,7 @@ Power, `signoff sim signoff/ambrate.toml power --corner typical -j 1`, schematic
 | lag, ps | 52.1, 51.9, 52.1 | 51.6, 51.6, 51.6 |
 | cpu_s | 614.8 | 490.6 |
 
-The three rate decks were also run by hand on the before run's netlists (cells of 9cb1a8c), with the new presets and lock point but without noopiter. They gave 13.104, 11.379 and 10.315 mW, so the changes here move the power figures by under 0.25 %.
+The three rate decks were also run on their own on the before run's netlists (cells of 9cb1a8c), with the new presets and lock point but without noopiter. They gave 13.104, 11.379 and 10.315 mW, so the changes here move the power figures by under 0.25 %.
 
 Spur, `signoff sim signoff/ambrate.toml spur --corner CORNER -j 1`, schematic. The before figures are those of the CI run, whose bench ran two decks at a time. The typical run after had the cells of 9cb1a8c and the fast run the uncommitted cells/vco.sch above. The slow run started shortly before that file was last written, and its folder no longer shows which form it read.
 

@@ -62,7 +62,7 @@ The settling run now stops at 2 us. The CI run on commit 9a41e6e (20 ps step, 2.
 
 A maximum step of 30 ps was tried to cut the settling run's cost, on the settling deck of the CI run at typical (commit 9a41e6e) to 2 us. It cost 353 s of CPU against about 620 s at 20 ps, but it read the tail 1.7 to 2.8 ps less negative than the 20 ps run from 0.6 us on (-10.5 against -12.2 ps at 2 us), so 20 ps stays. Runs at a 50 ps step with chgtol tightened to 1e-16, or with reltol at 1e-4, had not reached 1.4 us after 370 s of CPU each and were stopped, so they gave no result.
 
-The settling run now uses an 80 ps maximum step with the local truncation error tolerance tightened from ngspice's default of 7 to 1 (`.options trtol=1` in benches/settle.sp), which puts the short steps on the reference, fb and pump edges. It was compared by hand on the settling deck of a loop bench run at typical (schematic, cells of commit eeca1f2, fit of that run), each run to 2 us on one core:
+The settling run now uses an 80 ps maximum step with the local truncation error tolerance tightened from ngspice's default of 7 to 1 (`.options trtol=1` in benches/settle.sp), which puts the short steps on the reference, fb and pump edges. It was compared in one-off runs on the settling deck of a loop bench run at typical (schematic, cells of commit eeca1f2, fit of that run), each run to 2 us on one core:
 
 | maximum step, trtol | CPU | lock offset (last 50 cycles) | spread | largest difference from the 10 ps run, any cycle | at the end |
 |---|---|---|---|---|---|

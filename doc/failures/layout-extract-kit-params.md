@@ -12,7 +12,7 @@
 
 ## Fix
 - `make extract` runs layout/kit_params.py after Magic. It adds pre_layout=0 to every transistor and rfmode=1 to every transistor with the finger size and port nets of one of the schematic's RF-mode devices. It fails when such a device has no drawn match.
-- The drawn oscillator deck sets rshunt=1e15, which gives those nets a DC path. With both, the point above reads 4739.4 MHz merged and 4738.7 MHz unmerged, in 2.0 s and 40.5 s of one core (one band point of 2.5 ns, ngspice run by hand on the deck's own files).
+- The drawn oscillator deck sets rshunt=1e15, which gives those nets a DC path. With both, the point above reads 4739.4 MHz merged and 4738.7 MHz unmerged, in 2.0 s and 40.5 s of one core (one band point of 2.5 ns, ngspice run directly on the deck's own files).
 - The junction area on vctrl was left as it was here. It does not move the bands, since vctrl comes from an ideal source in the drawn oscillator's deck, but a bench that drives vctrl from the pump would have seen about 10 pF of extra junction capacitance there (an estimate from the area).
 
 ## Later

@@ -53,7 +53,7 @@ The cause is the mirror device itself. While the cascode is off, M14 sits in tri
 The first version of the third attempt had a 48u/0.13u M17 and no CV. At slow it left tail at 0.70 V while en was low, with 182 uA in each pair device, and the 96u device brings that to 77 nA. Without CV the amplitude overshot as described under Fix.
 
 ## Runs
-Every run is on the schematic. The start-up runs used ambrate.startup.start_times with the corner headers of the sign-off runs and the band that the model bench's search chose at each corner. The two parts were run by hand with the same decks for the earlier attempts.
+Every run is on the schematic. The start-up runs used ambrate.startup.start_times with the corner headers of the sign-off runs and the band that the model bench's search chose at each corner. The two parts were run on their own with the same decks for the earlier attempts.
 
 | Run | Corner | Cell | Result |
 |---|---|---|---|

@@ -1,7 +1,7 @@
 # Noise bench: the edge run's mux and the held decks' operating point
 
 ## Seen
-The first run of `benches/noise_edges.sp` by hand at typical (schematic, 3 ns at a 2 ps maximum step, 40 s of CPU) gave no edge at the pad. The mux's en_0 fell 0.09 ns into the run and came back only at 2.46 ns, so muxout first rose at 2.93 ns and clk_out never crossed mid-swing. The deck had preset the mux's select flip-flop outputs (q1_0, q2_0) and enable latches, and the tap buffer's corrector and the driver's trim, from parameters.
+The first one-off run of `benches/noise_edges.sp` at typical (schematic, 3 ns at a 2 ps maximum step, 40 s of CPU) gave no edge at the pad. The mux's en_0 fell 0.09 ns into the run and came back only at 2.46 ns, so muxout first rose at 2.93 ns and clk_out never crossed mid-swing. The deck had preset the mux's select flip-flop outputs (q1_0, q2_0) and enable latches, and the tap buffer's corrector and the driver's trim, from parameters.
 
 Once the edges passed, the held decks of the output path (tap buffer, mux and driver in `benches/noise_output.sp`) took 2 to 5 s of CPU each, against 0.3 to 0.6 s for the TSPC, CML and detector decks. Each one's log showed dynamic gmin stepping twice, once for the `op` that reads the drive and once for the `.noise`.
 

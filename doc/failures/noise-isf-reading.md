@@ -13,7 +13,7 @@ A kick moves the tank's zero crossings by a step at once and by a tail of about 
 | flicker through the ISF mean without signs | -107.6 dBc/Hz at 1 MHz free running, 0.19 ps from the oscillator |
 | the same spectra with the sign from a tail probe at each bias point | -86.0 dBc/Hz at 1 MHz |
 | pump noise weighted by the share of each state | 0.79 ps from the pump |
-| the tail's sign at 8 bias points, whole noise through the ISF's DC term (commit bfff444) | 2.30 ps from the oscillator, pushing by the DC term -50 MHz/mA against -71 MHz/mA from a pushing run by hand |
+| the tail's sign at 8 bias points, whole noise through the ISF's DC term (commit bfff444) | 2.30 ps from the oscillator, pushing by the DC term -50 MHz/mA against -71 MHz/mA from a separate pushing run |
 | the probe gain at 8 bias points, tail's noise split from the devices' own (oscillator of aeb3cd9) | DC term -49.6 MHz/mA against a pushing run's -69.3 MHz/mA |
 | the same at 32 bias points | DC term -52.3 MHz/mA, 2.4 dB under the run |
 

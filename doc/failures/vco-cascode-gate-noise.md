@@ -9,7 +9,7 @@ XM13, the tail's cascode, had its gate on vcasc, the node that XM8 drives into t
 ## Fix
 XM13's gate now has its own node, vcascq, behind four 49 kOhm rppd (XRC1 to XRC4), and CV moved onto it, which gives a corner near 230 kHz. The reference cascodes stay on vcasc. A transmission gate (XMCN 2u, XMCP 4u) shorts the chain while vco_fast is high, like the one on vb, because vcasc sits at 0.66 to 0.79 V over the corners, too high for an NMOS alone at slow.
 
-A `.noise` run by hand on the schematic at typical, at the operating point with the oscillator enabled but not running (the bias cell and the oscillator alone), read the noise at XM13's gate as below. It includes the new resistors' own noise. Figures are estimates.
+A one-off `.noise` run on the schematic at typical, at the operating point with the oscillator enabled but not running (the bias cell and the oscillator alone), read the noise at XM13's gate as below. It includes the new resistors' own noise. Figures are estimates.
 
 | Frequency | Before (vcasc) | After (vcascq) |
 |---|---|---|
@@ -18,9 +18,9 @@ A `.noise` run by hand on the schematic at typical, at the operating point with 
 | 10 MHz | 18.8 nV/rtHz | 1.6 nV/rtHz |
 | 1 to 10 MHz, integrated | 126 uV rms | 17.4 uV rms |
 
-In the cold-start deck of the varactor bias (bias cell and oscillator schematic, vco_fast held high from the bias enable, by hand), vcascq stood within 0.2 mV of its level with vco_fast low at 1.65 us at typical, slow and fast. The four resistors stand in a column of their own right of the vb filter, which widens the cell by 5.25 um (52431 to 54285 um2), and the bias row's tracks moved to a 1.35 um pitch to make room for the vcascq track.
+In the cold-start deck of the varactor bias (bias cell and oscillator schematic, vco_fast held high from the bias enable, a one-off run), vcascq stood within 0.2 mV of its level with vco_fast low at 1.65 us at typical, slow and fast. The four resistors stand in a column of their own right of the vb filter, which widens the cell by 5.25 um (52431 to 54285 um2), and the bias row's tracks moved to a 1.35 um pitch to make room for the vcascq track.
 
-vcascq is now a slow node once vco_fast is low. When the tank starts, the tail's mean voltage rises by about 30 mV and lifts vcascq through XM13's gate-drain capacitance by about 6 mV, which then decays with the chain's time constant of about 0.6 us instead of about 35 ns. A 40 ns run of the drawn deck by hand (band 8, vmid, typical, extraction of commit ee41908) showed vcascq at 0.7247 V from 1 to 2.5 ns and 0.7243 V at 35 to 40 ns, against 0.7185 V at the operating point, while vcasc stayed at 0.7190 V. 10 mV on XM13's gate moves band 8 at vmid by 1.9 MHz (by hand, the drawn deck with a source in series with the gate), so the step is worth about 1.1 MHz. In the chip the transmission gate is closed when the oscillator starts in START, so the step decays through vcasc before SEARCH. Decks that start the tank with vco_fast low see it decay over microseconds, so the oscillator, whole and noise decks preset vcascq with the other slow nodes (doc/failures/loop-cascode-gate-preset.md).
+vcascq is now a slow node once vco_fast is low. When the tank starts, the tail's mean voltage rises by about 30 mV and lifts vcascq through XM13's gate-drain capacitance by about 6 mV, which then decays with the chain's time constant of about 0.6 us instead of about 35 ns. A one-off 40 ns run of the drawn deck (band 8, vmid, typical, extraction of commit ee41908) showed vcascq at 0.7247 V from 1 to 2.5 ns and 0.7243 V at 35 to 40 ns, against 0.7185 V at the operating point, while vcasc stayed at 0.7190 V. 10 mV on XM13's gate moves band 8 at vmid by 1.9 MHz (a one-off run, the drawn deck with a source in series with the gate), so the step is worth about 1.1 MHz. In the chip the transmission gate is closed when the oscillator starts in START, so the step decays through vcasc before SEARCH. Decks that start the tank with vco_fast low see it decay over microseconds, so the oscillator, whole and noise decks preset vcascq with the other slow nodes (doc/failures/loop-cascode-gate-preset.md).
 
 On commit ee41908, after `make netlist layout extract`, `signoff run signoff/ambrate_vco.toml --only drc,lvs,pex,faults -j 2 --out build/signoff/h9_vco_cascode_chk` passed all four checks. The drawn bench (`signoff sim signoff/ambrate_vco.toml vco_drawn --corner C --samples 0 --out build/signoff/h9_casc_drawn_C`) and the vco bench (`signoff sim signoff/ambrate.toml vco --corner C --samples 0 --out build/signoff/h9_casc_vco_C`) met every row on the extraction:
 

@@ -14,6 +14,6 @@ Sweeps of one band from vctrl 0.2 to 1.0 V on a copy of the extraction (trial sc
 The gain was raised at every point and the step moved down a little:
 
 - The varactors' channel went from 0.13 to 0.14 um. Their overlap capacitance stays the same while the channel's part grows, so on the copy, with MP1 unchanged, Kvco rose by 10 to 18 % at the three points and corners, and the end bands fell by 20 to 26 MHz.
-- MP1 and MP5 went from 2.2/2 um to 2.2/0.5 um, which puts vb 0.43 to 0.45 V above vmid instead of 0.50 to 0.52 V, 0.07 V lower at every corner (operating point of the schematic with the bias cell, by hand). That raises the end bands by about 20 MHz again, so the calibrated range keeps its place.
+- MP1 and MP5 went from 2.2/2 um to 2.2/0.5 um, which puts vb 0.43 to 0.45 V above vmid instead of 0.50 to 0.52 V, 0.07 V lower at every corner (operating point of the schematic with the bias cell, a one-off run). That raises the end bands by about 20 MHz again, so the calibrated range keeps its place.
 
 On commit b3c649c, after `make netlist layout extract`, `signoff run signoff/ambrate_vco.toml -j 2 --out build/signoff/h9_vco` passed DRC, LVS, pex and the layout fault, and every drawn row was met at every corner. The spec check failed only because the pending row was still listed. The gain at vmid - 0.22 V, vmid and vmid + 0.22 V read 258.6, 279.1 and 302.6 MHz/V at typical, 286.8, 315.7 and 259.7 MHz/V at slow, and 238.0, 272.2 and 321.7 MHz/V at fast (extracted, drawn bench). The start-up gain at slow fell from 3.24 to 3.22 because of the longer channel's loss. The row is off the pending list. The vco bench of signoff/ambrate.toml, which reads the same extraction since commit ff6d73e, read kvco_lock as 249.2, 247.4 and 251.4 MHz/V at typical, slow and fast on commit 2c7c25f, with every other row met. doc/layout.rst has every figure of both benches.

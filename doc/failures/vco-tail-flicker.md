@@ -4,7 +4,7 @@
 The first noise bench (`signoff sim build/noise/ambrate_noise.toml noise --corner typical -j 1`, schematic netlists of commit bfff444) gave 2.32 ps rms from 10 kHz to 77.76 MHz against the 1.5 ps of the jitter row, with the detector, the dividers and the output path still left out. The oscillator alone gave 2.30 ps against a budget of 0.15 ps. Its free-running phase noise was -59.6 dBc/Hz at 100 kHz and -86.0 dBc/Hz at 1 MHz at 4985 MHz, falling at 30 dB a decade, so flicker sets it up to and past the loop's 2.66 MHz.
 
 ## Cause
-The tail current's flicker is upconverted. The pair hands the tail's current to one side of the tank or the other, and the ISF has a large part that follows the amplitude (AM to PM through the varactors), so the two halves of the cycle add instead of cancelling. The weighted ISF mean gives -50 MHz/mA of pushing, and a pushing run by hand gave -71 MHz/mA (doc/noise.rst). Between 10 kHz and 100 kHz, 82 % of the tank's noise power at a switched bias point comes from the flicker of XM4 in the vco cell, the 2 um by 0.5 um reference device that XM14 mirrors 300 times, and most of the rest from XM1 and XM3 of the bias cell.
+The tail current's flicker is upconverted. The pair hands the tail's current to one side of the tank or the other, and the ISF has a large part that follows the amplitude (AM to PM through the varactors), so the two halves of the cycle add instead of cancelling. The weighted ISF mean gives -50 MHz/mA of pushing, and a separate pushing run gave -71 MHz/mA (doc/noise.rst). Between 10 kHz and 100 kHz, 82 % of the tank's noise power at a switched bias point comes from the flicker of XM4 in the vco cell, the 2 um by 0.5 um reference device that XM14 mirrors 300 times, and most of the rest from XM1 and XM3 of the bias cell.
 
 ## Fix
 The tail mirror's gate (XM14) and the varactor bias (vbq) were each given 200 kOhm of rppd and 10 pF of cap_cmim, shorted by vco_fast while the sequencer is in BIAS and START (commit e9c65f8). The noise bench of commit 89c9aa2, which weights the tail's noise by the probe gain at 32 bias points and passes it by a pushing run's figure, gave on the schematic at typical (`signoff sim build/h4/ambrate_noise.toml noise --corner typical --samples 0`, estimates, doc/noise.rst):
