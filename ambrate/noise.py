@@ -381,11 +381,14 @@ def read_spectrum(path):
     return frequency, density
 
 
-def read_gain(path, name):
-    """The first value of one vector in a wrdata file of an AC run at a single frequency."""
+def read_point(path, name, scale=None):
+    """The value of one vector in a wrdata file of a run at a single point (an AC run at one
+    frequency, or an operating point), after the file's scale column, which must be scale
+    where one is given."""
     path = Path(path)
     lines = path.read_text().splitlines() if path.is_file() else []
-    if len(lines) < 2 or [word.lower() for word in lines[0].split()] != ["frequency", name.lower()]:
+    header = [word.lower() for word in lines[0].split()] if lines else []
+    if len(lines) < 2 or len(header) != 2 or header[1] != name.lower() or (scale and header[0] != scale.lower()):
         raise MeasureError(f"{path} holds no {name}")
     try:
         value = float(lines[1].split()[1])
@@ -393,22 +396,6 @@ def read_gain(path, name):
         raise MeasureError(f"{path}: {name} is not a number") from None
     if not math.isfinite(value):
         raise MeasureError(f"{path}: {name} is not finite")
-    return value
-
-
-def read_held(path):
-    """The held deck's read value at its operating point."""
-    path = Path(path)
-    lines = path.read_text().splitlines() if path.is_file() else []
-    words = [line.split() for line in lines[:2]]
-    if len(words) < 2 or len(words[0]) != len(words[1]) or words[0][-1].lower() != "v(read)":
-        raise MeasureError(f"{path} holds no v(read)")
-    try:
-        value = float(words[1][-1])
-    except ValueError:
-        raise MeasureError(f"{path}: v(read) is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: v(read) is not finite")
     return value
 
 

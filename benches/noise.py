@@ -191,7 +191,7 @@ def oscillator_noise(corner, lock, tank_hz, tankp, tankn, vctrl):
         frequency, density = current_psd(folder / f"point{index}.txt")
         high.append(float(noise.at_frequencies(frequency, density, [tank_hz])[0]) + coil_high)
         low.append(noise.at_frequencies(frequency, density, OFFSETS) + coil_high)
-        gains.append(noise.read_gain(folder / f"tail{index}.txt", "tail_gain") / (2 * TIE_OHM))
+        gains.append(noise.read_point(folder / f"tail{index}.txt", "tail_gain", "frequency") / (2 * TIE_OHM))
         frequency, density = noise.read_spectrum(folder / f"gates{index}.txt")
         gates.append(noise.at_frequencies(frequency, density ** 2, OFFSETS))
     return np.array(high), np.array(low), np.array(gains), np.mean(gates, axis=0)
@@ -232,7 +232,7 @@ def edge_noise(corner, lock, tank_hz, swing):
             params.update({f"s_{name}": sign * (1 if slope > 0 else -1) for name, sign in transition.items()})
             run = spicerun.run_deck(corner, deck, f"edge_{block}_{index}", params)
             # read is the selected ties' voltage, so the drive into the rising sum shows as a negative read.
-            current = -noise.read_held(run / "held.txt") / TIE_OHM
+            current = -noise.read_point(run / "held.txt", "v(read)") / TIE_OHM
             frequency, density = noise.read_spectrum(run / "spectrum.txt")
             current_psd = (density / TIE_OHM) ** 2
             window = swing_v / 2 / abs(slope)

@@ -328,16 +328,29 @@ def test_read_spectrum_rejects_garbled_files(tmp_path):
         noise.read_spectrum(tmp_path / "missing.txt")
 
 
-def test_read_gain_and_its_rejects(tmp_path):
+@pytest.mark.parametrize("name, scale, header, value, expected", [
+    ("tail_gain", "frequency", "frequency tail_gain", "1e4 -0.999", -0.999),
+    ("v(read)", None, "vdd             v(read)", "1.2  -8.5e-05", -8.5e-5),
+])
+def test_read_point_and_its_rejects(tmp_path, name, scale, header, value, expected):
+    path = tmp_path / "point.txt"
+    path.write_text(f" {header}\n {value}\n")
+    assert noise.read_point(path, name, scale) == pytest.approx(expected)
+    path.write_text(f" {header}\n {value.split()[0]} nan\n")
+    with pytest.raises(MeasureError):
+        noise.read_point(path, name, scale)
+    path.write_text(f" {header.split()[0]} other\n {value.split()[0]} 1\n")
+    with pytest.raises(MeasureError):
+        noise.read_point(path, name, scale)
+    with pytest.raises(MeasureError):
+        noise.read_point(tmp_path / "missing.txt", name, scale)
+
+
+def test_read_point_checks_the_scale(tmp_path):
     path = tmp_path / "tail0.txt"
-    path.write_text(" frequency tail_gain\n 1e4 -0.999\n")
-    assert noise.read_gain(path, "tail_gain") == pytest.approx(-0.999)
-    path.write_text(" frequency tail_gain\n 1e4 nan\n")
+    path.write_text(" time tail_gain\n 1e4 -0.999\n")
     with pytest.raises(MeasureError):
-        noise.read_gain(path, "tail_gain")
-    path.write_text(" frequency other\n 1e4 1\n")
-    with pytest.raises(MeasureError):
-        noise.read_gain(path, "tail_gain")
+        noise.read_point(path, "tail_gain", "frequency")
 
 
 # EDGES
@@ -424,15 +437,3 @@ def test_timing_noise_integrates_to_its_own_jitter():
 def test_reference_noise_passes_inside_the_loop_only():
     assert noise.reference_through_loop(loop(), [1e3], [1e-10])[0] == pytest.approx(1e-10, rel=1e-2)
     assert noise.reference_through_loop(loop(), [1e9], [1e-10])[0] < 1e-13
-
-
-def test_read_held_and_its_rejects(tmp_path):
-    path = tmp_path / "held.txt"
-    path.write_text(" vdd             v(read)\n 1.2  -8.5e-05\n")
-    assert noise.read_held(path) == pytest.approx(-8.5e-5)
-    path.write_text(" vdd             v(read)\n 1.2  nan\n")
-    with pytest.raises(MeasureError):
-        noise.read_held(path)
-    path.write_text(" vdd             v(other)\n 1.2  1\n")
-    with pytest.raises(MeasureError):
-        noise.read_held(path)
