@@ -507,8 +507,8 @@ used is no longer needed.
    name = "noise"
    command = "python3 benches/noise.py"
    cell = ["pfd", "cp", "lpf", "vco", "cml_div2", "tspc_div2", "tapbuf", "ratemux", "bias", "outbuf"]
-   minutes = 25
+   minutes = 20
 
-The minutes allow about five times the CI run's 288 s of CPU. While designing, the bench is
+The minutes allow about four times the CI run's 288 s of CPU. While designing, the bench is
 run alone with ``signoff sim signoff/ambrate.toml noise --corner typical --samples 0 --out
 build/signoff/NAME``.
