@@ -21,40 +21,40 @@ Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim.
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit eb13f4c in a clean clone with an empty HOME (2026-12-21), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
+Every figure below comes from `.ci/run` on commit ad7aed4 in a clean clone with an empty HOME (2026-12-21), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | band_cover_low | at most 4.90 GHz | 4.804 | 4.870 | 4.738 | extracted oscillator, vco bench, lowest f(band, vmid) - 58 MHz | met |
 | band_cover_high | at least 5.05 GHz | 5.210 | 5.324 | 5.097 | extracted oscillator, vco bench, highest f(band, vmid) + 58 MHz | met |
-| band_overlap | at least 1 MHz | 93.2 | 89.0 | 96.8 | extracted oscillator, vco bench, on the same reading | met |
-| drawn_band_cover_high | at least 5.05 GHz | 5.193 | 5.314 | 5.074 | extracted, drawn bench of `signoff/ambrate_vco.toml` | met |
-| loop_bandwidth | 1.5 to 4 MHz | 2.44 | 2.49 | 2.46 | model, model bench, fitted on the extracted oscillator | met |
+| band_overlap | at least 1 MHz | 93.3 | 88.9 | 96.9 | extracted oscillator, vco bench, on the same reading | met |
+| drawn_band_cover_high | at least 5.05 GHz | 5.193 | 5.314 | 5.075 | extracted, drawn bench of `signoff/ambrate_vco.toml` | met |
+| loop_bandwidth | 1.5 to 4 MHz | 2.44 | 2.49 | 2.47 | model, model bench, fitted on the extracted oscillator | met |
 | loop_peaking | at most 2 dB | 1.17 | 1.00 | 1.35 | model, as above | met |
 | cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model, vco_fast through BIAS and START) | met |
 | jitter | at most 1.5 ps rms, estimate | 0.762 | | | estimate, noise bench at typical on the extracted oscillator (doc/noise.rst) | met |
 | jitter_stretch | at most 1.2 ps rms, estimate | 0.762 | | | estimate, same run | met (stretch row, gates nothing) |
-| ref_spur | at most -40 dBc | -67.3 | -63.5 | -67.2 | extracted oscillator, spur bench with the measured Kvco | met |
+| ref_spur | at most -40 dBc | -67.3 | -63.6 | -67.1 | extracted oscillator, spur bench with the measured Kvco | met |
 | power_1244 | at most 36 mW | 13.04 | | | extracted oscillator, power bench | met |
 | power_saving_155 | at least 1.5 mW | 2.77 | | | extracted oscillator, power bench | met |
 | duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 from make buffer-mismatch, 30 samples (nominal 49.71) | 48.64 from make buffer-mismatch, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
 | duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 from make buffer-mismatch, 30 samples (nominal 49.86) | 50.79 from make buffer-mismatch, 30 samples (nominal 50.00) | schematic, buffer bench | met |
-| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.30 ps, correction 1.19 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
-| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.7 ps, spread 0.37 ps, correction 1.38 | 1: offset -17.3 ps, spread 0.24 ps, correction 1.12 | as above | met |
-| model_agreement | at most 20 % | 8.0 (offset difference 6.4 ps) | 11.8 (-2.0 ps) | 14.6 (10.3 ps) | model against the settling run | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.23 ps, correction 1.19 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.7 ps, spread 0.44 ps, correction 1.39 | 1: offset -17.4 ps, spread 0.25 ps, correction 1.11 | as above | met |
+| model_agreement | at most 20 % | 7.7 (offset difference 6.4 ps) | 12.0 (-2.0 ps) | 14.6 (10.3 ps) | model against the settling run | met |
 | logic_bench | 0 failures | 0 of 18 cases | | | logic around the model, on the typical and slow fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
 | bringup_cases | 0 failures | none | | | model | pending: bring-up code not built |
 | pump_offset (project) | at most 20 ps | 8.2 | 17.5 | 16.6 | schematic, spur bench | met |
-| kvco_lock (project) | at least 215 MHz/V | 250.6 | 247.9 | 250.7 | extracted oscillator, vco bench | met |
-| band_window (project) | at least 0 MHz | 21.2 | 21.9 | 19.3 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
+| kvco_lock (project) | at least 215 MHz/V | 249.2 | 255.3 | 251.6 | extracted oscillator, vco bench | met |
+| band_window (project) | at least 0 MHz | 21.1 | 21.8 | 19.5 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
 | vco_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted oscillator, vco bench | met |
 | divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | extracted oscillator, vco bench | met |
 | drawn_band_cover_low (project) | at most 4.90 GHz | 4.793 | 4.864 | 4.718 | extracted, drawn bench | met |
-| drawn_band_overlap (project) | at least 1 MHz | 93.6 | 89.3 | 96.9 | extracted, drawn bench | met |
-| drawn_band_window (project) | at least 0 MHz | 18.6 | 22.1 | 15.6 | extracted, drawn bench | met |
-| drawn_kvco_lock (project) | at least 215 MHz/V | 256.9 | 273.3 | 239.4 | extracted, drawn bench | met |
+| drawn_band_overlap (project) | at least 1 MHz | 93.5 | 89.3 | 97.1 | extracted, drawn bench | met |
+| drawn_band_window (project) | at least 0 MHz | 18.6 | 22.1 | 15.5 | extracted, drawn bench | met |
+| drawn_kvco_lock (project) | at least 215 MHz/V | 257.7 | 272.3 | 238.9 | extracted, drawn bench | met |
 | drawn_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted, drawn bench | met |
 | pad_edge (project) | at most 15 % of the period | 10.43 | 14.51 | 7.57 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
@@ -65,11 +65,11 @@ Every figure below comes from `.ci/run` on commit eb13f4c in a clean clone with 
 
 The noise bench's 0.762 ps splits into 0.657 ps from the oscillator (nearly all of it the tail's noise), 0.249 ps from the output path, 0.211 ps from the pump, 0.138 ps from the filter resistor, 0.129 ps from the detector and the loop dividers and 0.082 ps from the varactor bias. Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet. The phase noise by source is `doc/plots/phase_noise_typical.png`, from the same run. The tail cascode's gate is filtered like the tail mirror's gate and the varactor bias (200 kOhm and 10 pF each, shorted by vco_fast through BIAS and START), which took the oscillator's part from 0.956 ps to 0.657 ps (doc/noise.rst).
 
-The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 239 and 318 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
+The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 239 and 321 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
 
-The loop's settling offsets of -17.3 ps at typical and at fast stand close to the 20 ps of the lock rule (design review R21, listed as pump_offset_drive). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+The loop's settling offsets of -17.3 ps at typical and -17.4 ps at fast stand close to the 20 ps of the lock rule (design review R21, listed as pump_offset_drive). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
 
-The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 4.85 ns (model bench). The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
+The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 5.25 ns (model bench). The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
 
 The settling run's lock transient at typical from the same run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
 
@@ -77,23 +77,23 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 ### CI run time
 
-`.ci/run` on commit eb13f4c took 27 minutes of wall time on 8 cores, with nothing else running. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit ad7aed4 took 26 minutes of wall time on 8 cores, with nothing else running. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 1855 (555 to 658 a corner) |
-| buffer | 3 nominal and 30 samples | 1546 |
-| vco | 3 corners | 602 (181 to 214 a corner) |
-| faults | model bench at 3 corners, logic bench once | 577 (model bench 155 to 182 a corner, logic bench 61) |
-| model | 3 corners | 464 (140 to 163 a corner) |
-| vco_drawn (drawn configuration) | 3 corners | 333 (101 to 118 a corner) |
-| noise | typical | 288 |
-| spur | 3 corners | 239 |
-| power | typical | 188 |
-| logic | once | 55 |
+| loop | 3 corners | 2063 (623 to 727 a corner) |
+| buffer | 3 nominal and 30 samples | 1808 (at most 82 a run) |
+| vco | 3 corners | 745 (229 to 258 a corner) |
+| model | 3 corners | 589 (182 to 212 a corner) |
+| faults | model bench at 3 corners, logic bench once | 544 (model bench 145 to 173 a corner, logic bench 58) |
+| noise | typical | 340 |
+| vco_drawn (drawn configuration) | 3 corners | 328 (97 to 117 a corner) |
+| spur | 3 corners | 289 |
+| power | typical | 216 |
+| logic | once | 60 |
 | tspc | 3 corners | under 10 |
 
-The sum is about 6,150 s, 1.7 hours of CPU, within the 3.5 hours allowed. On a 2-core machine with both cores kept busy the benches alone would take about 51 minutes. The drawn configuration's DRC, LVS and pex checks took 11, 4 and 4 s of wall time and fault_layout (the layout and extraction remade in a copy, then LVS) 14 s. Against the schematic, the extraction costs about 13 % more CPU in the vco bench and in the loop bench's ten transistor cycles (doc/layout.rst).
+The sum is about 6,980 s, 1.9 hours of CPU, within the 3.5 hours allowed. On a 2-core machine with both cores kept busy the benches alone would take about 58 minutes. Each bench's `minutes` is about four times the CPU of its longest run in CI on commit eb13f4c, and 3.5 to 3.7 times that of its longest run here. The drawn configuration's DRC, LVS and pex checks took 10, 4 and 4 s of wall time and fault_layout (the layout and extraction remade in a copy, then LVS) 15 s. Against the schematic, the extraction costs about 13 % more CPU in the vco bench and in the loop bench's ten transistor cycles (doc/layout.rst). The run on eb13f4c, which differs only in the noise bench's file reader and the time-outs, took 27 minutes and 6,150 s. Its figures agree with these within 0.2 MHz in the bands and 7.4 MHz/V in the gains, the spread that Magic's capacitor order gives from one extraction to the next.
 
 ## Getting started
 
@@ -106,7 +106,7 @@ On a fresh machine, from the project's root:
 | the tests | `make test` |
 | the closed loop at typical, writing the lock transient to `build/plots/lock_transient.png` | `make loop-typical` |
 
-Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit eb13f4c, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
+Both install the Python packages of `requirements.txt` first. Both were tried in a fresh clone with an empty HOME: `make test` as part of CI on commit ad7aed4, and `make loop-typical` on commit 078af6f, which met lock at typical, wrote the plot and exited with 0 after 1700 CPU s of the loop bench. `make test` netlists every leaf cell from its xschem schematic, runs the logic's quarter-count test in Icarus and runs the pytest suite. CI (`.ci/run`) checks its tools, runs `make test`, prints `signoff/pending` and then `signoff run signoff/ambrate.toml`.
 
 Long runs are make targets outside CI, and their results are recorded in `doc/`.
 
