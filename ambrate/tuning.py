@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import measure, plan, spicerun
+from .fit import read_values
 
 DECK = "oscillator.sp"
 CHAIN = ["div2", "div4", "div8", "div16", "fb"]
@@ -367,15 +368,17 @@ def calibration(bands, reach=CHECK_REACH):
                        window_margin=min(cover_low - window_low, window_high - cover_high))
 
 
+def calibration_figures(found):
+    """The calibrated range's figures in the units that the oscillator benches print."""
+    return {"cover_low_ghz": found.cover_low / 1e9, "cover_high_ghz": found.cover_high / 1e9,
+            "overlap_min_mhz": found.overlap_min / 1e6, "window_low_ghz": found.window_low / 1e9,
+            "window_high_ghz": found.window_high / 1e9, "reach_min_mhz": found.reach_min / 1e6,
+            "window_margin_mhz": found.window_margin / 1e6}
+
+
 def print_calibration(found):
     """The calibrated range's figures, as the vco and drawn oscillator benches print them."""
-    spicerun.figure("cover_low_ghz", found.cover_low / 1e9)
-    spicerun.figure("cover_high_ghz", found.cover_high / 1e9)
-    spicerun.figure("overlap_min_mhz", found.overlap_min / 1e6)
-    spicerun.figure("window_low_ghz", found.window_low / 1e9)
-    spicerun.figure("window_high_ghz", found.window_high / 1e9)
-    spicerun.figure("reach_min_mhz", found.reach_min / 1e6)
-    spicerun.figure("window_margin_mhz", found.window_margin / 1e6)
+    print_figures(calibration_figures(found))
 
 
 # GAIN AT THE LOCK POINTS
@@ -394,15 +397,29 @@ def lock_gains(frequencies):
     """Kvco in Hz/V at the three lock points, from the frequencies at lock_points."""
     if len(frequencies) != 6:
         raise measure.MeasureError(f"lock gains need the six frequencies of lock_points, not {len(frequencies)}")
+    if not all(math.isfinite(frequency) and frequency > 0 for frequency in frequencies):
+        raise measure.MeasureError("a lock point's frequency is not a positive number")
     return [(frequencies[index + 1] - frequencies[index]) / (2 * KVCO_STEP) for index in (0, 2, 4)]
+
+
+def gain_figures(gains):
+    """The lock points' gains in MHz/V, as the oscillator benches print them, from lock_gains."""
+    if len(gains) != 3:
+        raise measure.MeasureError(f"gain figures need the three gains of lock_gains, not {len(gains)}")
+    return {"kvco_low_mhz_per_v": gains[0] / 1e6, "kvco_mid_mhz_per_v": gains[1] / 1e6,
+            "kvco_high_mhz_per_v": gains[2] / 1e6, "kvco_min_mhz_per_v": measure.worst(gains, "min") / 1e6}
 
 
 def print_lock_gains(gains):
     """The lock points' gains, as the vco and drawn oscillator benches print them."""
-    spicerun.figure("kvco_low_mhz_per_v", gains[0] / 1e6)
-    spicerun.figure("kvco_mid_mhz_per_v", gains[1] / 1e6)
-    spicerun.figure("kvco_high_mhz_per_v", gains[2] / 1e6)
-    spicerun.figure("kvco_min_mhz_per_v", measure.worst(gains, "min") / 1e6)
+    print_figures(gain_figures(gains))
+
+
+def kvco_figures(frequencies):
+    """Gain figures and the frequency at vmid (mid_mhz), from the frequencies at lock_points."""
+    figures = gain_figures(lock_gains(frequencies))
+    figures["mid_mhz"] = (frequencies[2] + frequencies[3]) / 2 / 1e6
+    return figures
 
 
 def slopes(points, frequencies):
@@ -413,6 +430,41 @@ def slopes(points, frequencies):
     if np.any(np.diff(points) <= 0):
         raise measure.MeasureError("points must rise")
     return np.diff(frequencies) / np.diff(points)
+
+
+# BENCH FIGURES
+
+def print_figures(figures):
+    for name, value in figures.items():
+        spicerun.figure(name, value)
+
+
+def band_figures(bands):
+    """Each band's frequencies in MHz, the narrowest band (width_min_mhz) and the largest
+    step between neighbouring codes at any one vctrl point (step_max_mhz), from
+    {code: (f at 0.3 V, f at vmid, f at vdd - 0.3 V)} with codes 0 to 15.
+    """
+    if sorted(bands) != list(range(16)):
+        raise measure.MeasureError(f"band figures need codes 0 to 15, not {sorted(bands)}")
+    for code, values in bands.items():
+        if len(values) != 3 or not all(math.isfinite(value) and value > 0 for value in values):
+            raise measure.MeasureError(f"band {code} needs three positive frequencies, not {values}")
+    figures = {}
+    for band in range(16):
+        figures[f"band{band:02d}_low_mhz"] = bands[band][0] / 1e6
+        figures[f"band{band:02d}_mid_mhz"] = bands[band][1] / 1e6
+        figures[f"band{band:02d}_high_mhz"] = bands[band][2] / 1e6
+    figures["width_min_mhz"] = measure.worst([top - bottom for bottom, _, top in bands.values()], "min") / 1e6
+    steps = [bands[band][index] - bands[band + 1][index] for band in range(15) for index in range(3)]
+    figures["step_max_mhz"] = measure.worst(steps, "max") / 1e6
+    return figures
+
+
+def spread_figures(tails, counts, amplitudes):
+    """Extremes of the tail currents (mA), the divider counts and the tank amplitudes (V)."""
+    return {"tail_min_ma": measure.worst(tails, "min") * 1e3, "tail_max_ma": measure.worst(tails, "max") * 1e3,
+            "count_min": measure.worst(counts, "min"), "count_max": measure.worst(counts, "max"),
+            "amplitude_min_v": measure.worst(amplitudes, "min")}
 
 
 # FIT
@@ -437,20 +489,8 @@ def gain(coefficients, vctrl):
 # ECHOED FIGURES
 
 def echoed(log, names):
-    """Figures that a deck echoed as "name = number" into its log; a missing one raises."""
-    text = log.read_text() if log.is_file() else None
-    if text is None:
-        raise measure.MeasureError(f"no log {log}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-        if not found:
-            raise measure.MeasureError(f"{log} has no figure {name}")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise measure.MeasureError(f"{log}: {name} = {found[-1]} is not a number") from None
-    return values
+    """Figures that a deck echoed as "name = number" into its log; a missing, garbled or infinite one raises."""
+    return read_values(log, names)
 
 
 # BIAS LINE

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ambrate import measure, plan, spicerun, tuning  # noqa: E402
+from ambrate import plan, spicerun, tuning  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 STOP = 2.5e-9
@@ -32,24 +32,15 @@ def main():
     for band in range(16):
         bands[band] = tuple(tuning.oscillator_frequency(waves[band, index], SETTLE)[0] for index in range(3))
         amplitudes += [tuning.amplitude(waves[band, index], SETTLE) for index in range(3)]
-        figure(f"band{band:02d}_low_mhz", bands[band][0] / 1e6)
-        figure(f"band{band:02d}_mid_mhz", bands[band][1] / 1e6)
-        figure(f"band{band:02d}_high_mhz", bands[band][2] / 1e6)
+    tuning.print_figures(tuning.band_figures(bands))
     tuning.print_calibration(tuning.calibration(bands))
-    figure("width_min_mhz", measure.worst([top - bottom for bottom, _, top in bands.values()], "min") / 1e6)
-    steps = [bands[band][index] - bands[band + 1][index] for band in range(15) for index in range(3)]
-    figure("step_max_mhz", measure.worst(steps, "max") / 1e6)
     tails = [tuning.tail_current(waves[band, index], SETTLE) for band in (0, 15) for index in (0, 2)]
-    figure("tail_min_ma", measure.worst(tails, "min") * 1e3)
-    figure("tail_max_ma", measure.worst(tails, "max") * 1e3)
 
     # DIVIDER COUNT AT THE END BANDS
     counts = []
     for band in (0, 15):
         for index in (0, 2):
             counts += tuning.count_ratio(waves[band, index], "div4", corner.vdd, COUNT_FROM)
-    figure("count_min", measure.worst(counts, "min"))
-    figure("count_max", measure.worst(counts, "max"))
 
     # GAIN AROUND VMID, BAND NEAREST THE TARGET
     # The search reads the vmid points above instead of running its own.
@@ -59,8 +50,7 @@ def main():
     results = tuning.measure_points(corner, "kvco", nearest, tuning.lock_points(middle), STOP, SETTLE, chain=False)
     frequencies = [frequency for frequency, _ in results]
     amplitudes += [tuning.amplitude(wave, SETTLE) for _, wave in results]
-    tuning.print_lock_gains(tuning.lock_gains(frequencies))
-    figure("mid_mhz", (frequencies[2] + frequencies[3]) / 2 / 1e6)
+    tuning.print_figures(tuning.kvco_figures(frequencies))
 
     # START-UP GAIN, WORST BAND AT THE LOW END OF VCTRL
     # An extraction numbers its devices, so the pair is probed under the name that its
@@ -72,7 +62,7 @@ def main():
     figure("startup_gm_ms", small_signal["gm_ms"])
     figure("startup_loss_ms", small_signal["loss_ms"])
 
-    figure("amplitude_min_v", measure.worst(amplitudes, "min"))
+    tuning.print_figures(tuning.spread_figures(tails, counts, amplitudes))
     figure("cpu_s", spicerun.cpu_seconds())
 
 

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -236,6 +238,14 @@ def test_echoed_figures(tmp_path):
         tuning.echoed(tmp_path / "missing.log", ["startup_gain"])
 
 
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN", "1e999"])
+def test_echoed_figure_that_is_not_finite_is_refused(tmp_path, text):
+    log = tmp_path / "ngspice.log"
+    log.write_text(f"startup_gain = 3.25\ngm_ms = {text}\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        tuning.echoed(log, ["startup_gain", "gm_ms"])
+
+
 # DIVIDER DELAYS AND FIT
 
 def test_stage_delays_of_a_known_chain():
@@ -380,3 +390,139 @@ def test_lock_gains_of_a_known_curve():
 def test_lock_gains_need_six_frequencies():
     with pytest.raises(MeasureError, match="six"):
         tuning.lock_gains([4.9e9] * 4)
+
+
+@pytest.mark.parametrize("frequency", [math.nan, math.inf, 0.0, -4.9e9])
+def test_lock_gains_refuse_a_garbled_frequency(frequency):
+    frequencies = [4.9e9 + 250e6 * point for point in tuning.lock_points(0.6)]
+    frequencies[3] = frequency
+    with pytest.raises(MeasureError, match="positive number"):
+        tuning.lock_gains(frequencies)
+
+
+# BENCH FIGURES
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def lock_frequencies(slopes, middle=0.6, centre=4976.64e6):
+    """Frequencies at lock_points of a curve with the given slope over each pair of points, centre at vmid."""
+    points = tuning.lock_points(middle)
+    return [centre + slopes[index // 2] * (point - middle) for index, point in enumerate(points)]
+
+
+@pytest.mark.parametrize("slopes, lowest", [((210e6, 250e6, 290e6), 210), ((290e6, 250e6, 210e6), 210),
+                                            ((260e6, 231e6, 275e6), 231)])
+def test_kvco_figures_of_a_known_curve(slopes, lowest):
+    figures = tuning.kvco_figures(lock_frequencies(slopes))
+    assert figures["kvco_low_mhz_per_v"] == pytest.approx(slopes[0] / 1e6)
+    assert figures["kvco_mid_mhz_per_v"] == pytest.approx(slopes[1] / 1e6)
+    assert figures["kvco_high_mhz_per_v"] == pytest.approx(slopes[2] / 1e6)
+    assert figures["kvco_min_mhz_per_v"] == pytest.approx(lowest)
+    assert figures["mid_mhz"] == pytest.approx(4976.64)
+
+
+def test_kvco_of_a_curve_falling_with_vctrl_reads_negative():
+    figures = tuning.kvco_figures(lock_frequencies((-250e6, -240e6, -230e6)))
+    assert figures["kvco_min_mhz_per_v"] == pytest.approx(-250)
+    assert figures["kvco_mid_mhz_per_v"] == pytest.approx(-240)
+
+
+def test_kvco_figures_need_six_frequencies_and_three_gains():
+    with pytest.raises(MeasureError, match="six"):
+        tuning.kvco_figures(lock_frequencies((250e6,) * 3)[:5])
+    with pytest.raises(MeasureError, match="three"):
+        tuning.gain_figures([250e6, 240e6])
+
+
+def test_printed_gains_are_the_figures(capsys):
+    gains = [262e6, 249.2e6, 301e6]
+    tuning.print_lock_gains(gains)
+    assert printed(capsys) == pytest.approx({"kvco_low_mhz_per_v": 262, "kvco_mid_mhz_per_v": 249.2,
+                                             "kvco_high_mhz_per_v": 301, "kvco_min_mhz_per_v": 249.2})
+
+
+def band_table(widths=None, steps=None, top=5.3e9):
+    """Sixteen bands from code 0 at top, each rising from its low to its high point by its width,
+    each code's points below the previous code's by the step."""
+    widths = widths or [200e6] * 16
+    steps = steps or [30e6] * 15
+    table, middle = {}, top
+    for code in range(16):
+        if code:
+            middle -= steps[code - 1]
+        table[code] = (middle - widths[code] / 2, middle, middle + widths[code] / 2)
+    return table
+
+
+@pytest.mark.parametrize("narrow", [0, 15, 6])
+def test_band_figures_pick_the_narrowest_band(narrow):
+    widths = [200e6] * 16
+    widths[narrow] = 150e6
+    table = band_table(widths=widths)
+    for order in (table, dict(reversed(list(table.items())))):
+        figures = tuning.band_figures(order)
+        assert figures["width_min_mhz"] == pytest.approx(150)
+        assert figures[f"band{narrow:02d}_low_mhz"] == pytest.approx(table[narrow][1] / 1e6 - 75)
+        assert figures[f"band{narrow:02d}_high_mhz"] == pytest.approx(table[narrow][1] / 1e6 + 75)
+
+
+@pytest.mark.parametrize("wide", [0, 14, 9])
+def test_band_figures_pick_the_largest_step(wide):
+    steps = [30e6] * 15
+    steps[wide] = 33e6
+    table = band_table(steps=steps)
+    for order in (table, dict(reversed(list(table.items())))):
+        figures = tuning.band_figures(order)
+        assert figures["step_max_mhz"] == pytest.approx(33)
+        assert figures["width_min_mhz"] == pytest.approx(200)
+        assert figures["band00_mid_mhz"] == pytest.approx(5300)
+        assert figures["band15_mid_mhz"] == pytest.approx(5300 - 14 * 30 - 33)
+
+
+def test_band_figures_of_bands_out_of_code_order_show_a_negative_step():
+    table = band_table(steps=[-30e6] * 15)
+    assert tuning.band_figures(table)["step_max_mhz"] == pytest.approx(-30)
+
+
+def test_garbled_band_table_is_refused():
+    table = band_table()
+    del table[9]
+    with pytest.raises(MeasureError, match="codes 0 to 15"):
+        tuning.band_figures(table)
+    table = band_table()
+    table[4] = (table[4][0], math.nan, table[4][2])
+    with pytest.raises(MeasureError, match="three positive"):
+        tuning.band_figures(table)
+    table = band_table()
+    table[4] = table[4][:2]
+    with pytest.raises(MeasureError, match="three positive"):
+        tuning.band_figures(table)
+
+
+def test_calibration_figures_in_their_units(capsys):
+    found = tuning.Calibration(cover_low=4.804e9, cover_high=5.210e9, overlap_min=93.3e6, window_low=4.70e9,
+                               window_high=5.30e9, reach_min=80e6, window_margin=21.1e6)
+    expected = {"cover_low_ghz": 4.804, "cover_high_ghz": 5.210, "overlap_min_mhz": 93.3, "window_low_ghz": 4.70,
+                "window_high_ghz": 5.30, "reach_min_mhz": 80, "window_margin_mhz": 21.1}
+    assert tuning.calibration_figures(found) == pytest.approx(expected)
+    tuning.print_calibration(found)
+    assert printed(capsys) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_spread_figures_pick_the_ends_in_either_order(reverse):
+    tails, counts, amplitudes = [6.08e-3, 5.2e-3, 7.1e-3, 6.5e-3], [4, 4, 3, 5, 4], [1.02, 0.91, 1.10]
+    if reverse:
+        tails, counts, amplitudes = tails[::-1], counts[::-1], amplitudes[::-1]
+    assert tuning.spread_figures(tails, counts, amplitudes) == pytest.approx(
+        {"tail_min_ma": 5.2, "tail_max_ma": 7.1, "count_min": 3, "count_max": 5, "amplitude_min_v": 0.91})
+
+
+def test_spread_figures_refuse_an_empty_or_garbled_set():
+    with pytest.raises(MeasureError):
+        tuning.spread_figures([], [4], [1.0])
+    with pytest.raises(MeasureError):
+        tuning.spread_figures([6e-3], [4], [math.nan])
