@@ -133,19 +133,6 @@ def duty_cycles(time, value, level):
     return np.array(duties)
 
 
-def pulse_widths(time, value, level):
-    """(high times, low times) of every whole pulse."""
-    rises = crossings(time, value, level, "rise")
-    falls = crossings(time, value, level, "fall")
-    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
-    highs, lows = [], []
-    for (t0, kind0), (t1, kind1) in zip(edges[:-1], edges[1:]):
-        if kind0 == kind1:
-            raise MeasureError(f"two {'rising' if kind0 else 'falling'} edges in a row at {t0:.4g} s")
-        (highs if kind0 else lows).append(t1 - t0)
-    return np.array(highs), np.array(lows)
-
-
 # PHASE ERROR
 
 def phase_errors(reference, feedback, period_tolerance=0.05):

@@ -109,17 +109,6 @@ def test_duty_cycle_of_complement():
     assert np.allclose(duties, 0.55, atol=1e-3)
 
 
-def test_pulse_widths_show_a_runt():
-    time, value, _ = square(1244.16e6, 0.5, 8)
-    value = value.copy()
-    period = 1 / 1244.16e6
-    cut = (time > 3.1 * period) & (time < 3.2 * period)
-    value[cut] = 0.0
-    highs, lows = measure.pulse_widths(time, value, 0.6)
-    assert highs.min() < 0.2 * period
-    assert lows.min() < 0.25 * period
-
-
 # PHASE ERROR
 
 def test_phase_error_sign_when_feedback_lags():
