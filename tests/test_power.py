@@ -1,10 +1,16 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ambrate import plan, power
+from ambrate import measure, plan, power, tuning
 from ambrate.measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location("power_bench", Path(__file__).resolve().parent.parent / "benches" / "power.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 DIV4_PERIOD = 4 / plan.OSCILLATOR_HZ
 DIV8_PERIOD = 8 / plan.OSCILLATOR_HZ
@@ -125,12 +131,14 @@ def test_saving_from_a_missing_or_garbled_mode_fails(powers):
 
 # RATE RUN
 
-def rate_wave(rate=0, stop=STOP, lag=20e-12, output_from=1.5e-9, output_hz=None, step=1e-12):
+def rate_wave(rate=0, stop=STOP, lag=20e-12, output_from=1.5e-9, output_hz=None, step=1e-12, ref_delay=REF_DELAY,
+              scale=1.0, vlock=0.6):
     """The power deck's vectors in lock: fb lag after the reference, clk_out from output_from,
-    vctrl 2 mV above 0.6 V at the end and the corrector rising 1 mV a ns."""
+    vctrl 2 mV above vlock at the end, the corrector rising 1 mV a ns and the supply of
+    supply() times scale."""
     time = np.arange(0, stop + step / 2, step)
     period = power.PERIOD
-    references = REF_DELAY + period * np.arange(3)
+    references = ref_delay + period * np.arange(3)
     output_period = 1 / (output_hz or plan.RATE_MHZ[rate] * 1e6)
     rises = output_from + output_period * np.arange(int((stop - output_from) / output_period) + 1)
     output_toggles = np.sort(np.concatenate([rises, rises + output_period / 2]))
@@ -139,8 +147,8 @@ def rate_wave(rate=0, stop=STOP, lag=20e-12, output_from=1.5e-9, output_hz=None,
             "v(ref_clk)": clock(time, np.sort(np.concatenate([references, references + period / 2])), False),
             "v(fb)": clock(time, np.sort(np.concatenate([references, references + period / 2])) + lag, False),
             "v(clk_out)": clock(time, output_toggles, False),
-            "v(vctrl)": 0.6 + 2e-3 * time / stop,
-            "i(vdd)": supply(time, start),
+            "v(vctrl)": vlock + 2e-3 * time / stop,
+            "i(vdd)": scale * supply(time, start),
             power.corrector(rate): 0.6 + 1e-3 * time / 1e-9}
 
 
@@ -192,3 +200,62 @@ def test_run_without_the_supply_current_is_refused():
     del wave["i(vdd)"]
     with pytest.raises(MeasureError, match="no vector"):
         power.rate_run(wave, 0, STOP, 1.2, 0.6)
+
+
+# BENCH
+
+LOCK = 0.61               # where the tuning line below crosses the target
+FIRST_FALL, DELAY = 0.77e-9, 145e-12
+
+
+def tuning_run(vctrl, stop=tuning.SEARCH_STOP, step=1e-12):
+    """A tuning deck's wave: the tank on a line of 250 MHz/V through the target at LOCK, with div4 and div8."""
+    wave = tuning_wave(FIRST_FALL, DELAY, stop=stop)
+    time = np.arange(0, stop, step)
+    difference = np.sin(2 * np.pi * (plan.OSCILLATOR_HZ + 250e6 * (vctrl - LOCK)) * time)
+    wave.update({"time": time, "v(tankp)": 1.2 + difference / 2, "v(tankn)": 1.2 - difference / 2,
+                 "v(div4)": np.interp(time, wave["time"], wave["v(div4)"]),
+                 "v(div8)": np.interp(time, wave["time"], wave["v(div8)"])})
+    return wave
+
+
+def test_power_bench_prints_the_known_power(monkeypatch, tmp_path, capsys):
+    for name, value in {"SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    first_fb = FIRST_FALL + 1.5 * DIV4_PERIOD + DELAY + 2 * DIV8_PERIOD + 2 * DELAY
+    # the 1244.16 MHz mode draws 12 mW and the 155.52 MHz mode 9 mW
+    scales = {0: 1.0, 2: 0.75}
+
+    def run_bands(corner, name, bands, points, stop, chain=False, preset=None):
+        assert (name, list(bands)) == ("tuning", [9])
+        return {(9, index): tuning_run(point) for index, point in enumerate(points)}
+
+    def run_deck(corner, deck, name, params=None, includes=()):
+        assert params["band"] == 9
+        assert params["vlock"] == pytest.approx(LOCK, abs=1e-4)
+        assert params["ref_delay"] == pytest.approx(first_fb, abs=1e-12)
+        return tmp_path / name
+
+    def read_wrdata(path, names=None, scale="time"):
+        if path.parent.name == "search_band9":
+            return tuning_run(0.6)
+        rate = int(path.parent.name.removeprefix("rate"))
+        stop = bench.STOP[rate]
+        return rate_wave(rate=rate, stop=stop, ref_delay=first_fb, scale=scales[rate], vlock=LOCK,
+                         output_from=stop - power.PERIOD - 1e-9)
+
+    monkeypatch.setattr(tuning, "search_band", lambda corner, name, target, known=None: 9)
+    monkeypatch.setattr(tuning, "run_bands", run_bands)
+    monkeypatch.setattr(tuning.spicerun, "run_deck", run_deck)
+    monkeypatch.setattr(measure, "read_wrdata", read_wrdata)
+    bench.main()
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["vlock_v"] == pytest.approx(LOCK, abs=1e-4)
+    assert printed["first_fb_ns"] == pytest.approx(first_fb * 1e9, abs=1e-3)
+    assert printed["p1244_mw"] == pytest.approx(12.0, rel=1e-3)
+    assert printed["p155_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert printed["saving_155_mw"] == pytest.approx(3.0, rel=2e-3)
+    assert printed["lag0_ps"] == pytest.approx(20.0, abs=0.1)
+    assert printed["vctrl2_change_mv"] == pytest.approx(2.0, rel=1e-2)
