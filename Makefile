@@ -53,12 +53,14 @@ STOP_US ?= 2.5
 transistor-settling: netlist
 	SETTLING_STOP_US=$(STOP_US) signoff sim signoff/ambrate.toml settling_full --corner typical
 
-# Fit files of the logic bench, taken from model bench runs at typical and slow
+# Fit files of the logic bench, taken from model bench runs at three corners, two at a
+# time. The oscillator is its present extraction, so run make layout extract first
+# after a change under layout/.
+LOGIC_CASES_OUT ?= build/signoff/logic_cases
 logic-cases: netlist
-	for corner in typical slow; do \
-	  signoff sim signoff/ambrate.toml model --corner $$corner || echo "model bench at $$corner missed a row; its fit file is still checked and taken"; \
-	done
-	$(PYTHON) benches/logic_bench.py --take typical slow
+	signoff sim signoff/ambrate.toml model --corner typical,slow,fast -j 2 --out $(LOGIC_CASES_OUT) \
+	  || echo "the model bench missed a row; its fit files are still checked and taken"
+	$(PYTHON) benches/logic_bench.py --take typical slow fast --runs $(LOGIC_CASES_OUT)
 
 # Loop bandwidth and peaking at fast with Kvco 28 % and the pump 5 % below the fitted
 # values (design review R2), from that corner's model bench fit

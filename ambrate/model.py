@@ -50,6 +50,9 @@ class Fit:
     bias_start_s: float
     vco_start_s: float
     source: str
+    # Relative path to sha256 of each netlist and layout source the fit was made on, or a
+    # text starting "none:" that says why there is none. benches/logic_bench.py --take writes it.
+    cells_digest: dict | str = "none: not taken into tests/cases"
 
     def save(self, path):
         self.check()
@@ -122,6 +125,15 @@ class Fit:
             raise FitError('tap_delay_s needs keys "4", "8" and "32"')
         for key, value in self.tap_delay_s.items():
             number(f"tap_delay_s {key}", value)
+        if isinstance(self.cells_digest, str):
+            if not self.cells_digest.startswith("none:"):
+                raise FitError('cells_digest must map paths to digests or be a text starting "none:"')
+        elif not isinstance(self.cells_digest, dict) or not self.cells_digest:
+            raise FitError("cells_digest must map paths to digests")
+        else:
+            for name, value in self.cells_digest.items():
+                if not isinstance(value, str) or len(value) != 64 or value.strip("0123456789abcdef"):
+                    raise FitError(f"cells_digest of {name} is not a sha256 digest")
 
     # TUNING AND PUMP
 
@@ -185,7 +197,7 @@ def nominal_fit(vdd=1.2, source=None):
                pump_up_a=[83e-6] * len(points), pump_down_a=[83e-6] * len(points), reset_s=200e-12,
                detector_offset_s=0.0, r_ohm=13.9e3, c1_f=40e-12, c2_f=1.7e-12, divider_delay_s=300e-12,
                tap_delay_s={"4": 380e-12, "8": 380e-12, "32": 380e-12}, mux_delay_s=100e-12,
-               bias_start_s=1e-6, vco_start_s=200e-9,
+               bias_start_s=1e-6, vco_start_s=200e-9, cells_digest="none: nominal, not from a simulation",
                source=source or ("nominal, from the architecture's figures (300 MHz/V at vmid, bands 33 MHz apart "
                                  "centred on 4976.64 MHz, 83 uA, 13.9 kOhm, 40 pF, 1.7 pF); delays and start-up "
                                  "times assumed; not from a simulation"))
