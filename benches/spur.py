@@ -7,19 +7,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ambrate import measure, plan, spicerun, tuning  # noqa: E402
+from ambrate import measure, offset, plan, spicerun, tuning  # noqa: E402
 from ambrate.measure import MeasureError  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 POINTS = {"low": -0.22, "mid": 0.0, "high": 0.22}
 WINDOW_EDGE = 0.3
-
-# fb slides 10 ps a cycle from 35 ps ahead of the reference; the first two
-# cycles carry the start-up charge of the cascode sources and are dropped.
-OFFSET_START = -35e-12
-OFFSET_STEP = 10e-12
-OFFSET_CYCLES = 6
-OFFSET_SKIP = 2
 
 # The ripple is read over two whole cycles, after three cycles of start.
 LOCK_SKIP = 3
@@ -31,6 +24,11 @@ LOCK_WINDOW = 2
 KVCO_HALF_SPAN = 0.14
 KVCO_STOP = 4.0e-9
 KVCO_SETTLE = 2.0e-9
+
+# The chain starts as in the loop bench's chain run, and its first fb edge is whole by
+# 4.9 ns at slow.
+CHAIN_STOP = 5.4e-9
+CHAIN_SETTLE = 2.5e-9
 
 
 def pump_window(vctrl, up, down, low, high):
@@ -44,58 +42,6 @@ def pump_window(vctrl, up, down, low, high):
     mismatch = 200 * (up - down) / (up + down)
     return {"up_min": up.min(), "up_max": up.max(), "down_min": down.min(), "down_max": down.max(),
             "mismatch_pct": float(np.max(np.abs(mismatch)))}
-
-
-# STATIC OFFSET
-
-def cycle_charges(time, reference, feedback, charge, vdd, skip):
-    """fb-minus-reference delay and net charge into vctrl of each whole reference cycle.
-
-    A cycle runs from half a period before a reference edge to half a period after it,
-    so each pump pulse lies wholly inside one cycle.
-    """
-    references = measure.crossings(time, reference, vdd / 2, "rise")
-    feedbacks = measure.crossings(time, feedback, vdd / 2, "rise")
-    if len(references) < 2:
-        raise MeasureError("fewer than two reference edges")
-    period = float(np.median(np.diff(references)))
-    delays, charges = [], []
-    for edge in references[skip:]:
-        start, stop = edge - period / 2, edge + period / 2
-        if start < time[0] or stop > time[-1]:
-            continue
-        nearest = feedbacks[np.argmin(np.abs(feedbacks - edge))] if len(feedbacks) else math.inf
-        if abs(nearest - edge) > period / 4:
-            raise MeasureError(f"no fb edge within a quarter period of the reference edge at {edge * 1e9:.3f} ns")
-        before, after = np.interp([start, stop], time, charge)
-        delays.append(nearest - edge)
-        charges.append(after - before)
-    if len(delays) < 3:
-        raise MeasureError(f"only {len(delays)} whole cycles after the first {skip}")
-    return np.array(delays), np.array(charges)
-
-
-def zero_charge_delay(delays, charges):
-    """The delay at which a straight-line fit of charge against delay crosses zero, and its slope.
-
-    The slope is the pump current, so it must be positive: fb late means more up charge.
-    """
-    delays, charges = np.asarray(delays, dtype=float), np.asarray(charges, dtype=float)
-    if delays.shape != charges.shape or len(delays) < 2:
-        raise MeasureError("a line needs at least two delays with one charge each")
-    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))):
-        raise MeasureError("a delay or charge is not finite")
-    if np.ptp(delays) <= 0:
-        raise MeasureError("the delays do not differ")
-    slope, intercept = np.polyfit(delays, charges, 1)
-    if slope <= 0:
-        raise MeasureError(f"net charge falls as fb lags ({slope * 1e6:.1f} uA), so up and down are swapped")
-    return -intercept / slope, slope
-
-
-def worst_magnitude(values):
-    """The largest magnitude among the figures, as a positive number."""
-    return measure.worst([abs(float(value)) for value in values], "max")
 
 
 # RIPPLE AND SPUR
@@ -129,17 +75,9 @@ def spur_dbc(kvco_hz_per_v, amplitude_v, reference_hz):
 
 # BENCH
 
-def offset_run(corner, name, shift):
-    folder = spicerun.run_deck(corner, "spur_offset.sp", f"offset_{name}", params={
-        "shift": shift, "trim": plan.PUMP_TRIM, "start": OFFSET_START, "step": OFFSET_STEP, "cycles": OFFSET_CYCLES})
-    wave = measure.read_wrdata(folder / "offset.txt", ["v(ref_clk)", "v(fb)", "charge"])
-    delays, charges = cycle_charges(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], wave["charge"], corner.vdd, OFFSET_SKIP)
-    return zero_charge_delay(delays, charges)
-
-
-def lock_run(corner, name, shift, delay):
+def lock_run(corner, name, shift, delay, fb_gain):
     folder = spicerun.run_deck(corner, "spur_lock.sp", f"lock_{name}", params={
-        "shift": shift, "trim": plan.PUMP_TRIM, "delay": delay, "cycles": LOCK_SKIP + LOCK_WINDOW})
+        "shift": shift, "trim": plan.PUMP_TRIM, "delay": delay, "fb_gain": fb_gain, "cycles": LOCK_SKIP + LOCK_WINDOW})
     wave = measure.read_wrdata(folder / "lock.txt", ["v(ref_clk)", "v(vctrl)"])
     references = measure.crossings(wave["time"], wave["v(ref_clk)"], corner.vdd / 2, "rise")
     if len(references) <= LOCK_SKIP:
@@ -163,11 +101,17 @@ def gain_points(centres, half_span):
     return [2 * centres[0] - inner[0], inner[0], inner[1], 2 * centres[2] - inner[1]]
 
 
-def oscillator_gains(corner, centres):
-    band = tuning.search_band(corner, "spur_search", plan.OSCILLATOR_HZ)
+def oscillator_gains(corner, band, centres):
     points = gain_points(centres, KVCO_HALF_SPAN)
     results = tuning.measure_points(corner, "spur_kvco", band, points, KVCO_STOP, KVCO_SETTLE, chain=False)
-    return band, list(tuning.slopes(points, [frequency for frequency, _ in results]))
+    return list(tuning.slopes(points, [frequency for frequency, _ in results]))
+
+
+def fb_edge(corner, band):
+    """20 to 80 % rise time of fb from one chain run at vmid, and the tanh slope that gives it."""
+    _, wave = tuning.measure_points(corner, "spur_chain", band, [corner.vdd / 2], CHAIN_STOP, CHAIN_SETTLE, chain=True)[0]
+    rise = tuning.rise_time(wave, "fb", corner.vdd, CHAIN_SETTLE)
+    return rise, tuning.tanh_gain(rise, plan.REFERENCE_HZ)
 
 
 def main():
@@ -185,21 +129,28 @@ def main():
     figure("pump_down_max_ua", window["down_max"] * 1e6)
     figure("pump_mismatch_pct", window["mismatch_pct"])
 
+    # FB EDGE OF THE CHAIN
+    # The detector's offset depends on the fb edge, which is 30 ps at fast and near 60 ps
+    # at slow, so both decks take the chain's own.
+    band = tuning.search_band(corner, "spur_search", plan.OSCILLATOR_HZ)
+    figure("kvco_band", band)
+    fb_rise, fb_gain = fb_edge(corner, band)
+    figure("fb_rise_ps", fb_rise * 1e12)
+
     # STATIC OFFSET, VCTRL HELD
-    found = {name: offset_run(corner, name, POINTS[name]) for name in names}
+    found = {name: offset.measure_offset(corner, f"offset_{name}", middle + POINTS[name], fb_gain) for name in names}
     for name in names:
-        figure(f"offset_{name}_ps", found[name][0] * 1e12)
-        figure(f"gain_{name}_ua", found[name][1] * 1e6)
-    figure("offset_worst_ps", worst_magnitude([found[name][0] for name in names]) * 1e12)
+        figure(f"offset_{name}_ps", found[name].offset_s * 1e12)
+        figure(f"gain_{name}_ua", found[name].gain_a * 1e6)
+    figure("offset_worst_ps", offset.worst_magnitude([found[name].offset_s for name in names]) * 1e12)
 
     # RIPPLE IN LOCK, FILTER FREE
-    ripples = {name: lock_run(corner, name, POINTS[name], found[name][0]) for name in names}
+    ripples = {name: lock_run(corner, name, POINTS[name], found[name].source_delay_s, fb_gain) for name in names}
     for name in names:
         figure(f"ripple_{name}_uv", ripples[name] * 1e6)
 
     # OSCILLATOR GAIN AND SPUR
-    band, gains = oscillator_gains(corner, [middle + POINTS[name] for name in names])
-    figure("kvco_band", band)
+    gains = oscillator_gains(corner, band, [middle + POINTS[name] for name in names])
     spurs = []
     for name, gain in zip(names, gains):
         figure(f"kvco_{name}_mhz_per_v", gain / 1e6)

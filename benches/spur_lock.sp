@@ -7,8 +7,10 @@ spur bench: detector, pump and filter in lock, vctrl free, fb at the static offs
 .param lead=0.5n           $ first reference edge
 .param maxstep=20p
 .param period=6.430041n
-.param edge=40p
-.param rsource=200
+.param edge=40p            $ reference edges, 0 to 100 %
+.param rsource=200         $ reference driver
+.param fb_ohms=600         $ output resistance of the last TSPC stage
+.param fb_gain=47          $ tanh slope of the fb edge, 30 ps from 20 to 80 %; the bench takes the chain's
 .include "settings.spice"
 .include "spice/wires/bias.spice"
 .include "spice/wires/pfd.spice"
@@ -27,8 +29,8 @@ Vt2 t2 0 {vdd*floor(trim/4)}
 * CLOCKS
 Vref ref_drive 0 pulse(0 {vdd} {lead-edge/2} {edge} {edge} {period/2-edge} {period})
 Rref ref_drive ref_clk {rsource}
-Vfb fb_drive 0 pulse(0 {vdd} {lead+delay-edge/2} {edge} {edge} {period/2-edge} {period})
-Rfb fb_drive fb {rsource}
+Bfb fb_drive 0 v = {vdd} * 0.5 * (1 + tanh({fb_gain} * sin(2 * pi * (time - {lead} - {delay}) / {period})))
+Rfb fb_drive fb {fb_ohms}
 
 * NEXT STAGES ON THE CLOCKS
 Xref2 vdd vss ref_clk ref2 tspc_div2
@@ -56,8 +58,8 @@ Xwlpf vss vctrl wires_lpf
 
 * Start both counting stages with the clock low and q high, since their
 * dynamic nodes have no DC solution of their own.
-.ic v(xref2.qb)={vdd} v(xref2.x)=0 v(xref2.y)={vdd} v(xref2.qi)=0 v(ref2)={vdd}
-.ic v(xfb2.qb)={vdd} v(xfb2.x)=0 v(xfb2.y)={vdd} v(xfb2.qi)=0 v(fb2)={vdd}
+.ic v(xref2.qb)={vdd} v(xref2.x)=0 v(xref2.y)={vdd} v(xref2.n1)=0 v(xref2.qi)=0 v(ref2)={vdd}
+.ic v(xfb2.qb)={vdd} v(xfb2.x)=0 v(xfb2.y)={vdd} v(xfb2.n1)=0 v(xfb2.qi)=0 v(fb2)={vdd}
 * Start the filter at the chosen vctrl and the detector cleared, so no long first
 * pulse upsets the dump node.
 .ic v(vctrl)={vdd/2+shift} v(xlpf.zero)={vdd/2+shift} v(xpfd.q_up)=0 v(xpfd.q_dn)=0

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ambrate import measure
+from ambrate import measure, offset
 from ambrate.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location("spur", Path(__file__).resolve().parent.parent / "benches" / "spur.py")
@@ -84,49 +84,113 @@ def test_window_without_points_fails():
 def test_offset_of_a_known_line():
     delays = np.array([-20, -10, 0, 10, 20]) * 1e-12
     charges = 80e-6 * (delays - 7e-12)
-    offset, slope = spur.zero_charge_delay(delays, charges)
-    assert offset == pytest.approx(7e-12, abs=1e-15)
+    found, slope = offset.zero_charge_delay(delays, charges)
+    assert found == pytest.approx(7e-12, abs=1e-15)
     assert slope == pytest.approx(80e-6)
+
+
+def test_twice_the_current_is_twice_the_slope_at_the_same_offset():
+    delays = np.array([-25, -20, -15, -10]) * 1e-12
+    single = offset.zero_charge_delay(delays, 80e-6 * (delays + 17e-12))
+    double = offset.zero_charge_delay(delays, 160e-6 * (delays + 17e-12))
+    assert double[0] == pytest.approx(single[0], abs=1e-16)
+    assert double[1] == pytest.approx(2 * single[1])
+    halved = offset.zero_charge_delay(delays / 2, 80e-6 * (delays + 17e-12))
+    assert halved[0] == pytest.approx(-8.5e-12, abs=1e-16)
 
 
 def test_offset_with_swapped_sign_fails():
     delays = np.array([-10, 0, 10]) * 1e-12
     with pytest.raises(MeasureError):
-        spur.zero_charge_delay(delays, -80e-6 * delays)
+        offset.zero_charge_delay(delays, -80e-6 * delays)
 
 
-@pytest.mark.parametrize("delays, charges", [([1e-12], [1e-15]), ([1e-12, 1e-12], [1e-15, 2e-15]), ([0, math.nan], [0, 1e-15])])
+def test_a_point_off_the_line_fails():
+    delays = np.array([-25, -20, -15, -10]) * 1e-12
+    charges = 80e-6 * (delays + 17e-12)
+    charges[2] += 80e-6 * 3e-12
+    with pytest.raises(MeasureError):
+        offset.zero_charge_delay(delays, charges)
+    charges[2] -= 80e-6 * 2.5e-12
+    assert offset.zero_charge_delay(delays, charges)[0] == pytest.approx(-17e-12 - 0.125e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("delays, charges", [([1e-12], [1e-15]), ([1e-12, 1e-12], [1e-15, 2e-15]), ([0, math.nan], [0, 1e-15]),
+                                             ([0, 1e-12, 2e-12], [0, 1e-15])])
 def test_offset_from_too_little_fails(delays, charges):
     with pytest.raises(MeasureError):
-        spur.zero_charge_delay(delays, charges)
+        offset.zero_charge_delay(delays, charges)
 
 
 def test_cycle_charges_pair_each_delay_with_its_charge():
     delays = np.array([-30, -20, -10, 0, 10, 20]) * 1e-12
     charges = 80e-6 * (delays + 12e-12)
     time, reference, feedback, charge = clocks(delays, charges)
-    found_delays, found_charges = spur.cycle_charges(time, reference, feedback, charge, 1.2, skip=1)
+    found_delays, found_charges = offset.cycle_charges(time, reference, feedback, charge, 1.2, skip=1)
     assert np.allclose(found_delays, delays[1:], atol=1e-14)
     assert np.allclose(found_charges, charges[1:], rtol=1e-6)
-    offset, _ = spur.zero_charge_delay(found_delays, found_charges)
-    assert offset == pytest.approx(-12e-12, abs=1e-14)
+    found, _ = offset.zero_charge_delay(found_delays, found_charges)
+    assert found == pytest.approx(-12e-12, abs=1e-14)
 
 
 def test_cycle_charges_without_fb_fail():
     delays = np.zeros(6)
     time, reference, _, charge = clocks(delays, np.ones(6) * 1e-15)
     with pytest.raises(MeasureError):
-        spur.cycle_charges(time, reference, np.zeros_like(time), charge, 1.2, skip=1)
+        offset.cycle_charges(time, reference, np.zeros_like(time), charge, 1.2, skip=1)
+
+
+def slid_wave(shift=6e-12, current=80e-6, zero=-17e-12, settle=12, reads=4):
+    """The offset deck's wave: fb held, then sliding, with shift of drive delay to the pins."""
+    held = np.full(settle, offset.START_DELAY)
+    delays = np.concatenate([held, offset.slid_source_delays(reads)]) + shift
+    # The settling cycles carry a charge far off the line, which the reading must leave out.
+    charges = current * (delays - zero)
+    charges[:settle] = 5e-15
+    time, reference, feedback, charge = clocks(delays, charges, start=0.5e-9)
+    return {"time": time, "v(ref_clk)": reference, "v(fb)": feedback, "charge": charge}
+
+
+def test_reading_of_a_slid_run():
+    found = offset.reading(slid_wave(), 1.2)
+    assert found.offset_s == pytest.approx(-17e-12, abs=1e-14)
+    assert found.gain_a == pytest.approx(80e-6, rel=1e-4)
+    assert found.source_delay_s == pytest.approx(-23e-12, abs=1e-14)
+    later = offset.reading(slid_wave(shift=10e-12, zero=-5e-12), 1.2)
+    assert later.offset_s == pytest.approx(-5e-12, abs=1e-14)
+    assert later.source_delay_s == pytest.approx(-15e-12, abs=1e-14)
+
+
+def test_reading_with_swapped_pump_fails():
+    with pytest.raises(MeasureError):
+        offset.reading(slid_wave(current=-80e-6), 1.2)
+
+
+def test_reading_of_a_garbled_wave_fails(tmp_path):
+    wave = slid_wave()
+    with pytest.raises(MeasureError):
+        offset.reading({**wave, "v(fb)": np.zeros_like(wave["time"])}, 1.2)
+    with pytest.raises(MeasureError):
+        offset.reading({**wave, "charge": wave["charge"] * math.nan}, 1.2)
+    with pytest.raises(KeyError):
+        offset.reading({name: wave[name] for name in ("time", "v(ref_clk)", "v(fb)")}, 1.2)
+    short = {name: value[wave["time"] < 12 * PERIOD] for name, value in wave.items()}
+    with pytest.raises(MeasureError):
+        offset.reading(short, 1.2)
+    (tmp_path / "offset.txt").write_text("time v(ref_clk) v(fb)\n0 0 0\n1e-9 0 0\n2e-9 0 x\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "offset.txt", ["v(ref_clk)", "v(fb)", "charge"])
 
 
 def test_worst_magnitude_in_both_orders():
-    assert spur.worst_magnitude([-17e-12, 5e-12, 12e-12]) == pytest.approx(17e-12)
-    assert spur.worst_magnitude([12e-12, 5e-12, -17e-12]) == pytest.approx(17e-12)
-    assert spur.worst_magnitude([3e-12, -1e-12, 18e-12]) == pytest.approx(18e-12)
+    assert offset.worst_magnitude([-17e-12, 5e-12, 12e-12]) == pytest.approx(17e-12)
+    assert offset.worst_magnitude([12e-12, 5e-12, -17e-12]) == pytest.approx(17e-12)
+    assert offset.worst_magnitude([3e-12, -1e-12, 18e-12]) == pytest.approx(18e-12)
+    assert offset.worst_magnitude([18e-12, -1e-12, 3e-12]) == pytest.approx(18e-12)
     with pytest.raises(MeasureError):
-        spur.worst_magnitude([])
+        offset.worst_magnitude([])
     with pytest.raises(MeasureError):
-        spur.worst_magnitude([1.0, math.nan])
+        offset.worst_magnitude([1.0, math.nan])
 
 
 # OSCILLATOR GAIN
