@@ -18,6 +18,7 @@ PHASE_STEP = 1e-9          # longest Gauss-Legendre panel of the phase integral
 # With vco_fast low the oscillator's filtered varactor bias came within 5 mV 19 us after
 # the bias enable (typical, schematic), because MP2 alone charges CVB through 200 kOhm.
 FILTER_SETTLE_S = 20e-6
+WINDOW_MARGIN = 0.28       # vwin is high from this far above ground to this far below vdd
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -203,6 +204,11 @@ def nominal_fit(vdd=1.2, source=None):
                                  "times assumed; not from a simulation"))
 
 
+def vwin(fit, vctrl):
+    """The pump's window comparator: 1 while vctrl lies between its two thresholds."""
+    return int(WINDOW_MARGIN <= vctrl <= fit.vdd - WINDOW_MARGIN)
+
+
 # FILTER
 
 def filter_step(vctrl, zero, current, duration, r_ohm, c1_f, c2_f):
@@ -273,6 +279,7 @@ class Loop:
         self.offset_hz = 0.0
         self.drift_rate = 0.0
         self.drift_end = math.inf
+        self.ramp = None
         self.vctrl_pin = None
         self.log_delay_s = log_delay_s
 
@@ -283,6 +290,7 @@ class Loop:
         self.clk_log = 0
         self.fb2 = 0
         self.clk_fbc = 0
+        self.vwin = self._window()
 
         self.up = self.down = False
         self.reset_end = math.inf
@@ -346,6 +354,11 @@ class Loop:
                 else:
                     self.drift_rate = math.copysign(rate, target - self.offset_hz)
                     self.drift_end = self.time + abs(target - self.offset_hz) / rate
+            elif name == "ramp":
+                coefficients, duration = value
+                if len(coefficients) != 16:
+                    raise ValueError("a ramp needs the curves of 16 bands")
+                self.ramp = (self.time, self.time + duration, [list(band) for band in coefficients])
             elif name == "vctrl_pin":
                 self.vctrl_pin = value
                 if value is not None:
@@ -380,6 +393,9 @@ class Loop:
             if waiting:
                 self.vco_ready = max(self.vco_ready, self.filter_ready + self.fit.vco_start_s)
 
+    def _window(self):
+        return vwin(self.fit, self.vctrl) if self.time >= self.bias_ready else 0
+
     def _set_reference(self, hz):
         self.reference_hz = hz
         if not hz:
@@ -395,6 +411,21 @@ class Loop:
 
     def oscillating(self):
         return self.time >= self.vco_ready and self.time >= self.bias_ready
+
+    def frequency(self, band=None, vctrl=None):
+        """Oscillator frequency now, with the offset and any ramp of the curves."""
+        band = self.band if band is None else band
+        vctrl = self.vctrl if vctrl is None else vctrl
+        vctrl = min(max(vctrl, self.fit.vctrl_low), self.fit.vctrl_high)
+        frequency = _polynomial(self.coefficients[band], vctrl)
+        if self.ramp is not None:
+            frequency = self._ramped(frequency, band, vctrl, self.time)
+        return frequency + self.offset_hz
+
+    def _ramped(self, frequency, band, vctrl, time):
+        start, end, target = self.ramp
+        share = min(max((time - start) / (end - start), 0.0), 1.0)
+        return frequency + share * (_polynomial(target[band], vctrl) - frequency)
 
     def pump_current(self):
         if self.hold or self.vctrl_pin is not None or not self.cp_en or self.time < self.bias_ready:
@@ -421,7 +452,10 @@ class Loop:
         vctrl = a + b * s + (c * math.exp(-s / tau) if c else 0.0)
         fit = self.fit
         vctrl = min(max(vctrl, fit.vctrl_low), fit.vctrl_high)
-        return _polynomial(self.coefficients[self.band], vctrl) + self.offset_hz + self.drift_rate * s
+        frequency = _polynomial(self.coefficients[self.band], vctrl)
+        if self.ramp is not None:
+            frequency = self._ramped(frequency, self.band, vctrl, self.time + s)
+        return frequency + self.offset_hz + self.drift_rate * s
 
     def _phase_gain(self, segment, h):
         if h <= 0:
@@ -470,6 +504,10 @@ class Loop:
         self.time += h
         if self.samples is not None:
             self.samples.append((self.time, self.phase))
+        window = self._window()
+        if window != self.vwin:
+            self.vwin = window
+            self.outputs.append((self.time, "vwin", window))
 
     # EVENTS
 
@@ -479,6 +517,8 @@ class Loop:
 
     def _next_time(self, limit):
         candidates = [limit, self.ref_next, self.reset_end, self.drift_end]
+        if self.ramp is not None:
+            candidates.append(self.ramp[1])
         if self.pending:
             candidates.append(self.pending[0][0])
         if self.bypass:
@@ -513,6 +553,8 @@ class Loop:
         now = self.time + 1e-18
         if self.drift_end <= now:
             self.drift_rate, self.drift_end = 0.0, math.inf
+        if self.ramp is not None and self.ramp[1] <= now:
+            self.coefficients, self.ramp = self.ramp[2], None
         if self.reset_end <= now:
             self.up = self.down = False
             self.reset_end = math.inf
@@ -559,6 +601,35 @@ class Loop:
                 return limit, None, None
             self._step(limit)
         return self.outputs.pop(0)
+
+    def coast(self, cycles, tolerance_hz=100e3):
+        """Move a settled loop on by whole clk_log cycles without stepping it.
+
+        The oscillator is taken as exactly on frequency, so every clock keeps its level
+        and its phase to the reference, and vctrl stays where it is. A loop that is not
+        settled on the reference is refused.
+        """
+        target = self.reference_hz * FEEDBACK_DIVIDE if self.reference_hz else 0.0
+        if self.outputs or self.samples is not None or self.keep_edges:
+            raise RuntimeError("coast needs every edge handed out and no record running")
+        if not self.oscillating() or not target or self.hold or self.bypass or self.vctrl_pin is not None:
+            raise RuntimeError("coast needs a running loop on its reference")
+        if self.drift_rate or self.ramp is not None or self.up or self.down:
+            raise RuntimeError("coast needs a quiet detector and no drift")
+        error = self.frequency() - target
+        if abs(error) > tolerance_hz:
+            raise RuntimeError(f"coast refused: the oscillator is {error / 1e3:.0f} kHz off the reference")
+        shift = cycles * 4 / self.reference_hz
+        self.time += shift
+        self.ref_next += shift
+        if self.ref_last is not None:
+            self.ref_last += shift
+        self.ref_count += 4 * cycles
+        self.phase += 4 * FEEDBACK_DIVIDE * cycles
+        self.next_fb_phase += 4 * FEEDBACK_DIVIDE * cycles
+        self.pending = [(time + shift, sequence, kind, value) for time, sequence, kind, value in self.pending]
+        heapq.heapify(self.pending)
+        return shift
 
     def run_until(self, stop):
         while self.time < stop:

@@ -5,7 +5,9 @@ The logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with
 ``ambrate_logic`` as its top. It runs on clk_log (ref_clk divided by 4, 38.88 MHz),
 which is also the register bus clock, and on clk_fbc (fb divided by 4) for the
 feedback counters alone. Reset is rst_n, asserted asynchronously and released
-through two flip-flops in each clock domain.
+through two flip-flops in each clock domain. The pump's window comparator gives vwin,
+high while vctrl lies between 0.28 V and vdd - 0.28 V. It is asynchronous and passes
+through two flip-flops into clk_log.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ through two flip-flops in each clock domain.
    * - ambrate_registers
      - register block
    * - ambrate_sync, ambrate_reset_sync
-     - two-flop synchronisers
+     - two-flop synchronisers (Gray counts, divider bits, ref_lost, vwin)
 
 Counting the feedback clock
 ---------------------------
@@ -189,26 +191,34 @@ ACQUIRE releases hold, turns the pump on and waits 32 cycles. It then accumulate
 the count difference from zero, in quarters.
 
 * Lock is declared after 192 consecutive cycles in which the accumulated difference
-  stays within 4 quarters (one count) and takes at most two adjacent values since
-  the count of 192 last restarted. A third value means that the slip is still
-  growing, and the count restarts.
-* ACQUIRE fails at 8 quarters (two counts), or when 1024 cycles after the wait pass
-  without lock.
+  stays within 4 quarters (one count), takes at most two adjacent values since the
+  count of 192 last restarted, and vwin is high. A third value means that the slip
+  is still growing, and a third value or a low vwin restarts the count.
+* ACQUIRE fails at 8 quarters (two counts), or when its window of 1024 cycles after
+  the wait ends without lock. A vwin still low at the end of the window therefore
+  fails it.
 
 A steady slip of more than about 13 MHz at the oscillator (two quarters in 192
 cycles) therefore never reaches lock. A loop pinned 20 MHz short slips a quarter
 every 62 cycles, restarts its count within 125 cycles and fails at 8 quarters after
-about 500 cycles. Slower slips may pass ACQUIRE, and the relock rule below catches
-them.
+about 500 cycles. A slower slip drives vctrl to a rail, so vwin keeps it out of lock
+instead.
+
+The vctrl overshoot of acquisition crosses a threshold for a few ns per reference
+cycle at most, and it ends within the 32-cycle wait, so it never restarts the count.
 
 Loss of lock and alarm
 ----------------------
 
-In LOCKED the accumulated difference is never cleared. When it reaches 8 quarters
-(a slip of 8 reference cycles):
+In LOCKED the accumulated difference is never cleared. Lock is lost when it reaches
+8 quarters (a slip of 8 reference cycles), or when vwin has been low for 4 cycles in
+a row. Then:
 
 * the alarm latch is set and lock falls in the same cycle;
 * the accumulator is zeroed and ACQUIRE starts again with its wait.
+
+Lock stays high through up to 3 cycles of low vwin, so a single crossing of a
+threshold by the pump's ripple does not pulse the lock pin.
 
 Leaving bypass and the return of a stopped reference also zero the accumulator and
 restart ACQUIRE, because the count ran unchecked in both cases. A reference that
@@ -219,27 +229,44 @@ and nothing else.
 The alarm pin is the latch, or STATUS.cal_fail, or the watchdog's ref_lost, and it
 is held low in bypass. The lock pin is LOCKED gated by ref_lost.
 
-Relock and the second search
+Relock and the search credit
 ----------------------------
 
-A loop a few MHz beyond its reach slips too slowly for ACQUIRE to see, so we count
-relocks.
+Every ACQUIRE except the first after a search (or after START in manual mode) is a
+relock. A loop beyond the reach of its band either slips or drives vctrl out of the
+window, and the window catches it first. We count losses of lock as follows.
 
-* The first loss of lock after a search (or after START in manual mode) goes to
-  ACQUIRE as a relock.
-* A relock fails when its ACQUIRE fails, and also when lock is lost again with no
-  search in between.
-* In auto mode a failed relock runs SEARCH, CHECK and ACQUIRE once more. After that
-  second search a failed relock goes to FAIL. Only a restart or a new enable allows
-  another search.
+* A loss counts only when the accumulated difference or vwin raised it. The return
+  of a stopped reference, a bypass exit and a restart also send the part to ACQUIRE,
+  but they never count.
+* A counted loss goes to ACQUIRE and leaves a relock pending. A second counted loss
+  while one is pending is a failed relock.
+* A relock also fails when its ACQUIRE fails. With vwin low to the end of the window
+  it always does.
+* The pending relock is dropped after 2^16 cycles (1.7 ms) in LOCKED with no counted
+  loss, so a loss after that counts as the first one again.
+* In auto mode a failed relock runs SEARCH, CHECK and ACQUIRE once more. This search
+  credit is used up by that search and comes back after 2^16 cycles in LOCKED with no
+  counted loss. A failed relock with no credit goes to FAIL, and so does the first
+  ACQUIRE after a search when it fails.
 * In manual mode a failed relock goes to FAIL.
 
-A reference 3 MHz beyond the reach of a band therefore locks and loses lock twice
-before each search, and ends in FAIL after the second search. Each loss takes about
-80 us at that slip.
+The cycles in LOCKED are counted by a 16-bit counter that is cleared by a counted
+loss, a search, a restart and OFF. It stops while the part is out of LOCKED and
+saturates at its end. Only a restart or a new enable gives back a credit sooner.
+
+A band whose curve ends at the edge of the window and a target a few MHz beyond it
+lose lock about 1 us after the loop reaches the edge, when vctrl crosses the
+threshold. The relock's ACQUIRE then ends with vwin low and uses the credit. A loop
+that has drifted in lock past a threshold on a curve that still tunes keeps its
+count, and vwin alone takes it to the search. A part that drifts once in a while
+recalibrates each time, as long as its drifts are more than 1.7 ms of lock apart.
 
 FAIL sets STATUS.cal_fail and the alarm latch, turns the pump off and holds vctrl at
 vmid. The oscillator and the output path stay on.
+
+Note that the sequencer reads vwin only in ACQUIRE and LOCKED, where the pump runs.
+The comparator's output while the bias is off does not matter.
 
 Reference watchdog
 ------------------
@@ -316,7 +343,7 @@ Registers
 ---------
 
 Writes are sampled on the rising edge of clk_log when cfg_we is high. cfg_rdata is
-the register at cfg_addr, without a clock. Address 7 reads zero.
+the register at cfg_addr, without a clock.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +381,10 @@ the register at cfg_addr, without a clock. Address 7 reads zero.
      - ALARM_CLR
      - write 1 to bit 0, reads 0
      -
+   * - 7
+     - LOOP (read only)
+     - 0 vwin after its synchroniser, 1 search credit, 2 relock pending
+     - 0
 
 * CTRL.restart in START to FAIL goes to START with cal_done, cal_fail and the
   second-search allowance cleared. It has no effect in OFF and BIAS.
@@ -366,6 +397,8 @@ the register at cfg_addr, without a clock. Address 7 reads zero.
 * STATUS.cal_done is set when CHECK passes and stays low in manual mode.
 * STATUS.ref_lost is sticky and is cleared with the alarm latch, because software
   can only read STATUS after the reference has returned.
+* LOOP is there for bring-up. Its credit bit reads 1 in auto mode while a failed
+  relock would search again, and 0 in manual mode.
 
 Reset leaves OFF: bias_en, vco_en, vco_fast, cp_en, bypass, tap_en, sel, seg_en and
 obias low, hold high, lock and alarm low, band 8 and trim 3.
@@ -374,8 +407,9 @@ Checks
 ------
 
 The reset test (row logic_reset) builds the logic with ``tests/logic/reset_tb.sv``
-in Icarus, runs both clocks, holds and releases rst_n, reads every address and
-prints the number of output bits ever seen as X or Z:
+in Icarus, runs both clocks, holds and releases rst_n with vwin low and raises vwin
+after the release, reads every address and prints the number of output bits ever
+seen as X or Z:
 
 .. code-block:: sh
 
@@ -405,7 +439,23 @@ The cocotb bench around the model holds the cases of the rules above:
   band at 1.14 V, each ending in cal_fail with lock never high;
 * a reference 3 MHz beyond a clipped band edge, at cold start and drifting in lock,
   each ending in cal_fail;
-* RATE written during each step of a rate change, ending at the last rate written.
+* RATE written during each step of a rate change, ending at the last rate written;
+* band 0 drifting in lock to 2 MHz and to 5 MHz beyond its clipped top, where lock
+  may stay high for one ACQUIRE window (1056 cycles) at most after the loop reaches
+  the edge, and the case ends in a relock on another band or in cal_fail;
+* a curve that goes on tuning past the window, drifting in lock until the lock point
+  is 20 mV beyond the lower threshold, which must search again and relock;
+* four reference dropouts of 2 us within 1.7 ms, each followed by a relock with no
+  search, no cal_fail and the credit kept;
+* the bands ramping from the fast fit's curves to the slow fit's over 200 us, then
+  2 ms of lock (coasted) and a ramp back, each ending locked after a search, so the
+  second search needs the credit that the lock gave back;
+* targets of 4.90 and 5.05 GHz at cold start on the slow fit, each of which must
+  lock.
+
+The ramp runs on the fast fit (``tests/cases/logic_fit_fast.json``) and takes its
+end curves from the slow fit, so the loop's pump, filter and supply stay those of the
+fast corner throughout.
 
 The logic fault (``tests/cases/faults/fault_logic.patch``) removes the slip-growth
 restart from the lock rule, and the 20 MHz case must then fail.

@@ -128,6 +128,37 @@ settled 1.152 V 19.1 us after the bias enable and the filtered tail gate (irefq)
 5 mV of 0.469 V after 11.2 us, because MP2 alone charges the varactor filter through its
 200 kOhm. With vco_fast high both were within 5 mV by 1.3 us.
 
+Pump window and long runs
+-------------------------
+
+The model gives the logic vwin as the pump's window comparator would. vwin is 1 while
+vctrl lies between 0.28 V and vdd - 0.28 V (``ambrate.model.vwin``, with vdd from the
+fit), and 0 until the bias has started. The comparator has no offset, hysteresis or
+delay in the model. vctrl is the node on C2, so the pump's pulses move it and vwin can
+drop for a fraction of a ns each reference cycle near a threshold, as the comparator on
+the chip would see it. The model checks the window at the end of every step (at most
+0.2 ns apart while the pump runs) and hands each change to the harness as an event,
+which drives the logic's vwin input at that time. Tuning curves stay clipped at the
+fit's ``vctrl_low`` and ``vctrl_high`` (0.3 V and vdd - 0.3 V), so a loop pushed past
+them loses frequency control before vwin falls. A case that needs a curve that goes on
+tuning past the window widens the two limits of its fit.
+
+Two controls serve long cases.
+
+* ``ramp`` moves every band's curve from its own to another fit's, linearly in time
+  over a given duration, with the electrical part of the fit (pump, filter, vdd)
+  unchanged. The logic bench ramps from the fast fit's curves to the slow fit's.
+* ``Loop.coast`` moves a settled loop on by whole clk_log cycles without stepping it.
+  The oscillator is taken as exactly on frequency, so every clock keeps its level and
+  its phase to the reference, and vctrl stays where it is. The harness runs the
+  logic's three clocks in the simulator meanwhile, at those phases and at periods
+  rounded to 1 fs, and fails the case if lock, alarm or any control of the logic
+  changes. ``coast`` refuses a loop that is held, pinned, drifting, ramping, in bypass,
+  without its reference or more than 100 kHz off it.
+
+After a coast of 160 cycles the next 24 clock edges agree with those of the same loop
+stepped through that time within 2 ps (``tests/test_model.py``).
+
 Agreement on the phase step
 ---------------------------
 

@@ -4,6 +4,7 @@ module ambrate_logic (
   input  logic       clk_fbc,    // fb / 4
   input  logic       fb2,        // fb / 2, first bit of the feedback counting divider
   input  logic       rst_n,
+  input  logic       vwin,       // vctrl inside the pump's window, asynchronous
   input  logic [2:0] cfg_addr,
   input  logic [7:0] cfg_wdata,
   input  logic       cfg_we,     // write sampled on the rising edge of clk_log
@@ -66,6 +67,11 @@ module ambrate_logic (
 
   ambrate_sync u_ref_lost_sync (.clk (clk_log), .rst_n (rst_log_n), .d (ref_lost), .q (ref_lost_sync));
 
+  // PUMP WINDOW
+  logic vwin_sync;
+
+  ambrate_sync u_vwin_sync (.clk (clk_log), .rst_n (rst_log_n), .d (vwin), .q (vwin_sync));
+
   // REGISTERS
   logic               enable;
   logic               auto_mode;
@@ -82,6 +88,8 @@ module ambrate_logic (
   logic               busy;
   logic [1:0]         rate_step;
   logic signed [11:0] count;
+  logic               search_credit;
+  logic               relock_pending;
 
   ambrate_registers u_registers (
     .clk           (clk_log),
@@ -107,34 +115,40 @@ module ambrate_logic (
     .ref_lost_seen (ref_lost_seen),
     .busy          (busy),
     .rate_step     (rate_step),
-    .count         (count)
+    .count         (count),
+    .vwin          (vwin_sync),
+    .search_credit (search_credit),
+    .relock        (relock_pending)
   );
 
   // SEQUENCER
   ambrate_sequencer u_sequencer (
-    .clk           (clk_log),
-    .rst_n         (rst_log_n),
-    .enable        (enable),
-    .auto_mode     (auto_mode),
-    .bypass        (bypass),
-    .restart       (restart),
-    .alarm_clear   (alarm_clear),
-    .ref_lost      (ref_lost_sync),
-    .delta         (delta),
-    .band_write    (band_write),
-    .band_wdata    (band_wdata),
-    .band          (band),
-    .bias_en       (bias_en),
-    .vco_en        (vco_en),
-    .vco_fast      (vco_fast),
-    .hold          (hold),
-    .cp_en         (cp_en),
-    .locked        (locked),
-    .alarm_latch   (alarm_latch),
-    .ref_lost_seen (ref_lost_seen),
-    .cal_done      (cal_done),
-    .cal_fail      (cal_fail),
-    .count         (count)
+    .clk            (clk_log),
+    .rst_n          (rst_log_n),
+    .enable         (enable),
+    .auto_mode      (auto_mode),
+    .bypass         (bypass),
+    .restart        (restart),
+    .alarm_clear    (alarm_clear),
+    .ref_lost       (ref_lost_sync),
+    .vwin           (vwin_sync),
+    .delta          (delta),
+    .band_write     (band_write),
+    .band_wdata     (band_wdata),
+    .band           (band),
+    .bias_en        (bias_en),
+    .vco_en         (vco_en),
+    .vco_fast       (vco_fast),
+    .hold           (hold),
+    .cp_en          (cp_en),
+    .locked         (locked),
+    .alarm_latch    (alarm_latch),
+    .ref_lost_seen  (ref_lost_seen),
+    .cal_done       (cal_done),
+    .cal_fail       (cal_fail),
+    .search_credit  (search_credit),
+    .relock_pending (relock_pending),
+    .count          (count)
   );
 
   // RATE CHANGE

@@ -27,7 +27,10 @@ module ambrate_registers (
   input  logic               ref_lost_seen,
   input  logic               busy,
   input  logic [1:0]         rate_step,
-  input  logic signed [11:0] count
+  input  logic signed [11:0] count,
+  input  logic               vwin,
+  input  logic               search_credit,
+  input  logic               relock
 );
 
   localparam logic [2:0] CTRL      = 3'd0;
@@ -37,6 +40,7 @@ module ambrate_registers (
   localparam logic [2:0] STATUS    = 3'd4;
   localparam logic [2:0] COUNT     = 3'd5;
   localparam logic [2:0] ALARM_CLR = 3'd6;
+  localparam logic [2:0] LOOP      = 3'd7;
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -84,6 +88,7 @@ module ambrate_registers (
       TRIM:    cfg_rdata = {5'd0, trim};
       STATUS:  cfg_rdata = {rate_step, busy, ref_lost_seen, cal_fail, cal_done, alarm_latch, locked};
       COUNT:   cfg_rdata = count_byte;
+      LOOP:    cfg_rdata = {5'd0, relock, search_credit, vwin};
       default: cfg_rdata = 8'd0;
     endcase
   end

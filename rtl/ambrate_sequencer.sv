@@ -10,7 +10,9 @@ module ambrate_sequencer #(
   parameter int LOCK_CYCLES     = 192,
   parameter int ACQUIRE_TIMEOUT = 1024,
   parameter int LOCK_LIMIT      = 4,     // quarters, one count
-  parameter int LOSS_LIMIT      = 8      // quarters, two counts
+  parameter int LOSS_LIMIT      = 8,     // quarters, two counts
+  parameter int OUTSIDE_CYCLES  = 4,     // vwin low in a row for a loss of lock
+  parameter int HELD_BITS       = 16     // 2^16 cycles of lock return the search credit
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -20,6 +22,7 @@ module ambrate_sequencer #(
   input  logic               restart,
   input  logic               alarm_clear,
   input  logic               ref_lost,     // synchronised to clk
+  input  logic               vwin,         // synchronised to clk, vctrl inside the pump's window
   input  logic signed [11:0] delta,
   input  logic               band_write,
   input  logic [3:0]         band_wdata,
@@ -34,6 +37,8 @@ module ambrate_sequencer #(
   output logic               ref_lost_seen,
   output logic               cal_done,
   output logic               cal_fail,
+  output logic               search_credit,  // a failed relock may search again
+  output logic               relock_pending,
   output logic signed [11:0] count
 );
 
@@ -47,6 +52,7 @@ module ambrate_sequencer #(
   } action_t;
 
   localparam int TIMEOUT_BITS = $clog2(ACQUIRE_TIMEOUT);
+  localparam int OUTSIDE_BITS = $clog2(OUTSIDE_CYCLES);
   localparam logic signed [11:0] SUM_MAX = 12'sd2047;
   localparam logic signed [11:0] SUM_MIN = -12'sd2047;
 
@@ -64,9 +70,12 @@ module ambrate_sequencer #(
   logic signed [11:0]      high;
   logic [7:0]              qualify;
   logic [TIMEOUT_BITS-1:0] elapsed;
-  logic                    relock;              // relocked with no search since
+  logic                    relock;              // counted loss with no search or long lock since
+  logic                    fresh;               // first ACQUIRE after a search or START
   logic                    second_search_used;  // a failed relock searched again
   logic                    bypass_last;
+  logic [OUTSIDE_BITS-1:0] outside;             // cycles in LOCKED with vwin low
+  logic [HELD_BITS-1:0]    held;                // cycles in LOCKED since the last counted loss
 
   // ACCUMULATOR
   logic signed [12:0] sum;
@@ -99,6 +108,8 @@ module ambrate_sequencer #(
   logic [3:0] kept_code;
   logic [3:0] bit_mask;
   logic       second_search_allowed;
+  logic       window_lost;
+  logic       held_long;
 
   assign disturbed  = ref_lost || bypass_last;
   assign window_end = measuring && timer == 10'd0;
@@ -112,6 +123,8 @@ module ambrate_sequencer #(
   assign kept_code  = keep ? band : band & ~bit_mask;
 
   assign second_search_allowed = auto_mode && !second_search_used;
+  assign window_lost = !vwin && outside == OUTSIDE_BITS'(OUTSIDE_CYCLES - 1);
+  assign held_long   = &held;
 
   always_comb begin
     action = STAY;
@@ -144,16 +157,18 @@ module ambrate_sequencer #(
           if (disturbed) begin
             action = GO_ACQUIRE;
           end else if (measuring && (over_loss || timed_out)) begin
-            if (relock && second_search_allowed) action = GO_SEARCH;
+            // Every ACQUIRE but the first after a search is a relock, and a
+            // relock that fails may search once more.
+            if (!fresh && second_search_allowed) action = GO_SEARCH;
             else                                 action = GO_FAIL;
-          end else if (measuring && !moving && qualify == 8'(LOCK_CYCLES - 1)) begin
+          end else if (measuring && vwin && !moving && qualify == 8'(LOCK_CYCLES - 1)) begin
             action = GO_LOCKED;
           end
         end
         LOCKED: begin
           if (disturbed) begin
             action = GO_ACQUIRE;
-          end else if (over_loss) begin
+          end else if (over_loss || window_lost) begin
             loss   = 1'b1;
             if (!relock)                    action = GO_ACQUIRE;
             else if (second_search_allowed) action = GO_SEARCH;
@@ -183,7 +198,10 @@ module ambrate_sequencer #(
       qualify       <= '0;
       elapsed       <= '0;
       relock        <= 1'b0;
+      fresh         <= 1'b0;
       second_search_used <= 1'b0;
+      outside       <= '0;
+      held          <= '0;
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
       bypass_last   <= 1'b0;
@@ -197,8 +215,23 @@ module ambrate_sequencer #(
         measuring          <= 1'b0;
         relock             <= 1'b0;
         second_search_used <= 1'b0;
+        held               <= '0;
         cal_done           <= 1'b0;
         cal_fail           <= 1'b0;
+      end
+
+      // Lock time and window count
+      if (state == LOCKED && action == STAY) begin
+        if (outside != '1 && !vwin) outside <= outside + 1'b1;
+        else if (vwin)              outside <= '0;
+        if (!held_long) begin
+          held <= held + 1'b1;
+        end else begin
+          relock             <= 1'b0;
+          second_search_used <= 1'b0;
+        end
+      end else begin
+        outside <= '0;
       end
 
       case (action)
@@ -221,6 +254,7 @@ module ambrate_sequencer #(
           measuring <= 1'b0;
           timer     <= 10'(SETTLE_CYCLES - 1);
           relock    <= 1'b0;
+          held      <= '0;
           cal_done  <= 1'b0;
           if (state != START) second_search_used <= 1'b1;
         end
@@ -243,13 +277,18 @@ module ambrate_sequencer #(
           measuring <= 1'b0;
           timer     <= 10'(ACQUIRE_WAIT - 1);
           acc       <= '0;
-          if (loss) relock <= 1'b1;
+          if (loss) begin
+            relock <= 1'b1;
+            held   <= '0;
+          end
+          if (state == CHECK || state == START) fresh <= 1'b1;
           if (state == CHECK) cal_done <= 1'b1;
         end
 
         GO_LOCKED: begin
           state <= LOCKED;
           acc   <= acc_next;
+          fresh <= 1'b0;
         end
 
         GO_FAIL: begin
@@ -314,7 +353,7 @@ module ambrate_sequencer #(
               end else begin
                 acc     <= acc_next;
                 elapsed <= elapsed + 1'b1;
-                if (moving) begin
+                if (moving || !vwin) begin
                   qualify <= '0;
                   low     <= acc_next;
                   high    <= acc_next;
@@ -377,5 +416,8 @@ module ambrate_sequencer #(
   end
 
   assign count = (state == ACQUIRE || state == LOCKED) ? acc : window_diff;
+
+  assign search_credit  = second_search_allowed;
+  assign relock_pending = relock;
 
 endmodule

@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import json
 import math
@@ -324,6 +325,113 @@ def test_offset_drift_stops_at_its_end(fit):
     assert loop.offset_hz == pytest.approx(-5e6, rel=1e-3)
     loop.run_until(20e-6)
     assert loop.offset_hz == pytest.approx(-10e6, rel=1e-9)
+
+
+# PUMP WINDOW
+
+@pytest.mark.parametrize("vdd", [1.2, 1.14])
+def test_vwin_thresholds(vdd):
+    fit = model.nominal_fit(vdd)
+    assert [model.vwin(fit, vctrl) for vctrl in (0.0, 0.27, 0.28, 0.29, vdd / 2)] == [0, 0, 1, 1, 1]
+    assert [model.vwin(fit, vctrl) for vctrl in (vdd - 0.29, vdd - 0.28, vdd - 0.27, vdd)] == [1, 1, 0, 0]
+
+
+def test_vwin_upper_threshold_follows_the_supply():
+    assert model.vwin(model.nominal_fit(1.2), 0.9) == 1
+    assert model.vwin(model.nominal_fit(1.14), 0.9) == 0
+
+
+def window_events(loop, stop):
+    events = []
+    while loop.time < stop:
+        time, name, level = loop.next_event(stop)
+        if name == "vwin":
+            events.append((time, level))
+    return events
+
+
+def test_loop_hands_out_vwin_as_vctrl_leaves_the_window(fit):
+    loop = locked(fit)
+    assert loop.vwin == 1
+    assert window_events(loop, 50e-9) == []
+    loop.set(vctrl_pin=0.25)
+    low = window_events(loop, 100e-9)
+    loop.set(vctrl_pin=fit.vdd - 0.25)
+    loop.run_until(150e-9)
+    loop.set(vctrl_pin=fit.vmid)
+    high = window_events(loop, 200e-9)
+    assert [level for _, level in low] == [0] and 50e-9 <= low[0][0] < 60e-9
+    assert [level for _, level in high] == [1] and 150e-9 <= high[0][0] < 160e-9
+
+
+def test_vwin_low_until_the_bias_starts(fit):
+    loop = model.Loop(fit, band=BAND, powered=False)
+    assert loop.vwin == 0
+    loop.set(bias_en=True)
+    events = window_events(loop, 2 * fit.bias_start_s)
+    assert [level for _, level in events] == [1]
+    assert events[0][0] == pytest.approx(fit.bias_start_s, abs=1e-9)
+
+
+def test_pump_drives_vctrl_out_of_the_window(fit):
+    """Oscillator held 5 MHz short of what the band can reach: vctrl runs to the rail."""
+    loop = locked(fit)
+    loop.set(offset_hz=TARGET - fit.frequency(BAND, fit.vctrl_high) - 5e6)
+    events = window_events(loop, 5e-6)
+    assert events and events[-1][1] == 0
+    assert loop.vctrl > fit.vdd - model.WINDOW_MARGIN
+
+
+# RAMP AND COAST
+
+def test_band_ramp_moves_the_curves(fit):
+    loop = locked(fit)
+    target = [[coefficients[0] + 100e6, *coefficients[1:]] for coefficients in fit.band_coefficients]
+    start = fit.frequency(BAND, 0.5)
+    loop.set(ramp=(target, 10e-6))
+    loop.run_until(5e-6)
+    assert loop.frequency(BAND, 0.5) == pytest.approx(start + 50e6, abs=0.1e6)
+    loop.run_until(12e-6)
+    assert loop.ramp is None
+    assert loop.frequency(BAND, 0.5) == pytest.approx(start + 100e6, rel=1e-12)
+
+
+def test_ramp_needs_sixteen_bands(fit):
+    with pytest.raises(ValueError, match="16 bands"):
+        locked(fit).set(ramp=(fit.band_coefficients[:15], 1e-6))
+
+
+def edges_after(loop, count):
+    edges = []
+    while len(edges) < count:
+        time, name, level = loop.next_event()
+        edges.append((time, name, level))
+    return edges
+
+
+def test_coast_matches_a_settled_loop(fit):
+    loop = locked(fit)
+    loop.run_until(1e-6)
+    stepped = copy.deepcopy(loop)
+    cycles = 160
+    shift = loop.coast(cycles)
+    assert shift == pytest.approx(cycles * 4 / model.REFERENCE_HZ, rel=1e-12)
+    stepped.run_until(loop.time)
+    coasted, reference = edges_after(loop, 24), edges_after(stepped, 24)
+    assert [(name, level) for _, name, level in coasted] == [(name, level) for _, name, level in reference]
+    assert np.array([time for time, _, _ in coasted]) == pytest.approx(
+        [time for time, _, _ in reference], abs=2e-12)
+
+
+@pytest.mark.parametrize("change", [{"offset_hz": 1e6}, {"drift": (1e6, 1e12)}, {"hold": True},
+                                    {"reference_hz": None}])
+def test_coast_refuses_a_loop_off_its_reference(fit, change):
+    loop = locked(fit)
+    loop.run_until(1e-6)
+    loop.set(**change)
+    loop.run_until(1.1e-6)
+    with pytest.raises(RuntimeError, match="coast"):
+        loop.coast(10)
 
 
 def first_fb2(loop, stop):

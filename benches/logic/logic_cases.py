@@ -1,18 +1,21 @@
+import dataclasses
 import json
 import math
 import os
 import traceback
 from collections import deque
 from pathlib import Path
+from time import process_time
 
 import cocotb
+from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ReadOnly, Timer
+from cocotb.triggers import ReadOnly, Timer, ValueChange
 
 from ambrate import model
 from ambrate.model import Fit
 
-CTRL, RATE, BAND, TRIM, STATUS, COUNT, ALARM_CLR = range(7)
+CTRL, RATE, BAND, TRIM, STATUS, COUNT, ALARM_CLR, LOOP = range(8)
 ENABLE, AUTO, BYPASS, RESTART = 1, 2, 4, 8
 TARGET = model.REFERENCE_HZ * model.FEEDBACK_DIVIDE
 RATE_SETTINGS = {0: (0b001, 0b1111, 0b11), 1: (0b010, 0b0011, 0b01), 2: (0b100, 0b0001, 0b00)}
@@ -21,6 +24,13 @@ WATCHED = CONTROLS + ("lock", "alarm", "seg_en", "obias")
 COLD_LIMIT = 40e-6
 START_CYCLES = 16
 RELOCK_LIMIT = 600e-6      # three slow slips of 85 us, a search and the relocks between them
+ACQUIRE_WINDOW = (32 + 1024) * 4 / model.REFERENCE_HZ
+CREDIT_CYCLES = 2 ** 16
+SEARCH_STATE = 3
+RAMP_S = 200e-6
+EDGE_DRIFT = 0.1e6 / 1e-6  # Hz/s past a band's edge
+GAP_S = 2e-3               # longer than the 2^16 cycles of lock that return the search credit
+HALF_PERIODS = {"clk_log": 2, "clk_fbc": 2, "fb2": 1}   # reference periods between edges in lock
 
 # clk_log delays that step the write across an eighth of each tap's period
 WRITE_PHASES = [index * (model.RATE_PERIOD[2] + model.RATE_PERIOD[0]) / 8 for index in range(8)]
@@ -36,6 +46,11 @@ def main_fit():
 
 def low_supply_fit():
     return Fit.load(os.environ.get("LOGIC_FIT_LOW", os.environ["LOGIC_FIT"]))
+
+
+def fast_fit():
+    default = Path(os.environ["LOGIC_FIT"]).with_name("logic_fit_fast.json")
+    return Fit.load(os.environ.get("LOGIC_FIT_FAST", default))
 
 
 # HARNESS
@@ -55,11 +70,13 @@ class Bench:
         self.seen = {}
         self.status = 0
         self.trace = []
-        self.history = {name: [] for name in WATCHED}
+        self.history = {name: [] for name in WATCHED + ("vwin",)}
         self.status_history = []
         self.unknown = set()
         self.idle_edges = 0
         self.read_only = False
+        self.last_edge = {}
+        self.searches = []
 
     # DRIVE AND SAMPLE
 
@@ -71,6 +88,7 @@ class Bench:
         dut.cfg_we.value = 0
         dut.cfg_addr.value = STATUS
         dut.cfg_wdata.value = 0
+        dut.vwin.value = self.loop.vwin
         dut.rst_n.value = 0
         await self.run(0.2e-6)
         dut.rst_n.value = 1
@@ -95,6 +113,8 @@ class Bench:
                 self.seen[name] = value
                 self.history[name].append((time, value))
                 self.note(name, value)
+                if name == "hold" and value and self.internal("state") == SEARCH_STATE:
+                    self.searches.append(time)
         self.loop.set(**{name: self.seen[name] for name in CONTROLS})
         if self.idle_edges >= 2:
             status = self.read("cfg_rdata")
@@ -102,6 +122,9 @@ class Bench:
                 self.status_history.append((time, status))
                 self.note("status", f"{status:08b}")
             self.status = status
+
+    def internal(self, name):
+        return int(getattr(self.dut.u_sequencer, name).value)
 
     def write(self, address, data):
         self.writes.append((address, data))
@@ -140,6 +163,10 @@ class Bench:
             if name == "clk_log" and level == 0:
                 self.bus()
             getattr(self.dut, name).value = level
+            self.last_edge[name] = (time, level)
+            if name == "vwin":
+                self.history[name].append((time, level))
+                self.note(name, level)
             if name == "clk_log" and level == 1 and self.driving is not None:
                 self.write_times.append((time, *self.driving))
 
@@ -151,6 +178,64 @@ class Bench:
                 self.sample()
                 if stop is not None and stop():
                     return True
+
+    async def coast(self, duration):
+        """Hold a settled lock for whole clk_log cycles, with the clocks run by the simulator.
+
+        The model skips the time (Loop.coast), and the three logic clocks toggle in the
+        simulator at the phases they had, at a period rounded to the femtosecond. Lock and
+        alarm are watched through it, and any change of the logic's controls fails the case.
+        """
+        expect(not self.writes and self.driving is None, "coast with a register write pending")
+        cpu = process_time()
+        await self.run(1e-9)
+        cycles = round(duration * model.REFERENCE_HZ / 4)
+        quarter = round(1e15 / model.REFERENCE_HZ)
+        start = self.loop.time
+        first = {}
+        for name, half in HALF_PERIODS.items():
+            last, level = self.last_edge[name]
+            step = half / model.REFERENCE_HZ
+            count = math.floor((start - last) / step) + 1
+            first[name] = (last + count * step, level ^ (count % 2))
+        controls = {name: self.seen[name] for name in CONTROLS}
+
+        changes = []
+
+        async def watch(name):
+            signal = getattr(self.dut, name)
+            while True:
+                await ValueChange(signal)
+                changes.append(((get_sim_time("fs") - self.base) * 1e-15, name, int(signal.value)))
+
+        watchers = [cocotb.start_soon(watch(name)) for name in ("lock", "alarm")]
+        clocks = []
+        for name, (time, level) in sorted(first.items(), key=lambda item: item[1][0]):
+            target = self.base + round(time * 1e15)
+            if target > self.now:
+                await Timer(target - self.now, "fs")
+                self.now = target
+            clock = Clock(getattr(self.dut, name), 2 * HALF_PERIODS[name] * quarter, "fs", impl="gpi")
+            clock.start(start_high=bool(level))
+            clocks.append(clock)
+        end = self.base + round(start * 1e15) + cycles * 4 * quarter
+        await Timer(end - self.now, "fs")
+        for clock in clocks:
+            clock.stop()
+        for watcher in watchers:
+            watcher.cancel()
+        self.now = end
+
+        shift = self.loop.coast(cycles)
+        self.base = end - round((start + shift) * 1e15)
+        for time, name, value in changes:
+            self.history[name].append((time, value))
+            self.note(name, value)
+        self.note("model", f"coasted {cycles} clk_log cycles")
+        await self.run(1e-9)
+        moved = {name: self.seen[name] for name in CONTROLS if self.seen[name] != controls[name]}
+        expect(not changes and not moved, f"the logic moved while the loop coasted: {changes[:4]} {moved}")
+        return {"cycles": cycles, "cpu_s": round(process_time() - cpu, 2)}
 
     async def settle_writes(self):
         await self.run(2e-6, lambda: not self.writes and self.driving is None)
@@ -516,3 +601,201 @@ async def rate_written_during_change(dut, holder):
         await bench.run(2e-6)
         check_switch(bench, start, (rate, first, last), f"rate {rate} to {first}, {last} written in step {step}")
         rate = last
+
+
+# RELOCK, PUMP WINDOW AND SEARCH CREDIT
+
+def high_time(bench, name, start, end):
+    """Seconds that an output was high between start and end."""
+    level = 0
+    for time, value in bench.history[name]:
+        if time > start:
+            break
+        level = value
+    total, since = 0.0, start if level else None
+    for time, value in bench.history[name]:
+        if not start < time < end:
+            continue
+        if value and since is None:
+            since = time
+        elif not value and since is not None:
+            total, since = total + time - since, None
+    if since is not None:
+        total += end - since
+    return total
+
+
+async def hold_lock(bench, duration, label):
+    held_from = bench.loop.time
+    await bench.run(duration)
+    expect(bench.seen.get("lock") == 1 and not bench.falls("lock", held_from), f"{label}: lock did not hold")
+
+
+async def drift_beyond_clipped_edge(dut, holder, beyond_hz):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    bench.loop.set(offset_hz=TARGET - 30e6 - fit.frequency(0, fit.vmid))
+    await bench.cold_start(COLD_LIMIT + 20e-6)
+    expect(bench.seen["band"] == 0, f"search chose band {bench.seen['band']}, not the top band")
+    await bench.run(5e-6)
+
+    # The band's top meets the target at edge. The drift slows 1 MHz before it, so the
+    # loop is still on the curve there, and stops beyond_hz past it.
+    edge = TARGET - fit.frequency(0, fit.vctrl_high)
+    bench.loop.set(drift=(edge + 1e6, 2.5e6 / 1e-6))
+    await bench.run(abs(edge + 1e6 - bench.loop.offset_hz) / 2.5e12 + 1e-6)
+    crossed = bench.loop.time + 1e6 / EDGE_DRIFT
+    bench.loop.set(drift=(edge - beyond_hz, EDGE_DRIFT))
+    bench.note("model", f"oscillator drifting to {beyond_hz / 1e6:.0f} MHz beyond band 0")
+    figures = holder["figures"] = {"edge_crossed_us": round(crossed * 1e6, 2)}
+
+    def ended():
+        relocked = bench.seen.get("lock") == 1 and bench.seen["band"] != 0 and bench.loop.time > crossed
+        return bench.status >> 3 & 1 or relocked
+
+    finished = await bench.run(RELOCK_LIMIT, ended)
+    searches = [time for time in bench.searches if time > crossed]
+    out_of_reach = searches[0] if searches else bench.loop.time
+    figures.update(lock_high_beyond_us=round(high_time(bench, "lock", crossed, out_of_reach) * 1e6, 2),
+                   searches_us=[round(time * 1e6, 2) for time in searches], band=bench.seen["band"],
+                   cal_fail=bool(bench.status >> 3 & 1), ended_us=round(bench.loop.time * 1e6, 2))
+    expect(finished, f"neither cal_fail nor a relock on a new band within {RELOCK_LIMIT * 1e6:.0f} us")
+    expect(figures["lock_high_beyond_us"] <= ACQUIRE_WINDOW * 1e6,
+           f"lock high for {figures['lock_high_beyond_us']} us beyond the band's reach")
+    if figures["cal_fail"]:
+        await bench.run(5e-6)
+        expect(bench.seen.get("lock") == 0, "lock high after cal_fail")
+    else:
+        await hold_lock(bench, 10e-6, f"band {bench.seen['band']}")
+    return figures
+
+
+@case
+async def drift_2mhz_beyond_clipped_edge(dut, holder):
+    return await drift_beyond_clipped_edge(dut, holder, 2e6)
+
+
+@case
+async def drift_5mhz_beyond_clipped_edge(dut, holder):
+    return await drift_beyond_clipped_edge(dut, holder, 5e6)
+
+
+@case
+async def unclipped_drift_past_window(dut, holder):
+    typical = main_fit()
+    fit = dataclasses.replace(typical, vctrl_low=0.1, vctrl_high=round(typical.vdd - 0.1, 10))
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    band = bench.seen["band"]
+    await bench.run(5e-6)
+
+    # The curve goes on tuning past the window, so the count holds while vctrl leaves it.
+    goal = model.WINDOW_MARGIN - 0.02
+    start = bench.loop.time
+    bench.loop.set(drift=(TARGET - fit.frequency(band, goal), 2.5e6 / 1e-6))
+    bench.note("model", f"lock point drifting to {goal:.2f} V")
+    relocked = await bench.run(200e-6, lambda: bench.seen.get("lock") == 1 and bench.seen["band"] != band
+                               or bench.status >> 3 & 1)
+    vwin_low = bench.falls("vwin", start)
+    lock_low = bench.falls("lock", start)
+    figures = holder["figures"] = {
+        "first_band": band, "band": bench.seen["band"], "cal_fail": bool(bench.status >> 3 & 1),
+        "vwin_low_us": round(vwin_low[0] * 1e6, 2) if vwin_low else None,
+        "lock_low_us": round(lock_low[0] * 1e6, 2) if lock_low else None,
+        "searches_us": [round(time * 1e6, 2) for time in bench.searches if time > start],
+        "relock_us": round(bench.loop.time * 1e6, 2)}
+    expect(relocked and not figures["cal_fail"], "no relock on a new band")
+    expect(figures["searches_us"], "relocked without a search")
+    await hold_lock(bench, 10e-6, f"band {bench.seen['band']}")
+    return figures
+
+
+@case
+async def four_reference_dropouts(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    band = bench.seen["band"]
+    first = bench.loop.time
+    relocks = []
+    for dropout in range(4):
+        await bench.run(5e-6)
+        bench.loop.set(reference_hz=None)
+        bench.note("model", f"reference stopped ({dropout + 1})")
+        await bench.run(2e-6)
+        expect(bench.seen.get("lock") == 0, f"lock high with the reference stopped ({dropout + 1})")
+        bench.loop.set(reference_hz=model.REFERENCE_HZ)
+        back = bench.loop.time
+        relocked = await bench.run(40e-6, lambda: bench.seen.get("lock") == 1)
+        expect(relocked, f"no lock after return {dropout + 1}")
+        relocks.append(round((bench.loop.time - back) * 1e6, 2))
+    await hold_lock(bench, 10e-6, "after the fourth return")
+    figures = holder["figures"] = {"relock_us": relocks, "span_us": round((bench.loop.time - first) * 1e6, 1),
+                                   "searches": len(bench.searches), "band": bench.seen["band"],
+                                   "credit": bench.internal("search_credit"),
+                                   "relock_pending": bench.internal("relock_pending")}
+    expect(bench.loop.time - first < CREDIT_CYCLES * 4 / model.REFERENCE_HZ, "the dropouts took longer than the credit")
+    expect(not bench.status >> 3 & 1, "cal_fail after a dropout")
+    expect(bench.searches == [] and bench.seen["band"] == band, "a dropout started a search")
+    expect(figures["credit"] == 1 and figures["relock_pending"] == 0, "a dropout counted as a lost relock")
+    return figures
+
+
+async def ramp(bench, coefficients, label):
+    """Move the band curves over RAMP_S and wait for the loop to end locked."""
+    start = bench.loop.time
+    bench.loop.set(ramp=(coefficients, RAMP_S))
+    bench.note("model", f"bands ramping {label}")
+    await bench.run(RAMP_S, lambda: bench.status >> 3 & 1)
+    ended = bench.loop.time
+    if not bench.status >> 3 & 1:
+        await bench.run(80e-6, lambda: bench.status >> 3 & 1 or bench.seen.get("lock") == 1)
+    lock_high = high_time(bench, "lock", start, bench.loop.time)
+    figures = {"searches_us": [round(time * 1e6, 2) for time in bench.searches if time > start],
+               "lock_low_us": round((bench.loop.time - start - lock_high) * 1e6, 2), "band": bench.seen["band"], "cal_fail": bool(bench.status >> 3 & 1),
+               "locked_after_ramp_us": round((bench.loop.time - ended) * 1e6, 2),
+               "credit_after": bench.internal("search_credit")}
+    expect(not figures["cal_fail"], f"ramp {label}: cal_fail")
+    expect(bench.seen.get("lock") == 1, f"ramp {label}: no lock within 80 us of its end")
+    await hold_lock(bench, 10e-6, f"ramp {label}")
+    return figures
+
+
+@case
+async def band_ramp_and_second_drift(dut, holder):
+    fit, slow = fast_fit(), low_supply_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    figures = holder["figures"] = {"fit": fit.source, "slow": slow.source, "first_band": bench.seen["band"]}
+    await bench.run(5e-6)
+    figures["to_slow"] = await ramp(bench, slow.band_coefficients, "to the slow fit")
+    figures["coast"] = await bench.coast(GAP_S)
+    figures["credit_after_gap"] = bench.internal("search_credit")
+    figures["back_to_fast"] = await ramp(bench, fit.band_coefficients, "back to the fast fit")
+    expect(figures["to_slow"]["searches_us"] and figures["back_to_fast"]["searches_us"],
+           "a ramp ended locked without a search")
+    return figures
+
+
+async def target_on_slow_fit(dut, holder, target_hz):
+    fit = low_supply_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    bench.loop.set(offset_hz=TARGET - target_hz)
+    figures = holder["figures"] = {"fit": fit.source, "target_ghz": target_hz / 1e9}
+    try:
+        figures["lock_s"] = await bench.cold_start()
+    finally:
+        figures.update(band=bench.seen.get("band"), vctrl=bench.loop.vctrl, cal_fail=bool(bench.status >> 3 & 1),
+                       band_at_vmid_mhz=round(fit.frequency(bench.seen.get("band", 8), fit.vmid) / 1e6, 1))
+    await hold_lock(bench, 10e-6, f"{target_hz / 1e9:.2f} GHz")
+    return figures
+
+
+@case
+async def target_4900mhz_slow(dut, holder):
+    return await target_on_slow_fit(dut, holder, 4.90e9)
+
+
+@case
+async def target_5050mhz_slow(dut, holder):
+    return await target_on_slow_fit(dut, holder, 5.05e9)

@@ -17,6 +17,7 @@ module reset_tb;
 
   // DUT
   logic       rst_n     = 1'b0;
+  logic       vwin      = 1'b0;
   logic [2:0] cfg_addr  = 3'd0;
   logic [7:0] cfg_wdata = 8'd0;
   logic       cfg_we    = 1'b0;
@@ -56,6 +57,7 @@ module reset_tb;
 
     // after release, every address read in turn
     rst_n = 1'b1;
+    #40000 vwin = 1'b1;
     for (int cycle = 0; cycle < 400; cycle++) begin
       @(negedge clk_log);
       cfg_addr = 3'(cycle);
