@@ -447,6 +447,9 @@ The cocotb bench around the model holds the cases of the rules above:
   is 20 mV beyond the lower threshold, which must search again and relock;
 * four reference dropouts of 2 us within 1.7 ms, each followed by a relock with no
   search, no cal_fail and the credit kept;
+* vwin driven low in lock for 3 cycles, which must not drop lock, and for 4, which
+  must, then 2 ms of lock (coasted) after which the pending relock is dropped, so
+  the next loss relocks with no search and the loss after it searches once;
 * the bands ramping from the fast fit's curves to the slow fit's over 200 us, then
   2 ms of lock (coasted) and a ramp back, each ending locked after a search, so the
   second search needs the credit that the lock gave back;

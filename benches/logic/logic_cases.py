@@ -23,14 +23,15 @@ CONTROLS = ("bias_en", "vco_fast", "vco_en", "hold", "cp_en", "bypass", "band", 
 WATCHED = CONTROLS + ("lock", "alarm", "seg_en", "obias")
 COLD_LIMIT = 40e-6
 START_CYCLES = 16
-RELOCK_LIMIT = 600e-6      # three slow slips of 85 us, a search and the relocks between them
+RELOCK_LIMIT = 600e-6          # three slow slips of 85 us, a search and the relocks between them
 ACQUIRE_WINDOW = (32 + 1024) * 4 / model.REFERENCE_HZ
 CREDIT_CYCLES = 2 ** 16
 SEARCH_STATE = 3
 RAMP_S = 200e-6
-EDGE_DRIFT = 0.1e6 / 1e-6  # Hz/s past a band's edge
-GAP_S = 2e-3               # longer than the 2^16 cycles of lock that return the search credit
-HALF_PERIODS = {"clk_log": 2, "clk_fbc": 2, "fb2": 1}   # reference periods between edges in lock
+GAP_S = 2e-3                   # longer than the 2^16 cycles of lock that return the search credit
+APPROACH_DRIFT = 2.5e6 / 1e-6  # Hz/s
+EDGE_DRIFT = 0.1e6 / 1e-6      # Hz/s past a band's edge
+HALF_PERIODS = {"clk_log": 2, "clk_fbc": 2, "fb2": 1}  # reference periods between edges in lock
 
 # clk_log delays that step the write across an eighth of each tap's period
 WRITE_PHASES = [index * (model.RATE_PERIOD[2] + model.RATE_PERIOD[0]) / 8 for index in range(8)]
@@ -125,6 +126,23 @@ class Bench:
 
     def internal(self, name):
         return int(getattr(self.dut.u_sequencer, name).value)
+
+    async def read_register(self, address):
+        """Read one register between clock edges; STATUS is read again from the next idle edges."""
+        expect(not self.writes and self.driving is None, "register read with a write pending")
+        if self.read_only:
+            await self.run(1e-9)
+        self.dut.cfg_addr.value = address
+        await ReadOnly()
+        self.read_only = True
+        self.idle_edges = 0
+        value = self.dut.cfg_rdata.value
+        expect(value.is_resolvable, f"register {address} reads {value}")
+        return int(value)
+
+    async def loop_register(self):
+        value = await self.read_register(LOOP)
+        return {"vwin": value & 1, "credit": value >> 1 & 1, "relock_pending": value >> 2 & 1}
 
     def write(self, address, data):
         self.writes.append((address, data))
@@ -642,8 +660,8 @@ async def drift_beyond_clipped_edge(dut, holder, beyond_hz):
     # The band's top meets the target at edge. The drift slows 1 MHz before it, so the
     # loop is still on the curve there, and stops beyond_hz past it.
     edge = TARGET - fit.frequency(0, fit.vctrl_high)
-    bench.loop.set(drift=(edge + 1e6, 2.5e6 / 1e-6))
-    await bench.run(abs(edge + 1e6 - bench.loop.offset_hz) / 2.5e12 + 1e-6)
+    bench.loop.set(drift=(edge + 1e6, APPROACH_DRIFT))
+    await bench.run(abs(edge + 1e6 - bench.loop.offset_hz) / APPROACH_DRIFT + 1e-6)
     crossed = bench.loop.time + 1e6 / EDGE_DRIFT
     bench.loop.set(drift=(edge - beyond_hz, EDGE_DRIFT))
     bench.note("model", f"oscillator drifting to {beyond_hz / 1e6:.0f} MHz beyond band 0")
@@ -692,7 +710,7 @@ async def unclipped_drift_past_window(dut, holder):
     # The curve goes on tuning past the window, so the count holds while vctrl leaves it.
     goal = model.WINDOW_MARGIN - 0.02
     start = bench.loop.time
-    bench.loop.set(drift=(TARGET - fit.frequency(band, goal), 2.5e6 / 1e-6))
+    bench.loop.set(drift=(TARGET - fit.frequency(band, goal), APPROACH_DRIFT))
     bench.note("model", f"lock point drifting to {goal:.2f} V")
     relocked = await bench.run(200e-6, lambda: bench.seen.get("lock") == 1 and bench.seen["band"] != band
                                or bench.status >> 3 & 1)
@@ -707,6 +725,9 @@ async def unclipped_drift_past_window(dut, holder):
     expect(relocked and not figures["cal_fail"], "no relock on a new band")
     expect(figures["searches_us"], "relocked without a search")
     await hold_lock(bench, 10e-6, f"band {bench.seen['band']}")
+    figures["loop_register"] = await bench.loop_register()
+    expect(figures["loop_register"] == {"vwin": 1, "credit": 0, "relock_pending": 0},
+           f"LOOP reads {figures['loop_register']} after the search")
     return figures
 
 
@@ -732,8 +753,7 @@ async def four_reference_dropouts(dut, holder):
     await hold_lock(bench, 10e-6, "after the fourth return")
     figures = holder["figures"] = {"relock_us": relocks, "span_us": round((bench.loop.time - first) * 1e6, 1),
                                    "searches": len(bench.searches), "band": bench.seen["band"],
-                                   "credit": bench.internal("search_credit"),
-                                   "relock_pending": bench.internal("relock_pending")}
+                                   **await bench.loop_register()}
     expect(bench.loop.time - first < CREDIT_CYCLES * 4 / model.REFERENCE_HZ, "the dropouts took longer than the credit")
     expect(not bench.status >> 3 & 1, "cal_fail after a dropout")
     expect(bench.searches == [] and bench.seen["band"] == band, "a dropout started a search")
@@ -741,7 +761,61 @@ async def four_reference_dropouts(dut, holder):
     return figures
 
 
-async def ramp(bench, coefficients, label):
+async def window_dip(bench, cycles):
+    """Hold the logic's vwin low for whole clk_log cycles, as a comparator would over a dip of vctrl."""
+    if bench.read_only:
+        await bench.run(1e-9)
+    bench.dut.vwin.value = 0
+    bench.note("case", f"vwin low for {cycles} cycles")
+    await bench.run(cycles * 4 / model.REFERENCE_HZ)
+    bench.dut.vwin.value = 1
+
+
+@case
+async def vwin_filter_and_relock_expiry(dut, holder):
+    fit = main_fit()
+    bench = holder["bench"] = Bench(dut, fit)
+    await bench.cold_start()
+    band = bench.seen["band"]
+    figures = holder["figures"] = {}
+    await bench.run(5e-6)
+
+    # Three cycles low are filtered, four are a loss.
+    start = bench.loop.time
+    await window_dip(bench, 3)
+    await bench.run(5e-6)
+    expect(not bench.falls("lock", start) and not bench.ever("alarm", start), "lock lost on 3 cycles of vwin low")
+    start = bench.loop.time
+    await window_dip(bench, 4)
+    lost = await bench.run(1e-6, lambda: bench.seen.get("lock") == 0)
+    expect(lost and bench.seen.get("alarm") == 1, "no loss of lock on 4 cycles of vwin low")
+    figures["lock_low_after_ns"] = round((bench.falls("lock", start)[0] - start) * 1e9, 1)
+    expect(await bench.run(40e-6, lambda: bench.seen.get("lock") == 1), "no relock after the first loss")
+    figures["after_first_loss"] = await bench.loop_register()
+    expect(figures["after_first_loss"]["relock_pending"] == 1, "the loss left no relock pending")
+
+    # After 2 ms of lock the pending relock is dropped and a loss counts as the first again.
+    figures["coast"] = await bench.coast(GAP_S)
+    figures["after_gap"] = await bench.loop_register()
+    expect(figures["after_gap"]["relock_pending"] == 0, "the relock was still pending after 2 ms of lock")
+    dipped = bench.loop.time
+    await window_dip(bench, 4)
+    relocked = await bench.run(40e-6, lambda: bench.seen.get("lock") == 1 and bench.falls("lock", dipped))
+    expect(relocked, "no loss and relock on the dip that followed the gap")
+    expect(not bench.searches, "the loss after the gap started a search")
+
+    # A second loss within 2^16 cycles is a failed relock, and the credit pays for a search.
+    await bench.run(5e-6)
+    await window_dip(bench, 4)
+    relocked = await bench.run(80e-6, lambda: bench.searches and bench.seen.get("lock") == 1)
+    figures.update(searches=len(bench.searches), band=bench.seen["band"], after_second_loss=await bench.loop_register())
+    expect(relocked and len(bench.searches) == 1, "the second loss in a row did not search again")
+    expect(figures["after_second_loss"]["credit"] == 0 and not bench.status >> 3 & 1, "credit left or cal_fail")
+    expect(bench.seen["band"] == band, f"the search moved the band from {band} to {bench.seen['band']}")
+    return figures
+
+
+async def ramp(bench, coefficients, label, figures):
     """Move the band curves over RAMP_S and wait for the loop to end locked."""
     start = bench.loop.time
     bench.loop.set(ramp=(coefficients, RAMP_S))
@@ -751,14 +825,15 @@ async def ramp(bench, coefficients, label):
     if not bench.status >> 3 & 1:
         await bench.run(80e-6, lambda: bench.status >> 3 & 1 or bench.seen.get("lock") == 1)
     lock_high = high_time(bench, "lock", start, bench.loop.time)
-    figures = {"searches_us": [round(time * 1e6, 2) for time in bench.searches if time > start],
-               "lock_low_us": round((bench.loop.time - start - lock_high) * 1e6, 2), "band": bench.seen["band"], "cal_fail": bool(bench.status >> 3 & 1),
-               "locked_after_ramp_us": round((bench.loop.time - ended) * 1e6, 2),
-               "credit_after": bench.internal("search_credit")}
+    figures.update(searches_us=[round(time * 1e6, 2) for time in bench.searches if time > start],
+                   lock_low_us=round((bench.loop.time - start - lock_high) * 1e6, 2), band=bench.seen["band"],
+                   cal_fail=bool(bench.status >> 3 & 1), locked_after_ramp_us=round((bench.loop.time - ended) * 1e6, 2))
     expect(not figures["cal_fail"], f"ramp {label}: cal_fail")
     expect(bench.seen.get("lock") == 1, f"ramp {label}: no lock within 80 us of its end")
     await hold_lock(bench, 10e-6, f"ramp {label}")
-    return figures
+    figures["credit_after"] = (await bench.loop_register())["credit"]
+    expect(figures["credit_after"] == int(not figures["searches_us"]), f"ramp {label}: credit reads "
+           f"{figures['credit_after']} after {len(figures['searches_us'])} search(es)")
 
 
 @case
@@ -768,10 +843,13 @@ async def band_ramp_and_second_drift(dut, holder):
     await bench.cold_start()
     figures = holder["figures"] = {"fit": fit.source, "slow": slow.source, "first_band": bench.seen["band"]}
     await bench.run(5e-6)
-    figures["to_slow"] = await ramp(bench, slow.band_coefficients, "to the slow fit")
+    figures["to_slow"] = {}
+    await ramp(bench, slow.band_coefficients, "to the slow fit", figures["to_slow"])
     figures["coast"] = await bench.coast(GAP_S)
-    figures["credit_after_gap"] = bench.internal("search_credit")
-    figures["back_to_fast"] = await ramp(bench, fit.band_coefficients, "back to the fast fit")
+    figures["credit_after_gap"] = (await bench.loop_register())["credit"]
+    expect(figures["credit_after_gap"] == 1, "the search credit did not come back in 2 ms of lock")
+    figures["back_to_fast"] = {}
+    await ramp(bench, fit.band_coefficients, "back to the fast fit", figures["back_to_fast"])
     expect(figures["to_slow"]["searches_us"] and figures["back_to_fast"]["searches_us"],
            "a ramp ended locked without a search")
     return figures
