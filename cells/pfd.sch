@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -380 390 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -380 360 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 160 0 0 {name=Mfbselpa1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 130 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} -220 160 0 0 {name=l10 lab=fb}
+C {devices/lab_pin.sym} -220 160 0 0 {name=l10 lab=fb_buf}
 C {devices/lab_pin.sym} -180 190 0 1 {name=l11 lab=fbsel_m}
 C {devices/lab_pin.sym} -180 160 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 160 0 0 {name=Mfbselpa2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -100 190 0 1 {name=l15 lab=fbsel_m}
 C {devices/lab_pin.sym} -100 160 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 240 0 0 {name=Mfbselpb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 210 0 1 {name=l17 lab=fbsel_m}
-C {devices/lab_pin.sym} -220 240 0 0 {name=l18 lab=ext_clk}
+C {devices/lab_pin.sym} -220 240 0 0 {name=l18 lab=ext_buf}
 C {devices/lab_pin.sym} -180 270 0 1 {name=l19 lab=fbselb}
 C {devices/lab_pin.sym} -180 240 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 240 0 0 {name=Mfbselpb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -100 270 0 1 {name=l23 lab=fbselb}
 C {devices/lab_pin.sym} -100 240 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 360 0 0 {name=Mfbselna1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 330 0 1 {name=l25 lab=fbselb}
-C {devices/lab_pin.sym} -220 360 0 0 {name=l26 lab=fb}
+C {devices/lab_pin.sym} -220 360 0 0 {name=l26 lab=fb_buf}
 C {devices/lab_pin.sym} -180 390 0 1 {name=l27 lab=fbsel_sa}
 C {devices/lab_pin.sym} -180 360 0 1 {name=l28 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 440 0 0 {name=Mfbselna2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} -180 470 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} -180 440 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 360 0 0 {name=Mfbselnb1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -100 330 0 1 {name=l33 lab=fbselb}
-C {devices/lab_pin.sym} -140 360 0 0 {name=l34 lab=ext_clk}
+C {devices/lab_pin.sym} -140 360 0 0 {name=l34 lab=ext_buf}
 C {devices/lab_pin.sym} -100 390 0 1 {name=l35 lab=fbsel_sb}
 C {devices/lab_pin.sym} -100 360 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 440 0 0 {name=Mfbselnb2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 20 360 0 1 {name=l48 lab=vss}
 T {fb when bypass low} -200 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -440 0 0 {name=Mrefselpa1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -470 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} -220 -440 0 0 {name=l50 lab=ref}
+C {devices/lab_pin.sym} -220 -440 0 0 {name=l50 lab=ref_buf}
 C {devices/lab_pin.sym} -180 -410 0 1 {name=l51 lab=refsel_m}
 C {devices/lab_pin.sym} -180 -440 0 1 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -440 0 0 {name=Mrefselpa2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} -100 -330 0 1 {name=l63 lab=refselb}
 C {devices/lab_pin.sym} -100 -360 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -240 0 0 {name=Mrefselna1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -270 0 1 {name=l65 lab=refselb}
-C {devices/lab_pin.sym} -220 -240 0 0 {name=l66 lab=ref}
+C {devices/lab_pin.sym} -220 -240 0 0 {name=l66 lab=ref_buf}
 C {devices/lab_pin.sym} -180 -210 0 1 {name=l67 lab=refsel_sa}
 C {devices/lab_pin.sym} -180 -240 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -160 0 0 {name=Mrefselna2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -489,3 +489,67 @@ C {devices/lab_pin.sym} 1470 490 0 1 {name=l373 lab=dn_c}
 C {devices/lab_pin.sym} 1470 460 0 1 {name=l374 lab=vdd}
 T {pass gate matches the second inverter} 1200 -600 0 0 0.2 0.2 {}
 T {balanced drivers, so each pair crosses at mid-rail on the same edge: the pump steers at fixed nodes} 1200 -640 0 0 0.2 0.2 {}
+T {INPUT BUFFERS} -1240 -460 0 0 0.3 0.3 {}
+T {first stage 7 um of gate, as the tspc_div2 clock input that sits on each pin} -1240 -430 0 0 0.15 0.15 {}
+T {NMOS-heavy first stage: only rising edges clock the flip-flops, and its low threshold cancels most of the extra lag of a slow edge} -1240 -410 0 0 0.15 0.15 {}
+T {same buffer on ext_clk, so bypass measures through the same path} -1240 -390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -320 0 0 {name=Mrefinp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1180 -350 0 1 {name=l375 lab=vdd}
+C {devices/lab_pin.sym} -1220 -320 0 0 {name=l376 lab=ref}
+C {devices/lab_pin.sym} -1180 -290 0 1 {name=l377 lab=ref_inv}
+C {devices/lab_pin.sym} -1180 -320 0 1 {name=l378 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -200 0 0 {name=Mrefinn l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1180 -230 0 1 {name=l379 lab=ref_inv}
+C {devices/lab_pin.sym} -1220 -200 0 0 {name=l380 lab=ref}
+C {devices/lab_pin.sym} -1180 -170 0 1 {name=l381 lab=vss}
+C {devices/lab_pin.sym} -1180 -200 0 1 {name=l382 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1050 -320 0 0 {name=Mrefbufp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1030 -350 0 1 {name=l383 lab=vdd}
+C {devices/lab_pin.sym} -1070 -320 0 0 {name=l384 lab=ref_inv}
+C {devices/lab_pin.sym} -1030 -290 0 1 {name=l385 lab=ref_buf}
+C {devices/lab_pin.sym} -1030 -320 0 1 {name=l386 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 -200 0 0 {name=Mrefbufn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1030 -230 0 1 {name=l387 lab=ref_buf}
+C {devices/lab_pin.sym} -1070 -200 0 0 {name=l388 lab=ref_inv}
+C {devices/lab_pin.sym} -1030 -170 0 1 {name=l389 lab=vss}
+C {devices/lab_pin.sym} -1030 -200 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -20 0 0 {name=Mfbinp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1180 -50 0 1 {name=l391 lab=vdd}
+C {devices/lab_pin.sym} -1220 -20 0 0 {name=l392 lab=fb}
+C {devices/lab_pin.sym} -1180 10 0 1 {name=l393 lab=fb_inv}
+C {devices/lab_pin.sym} -1180 -20 0 1 {name=l394 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 100 0 0 {name=Mfbinn l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1180 70 0 1 {name=l395 lab=fb_inv}
+C {devices/lab_pin.sym} -1220 100 0 0 {name=l396 lab=fb}
+C {devices/lab_pin.sym} -1180 130 0 1 {name=l397 lab=vss}
+C {devices/lab_pin.sym} -1180 100 0 1 {name=l398 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1050 -20 0 0 {name=Mfbbufp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1030 -50 0 1 {name=l399 lab=vdd}
+C {devices/lab_pin.sym} -1070 -20 0 0 {name=l400 lab=fb_inv}
+C {devices/lab_pin.sym} -1030 10 0 1 {name=l401 lab=fb_buf}
+C {devices/lab_pin.sym} -1030 -20 0 1 {name=l402 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 100 0 0 {name=Mfbbufn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1030 70 0 1 {name=l403 lab=fb_buf}
+C {devices/lab_pin.sym} -1070 100 0 0 {name=l404 lab=fb_inv}
+C {devices/lab_pin.sym} -1030 130 0 1 {name=l405 lab=vss}
+C {devices/lab_pin.sym} -1030 100 0 1 {name=l406 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1200 280 0 0 {name=Mextinp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1180 250 0 1 {name=l407 lab=vdd}
+C {devices/lab_pin.sym} -1220 280 0 0 {name=l408 lab=ext_clk}
+C {devices/lab_pin.sym} -1180 310 0 1 {name=l409 lab=ext_inv}
+C {devices/lab_pin.sym} -1180 280 0 1 {name=l410 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1200 400 0 0 {name=Mextinn l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1180 370 0 1 {name=l411 lab=ext_inv}
+C {devices/lab_pin.sym} -1220 400 0 0 {name=l412 lab=ext_clk}
+C {devices/lab_pin.sym} -1180 430 0 1 {name=l413 lab=vss}
+C {devices/lab_pin.sym} -1180 400 0 1 {name=l414 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1050 280 0 0 {name=Mextbufp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1030 250 0 1 {name=l415 lab=vdd}
+C {devices/lab_pin.sym} -1070 280 0 0 {name=l416 lab=ext_inv}
+C {devices/lab_pin.sym} -1030 310 0 1 {name=l417 lab=ext_buf}
+C {devices/lab_pin.sym} -1030 280 0 1 {name=l418 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1050 400 0 0 {name=Mextbufn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1030 370 0 1 {name=l419 lab=ext_buf}
+C {devices/lab_pin.sym} -1070 400 0 0 {name=l420 lab=ext_inv}
+C {devices/lab_pin.sym} -1030 430 0 1 {name=l421 lab=vss}
+C {devices/lab_pin.sym} -1030 400 0 1 {name=l422 lab=vss}
