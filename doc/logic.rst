@@ -204,8 +204,9 @@ every 62 cycles, restarts its count within 125 cycles and fails at 8 quarters af
 about 500 cycles. A slower slip drives vctrl to a rail, so vwin keeps it out of lock
 instead.
 
-The vctrl overshoot of acquisition crosses a threshold for a few ns per reference
-cycle at most, and it ends within the 32-cycle wait, so it never restarts the count.
+In the model the vctrl overshoot of acquisition crosses a threshold for a few ns per
+reference cycle at most, and only within the 32-cycle wait, so it never restarts the
+count.
 
 Loss of lock and alarm
 ----------------------
@@ -256,7 +257,7 @@ loss, a search, a restart and OFF. It stops while the part is out of LOCKED and
 saturates at its end. Only a restart or a new enable gives back a credit sooner.
 
 A band whose curve ends at the edge of the window and a target a few MHz beyond it
-lose lock about 1 us after the loop reaches the edge, when vctrl crosses the
+lose lock within a few us of the loop reaching the edge, when vctrl crosses the
 threshold. The relock's ACQUIRE then ends with vwin low and uses the credit. A loop
 that has drifted in lock past a threshold on a curve that still tunes keeps its
 count, and vwin alone takes it to the search. A part that drifts once in a while
@@ -462,3 +463,61 @@ fast corner throughout.
 
 The logic fault (``tests/cases/faults/fault_logic.patch``) removes the slip-growth
 restart from the lock rule, and the 20 MHz case must then fail.
+
+Results of the relock cases
+---------------------------
+
+Figures from ``benches/logic_bench.py`` on commit e82fed7, run in a clean copy of the
+tree (logic around the model, on the case fits of commit 10fed42, which were fitted on
+the schematic netlists). Every one of the 26 cases passed, in 161 s of CPU for the
+bench. The last column is the same case on the sequencer as it was before commit
+ec4bf0d (no vwin and no credit), with the rest of the tree as on e82fed7. The LOOP
+register reads 0 there, so its checks were left out of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+     - CPU
+     - Previous sequencer
+   * - drift 2 MHz beyond band 0's clipped top
+     - lock high 2.4 us after the edge (limit 27.2 us), search at 105.8 us, CHECK
+       fails, cal_fail at 129.9 us
+     - 10.0 s
+     - lock high 260 us
+   * - drift 5 MHz beyond
+     - the same figures, because lock falls before the drift reaches 2 MHz beyond
+     - 9.6 s
+     - lock high 122 us
+   * - unclipped curve drifting to a lock point at 0.26 V
+     - vwin low at 70.2 us, lock low at 70.4 us, search at 97.5 us, relock on band 13
+       (from 8) at 127.4 us, credit used
+     - 8.2 s
+     - stayed locked at 0.26 V with no search
+   * - four reference dropouts of 2 us
+     - relock 5.9 to 6.0 us after each return, no search, credit kept, no relock
+       pending, 61.8 us in all
+     - 7.0 s
+     - the same relocks, no search
+   * - vwin low for 3, then 4 cycles, 2 ms of lock, then two more dips
+     - no loss on 3, lock low 134 ns after the start of 4, relock pending cleared
+       after the gap, a relock with no search, then one search back to band 8
+     - 6.9 s
+     - no loss on 4 cycles
+   * - bands ramping fast to slow, 2 ms, and back
+     - one search on each ramp (band 3 to 10 and back to 3), lock low 51.6 us on
+       each, credit back after the gap, the 2 ms coast in 2.3 s
+     - 51.0 s
+     - cal_fail on the ramp back, with no search
+   * - 4.90 GHz on the slow fit
+     - lock at 31.9 us in band 15 (4919.9 MHz at vmid), vctrl 0.503 V
+     - 2.4 s
+     - not run
+   * - 5.05 GHz on the slow fit
+     - lock at 31.9 us in band 9, vctrl 0.572 V
+     - 2.2 s
+     - not run
+
+The fault patch applied to a copy of commit e82fed7 made the 20 MHz case fail and
+left the other 25 passing (159 s).

@@ -133,15 +133,17 @@ Pump window and long runs
 
 The model gives the logic vwin as the pump's window comparator would. vwin is 1 while
 vctrl lies between 0.28 V and vdd - 0.28 V (``ambrate.model.vwin``, with vdd from the
-fit), and 0 until the bias has started. The comparator has no offset, hysteresis or
-delay in the model. vctrl is the node on C2, so the pump's pulses move it and vwin can
-drop for a fraction of a ns each reference cycle near a threshold, as the comparator on
-the chip would see it. The model checks the window at the end of every step (at most
-0.2 ns apart while the pump runs) and hands each change to the harness as an event,
-which drives the logic's vwin input at that time. Tuning curves stay clipped at the
-fit's ``vctrl_low`` and ``vctrl_high`` (0.3 V and vdd - 0.3 V), so a loop pushed past
-them loses frequency control before vwin falls. A case that needs a curve that goes on
-tuning past the window widens the two limits of its fit.
+fit), and 0 until the bias has started. The comparator is taken as instant, with no
+offset or hysteresis. vctrl is the node on C2, which the pump's pulses move, so near a
+threshold vwin can drop for a fraction of a ns in each reference cycle. The model
+checks the window at the end of every step (at most 0.2 ns apart while the pump runs)
+and hands each change to the harness as an event, which drives the logic's vwin input
+at that time.
+
+Tuning curves stay clipped at the fit's ``vctrl_low`` and ``vctrl_high`` (0.3 V and
+vdd - 0.3 V), so a loop pushed past them loses frequency control before vwin falls. A
+case that needs a curve that goes on tuning past the window widens the two limits of
+its fit.
 
 Two controls serve long cases.
 

@@ -208,14 +208,14 @@ class Bench:
         cpu = process_time()
         await self.run(1e-9)
         cycles = round(duration * model.REFERENCE_HZ / 4)
-        quarter = round(1e15 / model.REFERENCE_HZ)
+        reference_fs = round(1e15 / model.REFERENCE_HZ)
         start = self.loop.time
-        first = {}
+        next_edges = {}
         for name, half in HALF_PERIODS.items():
             last, level = self.last_edge[name]
             step = half / model.REFERENCE_HZ
             count = math.floor((start - last) / step) + 1
-            first[name] = (last + count * step, level ^ (count % 2))
+            next_edges[name] = (last + count * step, level ^ (count % 2))
         controls = {name: self.seen[name] for name in CONTROLS}
 
         changes = []
@@ -228,15 +228,15 @@ class Bench:
 
         watchers = [cocotb.start_soon(watch(name)) for name in ("lock", "alarm")]
         clocks = []
-        for name, (time, level) in sorted(first.items(), key=lambda item: item[1][0]):
+        for name, (time, level) in sorted(next_edges.items(), key=lambda item: item[1][0]):
             target = self.base + round(time * 1e15)
             if target > self.now:
                 await Timer(target - self.now, "fs")
                 self.now = target
-            clock = Clock(getattr(self.dut, name), 2 * HALF_PERIODS[name] * quarter, "fs", impl="gpi")
+            clock = Clock(getattr(self.dut, name), 2 * HALF_PERIODS[name] * reference_fs, "fs", impl="gpi")
             clock.start(start_high=bool(level))
             clocks.append(clock)
-        end = self.base + round(start * 1e15) + cycles * 4 * quarter
+        end = self.base + round(start * 1e15) + cycles * 4 * reference_fs
         await Timer(end - self.now, "fs")
         for clock in clocks:
             clock.stop()
