@@ -17,7 +17,7 @@ Ambrate detector and pump: reset pulse and net charge a cycle near zero phase er
 .param period={1/fref}
 .param start=0.3n          $ first reference edge, half way up
 .param maxstep=4p
-.param cycles=2            $ the net charge is read over the last of these reference cycles
+.param cycles=8            $ the net charge is read over the last of these, once the pump's inner nodes settle
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"

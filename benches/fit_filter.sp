@@ -1,11 +1,17 @@
 Ambrate loop filter: vctrl and the inner node under a constant current
-* The filter with its own wiring and the pump's starts empty, and a constant current
-* charges it. The bench fits R, C1 and C2 to the two waves.
+* The filter with its own wiring and the pump's, and the oscillator's varactor branch,
+* starts at vstart, and a constant current charges it. The bench fits R, C1 and C2 to the
+* two waves, so C2 holds the varactors near vstart.
 .include "corner.spice"
 
 * DEFAULTS
-.param current=10u
-.param stop=200n
+.param current=2u
+.param stop=200n           $ of the charge
+.param delay=5n            $ the varactors' charge state settles within 1 ns of the start
+.param vstart=0.6          $ vctrl and the inner node at the start
+.param vbq=1.0             $ the varactors' filtered bias, as the running oscillator holds it
+.param vtank=1.2           $ mean of the tank nodes
+.param gate_swing=0.45     $ amplitude of the tank's swing on the varactor gates
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -14,11 +20,23 @@ Ambrate loop filter: vctrl and the inner node under a constant current
 xlpf vctrl 0 lpf
 xwlpf 0 vctrl wires_lpf
 xwcp 0 vctrl wires_cp
-icharge 0 vctrl pwl(0 0 1p {current})
+icharge 0 vctrl pwl(0 0 {delay} 0 {delay+1p} {current})
+
+* OSCILLATOR'S VARACTORS
+* The bench writes the varactors subcircuit from the oscillator of the netlist under test:
+* its varactors on vctrl, their coupling capacitors and their gate resistors. The tank
+* nodes sit at their running mean and vbq at vb's. The tank's swing is carried by
+* splitting each varactor into three, with gates offset by the swing at Gauss-Chebyshev
+* nodes, so that vctrl sees the capacitance averaged over a cycle. The branch leaves out
+* the tank's ripple on vctrl, the swing's change along the charge and the cell's own
+* wiring on vctrl (44 fF in the extraction).
+vvbq vbq 0 {vbq}
+vtank tank 0 {vtank}
+xvaractors vctrl vbq tank tank 0 varactors swing={gate_swing}
 
 .options method=trap
-.ic v(vctrl)=0 v(xlpf.zero)=0
-.tran 0.1n {stop} 0 0.5n
+.ic v(vctrl)={vstart} v(xlpf.zero)={vstart}
+.tran 0.1n {delay+stop} 0 0.5n
 
 .control
 set wr_singlescale

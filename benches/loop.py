@@ -10,14 +10,25 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ambrate import fit as fitting  # noqa: E402
+from ambrate import lock as locking  # noqa: E402
 from ambrate import measure, model, plan, plots, spicerun, startup, transfer, tuning  # noqa: E402
+from ambrate import offset as offsets  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
 PERIOD = 1 / plan.REFERENCE_HZ
 
 # BLOCK FIT
 DETECTOR_ERROR = 10e-12
-FILTER_CURRENT = 10e-6
+# The pump's inner nodes take about 8 cycles to settle after the detectors start, and the
+# offset moves by several ps until then (design review R21).
+DETECTOR_CYCLES = 8
+# The varactors' capacitance on vctrl falls by about a fifth over 0.3 V, so the filter is
+# charged by a small current across the lock point: 2 uA moves vctrl some 40 mV in 200 ns.
+FILTER_CURRENT = 2e-6
+FILTER_BELOW = 0.015
+# The varactors' charge state moves vctrl by up to 17 mV for the first ns of any run, so the
+# charge starts later.
+FILTER_DELAY = 5e-9
 # The tank's amplitude still grows by 0.7 % from 1 to 2.5 ns, which read 3.7 MHz above the
 # settled frequency at typical, so frequencies are read from 2.5 ns.
 TUNING_STOP = 4.0e-9
@@ -60,7 +71,7 @@ def fit_pump(corner):
 def fit_detector(corner, fb_gain):
     folder = spicerun.run_deck(corner, "fit_detector.sp", "detector",
                                {"trim": plan.PUMP_TRIM, "vhold": corner.vdd / 2, "err": DETECTOR_ERROR,
-                                "fref": plan.REFERENCE_HZ, "fb_gain": fb_gain})
+                                "fref": plan.REFERENCE_HZ, "fb_gain": fb_gain, "cycles": DETECTOR_CYCLES})
     values = fitting.read_values(folder / "ngspice.log",
                                  ["reset_s", "charge_late_c", "charge_early_c", "error_late_s", "error_early_s"])
     gain, offset = fitting.detector_offset(values["charge_late_c"], values["charge_early_c"],
@@ -70,10 +81,95 @@ def fit_detector(corner, fb_gain):
     return values["reset_s"], gain, offset
 
 
-def fit_filter(corner):
-    folder = spicerun.run_deck(corner, "fit_filter.sp", "filter", {"current": FILTER_CURRENT})
+def fit_filter(corner, vlock, varactor, branch):
+    start = vlock - FILTER_BELOW
+    params = {"current": FILTER_CURRENT, "vstart": start, "delay": FILTER_DELAY, **branch_settings(varactor)}
+    folder = spicerun.run_deck(corner, "fit_filter.sp", "filter", params, includes=[branch])
     wave = measure.read_wrdata(folder / "filter.txt", ["v(vctrl)", "v(xlpf.zero)"])
-    return fitting.filter_values(wave["time"], wave["v(vctrl)"], wave["v(xlpf.zero)"], FILTER_CURRENT)
+    charging = wave["time"] >= FILTER_DELAY
+    return fitting.filter_values(wave["time"][charging] - FILTER_DELAY, wave["v(vctrl)"][charging] - start,
+                                 wave["v(xlpf.zero)"][charging] - start, FILTER_CURRENT)
+
+
+# VARACTOR BRANCH
+
+# Gauss-Chebyshev nodes over the gate's swing. Each side takes three of the six, the
+# tankn side the negatives, and both sides' sets together weigh the cycle evenly.
+SWING_NODES = [math.cos((2 * node - 1) * math.pi / 12) for node in (1, 2, 3)]
+BRANCH_PORTS = ["vctrl", "vbq", "tankp", "tankn", "vss"]
+
+
+def branch_lines(text, cell="vco"):
+    """The varactors of cell on vctrl with their coupling capacitors and gate resistors, as
+    .subckt varactors with the ports of BRANCH_PORTS and a parameter swing.
+
+    Each varactor is split into three devices of a third of its multiplier, whose gates
+    sit offset from its gate node by the swing at the nodes of SWING_NODES.
+    """
+    instances = tuning.subckt_instances(text, cell)
+    varactors = {name: entry for name, entry in instances.items()
+                 if "rfmode" in entry[2] and len(entry[0]) == 4 and entry[0][0] == entry[0][2] == "vctrl"}
+    gates = {entry[0][1] for entry in varactors.values()}
+    if len(varactors) != 2 or len(gates) != 2:
+        raise measure.MeasureError(f"{cell} has {len(varactors)} varactors on vctrl with {len(gates)} gates, "
+                                   "where one a side is expected")
+
+    lines = [".subckt varactors " + " ".join(BRANCH_PORTS) + " swing=0"]
+    for name, (nodes, kind, parameters) in sorted(instances.items()):
+        touched = [node for node in nodes if node in gates]
+        if name in varactors or not touched:
+            continue
+        if kind not in ("cap_cmim", "rppd") or not set(nodes) <= gates | set(BRANCH_PORTS):
+            raise measure.MeasureError(f"{name} ({kind}) on a varactor gate is neither a coupling capacitor "
+                                       "nor a bias resistor")
+        lines.append(" ".join([name] + nodes + [kind] + [f"{key}={value}" for key, value in parameters.items()]))
+
+    sides = {}
+    for nodes, kind, _ in instances.values():
+        if kind == "cap_cmim" and len(set(nodes) & gates) == 1:
+            gate, = set(nodes) & gates
+            for tank, sign in (("tankp", 1), ("tankn", -1)):
+                if tank in nodes:
+                    sides.setdefault(gate, set()).add(sign)
+    if sorted(sides) != sorted(gates) or sorted(sign for signs in sides.values() for sign in signs) != [-1, 1]:
+        raise measure.MeasureError("each varactor gate must couple to its own tank node")
+
+    for name, (nodes, kind, parameters) in sorted(varactors.items()):
+        multiplier = int(round(tuning.spice_number(parameters.get("m", "1"))))
+        if multiplier % len(SWING_NODES):
+            raise measure.MeasureError(f"{name} has m={multiplier}, which does not split into {len(SWING_NODES)}")
+        split = {**parameters, "m": str(multiplier // len(SWING_NODES))}
+        drain, gate, source, bulk = nodes
+        for index, node in enumerate(SWING_NODES):
+            sign, = sides[gate]
+            offset = f"{{{sign * node:.9f}*swing}}"
+            lines.append(f"v{name}_{index} {gate}_{index} {gate} {offset}")
+            lines.append(" ".join([f"{name}_{index}", drain, f"{gate}_{index}", source, bulk, kind]
+                                  + [f"{key}={value}" for key, value in split.items()]))
+    lines.append(".ends varactors")
+    return lines
+
+
+def write_branch(corner):
+    """varactors.spice in the corner's folder, from the oscillator of the netlist under test."""
+    path = corner.folder / "varactors.spice"
+    lines = ["* The oscillator's varactor branch, from " + str(corner.netlist)] + branch_lines(corner.netlist.read_text())
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def branch_settings(varactor):
+    """Deck settings that hold the branch where the running oscillator holds it at the lock point."""
+    return {"vbq": varactor["vbq"], "vtank": varactor["tank"], "gate_swing": varactor["swing"]}
+
+
+def gate_state(wave, settle):
+    """The varactor gates' swing (half their peak-to-peak, both sides' mean) and the tank nodes' mean."""
+    edges, _ = tuning.settled_cycles(wave, settle)
+    inside = (wave["time"] >= edges[0]) & (wave["time"] <= edges[-1])
+    swing = np.mean([np.ptp(wave[node][inside]) / 2 for node in ("v(xvco.vgp)", "v(xvco.vgn)")])
+    tank = np.mean([np.mean(wave[node][inside]) for node in ("v(tankp)", "v(tankn)")])
+    return float(swing), float(tank)
 
 
 def fit_start(corner, band):
@@ -132,6 +228,9 @@ def fit_oscillator(corner, band, check=True):
                                             chain=False, preset=preset)[0]
         check_error = fitting.band_frequency(coefficients[neighbour], tuning.tank_state(wave, TUNING_SETTLE)["control"]) - found
 
+    for state, (_, wave) in zip(states, results):
+        state["gate_swing"], state["tank_mean"] = gate_state(wave, TUNING_SETTLE)
+
     delays = tuning.stage_delays(chain, corner.vdd, TUNING_SETTLE)
     edges = measure.crossings(chain["time"], chain["v(fb)"], corner.vdd / 2, "rise")
     if len(edges) == 0:
@@ -147,18 +246,26 @@ def fit_corner(corner, start=True):
     """
     vdd, middle, low, high = corner.vdd, corner.vdd / 2, 0.3, corner.vdd - 0.3
     pump_vctrl, up, down = fit_pump(corner)
-    r_ohm, c1_f, c2_f = fit_filter(corner)
     band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
     coefficients, measured, check_error, delays, first_fb, chain_hz, (states, targets), fb_rise = fit_oscillator(
         corner, band, check=start)
+    vlock, kvco = fitting.lock_point(coefficients[band], plan.OSCILLATOR_HZ, low, high)
+    icp = (np.interp(vlock, pump_vctrl, up) + np.interp(vlock, pump_vctrl, down)) / 2
+
+    # The filter is fitted with the varactors on vctrl at the lock point, so C2 holds them.
+    ordered = sorted(states, key=lambda state: state["control"])
+    controls = [state["control"] for state in ordered]
+    varactor = {"vbq": targets["vb"],
+                "swing": float(np.interp(vlock, controls, [state["gate_swing"] for state in ordered])),
+                "tank": float(np.interp(vlock, controls, [state["tank_mean"] for state in ordered]))}
+    branch = write_branch(corner)
+    r_ohm, c1_f, c2_f = fit_filter(corner, vlock, varactor, branch)
 
     # The fb edge of the detector fit and the settling run follows the chain's own, which
     # is 30 ps at fast and near 60 ps at slow, because the detector's offset depends on it.
     fb_gain = tuning.tanh_gain(fb_rise, plan.REFERENCE_HZ)
     reset, gain, offset = fit_detector(corner, fb_gain)
     bias_start, vco_start = fit_start(corner, band) if start else (0.0, 0.0)
-    vlock, kvco = fitting.lock_point(coefficients[band], plan.OSCILLATOR_HZ, low, high)
-    icp = (np.interp(vlock, pump_vctrl, up) + np.interp(vlock, pump_vctrl, down)) / 2
 
     figure("band", band)
     for index, (_, vctrl, frequency) in enumerate(measured[:5]):
@@ -182,7 +289,8 @@ def fit_corner(corner, start=True):
         figure("vco_start_ns", vco_start * 1e9)
 
     cumulative = np.cumsum(delays)
-    source = (f"block benches of benches/loop.py at {corner.name} on the schematic netlists; tap delays "
+    source = (f"block benches of benches/loop.py at {corner.name} on the schematic netlists; C2 holds the "
+              "oscillator's varactors at the lock point; tap delays "
               "stop at the divider node that feeds each tap buffer; mux_delay_s is not measured and is zero")
     if not start:
         source += "; no start-up run, so bias_start_s and vco_start_s are zero and no cold start may use this fit"
@@ -196,10 +304,12 @@ def fit_corner(corner, start=True):
     fit.save(corner.folder / "fit.json")
     lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
             "oscillator_started": start,
-            "tank": tuning.lock_start(states, vlock, targets), "fb_gain": fb_gain}
+            "tank": tuning.lock_start(states, vlock, targets), "fb_gain": fb_gain,
+            "varactor": varactor, "branch": branch}
     lock["tank"]["presets"] = filtered_presets(lock["tank"]["presets"], targets)
     figure("start_vstep_mv", lock["tank"]["vstep"] * 1e3)
     figure("fb_rise_ps", fb_rise * 1e12)
+    figure("gate_swing_v", varactor["swing"])
     return fit, lock
 
 
@@ -244,7 +354,8 @@ def settling_run(corner, fit, lock):
     params.update({"target": plan.OSCILLATOR_HZ, "fref": plan.REFERENCE_HZ, "vlock": lock["vlock"],
                    "lead0": (PERIOD - reference - START_ERROR) * 1e12, "ref_delay": reference,
                    "stop": SETTLE_STOP, "maxstep": SETTLE_STEP, "trim": plan.PUMP_TRIM, "fb_gain": lock["fb_gain"]})
-    folder = spicerun.run_deck(corner, "settle.sp", "settle", params)
+    params.update(branch_settings(lock["varactor"]))
+    folder = spicerun.run_deck(corner, "settle.sp", "settle", params, includes=[lock["branch"]])
     wave = measure.read_wrdata(folder / "settle.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(lead)"])
     half = corner.vdd / 2
     references = measure.crossings(wave["time"], wave["v(ref_clk)"], half, "rise")
@@ -274,7 +385,7 @@ def first_feedback(lock):
 
 
 def transistor_cycles(corner, fit, lock):
-    """Ten reference cycles of the loop's blocks started in lock: (counts, errors, filter charge change, wave)."""
+    """Ten reference cycles of the loop's blocks started in lock: (counts, errors, filter charge change)."""
     # The rate mux and output buffer play no part in the loop and cost half the run.
     first = first_feedback(lock)
     params = start_in_lock(lock)
@@ -289,21 +400,15 @@ def transistor_cycles(corner, fit, lock):
     if len(feedback) < CYCLES + 1:
         raise measure.MeasureError(f"{len(feedback)} fb edges in the transistor cycles, {CYCLES + 1} needed")
     oscillator = measure.crossings(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], 0.0, "rise")
-    counts = [measure.count_between(oscillator, start, stop) for start, stop in zip(feedback[:-1], feedback[1:])]
+    counts = locking.cycle_counts(oscillator, feedback)
     references = references[references < feedback[-1] - PERIOD / 2]
     errors = measure.phase_errors(references, feedback)
 
     # The pump's charge lands on vctrl and moves into C1 through R during the cycles, so the
-    # filter's whole charge is compared, read a quarter period ahead of the first and last
-    # fb edges, with vctrl averaged over 1 ns to remove the tank's ripple.
-    charges = []
-    for read in (feedback[0] - PERIOD / 4, feedback[-1] - PERIOD / 4):
-        inside = (wave["time"] >= read - 0.5e-9) & (wave["time"] <= read + 0.5e-9)
-        time = wave["time"][inside]
-        vctrl = np.trapezoid(wave["v(vctrl)"][inside], time) / (time[-1] - time[0])
-        zero = float(np.interp(read, wave["time"], wave["v(xana.xlpf.zero)"]))
-        charges.append(fit.c1_f * zero + fit.c2_f * vctrl)
-    return counts, errors, float(charges[1] - charges[0]), wave
+    # filter's whole charge is compared. C2 holds the varactors, which the whole deck has.
+    charge = locking.correction_charge(wave["time"], wave["v(vctrl)"], wave["v(xana.xlpf.zero)"], feedback, PERIOD,
+                                       fit.c1_f, fit.c2_f)
+    return counts, errors, charge
 
 
 # BENCHES
@@ -321,7 +426,7 @@ def loop_bench():
 
     # SETTLING RUN
     times, errors, wave, edges = settling_run(corner, fit, lock)
-    locked, offset, spread = measure.lock_figures(errors, reference=edges[0], feedback=edges[1])
+    settled, offset, spread = measure.lock_figures(errors, reference=edges[0], feedback=edges[1])
     figure("settle_start_error_ps", errors[0] * 1e12)
     figure("settle_offset_ps", offset * 1e12)
     figure("settle_spread_ps", spread * 1e12)
@@ -329,6 +434,13 @@ def loop_bench():
     figure("settle_time_us", measure.settling_time(times, errors, 0.01 * START_ERROR) * 1e6)
     figure("settle_vctrl_end_v", float(wave["v(vctrl)"][-1]))
     np.savetxt(corner.folder / "settle_errors.txt", np.column_stack([times, errors]), header="time_s error_s")
+
+    # OFFSET DECK AT THE LOCK POINT
+    # The pump offset row guards the lock rule only if its deck reads the offset that the
+    # settling run settles to.
+    deck_offset = offsets.settled_offset(corner, "offset", lock["vlock"], lock["fb_gain"])
+    figure("offset_deck_ps", deck_offset * 1e12)
+    figure("offset_agreement_ps", abs(deck_offset - offset) * 1e12)
 
     # MODEL AGAINST TRANSISTORS
     model_times, model_errors = model.phase_step(fit, lock["band"], lock["vlock"], errors[0], times[-1])
@@ -340,22 +452,18 @@ def loop_bench():
                          model=(model_times[:count], model_errors[:count]))
 
     # TRANSISTOR CYCLES
-    counts, cycle_errors, charge, _ = transistor_cycles(corner, fit, lock)
+    counts, cycle_errors, charge = transistor_cycles(corner, fit, lock)
     figure("cycles_count_min", min(counts))
     figure("cycles_count_max", max(counts))
     figure("cycles_first_error_ps", cycle_errors[0] * 1e12)
     figure("cycles_last_error_ps", cycle_errors[-1] * 1e12)
     figure("cycles_charge_fc", charge * 1e15)
-    # The filter's charge over C1 against Icp times the summed error over C1. The pump's
-    # net charge is zero at the detector's static offset, so errors count from there.
-    change = charge / fit.c1_f
-    relative = cycle_errors[:CYCLES] - fit.detector_offset_s
-    figure("cycles_correction_ratio", measure.correction_ratio(change, lock["icp"], relative, fit.c1_f))
-    right = measure.correction_in_range(change, lock["icp"], relative, fit.c1_f)
-    figure("cycles_right_correction", int(right))
 
-    every_count = all(count == plan.FEEDBACK_DIVIDE for count in counts)
-    figure("locked", int(bool(locked and every_count and right)))
+    decision = locking.decide(errors, edges[0], edges[1], counts, charge, lock["icp"], cycle_errors[:CYCLES],
+                              fit.detector_offset_s, fit.c1_f)
+    figure("cycles_correction_ratio", decision.ratio)
+    figure("cycles_right_correction", int(decision.corrected))
+    figure("locked", int(decision.locked))
     figure("cpu_s", spicerun.cpu_seconds())
 
 

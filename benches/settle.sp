@@ -16,6 +16,9 @@ Ambrate settling run: transistor detector, pump, filter and bias around a fitted
 .param source_ohms=200     $ reference driver and logic outputs
 .param fb_ohms=600         $ output resistance of the last TSPC stage
 .param fb_gain=47          $ tanh slope of the fb edge, 30 ps from 20 to 80 %; the loop bench takes the chain's
+.param vbq=1.0             $ the varactors' filtered bias, as the running oscillator holds it
+.param vtank=1.2           $ mean of the tank nodes
+.param gate_swing=0.45     $ amplitude of the tank's swing on the varactor gates
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
@@ -63,9 +66,34 @@ bfb fb_src 0 v = {vdd} * 0.5 * (1 + tanh({fb_gain} * sin(2 * pi * {fref} * (time
 rfb fb_src fb {fb_ohms}
 xwfb 0 fb wires_tspc_div2
 
+* COUNTING STAGES
+* The first stage of each counting clock loads ref_clk and fb as in the loop. Without them
+* the settling run read its offset 2.4 to 2.6 ps less negative than the offset deck, which
+* has them.
+xref2 vdd 0 ref_clk ref2 tspc_div2
+xwref2 0 ref2 wires_tspc_div2
+xfb2 vdd 0 fb fb2 tspc_div2
+xwfb2 0 fb2 wires_tspc_div2
+
+* OSCILLATOR'S VARACTORS
+* The bench writes the varactors subcircuit from the oscillator of the netlist under test:
+* its varactors on vctrl, their coupling capacitors and their gate resistors. The tank
+* nodes sit at their running mean and vbq at vb's. The tank's swing is carried by
+* splitting each varactor into three, with gates offset by the swing at Gauss-Chebyshev
+* nodes, so that vctrl sees the capacitance averaged over a cycle. The branch leaves out
+* the tank's ripple on vctrl, the swing's change with vctrl and the cell's own wiring on
+* vctrl (44 fF in the extraction).
+vvbq vbq 0 {vbq}
+vtank tank 0 {vtank}
+xvaractors vctrl vbq tank tank 0 varactors swing={gate_swing}
+
 * START
+* The counting stages start with the clock low and q high, since their dynamic nodes have
+* no DC solution of their own.
 .ic v(vctrl)={vlock} v(xlpf.zero)={vlock} v(lead)={lead0}
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
+.ic v(xref2.qb)={vdd} v(xref2.x)=0 v(xref2.y)={vdd} v(xref2.n1)=0 v(xref2.qi)=0 v(ref2)={vdd}
+.ic v(xfb2.qb)={vdd} v(xfb2.x)=0 v(xfb2.y)={vdd} v(xfb2.n1)=0 v(xfb2.qi)=0 v(fb2)={vdd}
 
 * Seven times tighter local error than ngspice's default, so that the steps gather on the
 * reference, fb and pump edges and the long step serves only between them.
