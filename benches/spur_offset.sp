@@ -15,7 +15,7 @@ Ambrate pump offset: detector and pump into a held vctrl, driven as the settling
 .param fref=155.52e6
 .param period={1/fref}
 .param start=0.5n          $ first reference edge, half way up
-.param maxstep=20p
+.param maxstep=10p
 .include "settings.spice"
 .include "spice/wires/bias.spice"
 .include "spice/wires/pfd.spice"
@@ -68,8 +68,8 @@ vhold vctrl 0 {vhold}
 .ic v(xfb2.qb)={vdd} v(xfb2.x)=0 v(xfb2.y)={vdd} v(xfb2.n1)=0 v(xfb2.qi)=0 v(fb2)={vdd}
 .ic v(xpfd.q_up)=0 v(xpfd.q_dn)=0
 
-* reltol at a fifth of ngspice's default: at the default the 20 ps step read the offset
-* 0.5 ps more negative than a 5 ps run at typical, and at 2e-4 it reads within 0.1 ps.
+* With reltol at a fifth of ngspice's default and a 10 ps step, the offset reads within
+* 0.35 ps of a 5 ps run at every corner. A 20 ps step read 1.3 ps short at fast.
 .options method=trap reltol=2e-4
 .save v(ref_clk) v(fb) i(vhold)
 * The run stops half a period after the last reference edge, where its cycle ends.
