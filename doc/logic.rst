@@ -441,9 +441,10 @@ The cocotb bench around the model holds the cases of the rules above:
 * a reference 3 MHz beyond a clipped band edge, at cold start and drifting in lock,
   each ending in cal_fail;
 * RATE written during each step of a rate change, ending at the last rate written;
-* band 0 drifting in lock to 2 MHz and to 5 MHz beyond its clipped top, where lock
+* band 0 drifting in lock to 2 MHz beyond its clipped top, with no band above it,
+  and the band searched at the target drifting to 5 MHz beyond its top, where lock
   may stay high for one ACQUIRE window (1056 cycles) at most after the loop reaches
-  the edge, and the case ends in a relock on another band or in cal_fail;
+  the edge, and each case ends in a relock on another band or in cal_fail;
 * a curve that goes on tuning past the window, drifting in lock until the lock point
   is 20 mV beyond the lower threshold, which must search again and relock;
 * four reference dropouts of 2 us within 1.7 ms, each followed by a relock with no
@@ -486,10 +487,11 @@ register reads 0 there, so its checks were left out of that run.
        fails, cal_fail at 129.9 us
      - 10.0 s
      - lock high 260 us
-   * - drift 5 MHz beyond
-     - the same figures, because lock falls before the drift reaches 2 MHz beyond
-     - 9.6 s
-     - lock high 122 us
+   * - drift 5 MHz beyond the top of band 8
+     - lock high 2.4 us after the edge, search at 115.5 us, relock on band 3 at
+       145.4 us
+     - 8.2 s
+     - lock high 122 us, then the same relock
    * - unclipped curve drifting to a lock point at 0.26 V
      - vwin low at 70.2 us, lock low at 70.4 us, search at 97.5 us, relock on band 13
        (from 8) at 127.4 us, credit used

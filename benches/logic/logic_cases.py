@@ -649,26 +649,29 @@ async def hold_lock(bench, duration, label):
     expect(bench.seen.get("lock") == 1 and not bench.falls("lock", held_from), f"{label}: lock did not hold")
 
 
-async def drift_beyond_clipped_edge(dut, holder, beyond_hz):
+async def drift_beyond_clipped_edge(dut, holder, beyond_hz, top_band):
+    """Drift past the top of the searched band: band 0, with no band above it, or the band at the target."""
     fit = main_fit()
     bench = holder["bench"] = Bench(dut, fit)
-    bench.loop.set(offset_hz=TARGET - 30e6 - fit.frequency(0, fit.vmid))
+    if top_band:
+        bench.loop.set(offset_hz=TARGET - 30e6 - fit.frequency(0, fit.vmid))
     await bench.cold_start(COLD_LIMIT + 20e-6)
-    expect(bench.seen["band"] == 0, f"search chose band {bench.seen['band']}, not the top band")
+    band = bench.seen["band"]
+    expect(band == 0 or not top_band, f"search chose band {band}, not the top band")
     await bench.run(5e-6)
 
     # The band's top meets the target at edge. The drift slows 1 MHz before it, so the
     # loop is still on the curve there, and stops beyond_hz past it.
-    edge = TARGET - fit.frequency(0, fit.vctrl_high)
+    edge = TARGET - fit.frequency(band, fit.vctrl_high)
     bench.loop.set(drift=(edge + 1e6, APPROACH_DRIFT))
     await bench.run(abs(edge + 1e6 - bench.loop.offset_hz) / APPROACH_DRIFT + 1e-6)
     crossed = bench.loop.time + 1e6 / EDGE_DRIFT
     bench.loop.set(drift=(edge - beyond_hz, EDGE_DRIFT))
-    bench.note("model", f"oscillator drifting to {beyond_hz / 1e6:.0f} MHz beyond band 0")
-    figures = holder["figures"] = {"edge_crossed_us": round(crossed * 1e6, 2)}
+    bench.note("model", f"oscillator drifting to {beyond_hz / 1e6:.0f} MHz beyond band {band}")
+    figures = holder["figures"] = {"first_band": band, "edge_crossed_us": round(crossed * 1e6, 2)}
 
     def ended():
-        relocked = bench.seen.get("lock") == 1 and bench.seen["band"] != 0 and bench.loop.time > crossed
+        relocked = bench.seen.get("lock") == 1 and bench.seen["band"] != band and bench.loop.time > crossed
         return bench.status >> 3 & 1 or relocked
 
     finished = await bench.run(RELOCK_LIMIT, ended)
@@ -690,12 +693,12 @@ async def drift_beyond_clipped_edge(dut, holder, beyond_hz):
 
 @case
 async def drift_2mhz_beyond_clipped_edge(dut, holder):
-    return await drift_beyond_clipped_edge(dut, holder, 2e6)
+    return await drift_beyond_clipped_edge(dut, holder, 2e6, top_band=True)
 
 
 @case
 async def drift_5mhz_beyond_clipped_edge(dut, holder):
-    return await drift_beyond_clipped_edge(dut, holder, 5e6)
+    return await drift_beyond_clipped_edge(dut, holder, 5e6, top_band=False)
 
 
 @case
