@@ -468,11 +468,12 @@ restart from the lock rule, and the 20 MHz case must then fail.
 Results of the relock cases
 ---------------------------
 
-Figures from ``benches/logic_bench.py`` on commit e82fed7, run in a clean copy of the
-tree (logic around the model, on the case fits of commit 10fed42, which were fitted on
-the schematic netlists). Every one of the 26 cases passed, in 161 s of CPU for the
-bench. The last column is the same case on the sequencer as it was before commit
-ec4bf0d (no vwin and no credit), with the rest of the tree as on e82fed7. The LOOP
+Figures from ``signoff sim signoff/ambrate.toml logic --corner typical --samples 0`` on
+commit c5e6d9f (logic around the model, on the case fits of commit 4474840, which were
+fitted on the schematic netlists). Every one of the 26 cases passed, in 132 s of CPU
+for the bench. The last column is the same case on the sequencer as it was before
+commit ec4bf0d (no vwin and no credit), run through ``ambrate.model.run_logic`` on the
+case fits of commit 10fed42 with the rest of the tree as on commit e82fed7. The LOOP
 register reads 0 there, so its checks were left out of that run.
 
 .. list-table::
@@ -485,40 +486,40 @@ register reads 0 there, so its checks were left out of that run.
    * - drift 2 MHz beyond band 0's clipped top
      - lock high 2.4 us after the edge (limit 27.2 us), search at 105.8 us, CHECK
        fails, cal_fail at 129.9 us
-     - 10.0 s
+     - 8.4 s
      - lock high 260 us
    * - drift 5 MHz beyond the top of band 8
      - lock high 2.4 us after the edge, search at 115.5 us, relock on band 3 at
        145.4 us
-     - 8.2 s
+     - 9.8 s
      - lock high 122 us, then the same relock
    * - unclipped curve drifting to a lock point at 0.26 V
-     - vwin low at 70.2 us, lock low at 70.4 us, search at 97.5 us, relock on band 13
+     - vwin low at 70.2 us, lock low at 70.4 us, search at 97.6 us, relock on band 13
        (from 8) at 127.4 us, credit used
      - 8.2 s
      - stayed locked at 0.26 V with no search
    * - four reference dropouts of 2 us
      - relock 5.9 to 6.0 us after each return, no search, credit kept, no relock
        pending, 61.8 us in all
-     - 7.0 s
+     - 6.2 s
      - the same relocks, no search
    * - vwin low for 3, then 4 cycles, 2 ms of lock, then two more dips
      - no loss on 3, lock low 134 ns after the start of 4, relock pending cleared
        after the gap, a relock with no search, then one search back to band 8
-     - 6.9 s
+     - 6.3 s
      - no loss on 4 cycles
    * - bands ramping fast to slow, 2 ms, and back
      - one search on each ramp (band 3 to 10 and back to 3), lock low 51.6 us on
-       each, credit back after the gap, the 2 ms coast in 2.3 s
-     - 51.0 s
+       each, credit back after the gap, the 2 ms coast in 1.7 s
+     - 39.9 s
      - cal_fail on the ramp back, with no search
    * - 4.90 GHz on the slow fit
      - lock at 31.9 us in band 15 (4919.9 MHz at vmid), vctrl 0.503 V
-     - 2.4 s
+     - 2.6 s
      - not run
    * - 5.05 GHz on the slow fit
      - lock at 31.9 us in band 9, vctrl 0.572 V
-     - 2.2 s
+     - 2.9 s
      - not run
 
 The fault patch applied to a copy of commit e82fed7 made the 20 MHz case fail and
