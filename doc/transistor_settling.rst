@@ -16,6 +16,35 @@ ten cycles do (see the failure note on the current into vctrl). The first measur
 phase error is printed (``whole_start_error_ps``), because the prediction is good to a
 few ps only.
 
+Settling run against the whole deck
+-----------------------------------
+
+The loop bench's settling run keeps the detector, pump, filter and bias as transistors
+and replaces the oscillator and divider chain by a fitted phase integrator. Besides those
+blocks it carries the loads that the whole deck puts on the detector's inputs and on
+vctrl, because both move the static offset and the filter:
+
+- the first stage of each counting clock (tspc_div2 with its wiring) on ref_clk and on fb
+- the oscillator's varactor branch on vctrl
+
+The bench writes the branch from the oscillator of the netlist under test, so it holds
+the extraction's two varactors with their junctions, coupling capacitors and gate
+resistors. vbq is held at vb's running mean and the tank nodes at their running mean.
+The tank's swing on the varactor gates (0.45 V at slow, 0.53 V at typical and 0.60 V at
+fast, from the fit's oscillator runs) is carried by splitting each varactor into three
+devices whose gates sit offset by the swing at six Gauss-Chebyshev nodes, so vctrl sees
+the capacitance averaged over a cycle. The filter fit charges the filter with the same
+branch across the lock point, so the fitted C2 holds it. The branch leaves out the tank's
+ripple on vctrl, the change of the swing with vctrl, and the oscillator cell's own wiring
+on vctrl (44 fF in the extraction). The whole deck has all three.
+
+At slow, the branch alone on an AC source read 0.86 pF at vctrl 0.62 V and 1.01 pF at
+0.35 V (5 MHz, swing 0.45 V). With the gates held at vb and no swing it read 0.72 and
+1.11 pF. C2 went from 1.89 pF without the branch to 2.75 pF at slow, 2.58 pF at typical
+and 2.40 pF at fast. These are one-off runs of the branch and fit decks on the netlists of
+the loop bench at slow, outside the benches, and model bench runs (signoff sim, commit
+f129e69).
+
 Cost
 ----
 
