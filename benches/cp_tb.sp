@@ -30,9 +30,9 @@ XMld2 idiv_dn idiv_dn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMld3 iout_dn iout_dn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 
 * PUMPS, up held on in one and down in the other
-Xup vdd vss iref_up vmid_up on vss vss on t0 t1 t2 on vss vc_up cp
+Xup vdd vss iref_up vmid_up on vss vss on t0 t1 t2 on vss vc_up win_up cp
 Xwup vss vc_up wires_cp
-Xdn vdd vss iref_dn vmid_dn vss on on vss t0 t1 t2 on vss vc_dn cp
+Xdn vdd vss iref_dn vmid_dn vss on on vss t0 t1 t2 on vss vc_dn win_dn cp
 Xwdn vss vc_dn wires_cp
 
 * VCTRL

@@ -46,7 +46,7 @@ xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 * DETECTOR AND PUMP
 xpfd vdd 0 ref_clk fb off off up upb dn dnb pfd
 xwpfd 0 up upb dn dnb wires_pfd
-xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 on off vctrl cp
+xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 on off vctrl vwin cp
 
 * DIVIDER CHAIN
 xcml vdd 0 on iref_div tankp tankn div2 cml_div2

@@ -25,7 +25,7 @@ vdnb dnb 0 {vdd}
 * BIAS AND PUMP
 xbias vdd 0 on vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
-xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 on off vctrl cp
+xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 on off vctrl vwin cp
 xwcp 0 vctrl wires_cp
 
 * The tie is noiseless, so the voltage across it reads the pump's short-circuit noise current.

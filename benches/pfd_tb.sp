@@ -92,9 +92,9 @@ XMlb3 iout_b iout_b vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMlc1 ivco_c ivco_c vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMlc2 idiv_c idiv_c vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 XMlc3 iout_c iout_c vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
-Xcp_a vdd vss iref_a vmid_a up_a upb_a dn_a dnb_a on on vss on vss vc_a cp
-Xcp_b vdd vss iref_b vmid_b up_b upb_b dn_b dnb_b on on vss on vss vc_b cp
-Xcp_c vdd vss iref_c vmid_c up_c upb_c dn_c dnb_c on on vss on vss vc_c cp
+Xcp_a vdd vss iref_a vmid_a up_a upb_a dn_a dnb_a on on vss on vss vc_a win_a cp
+Xcp_b vdd vss iref_b vmid_b up_b upb_b dn_b dnb_b on on vss on vss vc_b win_b cp
+Xcp_c vdd vss iref_c vmid_c up_c upb_c dn_c dnb_c on on vss on vss vc_c win_c cp
 Vc vc 0 {vdd/2}
 Va vc_a vc 0
 Vb vc_b vc 0

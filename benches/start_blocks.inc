@@ -19,7 +19,7 @@ vsense_cp iref_cp iref_pump 0
 vsense_vco iref_vco iref_tail 0
 
 * PUMP AS THE BIAS CELL'S LOAD, ENABLED WITH NO UP OR DOWN
-xcp vdd 0 iref_pump vmid 0 vdd 0 vdd vdd vdd 0 bias_en 0 vctrl cp
+xcp vdd 0 iref_pump vmid 0 vdd 0 vdd vdd vdd 0 bias_en 0 vctrl vwin cp
 
 * OSCILLATOR, COIL AND FILTER
 * The hold switch keeps vctrl at vmid while the pump is off.

@@ -7,7 +7,7 @@ xwbias vss vmid iref_cp iref_vco iref_div iref_out wires_bias
 * DETECTOR, PUMP, FILTER
 xpfd vdd vss ref_clk fb ext_clk bypass up upb dn dnb pfd
 xwpfd vss up upb dn dnb wires_pfd
-xcp vdd vss iref_cp vmid up upb dn dnb trim0 trim1 trim2 cp_en hold vctrl cp
+xcp vdd vss iref_cp vmid up upb dn dnb trim0 trim1 trim2 cp_en hold vctrl vwin cp
 xwcp vss vctrl wires_cp
 xlpf vctrl vss lpf
 xwlpf vss vctrl wires_lpf
