@@ -50,7 +50,7 @@ XMl3 iref_out iref_out vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
 * DETECTOR, PUMP, FILTER
 Xpfd vdd vss ref_clk fb vss vss up upb dn dnb pfd
 Xwpfd vss up upb dn dnb wires_pfd
-Xcp vdd vss iref_cp vmid up upb dn dnb t0 t1 t2 on vss vctrl cp
+Xcp vdd vss iref_cp vmid up upb dn dnb t0 t1 t2 on vss vctrl vwin cp
 Xwcp vss vctrl wires_cp
 Xlpf vctrl vss lpf
 Xwlpf vss vctrl wires_lpf

@@ -56,7 +56,7 @@ xml3 iref_out iref_out 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 * DETECTOR AND PUMP
 xpfd vdd 0 ref_clk fb off off up upb dn dnb pfd
 xwpfd 0 up upb dn dnb wires_pfd
-xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 on off vctrl cp
+xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 on off vctrl vwin cp
 
 * HELD VCTRL
 vhold vctrl 0 {vhold}
