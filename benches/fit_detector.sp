@@ -54,9 +54,9 @@ xpfd_e vdd 0 ref_e fb_e off off up_e upb_e dn_e dnb_e pfd
 xwpfd_e 0 up_e upb_e dn_e dnb_e wires_pfd
 
 * PUMPS
-xcp_l vdd 0 iref_l vmid_l up_l upb_l dn_l dnb_l trim0 trim1 trim2 on off vc_l cp
+xcp_l vdd 0 iref_l vmid_l up_l upb_l dn_l dnb_l trim0 trim1 trim2 on off vc_l vwin_l cp
 xwcp_l 0 vc_l wires_cp
-xcp_e vdd 0 iref_e vmid_e up_e upb_e dn_e dnb_e trim0 trim1 trim2 on off vc_e cp
+xcp_e vdd 0 iref_e vmid_e up_e upb_e dn_e dnb_e trim0 trim1 trim2 on off vc_e vwin_e cp
 xwcp_e 0 vc_e wires_cp
 vc vc 0 {vhold}
 vsense_l vc vc_l 0

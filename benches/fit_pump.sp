@@ -25,9 +25,9 @@ xwbias_dn 0 vmid_dn iref_dn iref_vco_dn iref_div_dn iref_out_dn wires_bias
 * PUMPS
 * One pump holds up on and the other down on. vctrl is held by a swept source, and
 * each pump reaches it through a zero-volt source that reads its current.
-xup vdd 0 iref_up vmid_up on off off on trim0 trim1 trim2 on off vc_up cp
+xup vdd 0 iref_up vmid_up on off off on trim0 trim1 trim2 on off vc_up vwin_up cp
 xwup 0 vc_up wires_cp
-xdn vdd 0 iref_dn vmid_dn off on on off trim0 trim1 trim2 on off vc_dn cp
+xdn vdd 0 iref_dn vmid_dn off on on off trim0 trim1 trim2 on off vc_dn vwin_dn cp
 xwdn 0 vc_dn wires_cp
 vc vc 0 0.6
 vsense_up vc vc_up 0

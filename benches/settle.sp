@@ -51,7 +51,7 @@ xbias vdd 0 bias_en vmid iref_cp iref_vco iref_div iref_out bias
 xwbias 0 vmid iref_cp iref_vco iref_div iref_out wires_bias
 xpfd vdd 0 ref_clk fb ext_clk bypass up upb dn dnb pfd
 xwpfd 0 up upb dn dnb wires_pfd
-xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 cp_en hold vctrl cp
+xcp vdd 0 iref_cp vmid up upb dn dnb trim0 trim1 trim2 cp_en hold vctrl vwin cp
 xwcp 0 vctrl wires_cp
 xlpf vctrl 0 lpf
 xwlpf 0 vctrl wires_lpf
