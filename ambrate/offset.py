@@ -99,6 +99,9 @@ def slid_source_delays(count, start_delay=START_DELAY, slide=SLIDE):
 
 def reading(wave, vdd, settle=SETTLE_CYCLES, start_delay=START_DELAY, slide=SLIDE):
     """The offset deck's Reading from its wave (time, v(ref_clk), v(fb), charge)."""
+    missing = [name for name in ("time", "v(ref_clk)", "v(fb)", "charge") if name not in wave]
+    if missing:
+        raise MeasureError(f"the offset wave has no {', '.join(missing)}")
     delays, charges = cycle_charges(wave["time"], wave["v(ref_clk)"], wave["v(fb)"], wave["charge"], vdd, settle)
     offset, gain = zero_charge_delay(delays, charges)
     # The pins see fb later than its source by the drive's own delay, which holds over the slide.

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ambrate import measure, offset
+from ambrate import measure, offset, spicerun
 from ambrate.measure import MeasureError
 
 SPEC = importlib.util.spec_from_file_location("spur", Path(__file__).resolve().parent.parent / "benches" / "spur.py")
@@ -172,7 +172,7 @@ def test_reading_of_a_garbled_wave_fails(tmp_path):
         offset.reading({**wave, "v(fb)": np.zeros_like(wave["time"])}, 1.2)
     with pytest.raises(MeasureError):
         offset.reading({**wave, "charge": wave["charge"] * math.nan}, 1.2)
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError):
         offset.reading({name: wave[name] for name in ("time", "v(ref_clk)", "v(fb)")}, 1.2)
     short = {name: value[wave["time"] < 12 * PERIOD] for name, value in wave.items()}
     with pytest.raises(MeasureError):
@@ -180,6 +180,23 @@ def test_reading_of_a_garbled_wave_fails(tmp_path):
     (tmp_path / "offset.txt").write_text("time v(ref_clk) v(fb)\n0 0 0\n1e-9 0 0\n2e-9 0 x\n")
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "offset.txt", ["v(ref_clk)", "v(fb)", "charge"])
+
+
+def test_missing_offset_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "offset.txt", ["v(ref_clk)", "v(fb)", "charge"])
+
+
+def test_slide_delays_start_half_a_step_in():
+    assert np.allclose(offset.slid_source_delays(4, -30e-12, 5e-12), np.array([-27.5, -22.5, -17.5, -12.5]) * 1e-12)
+
+
+@pytest.mark.parametrize("vctrl, fb_gain", [(0.6, 0.0), (0.6, -33.7), (0.6, math.nan), (1.3, 33.7), (-0.1, 33.7)])
+def test_offset_run_refuses_bad_settings(tmp_path, vctrl, fb_gain):
+    corner = spicerun.Corner("typical", 1.2, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(MeasureError):
+        offset.settled_offset(corner, "offset", vctrl, fb_gain)
+    assert not (tmp_path / "offset").exists()
 
 
 def test_worst_magnitude_in_both_orders():
