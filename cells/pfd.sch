@@ -491,7 +491,7 @@ T {pass gate matches the second inverter} 1200 -600 0 0 0.2 0.2 {}
 T {balanced drivers, so each pair crosses at mid-rail on the same edge: the pump steers at fixed nodes} 1200 -640 0 0 0.2 0.2 {}
 T {INPUT BUFFERS} -1240 -460 0 0 0.3 0.3 {}
 T {first stage 7 um of gate, as the tspc_div2 clock input that sits on each pin} -1240 -430 0 0 0.15 0.15 {}
-T {NMOS-heavy first stage: only rising edges clock the flip-flops, and its low threshold cancels most of the extra lag of a slow edge} -1240 -410 0 0 0.15 0.15 {}
+T {NMOS-heavy first stage. Only rising edges clock the flip-flops, and its low threshold cancels most of the extra lag of a slow edge.} -1240 -410 0 0 0.15 0.15 {}
 T {same buffer on ext_clk, so bypass measures through the same path} -1240 -390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -320 0 0 {name=Mrefinp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -350 0 1 {name=l375 lab=vdd}
