@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch clean layout extract
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch pump-hold-search clean layout extract
 
 all: netlist
 
@@ -79,6 +79,13 @@ drift: netlist
 # rows read.
 power-rates: netlist
 	POWER_ALL_RATES=1 signoff sim signoff/ambrate.toml power --corner typical --out build/signoff/power_rates
+
+# The pump's off state through one whole band search (24 us) at slow and fast, about an
+# hour of one core a corner; CI's pump_hold bench runs the first 2 us
+pump-hold-search: netlist
+	status=0; for corner in slow fast; do \
+	  signoff sim signoff/ambrate.toml pump_hold --corner $$corner --samples 0 --at stop=24u --out build/signoff/pump_hold_search_$$corner || status=1; \
+	done; exit $$status
 
 # signoff draws the buffer bench's mismatch samples at typical, so the other two corners
 # get their 30 samples here (about 90 minutes of one core a corner)
