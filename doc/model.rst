@@ -28,13 +28,16 @@ parameters and reads what it wrote.
    * - ``reset_s``, ``detector_offset_s``
      - ``fit_detector.sp``
      - two detectors, each with its pump and bias cell, into vctrl held at vmid, with fb
-       10 ps late and 10 ps early, driven as in the settling run; net charge of the second
-       cycle, the error at the detector's pins, and the overlap of the up and down pulses.
+       10 ps late and 10 ps early, driven as in the settling run with a counting stage on
+       each clock; net charge of the eighth cycle, after the pump's inner nodes have
+       settled, the error at the detector's pins, and the overlap of the up and down pulses.
        The fb source rises from 20 to 80 % as fast as fb does in the chain run below
    * - ``r_ohm``, ``c1_f``, ``c2_f``
      - ``fit_filter.sp``
-     - the filter with its own and the pump's wiring, charged from empty by 10 uA for
-       200 ns; R, C1 and C2 are fitted to vctrl and the inner node
+     - the filter with its own and the pump's wiring and the oscillator's varactor branch,
+       started 15 mV below the lock point and charged by 2 uA for 200 ns after a 5 ns
+       wait; R, C1 and C2 are fitted to vctrl and the inner node, so C2 holds the
+       varactors at the lock point
    * - ``band_coefficients``
      - ``oscillator.sp`` (through ``ambrate.tuning``)
      - see below
