@@ -15,6 +15,7 @@ Ambrate loop filter: vctrl and the inner node under a constant current
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
+.include "spice/varactors.spice"
 
 * FILTER AND WIRING
 xlpf vctrl 0 lpf
@@ -23,13 +24,11 @@ xwcp 0 vctrl wires_cp
 icharge 0 vctrl pwl(0 0 {delay} 0 {delay+1p} {current})
 
 * OSCILLATOR'S VARACTORS
-* The bench writes the varactors subcircuit from the oscillator of the netlist under test:
-* its varactors on vctrl, their coupling capacitors and their gate resistors. The tank
-* nodes sit at their running mean and vbq at vb's. The tank's swing is carried by
-* splitting each varactor into three, with gates offset by the swing at Gauss-Chebyshev
-* nodes, so that vctrl sees the capacitance averaged over a cycle. The branch leaves out
-* the tank's ripple on vctrl, the swing's change along the charge and the cell's own
-* wiring on vctrl (44 fF in the extraction).
+* The drawn oscillator's varactors on vctrl with their coupling capacitors and gate
+* resistors (spice/varactors.spice). The tank nodes sit at their running mean, vbq at
+* vb's and the gates carry the tank's swing, so vctrl sees the capacitance averaged over
+* a cycle. The tank's ripple on vctrl, the swing's change with vctrl and the cell's own
+* wiring are left out.
 vvbq vbq 0 {vbq}
 vtank tank 0 {vtank}
 xvaractors vctrl vbq tank tank 0 varactors swing={gate_swing}

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ambrate import fit as fitting  # noqa: E402
 from ambrate import lock as locking  # noqa: E402
-from ambrate import measure, model, plan, plots, spicerun, startup, transfer, tuning  # noqa: E402
+from ambrate import measure, model, plan, plots, spicerun, startup, transfer, tuning, varactors  # noqa: E402
 from ambrate import offset as offsets  # noqa: E402
 from ambrate.spicerun import figure  # noqa: E402
 
@@ -81,10 +81,10 @@ def fit_detector(corner, fb_gain):
     return values["reset_s"], gain, offset
 
 
-def fit_filter(corner, vlock, varactor, branch):
+def fit_filter(corner, vlock, varactor):
     start = vlock - FILTER_BELOW
     params = {"current": FILTER_CURRENT, "vstart": start, "delay": FILTER_DELAY, **branch_settings(varactor)}
-    folder = spicerun.run_deck(corner, "fit_filter.sp", "filter", params, includes=[branch])
+    folder = spicerun.run_deck(corner, "fit_filter.sp", "filter", params)
     wave = measure.read_wrdata(folder / "filter.txt", ["v(vctrl)", "v(xlpf.zero)"])
     charging = wave["time"] >= FILTER_DELAY
     return fitting.filter_values(wave["time"][charging] - FILTER_DELAY, wave["v(vctrl)"][charging] - start,
@@ -93,69 +93,9 @@ def fit_filter(corner, vlock, varactor, branch):
 
 # VARACTOR BRANCH
 
-# Gauss-Chebyshev nodes over the gate's swing. Each side takes three of the six, the
-# tankn side the negatives, and both sides' sets together weigh the cycle evenly.
-SWING_NODES = [math.cos((2 * node - 1) * math.pi / 12) for node in (1, 2, 3)]
-BRANCH_PORTS = ["vctrl", "vbq", "tankp", "tankn", "vss"]
-
-
-def branch_lines(text, cell="vco"):
-    """The varactors of cell on vctrl with their coupling capacitors and gate resistors, as
-    .subckt varactors with the ports of BRANCH_PORTS and a parameter swing.
-
-    Each varactor is split into three devices of a third of its multiplier, whose gates
-    sit offset from its gate node by the swing at the nodes of SWING_NODES.
-    """
-    instances = tuning.subckt_instances(text, cell)
-    varactors = {name: entry for name, entry in instances.items()
-                 if "rfmode" in entry[2] and len(entry[0]) == 4 and entry[0][0] == entry[0][2] == "vctrl"}
-    gates = {entry[0][1] for entry in varactors.values()}
-    if len(varactors) != 2 or len(gates) != 2:
-        raise measure.MeasureError(f"{cell} has {len(varactors)} varactors on vctrl with {len(gates)} gates, "
-                                   "where one a side is expected")
-
-    lines = [".subckt varactors " + " ".join(BRANCH_PORTS) + " swing=0"]
-    for name, (nodes, kind, parameters) in sorted(instances.items()):
-        touched = [node for node in nodes if node in gates]
-        if name in varactors or not touched:
-            continue
-        if kind not in ("cap_cmim", "rppd") or not set(nodes) <= gates | set(BRANCH_PORTS):
-            raise measure.MeasureError(f"{name} ({kind}) on a varactor gate is neither a coupling capacitor "
-                                       "nor a bias resistor")
-        lines.append(" ".join([name] + nodes + [kind] + [f"{key}={value}" for key, value in parameters.items()]))
-
-    sides = {}
-    for nodes, kind, _ in instances.values():
-        if kind == "cap_cmim" and len(set(nodes) & gates) == 1:
-            gate, = set(nodes) & gates
-            for tank, sign in (("tankp", 1), ("tankn", -1)):
-                if tank in nodes:
-                    sides.setdefault(gate, set()).add(sign)
-    if sorted(sides) != sorted(gates) or sorted(sign for signs in sides.values() for sign in signs) != [-1, 1]:
-        raise measure.MeasureError("each varactor gate must couple to its own tank node")
-
-    for name, (nodes, kind, parameters) in sorted(varactors.items()):
-        multiplier = int(round(tuning.spice_number(parameters.get("m", "1"))))
-        if multiplier % len(SWING_NODES):
-            raise measure.MeasureError(f"{name} has m={multiplier}, which does not split into {len(SWING_NODES)}")
-        split = {**parameters, "m": str(multiplier // len(SWING_NODES))}
-        drain, gate, source, bulk = nodes
-        for index, node in enumerate(SWING_NODES):
-            sign, = sides[gate]
-            offset = f"{{{sign * node:.9f}*swing}}"
-            lines.append(f"v{name}_{index} {gate}_{index} {gate} {offset}")
-            lines.append(" ".join([f"{name}_{index}", drain, f"{gate}_{index}", source, bulk, kind]
-                                  + [f"{key}={value}" for key, value in split.items()]))
-    lines.append(".ends varactors")
-    return lines
-
-
-def write_branch(corner):
-    """varactors.spice in the corner's folder, from the oscillator of the netlist under test."""
-    path = corner.folder / "varactors.spice"
-    lines = ["* The oscillator's varactor branch, from " + str(corner.netlist)] + branch_lines(corner.netlist.read_text())
-    path.write_text("\n".join(lines) + "\n")
-    return path
+# The fit and settling decks include this branch, so it must hold the oscillator of the
+# netlist under test.
+BRANCH = spicerun.ROOT / "spice" / "varactors.spice"
 
 
 def branch_settings(varactor):
@@ -245,6 +185,7 @@ def fit_corner(corner, start=True):
     Without start, the model check and the start-up run are left out, and the fit says so.
     """
     vdd, middle, low, high = corner.vdd, corner.vdd / 2, 0.3, corner.vdd - 0.3
+    varactors.check_branch(corner.netlist.read_text(), BRANCH.read_text())
     pump_vctrl, up, down = fit_pump(corner)
     band = tuning.search_band(corner, "search", plan.OSCILLATOR_HZ)
     coefficients, measured, check_error, delays, first_fb, chain_hz, (states, targets), fb_rise = fit_oscillator(
@@ -258,8 +199,7 @@ def fit_corner(corner, start=True):
     varactor = {"vbq": targets["vb"],
                 "swing": float(np.interp(vlock, controls, [state["gate_swing"] for state in ordered])),
                 "tank": float(np.interp(vlock, controls, [state["tank_mean"] for state in ordered]))}
-    branch = write_branch(corner)
-    r_ohm, c1_f, c2_f = fit_filter(corner, vlock, varactor, branch)
+    r_ohm, c1_f, c2_f = fit_filter(corner, vlock, varactor)
 
     # The fb edge of the detector fit and the settling run follows the chain's own, which
     # is 30 ps at fast and near 60 ps at slow, because the detector's offset depends on it.
@@ -305,7 +245,7 @@ def fit_corner(corner, start=True):
     lock = {"band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "first_fb": first_fb, "chain_hz": chain_hz,
             "oscillator_started": start,
             "tank": tuning.lock_start(states, vlock, targets), "fb_gain": fb_gain,
-            "varactor": varactor, "branch": branch}
+            "varactor": varactor}
     lock["tank"]["presets"] = filtered_presets(lock["tank"]["presets"], targets)
     figure("start_vstep_mv", lock["tank"]["vstep"] * 1e3)
     figure("fb_rise_ps", fb_rise * 1e12)
@@ -355,7 +295,7 @@ def settling_run(corner, fit, lock):
                    "lead0": (PERIOD - reference - START_ERROR) * 1e12, "ref_delay": reference,
                    "stop": SETTLE_STOP, "maxstep": SETTLE_STEP, "trim": plan.PUMP_TRIM, "fb_gain": lock["fb_gain"]})
     params.update(branch_settings(lock["varactor"]))
-    folder = spicerun.run_deck(corner, "settle.sp", "settle", params, includes=[lock["branch"]])
+    folder = spicerun.run_deck(corner, "settle.sp", "settle", params)
     wave = measure.read_wrdata(folder / "settle.txt", ["v(ref_clk)", "v(fb)", "v(vctrl)", "v(lead)"])
     half = corner.vdd / 2
     references = measure.crossings(wave["time"], wave["v(ref_clk)"], half, "rise")

@@ -22,6 +22,7 @@ Ambrate settling run: transistor detector, pump, filter and bias around a fitted
 .include "settings.spice"
 
 .include "spice/ambrate_analog.spice"
+.include "spice/varactors.spice"
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -76,13 +77,11 @@ xfb2 vdd 0 fb fb2 tspc_div2
 xwfb2 0 fb2 wires_tspc_div2
 
 * OSCILLATOR'S VARACTORS
-* The bench writes the varactors subcircuit from the oscillator of the netlist under test:
-* its varactors on vctrl, their coupling capacitors and their gate resistors. The tank
-* nodes sit at their running mean and vbq at vb's. The tank's swing is carried by
-* splitting each varactor into three, with gates offset by the swing at Gauss-Chebyshev
-* nodes, so that vctrl sees the capacitance averaged over a cycle. The branch leaves out
-* the tank's ripple on vctrl, the swing's change with vctrl and the cell's own wiring on
-* vctrl (44 fF in the extraction).
+* The drawn oscillator's varactors on vctrl with their coupling capacitors and gate
+* resistors (spice/varactors.spice). The tank nodes sit at their running mean, vbq at
+* vb's and the gates carry the tank's swing, so vctrl sees the capacitance averaged over
+* a cycle. The tank's ripple on vctrl, the swing's change with vctrl and the cell's own
+* wiring are left out.
 vvbq vbq 0 {vbq}
 vtank tank 0 {vtank}
 xvaractors vctrl vbq tank tank 0 varactors swing={gate_swing}

@@ -27,16 +27,22 @@ vctrl, because both move the static offset and the filter:
 - the first stage of each counting clock (tspc_div2 with its wiring) on ref_clk and on fb
 - the oscillator's varactor branch on vctrl
 
-The bench writes the branch from the oscillator of the netlist under test, so it holds
-the extraction's two varactors with their junctions, coupling capacitors and gate
-resistors. vbq is held at vb's running mean and the tank nodes at their running mean.
-The tank's swing on the varactor gates (0.45 V at slow, 0.53 V at typical and 0.60 V at
-fast, from the fit's oscillator runs) is carried by splitting each varactor into three
-devices whose gates sit offset by the swing at six Gauss-Chebyshev nodes, so vctrl sees
-the capacitance averaged over a cycle. The filter fit charges the filter with the same
-branch across the lock point, so the fitted C2 holds it. The branch leaves out the tank's
-ripple on vctrl, the change of the swing with vctrl, and the oscillator cell's own wiring
-on vctrl (44 fF in the extraction). The whole deck has all three.
+The branch is the subcircuit ``spice/varactors.spice``, which both decks include. It holds
+the two varactors of the drawn oscillator's merged extraction with their junction areas,
+coupling capacitors and gate resistors. Before its first run the bench compares it with
+the oscillator of the netlist under test (model, sizes, junctions, multipliers, gate nodes,
+coupling capacitors and gate resistors) and stops with the difference named, so a changed
+oscillator needs a changed branch. vbq is held at vb's running mean and the tank nodes at
+their running mean. The tank's swing on the varactor gates (0.45 V at slow, 0.53 V at
+typical and 0.60 V at fast, from the fit's oscillator runs) is passed to the branch as a
+parameter. Each varactor is split into three devices whose gates sit offset by the swing
+at six Gauss-Chebyshev nodes, so vctrl sees the capacitance averaged over a cycle. The
+filter fit charges the filter with the same branch across the lock point, so the fitted
+C2 holds it. The branch leaves out the tank's ripple on vctrl, the change of the swing
+with vctrl, and the oscillator cell's own wiring. In the extraction of the layout of commit
+ee41908 (``make extract``, its capacitors summed by node) that wiring is 43 fF from the
+gates to vctrl, 119 fF from the gates to ground and 207 fF from vctrl to ground. The whole
+deck has all three.
 
 At slow, the branch alone on an AC source read 0.86 pF at vctrl 0.62 V and 1.01 pF at
 0.35 V (5 MHz, swing 0.45 V). With the gates held at vb and no swing it read 0.72 and
