@@ -103,8 +103,8 @@ def branch_differences(netlist_text, branch_text, cell="vco"):
             continue
         name, terminals, model, parameters = oscillator[gate][0]
         total = 0
-        for part, part_terminals, part_model, part_parameters in branch[gate]:
-            label = f"branch device {part} on {gate}"
+        for _, part_terminals, part_model, part_parameters in branch[gate]:
+            label = f"the branch's varactor on {gate}"
             if part_terminals != terminals or part_model != model:
                 differences.append(f"{label} is {part_model} on {' '.join(part_terminals)} against the oscillator's "
                                    f"{model} on {' '.join(terminals)}")
@@ -124,7 +124,7 @@ def branch_differences(netlist_text, branch_text, cell="vco"):
         matches = [entry for entry in oscillator_passives.values() if entry[:2] == (nodes, model)]
         if matches and all(_parameter_differences("", entry[2], parameters) for entry in matches):
             differences += _parameter_differences(f"branch device {part} ({model})", matches[0][2], parameters)
-    return differences
+    return list(dict.fromkeys(differences))
 
 
 def check_branch(netlist_text, branch_text, cell="vco"):
