@@ -44,6 +44,11 @@ ee41908 (``make extract``, its capacitors summed by node) that wiring is 43 fF f
 gates to vctrl, 119 fF from the gates to ground and 207 fF from vctrl to ground. The whole
 deck has all three.
 
+The model and loop benches at typical on commit 05c0a52 (``signoff sim`` with
+``--samples 0``), the first with the branch as a file, printed every figure but the CPU
+time to the same digits as runs of the same cells an hour earlier with the branch written
+by the bench, and the filter and settling waves were identical.
+
 At slow, the branch alone on an AC source read 0.86 pF at vctrl 0.62 V and 1.01 pF at
 0.35 V (5 MHz, swing 0.45 V). With the gates held at vb and no swing it read 0.72 and
 1.11 pF. C2 went from 1.89 pF without the branch to 2.75 pF at slow, 2.58 pF at typical
