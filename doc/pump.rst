@@ -4,8 +4,9 @@ Detector inputs, pump off state and window comparator
 The detector (``cells/pfd.sch``) buffers each clock input, so that ref and fb reach its
 flip-flops with edges of their own. The pump (``cells/cp.sch``) keeps every pulse away from
 vctrl while cp_en is low, and compares vctrl with the edges of its window for the logic. The
-detector's buffers landed in commit a86737a and the pump's changes in commit aab52ab. Every
-figure below comes from the schematic netlists and names its run.
+detector's buffers landed in commit a86737a and the pump's changes in commit aab52ab, and the
+window comparator's present reference in commit 0d65459. Every figure below comes from the
+schematic netlists and names its run.
 
 Detector input buffers
 ----------------------
@@ -147,65 +148,109 @@ Window comparator
 
 vwin, the pump cell's last pin, is high while vctrl lies between 0.28 V and vdd - 0.28 V. The
 logic synchronises it into clk_log, so the comparator runs continuously and slowly, on about
-5 uA (the cell's supply current at typical went from 180.2 to 185.4 uA in a one-off operating
-point).
+5.9 uA. The first comparator took 5.2 uA (the cell's supply went from 180.2 to 185.4 uA in a
+one-off operating point), and the window bench's idle supply at typical rose from 303.40 uA with
+that comparator (``build/signoff/lead_cross_pump_window``) to 304.05 uA with this one.
 
-A ladder across vdd would move both thresholds with the supply, by 14 mV over the specified
-range, and the bias cell's iref is itself a supply ratio over an rppd resistor, so it cannot
-hold them either. The thresholds are set instead by a MOS reference:
+Neither a ratio of vdd nor a MOS reference holds the thresholds alone. A ladder across vdd moves
+them by 14 mV over the supply range. The bias cell's iref is itself a supply ratio over an rppd
+resistor, and an NMOS diode fed from it moves by 25 mV or more over the crossings of process and
+temperature (``doc/failures/cp-window-crossings.md``). Each tap therefore mixes the two, in the
+proportion where their shifts cancel:
 
-- an NMOS diode (4u/16u) fed with 1 uA from pbias sits near its zero temperature coefficient,
-  where the shift of its threshold with process and the shift of its mobility with temperature
-  cancel at the slow and fast corners (about 0.355 V)
-- a follower (PMOS pair, PMOS pass device) copies it onto the lower end of one string of 25
-  rppd units from vdd to vss, so the string's current is that voltage over 14 units
-- the taps 11 units from each end give 11/14 of it from each rail, 0.28 V and vdd - 0.28 V,
-  whatever vdd is, and the ratio takes in the follower's own offset of about +6 mV
+- an NMOS diode (1u/12u) fed with 1 uA from pbias, about 12 uA per square and 0.51 V at
+  typical, lies above its zero temperature coefficient, so it rises with heat, with the slow
+  process and with its bias current
+- a follower (PMOS pair of 16u/2u, PMOS pass device) copies it onto string_low
+- one rppd string of 33 kOhm units runs from vdd through 11 units to thr_high, the pass device,
+  41 units to thr_low and 11 units to vss, and an arm of 46 units ties thr_low to vdd and
+  thr_high to vss, so both taps sit the same distance from their rails
+- each threshold is then about 0.16 vdd plus 0.18 of the follower's output from its rail, and
+  the follower's own offset (about +7 mV at typical) reaches it at that fraction
 - two two-stage comparators (a PMOS pair for the lower threshold and an NMOS pair for the
   upper one), whose second stages copy their first stages' current density, so that neither
-  has a systematic offset, with 16u/2u pairs and 4u/4u (NMOS) and 8u/4u (PMOS) load mirrors
-  for matching
+  has a systematic offset, with 16u/2u pairs and 1u/8u (NMOS) and 8u/4u (PMOS) load mirrors
 - a NOR of the two outputs drives vwin
 
-The reference is only as flat as the corners it was set at. A corner that pairs a slow process
-with cold, or a fast process with heat, was not run. vwin has no defined level while the bias
-cell is off.
+The lower comparator's NMOS load mirror is long and narrow so that it keeps about 0.24 V on its
+drains at fast_hot_low, where a 4u/4u mirror fell to 0.10 V and left the saturated second stage
+at another current density. The unit counts come from a minimax fit of the DC thresholds over
+the seven corners below, so the reference is only as flat as those corners. A process corner
+that skews NMOS against PMOS was not run. vwin has no defined level while the bias cell is off.
 
 ``benches/pump_window.sp`` sweeps vctrl from 0.25 V up through both thresholds to
 vdd - 0.265 V and back, at 0.5 mV/us within 15 mV of each threshold, with an inverter and 5 fF
 (a synchroniser flip-flop's input and its wire) on vwin. It prints the four switching points and
 their errors. The comparator has no hysteresis of its own. The difference between the rising
-and falling sweeps (0.7 to 1.4 mV) is its delay at that rate, and each row takes the larger of
+and falling sweeps (0.6 to 2.0 mV) is its delay at that rate, and each row takes the larger of
 the two errors, so the delay is counted inside the 10 mV.
 
-.. list-table:: pump_window, ``signoff sim signoff/ambrate.toml pump_window --corner typical,slow,fast --samples 0 --out build/signoff/h14_window`` on commit aab52ab
+The figures below come from the schematic netlists of commit 0d65459. Typical, slow and fast
+are from ``signoff sim signoff/ambrate.toml pump_window --corner typical,slow,fast --samples 0
+--out build/signoff/h22_window``, and the crossings from ``signoff sim
+signoff/crossings/ambrate_crossings.toml pump_window -j 2 --out
+build/signoff/h22_cross_pump_window``, whose typical run gives the same figures.
+
+.. list-table:: pump_window errors (mV)
    :header-rows: 1
 
    * - corner
-     - lower, rising (mV)
-     - lower, falling (mV)
-     - upper, rising (mV)
-     - upper, falling (mV)
-   * - typical
-     - +2.6
-     - +1.3
-     - -1.8
-     - -3.1
-   * - slow
-     - -3.2
-     - -4.0
-     - +2.6
-     - +1.9
-   * - fast
-     - -0.6
-     - -1.8
-     - +1.9
+     - lower, rising
+     - lower, falling
+     - upper, rising
+     - upper, falling
+   * - typical (tt, 1.2 V, 27 C)
+     - +2.3
      - +0.5
+     - -1.1
+     - -2.3
+   * - slow (ss, 1.14 V, 125 C, wcs)
+     - -0.7
+     - -2.7
+     - +1.9
+     - +1.3
+   * - fast (ff, 1.26 V, -40 C, bcs)
+     - +6.3
+     - +4.9
+     - -5.0
+     - -6.3
+   * - slow_cold (ss, 1.14 V, -40 C, wcs)
+     - -5.8
+     - -7.6
+     - +7.2
+     - +5.5
+   * - fast_hot_low (ff, 1.14 V, 125 C, bcs)
+     - -6.1
+     - -7.7
+     - +7.3
+     - +6.6
+   * - slow_fast_passives (ss, 1.14 V, 125 C, bcs)
+     - +6.9
+     - +5.1
+     - -5.8
+     - -6.4
+   * - fast_slow_passives (ff, 1.26 V, -40 C, wcs)
+     - +2.0
+     - +0.4
+     - -0.5
+     - -2.1
 
-Over 30 mismatch samples at typical (``--samples 30 --out build/signoff/h14_window_mc``, same
-commit) the worst errors were 4.7 mV on the lower threshold (sample 23) and 5.4 mV on the
-upper one (sample 27). The rows are ``window_low`` and ``window_high``, each at most 10 mV at
-every corner and over 30 samples.
+The comparator of commit aab52ab read within 4 mV at typical, slow and fast, but at the
+crossings two thresholds fell outside the sweep's slow parts and fast_slow_passives read 13.3
+and 13.6 mV (``build/signoff/lead_cross_pump_window``, on the tree of commit 0b39ce7).
+
+Over 30 mismatch samples at typical (``signoff sim signoff/ambrate.toml pump_window --corner
+typical --samples 30 -j 2 --out build/signoff/h22_mc``, commit 0d65459) the worst errors were
+4.3 mV on the lower threshold (sample 22) and 5.4 mV on the upper one (sample 27), with a sigma
+of 1.4 mV on each switching point. The rows are ``window_low`` and ``window_high``, each at most
+10 mV at every corner and over 30 samples. No mismatch samples were drawn at the other corners
+or at the crossings, where the nominal errors reach 7.7 mV and leave 2.3 mV for mismatch.
+
+The comparator shares only pbias and nbias with the pump. On commit 0d65459, ``pump_hold`` at
+slow read an excursion of 1.01 mV and -2.1 nA through the hold switch
+(``build/signoff/h22_hold``), and the spur bench at typical (``build/signoff/h22_spur``) read
+up 83.97 to 84.69 uA, down 83.02 to 84.89 uA, a mismatch of 1.99 % and offsets of -11.5, -11.3
+and -13.8 ps, the typical row of the spur table above within 0.1 ps.
 
 Covered review items
 --------------------
