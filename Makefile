@@ -97,7 +97,7 @@ buffer-mismatch: netlist
 # Each block's own testbench at the crossings of the specification's ranges that CI does
 # not run (doc/crossings.rst), about 60 minutes of one core. The oscillator is read from
 # its merged extraction.
-CROSSING_BENCHES := tspc bias cml_div2 tapbuf ratemux outbuf plain vco_drawn
+CROSSING_BENCHES := tspc bias cml_div2 tapbuf ratemux outbuf plain pump_hold pump_window vco_drawn
 crossings: netlist layout extract
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/crossings/ambrate_crossings.toml $$bench || status=1; \

@@ -229,8 +229,8 @@ def fit_corner(corner, start=True):
         figure("vco_start_ns", vco_start * 1e9)
 
     cumulative = np.cumsum(delays)
-    source = (f"block benches of benches/loop.py at {corner.name} on the schematic netlists; C2 holds the "
-              "oscillator's varactors at the lock point; tap delays "
+    source = (f"block benches of benches/loop.py at {corner.name} on the oscillator's merged extraction and the "
+              "other cells' schematic netlists; C2 holds the oscillator's varactors and wiring at the lock point; tap delays "
               "stop at the divider node that feeds each tap buffer; mux_delay_s is not measured and is zero")
     if not start:
         source += "; no start-up run, so bias_start_s and vco_start_s are zero and no cold start may use this fit"

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Jitter estimate of the 1244.16 MHz output at one corner, on the schematic netlists."""
+"""Jitter estimate of the 1244.16 MHz output at one corner, on the oscillator's merged extraction and the
+other cells' schematic netlists."""
 
 import math
 import sys

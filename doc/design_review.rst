@@ -36,7 +36,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - 13.9 kOhm, 40 pF, 1.7 pF, Icp 83 uA, Kvco 300 MHz/V. Built into lpf and cp.
      - Rows loop_bandwidth and loop_peaking from the model bench at every corner (met), and
        the model bench's fast fit with Kvco x 0.72 and Icp x 0.95 (``make gain-spread``):
-       1.74 MHz and 1.91 dB with the varactors in C2, on commit 0b39ce7 (``doc/model.rst``).
+       1.75 MHz and 1.96 dB with the oscillator's varactors and wiring in C2
+       (``doc/model.rst``).
    * - R3
      - A slow-to-fast rate switch passes both clocks for 4.8 ns and leaves a runt, and the
        select flip-flops of an off tap never clock.

@@ -301,11 +301,12 @@ waits.
 
 ``make gain-spread`` runs the bench at fast and recomputes the linear loop with Kvco
 scaled by 0.72 and Icp by 0.95. On the fast fit above (Kvco 202 MHz/V, Icp 94.5 uA after
-scaling) it gave 1.71 MHz and 1.73 dB. Since C2 holds the oscillator's varactors (design
-review R33), the same scaling of the fast fit that make logic-cases took on commit 0b39ce7
-(Kvco 200 MHz/V, Icp 94.5 uA after scaling; ``benches/gain_spread.py`` on
-``build/signoff/logic_cases/spec/model/fast``) gives 1.74 MHz and 1.91 dB, both still
-within the loop rows, with 0.09 dB of peaking to spare.
+scaling) it gave 1.71 MHz and 1.73 dB. Since C2 holds the oscillator's varactors and its
+wiring on vctrl (design review R33), the same scaling of the model bench's fast fit
+(Kvco 200 MHz/V, Icp 94.5 uA after scaling; ``benches/gain_spread.py`` on a model bench run
+at fast of the tree of commit 0d42dbf with the wiring added to ``spice/varactors.spice``)
+gives 1.75 MHz and 1.96 dB, both still within the loop rows, with 0.04 dB of peaking to
+spare. The varactors alone gave 1.74 MHz and 1.91 dB.
 
 The loop bench's comparison with the settling run is recorded in the failure note on the
 model's agreement: 7.1 % at slow, 25.9 % at typical and 27.4 % at fast, against 20 %.

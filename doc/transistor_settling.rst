@@ -38,11 +38,12 @@ typical and 0.60 V at fast, from the fit's oscillator runs) is passed to the bra
 parameter. Each varactor is split into three devices whose gates sit offset by the swing
 at six Gauss-Chebyshev nodes, so vctrl sees the capacitance averaged over a cycle. The
 filter fit charges the filter with the same branch across the lock point, so the fitted
-C2 holds it. The branch leaves out the tank's ripple on vctrl, the change of the swing
-with vctrl, and the oscillator cell's own wiring. In the extraction of the layout of commit
-ee41908 (``make extract``, its capacitors summed by node) that wiring is 43 fF from the
-gates to vctrl, 119 fF from the gates to ground and 207 fF from vctrl to ground. The whole
-deck has all three.
+C2 holds it. The oscillator cell's own wiring on vctrl is in the branch as one capacitor
+of 250 fF. In the extraction of the layout of commit ee41908 (``make extract``, its
+capacitors summed by node) it is 207 fF from vctrl to ground and 43 fF from the gates to
+vctrl, and the coupling capacitors tie the gates to the tank. The branch leaves out the
+tank's ripple on vctrl, the change of the swing with vctrl, and the 119 fF from the gates
+to ground. The whole deck has all of them.
 
 The model and loop benches at typical on commit 05c0a52 (``signoff sim`` with
 ``--samples 0``), the first with the branch as a file, printed every figure but the CPU
@@ -52,7 +53,7 @@ by the bench, and the filter and settling waves were identical.
 At slow, the branch alone on an AC source read 0.86 pF at vctrl 0.62 V and 1.01 pF at
 0.35 V (5 MHz, swing 0.45 V). With the gates held at vb and no swing it read 0.72 and
 1.11 pF. C2 went from 1.89 pF without the branch to 2.75 pF at slow, 2.58 pF at typical
-and 2.40 pF at fast. These are one-off runs of the branch and fit decks on the netlists of
+and 2.40 pF at fast, before the wiring was added. These are one-off runs of the branch and fit decks on the netlists of
 the loop bench at slow, outside the benches, and model bench runs (signoff sim, commit
 f129e69).
 

@@ -10,8 +10,7 @@
 * averaged over a cycle.
 *
 * Left out: the tank's ripple on vctrl, the change of the swing with vctrl, and the cell's
-* own wiring on the gates and on vctrl (43 fF from the gates to vctrl, 119 fF from the
-* gates and 207 fF from vctrl to ground in the extraction).
+* own wiring on the gates to ground (119 fF in the extraction).
 .subckt varactors vctrl vbq tankp tankn vss swing=0
 
 * GATE BIAS
@@ -21,6 +20,11 @@ xbiasn vgn vbq vss rppd l=95.99999u w=0.5u
 * COUPLING
 xcouplep tankp vgp cap_cmim l=48u w=48u
 xcouplen tankn vgn cap_cmim l=48u w=48u
+
+* WIRING ON VCTRL
+* The extraction's 207 fF from vctrl to ground and 43 fF from the two gates to vctrl, which
+* the coupling capacitors tie to the tank, lumped as one load.
+cwire vctrl vss 250f
 
 * TANKP SIDE
 vswingp1 vgp1 vgp {0.965925826*swing}
