@@ -43,7 +43,9 @@ Vdn vc vc_dn 0
 .control
 set wr_singlescale
 set wr_vecnames
-dc vc 1.1 0.2 -0.005
+* 1 mV steps, because 5 mV steps lost the operating point near 0.8 V at slow and -40 C,
+* where the window comparator's upper half swings.
+dc vc 1.1 0.2 -0.001
 let iup = -i(vup)
 let idn = i(vdn)
 wrdata pump_dc.txt iup idn v(top) v(vmid_up)

@@ -188,7 +188,12 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - Matched input buffers in pfd, the offset deck on the settling run's drive read after
        12 cycles at vmid and vmid +- 0.22 V, and a project row on its difference from the
        settling run.
-     - Not built yet (listed).
+     - Row pump_offset (spur bench, worst of vmid and vmid +- 0.22 V) and the project row
+       offset_agreement (loop bench, offset deck against the settling run at its own lock
+       point) at every corner in CI on commit CI_COMMIT, with ``tests/test_spur.py`` for
+       the reading and ``benches/pfd_tb.sp`` for the input skew (``doc/pump.rst``,
+       ``doc/offset.rst``). The settling run repeated at lock points near vmid +- 0.22 V
+       has not been run (listed as settle_off_centre).
    * - R22
      - The oscillator's tail mirror gate sits on XM4's diode node, whose flicker gives 2.30
        of the 2.32 ps jitter estimate. The noise bench read the tail by its sign alone,
@@ -234,12 +239,16 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - During a relock, lock is high for up to 122 us on a loop that is out of reach.
      - major
      - A window comparator on vctrl in cp, and lock needs vctrl inside the window.
-     - Not built yet (listed).
+     - Logic bench cases drift_2mhz_beyond_clipped_edge and drift_5mhz_beyond_clipped_edge
+       (lock high for 2.4 us after the edge, then a search) and vwin_filter_and_relock_expiry,
+       in CI on commit CI_COMMIT. Rows window_low and window_high of the pump_window bench
+       for the comparator.
    * - R26
      - One re-search in the part's life ends in FAIL at the next drift.
      - major
      - The re-search returns after 2^16 cycles in LOCKED.
-     - Not built yet (listed).
+     - Logic bench case band_ramp_and_second_drift (fast fit's bands to the slow fit's over
+       200 us, 2 ms of lock, and back, one search each way), in CI on commit CI_COMMIT.
    * - R27
      - The tap buffer drops pulses at slow transistors, 1.14 V and -40 C.
      - blocker
@@ -263,13 +272,19 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        test, and each can be broken with every test passing.
      - major
      - These measurements move into ``ambrate/`` with known-answer tests.
-     - Not built yet (listed).
+     - ``tests/test_lock.py`` (the lock decision with its counts and abs(), the correction's
+       filter charge), ``tests/test_power.py``, ``tests/test_tuning.py``,
+       ``tests/test_vco_bench.py``, ``tests/test_drawn.py`` and
+       ``tests/test_vco_drawn_bench.py``, which also run the bench scripts on synthetic
+       waves, in CI on commit CI_COMMIT.
    * - R31
      - The logic bench runs on case fits that predate the oscillator's enable start.
      - major
      - The fits written again from the present cells, each with a digest of the netlists it
        was fitted on, checked by the logic bench.
-     - Not built yet (listed).
+     - ``tests/test_case_fits.py``, and the logic bench's digest check before any case, in
+       CI on commit CI_COMMIT on fits that ``make logic-cases`` took at typical, slow and
+       fast.
    * - R32
      - The model's runt check cannot fail, since its taps are exactly 50 % with no mux
        delay.
@@ -279,20 +294,27 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
    * - R33
      - The loop fit leaves the varactors' 0.9 to 1.26 pF off vctrl.
      - minor
-     - fit_filter.sp and settle.sp load vctrl with the oscillator's varactor branch.
-     - Not built yet (listed).
+     - fit_filter.sp and settle.sp load vctrl with the oscillator's varactor branch and
+       wiring.
+     - Rows loop_bandwidth and loop_peaking from the model bench at every corner, in CI on
+       commit CI_COMMIT, with ``spice/varactors.spice`` checked against the extraction by
+       ``tests/test_varactors.py`` and by the bench itself (``doc/transistor_settling.rst``).
    * - R34
      - A loop that has drifted but still holds lock stays in ACQUIRE for good once vwin
        drops.
      - major
      - vwin's thresholds at 0.28 V and vdd - 0.28 V within 10 mV, and vwin low at the end of
        ACQUIRE counts as a failed relock.
-     - Not built yet (listed).
+     - Rows window_low and window_high (pump_window bench, every corner and 30 samples) in
+       CI on commit CI_COMMIT, the five crossings in ``doc/pump.rst``, and the logic bench
+       case unclipped_drift_past_window.
    * - R35
      - Reference dropouts use up the re-search and put a healthy part into FAIL.
      - major
      - Only a loss raised by the count, the slip or vwin counts towards a failed relock.
-     - Not built yet (listed).
+     - Logic bench cases four_reference_dropouts and vwin_filter_and_relock_expiry, in CI on
+       commit CI_COMMIT. The dropout case relocked in the model on the previous sequencer
+       too, so it guards the counting rule rather than reproducing the failing case.
    * - R36
      - The fine trim winds up in the low gap of a rate switch.
      - major

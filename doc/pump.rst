@@ -93,6 +93,17 @@ excursion of vctrl from vmid's starting value and the mean current through the h
      - 1.53
      - 0.06
 
+``make pump-hold-search`` runs the same deck through a whole band search (24 us, about
+an hour of one core a corner). On commit 7097500 (``signoff sim signoff/ambrate.toml
+pump_hold --corner slow|fast --samples 0 --at stop=24u``, folders
+``build/signoff/lead_hold_search_slow`` and ``_fast``) vctrl stayed within 1.02 mV of vmid
+at slow and 1.55 mV at fast, with -2.4 nA and -0.01 nA through the hold switch. At the five
+crossings of ``doc/crossings.rst`` (2 us, ``signoff sim
+signoff/crossings/ambrate_crossings.toml pump_hold`` on commit 0b39ce7, the same pump) it read 1.19 mV at
+typical, 0.75 mV at slow and cold, 3.72 mV at fast, hot and low supply (-24.8 nA, the
+largest leakage), 1.25 mV at slow with fast passives and 1.19 mV at fast with slow
+passives.
+
 The pump of commit a86737a in the same deck, run for 1 us at slow in a one-off run, moved vctrl
 by 20.3 mV and drew 156 nA through the hold switch. Through the bias divider's 67 kOhm that
 current alone would move vmid by about 10 mV more over the next few us. The row is

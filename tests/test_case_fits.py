@@ -93,7 +93,7 @@ def test_comment_lines_and_spacing_leave_the_digest(tree):
     text = netlist.read_text().replace("/cells/", "/elsewhere/cells/").replace("XM1 out", "XM1  out")
     netlist.write_text("** written again\n" + text + "\n")
     source = tree / logic_bench.LAYOUT_SOURCES[0]
-    source.write_text("# redrawn by hand\n" + source.read_text())
+    source.write_text("# comment line\n" + source.read_text())
     assert logic_bench.cells_digest(tree) == before
 
 
