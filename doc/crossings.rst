@@ -385,3 +385,126 @@ Findings on the extraction
   Extractions of one drawing have differed by as much at vmid (the failure note on the
   tail cascode gate), and the least margin on drawn_kvco_lock, 31 MHz/V, stays above that
   spread.
+
+Detector and pump after the input buffers and the window comparator
+-------------------------------------------------------------------
+
+The detector gained its matched input buffers (commit a86737a) and the pump its off-state
+switch and window comparator (commits aab52ab and 0d65459), so ``plain`` was run again at
+the five corners, and the pump's two new decks joined the crossings as the benches
+``pump_hold`` and ``pump_window``. Every figure here is from the schematics of the detector,
+pump and bias cell, and the oscillator's start-up deck reads the merged extraction.
+
+.. code-block:: sh
+
+   signoff sim signoff/crossings/ambrate_crossings.toml plain -j 2 --out build/signoff/lead_cross_plain
+   signoff sim signoff/crossings/ambrate_crossings.toml plain --corner slow_cold --samples 0 --out build/signoff/lead_cross_plain_sc
+   signoff sim signoff/crossings/ambrate_crossings.toml pump_hold -j 1 --out build/signoff/lead_cross_pump_hold
+   signoff sim signoff/crossings/ambrate_crossings.toml pump_window -j 2 --out build/signoff/h22_cross_pump_window
+
+``plain`` ran on commit 2f93154, and at ``slow_cold`` again on commit 7f39328, whose pump
+testbench sweeps vctrl in 1 mV steps. With 5 mV steps its dc sweep lost the operating point
+near 0.8 V there, where the window comparator's upper half swings. ``pump_hold`` ran on
+commit 0b39ce7 (the same pump, with the first window comparator) and ``pump_window`` on
+commit 0d65459. The comparator's first form missed its 10 mV at every crossing but typical
+(``doc/failures/cp-window-crossings.md``).
+
+.. list-table:: Detector and pump at the crossings
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - typical
+     - slow_cold
+     - fast_hot_low
+     - slow_fast_passives
+     - fast_slow_passives
+   * - pfd
+     - reset pulse (ps)
+     - 199.6
+     - 234.6
+     - 178.9
+     - 214.1
+     - 187.8
+   * - pfd
+     - static offset (ps)
+     - 0.9
+     - -16.0
+     - -14.2
+     - -11.3
+     - -0.5
+   * - pfd
+     - input skew, fb with a 60 ps edge (ps)
+     - 7.6
+     - 17.0
+     - 1.2
+     - 10.3
+     - 4.2
+   * - pfd
+     - input skew, fb with a 30 ps edge (ps)
+     - 4.6
+     - 8.6
+     - 2.0
+     - 5.9
+     - 3.0
+   * - cp
+     - least up current, window (uA)
+     - 84.0
+     - 72.2
+     - 92.3
+     - 86.1
+     - 81.4
+   * - cp
+     - least down current, window (uA)
+     - 83.0
+     - 71.7
+     - 91.7
+     - 85.9
+     - 80.2
+   * - cp
+     - largest up and down mismatch (%)
+     - 2.0
+     - 1.5
+     - 2.8
+     - 3.4
+     - 2.0
+   * - cp
+     - vctrl held with cp_en low, largest excursion over 2 us (mV, at most 10)
+     - 1.19
+     - 0.75
+     - 3.72
+     - 1.25
+     - 1.19
+   * - cp
+     - vwin's lower threshold, worst error (mV, at most 10)
+     - 2.3
+     - 7.6
+     - 7.7
+     - 6.9
+     - 2.0
+   * - cp
+     - vwin's upper threshold, worst error (mV, at most 10)
+     - 2.3
+     - 7.2
+     - 7.3
+     - 6.4
+     - 2.1
+   * - vco
+     - start-up gain
+     - 3.93
+     - 4.28
+     - 3.45
+     - 3.69
+     - 4.09
+
+Findings:
+
+- Every row of the pump's two new decks holds at every crossing. The least margin is the
+  window comparator's, 2.3 mV at ``fast_hot_low``. No mismatch samples were drawn at the
+  crossings.
+- The buffers leave 17 ps of input skew at ``slow_cold`` with the slowest fb edge, against
+  10.3 ps at the slow corner. The detector's static offset there is -16.0 ps (it was
+  -17.7 ps before the buffers). The spur bench's pump_offset, which reads the offset that
+  the loop settles to, was not run at the crossings.
+- The largest hold-switch current, 24.8 nA, is at ``fast_hot_low``, and it moves vctrl by
+  3.7 mV.

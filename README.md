@@ -115,7 +115,9 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | `make transistor-settling STOP_US=0.4` | the whole transistor deck through the settling run at typical | `doc/transistor_settling.rst` |
 | `make drift` | the band searched at one end of the supply and temperature range and its lock voltage at the other, at each process corner | `doc/drift.rst` |
 | `make crossings` | each block's testbench at the crossings of the specification's ranges | `doc/crossings.rst` |
-| `make logic-cases` | the model bench at typical and slow, whose fits become the logic bench's case files in `tests/cases` | the files' `source` field |
+| `make logic-cases` | the model bench at typical, slow and fast, two at a time, whose fits become the logic bench's case files in `tests/cases`, each with the digest of the cells it was fitted on | the files' `source` and `cells_digest` fields |
+| `make pump-hold-search` | the pump's off state through a whole band search (24 us) at slow and fast; CI's pump_hold bench runs its first 2 us | `doc/pump.rst` |
+| `make gain-spread` | the model bench at fast, with Kvco x 0.72 and Icp x 0.95 in the linear loop (design review R2) | `doc/model.rst` |
 | `make power-rates` | the power bench at typical in all three modes (CI runs the two that its rows read) | the power row of the results table |
 | `make buffer-mismatch` | 30 buffer samples at slow and at fast | the duty rows of the results table |
 | `make layout`, `make extract` | the oscillator core and bank in Magic, written to `build/layout/vco.gds` with its plot, and its extraction with parallel fingers merged, `build/extracted/vco_merged.spice` (CI runs both before sign-off) | `doc/layout.rst` |
@@ -139,15 +141,17 @@ Long runs are make targets outside CI, and their results are recorded in `doc/`.
 | Parameter | Value |
 |---|---|
 | reference, feedback divide | 155.52 MHz, 32 |
-| pump current | 52 uA + 10.4 uA x trim, 83.2 uA at trim 3 |
+| pump current | 52 uA + 10.4 uA x trim, 83.2 uA at trim 3; cp_en low opens a switch between the pump and vctrl |
+| detector | a matched two-inverter buffer on ref, fb and ext_clk ahead of the bypass select |
+| window comparator | in the pump cell, vwin high while vctrl lies between 0.28 V and vdd - 0.28 V, each within 10 mV (`doc/pump.rst`) |
 | filter | 13.9 kOhm rppd, 40 pF and 1.7 pF cap_cmim |
 | oscillator | 16 bands of at most 33 MHz a step, code 0 highest, varactors AC-coupled, 1.105 nH coil of Q 10, tail mirror gate, tail cascode gate and varactor bias each filtered by 200 kOhm of rppd and cap_cmim |
 
-The model bench (`benches/loop.py model`) measures the blocks at its corner through its own plain decks (pump current against vctrl, the detector's reset pulse and static offset, the filter, the tuning curves of the searched band and a band six codes away, the divider delays, and the start-up times), writes the fit, and computes bandwidth and peaking from the linear loop at the lock point of the searched band. `doc/model.rst` describes the fit and the edge model.
+The model bench (`benches/loop.py model`) measures the blocks at its corner through its own plain decks (pump current against vctrl, the detector's reset pulse and static offset read in the eighth cycle, the filter with the oscillator's varactor branch and wiring on vctrl (`spice/varactors.spice`), the tuning curves of the searched band and a band six codes away, the divider delays, and the start-up times), writes the fit, and computes bandwidth and peaking from the linear loop at the lock point of the searched band. `doc/model.rst` describes the fit and the edge model.
 
-The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with an 80 ps maximum step and a local error tolerance (trtol) of 1, which keeps it within 0.7 ps of a 10 ps step (doc/failures/cp-offset-drift.md). The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, so that fb first falls about 1 ns into the run and first rises near 4.3 ns, and so are vctrl, the varactor gates, vb, the tail's cascode bias and its filtered gate, iref_vco and the filtered nodes vbq and irefq, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
+The loop bench (`benches/loop.py loop`) measures the blocks again and closes the loop in the specification's two-run form. The settling run keeps the detector, pump, filter and bias as transistors, with the first counting stage on each clock and the oscillator's varactor branch on vctrl, around a behavioural oscillator and divider chain fitted at the corner (a cubic tuning curve from the band model, and an fb edge as fast as the chain's own), with an 80 ps maximum step and a local error tolerance (trtol) of 1, which keeps it within 0.7 ps of a 10 ps step (doc/failures/cp-offset-drift.md). The first reference edge comes at a quarter period and fb follows it 100 ps late, and the run lasts 2 us. The second run is ten reference cycles of the transistor loop (`benches/whole.sp` with `outputs=0`, which keeps the tap buffers, held off, as the chain's load and leaves out the mux and the output driver), started in lock. Every divider stage is preset by .ic, so that fb first falls about 1 ns into the run and first rises near 4.3 ns, and so are vctrl, the varactor gates, vb, the tail's cascode bias and its filtered gate, iref_vco and the filtered nodes vbq and irefq, at the values that the fit's oscillator runs show once the tank runs (doc/failures/loop-vctrl-current.md). The reference is placed 30 ps ahead of the first fb edge that the fit's chain run predicts. The edge model runs the same phase step, and the two are compared by the agreement rule of `doc/model.rst`.
 
-`loop.locked` is 1 when, over the last 50 reference cycles of the settling run, the phase error at the detector's inputs stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction whose charge on the filter lies between 0.5 and 2 times Icp times the summed phase error. Figures named `loop.settle_*` come from the settling run, `loop.cycles_*` from the transistor cycles and `loop.fit_*` from the block runs that the fit uses.
+The loop bench also runs the spur bench's offset deck (`ambrate/offset.py`) at its own lock point, and the project row offset_agreement holds the two offsets within 3 ps, so that pump_offset reads the offset that the loop settles to. `loop.locked` (`ambrate/lock.py`) is 1 when, over the last 50 reference cycles of the settling run, the phase error at the detector's inputs stays within 2 ps of its mean and that mean is under 20 ps, and when the transistor cycles show 32 oscillator cycles in every fb period and a pump correction whose charge on the filter lies between 0.5 and 2 times Icp times the summed phase error. Figures named `loop.settle_*` come from the settling run, `loop.cycles_*` from the transistor cycles and `loop.fit_*` from the block runs that the fit uses.
 
 The whole transistor deck with the output path costs about 12 to 18 s of one core for each ns, so a whole transistor settling run of 2 us would take seven hours or more. `make transistor-settling STOP_US=0.4` runs a shorter one, and `doc/transistor_settling.rst` records what it showed.
 
@@ -159,7 +163,7 @@ The oscillator core, its bias and filters, the vb drive and the 4-bit bank are d
 
 ## Logic
 
-The logic (`rtl/`) runs on clk_log, the reference divided by 4, and counts clk_fbc, the feedback divided by 4, with fb2 for quarter counts. It sequences bias, oscillator and band search, judges lock and loss of lock on the count accumulated since ACQUIRE, watches for a lost reference in the clk_fbc domain, changes rate in three steps under lock, and holds the register block. `doc/logic.rst` has its states, timing and registers. The logic bench (`benches/logic_bench.py`) runs the Icarus reset test, then the cocotb cases of `benches/logic/logic_cases.py`, which close the logic's loops around the edge model of `ambrate/model.py` on the fits in `tests/cases` (taken from model bench runs at typical and slow by `make logic-cases`).
+The logic (`rtl/`) runs on clk_log, the reference divided by 4, and counts clk_fbc, the feedback divided by 4, with fb2 for quarter counts. It sequences bias, oscillator and band search, judges lock and loss of lock on the count accumulated since ACQUIRE, watches for a lost reference in the clk_fbc domain, changes rate in three steps under lock, and holds the register block. `doc/logic.rst` has its states, timing and registers. The logic bench (`benches/logic_bench.py`) runs the Icarus reset test, then the cocotb cases of `benches/logic/logic_cases.py`, which close the logic's loops around the edge model of `ambrate/model.py` on the fits in `tests/cases`, taken from model bench runs at typical, slow and fast by `make logic-cases`. Each fit records a digest of the leaf cells' netlists, the analog top under `spice/` and the oscillator's layout sources, and the logic bench refuses a fit whose digest differs from the tree's, so a changed cell needs `make logic-cases` again. Lock also needs vwin, the pump cell's window comparator on vctrl (0.28 V to vdd - 0.28 V), and 2^16 cycles of lock give back the single re-search that a failed relock may use (`doc/logic.rst`).
 
 ## Faults
 
