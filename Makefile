@@ -95,7 +95,7 @@ buffer-mismatch: netlist
 	done; exit $$status
 
 # Each block's own testbench at the crossings of the specification's ranges that CI does
-# not run (doc/crossings.rst), about 60 minutes of one core. The oscillator is read from
+# not run (doc/crossings.rst), about 90 minutes of one core. The oscillator is read from
 # its merged extraction.
 CROSSING_BENCHES := tspc bias cml_div2 tapbuf ratemux outbuf plain pump_hold pump_window vco_drawn
 crossings: netlist layout extract

@@ -190,7 +190,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        settling run.
      - Row pump_offset (spur bench, worst of vmid and vmid +- 0.22 V) and the project row
        offset_agreement (loop bench, offset deck against the settling run at its own lock
-       point) at every corner in CI on commit CI_COMMIT, with ``tests/test_spur.py`` for
+       point) at every corner in CI on commit 7f39328, with ``tests/test_spur.py`` for
        the reading and ``benches/pfd_tb.sp`` for the input skew (``doc/pump.rst``,
        ``doc/offset.rst``). The settling run repeated at lock points near vmid +- 0.22 V
        has not been run (listed as settle_off_centre).
@@ -240,15 +240,16 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - A window comparator on vctrl in cp, and lock needs vctrl inside the window.
      - Logic bench cases drift_2mhz_beyond_clipped_edge and drift_5mhz_beyond_clipped_edge
-       (lock high for 2.4 us after the edge, then a search) and vwin_filter_and_relock_expiry,
-       in CI on commit CI_COMMIT. Rows window_low and window_high of the pump_window bench
+       (lock may stay high for no longer than one ACQUIRE window) and
+       vwin_filter_and_relock_expiry,
+       in CI on commit 7f39328. Rows window_low and window_high of the pump_window bench
        for the comparator.
    * - R26
      - One re-search in the part's life ends in FAIL at the next drift.
      - major
      - The re-search returns after 2^16 cycles in LOCKED.
      - Logic bench case band_ramp_and_second_drift (fast fit's bands to the slow fit's over
-       200 us, 2 ms of lock, and back, one search each way), in CI on commit CI_COMMIT.
+       200 us, 2 ms of lock, and back, one search each way), in CI on commit 7f39328.
    * - R27
      - The tap buffer drops pulses at slow transistors, 1.14 V and -40 C.
      - blocker
@@ -276,14 +277,14 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        filter charge), ``tests/test_power.py``, ``tests/test_tuning.py``,
        ``tests/test_vco_bench.py``, ``tests/test_drawn.py`` and
        ``tests/test_vco_drawn_bench.py``, which also run the bench scripts on synthetic
-       waves, in CI on commit CI_COMMIT.
+       waves, in CI on commit 7f39328.
    * - R31
      - The logic bench runs on case fits that predate the oscillator's enable start.
      - major
      - The fits written again from the present cells, each with a digest of the netlists it
        was fitted on, checked by the logic bench.
      - ``tests/test_case_fits.py``, and the logic bench's digest check before any case, in
-       CI on commit CI_COMMIT on fits that ``make logic-cases`` took at typical, slow and
+       CI on commit 7f39328 on fits that ``make logic-cases`` took at typical, slow and
        fast.
    * - R32
      - The model's runt check cannot fail, since its taps are exactly 50 % with no mux
@@ -297,7 +298,7 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - fit_filter.sp and settle.sp load vctrl with the oscillator's varactor branch and
        wiring.
      - Rows loop_bandwidth and loop_peaking from the model bench at every corner, in CI on
-       commit CI_COMMIT, with ``spice/varactors.spice`` checked against the extraction by
+       commit 7f39328, with ``spice/varactors.spice`` checked against the extraction by
        ``tests/test_varactors.py`` and by the bench itself (``doc/transistor_settling.rst``).
    * - R34
      - A loop that has drifted but still holds lock stays in ACQUIRE for good once vwin
@@ -306,14 +307,14 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - vwin's thresholds at 0.28 V and vdd - 0.28 V within 10 mV, and vwin low at the end of
        ACQUIRE counts as a failed relock.
      - Rows window_low and window_high (pump_window bench, every corner and 30 samples) in
-       CI on commit CI_COMMIT, the five crossings in ``doc/pump.rst``, and the logic bench
+       CI on commit 7f39328, the five crossings in ``doc/pump.rst``, and the logic bench
        case unclipped_drift_past_window.
    * - R35
      - Reference dropouts use up the re-search and put a healthy part into FAIL.
      - major
      - Only a loss raised by the count, the slip or vwin counts towards a failed relock.
      - Logic bench cases four_reference_dropouts and vwin_filter_and_relock_expiry, in CI on
-       commit CI_COMMIT. The dropout case relocked in the model on the previous sequencer
+       commit 7f39328. The dropout case relocked in the model on the previous sequencer
        too, so it guards the counting rule rather than reproducing the failing case.
    * - R36
      - The fine trim winds up in the low gap of a rate switch.
@@ -326,10 +327,11 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Runs from reset replace the nominal buffer runs, the rate bench simulates step 2
        alone, and Kvco is measured once for the band and spur rows.
-     - The README's CPU seconds for each bench: about 6,150 s in CI on commit eb13f4c with
-       the drawn oscillator in every bench and the noise bench. The runs from reset, the
-       rate bench's step-2 form and the shared Kvco are not built yet (listed as
-       output_reset_start and rate_bench).
+     - The README's CPU seconds for each bench: about 12,750 s in CI on commit 7f39328,
+       over the 12,600 s allowed (listed as ci_cpu_budget), after the settling run and the
+       detector fit took the counting stages, the varactor branch and the eighth cycle. The
+       runs from reset, the rate bench's step-2 form and the shared Kvco are not built yet
+       (listed as output_reset_start and rate_bench).
    * - R38
      - Four times W L on a gate can double its duty error where its driver is not scaled.
      - moderate

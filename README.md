@@ -21,55 +21,59 @@ Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim.
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit ad7aed4 in a clean clone with an empty HOME (2026-12-21), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
+Every figure below comes from `.ci/run` on commit 7f39328 in a clean clone with an empty HOME (2026-12-22), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | band_cover_low | at most 4.90 GHz | 4.804 | 4.870 | 4.738 | extracted oscillator, vco bench, lowest f(band, vmid) - 58 MHz | met |
-| band_cover_high | at least 5.05 GHz | 5.210 | 5.324 | 5.097 | extracted oscillator, vco bench, highest f(band, vmid) + 58 MHz | met |
-| band_overlap | at least 1 MHz | 93.3 | 88.9 | 96.9 | extracted oscillator, vco bench, on the same reading | met |
+| band_cover_high | at least 5.05 GHz | 5.209 | 5.324 | 5.097 | extracted oscillator, vco bench, highest f(band, vmid) + 58 MHz | met |
+| band_overlap | at least 1 MHz | 93.1 | 89.1 | 96.8 | extracted oscillator, vco bench, on the same reading | met |
 | drawn_band_cover_high | at least 5.05 GHz | 5.193 | 5.314 | 5.075 | extracted, drawn bench of `signoff/ambrate_vco.toml` | met |
-| loop_bandwidth | 1.5 to 4 MHz | 2.44 | 2.49 | 2.47 | model, model bench, fitted on the extracted oscillator | met |
-| loop_peaking | at most 2 dB | 1.17 | 1.00 | 1.35 | model, as above | met |
+| loop_bandwidth | 1.5 to 4 MHz | 2.49 | 2.48 | 2.54 | model, model bench, fitted on the extracted oscillator with its varactors and wiring on vctrl | met |
+| loop_peaking | at most 2 dB | 1.37 | 1.22 | 1.57 | model, as above | met |
 | cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model, vco_fast through BIAS and START) | met |
-| jitter | at most 1.5 ps rms, estimate | 0.762 | | | estimate, noise bench at typical on the extracted oscillator (doc/noise.rst) | met |
-| jitter_stretch | at most 1.2 ps rms, estimate | 0.762 | | | estimate, same run | met (stretch row, gates nothing) |
-| ref_spur | at most -40 dBc | -67.3 | -63.6 | -67.1 | extracted oscillator, spur bench with the measured Kvco | met |
-| power_1244 | at most 36 mW | 13.04 | | | extracted oscillator, power bench | met |
+| jitter | at most 1.5 ps rms, estimate | 0.797 | | | estimate, noise bench at typical on the extracted oscillator (doc/noise.rst) | met |
+| jitter_stretch | at most 1.2 ps rms, estimate | 0.797 | | | estimate, same run | met (stretch row, gates nothing) |
+| ref_spur | at most -40 dBc | -68.4 | -64.5 | -68.4 | extracted oscillator, spur bench with the measured Kvco and the chain's fb edge | met |
+| power_1244 | at most 36 mW | 13.05 | | | extracted oscillator, power bench | met |
 | power_saving_155 | at least 1.5 mW | 2.77 | | | extracted oscillator, power bench | met |
 | duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 from make buffer-mismatch, 30 samples (nominal 49.71) | 48.64 from make buffer-mismatch, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
 | duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 from make buffer-mismatch, 30 samples (nominal 49.86) | 50.79 from make buffer-mismatch, 30 samples (nominal 50.00) | schematic, buffer bench | met |
-| lock_typical | loop.locked = 1 | 1: settling offset -17.3 ps, spread 0.23 ps, correction 1.19 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
-| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset -7.7 ps, spread 0.44 ps, correction 1.39 | 1: offset -17.4 ps, spread 0.25 ps, correction 1.11 | as above | met |
-| model_agreement | at most 20 % | 7.7 (offset difference 6.4 ps) | 12.0 (-2.0 ps) | 14.6 (10.3 ps) | model against the settling run | met |
-| logic_bench | 0 failures | 0 of 18 cases | | | logic around the model, on the typical and slow fits | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -11.9 ps, spread 0.72 ps, correction 1.10 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset +1.1 ps, spread 0.51 ps, correction 1.51 | 1: offset -13.9 ps, spread 0.59 ps, correction 0.97 | as above | met |
+| model_agreement | at most 20 % | 8.4 (offset difference 1.2 ps) | 8.5 (-1.5 ps) | 12.9 (1.2 ps) | model against the settling run | met |
+| logic_bench | 0 failures | 0 of 26 cases | | | logic around the model, on the typical, slow and fast fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
 | bringup_cases | 0 failures | none | | | model | pending: bring-up code not built |
-| pump_offset (project) | at most 20 ps | 8.2 | 17.5 | 16.6 | schematic, spur bench | met |
-| kvco_lock (project) | at least 215 MHz/V | 249.2 | 255.3 | 251.6 | extracted oscillator, vco bench | met |
-| band_window (project) | at least 0 MHz | 21.1 | 21.8 | 19.5 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
+| pump_offset (project) | at most 20 ps | 13.8 | 9.2 | 17.2 | schematic, spur bench: offset deck driven as the settling run, read after 12 cycles, worst of vmid and vmid +- 0.22 V | met |
+| offset_agreement (project) | at most 3 ps | 0.08 | 0.94 | 0.09 | schematic, loop bench: offset deck against the settling run at its lock point | met |
+| pump_hold (project) | at most 10 mV | | 1.01 | 1.55 | schematic, pump_hold bench, 2 us (24 us by `make pump-hold-search`: 1.02 and 1.55 mV) | met |
+| window_low, window_high (project) | at most 10 mV | 4.33 and 5.35 (30 samples) | | | schematic, pump_window bench | met |
+| window_low_corners, window_high_corners (project) | at most 10 mV | 2.29 and 2.29 | 2.72 and 1.94 | 6.31 and 6.35 | schematic, pump_window bench; rows added after the CI run, figures from `signoff sim signoff/ambrate.toml pump_window --samples 0` on commit c9999ef | met, not yet in CI |
+| kvco_lock (project) | at least 215 MHz/V | 251.2 | 249.8 | 254.3 | extracted oscillator, vco bench | met |
+| band_window (project) | at least 0 MHz | 21.1 | 22.1 | 19.5 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
 | vco_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted oscillator, vco bench | met |
 | divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | extracted oscillator, vco bench | met |
-| drawn_band_cover_low (project) | at most 4.90 GHz | 4.793 | 4.864 | 4.718 | extracted, drawn bench | met |
-| drawn_band_overlap (project) | at least 1 MHz | 93.5 | 89.3 | 97.1 | extracted, drawn bench | met |
-| drawn_band_window (project) | at least 0 MHz | 18.6 | 22.1 | 15.5 | extracted, drawn bench | met |
-| drawn_kvco_lock (project) | at least 215 MHz/V | 257.7 | 272.3 | 238.9 | extracted, drawn bench | met |
+| drawn_band_cover_low (project) | at most 4.90 GHz | 4.793 | 4.864 | 4.719 | extracted, drawn bench | met |
+| drawn_band_overlap (project) | at least 1 MHz | 93.3 | 89.4 | 96.9 | extracted, drawn bench | met |
+| drawn_band_window (project) | at least 0 MHz | 18.6 | 22.1 | 15.7 | extracted, drawn bench | met |
+| drawn_kvco_lock (project) | at least 215 MHz/V | 258.9 | 271.7 | 238.0 | extracted, drawn bench | met |
 | drawn_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted, drawn bench | met |
 | pad_edge (project) | at most 15 % of the period | 10.43 | 14.51 | 7.57 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
 | tspc_delay_fall (project) | at most 345 ps | 137.7 | 188.0 | 104.2 | schematic | met |
 | tspc_duty (project) | 45 to 55 % | 48.9 | 48.6 | 49.2 | schematic | met |
 
-`signoff/ambrate_vco.toml` ended SIGNOFF PASS: DRC, LVS, pex, its six rows at every corner and fault_layout. `signoff/ambrate.toml` ended SIGNOFF OPEN, with the flow and bring-up rows open as listed. All three faults were caught: fault_circuit_model by loop_peaking on the model bench, fault_logic by logic_bench and fault_layout by LVS. `make gain-spread` (the model bench at fast with Kvco x 0.72 and Icp x 0.95) gave 1.71 MHz and 1.73 dB on the fast fit of commit e135a31 (`doc/model.rst`), before the oscillator's re-centring; it has not been run since.
+`signoff/ambrate_vco.toml` ended SIGNOFF PASS: DRC, LVS, pex, its six rows at every corner and fault_layout. `signoff/ambrate.toml` ended SIGNOFF OPEN, with the flow and bring-up rows open as listed. All three faults were caught: fault_circuit_model by loop_peaking on the model bench, fault_logic by logic_bench and fault_layout by LVS. The gain-spread case (the model bench's fast fit with Kvco x 0.72 and Icp x 0.95) gives 1.75 MHz and 1.96 dB with the varactors and wiring in C2, on a model bench run at fast of commit 0d42dbf's tree with the wiring added (`doc/model.rst`), so it stands 0.04 dB inside the peaking row.
 
-The noise bench's 0.762 ps splits into 0.657 ps from the oscillator (nearly all of it the tail's noise), 0.249 ps from the output path, 0.211 ps from the pump, 0.138 ps from the filter resistor, 0.129 ps from the detector and the loop dividers and 0.082 ps from the varactor bias. Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet. The phase noise by source is `doc/plots/phase_noise_typical.png`, from the same run. The tail cascode's gate is filtered like the tail mirror's gate and the varactor bias (200 kOhm and 10 pF each, shorted by vco_fast through BIAS and START), which took the oscillator's part from 0.956 ps to 0.657 ps (doc/noise.rst).
+The noise bench's 0.797 ps splits into 0.690 ps from the oscillator (0.685 ps of it the tail's noise), 0.249 ps from the output path, 0.221 ps from the pump, 0.151 ps from the filter resistor, 0.134 ps from the detector and the loop dividers and 0.089 ps from the varactor bias. It was 0.762 ps on commit ad7aed4, before the detector's input buffers and the varactors in the loop's C2. Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet. The phase noise by source is `doc/plots/phase_noise_typical.png`, from the same run. The tail cascode's gate is filtered like the tail mirror's gate and the varactor bias (200 kOhm and 10 pF each, shorted by vco_fast through BIAS and START), which took the oscillator's part from 0.956 ps to 0.657 ps on commit ad7aed4 (doc/noise.rst).
 
-The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 239 and 321 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
+The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 238 and 322 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
 
-The loop's settling offsets of -17.3 ps at typical and -17.4 ps at fast stand close to the 20 ps of the lock rule (design review R21, listed as pump_offset_drive). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+The detector's input buffers took the loop's settling offsets from -17.3 ps at typical and -17.4 ps at fast (commit ad7aed4) to -11.9 and -13.9 ps, and the offset deck, driven as the settling run, reads within 1 ps of them at each corner's lock point. pump_offset's worst, 17.2 ps at fast and vmid + 0.22 V, is the offset the loop would settle to there (design review R21, `doc/offset.rst`). The settling run itself has not been repeated at those lock points (listed as settle_off_centre). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
 
-The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 5.25 ns (model bench). The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
+The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 5.05 ns (model bench). The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
 
 The settling run's lock transient at typical from the same run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
 
@@ -77,23 +81,23 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 ### CI run time
 
-`.ci/run` on commit ad7aed4 took 26 minutes of wall time on 8 cores, with nothing else running. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit 7f39328 took 47 minutes of wall time on 8 cores, with one crossing run beside it for its first 8 minutes. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 2063 (623 to 727 a corner) |
-| buffer | 3 nominal and 30 samples | 1808 (at most 82 a run) |
-| vco | 3 corners | 745 (229 to 258 a corner) |
-| model | 3 corners | 589 (182 to 212 a corner) |
-| faults | model bench at 3 corners, logic bench once | 544 (model bench 145 to 173 a corner, logic bench 58) |
-| noise | typical | 340 |
-| vco_drawn (drawn configuration) | 3 corners | 328 (97 to 117 a corner) |
-| spur | 3 corners | 289 |
-| power | typical | 216 |
-| logic | once | 60 |
-| tspc | 3 corners | under 10 |
+| loop | 3 corners | 4330 (1343 to 1497 a corner) |
+| buffer | 3 nominal and 30 samples | 2048 |
+| faults | model bench at 3 corners, logic bench once | 1306 (model bench 375 to 408 a corner, logic bench 142) |
+| model | 3 corners | 1106 (346 to 386 a corner) |
+| spur | 3 corners | 898 (285 to 309 a corner) |
+| vco | 3 corners | 764 (230 to 269 a corner) |
+| noise | typical | 544 |
+| vco_drawn (drawn configuration) | 3 corners | 364 (108 to 129 a corner) |
+| power | typical | 261 |
+| logic | once | 139 |
+| pump_hold, pump_window, tspc | plain decks | not printed by the decks; about 1,000 by earlier runs of the same decks (pump_hold about 300 a corner, pump_window about 10 a run) |
 
-The sum is about 6,980 s, 1.9 hours of CPU, within the 3.5 hours allowed. On a 2-core machine with both cores kept busy the benches alone would take about 58 minutes. Each bench's `minutes` is about four times the CPU of its longest run in CI on commit eb13f4c, and 3.5 to 3.7 times that of its longest run here. The drawn configuration's DRC, LVS and pex checks took 10, 4 and 4 s of wall time and fault_layout (the layout and extraction remade in a copy, then LVS) 15 s. Against the schematic, the extraction costs about 13 % more CPU in the vco bench and in the loop bench's ten transistor cycles (doc/layout.rst). The run on eb13f4c, which differs only in the noise bench's file reader and the time-outs, took 27 minutes and 6,150 s. Its figures agree with these within 0.2 MHz in the bands and 7.4 MHz/V in the gains, the spread that Magic's capacitor order gives from one extraction to the next.
+The printed figures sum to 11,759 s, and with the plain decks the whole is about 12,750 s, 3.54 hours, just over the 3.5 hours allowed (listed as ci_cpu_budget). The loop bench doubled against commit ad7aed4 (2,063 s): its settling run now carries the counting stages and the varactor branch (548 to 684 s a corner in this run against about 170 s), and its detector fit reads the eighth cycle with the counting stages (146 to 154 s against about 16 s), which the model, noise and fault runs pay too. On a 2-core machine with both cores kept busy the benches alone would take about 106 minutes. The drawn configuration's DRC, LVS and pex checks took 13, 5 and 5 s of wall time and fault_layout 16 s.
 
 ## Getting started
 
