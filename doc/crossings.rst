@@ -397,9 +397,9 @@ pump and bias cell, and the oscillator's start-up deck reads the merged extracti
 
 .. code-block:: sh
 
-   signoff sim signoff/crossings/ambrate_crossings.toml plain -j 2 --out build/signoff/lead_cross_plain
-   signoff sim signoff/crossings/ambrate_crossings.toml plain --corner slow_cold --samples 0 --out build/signoff/lead_cross_plain_sc
-   signoff sim signoff/crossings/ambrate_crossings.toml pump_hold -j 1 --out build/signoff/lead_cross_pump_hold
+   signoff sim signoff/crossings/ambrate_crossings.toml plain -j 2 --out build/signoff/cross_plain
+   signoff sim signoff/crossings/ambrate_crossings.toml plain --corner slow_cold --samples 0 --out build/signoff/cross_plain_sc
+   signoff sim signoff/crossings/ambrate_crossings.toml pump_hold -j 1 --out build/signoff/cross_pump_hold
    signoff sim signoff/crossings/ambrate_crossings.toml pump_window -j 2 --out build/signoff/h22_cross_pump_window
 
 ``plain`` ran on commit 2f93154, and at ``slow_cold`` again on commit 7f39328, whose pump

@@ -456,7 +456,7 @@ The same bench on the schematic (``--schematic``) took 123.9 s of CPU at typical
 merged extraction costs about 1.2 times the schematic. Its bands are not comparable with the
 table, because the drawn deck carries no estimated wire load. In CI on commit 3e07246 the
 drawn bench on the merged extraction took 111.6, 98.7 and 115.8 s at typical, slow and fast,
-and ``--schematic --out build/signoff/lead_ds_C`` on the same tree afterwards took 93.1,
+and ``--schematic --out build/signoff/ds_C`` on the same tree afterwards took 93.1,
 87.5 and 90.0 s, ratios of 1.20, 1.13 and 1.29.
 
 Until commit ff6d73e the schematic carried an estimated tank load (``spice/wires/vco.spice``)
@@ -464,7 +464,7 @@ taken from this extraction: 165 fF from each tank node to vss and 12 fF between 
 that band 0 at vmid on the schematic matched the extraction at typical. About 56 fF of the
 differential total was wiring, and the rest was what the drawn pair, bank and varactors add
 over the schematic's own junction estimates. The vco bench of ``signoff/ambrate.toml`` on that
-schematic read, with ``--out build/signoff/lead_v3_C``:
+schematic read, with ``--out build/signoff/v3_C``:
 
 ==============================  =================  =================  =================
 Figure                          Typical            Slow               Fast

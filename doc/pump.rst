@@ -96,7 +96,7 @@ excursion of vctrl from vmid's starting value and the mean current through the h
 ``make pump-hold-search`` runs the same deck through a whole band search (24 us, about
 an hour of one core a corner). On commit 7097500 (``signoff sim signoff/ambrate.toml
 pump_hold --corner slow|fast --samples 0 --at stop=24u``, folders
-``build/signoff/lead_hold_search_slow`` and ``_fast``) vctrl stayed within 1.02 mV of vmid
+``build/signoff/hold_search_slow`` and ``_fast``) vctrl stayed within 1.02 mV of vmid
 at slow and 1.55 mV at fast, with -2.4 nA and -0.01 nA through the hold switch. At the five
 crossings of ``doc/crossings.rst`` (2 us, ``signoff sim
 signoff/crossings/ambrate_crossings.toml pump_hold`` on commit 0b39ce7, the same pump) it read 1.19 mV at
@@ -161,7 +161,7 @@ vwin, the pump cell's last pin, is high while vctrl lies between 0.28 V and vdd 
 logic synchronises it into clk_log, so the comparator runs continuously and slowly, on about
 5.9 uA. The first comparator took 5.2 uA (the cell's supply went from 180.2 to 185.4 uA in a
 one-off operating point), and the window bench's idle supply at typical rose from 303.40 uA with
-that comparator (``build/signoff/lead_cross_pump_window``) to 304.05 uA with this one.
+that comparator (``build/signoff/cross_pump_window``) to 304.05 uA with this one.
 
 Neither a ratio of vdd nor a MOS reference holds the thresholds alone. A ladder across vdd moves
 them by 14 mV over the supply range. The bias cell's iref is itself a supply ratio over an rppd
@@ -248,7 +248,7 @@ build/signoff/h22_cross_pump_window``, whose typical run gives the same figures.
 
 The comparator of commit aab52ab read within 4 mV at typical, slow and fast, but at the
 crossings two thresholds fell outside the sweep's slow parts and fast_slow_passives read 13.3
-and 13.6 mV (``build/signoff/lead_cross_pump_window``, on the tree of commit 0b39ce7).
+and 13.6 mV (``build/signoff/cross_pump_window``, on the tree of commit 0b39ce7).
 
 Over 30 mismatch samples at typical (``signoff sim signoff/ambrate.toml pump_window --corner
 typical --samples 30 -j 2 --out build/signoff/h22_mc``, commit 0d65459) the worst errors were
