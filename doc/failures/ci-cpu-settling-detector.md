@@ -16,4 +16,4 @@ From the run folders' cpu_s.txt in that run:
 The settling run now carries the first counting stage on each clock and the oscillator's varactor branch, and the detector fit reads the eighth cycle with a counting stage on each clock. Which of the two additions to the settling run costs the most was not measured.
 
 ## Fix
-Not made yet. The offset deck read within 0.35 ps of a 5 ps step at a 10 ps maximum step, so the detector fit's 4 ps step is the first candidate, and the settling run's cost is to be split between the counting stages and the branch before either is changed. Listed as ci_cpu_budget.
+Not made yet. The offset deck read within 0.35 ps of a 5 ps step at a 10 ps maximum step, so the detector fit's 4 ps step was tried at 10 ps in one-off runs of the loop bench's detector folders of that CI run (the same decks and netlists, only maxstep changed). The run took 68 s against 151 s at typical and 66 s against 146 s at fast, but the offset moved from -10.46 to -10.14 ps at typical and from -12.83 to -11.40 ps at fast, and the gain by 5 %, so 10 ps is too coarse for the fit as it stands. A step between the two, or a shorter settling of the counting stages, is still to be tried, and the settling run's cost is to be split between the counting stages and the branch before either is changed. Listed as ci_cpu_budget.
