@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from ambrate import tuning
+from known_bands import STEP, TOP, check_cover, check_gains
 
 SPEC = importlib.util.spec_from_file_location("vco_bench", Path(__file__).resolve().parent.parent / "benches" / "vco.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -15,8 +16,6 @@ XM1 tankp tankn tail vss sg13_lv_nmos w=336u l=0.13u ng=56 m=1
 XM2 tankn tankp tail vss sg13_lv_nmos w=336u l=0.13u ng=56 m=1
 .ends
 """
-TOP = 5150e6              # band 0 at vmid
-STEP = 19e6               # each code lower
 SLOPE = 260e6             # at vmid
 CURVE = 102.25e6          # quadratic term, so the gain is 215, 260 and 305 MHz/V at the lock points
 
@@ -62,23 +61,12 @@ def printed(monkeypatch, tmp_path, capsys):
 
 
 def test_vco_bench_prints_the_known_gain(printed):
-    assert printed["nearest_band"] == 9
-    assert printed["kvco_low_mhz_per_v"] == pytest.approx(215, rel=1e-3)
-    assert printed["kvco_mid_mhz_per_v"] == pytest.approx(260, rel=1e-3)
-    assert printed["kvco_high_mhz_per_v"] == pytest.approx(305, rel=1e-3)
-    assert printed["kvco_min_mhz_per_v"] == pytest.approx(215, rel=1e-3)
+    check_gains(printed)
     assert printed["mid_mhz"] == pytest.approx((TOP - 9 * STEP + CURVE * 0.03 ** 2) / 1e6, abs=0.01)
 
 
 def test_vco_bench_prints_the_known_bands(printed):
-    # lowest vmid less 58 MHz, and the lowest frequency at 0.3 V
-    cover_low, window_low = TOP - 15 * STEP - 58e6, tuning_frequency(15, 0.3)
-    cover_high, window_high = TOP + 58e6, tuning_frequency(0, 0.9)
-    assert printed["cover_low_ghz"] == pytest.approx(cover_low / 1e9, abs=1e-5)
-    assert printed["cover_high_ghz"] == pytest.approx(cover_high / 1e9, abs=1e-5)
-    assert printed["overlap_min_mhz"] == pytest.approx(116 - 19, abs=0.01)
-    assert printed["window_margin_mhz"] == pytest.approx(min(cover_low - window_low, window_high - cover_high) / 1e6,
-                                                         abs=0.01)
+    check_cover(printed, tuning_frequency)
     assert printed["window_margin_mhz"] == pytest.approx(10.7975, abs=0.01)
     assert printed["width_min_mhz"] == pytest.approx((tuning_frequency(0, 0.9) - tuning_frequency(0, 0.3)) / 1e6, abs=0.01)
     assert printed["step_max_mhz"] == pytest.approx(19, abs=0.01)

@@ -6,6 +6,7 @@ import pytest
 
 from ambrate import tuning
 from ambrate.measure import MeasureError
+from known_bands import STEP, TOP, check_cover, check_gains
 
 SPEC = importlib.util.spec_from_file_location("vco_drawn_bench",
                                               Path(__file__).resolve().parent.parent / "benches" / "vco_drawn.py")
@@ -18,8 +19,6 @@ X2 tankn tankp tail vss sg13_lv_nmos w=6u l=0.13u m=56
 .ends
 """
 VMID = 0.61               # the bias cell's vmid, off vdd/2 so that the bench must read it
-TOP = 5150e6              # band 0 at vmid
-STEP = 19e6               # each code lower
 SLOPE = 260e6             # at vmid
 CURVE = 45e6 / 0.44       # so the gain is 215, 260 and 305 MHz/V at the lock points
 STARTUP_LOG = "tail_ma = 6\nstartup_gain = 3.9\ngm_ms = 39\nnet_ms = -14.5\nloss_ms = 5\nresonance_mhz = 4820\n"
@@ -98,22 +97,12 @@ def test_drawn_bench_prints_the_known_bands(printed):
     for band in (0, 7, 15):
         for suffix, vctrl in (("low", 0.3), ("mid", VMID), ("high", 0.9)):
             assert printed[f"band{band:02d}_{suffix}_mhz"] == pytest.approx(tuning_frequency(band, vctrl) / 1e6, abs=0.01)
-    cover_low, window_low = TOP - 15 * STEP - 58e6, tuning_frequency(15, 0.3)
-    cover_high, window_high = TOP + 58e6, tuning_frequency(0, 0.9)
-    assert printed["cover_low_ghz"] == pytest.approx(cover_low / 1e9, abs=1e-5)
-    assert printed["cover_high_ghz"] == pytest.approx(cover_high / 1e9, abs=1e-5)
-    assert printed["overlap_min_mhz"] == pytest.approx(116 - 19, abs=0.01)
-    assert printed["window_margin_mhz"] == pytest.approx(min(cover_low - window_low, window_high - cover_high) / 1e6,
-                                                         abs=0.01)
+    check_cover(printed, tuning_frequency)
     assert "width_min_mhz" not in printed and "step_max_mhz" not in printed
 
 
 def test_drawn_bench_prints_the_known_gain_and_start_up(printed):
-    assert printed["nearest_band"] == 9
-    assert printed["kvco_low_mhz_per_v"] == pytest.approx(215, rel=1e-3)
-    assert printed["kvco_mid_mhz_per_v"] == pytest.approx(260, rel=1e-3)
-    assert printed["kvco_high_mhz_per_v"] == pytest.approx(305, rel=1e-3)
-    assert printed["kvco_min_mhz_per_v"] == pytest.approx(215, rel=1e-3)
+    check_gains(printed)
     assert printed["startup_gain"] == pytest.approx(3.9)
     assert printed["startup_gm_ms"] == pytest.approx(39)
     assert printed["startup_loss_ms"] == pytest.approx(5)
