@@ -366,7 +366,7 @@ def loop_bench():
 
     # SETTLING RUN
     times, errors, wave, edges = settling_run(corner, fit, lock)
-    settled, offset, spread = measure.lock_figures(errors, reference=edges[0], feedback=edges[1])
+    _, offset, spread = measure.lock_figures(errors, reference=edges[0], feedback=edges[1])
     figure("settle_start_error_ps", errors[0] * 1e12)
     figure("settle_offset_ps", offset * 1e12)
     figure("settle_spread_ps", spread * 1e12)
