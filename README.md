@@ -97,7 +97,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 | logic | once | 139 |
 | pump_hold, pump_window, tspc | plain decks | not printed by the decks; about 1,000 by earlier runs of the same decks (pump_hold about 300 a corner, pump_window about 10 a run) |
 
-The printed figures sum to 11,759 s, and with the plain decks the whole is about 12,750 s, 3.54 hours, just over the 3.5 hours allowed (listed as ci_cpu_budget). The loop bench doubled against commit ad7aed4 (2,063 s): its settling run now carries the counting stages and the varactor branch (548 to 684 s a corner in this run against about 170 s), and its detector fit reads the eighth cycle with the counting stages (146 to 154 s against about 16 s), which the model, noise and fault runs pay too. On a 2-core machine with both cores kept busy the benches alone would take about 106 minutes. Each bench's `minutes` was set after this run to about four times its longest run's CPU here (commit ef0719b, not yet through CI). pump_hold keeps 90 minutes against about 5 minutes in CI, because `make pump-hold-search` runs the same bench for about an hour. The drawn configuration's DRC, LVS and pex checks took 13, 5 and 5 s of wall time and fault_layout 16 s.
+The printed figures sum to 11,759 s, and with the plain decks the whole is about 12,750 s, 3.54 hours, just over the 3.5 hours allowed (listed as ci_cpu_budget). The loop bench doubled against commit ad7aed4 (2,063 s): its settling run now carries the counting stages and the varactor branch (548 to 684 s a corner in this run against about 170 s), and its detector fit reads the eighth cycle with the counting stages (146 to 154 s against about 16 s), which the model, noise and fault runs pay too. On a 2-core machine with both cores kept busy the benches alone would take about 106 minutes. Each bench's `minutes` was set after this run to about four times its longest run's CPU here (commit acc1bed, not yet through CI). pump_hold keeps 90 minutes against about 5 minutes in CI, because `make pump-hold-search` runs the same bench for about an hour. The drawn configuration's DRC, LVS and pex checks took 13, 5 and 5 s of wall time and fault_layout 16 s.
 
 ## Getting started
 
