@@ -101,13 +101,13 @@ rrst_n rst_n_src rst_n {source_ohms}
 * ANALOG TOP AND PAD
 xana vdd 0 ref_clk ext_clk rst_n bias_en vco_en vco_fast cp_en hold bypass band0 band1 band2 band3
 + trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 sel0 sel1 sel2 seg0 seg1 seg2 seg3 obias0 obias1
-+ clk_out clk_log clk_fbc vctrl fb tankp tankn ambrate_analog
++ clk_out clk_log clk_fbc fb2 vwin vctrl fb tankp tankn ambrate_analog
 cpad clk_out 0 1p
 
 .else
 * LOOP ALONE
 xana vdd 0 ref_clk ext_clk bias_en vco_en vco_fast cp_en hold bypass band0 band1 band2 band3
-+ trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 clk_log clk_fbc vctrl fb tankp tankn ambrate_loop
++ trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 clk_log clk_fbc fb2 vwin vctrl fb tankp tankn ambrate_loop
 .endif
 
 * START IN LOCK
@@ -157,7 +157,7 @@ xana vdd 0 ref_clk ext_clk bias_en vco_en vco_fast cp_en hold bypass band0 band1
 .ic v(xana.xdiv8.qb)=0 v(xana.xdiv8.x)={vdd} v(xana.xdiv8.y)={vdd} v(xana.xdiv8.n1)={vdd} v(xana.xdiv8.qi)={vdd} v(xana.div8)=0
 .ic v(xana.xdiv16.qb)=0 v(xana.xdiv16.x)={vdd} v(xana.xdiv16.y)={vdd} v(xana.xdiv16.n1)={vdd} v(xana.xdiv16.qi)={vdd} v(xana.div16)=0
 .ic v(xana.xdiv32.qb)={vdd} v(xana.xdiv32.x)=0 v(xana.xdiv32.y)={vdd} v(xana.xdiv32.n1)=0 v(xana.xdiv32.qi)=0 v(fb)={vdd}
-.ic v(xana.xfb2.qb)={vdd} v(xana.xfb2.x)=0 v(xana.xfb2.y)=0 v(xana.xfb2.n1)={vdd} v(xana.xfb2.qi)=0 v(xana.fb2)={vdd}
+.ic v(xana.xfb2.qb)={vdd} v(xana.xfb2.x)=0 v(xana.xfb2.y)=0 v(xana.xfb2.n1)={vdd} v(xana.xfb2.qi)=0 v(fb2)={vdd}
 .ic v(xana.xfb4.qb)={vdd} v(xana.xfb4.x)=0 v(xana.xfb4.y)=0 v(xana.xfb4.n1)={vdd} v(xana.xfb4.qi)=0 v(clk_fbc)={vdd}
 .ic v(xana.xref2.qb)={vdd} v(xana.xref2.x)=0 v(xana.xref2.y)={vdd} v(xana.xref2.n1)=0 v(xana.xref2.qi)=0 v(xana.ref2)={vdd}
 .ic v(xana.xref4.qb)={vdd} v(xana.xref4.x)=0 v(xana.xref4.y)=0 v(xana.xref4.n1)={vdd} v(xana.xref4.qi)=0 v(clk_log)={vdd}

@@ -387,3 +387,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
        difference is printed on its own.
      - Row model_agreement from the loop bench at every corner (met: 8.0 % at typical,
        13.8 % at slow, 17.2 % at fast), with the offset difference printed beside it.
+   * - P1
+     - ambrate_analog brought out neither vwin nor fb2, so the logic could not lock on a chip.
+     - blocker
+     - Both are pins of ambrate_analog and ambrate_loop.
+     - ``tests/test_analog_ports.py``, which compares the logic's pins with both tops'.

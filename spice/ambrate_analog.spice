@@ -13,7 +13,7 @@
 
 .subckt ambrate_analog vdd vss ref_clk ext_clk rst_n bias_en vco_en vco_fast cp_en hold bypass
 + band0 band1 band2 band3 trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 sel0 sel1 sel2
-+ seg0 seg1 seg2 seg3 obias0 obias1 clk_out clk_log clk_fbc vctrl fb tankp tankn
++ seg0 seg1 seg2 seg3 obias0 obias1 clk_out clk_log clk_fbc fb2 vwin vctrl fb tankp tankn
 .include loop.spice
 .include taps.spice
 
@@ -28,7 +28,8 @@ xwout vss clk_out wires_outbuf
 * The rate mux and the output buffer are left out. The tap buffers stay as the divider
 * chain's load, and node names inside match those of ambrate_analog.
 .subckt ambrate_loop vdd vss ref_clk ext_clk bias_en vco_en vco_fast cp_en hold bypass
-+ band0 band1 band2 band3 trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 clk_log clk_fbc vctrl fb tankp tankn
++ band0 band1 band2 band3 trim0 trim1 trim2 tap_en0 tap_en1 tap_en2 clk_log clk_fbc fb2 vwin vctrl fb
++ tankp tankn
 .include loop.spice
 .include taps.spice
 .ends ambrate_loop

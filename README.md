@@ -8,7 +8,7 @@ ref_clk 155.52 MHz ─┬──────────────────�
                     └─► tspc ÷2 ÷2 ─► clk_log 38.88 MHz       ▼
                                         │        coil ═ vco 4976.64 MHz ◄─ band[3:0]   (vco: drawn)
                                         ▼                     │
-                                      logic                cml_div2 ─► tspc ÷2 ─┬─► tspc ÷2 ─┬─► tspc ÷2 ─► tspc ÷2 ─┬─► fb
+                                      logic ◄─ vwin (cp)   cml_div2 ─► tspc ÷2 ─┬─► tspc ÷2 ─┬─► tspc ÷2 ─► tspc ÷2 ─┬─► fb
                                         ▲                                   1244.16      622.08                   155.52
                                         └── clk_fbc, fb2 ◄─ tspc ÷2 ÷2 ◄─ fb   │            │                        │
                                                                             tapbuf       tapbuf                   tapbuf
@@ -167,7 +167,7 @@ The oscillator core, its bias and filters, the vb drive and the 4-bit bank are d
 
 ## Logic
 
-The logic (`rtl/`) runs on clk_log, the reference divided by 4, and counts clk_fbc, the feedback divided by 4, with fb2 for quarter counts. It sequences bias, oscillator and band search, judges lock and loss of lock on the count accumulated since ACQUIRE, watches for a lost reference in the clk_fbc domain, changes rate in three steps under lock, and holds the register block. `doc/logic.rst` has its states, timing and registers. The logic bench (`benches/logic_bench.py`) runs the Icarus reset test, then the cocotb cases of `benches/logic/logic_cases.py`, which close the logic's loops around the edge model of `ambrate/model.py` on the fits in `tests/cases`, taken from model bench runs at typical, slow and fast by `make logic-cases`. Each fit records a digest of the leaf cells' netlists, the analog top under `spice/` and the oscillator's layout sources, and the logic bench refuses a fit whose digest differs from the tree's, so a changed cell needs `make logic-cases` again. Lock also needs vwin, the pump cell's window comparator on vctrl (0.28 V to vdd - 0.28 V), and 2^16 cycles of lock give back the single re-search that a failed relock may use (`doc/logic.rst`).
+The logic (`rtl/`) runs on clk_log, the reference divided by 4, and counts clk_fbc, the feedback divided by 4, with fb2 for quarter counts. Every logic pin but the register bus, lock and alarm, which leave the chip, meets a pin of the same name on the analog top `ambrate_analog` (`spice/ambrate_analog.spice`; the bits of band[3:0] are band0 to band3, and of seg_en[3:0] seg0 to seg3), vwin and fb2 among them, and `tests/test_analog_ports.py` compares the two port lists. It sequences bias, oscillator and band search, judges lock and loss of lock on the count accumulated since ACQUIRE, watches for a lost reference in the clk_fbc domain, changes rate in three steps under lock, and holds the register block. `doc/logic.rst` has its states, timing and registers. The logic bench (`benches/logic_bench.py`) runs the Icarus reset test, then the cocotb cases of `benches/logic/logic_cases.py`, which close the logic's loops around the edge model of `ambrate/model.py` on the fits in `tests/cases`, taken from model bench runs at typical, slow and fast by `make logic-cases`. Each fit records a digest of the leaf cells' netlists, the analog top under `spice/` and the oscillator's layout sources, and the logic bench refuses a fit whose digest differs from the tree's, so a changed cell needs `make logic-cases` again. Lock also needs vwin, the pump cell's window comparator on vctrl (0.28 V to vdd - 0.28 V), and 2^16 cycles of lock give back the single re-search that a failed relock may use (`doc/logic.rst`).
 
 ## Faults
 
