@@ -43,21 +43,23 @@ def passing_bits():
     return bits
 
 
-def body_nodes(name):
-    """Every node of a top's instances, its includes read in."""
-    nodes, inside = set(), False
+def body_lines(name):
+    """A top's lines between .subckt and .ends, its includes read in."""
+    body, inside = [], False
     for line in lines(TOPS):
         words = line.split()
         if words[:2] == [".subckt", name]:
             inside = True
         elif inside and words[:1] == [".ends"]:
-            return nodes
-        elif inside and words[:1] == [".include"]:
-            nodes |= {node for included in lines(f"spice/{words[1]}") if included.lower().startswith("x")
-                      for node in included.split()[1:-1]}
-        elif inside and line.lower().startswith("x"):
-            nodes |= set(words[1:-1])
+            return body
+        elif inside:
+            body += lines(f"spice/{words[1]}") if words[:1] == [".include"] else [line]
     raise AssertionError(f"no .ends for {name}")
+
+
+def body_nodes(name):
+    """Every node of a top's instances."""
+    return {node for line in body_lines(name) if line.lower().startswith("x") for node in line.split()[1:-1]}
 
 
 def test_logic_header_is_read_whole():
@@ -75,6 +77,6 @@ def test_analog_top_brings_out_every_signal_of_the_logic():
 
 @pytest.mark.parametrize("top", ["ambrate_analog", "ambrate_loop"])
 def test_every_logic_signal_of_a_top_is_its_port(top):
-    ports = subcircuit_ports(TOPS, top)
-    inner = [bit for bit in passing_bits() if bit in body_nodes(top) and bit not in ports]
+    ports, nodes = subcircuit_ports(TOPS, top), body_nodes(top)
+    inner = [bit for bit in passing_bits() if bit in nodes and bit not in ports]
     assert not inner, f"{top} keeps {inner} inside"
