@@ -330,8 +330,9 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - The README's CPU seconds for each bench and for the whole ``.ci/run``: 9,546 s by
        ``time`` in CI on commit aefb79f, over the aim of 2.5 hours (listed as
        ci_cpu_budget), after the settling run and the detector fit took the counting
-       stages, the varactor branch and the eighth cycle. The runs from reset, the rate bench's step-2 form and the shared Kvco are not built yet
-       (listed as output_reset_start and rate_bench).
+       stages, the varactor branch and the eighth cycle. The runs from reset, the rate
+       bench's step-2 form and the shared Kvco are not built yet (listed as
+       output_reset_start and rate_bench).
    * - R38
      - Four times W L on a gate can double its duty error where its driver is not scaled.
      - moderate
