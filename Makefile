@@ -84,7 +84,7 @@ power-rates: netlist
 # hour of one core a corner; CI's pump_hold bench runs the first 2 us
 pump-hold-search: netlist
 	status=0; for corner in slow fast; do \
-	  signoff sim signoff/ambrate.toml pump_hold --corner $$corner --samples 0 --at stop=24u --out build/signoff/pump_hold_search_$$corner || status=1; \
+	  signoff sim signoff/ambrate.toml pump_hold_search --corner $$corner --samples 0 --at stop=24u --out build/signoff/pump_hold_search_$$corner || status=1; \
 	done; exit $$status
 
 # signoff draws the buffer bench's mismatch samples at typical, so the other two corners

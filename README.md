@@ -97,7 +97,7 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 | logic | once | 111 |
 | pump_hold, pump_window, tspc | plain decks | not printed by the decks |
 
-The printed figures sum to 8,516 s. The other 1,030 s of the whole are the plain decks, the netlists, the tests, the layout and its extraction, and signoff itself. The same benches printed 11,759 s in CI on commit 7f39328 (the loop bench 1,343 to 1,497 s a corner), with one crossing run beside them, although their decks differ from this run's only in the two new pins of the analog tops; CPU seconds move that much with the machine and its load. The whole is over the aim of 2.5 hours for `.ci/run` on the developer's machine, which lets a two-core machine 1.6 times slower end inside CI's 120 minutes, and the flow and the rate bench are not in it yet (listed as ci_cpu_budget). Each bench's `minutes` is about four times its longest run's CPU in CI on commit 7f39328 (commit acc1bed). pump_hold keeps 90 minutes against about 5 minutes in CI, because `make pump-hold-search` runs the same bench for about an hour. The drawn configuration's DRC, LVS and pex checks took 9, 4 and 4 s of wall time and fault_layout 14 s.
+The printed figures sum to 8,516 s. The other 1,030 s of the whole are the plain decks, the netlists, the tests, the layout and its extraction, and signoff itself. The same benches printed 11,759 s in CI on commit 7f39328 (the loop bench 1,343 to 1,497 s a corner), with one crossing run beside them, although their decks differ from this run's only in the two new pins of the analog tops; CPU seconds move that much with the machine and its load. The whole is over the aim of 2.5 hours for `.ci/run` on the developer's machine, which lets a two-core machine 1.6 times slower end inside CI's 120 minutes, and the flow and the rate bench are not in it yet (listed as ci_cpu_budget). Each bench's `minutes`, a time-out in wall time for each run, is about four times its longest run in this CI run: the `cpu_s` above, and the wall time of the plain decks (pump_hold about 5 minutes a corner, which gets 20; pump_window about 11 s and tspc under 2 s, which get one minute, the least whole number). `make pump-hold-search` runs the pump_hold deck through a whole search as its own bench, pump_hold_search, with 240 minutes for about an hour a corner; drift and settling_full, which CI does not run, keep the time-outs of their earlier runs. The drawn configuration's DRC, LVS and pex checks took 9, 4 and 4 s of wall time and fault_layout 14 s.
 
 ## Getting started
 
