@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch pump-hold-search clean layout extract
+.PHONY: all netlist test test-logic loop-typical transistor-settling logic-cases gain-spread drift power-rates crossings buffer-mismatch pump-hold-search clean layout extract layout-rules
 
 all: netlist
 
@@ -113,6 +113,10 @@ layout: layout/vco.tcl layout/extblock.py layout/plot.py
 	@test -s build/layout/vco.gds || { echo "magic wrote no build/layout/vco.gds"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/vco.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
+
+# Wide-line spacing rules of the drawn oscillator, which the kit's deck leaves unreported
+layout-rules: build/layout/vco.gds layout/wide_spacing.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/wide_spacing.py build/layout/vco.gds
 
 # The drawn oscillator's own extraction for the benches, capacitance only, with parallel
 # fingers merged into one device each (run make layout first). kit_params.py adds the kit

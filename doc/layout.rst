@@ -6,7 +6,11 @@ The oscillator core, its bias, the two bias filters, the vb drive and the 4-bit 
 ``build/layout/vco.gds``, adds EXTBlock (111/0) over the salicide block of every rppd cell with
 ``layout/extblock.py`` (Magic leaves that layer out, and without it the deck sees no resistor),
 and draws the plot below. Every device of the schematic is drawn, the layout is DRC clean and
-it matches the schematic in LVS.
+it matches the schematic in LVS. The kit's deck reports no pair of two wide lines under the
+wide-line spacing rules (M1.e, M1.f, M2.e to M5.f), so ``make layout-rules`` checks those rules
+on the drawn GDS with ``layout/wide_spacing.py``, and CI fails on any pair
+(doc/failures/layout-vco-wide-spacing.md). The two Metal3 bars of each multi-finger row, both
+wider than 0.39 um, face each other across 0.24 um for M3.e.
 
 .. image:: plots/vco_layout.png
 

@@ -48,7 +48,8 @@ proc device {gen x y args} {
 # MULTI-FINGER ROWS
 # Fingers of width w, stripes on a pitch of l + 0.38. Odd stripes get the upper
 # Metal3 bar, even stripes the lower one; the generator's Metal2 stripes cover
-# 80 % of the contact so that they clear the gate bars (M2.b).
+# 80 % of the contact so that they clear the gate bars (M2.b). Both bars are
+# wider than 0.39 along the whole row, so they face each other across 0.24 (M3.e).
 proc rows {gen w l nf m x y args} {
     device $gen $x $y w $w l $l nf $nf m $m guard 1 conn_gates 1 viasrc 80 viadrn 80 {*}$args
     set pitch [expr {$l + 0.38}]
@@ -61,14 +62,14 @@ proc rows {gen w l nf m x y args} {
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + ($k - $nf/2.0)*$pitch}]}
     foreach yc $centres {
-        rect metal3 [expr {[lindex $xs 1]-0.1}] [expr {$yc+0.05}] [expr {[lindex $xs [expr {$nf - ($nf+1)%2}]]+0.1}] [expr {$yc+$half}]
-        rect metal3 [expr {[lindex $xs 0]-0.1}] [expr {$yc-$half}] [expr {[lindex $xs [expr {$nf - $nf%2}]]+0.1}] [expr {$yc-0.16}]
+        rect metal3 [expr {[lindex $xs 1]-0.1}] [expr {$yc+0.065}] [expr {[lindex $xs [expr {$nf - ($nf+1)%2}]]+0.1}] [expr {$yc+$half}]
+        rect metal3 [expr {[lindex $xs 0]-0.1}] [expr {$yc-$half}] [expr {[lindex $xs [expr {$nf - $nf%2}]]+0.1}] [expr {$yc-0.175}]
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [lindex $xs $k]
             if {$k % 2} {
-                rect via2 [expr {$xk-0.1}] [expr {$yc+0.1}] [expr {$xk+0.1}] [expr {$yc+$half-0.05}]
+                rect via2 [expr {$xk-0.1}] [expr {$yc+0.115}] [expr {$xk+0.1}] [expr {$yc+$half-0.05}]
             } else {
-                rect via2 [expr {$xk-0.1}] [expr {$yc-$half+0.05}] [expr {$xk+0.1}] [expr {$yc-0.21}]
+                rect via2 [expr {$xk-0.1}] [expr {$yc-$half+0.05}] [expr {$xk+0.1}] [expr {$yc-0.225}]
             }
         }
     }
@@ -94,9 +95,9 @@ proc gate_pad {dev yc side x {up 1}} {
 proc bar_tap {dev yc which x {hw 0.25}} {
     set half [dict get $dev half]
     if {$which eq "upper"} {
-        via 3 [expr {$x-$hw}] [expr {$yc+0.1}] [expr {$x+$hw}] [expr {$yc+$half-0.05}]
+        via 3 [expr {$x-$hw}] [expr {$yc+0.115}] [expr {$x+$hw}] [expr {$yc+$half-0.05}]
     } else {
-        via 3 [expr {$x-$hw}] [expr {$yc-$half+0.05}] [expr {$x+$hw}] [expr {$yc-0.21}]
+        via 3 [expr {$x-$hw}] [expr {$yc-$half+0.05}] [expr {$x+$hw}] [expr {$yc-0.225}]
     }
 }
 
