@@ -11,7 +11,8 @@ logic and model and the oscillator's first drawing as netlists, decks and wavefo
 short block benches at one corner each, and gave R21 to R33 and R39. A sixth read the plan
 as changed after those, by arithmetic only, and gave R34 to R38. The table keeps each
 failing case, its severity, the fix, and the test or run that covers it. Where that test
-does not exist yet it says so, and the item stands in ``signoff/pending``.
+does not exist yet it says so, and the item stands in ``signoff/pending``. P1 and P2 are
+failures found in landed commits after those reviews.
 
 .. list-table::
    :header-rows: 1
@@ -327,8 +328,8 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - major
      - Runs from reset replace the nominal buffer runs, the rate bench simulates step 2
        alone, and Kvco is measured once for the band and spur rows.
-     - The README's CPU seconds for each bench and for the whole ``.ci/run``: 9,485 s by
-       ``time`` in CI on commit 5d0b3ba, over the aim of 2.5 hours (listed as
+     - The README's CPU seconds for each bench and for the whole ``.ci/run``: 16,654 s by
+       ``time`` in CI on commit 97086be, over the aim of 2.5 hours (listed as
        ci_cpu_budget), after the settling run and the detector fit took the counting
        stages, the varactor branch and the eighth cycle. The runs from reset, the rate
        bench's step-2 form and the shared Kvco are not built yet (listed as
@@ -393,3 +394,12 @@ does not exist yet it says so, and the item stands in ``signoff/pending``.
      - blocker
      - Both are pins of ambrate_analog and ambrate_loop.
      - ``tests/test_analog_ports.py``, which compares the logic's pins with both tops'.
+   * - P2
+     - The two Metal3 bars of each multi-finger row of the oscillator faced each other across
+       0.21 um although both are wider than 0.39 um (16 M3.e pairs), and the kit's deck
+       reports no pair of two wide lines.
+     - blocker
+     - The bars face each other across 0.24 um, and ``layout/wide_spacing.py`` checks the
+       wide-line spacing rules on the drawn GDS.
+     - ``make layout-rules`` in CI, which fails on any pair; the deck's gap is listed as
+       drc_wide_spacing.
