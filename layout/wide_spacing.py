@@ -54,16 +54,11 @@ def wide_pairs(metal, space, width, run, dbu):
 
 def check(layout, figures):
     top = layout.top_cell()
-    misses = {}
-    for name, metal, key in RULES:
-        layer = layout.find_layer(*METALS[metal])
-        if layer is None:
-            misses[name] = []
-            continue
-        shapes = db.Region(top.begin_shapes_rec(layer))
-        space, width, run = figures[key]
-        misses[name] = wide_pairs(shapes, space, width, run, layout.dbu)
-    return misses
+    shapes = {}
+    for metal, (number, datatype) in METALS.items():
+        layer = layout.find_layer(number, datatype)
+        shapes[metal] = db.Region() if layer is None else db.Region(top.begin_shapes_rec(layer)).merged()
+    return {name: wide_pairs(shapes[metal], *figures[key], layout.dbu) for name, metal, key in RULES}
 
 
 def main(gds):
