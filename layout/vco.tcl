@@ -55,6 +55,8 @@ proc rows {gen w l nf m x y args} {
     set pitch [expr {$l + 0.38}]
     set half [expr {0.4*$w - 0.1}]
     set rowpitch [expr {$w + 0.94}]
+    set upper_foot 0.065      ;# bars 0.24 apart (M3.e)
+    set lower_top -0.175
     set centres {}
     for {set r 0} {$r < $m} {incr r} {
         lappend centres [expr {$y + ($r - ($m-1)/2.0)*$rowpitch}]
@@ -62,19 +64,20 @@ proc rows {gen w l nf m x y args} {
     set xs {}
     for {set k 0} {$k <= $nf} {incr k} {lappend xs [expr {$x + ($k - $nf/2.0)*$pitch}]}
     foreach yc $centres {
-        rect metal3 [expr {[lindex $xs 1]-0.1}] [expr {$yc+0.065}] [expr {[lindex $xs [expr {$nf - ($nf+1)%2}]]+0.1}] [expr {$yc+$half}]
-        rect metal3 [expr {[lindex $xs 0]-0.1}] [expr {$yc-$half}] [expr {[lindex $xs [expr {$nf - $nf%2}]]+0.1}] [expr {$yc-0.175}]
+        rect metal3 [expr {[lindex $xs 1]-0.1}] [expr {$yc+$upper_foot}] [expr {[lindex $xs [expr {$nf - ($nf+1)%2}]]+0.1}] [expr {$yc+$half}]
+        rect metal3 [expr {[lindex $xs 0]-0.1}] [expr {$yc-$half}] [expr {[lindex $xs [expr {$nf - $nf%2}]]+0.1}] [expr {$yc+$lower_top}]
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [lindex $xs $k]
             if {$k % 2} {
-                rect via2 [expr {$xk-0.1}] [expr {$yc+0.115}] [expr {$xk+0.1}] [expr {$yc+$half-0.05}]
+                rect via2 [expr {$xk-0.1}] [expr {$yc+$upper_foot+0.05}] [expr {$xk+0.1}] [expr {$yc+$half-0.05}]
             } else {
-                rect via2 [expr {$xk-0.1}] [expr {$yc-$half+0.05}] [expr {$xk+0.1}] [expr {$yc-0.225}]
+                rect via2 [expr {$xk-0.1}] [expr {$yc-$half+0.05}] [expr {$xk+0.1}] [expr {$yc+$lower_top-0.05}]
             }
         }
     }
     set span [expr {$nf/2.0*$pitch}]
     return [dict create centres $centres xs $xs half $half w $w \
+        upper_foot $upper_foot lower_top $lower_top \
         left [expr {$x-$span}] right [expr {$x+$span}] \
         upper [list [expr {[lindex $xs 1]-0.1}] [expr {[lindex $xs [expr {$nf - ($nf+1)%2}]]+0.1}]] \
         lower [list [expr {[lindex $xs 0]-0.1}] [expr {[lindex $xs [expr {$nf - $nf%2}]]+0.1}]]]
@@ -95,9 +98,9 @@ proc gate_pad {dev yc side x {up 1}} {
 proc bar_tap {dev yc which x {hw 0.25}} {
     set half [dict get $dev half]
     if {$which eq "upper"} {
-        via 3 [expr {$x-$hw}] [expr {$yc+0.115}] [expr {$x+$hw}] [expr {$yc+$half-0.05}]
+        via 3 [expr {$x-$hw}] [expr {$yc+[dict get $dev upper_foot]+0.05}] [expr {$x+$hw}] [expr {$yc+$half-0.05}]
     } else {
-        via 3 [expr {$x-$hw}] [expr {$yc-$half+0.05}] [expr {$x+$hw}] [expr {$yc-0.225}]
+        via 3 [expr {$x-$hw}] [expr {$yc-$half+0.05}] [expr {$x+$hw}] [expr {$yc+[dict get $dev lower_top]-0.05}]
     }
 }
 
