@@ -401,5 +401,4 @@ failures found in landed commits after those reviews.
      - blocker
      - The bars face each other across 0.24 um, and ``layout/wide_spacing.py`` checks the
        wide-line spacing rules on the drawn GDS.
-     - ``make layout-rules`` in CI, which fails on any pair; the deck's gap is listed as
-       drc_wide_spacing.
+     - ``make layout-rules`` in CI, which fails on any pair.
