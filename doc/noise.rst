@@ -508,8 +508,8 @@ used is no longer needed.
    name = "noise"
    command = "python3 benches/noise.py"
    cell = ["pfd", "cp", "lpf", "vco", "cml_div2", "tspc_div2", "tapbuf", "ratemux", "bias", "outbuf"]
-   minutes = 20
+   minutes = 46
 
-The minutes allow about four times the CI run's 288 s of CPU. While designing, the bench is
+The minutes allow about four times the 692 s of CPU of the bench in CI on commit 97086be. While designing, the bench is
 run alone with ``signoff sim signoff/ambrate.toml noise --corner typical --samples 0 --out
 build/signoff/NAME``.
