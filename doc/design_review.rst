@@ -328,8 +328,8 @@ failures found in landed commits after those reviews.
      - major
      - Runs from reset replace the nominal buffer runs, the rate bench simulates step 2
        alone, and Kvco is measured once for the band and spur rows.
-     - The README's CPU seconds for each bench and for the whole ``.ci/run``: 16,654 s by
-       ``time`` in CI on commit 97086be, over the aim of 2.5 hours (listed as
+     - The README's CPU seconds for each bench and for the whole ``.ci/run``: 15,429 s by
+       ``time`` in CI on commit 2b5e9b9, over the aim of 2.5 hours (listed as
        ci_cpu_budget), after the settling run and the detector fit took the counting
        stages, the varactor branch and the eighth cycle. The runs from reset, the rate
        bench's step-2 form and the shared Kvco are not built yet (listed as

@@ -399,7 +399,7 @@ for the fit, 70 s for the kicked transient, 31 s for the pushing run, 12 s for t
 14 s for the 32 bias points, 21 s for the edge transient, 24 s for the 47 held edge decks and
 2 s for the pump and filter deck. The schematic run took 104 s for the same kicked transient on
 a machine busy with other runs, so the load moves these figures by a third. The phase noise by
-source is ``doc/plots/phase_noise_typical.png``, taken from CI on commit 97086be
+source is ``doc/plots/phase_noise_typical.png``, taken from CI on commit 2b5e9b9
 (``phase_noise.png`` of its folder), whose total is 0.798 ps with the detector's input buffers
 and the varactors in the loop's C2.
 

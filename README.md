@@ -21,44 +21,44 @@ Every analog block is an xschem leaf cell on sg13_lv devices, rppd and cap_cmim.
 
 ## Results
 
-Every figure below comes from `.ci/run` on commit 97086be in a clean clone with an empty HOME (2026-12-24), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
+Every figure below comes from `.ci/run` on commit 2b5e9b9 in a clean clone with an empty HOME (2026-12-24), unless the row says otherwise. In that run every bench that holds the oscillator simulated its merged extraction (`build/extracted/vco_merged.spice` from `make extract`, named by the vco's `[[cell]]` entry in both configurations), and the other leaf cells were schematic netlists with estimated wire loads. The source column says "extracted oscillator" for those rows. signoff's own table marks such a row "met on the schematic" because the other cells of its bench are schematics, and its notes list the vco apart from them. Figures from the model are the edge model and linear loop fitted by the model bench at the same corner, on block runs that include the extracted oscillator. CI draws the buffer bench's 30 mismatch samples at typical, and the slow and fast corners there are nominal runs. `make buffer-mismatch` draws 30 samples at slow and fast outside CI; those figures come from commit 078af6f (doc/failures/buffer-duty-mismatch.md), and the buffer cells have not changed since.
 
 | row | limit | typical | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | band_cover_low | at most 4.90 GHz | 4.804 | 4.870 | 4.738 | extracted oscillator, vco bench, lowest f(band, vmid) - 58 MHz | met |
 | band_cover_high | at least 5.05 GHz | 5.210 | 5.324 | 5.098 | extracted oscillator, vco bench, highest f(band, vmid) + 58 MHz | met |
-| band_overlap | at least 1 MHz | 92.9 | 88.9 | 96.7 | extracted oscillator, vco bench, on the same reading | met |
+| band_overlap | at least 1 MHz | 93.2 | 89.0 | 96.6 | extracted oscillator, vco bench, on the same reading | met |
 | drawn_band_cover_high | at least 5.05 GHz | 5.194 | 5.314 | 5.075 | extracted, drawn bench of `signoff/ambrate_vco.toml` | met |
-| loop_bandwidth | 1.5 to 4 MHz | 2.48 | 2.47 | 2.54 | model, model bench, fitted on the extracted oscillator with its varactors and wiring on vctrl | met |
+| loop_bandwidth | 1.5 to 4 MHz | 2.49 | 2.47 | 2.53 | model, model bench, fitted on the extracted oscillator with its varactors and wiring on vctrl | met |
 | loop_peaking | at most 2 dB | 1.38 | 1.22 | 1.57 | model, as above | met |
 | cold_start | at most 40 us | 31.9 | 31.9 | 31.9 | model, model bench (logic around the fitted model, vco_fast through BIAS and START) | met |
 | jitter | at most 1.5 ps rms, estimate | 0.798 | | | estimate, noise bench at typical on the extracted oscillator (doc/noise.rst) | met |
 | jitter_stretch | at most 1.2 ps rms, estimate | 0.798 | | | estimate, same run | met (stretch row, gates nothing) |
-| ref_spur | at most -40 dBc | -68.4 | -64.5 | -68.4 | extracted oscillator, spur bench with the measured Kvco and the chain's fb edge | met |
+| ref_spur | at most -40 dBc | -68.3 | -64.5 | -68.4 | extracted oscillator, spur bench with the measured Kvco and the chain's fb edge | met |
 | power_1244 | at most 36 mW | 13.05 | | | extracted oscillator, power bench | met |
 | power_saving_155 | at least 1.5 mW | 2.77 | | | extracted oscillator, power bench | met |
 | duty_low | at least 47 % | 47.91 (30 samples; nominal 49.46) | 46.82 from make buffer-mismatch, 30 samples (nominal 49.71) | 48.64 from make buffer-mismatch, 30 samples (nominal 49.90) | schematic, buffer bench | met in CI; the slow samples are listed (buffer_mismatch_slow) |
 | duty_high | at most 53 % | 50.95 (30 samples; nominal 49.60) | 52.14 from make buffer-mismatch, 30 samples (nominal 49.86) | 50.79 from make buffer-mismatch, 30 samples (nominal 50.00) | schematic, buffer bench | met |
-| lock_typical | loop.locked = 1 | 1: settling offset -11.9 ps, spread 0.60 ps, correction 1.11 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
-| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset +1.1 ps, spread 0.58 ps, correction 1.50 | 1: offset -13.8 ps, spread 0.64 ps, correction 0.97 | as above | met |
-| model_agreement | at most 20 % | 8.4 (offset difference 1.2 ps) | 8.4 (-1.5 ps) | 12.9 (1.2 ps) | model against the settling run | met |
+| lock_typical | loop.locked = 1 | 1: settling offset -11.9 ps, spread 0.68 ps, correction 1.10 | | | extracted oscillator in the ten transistor cycles, fitted oscillator in the settling run | met |
+| lock_corners | loop.locked = 1 at every corner | 1 | 1: offset +1.1 ps, spread 0.54 ps, correction 1.50 | 1: offset -13.9 ps, spread 0.65 ps, correction 0.97 | as above | met |
+| model_agreement | at most 20 % | 8.4 (offset difference 1.2 ps) | 8.4 (-1.5 ps) | 13.0 (1.2 ps) | model against the settling run | met |
 | logic_bench | 0 failures | 0 of 26 cases | | | logic around the model, on the typical, slow and fast fits | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | route_clean, slack_slow, slack_fast | flow | none | | | flow | pending: flow not built |
 | bringup_cases | 0 failures | none | | | model | pending: bring-up code not built |
 | pump_offset (project) | at most 20 ps | 13.8 | 9.2 | 17.2 | schematic, spur bench: offset deck driven as the settling run, read after 12 cycles, worst of vmid and vmid +- 0.22 V | met |
-| offset_agreement (project) | at most 3 ps | 0.05 | 0.89 | 0.05 | schematic, loop bench: offset deck against the settling run at its lock point | met |
+| offset_agreement (project) | at most 3 ps | 0.07 | 0.92 | 0.10 | schematic, loop bench: offset deck against the settling run at its lock point | met |
 | pump_hold (project) | at most 10 mV | | 1.01 | 1.55 | schematic, pump_hold bench, 2 us (24 us by `make pump-hold-search`: 1.02 and 1.55 mV) | met |
 | window_low, window_high (project) | at most 10 mV | 4.33 and 5.35 (30 samples) | | | schematic, pump_window bench | met |
 | window_low_corners, window_high_corners (project) | at most 10 mV | 2.29 and 2.29 | 2.72 and 1.94 | 6.31 and 6.35 | schematic, pump_window bench | met |
-| kvco_lock (project) | at least 215 MHz/V | 252.1 | 249.9 | 246.6 | extracted oscillator, vco bench | met |
-| band_window (project) | at least 0 MHz | 21.2 | 22.8 | 19.4 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
+| kvco_lock (project) | at least 215 MHz/V | 250.3 | 251.7 | 248.7 | extracted oscillator, vco bench | met |
+| band_window (project) | at least 0 MHz | 21.1 | 21.8 | 19.5 | extracted oscillator, vco bench: the window's ends outside the calibrated range | met |
 | vco_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted oscillator, vco bench | met |
 | divider_count_low/high (project) | exactly 4 at codes 0 and 15 | 4 | 4 | 4 | extracted oscillator, vco bench | met |
 | drawn_band_cover_low (project) | at most 4.90 GHz | 4.793 | 4.864 | 4.719 | extracted, drawn bench | met |
-| drawn_band_overlap (project) | at least 1 MHz | 93.5 | 89.3 | 97.8 | extracted, drawn bench | met |
-| drawn_band_window (project) | at least 0 MHz | 18.7 | 22.1 | 15.8 | extracted, drawn bench | met |
-| drawn_kvco_lock (project) | at least 215 MHz/V | 255.6 | 268.8 | 240.3 | extracted, drawn bench | met |
+| drawn_band_overlap (project) | at least 1 MHz | 93.3 | 89.2 | 97.5 | extracted, drawn bench | met |
+| drawn_band_window (project) | at least 0 MHz | 18.8 | 22.1 | 15.6 | extracted, drawn bench | met |
+| drawn_kvco_lock (project) | at least 215 MHz/V | 256.8 | 272.1 | 233.7 | extracted, drawn bench | met |
 | drawn_startup_gain (project) | at least 3 | 3.93 | 3.22 | 4.73 | extracted, drawn bench | met |
 | pad_edge (project) | at most 15 % of the period | 10.43 | 14.51 | 7.57 | schematic, buffer bench (nominal) | met |
 | tspc_delay_rise (project) | at most 345 ps | 145.5 | 198.4 | 109.8 | schematic | met |
@@ -69,11 +69,11 @@ Every figure below comes from `.ci/run` on commit 97086be in a clean clone with 
 
 The noise bench's 0.798 ps splits into 0.691 ps from the oscillator (0.686 ps of it the tail's noise), 0.249 ps from the output path, 0.221 ps from the pump, 0.151 ps from the filter resistor, 0.133 ps from the detector and the loop dividers and 0.089 ps from the varactor bias. It was 0.762 ps on commit ad7aed4, before the detector's input buffers and the varactors in the loop's C2. Every noise figure is an estimate, with the reference taken as noiseless and the supply as quiet. The phase noise by source is `doc/plots/phase_noise_typical.png`, from the same run. The tail cascode's gate is filtered like the tail mirror's gate and the varactor bias (200 kOhm and 10 pF each, shorted by vco_fast through BIAS and START), which took the oscillator's part from 0.956 ps to 0.657 ps on commit ad7aed4 (doc/noise.rst).
 
-The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 240 and 322 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
+The varactor bias is centred on the extraction (varactor channels of 0.14 um, a lower vb), so the gain at the three lock points now lies between 234 and 322 MHz/V on the drawn bench at every corner (doc/failures/vco-drawn-kvco.md). The drawn bench was also run at the five crossings of the specification's ranges on the extraction, and every drawn row held (doc/crossings.rst).
 
-The detector's input buffers took the loop's settling offsets from -17.3 ps at typical and -17.4 ps at fast (commit ad7aed4) to -11.9 and -13.8 ps, and the offset deck, driven as the settling run, reads within 1 ps of them at each corner's lock point. pump_offset's worst, 17.2 ps at fast and vmid + 0.22 V, is the offset the loop would settle to there (design review R21, `doc/offset.rst`). The settling run itself has not been repeated at those lock points (listed as settle_off_centre). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
+The detector's input buffers took the loop's settling offsets from -17.3 ps at typical and -17.4 ps at fast (commit ad7aed4) to -11.9 and -13.9 ps, and the offset deck, driven as the settling run, reads within 1 ps of them at each corner's lock point. pump_offset's worst, 17.2 ps at fast and vmid + 0.22 V, is the offset the loop would settle to there (design review R21, `doc/offset.rst`). The settling run itself has not been repeated at those lock points (listed as settle_off_centre). In the ten transistor cycles every fb period held 32 oscillator cycles at every corner. The cold start is the same at every corner because the logic's fixed waits and count windows set it.
 
-The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 5.05 ns (model bench); at fast that start read 5.25 ns in CI on commit 5d0b3ba and 4.85 ns in the `make logic-cases` run that took the case fits of commit 97086be. The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
+The oscillator's tail runs at 6.08 mA at typical, 5.16 mA at slow and 7.13 mA at fast (vco bench), and the oscillator starts from its own enable in 2.85, 2.65 and 4.85 ns (model bench); at fast that start read 5.05 ns in CI on commit 97086be, whose decks are the same, 5.45 ns in the `make logic-cases` run that took the case fits of commit aa2851d, and 5.25 ns in CI on commit 5d0b3ba, before the oscillator's bars moved. The reference spur comes from the ripple on vctrl at the three lock points, with the Kvco measured there.
 
 The settling run's lock transient at typical from the same run is `doc/plots/lock_transient_typical.png`, written by `benches/loop.py`.
 
@@ -81,23 +81,23 @@ Open items, with their reasons, are listed in `signoff/pending`, which CI prints
 
 ### CI run time
 
-`.ci/run` on commit 97086be took 56.5 minutes of wall time on 8 cores with nothing else running, and 16,654 s of CPU (user 16,568 s and system 86 s, from `time`), 4.63 hours. The benches' own CPU figures (`cpu_s`, one core) were:
+`.ci/run` on commit 2b5e9b9 took 53.9 minutes of wall time on 8 cores with nothing else running, and 15,429 s of CPU (user 15,355 s and system 74 s, from `time`), 4.29 hours. The benches' own CPU figures (`cpu_s`, one core) were:
 
 | bench | runs | CPU seconds |
 |---|---|---|
-| loop | 3 corners | 5010 (1563 to 1770 a corner) |
-| buffer | 3 nominal and 30 samples | 2885 (samples 64 to 170 each) |
-| faults | model bench at 3 corners, logic bench once | 1499 (model bench 417 to 483 a corner, logic bench 158) |
-| model | 3 corners | 1442 (453 to 511 a corner) |
-| spur | 3 corners | 1214 (374 to 433 a corner) |
-| vco | 3 corners | 1000 (296 to 358 a corner) |
-| noise | typical | 692 |
-| vco_drawn (drawn configuration) | 3 corners | 529 (158 to 187 a corner) |
-| power | typical | 337 |
-| logic | once | 190 |
+| loop | 3 corners | 5138 (1509 to 1818 a corner) |
+| buffer | 3 nominal and 30 samples | 2427 (samples 49 to 131 each) |
+| model | 3 corners | 1309 (399 to 455 a corner) |
+| faults | model bench at 3 corners, logic bench once | 1222 (model bench 342 to 376 a corner, logic bench 135) |
+| spur | 3 corners | 1112 (347 to 388 a corner) |
+| vco | 3 corners | 924 (269 to 338 a corner) |
+| noise | typical | 645 |
+| vco_drawn (drawn configuration) | 3 corners | 419 (125 to 150 a corner) |
+| power | typical | 325 |
+| logic | once | 158 |
 | pump_hold, pump_window, tspc | plain decks | not printed by the decks |
 
-The printed figures sum to 14,797 s. The other 1,857 s of the whole are the plain decks, the netlists, the tests, the layout, its extraction and its wide-line spacing check, and signoff itself. CI on commit 5d0b3ba, whose benches differ from this run's only in the oscillator's extraction (the Metal3 bars of each row 0.015 um narrower) and the logic bench's case fits taken from it, took 9,485 s by `time` and printed 8,463 s (loop 874 to 994 s a corner, buffer samples 34 to 78 s, logic 118 s). Every bench took 1.5 to 1.8 times its CPU seconds of that run here, the ones that hold no oscillator as well: the logic bench 190 s against 118, the buffer's nominal runs 64 to 74 s, and the plain decks' wall time (pump_hold 502 and 552 s a corner against about 5 minutes, pump_window 18 s against about 11). The same benches printed 11,759 s in CI on commit 7f39328; CPU seconds move that much with the machine and its load. The whole is over the aim of 2.5 hours for `.ci/run` on the developer's machine, which lets a two-core machine 1.6 times slower end inside CI's 120 minutes, and the flow and the rate bench are not in it yet (listed as ci_cpu_budget). Each bench's `minutes`, a time-out in wall time for each run, is about four times its longest run in CI on commit aefb79f: its `cpu_s` (model 298, loop 1054, vco 204, power 195, spur 234, noise 391, logic 136, buffer 77 and vco_drawn 113 s), and the wall time of the plain decks (pump_hold about 5 minutes a corner, which gets 20; pump_window about 11 s and tspc under 2 s, which get one minute, the least whole number). In this run the longest, the loop bench at typical, used 1,770 s against its 70 minutes. `make pump-hold-search` runs the pump_hold deck through a whole search as its own bench, pump_hold_search, with 240 minutes for about an hour a corner; drift and settling_full, which CI does not run, keep the time-outs of their earlier runs. The drawn configuration's DRC, LVS and pex checks took 12, 6 and 5 s of wall time and fault_layout 20 s.
+The printed figures sum to 13,680 s. The other 1,749 s of the whole are the plain decks, the netlists, the tests, the layout, its extraction and its wide-line spacing check, and signoff itself. CI on commit 97086be, whose decks are the same, took 16,654 s by `time` and printed 14,797 s. CI on commit 5d0b3ba, whose benches differ from these only in the oscillator's extraction (the Metal3 bars of each row 0.015 um narrower) and the logic bench's case fits taken from it, took 9,485 s by `time` and printed 8,463 s (loop 874 to 994 s a corner, buffer samples 34 to 78 s, logic 118 s). The two runs of this session printed 1.75 and 1.62 times those CPU seconds in all, and the benches that hold no oscillator were as slow: the logic bench 158 and 190 s against 118, and the plain decks' wall time (pump_hold 467 to 552 s a corner against about 5 minutes, pump_window 18 and 19 s against about 11). The same benches printed 11,759 s in CI on commit 7f39328; CPU seconds move that much with the machine and its load. The whole is over the aim of 2.5 hours for `.ci/run` on the developer's machine, which lets a two-core machine 1.6 times slower end inside CI's 120 minutes, and the flow and the rate bench are not in it yet (listed as ci_cpu_budget). Each bench's `minutes`, a time-out in wall time for each run, is about four times its longest run in CI on commit 97086be: its `cpu_s` (model 511, loop 1770, vco 358, power 337, spur 433, noise 692, logic 190, buffer 170 and vco_drawn 187 s), and the wall time of the plain decks (pump_hold 552 s a corner, which gets 37 minutes; pump_window 18 s and tspc 2 s, which get one minute, the least whole number). In this run the longest, the loop bench at fast, used 1,818 s against its 118 minutes. `make pump-hold-search` runs the pump_hold deck through a whole search as its own bench, pump_hold_search, with 240 minutes for about an hour a corner; drift and settling_full, which CI does not run, keep the time-outs of their earlier runs, and none of the three was run this session. The drawn configuration's DRC, LVS and pex checks took 15, 6 and 6 s of wall time and fault_layout 17 s.
 
 ## Getting started
 
